@@ -1,0 +1,32 @@
+# REDMUL build: xschem leaf cells to SPICE, Verilog-A to OSDI, and the project's runs.
+# Every target builds from source; build/ is never committed.
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCH      := $(wildcard xschem/*.sch)
+NET      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
+VA       := $(wildcard model/*.va)
+OSDI     := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
+
+.PHONY: all netlist osdi test clean
+
+all: netlist osdi
+
+netlist: $(NET)
+
+# xschem writes the top cell's .subckt lines commented; signoff reads them as they are.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	openvaf -o $@ $<
+
+test: all
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build
