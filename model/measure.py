@@ -1,0 +1,421 @@
+"""Measurements on ngspice transient results for the loop and window benches.
+
+All times are in seconds and currents in amperes, as ngspice writes them; a function whose name
+ends in _ps or _pct returns picoseconds or percent. Every function raises ValueError with the
+reason on missing, empty, garbled or non-monotonic input, and never returns a silent zero.
+A loop that does not lock raises NoLock, which the calling bench must let end it with a failure.
+
+The benches put model/ on sys.path and `import measure`. A typical loop measurement:
+    d = read_wrdata("loop.txt")
+    osc = edges(d["time"], d["osc"], vdd / 2, "rise")
+    inj = injected_edges(osc, ref_edges_that_entered)
+    c = ref_cycles(osc, inj, n)
+    k = lock_cycles(c["count"], c["err"], n)
+    print(f"lock_cycles = {k}")
+    print(f"period_error_ps = {period_error_ps(c['err'][k:]):.2f}")
+"""
+
+import re
+import warnings
+
+import numpy as np
+
+__all__ = [
+    "NoLock",
+    "read_wrdata",
+    "edges",
+    "injected_edges",
+    "ref_cycles",
+    "lock_cycles",
+    "period_error_ps",
+    "duty_pct",
+    "window_margins",
+    "net_charge",
+    "net_charge_sign",
+]
+
+
+class NoLock(RuntimeError):
+    """The loop never met the lock condition: a failed run, not a bad input."""
+
+
+def _series(name, x, min_len=1):
+    """x as a finite 1-D float array of at least min_len values."""
+    if x is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        a = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as e:
+        raise ValueError(f"{name} is not numeric: {e}") from None
+    if a.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {a.shape}")
+    if a.size < min_len:
+        raise ValueError(f"{name} has {a.size} values, needs at least {min_len}")
+    if not np.all(np.isfinite(a)):
+        i = int(np.flatnonzero(~np.isfinite(a))[0])
+        raise ValueError(f"{name} has a non-finite value at index {i}")
+    return a
+
+
+def _increasing(name, a):
+    """Raise unless a is strictly increasing."""
+    d = np.diff(a)
+    if np.any(d <= 0):
+        i = int(np.flatnonzero(d <= 0)[0])
+        raise ValueError(f"{name} is not strictly increasing at index {i + 1} "
+                         f"({a[i]:.6e} then {a[i + 1]:.6e})")
+
+
+def _scalar(name, x):
+    if x is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        f = float(x)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {x!r}") from None
+    if not np.isfinite(f):
+        raise ValueError(f"{name} is not finite: {x!r}")
+    return f
+
+
+def _positive_int(name, x):
+    if isinstance(x, (bool, np.bool_)) or not isinstance(x, (int, np.integer, float, np.floating)):
+        raise ValueError(f"{name} must be a positive integer, got {x!r}")
+    if not np.isfinite(x) or int(x) != x or x < 1:
+        raise ValueError(f"{name} must be a positive integer, got {x!r}")
+    return int(x)
+
+
+def _waveform(t, v):
+    t = _series("t", t, 2)
+    v = _series("v", v, 2)
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} samples and v has {v.size}")
+    _increasing("t", t)
+    return t, v
+
+
+# ngspice writes a node voltage as v(node) and keeps the case the deck used; names are not case
+# sensitive in ngspice, so names are lower-cased and v(node) of a single node becomes node.
+_NODE_VOLTAGE = re.compile(r"^v\(([^,()\s]+)\)$")
+
+
+def _vector_name(raw):
+    name = raw.lower()
+    m = _NODE_VOLTAGE.match(name)
+    return m.group(1) if m else name
+
+
+def _is_number(s):
+    try:
+        float(s)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames set.
+
+    The first line holds the vector names, the first of them time; each further line holds one
+    sample of every vector. Returns a dict of name -> float array, time under 'time'. Names are
+    lower-cased and a single node's voltage v(osc) is stored as osc; every other name (i(vdd),
+    vdd#branch, v(a,b)) is kept lower-cased as written. Time must be strictly increasing.
+    """
+    if path is None:
+        raise ValueError("wrdata path is missing")
+    try:
+        with open(path, encoding="ascii") as f:
+            header = f.readline()
+            raw = header.split()
+            if not raw:
+                raise ValueError(f"{path}: empty file or empty header line")
+            if _is_number(raw[0]):
+                raise ValueError(f"{path}: first line holds numbers, not vector names; "
+                                 "write the file with 'set wr_vecnames'")
+            with warnings.catch_warnings():
+                # numpy only warns, and returns no rows, on a file with no data
+                warnings.simplefilter("error", UserWarning)
+                data = np.loadtxt(f, dtype=float, ndmin=2)
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such wrdata file") from None
+    except UnicodeDecodeError as e:
+        raise ValueError(f"{path}: not an ngspice wrdata text file ({e})") from None
+    except UserWarning as e:
+        raise ValueError(f"{path}: vector names but no data ({e})") from None
+    except ValueError as e:
+        if str(e).startswith(str(path)):
+            raise
+        raise ValueError(f"{path}: garbled data, {e}") from None
+    names = [_vector_name(r) for r in raw]
+    if names[0] != "time":
+        raise ValueError(f"{path}: first column is '{raw[0]}', not time; "
+                         "read_wrdata reads transient results only")
+    if names.count("time") > 1:
+        raise ValueError(f"{path}: time appears {names.count('time')} times; "
+                         "write the file with 'set wr_singlescale'")
+    seen = {}
+    for r, n in zip(raw, names):
+        if n in seen:
+            raise ValueError(f"{path}: vectors '{seen[n]}' and '{r}' both read as '{n}'")
+        seen[n] = r
+    if data.shape[1] != len(names):
+        raise ValueError(f"{path}: {data.shape[1]} columns of data, the header names {len(names)}")
+    if data.shape[0] < 2:
+        raise ValueError(f"{path}: {data.shape[0]} samples, needs at least 2")
+    bad = ~np.isfinite(data)
+    if bad.any():
+        k, j = (int(x) for x in np.argwhere(bad)[0])
+        raise ValueError(f"{path}: data line {k + 1}, column '{raw[j]}' is not finite")
+    try:
+        _increasing("time", data[:, 0])
+    except ValueError as e:
+        raise ValueError(f"{path}: {e}") from None
+    return {n: data[:, j].copy() for j, n in enumerate(names)}
+
+
+def edges(t, v, thr, kind):
+    """Times at which v crosses thr, linearly interpolated between samples.
+
+    A sample at or above thr is high, one below it is low; kind 'rise' gives the low-to-high
+    changes and 'fall' the high-to-low ones, so rises and falls alternate. An empty array means
+    v never crossed thr that way: the caller decides whether that is a failure.
+    """
+    t, v = _waveform(t, v)
+    thr = _scalar("thr", thr)
+    if kind not in ("rise", "fall"):
+        raise ValueError(f"kind must be 'rise' or 'fall', got {kind!r}")
+    high = v >= thr
+    if kind == "rise":
+        i = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        i = np.flatnonzero(high[:-1] & ~high[1:])
+    return t[i] + (thr - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def injected_edges(osc_rise, ref_entered):
+    """The first output rising edge after each reference edge that entered the ring."""
+    osc_rise = _series("osc_rise", osc_rise, 1)
+    ref_entered = _series("ref_entered", ref_entered, 1)
+    _increasing("osc_rise", osc_rise)
+    _increasing("ref_entered", ref_entered)
+    j = np.searchsorted(osc_rise, ref_entered, side="right")
+    if j[-1] >= osc_rise.size:
+        raise ValueError(f"no output rising edge after the reference edge at {ref_entered[-1]:.6e} s")
+    inj = osc_rise[j]
+    if np.any(np.diff(j) == 0):
+        k = int(np.flatnonzero(np.diff(j) == 0)[0])
+        raise ValueError(f"reference edges at {ref_entered[k]:.6e} and {ref_entered[k + 1]:.6e} s "
+                         "have no output rising edge between them")
+    return inj
+
+
+def ref_cycles(osc_rise, inj_times, n):
+    """Split the output's rising edges into reference cycles at the injected edges.
+
+    inj_times are the injected edges themselves, each one of osc_rise (see injected_edges).
+    Reference cycle k runs from injected edge k to injected edge k + 1; its periods are the
+    differences of the output rising edges in it. Returns a dict of arrays, one value a cycle:
+      start       time of the injected edge that opens the cycle (s)
+      count       number of output periods (rising edges from the opening injected edge on)
+      replaced    the period that ends at the next injected edge (s)
+      mean_other  mean of the cycle's other periods (s); NaN for a cycle of one period
+      err         replaced - mean_other (s); NaN for a cycle of one period
+    n is the multiplication factor, checked for sense only (the counts are what was seen).
+    """
+    osc_rise = _series("osc_rise", osc_rise, 2)
+    inj = _series("inj_times", inj_times, 2)
+    _increasing("osc_rise", osc_rise)
+    _increasing("inj_times", inj)
+    n = _positive_int("n", n)
+    j = np.clip(np.searchsorted(osc_rise, inj), 0, osc_rise.size - 1)
+    # An injected edge is one of the output's rising edges: match it to 1 fs.
+    lo = np.clip(j - 1, 0, osc_rise.size - 1)
+    j = np.where(np.abs(osc_rise[lo] - inj) < np.abs(osc_rise[j] - inj), lo, j)
+    off = np.abs(osc_rise[j] - inj)
+    if np.any(off > 1e-15):
+        k = int(np.flatnonzero(off > 1e-15)[0])
+        raise ValueError(f"injected edge {k} at {inj[k]:.6e} s is not one of the output's rising "
+                         "edges; pass the output rising edge that follows each reference edge "
+                         "that entered the ring (injected_edges)")
+    count = np.diff(j)
+    if np.any(count < 1):
+        k = int(np.flatnonzero(count < 1)[0])
+        raise ValueError(f"injected edges {k} and {k + 1} are the same output edge")
+    period = np.diff(osc_rise)
+    replaced = period[j[1:] - 1]
+    mean_other = np.full(count.size, np.nan)
+    for k in range(count.size):
+        if count[k] > 1:
+            mean_other[k] = period[j[k]:j[k + 1] - 1].mean()
+    return {
+        "start": inj[:-1].copy(),
+        "count": count,
+        "replaced": replaced,
+        "mean_other": mean_other,
+        "err": replaced - mean_other,
+    }
+
+
+def lock_cycles(counts, errs, n, tol_ps=20.0, min_run=10):
+    """The first reference cycle from which every later one is locked, as an index into counts.
+
+    A cycle is locked when it has exactly n output periods and |err| <= tol_ps (errs in seconds,
+    as ref_cycles gives them; NaN is not locked). Every cycle from the returned one to the last
+    given is locked, and there are at least min_run of them; otherwise NoLock is raised. Pass
+    the cycles that count (those before a phase step, say); the index is into what was passed.
+    """
+    counts = _series("counts", counts, 1)
+    if errs is None:
+        raise ValueError("errs is missing")
+    try:
+        errs = np.asarray(errs, dtype=float)
+    except (TypeError, ValueError) as e:
+        raise ValueError(f"errs is not numeric: {e}") from None
+    if errs.ndim != 1 or errs.size != counts.size:
+        raise ValueError(f"counts has {counts.size} cycles and errs has shape {errs.shape}")
+    if np.any(np.isinf(errs)):
+        raise ValueError("errs has an infinite value")
+    n = _positive_int("n", n)
+    tol = _scalar("tol_ps", tol_ps)
+    if tol <= 0:
+        raise ValueError(f"tol_ps must be positive, got {tol_ps!r}")
+    min_run = _positive_int("min_run", min_run)
+    with np.errstate(invalid="ignore"):
+        good = (counts == n) & (np.abs(errs) <= tol * 1e-12)
+    bad = np.flatnonzero(~good)
+    first = int(bad[-1]) + 1 if bad.size else 0
+    run = counts.size - first
+    if run < min_run:
+        if bad.size:
+            k = int(bad[-1])
+            why = (f"cycle {k} had {int(counts[k])} periods and err {errs[k] * 1e12:.1f} ps")
+        else:
+            why = "every cycle was locked"
+        raise NoLock(f"no lock: {run} locked cycles at the end, {min_run} needed "
+                     f"(n = {n}, tol {tol:g} ps; {why})")
+    return first
+
+
+def period_error_ps(errs):
+    """Worst |replaced period - mean period| in ps over the locked cycles' errs (seconds)."""
+    errs = _series("errs", errs, 1)
+    return float(np.max(np.abs(errs)) * 1e12)
+
+
+def duty_pct(t, v, thr, t0, t1):
+    """Mean high time over mean period, in percent, over the whole periods in [t0, t1].
+
+    Periods run from one rising crossing of thr to the next; the high time of each is from its
+    rise to its fall. At least two whole periods must lie in the span.
+    """
+    t, v = _waveform(t, v)
+    t0 = _scalar("t0", t0)
+    t1 = _scalar("t1", t1)
+    if not t0 < t1:
+        raise ValueError(f"t0 ({t0:.6e} s) must come before t1 ({t1:.6e} s)")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"span {t0:.6e}..{t1:.6e} s is outside the data "
+                         f"{t[0]:.6e}..{t[-1]:.6e} s")
+    r = edges(t, v, thr, "rise")
+    f = edges(t, v, thr, "fall")
+    r = r[(r >= t0) & (r <= t1)]
+    if r.size < 3:
+        raise ValueError(f"{r.size} rising edges in {t0:.6e}..{t1:.6e} s: "
+                         "need at least two whole periods")
+    # Rises and falls alternate, so each period holds exactly one fall.
+    k = np.searchsorted(f, r[:-1], side="right")
+    if k[-1] >= f.size or np.any(f[k] >= r[1:]):
+        raise ValueError("a period without a falling edge: the waveform is garbled")
+    high = f[k] - r[:-1]
+    period = np.diff(r)
+    return float(100.0 * high.mean() / period.mean())
+
+
+def window_margins(ref_rise, en_ref_rise, win_fall, fb_fall):
+    """Timing margins of each window, and the worst of each.
+
+    A window starts where en_ref rises (the mux switched to the reference). Its reference edge is
+    the first rising edge of ref after that: ref margin = t_ref - t_en_ref. It hands back where
+    win falls, the first fall after en_ref rose; fb would fall first D after the injected edge,
+    the first fall of fb after the reference edge: hand-back margin = t_fb_fall - t_win_fall,
+    negative if the window shut after fb fell. A last window cut off by the end of the data is
+    left out. A window that shuts before its reference edge, stays open across the next one or
+    sees no fb fall before the next window is refused with the reason. Returns a dict:
+    ref_margin, handback_margin (arrays, s), ref_margin_min, handback_margin_min (s), and
+    windows (how many were measured).
+    """
+    ref = _series("ref_rise", ref_rise, 1)
+    en = _series("en_ref_rise", en_ref_rise, 1)
+    win = _series("win_fall", win_fall, 1)
+    fb = _series("fb_fall", fb_fall, 1)
+    for name, a in (("ref_rise", ref), ("en_ref_rise", en), ("win_fall", win), ("fb_fall", fb)):
+        _increasing(name, a)
+    ref_m, hand_m = [], []
+    for k, te in enumerate(en):
+        nxt = en[k + 1] if k + 1 < en.size else np.inf
+        i_ref = np.searchsorted(ref, te, side="right")
+        i_win = np.searchsorted(win, te, side="right")
+        cut = i_ref >= ref.size or i_win >= win.size
+        if not cut:
+            tr, tw = ref[i_ref], win[i_win]
+            i_fb = np.searchsorted(fb, tr, side="right")
+            cut = i_fb >= fb.size
+        if cut:
+            if k + 1 < en.size:
+                raise ValueError(f"window {k} (en_ref rose at {te:.6e} s) has no reference edge, "
+                                 "no hand-back or no fb fall, yet another window follows")
+            break
+        if tw >= nxt:
+            raise ValueError(f"window {k} (en_ref rose at {te:.6e} s) did not shut before the "
+                             "next window opened")
+        if tr >= tw:
+            raise ValueError(f"window {k} shut at {tw:.6e} s before its reference edge "
+                             f"at {tr:.6e} s")
+        if i_ref + 1 < ref.size and ref[i_ref + 1] < tw:
+            raise ValueError(f"window {k} stayed open across the reference edge at "
+                             f"{ref[i_ref + 1]:.6e} s: a dead or stalled ring")
+        if fb[i_fb] >= nxt:
+            raise ValueError(f"window {k}: fb did not fall before the next window opened")
+        ref_m.append(tr - te)
+        hand_m.append(fb[i_fb] - tw)
+    if not ref_m:
+        raise ValueError("no whole window in the data")
+    ref_m = np.array(ref_m)
+    hand_m = np.array(hand_m)
+    return {
+        "ref_margin": ref_m,
+        "handback_margin": hand_m,
+        "ref_margin_min": float(ref_m.min()),
+        "handback_margin_min": float(hand_m.min()),
+        "windows": int(ref_m.size),
+    }
+
+
+def net_charge(t, i, bounds):
+    """Integral of i dt over each span [bounds[k], bounds[k + 1]] (C), i piecewise linear."""
+    t, i = _waveform(t, i)
+    b = _series("bounds", bounds, 2)
+    _increasing("bounds", b)
+    if b[0] < t[0] or b[-1] > t[-1]:
+        raise ValueError(f"bounds {b[0]:.6e}..{b[-1]:.6e} s reach outside the data "
+                         f"{t[0]:.6e}..{t[-1]:.6e} s")
+    q = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    j = np.clip(np.searchsorted(t, b, side="right") - 1, 0, t.size - 2)
+    ib = np.interp(b, t, i)
+    qb = q[j] + 0.5 * (i[j] + ib) * (b - t[j])
+    return np.diff(qb)
+
+
+def net_charge_sign(t, i, bounds, q_tol=1e-15):
+    """Sign of the net charge of each reference cycle: +1 up, -1 down, 0 within q_tol.
+
+    i is the charge pump's output current into the loop filter (positive raises vctrl), bounds
+    are the cycle boundaries; q_tol (C) is the charge counted as none, 1 fC by default, far
+    below one minimum detector pulse.
+    """
+    q_tol = _scalar("q_tol", q_tol)
+    if q_tol < 0:
+        raise ValueError(f"q_tol must not be negative, got {q_tol!r}")
+    q = net_charge(t, i, bounds)
+    return np.where(q > q_tol, 1, np.where(q < -q_tol, -1, 0))

@@ -1,0 +1,287 @@
+* line bench: the free-running ring of the IP, A -> vcdl -> tap -> mux_tap -> T -> inv -> fb -> mux_in,
+* on the real regulator and bias, with the osc level shifter and the loads the IP puts on e1, fb and
+* osc. en_fb high, en_ref low, refd low. vctrl is swept by the bench through 1 kOhm onto a 4 pF
+* loop-filter stand-in, from vdd - 0.25 V down in 0.1 V steps in every band, until vreg falls below
+* the working span.
+* First the level shifter's floor: the lowest vreg at which an ls follows a 500 MHz square wave
+* (0 to vreg, 50 ps edges through 1 kOhm) with full swing and under 0.4 ns of delay on both edges,
+* by bisection; vreg_floor_v = that floor + 50 mV. No measure here can fail: levels are read at
+* fixed times and the ring's period comes from counting rising crossings of T.
+* Prints: ls_floor_v, vreg_floor_v, vreg_top_v, vctrl_lo_v, vctrl_hi_v, per band f at both ends
+* (f_bK_lo_mhz, f_bK_hi_mhz), fmin_mhz (slowest band at the bottom of the span), fmax_mhz (fastest
+* band at the top), overlap_min_pct ((top of the slower band - bottom of the faster) / bottom of the
+* faster x 100, least over adjacent bands; -100 when a band's bottom reads 0), kd_bK_ns_per_v
+* (|dD/dvctrl|, D = half the period, at 500 MHz if the band reaches it over the span, else at the
+* middle of the span). The grid is 0.1 V: the Kd table is a chord over one step. vctrl_500_bK_v: the
+* vctrl at which band K runs at 500 MHz (linear between grid points), for each band that reaches it
+* inside the span.
+* Band K: band1 band0 = K, ports tap4, tap6, tap8, tap12 = 1, 3, 5, 9 stages (ip/vcdl.spice).
+
+.include ip/mux_in.spice
+.include ip/vcdl.spice
+.include ip/mux_tap.spice
+.include ip/inv.spice
+
+.param vc=1.2 bs0=0 bs1=0 enfb=0 vrf=1.0
+
+Vdd vdd 0 {vdd}
+* bias on, as in the IP
+Ven ens 0 {vdd}
+Ren ens en 1k
+Xbias vdd 0 en vbp vbn ibias vcas pre_v bias
+* vctrl from the bench through 1 kOhm onto a 4 pF loop-filter stand-in
+Vc vcs 0 {vc}
+Rc vcs vctrl 1k
+Clpf vctrl 0 4p
+Xreg vdd 0 vctrl vcas ibias vreg reg
+
+* controls: en_fb rises at 0.5 ns (the ring starts from the parked state), en_ref and refd low
+Vfb enfbs 0 pwl(0 0 0.5n 0 0.55n {enfb*vdd})
+Rfb enfbs en_fb 1k
+Rer en_ref 0 1k
+Rrd refd 0 1k
+Vb0 b0s 0 {bs0*vdd}
+Rb0 b0s band0 1k
+Vb1 b1s 0 {bs1*vdd}
+Rb1 b1s band1 1k
+
+* the ring
+Xmuxin  vreg 0 refd fb en_ref en_fb A mux_in
+Xline   vreg 0 vbn A e1 tap4 tap6 tap8 tap12 vcdl
+Xmuxtap vreg 0 tap4 tap6 tap8 tap12 band0 band1 T Tb mux_tap
+Xinv    vreg 0 T fb inv
+Xls_osc vdd vreg 0 T Tb osc ls
+* the IP's other loads on the ring: e1 and fb level shifters, the pd's replica NAND on fb
+Xe1b    vreg 0 e1 e1b invl
+Xls_e1  vdd vreg 0 e1 e1b e1v ls
+Xls_fb  vdd vreg 0 fb T fbv ls
+Xpdrep  vreg 0 fb vreg pdr nand2l
+* osc: divn's first flop and obuf's first inverter; e1v, fbv: divn inputs
+Cosc osc 0 10f
+Ce1v e1v 0 3f
+Cfbv fbv 0 3f
+Cw_A    A    0 1f $ wire estimate: mux_in to vcdl
+Cw_T    T    0 2f $ wire estimate: mux_tap to inv and ls_osc
+Cw_Tb   Tb   0 2f $ wire estimate: mux_tap to ls_osc
+Cw_fb   fb   0 3f $ wire estimate: inv to mux_in, pd and ls_fb
+Cw_e1b  e1b  0 1f $ wire estimate
+
+* floor test: one ls on its own supply vrf
+Vrf vrf 0 {vrf}
+Vfi fis 0 pulse(0 {vrf} 0.5n 50p 50p 0.95n 2n)
+Vfib fibs 0 pulse({vrf} 0 0.5n 50p 50p 0.95n 2n)
+Rfi fis fin 1k
+Rfib fibs finb 1k
+Xlsf vdd vrf 0 fin finb fout ls
+Cfo fout 0 10f
+
+.option method=trap
+.control
+* Scalars live in shell variables (set), arrays in the const plot: every run's plot is destroyed.
+* Every measure is preset to a sentinel in the run's own plot, so a failed one never passes.
+op
+let x = v(vdd)
+set vdd0 = "$&x"
+let x = v(vdd) - 0.25
+set vhi = "$&x"
+destroy all
+
+* ---- level shifter floor by bisection between 0.3 and 1.3 V (ring parked)
+alterparam enfb=0
+set lo = 0.3
+set hi = 1.3
+foreach it 1 2 3 4 5 6 7 8
+  let x = ($lo + $hi)/2
+  set mid = "$&x"
+  alterparam vrf = $mid
+  reset
+  tran 5p 6.5n
+  let vomax = 0
+  let vomin = 2
+  let vh = $vdd0/2
+  meas tran vb1 find v(fout) at=2.5n
+  meas tran va1 find v(fout) at=2.93n
+  meas tran vb2 find v(fout) at=3.5n
+  meas tran va2 find v(fout) at=3.93n
+  meas tran vomax max v(fout) from=4n to=6.5n
+  meas tran vomin min v(fout) from=4n to=6.5n
+  let ok = (vb1 lt vh) and (va1 gt vh) and (vb2 gt vh) and (va2 lt vh) and (vomax gt 0.9*$vdd0) and (vomin lt 0.1*$vdd0)
+  if ok
+    set hi = $mid
+  else
+    set lo = $mid
+  end
+  destroy all
+end
+let x = $hi
+echo "ls_floor_v = $&x"
+let x = $hi + 0.05
+set vfloor = "$&x"
+echo "vreg_floor_v = $vfloor"
+
+* ---- ring sweeps: vctrl = vhi - 0.1 i per band, from the top down to 0.3 V or until vreg is
+* below the span (that point is kept for the interpolation). f from the rising crossings of T (vreg/2)
+* after 3 ns (the period has settled by then; the first to the last over their count), on a run
+* whose length follows the last period found (at most 100 ns: fewer than three crossings, a ring
+* slower than about 35 MHz or stopped, reads f = 0).
+setplot const
+let vcg = 0*vector(14)
+let fg = 0*vector(56)
+let vrg = 0*vector(56)
+let nb = 0*vector(4)
+alterparam enfb=1
+alterparam vrf=1.0
+foreach b 0 1 2 3
+  let x = $b - 2*floor($b/2)
+  alterparam bs0 = $&x
+  let x = floor($b/2)
+  alterparam bs1 = $&x
+  set go = 1
+  set tstop = 40n
+  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+    if $go
+      let x = $vhi - 0.1*$i
+      set vci = "$&x"
+      alterparam vc = $vci
+      reset
+      tran 20p $tstop
+      let vh = v(vreg)[length(v(vreg))-1]/2
+      let n = length(time)
+      let nm = n - 1
+      let nm2 = n - 2
+      let hi = v(t) gt vh
+      let r = hi[1,$&nm] * (1 - hi[0,$&nm2])
+      let tt1 = time[1,$&nm]
+      let rr = r * (tt1 gt 3n)
+      let nr = mean(rr)*nm
+      let tend = time[$&nm]
+      let fi = 0
+      let t0 = tend/2
+      if nr ge 3
+        let t0 = vecmin(tt1*rr + 1*(1 - rr))
+        let tp = (vecmax(tt1*rr) - t0)/(nr - 1)
+        let fi = 1/tp/1e6
+        let x = 3n + 8*tp*1.2
+        if x gt 100n
+          let x = 100n
+        end
+        set tstop = "$&x"
+      end
+      meas tran vrm avg v(vreg) from=$&t0 to=$&tend
+      set fi_s = "$&fi"
+      set vr_s = "$&vrm"
+      destroy all
+      setplot const
+      let k = 14*$b + $i
+      let fg[$&k] = $fi_s
+      let vrg[$&k] = $vr_s
+      let vcg[$i] = $vci
+      let nb[$b] = $i + 1
+      echo "point band $b vctrl $vci vreg $vr_s f_mhz $fi_s"
+      if ($vr_s lt $vfloor) or ($vci lt 0.35)
+        set go = 0
+      end
+    end
+  end
+end
+
+* ---- the working span: vctrl_lo = the highest vctrl at which some band's vreg falls to the floor
+setplot const
+let vclo = 0.3
+foreach b 0 1 2 3
+  let n = nb[$b]
+  foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13
+    if $i lt n
+      let k = 14*$b + $i
+      let km = k - 1
+      let v1 = vrg[$&k]
+      let v0 = vrg[$&km]
+      if (v1 lt $vfloor) and (v0 ge $vfloor)
+        let xv = vcg[$i] + 0.1*($vfloor - v1)/(v0 - v1)
+        if xv gt vclo
+          let vclo = xv
+        end
+      end
+    end
+  end
+end
+let vtop = vrg[0]
+foreach b 1 2 3
+  let k = 14*$b
+  if vrg[$&k] lt vtop
+    let vtop = vrg[$&k]
+  end
+end
+echo "vreg_top_v = $&vtop"
+echo "vctrl_lo_v = $&vclo"
+echo "vctrl_hi_v = $vhi"
+
+* ---- per band: f at both ends (linear in vctrl between grid points), Kd at 500 MHz or mid-span
+let flo = 0*vector(4)
+let fhi = 0*vector(4)
+let kd = 0*vector(4)
+let vmid = (vclo + $vhi)/2
+foreach b 0 1 2 3
+  let n = nb[$b]
+  let k = 14*$b
+  let fhi[$b] = fg[$&k]
+  let kdm = 0
+  let kd5 = 0
+  foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13
+    if $i lt n
+      let k = 14*$b + $i
+      let km = k - 1
+      let im = $i - 1
+      let f1 = fg[$&k]
+      let f0 = fg[$&km]
+      let c1 = vcg[$i]
+      let c0 = vcg[$&im]
+      if (c1 le vclo) and (c0 ge vclo)
+        let flo[$b] = f1 + (f0 - f1)*(vclo - c1)/0.1
+      end
+      let slope = 0
+      if f1 gt 0
+        let slope = abs(500/f1 - 500/f0)/0.1
+      end
+      if (c1 le vmid) and (c0 ge vmid)
+        let kdm = slope
+      end
+      if (f1 le 500) and (f0 ge 500) and (c1 ge vclo - 0.1)
+        let kd5 = slope
+        let v5 = c1 + 0.1*(500 - f1)/(f0 - f1)
+        if v5 ge vclo
+          echo "vctrl_500_b{$b}_v = $&v5"
+        end
+      end
+    end
+  end
+  if kd5 gt 0
+    let kd[$b] = kd5
+  else
+    let kd[$b] = kdm
+  end
+  let x = flo[$b]
+  echo "f_b{$b}_lo_mhz = $&x"
+  let x = fhi[$b]
+  echo "f_b{$b}_hi_mhz = $&x"
+  let x = kd[$b]
+  echo "kd_b{$b}_ns_per_v = $&x"
+end
+let x = flo[3]
+echo "fmin_mhz = $&x"
+let x = fhi[0]
+echo "fmax_mhz = $&x"
+let ovm = 1e3
+foreach b 0 1 2
+  let bp = $b + 1
+  let ov = -100
+  if flo[$b] gt 0
+    let ov = 100*(fhi[$&bp] - flo[$b])/flo[$b]
+  end
+  if ov lt ovm
+    let ovm = ov
+  end
+end
+echo "overlap_min_pct = $&ovm"
+.endc
+.end

@@ -1,0 +1,117 @@
+"""The whole transistor MDLL as an ngspice deck, shared by the loop and window benches.
+
+The deck instantiates redmul_ana (ip/redmul_ana.spice) with every analog block as transistors,
+from the netlist of leaf cells that signoff writes ($SIGNOFF_NETLIST) and the corner's models
+($SIGNOFF_HEADER). The logic is not built yet: the deck holds its codes (band, N, icp) and drives
+preset and cp_en as the sequencer would at the end of calibration. The reference enters through
+50 ohm with 200 ps edges; the output drives the line driver's input (the kit's clkbuf_16 with 1 pF
+and 30 fF of wire on its output, on a supply of its own so that it is not counted as the IP's).
+"""
+
+import os
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Blocks above the leaf cells, included in this order (redmul_ana last).
+UPPER = ["mux_in", "vcdl", "mux_tap", "inv", "divn", "pd", "refbuf", "obuf", "redmul_ana"]
+
+T0 = 2e-9          # the reference's first rising edge
+
+NSEL = {4: 0, 5: 1, 8: 2, 10: 3, 16: 4, 20: 5}
+
+# Saved vectors, written by wrdata; names as measure.read_wrdata returns them.
+SAVE = ["xdut.osc", "xdut.refd", "xdut.en_ref", "win", "xdut.fb", "xdut.vctrl",
+        "xdut.vreg", "xdut.up", "xdut.dn", "xdut.a"]
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise SystemExit(f"{name} is not set: run this bench through signoff")
+    return v
+
+
+def ref_pwl(tref, edge, cycles, vdd, t0, step_at=None, step=0.0):
+    """PWL points of a 50% reference: first rising edge at t0, a phase step from cycle step_at."""
+    pts = [(0.0, 0.0)]
+    for k in range(cycles):
+        d = step if (step_at is not None and k >= step_at) else 0.0
+        tr = t0 + k * tref + d
+        tf = tr + tref / 2
+        pts += [(tr, 0.0), (tr + edge, vdd), (tf, vdd), (tf + edge, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
+
+
+def logic_level(name, node, bit, vdd):
+    # a held logic code: a CMOS output of the logic, modelled as its rail through 200 ohm
+    return f"V{name} {node}_s 0 {vdd if bit else 0}\nR{name} {node}_s {node} 200\n"
+
+
+def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=None,
+         step_at=None, step=0.0, title="MDLL loop"):
+    """Write the deck into run_dir and return its path and the wrdata file's path."""
+    vdd = float(env("SIGNOFF_VDD"))
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    tref = 1.0 / fref
+    t0 = T0
+    tstop = t0 + cycles * tref
+    lines = [f"* {title}: N = {n}, band {band}, icp {icp}, fref {fref / 1e6:g} MHz",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT}/ip/{b}.spice" for b in UPPER]
+    lines.append(".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+                 .replace("$PDK_ROOT", env("PDK_ROOT")))
+    lines.append(f"Vdd vdd 0 {vdd}")
+    lines.append(f"Vddl vddl 0 {vdd}")
+    ns = NSEL[n]
+    codes = {"band0": band & 1, "band1": band >> 1 & 1,
+             "nsel0": ns & 1, "nsel1": ns >> 1 & 1, "nsel2": ns >> 2 & 1}
+    codes.update({f"icp{k}": icp >> k & 1 for k in range(5)})
+    for node, bit in codes.items():
+        lines.append(logic_level(node, node, bit, vdd).rstrip())
+    # enabled since long before the transient (the operating point holds the bias, the regulator's
+    # filtered cascode gate and vreg settled): the run starts where the sequencer's BIAS wait ends.
+    # preset is held until release; the charge pump is enabled at release.
+    lines.append(f"Ven en_s 0 {vdd}\nRen en_s en 200")
+    lines.append(f"Vpre pre_s 0 PWL(0 {vdd} {t_release:.6e} {vdd} {t_release + 0.2e-9:.6e} 0)"
+                 "\nRpre pre_s preset 200")
+    lines.append(f"Vcpen cpen_s 0 PWL(0 0 {t_release:.6e} 0 {t_release + 0.2e-9:.6e} {vdd})"
+                 "\nRcpen cpen_s cp_en 200")
+    lines.append(f"Vref ref_s 0 PWL({ref_pwl(tref, 200e-12, cycles + 1, vdd, t0, step_at, step)})")
+    lines.append("Rref ref_s ref_in 50")
+    lines.append("Cpad ref_in 0 50f")
+    lines.append("Xdut vdd 0 ref_in en preset cp_en band0 band1 nsel0 nsel1 nsel2 "
+                 "icp0 icp1 icp2 icp3 icp4 clk_out ref_clk win slow_q lag_q far_q redmul_ana")
+    # line driver input: the kit's clkbuf_16, 1 pF and 30 fF of wire on its output
+    lines.append("Xdrv clk_out 0 0 vddl vddl drv_out sky130_fd_sc_hd__clkbuf_16")
+    lines.append("Cdrv drv_out 0 1.03p")
+    lines.append("Clogic ref_clk 0 20f")
+    lines.append("Cstat win 0 5f\nCslow slow_q 0 5f\nClag lag_q 0 5f\nCfar far_q 0 5f")
+    if vctrl0 is not None:
+        lines.append(f".ic v(xdut.vctrl)={vctrl0}")
+    lines.append(".option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15")
+    lines.append(f".tran 1p {tstop:.6e} 0 {tstep_max:.3e}")
+    wr = os.path.join(run_dir, "loop.txt")
+    save = " ".join(f"v({s})" for s in SAVE) + " i(vdd)"
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"save {save}", "run", f"wrdata {wr} {save}", f"let tend = time[length(time)-1]",
+              "echo \"sim_end_s = $&tend\"", "quit", ".endc", ".end"]
+    path = os.path.join(run_dir, "loop.sp")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return path, wr, tstop
+
+
+def run(path, log):
+    """Run ngspice on the deck; a failed or cut-short simulation ends the bench with an error."""
+    with open(log, "w") as f:
+        r = subprocess.run(["ngspice", "-b", path], stdout=f, stderr=subprocess.STDOUT,
+                           cwd=os.path.dirname(path))
+    text = open(log).read()
+    if r.returncode != 0:
+        raise SystemExit(f"ngspice exited {r.returncode}; see {log}")
+    for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN"):
+        if bad in text:
+            raise SystemExit(f"ngspice reported '{bad}'; see {log}")
+    return text

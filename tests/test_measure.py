@@ -1,0 +1,491 @@
+"""Tests of model/measure.py: signals with known answers, and inputs that must be refused."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import measure as m
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+NS = 1e-9
+
+
+def trapezoid_clock(period, high, edge, cycles, vdd=1.8, t_first=1 * NS):
+    """PWL samples of a clock: linear edges of `edge` s, high `high` s at mid-rail.
+
+    Rises cross vdd/2 at t_first + k*period, falls at that + high.
+    """
+    t, v = [0.0], [0.0]
+    for k in range(cycles):
+        r = t_first + k * period
+        f = r + high
+        t += [r - edge / 2, r + edge / 2, f - edge / 2, f + edge / 2]
+        v += [0.0, vdd, vdd, 0.0]
+    t.append(t[-1] + period)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+# ---------------------------------------------------------------- read_wrdata
+
+def test_read_wrdata_ngspice_layout():
+    d = m.read_wrdata(CASES / "wrdata_ngspice.txt")
+    # v(OSC) is a single node's voltage: lower-cased and unwrapped; others only lower-cased.
+    assert list(d) == ["time", "osc", "refd", "i(vdd)", "vdd#branch"]
+    np.testing.assert_array_equal(d["time"], [0.0, 1e-10, 2e-10, 3e-10])
+    np.testing.assert_array_equal(d["osc"], [0.0, 0.9, 1.8, 1.8])
+    np.testing.assert_array_equal(d["refd"], [1.8, 1.8, 0.0, 0.0])
+    np.testing.assert_array_equal(d["i(vdd)"], [-1e-3, -2e-3, -3e-3, -4e-3])
+
+
+@pytest.mark.parametrize("case, why", [
+    ("wrdata_empty.txt", "empty"),
+    ("wrdata_names_only.txt", "no data"),
+    ("wrdata_no_names.txt", "wr_vecnames"),
+    ("wrdata_two_scales.txt", "wr_singlescale"),
+    ("wrdata_short_row.txt", "garbled"),
+    ("wrdata_garbled_number.txt", "garbled"),
+    ("wrdata_nan.txt", "not finite"),
+    ("wrdata_time_back.txt", "not strictly increasing"),
+    ("wrdata_time_repeat.txt", "not strictly increasing"),
+    ("wrdata_not_time.txt", "not time"),
+    ("wrdata_name_clash.txt", "both read as 'osc'"),
+    ("wrdata_one_sample.txt", "needs at least 2"),
+    ("no_such_file.txt", "no such wrdata file"),
+])
+def test_read_wrdata_refuses(case, why):
+    with pytest.raises(ValueError, match=why):
+        m.read_wrdata(CASES / case)
+
+
+def test_read_wrdata_refuses_binary(tmp_path):
+    p = tmp_path / "raw.bin"
+    p.write_bytes(b"time v(osc)\n\x00\xff\xfe\x01\n")
+    with pytest.raises(ValueError):
+        m.read_wrdata(p)
+
+
+def test_read_wrdata_from_ngspice(tmp_path):
+    """The real simulator's file: a 2 ns pulse, 100 ps linear edges, 0.5 ns flat top."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH: this test needs it"
+    (tmp_path / "pulse.sp").write_text(
+        "* pulse written by wrdata\n"
+        "V1 in 0 PULSE(0 1.8 1n 100p 100p 0.5n 2n)\n"
+        "R1 in 0 1k\n"
+        ".tran 10p 9n\n"
+        ".control\n"
+        "set wr_singlescale\n"
+        "set wr_vecnames\n"
+        "run\n"
+        "wrdata pulse.txt v(in) i(V1)\n"
+        ".endc\n"
+        ".end\n")
+    run = subprocess.run([ngspice, "-b", "pulse.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    d = m.read_wrdata(tmp_path / "pulse.txt")
+    assert set(d) == {"time", "in", "i(v1)"}
+    # Mid-rail crossings: rises at 1.05 + 2k ns, falls 0.6 ns after each.
+    rise = m.edges(d["time"], d["in"], 0.9, "rise")
+    fall = m.edges(d["time"], d["in"], 0.9, "fall")
+    np.testing.assert_allclose(rise, [1.05 * NS, 3.05 * NS, 5.05 * NS, 7.05 * NS], atol=0.01 * PS)
+    np.testing.assert_allclose(fall, [1.65 * NS, 3.65 * NS, 5.65 * NS, 7.65 * NS], atol=0.01 * PS)
+    assert m.duty_pct(d["time"], d["in"], 0.9, 0.5 * NS, 8.5 * NS) == pytest.approx(30.0, abs=1e-6)
+    # The source's current flows into its + node: -v/R while the pulse is high.
+    top = (d["time"] > 1.2 * NS) & (d["time"] < 1.5 * NS)
+    np.testing.assert_allclose(d["i(v1)"][top], -1.8e-3, rtol=1e-6)
+
+
+# ---------------------------------------------------------------- edges
+
+def test_edges_interpolated_and_not_swapped():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * NS
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    np.testing.assert_allclose(m.edges(t, v, 0.25, "rise"), [0.25 * NS, 2.25 * NS], rtol=1e-12)
+    np.testing.assert_allclose(m.edges(t, v, 0.25, "fall"), [1.75 * NS, 3.75 * NS], rtol=1e-12)
+    # A higher threshold moves rises later and falls earlier.
+    np.testing.assert_allclose(m.edges(t, v, 0.75, "rise"), [0.75 * NS, 2.75 * NS], rtol=1e-12)
+    np.testing.assert_allclose(m.edges(t, v, 0.75, "fall"), [1.25 * NS, 3.25 * NS], rtol=1e-12)
+
+
+def test_edges_sample_on_threshold_counts_once():
+    t = np.arange(7) * NS
+    v = np.array([0.0, 0.9, 0.9, 1.8, 0.9, 0.0, 0.9])
+    np.testing.assert_allclose(m.edges(t, v, 0.9, "rise"), [1 * NS, 6 * NS])
+    # The sample on the threshold is high: the fall leaves from it.
+    np.testing.assert_allclose(m.edges(t, v, 0.9, "fall"), [4 * NS])
+
+
+def test_edges_rise_and_fall_alternate():
+    rng = np.random.default_rng(1)
+    t = np.cumsum(rng.uniform(1, 3, 400)) * PS
+    v = rng.uniform(0, 1.8, 400)
+    r = m.edges(t, v, 0.9, "rise")
+    f = m.edges(t, v, 0.9, "fall")
+    both = np.sort(np.concatenate([r, f]))
+    is_rise = np.isin(both, r)
+    assert r.size > 50 and abs(r.size - f.size) <= 1
+    assert np.all(is_rise[1:] != is_rise[:-1])
+
+
+def test_edges_none_is_empty():
+    t = np.array([0.0, 1.0, 2.0]) * NS
+    assert m.edges(t, np.array([0.0, 0.5, 0.2]), 0.9, "rise").size == 0
+
+
+@pytest.mark.parametrize("t, v, thr, kind, why", [
+    ([0, 1, 2], [0, 1], 0.5, "rise", "samples"),
+    ([0, 2, 1], [0, 1, 0], 0.5, "rise", "not strictly increasing"),
+    ([0, 1, 1], [0, 1, 0], 0.5, "rise", "not strictly increasing"),
+    ([0, 1, 2], [0, np.nan, 0], 0.5, "rise", "non-finite"),
+    ([], [], 0.5, "rise", "needs at least 2"),
+    ([0, 1, 2], [0, 1, 0], 0.5, "up", "kind"),
+    ([0, 1, 2], [0, 1, 0], None, "rise", "thr is missing"),
+    ([0, 1, 2], [0, 1, 0], np.inf, "fall", "not finite"),
+    (None, [0, 1, 0], 0.5, "rise", "t is missing"),
+    ([0, 1, 2], "abc", 0.5, "rise", "not numeric"),
+])
+def test_edges_refuses(t, v, thr, kind, why):
+    with pytest.raises(ValueError, match=why):
+        m.edges(t, v, thr, kind)
+
+
+# ---------------------------------------------------------------- injected_edges, ref_cycles
+
+def synthetic_ring(n_list, deltas, t0=3 * NS, base=2 * NS, lead=3, tail=4):
+    """Output rising edges of a ring whose reference cycles have n_list[k] periods.
+
+    The other periods wobble by +-1 ps around `base` (mean exactly base); the replaced period,
+    the last of each cycle, is base + deltas[k]. `lead` and `tail` periods before the first and
+    after the last injected edge belong to no whole cycle. Returns (osc_rise, injected edges).
+    """
+    periods = [base] * lead
+    for n, d in zip(n_list, deltas):
+        wob = [base + (PS if j % 2 else -PS) for j in range(n - 1)]
+        if (n - 1) % 2:
+            wob[-1] = base  # keep the mean at base for an odd number of others
+        periods += wob + [base + d]
+    periods += [base] * tail
+    rise = t0 + np.concatenate([[0.0], np.cumsum(periods)])
+    starts = lead + np.concatenate([[0], np.cumsum(n_list)])
+    return rise, rise[starts]
+
+
+def test_ref_cycles_known_ring():
+    n_list = [10, 10, 11, 9, 10, 10]
+    deltas = [30 * PS, -15 * PS, 0.0, 7 * PS, -60 * PS, 2 * PS]
+    rise, inj = synthetic_ring(n_list, deltas)
+    c = m.ref_cycles(rise, inj, 10)
+    np.testing.assert_array_equal(c["count"], n_list)
+    np.testing.assert_allclose(c["mean_other"], 2 * NS, rtol=0, atol=1e-6 * PS)
+    np.testing.assert_allclose(c["replaced"], 2 * NS + np.array(deltas), rtol=0, atol=1e-6 * PS)
+    np.testing.assert_allclose(c["err"], deltas, rtol=0, atol=1e-6 * PS)
+    np.testing.assert_array_equal(c["start"], inj[:-1])
+
+
+def test_ref_cycles_period_of_one():
+    rise, inj = synthetic_ring([10, 1, 10], [5 * PS, 0.0, 5 * PS])
+    c = m.ref_cycles(rise, inj, 10)
+    np.testing.assert_array_equal(c["count"], [10, 1, 10])
+    assert np.isnan(c["err"][1]) and np.isnan(c["mean_other"][1])
+    np.testing.assert_allclose(c["err"][[0, 2]], 5 * PS, atol=1e-6 * PS)
+
+
+def test_injected_edges_follow_reference():
+    rise, inj = synthetic_ring([10, 10, 10], [0.0, 0.0, 0.0])
+    ref = inj - 0.7 * NS  # each reference edge reaches the output 0.7 ns later
+    np.testing.assert_array_equal(m.injected_edges(rise, ref), inj)
+
+
+def test_injected_edges_refuses():
+    rise, inj = synthetic_ring([10, 10], [0.0, 0.0], tail=0)
+    with pytest.raises(ValueError, match="no output rising edge after"):
+        m.injected_edges(rise, np.append(inj, inj[-1] + NS) - 0.1 * NS)
+    with pytest.raises(ValueError, match="no output rising edge between"):
+        m.injected_edges(rise, [inj[0] - 0.3 * NS, inj[0] - 0.2 * NS])
+
+
+def test_ref_cycles_refuses():
+    rise, inj = synthetic_ring([10, 10, 10], [0.0, 0.0, 0.0])
+    with pytest.raises(ValueError, match="not one of the output's rising edges"):
+        m.ref_cycles(rise, inj - 0.7 * NS, 10)
+    with pytest.raises(ValueError, match="not one of the output's rising edges"):
+        m.ref_cycles(rise, inj + 1 * PS, 10)
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        m.ref_cycles(rise, inj[::-1], 10)
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        m.ref_cycles(rise[::-1], inj, 10)
+    with pytest.raises(ValueError, match="at least 2"):
+        m.ref_cycles(rise, inj[:1], 10)
+    with pytest.raises(ValueError, match="positive integer"):
+        m.ref_cycles(rise, inj, 0)
+    with pytest.raises(ValueError, match="positive integer"):
+        m.ref_cycles(rise, inj, 2.5)
+    with pytest.raises(ValueError, match="missing"):
+        m.ref_cycles(None, inj, 10)
+
+
+# ---------------------------------------------------------------- lock_cycles
+
+def test_lock_cycles_first_of_the_last_run():
+    counts = np.array([7, 12, 9, 10, 10, 10, 11] + [10] * 12)
+    errs = np.array([400, -300, 90, 15, -19, 5, 0] + [3, -2] * 6) * PS
+    # Cycles 3-5 lock, cycle 6 has 11 periods: lock holds from cycle 7.
+    assert m.lock_cycles(counts, errs, 10) == 7
+
+
+def test_lock_cycles_tolerance_is_inclusive_and_two_sided():
+    counts = np.full(14, 10)
+    errs = np.array([25, -20.5, 20, -20] + [1] * 10) * PS
+    assert m.lock_cycles(counts, errs, 10) == 2
+    assert m.lock_cycles(counts, -errs, 10) == 2
+    assert m.lock_cycles(counts, errs, 10, tol_ps=21) == 1
+    assert m.lock_cycles(counts, errs, 10, tol_ps=30) == 0
+
+
+def test_lock_cycles_nan_err_is_not_lock():
+    counts = np.full(12, 10)
+    errs = np.zeros(12)
+    errs[1] = np.nan
+    assert m.lock_cycles(counts, errs, 10) == 2
+
+
+def test_lock_cycles_no_lock():
+    counts = np.full(20, 10)
+    errs = np.zeros(20)
+    errs[-1] = 25 * PS  # the last cycle breaks it
+    with pytest.raises(m.NoLock, match="no lock"):
+        m.lock_cycles(counts, errs, 10)
+    with pytest.raises(m.NoLock):
+        m.lock_cycles(np.full(9, 10), np.zeros(9), 10)  # fewer than min_run cycles
+    with pytest.raises(m.NoLock):
+        m.lock_cycles(np.full(20, 5), np.zeros(20), 10)  # locked at N/2 is no lock
+    assert m.lock_cycles(np.full(9, 10), np.zeros(9), 10, min_run=9) == 0
+
+
+@pytest.mark.parametrize("counts, errs, kw, why", [
+    ([], [], {}, "at least 1"),
+    ([10, 10], [0.0], {}, "errs has shape"),
+    ([10, 10], None, {}, "errs is missing"),
+    ([10, 10], [0.0, np.inf], {}, "infinite"),
+    ([10, np.nan], [0.0, 0.0], {}, "non-finite"),
+    ([10, 10], ["a", 0.0], {}, "not numeric"),
+    ([10, 10], [0.0, 0.0], {"tol_ps": 0}, "positive"),
+    ([10, 10], [0.0, 0.0], {"min_run": 0}, "positive integer"),
+])
+def test_lock_cycles_refuses(counts, errs, kw, why):
+    with pytest.raises(ValueError, match=why):
+        m.lock_cycles(counts, errs, 10, **kw)
+
+
+# ---------------------------------------------------------------- period_error_ps
+
+@pytest.mark.parametrize("errs, worst", [
+    ([3, -12, 5], 12.0),
+    ([5, -12, 3], 12.0),
+    ([-12, 3, 5], 12.0),
+    ([11, -4], 11.0),
+    ([-4, 11], 11.0),
+    ([-0.5], 0.5),
+])
+def test_period_error_ps_worst(errs, worst):
+    assert m.period_error_ps(np.array(errs) * PS) == pytest.approx(worst, rel=1e-12)
+
+
+def test_period_error_ps_end_to_end():
+    rise, inj = synthetic_ring([13, 8] + [10] * 14, [900 * PS, -400 * PS] + [6 * PS, -9 * PS] * 7)
+    c = m.ref_cycles(rise, inj, 10)
+    k = m.lock_cycles(c["count"], c["err"], 10)
+    assert k == 2
+    assert m.period_error_ps(c["err"][k:]) == pytest.approx(9.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("errs, why", [
+    ([], "at least 1"), (None, "missing"), ([1e-12, np.nan], "non-finite"),
+])
+def test_period_error_ps_refuses(errs, why):
+    with pytest.raises(ValueError, match=why):
+        m.period_error_ps(errs)
+
+
+# ---------------------------------------------------------------- duty_pct
+
+def test_duty_pct_known():
+    t, v = trapezoid_clock(2 * NS, 0.6 * NS, 40 * PS, 12)
+    assert m.duty_pct(t, v, 0.9, 0, t[-1]) == pytest.approx(30.0, abs=1e-9)
+    # The complement: swapped edges would read 30 here.
+    assert m.duty_pct(t, 1.8 - v, 0.9, 1.5 * NS, t[-1]) == pytest.approx(70.0, abs=1e-9)
+
+
+def test_duty_pct_span_counts_whole_periods_only():
+    t, v = trapezoid_clock(2 * NS, 1.1 * NS, 40 * PS, 12)
+    # Rises at 1, 3, 5 ... ns: a span from 2 to 11.9 ns holds the periods from 3 to 11 ns.
+    assert m.duty_pct(t, v, 0.9, 2 * NS, 11.9 * NS) == pytest.approx(55.0, abs=1e-9)
+
+
+def test_duty_pct_mean_high_over_mean_period():
+    # Periods 2 and 3 ns, high 1.2 and 1.2 ns: 2.4 / 5 = 48 %.
+    t = np.array([0, 0.99, 1.01, 2.19, 2.21, 2.99, 3.01, 4.19, 4.21, 5.99, 6.01, 7]) * NS
+    v = np.array([0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    assert m.duty_pct(t, v, 0.9, 0, 7 * NS) == pytest.approx(48.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("t0, t1, why", [
+    (5 * NS, 4 * NS, "must come before"),
+    (0.0, 4.5 * NS, "need at least two whole periods"),
+    (-1 * NS, 10 * NS, "outside the data"),
+    (0.0, 1 * 1e-6, "outside the data"),
+    (None, 10 * NS, "t0 is missing"),
+])
+def test_duty_pct_refuses(t0, t1, why):
+    t, v = trapezoid_clock(2 * NS, 1 * NS, 40 * PS, 6)
+    with pytest.raises(ValueError, match=why):
+        m.duty_pct(t, v, 0.9, t0, t1)
+
+
+def test_duty_pct_refuses_flat():
+    t = np.linspace(0, 10 * NS, 50)
+    with pytest.raises(ValueError, match="0 rising edges"):
+        m.duty_pct(t, np.full(50, 1.8), 0.9, 0, 10 * NS)
+
+
+# ---------------------------------------------------------------- window_margins
+
+def windows(ref_m, hand_m, tail_cut=False):
+    """Edge times of windows with the given margins (s), one every 20 ns.
+
+    fb falls 1.8 ns after each reference edge that entered; win falls hand_m before it. Extra
+    reference edges and fb falls outside the windows must not be picked.
+    """
+    en, ref, win, fb = [], [0.2 * NS], [], []
+    for k, (rm, hm) in enumerate(zip(ref_m, hand_m)):
+        te = (10 + 20 * k) * NS
+        tr = te + rm
+        tf = tr + 1.8 * NS
+        en.append(te)
+        ref.append(tr)
+        fb += [te - 1 * NS, tf]
+        win.append(tf - hm)
+    if tail_cut:
+        te = (10 + 20 * len(ref_m)) * NS
+        en.append(te)
+        ref.append(te + 0.3 * NS)
+    return np.array(ref), np.array(en), np.array(win), np.array(fb)
+
+
+@pytest.mark.parametrize("ref_m, hand_m", [
+    ([400, 200, 300], [500, 250, 180]),
+    ([200, 300, 400], [180, 250, 500]),
+    ([300, 400, 200], [250, 500, 180]),
+])
+def test_window_margins_worst(ref_m, hand_m):
+    w = m.window_margins(*windows(np.array(ref_m) * PS, np.array(hand_m) * PS))
+    np.testing.assert_allclose(w["ref_margin"], np.array(ref_m) * PS, atol=1e-6 * PS)
+    np.testing.assert_allclose(w["handback_margin"], np.array(hand_m) * PS, atol=1e-6 * PS)
+    assert w["ref_margin_min"] == pytest.approx(200 * PS, abs=1e-6 * PS)
+    assert w["handback_margin_min"] == pytest.approx(180 * PS, abs=1e-6 * PS)
+    assert w["windows"] == 3
+
+
+def test_window_margins_late_handback_is_negative():
+    w = m.window_margins(*windows(np.array([300, 300]) * PS, np.array([200, -50]) * PS))
+    assert w["handback_margin_min"] == pytest.approx(-50 * PS, abs=1e-6 * PS)
+
+
+def test_window_margins_last_window_cut_off():
+    w = m.window_margins(*windows(np.array([300, 250]) * PS, np.array([200, 210]) * PS,
+                                  tail_cut=True))
+    assert w["windows"] == 2
+    assert w["ref_margin_min"] == pytest.approx(250 * PS, abs=1e-6 * PS)
+
+
+def test_window_margins_refuses():
+    ref, en, win, fb = windows(np.array([300, 300, 300]) * PS, np.array([200, 200, 200]) * PS)
+    with pytest.raises(ValueError, match="yet another window follows"):
+        m.window_margins(ref, en, np.delete(win, 1)[:1], fb)
+    with pytest.raises(ValueError, match="did not shut before the next window"):
+        m.window_margins(ref, en, np.delete(win, 0), fb)
+    early = win.copy()
+    early[1] = en[1] + 0.1 * NS
+    with pytest.raises(ValueError, match="before its reference edge"):
+        m.window_margins(ref, en, early, fb)
+    late = win.copy()
+    late[0] = en[0] + 15 * NS
+    with pytest.raises(ValueError, match="stayed open across the reference edge"):
+        m.window_margins(np.sort(np.append(ref, en[0] + 12 * NS)), en, late, fb)
+    with pytest.raises(ValueError, match="fb did not fall"):
+        m.window_margins(ref, en, win, np.delete(fb, [1, 2]))
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        m.window_margins(ref, en[::-1], win, fb)
+    with pytest.raises(ValueError, match="at least 1"):
+        m.window_margins(ref, en, [], fb)
+    with pytest.raises(ValueError, match="no whole window"):
+        m.window_margins(ref[:1], en[:1], win[:1], fb[:1])
+
+
+# ---------------------------------------------------------------- net_charge_sign
+
+def cp_current(pulses, t_end):
+    """PWL current of charge-pump pulses (start s, width s, amps), 10 ps edges."""
+    t, i = [0.0], [0.0]
+    for start, width, amps in pulses:
+        t += [start, start + 10 * PS, start + 10 * PS + width, start + 20 * PS + width]
+        i += [0.0, amps, amps, 0.0]
+    t.append(t_end)
+    i.append(0.0)
+    return np.array(t), np.array(i)
+
+
+UA = 1e-6
+FC = 1e-15
+
+
+def test_net_charge_known():
+    # 100 uA for 200 ps plus edges: 21 fC up; 100 uA for 100 ps plus edges: 11 fC down.
+    t, i = cp_current([(5 * NS, 200 * PS, 100 * UA), (8 * NS, 100 * PS, -100 * UA),
+                       (25 * NS, 200 * PS, 100 * UA), (28 * NS, 300 * PS, -100 * UA),
+                       (45 * NS, 200 * PS, 100 * UA), (48 * NS, 200 * PS, -100 * UA)], 60 * NS)
+    bounds = np.array([0, 20, 40, 60]) * NS
+    np.testing.assert_allclose(m.net_charge(t, i, bounds), [10 * FC, -10 * FC, 0.0],
+                               rtol=0, atol=1e-6 * FC)
+    np.testing.assert_array_equal(m.net_charge_sign(t, i, bounds), [1, -1, 0])
+    np.testing.assert_array_equal(m.net_charge_sign(t, -i, bounds), [-1, 1, 0])
+
+
+def test_net_charge_bound_inside_a_pulse():
+    t, i = cp_current([(5 * NS, 200 * PS, 100 * UA)], 20 * NS)
+    # Up to 5.11 ns: half the 10 ps rising edge plus 100 ps of the top, 10.5 fC.
+    q = m.net_charge(t, i, np.array([0, 5.11, 20]) * NS)
+    np.testing.assert_allclose(q, [10.5 * FC, 10.5 * FC], rtol=1e-9)
+    # Half-way up the rising edge: 5 ps at a mean of 25 uA, 0.125 fC.
+    q = m.net_charge(t, i, np.array([5, 5.005]) * NS)
+    np.testing.assert_allclose(q, [0.125 * FC], rtol=1e-9)
+
+
+def test_net_charge_sign_tolerance():
+    t = np.array([0.0, 40 * NS])
+    bounds = np.array([0, 20, 40]) * NS
+    leak = np.full(2, 1e-9)  # 1 nA for 20 ns: 0.02 fC a cycle, none at the default 1 fC
+    np.testing.assert_array_equal(m.net_charge_sign(t, leak, bounds), [0, 0])
+    np.testing.assert_array_equal(m.net_charge_sign(t, -leak, bounds, q_tol=0.0), [-1, -1])
+    offset = np.full(2, 1e-7)  # 100 nA for 20 ns: 2 fC a cycle
+    np.testing.assert_array_equal(m.net_charge_sign(t, offset, bounds), [1, 1])
+    np.testing.assert_array_equal(m.net_charge_sign(t, offset, bounds, q_tol=3 * FC), [0, 0])
+
+
+@pytest.mark.parametrize("bounds, kw, why", [
+    ([0, 70 * NS], {}, "outside the data"),
+    ([-1 * NS, 10 * NS], {}, "outside the data"),
+    ([20 * NS, 10 * NS], {}, "not strictly increasing"),
+    ([10 * NS], {}, "at least 2"),
+    ([0, 10 * NS], {"q_tol": -1e-15}, "must not be negative"),
+])
+def test_net_charge_sign_refuses(bounds, kw, why):
+    t, i = cp_current([(5 * NS, 200 * PS, 100 * UA)], 60 * NS)
+    with pytest.raises(ValueError, match=why):
+        m.net_charge_sign(t, i, bounds, **kw)
