@@ -7,7 +7,7 @@ NET      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VA       := $(wildcard model/*.va)
 OSDI     := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
-.PHONY: all netlist osdi test clean
+.PHONY: all netlist osdi test loop signoff model-loop plots clean
 
 all: netlist osdi
 
@@ -27,6 +27,18 @@ build/osdi/%.osdi: model/%.va
 
 test: all
 	python3 -m pytest -q tests
+
+# The main job: the whole transistor loop at the typical corner (lock, period error, power).
+loop: all
+	signoff sim signoff/redmul.toml loop --corner tt
+
+# The whole sign-off, as CI runs it.
+signoff: all
+	signoff run signoff/redmul.toml
+
+# The behavioural loop model at typical (lock from several starts, harmonic starts included).
+model-loop: osdi
+	python3 model/run_loop.py
 
 clean:
 	rm -rf build

@@ -1,16 +1,20 @@
 * cp: REDMUL charge pump. Current-steering, replica-biased, 5-bit: icp = code x 5 uA (code 1-31).
 *
-* - Sinks: five binary-weighted NMOS legs (one instance each, m = 8 x 2^k fingers) behind five
-*   enable switches; each enable also feeds a replica sink of one eighth.
-* - Source: one PMOS source whose gate vp is set by a replica loop: the replica source (one
-*   eighth) pulls against the replica sink at node vrep, and an amplifier drives vp until
-*   vrep = vctrl, so the source equals the enabled sinks at the vctrl of the moment, at any code.
-* - Steering: the source current goes to vctrl while up is high and to the idle node vx
-*   otherwise; the sink current likewise with dn. vx is held at vctrl by a unity-gain buffer.
-*   Both pairs are driven by complementary lines crossing near vdd/2 where both devices of a pair
-*   conduct, so a pulse's charge is set by the crossing instants, which UP and DN share.
-* Devices: nfet_01v8 / pfet_01v8 for logic and current setting (L 1 um), lvt switches and sources
-* (PMOS lvt shortest bin L 0.35 um), native nfet_03v3_nvt amplifier inputs.
+* - Sinks: five binary-weighted NMOS legs, one instance each (m = 8 x 2^k fingers of W 0.5 L 1),
+*   behind five enable switches; each enable also feeds a replica sink of one eighth, so the
+*   replica follows the code with no logic of its own.
+* - Source: one PMOS source for all codes at vp. A replica source (one eighth) pulls against the
+*   replica sink at vrep; the replica amplifier drives vp until vrep = vctrl, so the source equals
+*   the enabled sinks at the vctrl of the moment, at any code.
+* - Steering: one switch pair per polarity, shared by all bits: the source current goes to vctrl
+*   while up is high and to the idle node vx otherwise; the sink current likewise with dn. vx is
+*   held at vctrl by a unity-gain buffer (two stages).
+* Devices: nfet_01v8 / pfet_01v8; L 1 um for every current source and mirror (bias contract),
+* L 0.5 um for the amplifier input pairs, L 0.15 um for switches and logic.
+* 77 transistor instances: each bit's multiple is m= on one instance (ngspice and the kit scale
+* the current by m; `mult` alone is ignored, doc/notes/native-mult-ignored.md).
+* Power at tt: code x 5 uA (main) x 9/8 (replica) + 10 uA (local bias) + 30 uA (buff) + 15 uA
+* (repl): 0.18 mW at code 10, 0.38 mW at code 31 (tb/cp.sp).
 * Ports (doc/blocks.md): vdd vss up dn icp0 icp1 icp2 icp3 icp4 vbp vbn vctrl.
 
 .subckt cp vdd vss up dn icp0 icp1 icp2 icp3 icp4 vbp vbn vctrl
@@ -18,8 +22,8 @@
 *---------------------------------------------------------------------------------------------
 * local sink bias: 10 uA from the vbp mirror (W 4 L 1, the bias block's PMOS unit) into an NMOS
 * diode of 16 fingers W 0.5 L 1, the finger every current-setting NMOS below is made of
-* (0.625 uA a finger). The sinks never move this line (their sources and gates are static);
-* a 0.8 pF MIM holds it against the drains' Cgd kicks.
+* (0.625 uA a finger). Kept apart from the shared vbn line: only the sinks' drain kicks (Cgd)
+* reach it, and a 0.8 pF MIM holds it against them.
 xbp   vnl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1  $ 10 uA, bias contract unit
 xbn   vnl vnl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad='0.5*0.29' as='0.5*0.29' pd='2*(0.5+0.29)' ps='2*(0.5+0.29)' nf=1 mult=16 m=16  $ diode, 16 fingers
 xcn   vnl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1 m=1  $ 0.8 pF
@@ -55,10 +59,9 @@ Cw_sn sn vss 15f $ wire estimate: main sink drains to the switch pair
 Cw_snr snr vss 2f $ wire estimate
 
 *---------------------------------------------------------------------------------------------
-* sources: one PMOS lvt source for all codes (W 4 L 1, 32 fingers) and its replica (4 fingers,
-* one eighth), both at vp from the replica amplifier. lvt keeps vp high (|Vgs| ~0.5 V), inside
-* the amplifier's output range at every vctrl; 16 uA/finger at most (code 31) keeps the source's
-* Vdsat near 0.15 V so it stays saturated with its drain sp at vdd - 0.2 V.
+* sources: one PMOS source for all codes (W 4 L 1, 32 fingers: 4.8 uA a finger at code 31, the
+* bias contract's density, Vdsat ~0.2 V) and its replica (4 fingers, one eighth), both at vp from
+* the replica amplifier. Their Cgs (~0.8 pF) holds vp against the drains' kicks.
 xps   sp vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=32 m=32  $ main source, code x 5 uA
 xpr   spr vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=4 m=4  $ replica source
 Cw_sp sp vss 10f $ wire estimate
@@ -67,34 +70,34 @@ Cw_vp vp vss 5f $ wire estimate
 
 *---------------------------------------------------------------------------------------------
 * steering: the source current goes to vctrl while UP is on (upc low) and to vx otherwise (upt
-* low); the sink current likewise (dnt high to vctrl, dnc high from vx). Switches W 0.42 L 0.15
-* x 32 (the unit switch of one leg, 32 of them in parallel); the replica's switches are 4 of
-* them, one eighth, held on.
-xpo   vctrl upc sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=32 m=32  $ UP to vctrl
-xpi   vx upt sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=32 m=32  $ UP idle to vx
-xno   vctrl dnt sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=32 m=32  $ DN from vctrl
-xni   vx dnc sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=32 m=32  $ DN idle from vx
-xpw   vrep vss spr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=4 m=4  $ replica, on
-xnw   vrep vdd snr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=4 m=4  $ replica, on
-xpod  vctrl upt vctrl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=16 m=16  $ dummy, complement of xpo
-xpid  vx upc vx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=16 m=16  $ dummy, complement of xpi
-xnod  vctrl dnc vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=16 m=16  $ dummy, complement of xno
-xnid  vx dnt vx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=16 m=16  $ dummy, complement of xni
+* low); the sink current likewise (dnt high to vctrl, dnc high from vx). One pair per polarity
+* for all bits, W 0.42 L 0.15 fingers. The channel charge a switch moves at each edge grows with
+* its width and does not scale with the code (NMOS x 32 gave -72 ps of static offset at vctrl =
+* 0.4 V, x 8 -17 ps; tt, code 10), so the NMOS pair is 8 fingers. The PMOS pair is 24: at 155 uA
+* and vctrl = vdd - 0.25 V a narrower one pushes the source's drain sp out of saturation (8
+* fingers: 11% UP/DN mismatch there). The replica's switches are one eighth, held on, so the
+* replica sees the main pair's drop.
+xpo   vctrl upc sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=24 m=24  $ UP to vctrl
+xpi   vx upt sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=24 m=24  $ UP idle to vx
+xno   vctrl dnt sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=8 m=8  $ DN from vctrl
+xni   vx dnc sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=8 m=8  $ DN idle from vx
+xpw   vrep vss spr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=3 m=3  $ replica, on
+xnw   vrep vdd snr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=1 m=1  $ replica, on
 Cw_vrep vrep vss 3f $ wire estimate
 *---------------------------------------------------------------------------------------------
 * up/dn drivers. Each pin sees one 4/12 inverter (16 um of gate, ~30 fF). A splitter then makes
 * true and complement, crossing only two stages after its input x:
 *   x (~60 fF: driven by a 4/12) -> inv a (2/6) -> xb -> inv d -> T    (two inversions)
 *   x -> pass gate (4/8, always on) -> xd -> inv c -> C                 (one inversion)
-* inv c and inv d drive 31 unit switch gates plus wire (about 35 fF a line).
+* inv c and inv d drive one steering switch (PMOS 24, NMOS 8 unit fingers) plus wire.
 * A pump pulse starts when the idle switch opens and ends when the output switch opens. At
 * mid-rail vctrl the PMOS steering switches conduct only with the gate within ~0.15 V of ground
 * (|Vt| ~1 V, source near vctrl + 0.2 V), the NMOS ones only within ~0.3 V of vdd. Lines crossing
 * at mid-swing would leave both switches of a pair off for most of an edge, and the source's
 * charge would pile on its drain node and go the wrong way. So the up lines' final inverters
-* are skewed to fall fast and rise slowly (4/4: the lines cross low, make before break) and the
-* dn lines' the other way (12/1.5: they cross high), set for equal charge from simultaneous
-* 100 ps UP and DN pulses at tt and vctrl = vdd/2. The thresholds move with vctrl (an NMOS
+* are skewed to fall fast and rise slowly (4/4, upc's 3/4: the lines cross low, make before
+* break) and the dn lines' the other way (12/1.5: they cross high), set for near-equal charge from
+* simultaneous 100 ps UP and DN pulses at tt (-10 ps at vdd/2, code 10). The thresholds move with vctrl (an NMOS
 * switch opens at ~1 V when vctrl is 0.4 V), so away from mid-rail UP and DN pulses differ:
 * tb/cp.sp prints the charges at three vctrl per corner.
 * The up splitter is fed through a buffer and the dn splitter through an inverter, so that both
@@ -112,14 +115,14 @@ xudp upt upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' 
 xudn upt upb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1
 xugp upd vss upx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad='8*0.29' as='8*0.29' pd='2*(8+0.29)' ps='2*(8+0.29)' nf=1 mult=1 m=1
 xugn upd vdd upx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1
-xucp upc upd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1
+xucp upc upd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad='3*0.29' as='3*0.29' pd='2*(3+0.29)' ps='2*(3+0.29)' nf=1 mult=1 m=1
 xucn upc upd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1
 Cw_upi0 upi0 vss 1f $ wire estimate
 Cw_upx upx vss 2f $ wire estimate
 Cw_upb upb vss 1f $ wire estimate
 Cw_upd upd vss 1f $ wire estimate
-Cw_upt upt vss 10f $ wire estimate: switch line along 31 legs
-Cw_upc upc vss 10f $ wire estimate: switch line along 31 legs
+Cw_upt upt vss 10f $ wire estimate: switch line
+Cw_upc upc vss 10f $ wire estimate: switch line
 * dn: x = not dn (inverter 4/12); T = dnc (low) takes the sinks off vx, C = dnt (high) steers them
 *     onto vctrl. DN starts at dnc falling (T path), ends at dnt falling (C path).
 xdip dnx dn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad='12*0.29' as='12*0.29' pd='2*(12+0.29)' ps='2*(12+0.29)' nf=1 mult=1 m=1
@@ -135,8 +138,8 @@ xdcn dnt dnd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad='1.5*0.29' as='1.5*
 Cw_dnx dnx vss 2f $ wire estimate
 Cw_dnb dnb vss 1f $ wire estimate
 Cw_dnd dnd vss 1f $ wire estimate
-Cw_dnt dnt vss 8f $ wire estimate: switch line along 31 legs
-Cw_dnc dnc vss 8f $ wire estimate: switch line along 31 legs
+Cw_dnt dnt vss 8f $ wire estimate: switch line
+Cw_dnc dnc vss 8f $ wire estimate: switch line
 
 *---------------------------------------------------------------------------------------------
 * repl: replica amplifier, (+) vrep, (-) vctrl, output vp. vrep high means the sources give
@@ -214,6 +217,6 @@ Cw_bnc bnc vss 2f $ wire estimate
 Cw_bpa bpa vss 1f $ wire estimate
 Cw_bo bo vss 2f $ wire estimate
 Cw_bz bz vss 1f $ wire estimate
-Cw_vx vx vss 15f $ wire estimate: idle line along 31 legs
+Cw_vx vx vss 15f $ wire estimate: idle line
 Cw_vctrl_i vctrl vss 10f $ wire estimate: output strap
 .ends cp

@@ -17,8 +17,8 @@ Xrefbuf vdd vss ref_in ref_clk refd refbuf
 
 * the ring: A -> line -> tap -> T -> inv -> fb -> mux -> A (one inversion)
 Xmuxin  vreg vss refd fb en_ref en_fb A mux_in
-Xline   vreg vss vbn A e1 tap4 tap6 tap8 tap12 vcdl
-Xmuxtap vreg vss tap4 tap6 tap8 tap12 band0 band1 T Tb mux_tap
+Xline   vreg vss vbn A e1 tap1 tap3 tap5 tap9 vcdl
+Xmuxtap vreg vss tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap
 Xinv    vreg vss T fb inv
 
 * into the vdd domain: each level shifter is fed true and complement

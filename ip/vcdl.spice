@@ -1,30 +1,30 @@
 * vcdl: current-starved stages (stg) on vreg, starved lightly from vbn
-* (doc/blocks.md: vreg vss vbn A e1 tap4 tap6 tap8 tap12). The tap names are the band names of
-* doc/blocks.md; the stage counts behind them are now 1, 3, 5 and 9:
-*   tap4  = s1b, a twin of the first stage driven by A (1 stage)    band 00
-*   tap6  = after 3 stages                                          band 01
-*   tap8  = after 5 stages                                          band 10
-*   tap12 = after 9 stages                                          band 11
+* (doc/blocks.md: vreg vss vbn A e1 tap1 tap3 tap5 tap9). Each tap is named by the count of stages
+* behind it (the plan's first guess of 4, 6, 8, 12 stages gave way to these on the line bench):
+*   tap1  = s1b, a twin of the first stage driven by A (1 stage)    band 00
+*   tap3  = after 3 stages                                          band 01
+*   tap5  = after 5 stages                                          band 10
+*   tap9  = after 9 stages                                         band 11
 * mux_tap is one inverting level (tristate inverters) and inv one more, so each tap sits behind an odd
 * count of stages (the ring needs an odd count of inversions). Overhead gates set the fastest band:
 * with one stage it reaches about 800 MHz at the top of vreg (tt), so 500 MHz sits inside it; the
 * slower taps cover the bottom of the range at the fast corners.
-* e1 is the first stage's output (inverted A). The twin s1b keeps tap4 a separate net from e1 and
+* e1 is the first stage's output (inverted A). The twin s1b keeps tap1 a separate net from e1 and
 * carries the same input load as any stage, so A sees two stage inputs.
 * Every stage output inside the line carries the next stage and one tinvl input (the tap's mux input,
 * or a dmyl), so rise and fall see the same load along the line.
-.subckt vcdl vreg vss vbn A e1 tap4 tap6 tap8 tap12
+.subckt vcdl vreg vss vbn A e1 tap1 tap3 tap5 tap9
 Xs1  vreg vss vbn A     e1    stg
-Xs1b vreg vss vbn A     tap4  stg
+Xs1b vreg vss vbn A     tap1  stg
 Xs2  vreg vss vbn e1    s2    stg
-Xs3  vreg vss vbn s2    tap6  stg
-Xs4  vreg vss vbn tap6  s4    stg
-Xs5  vreg vss vbn s4    tap8  stg
-Xs6  vreg vss vbn tap8  s6    stg
+Xs3  vreg vss vbn s2    tap3  stg
+Xs4  vreg vss vbn tap3  s4    stg
+Xs5  vreg vss vbn s4    tap5  stg
+Xs6  vreg vss vbn tap5  s6    stg
 Xs7  vreg vss vbn s6    s7    stg
 Xs8  vreg vss vbn s7    s8    stg
-Xs9  vreg vss vbn s8    tap12 stg
-* dummy loads: a tap's mux input where a stage feeds no tap (tap4 and tap12 end their chains and
+Xs9  vreg vss vbn s8    tap9 stg
+* dummy loads: a tap's mux input where a stage feeds no tap (tap1 and tap9 end their chains and
 * carry the mux input alone)
 Xd2  vreg vss s2    dmyl
 Xd4  vreg vss s4    dmyl
@@ -33,14 +33,14 @@ Xd7  vreg vss s7    dmyl
 Xd8  vreg vss s8    dmyl
 * wire estimates: 2 fF on every stage output (the next stage and a mux input or dummy beside it)
 Cw_e1    e1    vss 2f $ wire estimate
-Cw_tap4  tap4  vss 2f $ wire estimate
+Cw_tap1  tap1  vss 2f $ wire estimate
 Cw_s2    s2    vss 2f $ wire estimate
-Cw_tap6  tap6  vss 2f $ wire estimate
+Cw_tap3  tap3  vss 2f $ wire estimate
 Cw_s4    s4    vss 2f $ wire estimate
-Cw_tap8  tap8  vss 2f $ wire estimate
+Cw_tap5  tap5  vss 2f $ wire estimate
 Cw_s6    s6    vss 2f $ wire estimate
 Cw_s7    s7    vss 2f $ wire estimate
 Cw_s8    s8    vss 2f $ wire estimate
-Cw_tap12 tap12 vss 2f $ wire estimate
+Cw_tap9 tap9 vss 2f $ wire estimate
 Cw_vbn   vbn   vss 5f $ wire estimate: vbn strap along the ten starve gates
 .ends vcdl

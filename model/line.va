@@ -87,7 +87,7 @@ module redmul_line(vctrl, band0, band1, refd, en_ref, en_fb, a, e1, t, fb, vss);
         d_2 = d0_2 + k_2 / `softplus(vc - v0_2);
         d_3 = d0_3 + k_3 / `softplus(vc - v0_3);
 
-        // band code band1 band0: 00 tap4, 01 tap6, 10 tap8, 11 tap12
+        // band code band1 band0: 00 tap1, 01 tap3, 10 tap5, 11 tap9
         wb0 = `sig(V(band0, vss) / vdd);
         wb1 = `sig(V(band1, vss) / vdd);
         d = (1 - wb1) * ((1 - wb0) * d_0 + wb0 * d_1)

@@ -3,7 +3,7 @@
 * The ring (mux_in, vcdl, mux_tap, inv) is one continuous-time block, line.va; the
 * divider and the pd are XSPICE logic on vdd, joined to it by bridges.
 * model/run_loop.py runs it, setting each start by ngspice variables (-D start_vctrl,
-* start_launch, start_ncyc, start_mis, start_leak, rawfile). Needs build/osdi/line.osdi
+* start_launch, start_ncyc, start_mis, start_leak, wrfile). Needs build/osdi/line.osdi
 * and cpf.osdi (make osdi); paths are relative to this file.
 .include params_tt.inc
 .include divn.cir
@@ -61,9 +61,9 @@ a_cpi [up dn] [up_an dn_an] to_ana
 Ncp   up_an dn_an pre_a pre_v vctrl 0 cpf
 
 * probes for the run's figures (equal bridges: their delays cancel); A is the line's own
-a_prb [refd fb win up dn en_ref en_fbr slow_q lag_q far_q]
-+ [refd_p fb_p win_p up_p dn_p en_ref_p en_fb_p slow_p lag_p far_p] to_ana
-.save v(refd_p) v(a_an) v(fb_p) v(win_p) v(up_p) v(dn_p) v(en_ref_p) v(en_fb_p)
+a_prb [refd fb win up dn en_ref slow_q lag_q far_q]
++ [refd_p fb_p win_p up_p dn_p en_ref_p slow_p lag_p far_p] to_ana
+.save v(refd_p) v(a_an) v(fb_p) v(win_p) v(up_p) v(dn_p) v(en_ref_p)
 + v(slow_p) v(lag_p) v(far_p) v(vctrl)
 
 .model line redmul_line d0_0={line_d0_0} k_0={line_k_0} v0_0={line_v0_0}
@@ -88,6 +88,11 @@ a_prb [refd fb win up dn en_ref en_fbr slow_q lag_q far_q]
 pre_osdi ../build/osdi/line.osdi
 pre_osdi ../build/osdi/cpf.osdi
 set num_threads=1
+* the saved vectors as text for model/measure.py read_wrdata: one time column, named
+* columns, 12 digits (the default 9 leave 10 fs of time at 1.6 us, near the smallest steps)
+set wr_singlescale
+set wr_vecnames
+set numdgt=17
 if $?start_vctrl
   alterparam vctrl0 = $start_vctrl
 end
@@ -105,10 +110,10 @@ if $?start_leak
 end
 reset
 run
-if $?rawfile
-  write $rawfile
+if $?wrfile
 else
-  write loop.raw
+  set wrfile = loop.txt
 end
+wrdata $wrfile v(refd_p) v(a_an) v(fb_p) v(win_p) v(up_p) v(dn_p) v(en_ref_p) v(slow_p) v(lag_p) v(far_p) v(vctrl)
 .endc
 .end

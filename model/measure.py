@@ -24,12 +24,16 @@ __all__ = [
     "NoLock",
     "read_wrdata",
     "edges",
+    "sample",
+    "high_time",
     "injected_edges",
     "ref_cycles",
+    "ref_periods",
     "lock_cycles",
     "period_error_ps",
     "duty_pct",
     "window_margins",
+    "compared_edges",
     "net_charge",
     "net_charge_sign",
 ]
@@ -193,6 +197,47 @@ def edges(t, v, thr, kind):
     return t[i] + (thr - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
+def sample(t, v, times):
+    """v at each of times, linearly interpolated; every time must lie inside the data."""
+    t, v = _waveform(t, v)
+    x = _series("times", times, 1)
+    if x.min() < t[0] or x.max() > t[-1]:
+        raise ValueError(f"times {x.min():.6e}..{x.max():.6e} s reach outside the data "
+                         f"{t[0]:.6e}..{t[-1]:.6e} s")
+    return np.interp(x, t, v)
+
+
+def high_time(t, v, thr, bounds):
+    """Time v spends at or above thr in each span [bounds[k], bounds[k + 1]] (s).
+
+    The high spans run from each rising crossing of thr to the next falling one (see edges);
+    v high at the first or last sample is high from the start or to the end of the data.
+    """
+    t, v = _waveform(t, v)
+    thr = _scalar("thr", thr)
+    b = _series("bounds", bounds, 2)
+    _increasing("bounds", b)
+    if b[0] < t[0] or b[-1] > t[-1]:
+        raise ValueError(f"bounds {b[0]:.6e}..{b[-1]:.6e} s reach outside the data "
+                         f"{t[0]:.6e}..{t[-1]:.6e} s")
+    start = edges(t, v, thr, "rise")
+    stop = edges(t, v, thr, "fall")
+    if v[0] >= thr:
+        start = np.concatenate(([t[0]], start))
+    if v[-1] >= thr:
+        stop = np.concatenate((stop, [t[-1]]))
+    if start.size == 0:
+        return np.zeros(b.size - 1)
+    width = stop - start
+    done = np.concatenate(([0.0], np.cumsum(width)))
+    # high time from the start of the data to each bound: the spans begun before it, the last
+    # of them cut at the bound
+    i = np.searchsorted(start, b, side="right") - 1
+    k = np.clip(i, 0, None)
+    upto = np.where(i >= 0, done[k] + np.minimum(b - start[k], width[k]), 0.0)
+    return np.diff(upto)
+
+
 def injected_edges(osc_rise, ref_entered):
     """The first output rising edge after each reference edge that entered the ring."""
     osc_rise = _series("osc_rise", osc_rise, 1)
@@ -255,6 +300,29 @@ def ref_cycles(osc_rise, inj_times, n):
         "mean_other": mean_other,
         "err": replaced - mean_other,
     }
+
+
+def ref_periods(ref_rise, entered):
+    """Reference periods between consecutive reference edges that entered the ring.
+
+    entered are the reference edges passed to injected_edges, each one of ref_rise; the k-th
+    value belongs to reference cycle k of ref_cycles. It is 1 where every reference edge enters;
+    2 where the ring let one pass, as a loop at the 2x harmonic does, whose cycles hold N output
+    periods over two reference periods.
+    """
+    ref = _series("ref_rise", ref_rise, 2)
+    ent = _series("entered", entered, 2)
+    _increasing("ref_rise", ref)
+    _increasing("entered", ent)
+    j = np.clip(np.searchsorted(ref, ent), 0, ref.size - 1)
+    lo = np.clip(j - 1, 0, ref.size - 1)
+    j = np.where(np.abs(ref[lo] - ent) < np.abs(ref[j] - ent), lo, j)
+    off = np.abs(ref[j] - ent)
+    if np.any(off > 1e-15):
+        k = int(np.flatnonzero(off > 1e-15)[0])
+        raise ValueError(f"entered edge {k} at {ent[k]:.6e} s is not one of the reference's "
+                         "rising edges")
+    return np.diff(j)
 
 
 def lock_cycles(counts, errs, n, tol_ps=20.0, min_run=10):
@@ -342,8 +410,8 @@ def window_margins(ref_rise, en_ref_rise, win_fall, fb_fall):
     negative if the window shut after fb fell. A last window cut off by the end of the data is
     left out. A window that shuts before its reference edge, stays open across the next one or
     sees no fb fall before the next window is refused with the reason. Returns a dict:
-    ref_margin, handback_margin (arrays, s), ref_margin_min, handback_margin_min (s), and
-    windows (how many were measured).
+    ref_margin, handback_margin (arrays, s), ref_margin_min, handback_margin_min (s),
+    ref_edge (each window's reference edge, s) and windows (how many were measured).
     """
     ref = _series("ref_rise", ref_rise, 1)
     en = _series("en_ref_rise", en_ref_rise, 1)
@@ -351,7 +419,7 @@ def window_margins(ref_rise, en_ref_rise, win_fall, fb_fall):
     fb = _series("fb_fall", fb_fall, 1)
     for name, a in (("ref_rise", ref), ("en_ref_rise", en), ("win_fall", win), ("fb_fall", fb)):
         _increasing(name, a)
-    ref_m, hand_m = [], []
+    ref_m, hand_m, ref_t = [], [], []
     for k, te in enumerate(en):
         nxt = en[k + 1] if k + 1 < en.size else np.inf
         i_ref = np.searchsorted(ref, te, side="right")
@@ -379,6 +447,7 @@ def window_margins(ref_rise, en_ref_rise, win_fall, fb_fall):
             raise ValueError(f"window {k}: fb did not fall before the next window opened")
         ref_m.append(tr - te)
         hand_m.append(fb[i_fb] - tw)
+        ref_t.append(tr)
     if not ref_m:
         raise ValueError("no whole window in the data")
     ref_m = np.array(ref_m)
@@ -388,8 +457,58 @@ def window_margins(ref_rise, en_ref_rise, win_fall, fb_fall):
         "handback_margin": hand_m,
         "ref_margin_min": float(ref_m.min()),
         "handback_margin_min": float(hand_m.min()),
+        "ref_edge": np.array(ref_t),
         "windows": int(ref_m.size),
     }
+
+
+def compared_edges(win_rise, win_fall, ref_rise, fb_rise):
+    """The detector's view of each window: its compared edge minus its reference edge.
+
+    A window opens where win rises and shuts at the first fall of win after that, before the
+    next window opens. The pd's flops take D = win, so its reference edge is the first rising
+    edge of ref after the window opens and its compared edge the first rising edge of fb after
+    it opens; both must come before it shuts. err = compared - reference, positive when the
+    ring's edge came after the reference edge (a slow ring). A last window cut off by the end of
+    the data is left out. Returns a dict of arrays (s), one value a window: open, shut, ref,
+    compared and err; and windows (how many were measured).
+    """
+    wr = _series("win_rise", win_rise, 1)
+    wf = _series("win_fall", win_fall, 1)
+    ref = _series("ref_rise", ref_rise, 1)
+    fb = _series("fb_rise", fb_rise, 1)
+    for name, a in (("win_rise", wr), ("win_fall", wf), ("ref_rise", ref), ("fb_rise", fb)):
+        _increasing(name, a)
+    t_open, t_shut, t_ref, t_fb = [], [], [], []
+    for k, to in enumerate(wr):
+        i_w = np.searchsorted(wf, to, side="right")
+        if i_w >= wf.size:
+            if k + 1 < wr.size:
+                raise ValueError(f"window {k} (win rose at {to:.6e} s) never shut, yet another "
+                                 "window follows")
+            break
+        ts = wf[i_w]
+        if k + 1 < wr.size and ts >= wr[k + 1]:
+            raise ValueError(f"window {k} (win rose at {to:.6e} s) did not shut before the next "
+                             "window opened")
+        i_r = np.searchsorted(ref, to, side="right")
+        i_f = np.searchsorted(fb, to, side="right")
+        if i_r >= ref.size or ref[i_r] >= ts:
+            raise ValueError(f"window {k} (win rose at {to:.6e} s) shut at {ts:.6e} s before a "
+                             "reference edge")
+        if i_f >= fb.size or fb[i_f] >= ts:
+            raise ValueError(f"window {k} (win rose at {to:.6e} s) shut at {ts:.6e} s before "
+                             "fb rose")
+        t_open.append(to)
+        t_shut.append(ts)
+        t_ref.append(ref[i_r])
+        t_fb.append(fb[i_f])
+    if not t_ref:
+        raise ValueError("no whole window in the data")
+    t_ref = np.array(t_ref)
+    t_fb = np.array(t_fb)
+    return {"open": np.array(t_open), "shut": np.array(t_shut), "ref": t_ref, "compared": t_fb,
+            "err": t_fb - t_ref, "windows": int(t_ref.size)}
 
 
 def net_charge(t, i, bounds):

@@ -15,7 +15,7 @@
 * middle of the span). The grid is 0.1 V: the Kd table is a chord over one step. vctrl_500_bK_v: the
 * vctrl at which band K runs at 500 MHz (linear between grid points), for each band that reaches it
 * inside the span.
-* Band K: band1 band0 = K, ports tap4, tap6, tap8, tap12 = 1, 3, 5, 9 stages (ip/vcdl.spice).
+* Band K: band1 band0 = K, ports tap1, tap3, tap5, tap9 = 1, 3, 5, 9 stages (ip/vcdl.spice).
 
 .include ip/mux_in.spice
 .include ip/vcdl.spice
@@ -47,8 +47,8 @@ Rb1 b1s band1 1k
 
 * the ring
 Xmuxin  vreg 0 refd fb en_ref en_fb A mux_in
-Xline   vreg 0 vbn A e1 tap4 tap6 tap8 tap12 vcdl
-Xmuxtap vreg 0 tap4 tap6 tap8 tap12 band0 band1 T Tb mux_tap
+Xline   vreg 0 vbn A e1 tap1 tap3 tap5 tap9 vcdl
+Xmuxtap vreg 0 tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap
 Xinv    vreg 0 T fb inv
 Xls_osc vdd vreg 0 T Tb osc ls
 * the IP's other loads on the ring: e1 and fb level shifters, the pd's replica NAND on fb

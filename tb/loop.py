@@ -30,18 +30,21 @@ import numpy as np  # noqa: E402
 import mdll_deck  # noqa: E402
 import measure  # noqa: E402
 
-# Codes held for the logic, per corner: the band whose working span holds 500 MHz nearest its
-# middle, and the icp code that gives a loop gain g near 0.3 there (from the line bench's Kd).
+# Codes held for the logic, per corner, from the line bench at that corner: the band in which
+# 500 MHz lies nearest the preset voltage, and the icp code that gives a loop gain
+# g = 2 N Kd Icp / C near 0.3 there (C = 6 pF, Kd of that band at 500 MHz):
+#   tt: band 0, vctrl 1.02 V, Kd 2.10 ns/V -> 43 uA;  ss: band 0, 1.15 V, 1.45 ns/V -> 62 uA;
+#   ff: band 1, 1.14 V, 1.83 ns/V -> 49 uA.
 CODES = {
-    "tt": {"band": 0, "icp": 8},
-    "ss": {"band": 0, "icp": 8},
-    "ff": {"band": 0, "icp": 8},
+    "tt": {"band": 0, "icp": 9},
+    "ss": {"band": 0, "icp": 12},
+    "ff": {"band": 1, "icp": 10},
 }
 N = 10
 FREF = 50e6
-RELEASE_CYCLES = 4      # reference cycles of preset before the loop closes
-LOCK_WINDOW = 56        # reference cycles from release to the step
-AFTER_STEP = 20
+RELEASE_CYCLES = 2      # reference cycles of preset before the loop closes
+LOCK_WINDOW = 28        # reference cycles from release to the step
+AFTER_STEP = 6
 STEP = 100e-12
 
 
@@ -56,7 +59,7 @@ def main():
     cycles = RELEASE_CYCLES + LOCK_WINDOW + AFTER_STEP
     step_at = RELEASE_CYCLES + LOCK_WINDOW
     path, wr, tstop = mdll_deck.deck(run_dir, n=N, band=c["band"], icp=c["icp"], fref=FREF,
-                                     cycles=cycles, t_release=t_release, tstep_max=4e-12,
+                                     cycles=cycles, t_release=t_release, tstep_max=5e-12,
                                      step_at=step_at, step=STEP, title="loop bench")
     mdll_deck.run(path, os.path.join(run_dir, "ngspice.log"))
     d = measure.read_wrdata(wr)
@@ -72,9 +75,13 @@ def main():
     entered = entered[entered > t_release]
     inj = measure.injected_edges(osc_r, entered)
     cyc = measure.ref_cycles(osc_r, inj, N)
+    # a cycle that spans more than one reference period (a reference edge let pass, as at a
+    # harmonic) is never locked, whatever its count
+    refs = measure.ref_periods(ref_r, entered)
+    counts = np.where(refs == 1, cyc["count"], 0)
     t_step = mdll_deck.T0 + step_at * tref
     before = cyc["start"] < t_step - tref
-    k0 = measure.lock_cycles(cyc["count"][before], cyc["err"][before], N)
+    k0 = measure.lock_cycles(counts[before], cyc["err"][before], N)
     locked = np.flatnonzero(before)[k0:]
     # cycle index counted from the release: cycle 0 is the first whole cycle after it
     first_idx = int(np.floor((cyc["start"][locked[0]] - t_release) / tref + 0.5))

@@ -74,10 +74,15 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     # filtered cascode gate and vreg settled): the run starts where the sequencer's BIAS wait ends.
     # preset is held until release; the charge pump is enabled at release.
     lines.append(f"Ven en_s 0 {vdd}\nRen en_s en 200")
-    lines.append(f"Vpre pre_s 0 PWL(0 {vdd} {t_release:.6e} {vdd} {t_release + 0.2e-9:.6e} 0)"
-                 "\nRpre pre_s preset 200")
-    lines.append(f"Vcpen cpen_s 0 PWL(0 0 {t_release:.6e} 0 {t_release + 0.2e-9:.6e} {vdd})"
-                 "\nRcpen cpen_s cp_en 200")
+    if t_release is None:
+        # no preset: the run starts in TRACK from vctrl0 (the preset switch would overwrite it)
+        lines.append(f"Vpre pre_s 0 0\nRpre pre_s preset 200")
+        lines.append(f"Vcpen cpen_s 0 {vdd}\nRcpen cpen_s cp_en 200")
+    else:
+        lines.append(f"Vpre pre_s 0 PWL(0 {vdd} {t_release:.6e} {vdd} {t_release + 0.2e-9:.6e} 0)"
+                     "\nRpre pre_s preset 200")
+        lines.append(f"Vcpen cpen_s 0 PWL(0 0 {t_release:.6e} 0 {t_release + 0.2e-9:.6e} {vdd})"
+                     "\nRcpen cpen_s cp_en 200")
     lines.append(f"Vref ref_s 0 PWL({ref_pwl(tref, 200e-12, cycles + 1, vdd, t0, step_at, step)})")
     lines.append("Rref ref_s ref_in 50")
     lines.append("Cpad ref_in 0 50f")
@@ -94,7 +99,7 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     lines.append(f".tran 1p {tstop:.6e} 0 {tstep_max:.3e}")
     wr = os.path.join(run_dir, "loop.txt")
     save = " ".join(f"v({s})" for s in SAVE) + " i(vdd)"
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
               f"save {save}", "run", f"wrdata {wr} {save}", f"let tend = time[length(time)-1]",
               "echo \"sim_end_s = $&tend\"", "quit", ".endc", ".end"]
     path = os.path.join(run_dir, "loop.sp")

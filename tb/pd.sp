@@ -1,5 +1,7 @@
 * pd bench: detector gain and offset over -500...+500 ps of phase error, minimum pulses, HLD and
 * steering, Detect held until the following window shuts, retimed flags, en, and power.
+* The pd instantiates mux_in for its replica paths (included below, as it stands); device_count is the
+* number of transistors inside the pd after flattening (ngspice listing expand).
 *
 * The bench plays the ring and the divider as they behave around the pd: fb toggles at a half period
 * d (1 ns: 500 MHz, N = 5, 100 MHz reference); after each injection at a reference edge tr_k, fb
@@ -91,10 +93,14 @@ Clag lag_q 0 5f
 Cfar far_q 0 5f
 
 .option method=trap
+.include ip/mux_in.spice
 .include ip/pd.spice
 
 .control
 set noaskquit
+* ---- device count: transistor instances inside the pd after flattening ----------------------------
+listing expand > pd_listing.txt
+shell echo "device_count = `grep -c ': m[.]xdut' pd_listing.txt`"
 * ---- detector transfer: the second window (reference edge at 15 ns) with an error ea at the copies
 * of A (ra, fa), where the detector should read zero; the pin error is ea less the copies' skew
 let tgts = vector(13)
@@ -120,9 +126,9 @@ let pvreg = -v(vreg)[0] * ireg * 1e6
 let pwr = pvdd + pvreg
 meas tran tra0 when v(xdut.ra)=vq rise=1 td=14n
 meas tran tfa0 when v(xdut.fa)=vq rise=1 td=14n
-meas tran tckr when v(xdut.ckr)=vh rise=1 td=14n
+meas tran tckr when v(xdut.rr)=vh rise=1 td=14n
 meas tran twinp when v(xdut.winp)=vh fall=1 td=14n
-meas tran tckf when v(xdut.ckf)=vh rise=1 td=14n
+meas tran tckf when v(xdut.rf)=vh rise=1 td=14n
 let z[0] = (tfa0 - tra0) * 1e12
 let z[1] = (tckr - 15n) * 1e12
 let z[2] = (twinp - tckf) * 1e12
@@ -137,8 +143,8 @@ while i < nerr
   tran 5p 20n 0 5p
   meas tran aup integ v(up) from=12n to=20n
   meas tran adn integ v(dn) from=12n to=20n
-  meas tran lagv find v(xdut.lag) at=19.5n
-  meas tran farv find v(xdut.farb) at=19.5n
+  meas tran lagv find v(xdut.lagf) at=19.5n
+  meas tran farv find v(xdut.farf) at=19.5n
   let vdd0 = v(vdd)[0]
   let vq = v(vreg)[0] / 2
   meas tran tra when v(xdut.ra)=vq rise=1 td=14.2n
@@ -148,7 +154,7 @@ while i < nerr
   let wds[i] = adn / vdd0 * 1e12
   let dws[i] = wus[i] - wds[i]
   let lags[i] = floor(lagv / vdd0 + 0.5)
-  let fars[i] = 1 - floor(farv / vdd0 + 0.5)
+  let fars[i] = floor(farv / vdd0 + 0.5)
   let i = i + 1
 end
 * least-squares line of UP-DN (pulse areas over vdd) against the measured error at the copies of A
@@ -220,9 +226,9 @@ meas tran su integ v(up) from=22n to=30n
 meas tran sd integ v(dn) from=22n to=30n
 meas tran det14 find v(xdut.det) at=14.9n
 meas tran det17 find v(xdut.det) at=17n
-meas tran tckl when v(xdut.ckl)=vh rise=1 td=24n
+meas tran tckl when v(xdut.rr)=vh rise=1 td=24n
 meas tran twp when v(xdut.winp)=vh fall=1 td=24n
-meas tran detck find v(xdut.det) when v(xdut.ckl)=vh rise=1 td=24n
+meas tran detck find v(xdut.det) when v(xdut.rr)=vh rise=1 td=24n
 meas tran detwp find v(xdut.det) when v(xdut.winp)=vh fall=1 td=24n
 meas tran det28 find v(xdut.det) at=28n
 meas tran sq27 find v(slow_q) at=27.5n

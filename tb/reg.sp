@@ -4,8 +4,8 @@ reg bench: vreg against vctrl with the line's ring as load, pre_v, PSRR from vdd
 * low, refd low), started by en_fb's edge at 1 ns. vctrl is driven by the bench through 1 kOhm onto
 * the loop filter's 6 pF (the charge pump's place).
 * Each vctrl point is a transient: vreg is averaged over 25-50 ns, with its peak-to-peak ripple
-* and the line's average current (a line per point in the log, figures for the top and pre_v). Band: tap4 (band 00), the fastest band and
-* the heaviest load; tap12 (band 11), the lightest, at 0.9 V, the top and pre_v.
+* and the line's average current (a line per point in the log, figures for the top and pre_v). Band: tap1 (band 00), the fastest band and
+* the heaviest load; tap9 (band 11), the lightest, at 0.9 V, the top and pre_v.
 * PSRR: .ac from vdd (bias, reg and ring together) to vreg at vctrl = pre_v, with the ring parked
 * and the running ring's average current drawn by a resistor instead (a ring has no small-signal
 * operating point of its own); vctrl on 6 pF through 100 kOhm (the pump is a current source).
@@ -50,8 +50,8 @@ Rb0 b0s band0 1k
 Vb1 b1s 0 {vdd*bsel}
 Rb1 b1s band1 1k
 Xmuxin vregl 0 refd fb en_ref en_fb A mux_in
-Xline vregl 0 vbn A e1 tap4 tap6 tap8 tap12 vcdl
-Xmuxtap vregl 0 tap4 tap6 tap8 tap12 band0 band1 T Tb mux_tap
+Xline vregl 0 vbn A e1 tap1 tap3 tap5 tap9 vcdl
+Xmuxtap vregl 0 tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap
 Xinv vregl 0 T fb inv
 Xlso vddl vregl 0 T Tb osc ls
 Cosc osc 0 10f
@@ -126,7 +126,7 @@ foreach band 0 3
         echo "line_ua_at_top = $&il_ua"
         echo "ripple_pp_mv_at_top = $&vrpp_mv"
       else
-        echo "vreg_top_tap12_v = $&vr"
+        echo "vreg_top_tap9_v = $&vr"
       end
     end
     if $pt = 9
@@ -137,7 +137,7 @@ foreach band 0 3
         let rload = vr/il
         set rload_s = "$&rload"
       else
-        echo "vreg_at_pre_v_tap12 = $&vr"
+        echo "vreg_at_pre_v_tap9 = $&vr"
       end
     end
   end

@@ -155,6 +155,75 @@ def test_edges_refuses(t, v, thr, kind, why):
         m.edges(t, v, thr, kind)
 
 
+# ---------------------------------------------------------------- sample
+
+def test_sample_interpolates():
+    t = np.array([0.0, 1.0, 3.0]) * NS
+    v = np.array([0.0, 1.8, 0.6])
+    np.testing.assert_allclose(m.sample(t, v, np.array([0.5, 1.0, 2.0, 3.0, 0.0]) * NS),
+                               [0.9, 1.8, 1.2, 0.6, 0.0], rtol=1e-12)
+
+
+@pytest.mark.parametrize("times, why", [
+    ([3.5 * NS], "outside the data"),
+    ([-1 * PS, 1 * NS], "outside the data"),
+    ([], "at least 1"),
+    (None, "times is missing"),
+    ([np.nan], "non-finite"),
+])
+def test_sample_refuses(times, why):
+    t = np.array([0.0, 1.0, 3.0]) * NS
+    with pytest.raises(ValueError, match=why):
+        m.sample(t, np.array([0.0, 1.8, 0.6]), times)
+
+
+# ---------------------------------------------------------------- high_time
+
+def test_high_time_whole_pulses():
+    # 30% duty at 2 ns: 600 ps high in each 2 ns span that holds one whole pulse
+    t, v = trapezoid_clock(2 * NS, 0.6 * NS, 40 * PS, 8)
+    bounds = np.array([0.5, 2.5, 4.5, 8.5]) * NS
+    np.testing.assert_allclose(m.high_time(t, v, 0.9, bounds), [0.6 * NS, 0.6 * NS, 1.2 * NS],
+                               rtol=0, atol=1e-6 * PS)
+    # The complement is high for the rest of each span: swapped edges would read 600 ps.
+    np.testing.assert_allclose(m.high_time(t, 1.8 - v, 0.9, bounds),
+                               [1.4 * NS, 1.4 * NS, 2.8 * NS], rtol=0, atol=1e-6 * PS)
+
+
+def test_high_time_bound_inside_a_pulse():
+    t, v = trapezoid_clock(2 * NS, 0.6 * NS, 40 * PS, 4)
+    # Rises at 1, 3 ... ns, falls at 1.6, 3.6 ... ns: bounds at 1.2 and 3.5 ns cut two pulses.
+    np.testing.assert_allclose(m.high_time(t, v, 0.9, np.array([0.0, 1.2, 3.5, 9.0]) * NS),
+                               [0.2 * NS, 0.4 * NS + 0.5 * NS, 0.1 * NS + 1.2 * NS],
+                               rtol=0, atol=1e-6 * PS)
+    np.testing.assert_allclose(m.high_time(t, v, 0.9, np.array([1.1, 1.5]) * NS), [0.4 * NS],
+                               rtol=0, atol=1e-6 * PS)
+
+
+def test_high_time_high_at_the_ends():
+    # High from the first sample to 1.5 ns, low, high from 4.5 ns to the last sample at 6 ns.
+    t = np.array([0.0, 1.0, 2.0, 4.0, 5.0, 6.0]) * NS
+    v = np.array([1.8, 1.8, 0.0, 0.0, 1.8, 1.8])
+    np.testing.assert_allclose(m.high_time(t, v, 0.9, np.array([0.0, 3.0, 6.0]) * NS),
+                               [1.5 * NS, 1.5 * NS], rtol=0, atol=1e-6 * PS)
+    np.testing.assert_allclose(m.high_time(t, np.full(6, 1.8), 0.9, [0.0, 6 * NS]), [6 * NS])
+    np.testing.assert_allclose(m.high_time(t, np.zeros(6), 0.9, [0.0, 6 * NS]), [0.0])
+
+
+@pytest.mark.parametrize("bounds, thr, why", [
+    ([0.0, 20 * NS], 0.9, "outside the data"),
+    ([-1 * NS, 2 * NS], 0.9, "outside the data"),
+    ([3 * NS, 2 * NS], 0.9, "not strictly increasing"),
+    ([2 * NS], 0.9, "at least 2"),
+    (None, 0.9, "bounds is missing"),
+    ([0.0, 2 * NS], None, "thr is missing"),
+])
+def test_high_time_refuses(bounds, thr, why):
+    t, v = trapezoid_clock(2 * NS, 0.6 * NS, 40 * PS, 4)
+    with pytest.raises(ValueError, match=why):
+        m.high_time(t, v, thr, bounds)
+
+
 # ---------------------------------------------------------------- injected_edges, ref_cycles
 
 def synthetic_ring(n_list, deltas, t0=3 * NS, base=2 * NS, lead=3, tail=4):
@@ -228,6 +297,27 @@ def test_ref_cycles_refuses():
         m.ref_cycles(rise, inj, 2.5)
     with pytest.raises(ValueError, match="missing"):
         m.ref_cycles(None, inj, 10)
+
+
+def test_ref_periods_counts_the_edges_that_did_not_enter():
+    ref = 2 * NS + np.arange(12) * 20 * NS
+    np.testing.assert_array_equal(m.ref_periods(ref, ref[2:9]), np.ones(6))
+    # A ring at the 2x harmonic lets every other reference edge pass.
+    np.testing.assert_array_equal(m.ref_periods(ref, ref[[1, 2, 4, 6, 9, 10]]), [1, 2, 2, 3, 1])
+
+
+def test_ref_periods_refuses():
+    ref = 2 * NS + np.arange(12) * 20 * NS
+    with pytest.raises(ValueError, match="not one of the reference's rising edges"):
+        m.ref_periods(ref, ref[2:6] + 1 * PS)
+    with pytest.raises(ValueError, match="not one of the reference's rising edges"):
+        m.ref_periods(ref, np.append(ref[2:6], ref[-1] + 20 * NS))
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        m.ref_periods(ref, ref[6:2:-1])
+    with pytest.raises(ValueError, match="at least 2"):
+        m.ref_periods(ref, ref[3:4])
+    with pytest.raises(ValueError, match="missing"):
+        m.ref_periods(None, ref[2:6])
 
 
 # ---------------------------------------------------------------- lock_cycles
@@ -390,6 +480,9 @@ def test_window_margins_worst(ref_m, hand_m):
     assert w["ref_margin_min"] == pytest.approx(200 * PS, abs=1e-6 * PS)
     assert w["handback_margin_min"] == pytest.approx(180 * PS, abs=1e-6 * PS)
     assert w["windows"] == 3
+    # each window's reference edge, not the stray one at 0.2 ns
+    np.testing.assert_array_equal(w["ref_edge"], windows(np.array(ref_m) * PS,
+                                                         np.array(hand_m) * PS)[0][1:])
 
 
 def test_window_margins_late_handback_is_negative():
@@ -426,6 +519,77 @@ def test_window_margins_refuses():
         m.window_margins(ref, en, [], fb)
     with pytest.raises(ValueError, match="no whole window"):
         m.window_margins(ref[:1], en[:1], win[:1], fb[:1])
+
+
+# ---------------------------------------------------------------- compared_edges
+
+def compared(errs, tail_cut=False):
+    """Edge times of windows whose compared edge comes errs (s) after the reference edge.
+
+    A window opens every 20 ns, its reference edge 0.6 ns later, and shuts 1.5 ns after that.
+    fb also rises 1 and 3 ns before each window opens and 1 ns after it shuts, and a reference
+    edge comes before the first window: none of these may be picked.
+    """
+    wr, wf, ref, fb = [], [], [0.5 * NS], []
+    for k, e in enumerate(errs):
+        to = (10 + 20 * k) * NS
+        tr = to + 0.6 * NS
+        ts = tr + 1.5 * NS
+        wr.append(to)
+        wf.append(ts)
+        ref.append(tr)
+        fb += [to - 3 * NS, to - 1 * NS, tr + e, ts + 1 * NS]
+    if tail_cut:
+        to = (10 + 20 * len(errs)) * NS
+        wr.append(to)
+        ref.append(to + 0.6 * NS)
+        fb.append(to + 0.6 * NS)
+    return np.array(wr), np.array(wf), np.array(ref), np.array(fb)
+
+
+def test_compared_edges_known():
+    errs = np.array([35, -60, 0, 250, -7]) * PS
+    wr, wf, ref, fb = compared(errs)
+    c = m.compared_edges(wr, wf, ref, fb)
+    np.testing.assert_allclose(c["err"], errs, rtol=0, atol=1e-6 * PS)
+    np.testing.assert_array_equal(c["ref"], ref[1:])
+    np.testing.assert_allclose(c["compared"], ref[1:] + errs, rtol=0, atol=1e-6 * PS)
+    np.testing.assert_array_equal(c["open"], wr)
+    np.testing.assert_array_equal(c["shut"], wf)
+    assert c["windows"] == 5
+    # ref and fb swapped: the sign turns (a fast ring reads negative)
+    np.testing.assert_allclose(m.compared_edges(wr, wf, np.sort(ref[1:] + errs), ref[1:])["err"],
+                               -errs, rtol=0, atol=1e-6 * PS)
+
+
+def test_compared_edges_last_window_cut_off():
+    c = m.compared_edges(*compared(np.array([20, -30]) * PS, tail_cut=True))
+    assert c["windows"] == 2
+    np.testing.assert_allclose(c["err"], np.array([20, -30]) * PS, rtol=0, atol=1e-6 * PS)
+
+
+def test_compared_edges_refuses():
+    wr, wf, ref, fb = compared(np.array([20, -30, 10]) * PS)
+    with pytest.raises(ValueError, match="never shut, yet another window follows"):
+        m.compared_edges(wr, wf[:1], ref, fb)
+    with pytest.raises(ValueError, match="did not shut before the next window"):
+        m.compared_edges(wr, wf[[0, 2]], ref, fb)
+    with pytest.raises(ValueError, match="before a reference edge"):
+        m.compared_edges(wr, wf, np.delete(ref, 2), fb)
+    with pytest.raises(ValueError, match="before fb rose"):
+        m.compared_edges(wr, wf, ref, np.delete(fb, 6))
+    early = wf.copy()
+    early[1] = wr[1] + 0.3 * NS
+    with pytest.raises(ValueError, match="before a reference edge"):
+        m.compared_edges(wr, early, ref, fb)
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        m.compared_edges(wr[::-1], wf, ref, fb)
+    with pytest.raises(ValueError, match="at least 1"):
+        m.compared_edges(wr, [], ref, fb)
+    with pytest.raises(ValueError, match="no whole window"):
+        m.compared_edges(wr[-1:], wf[:1], ref, fb)
+    with pytest.raises(ValueError, match="missing"):
+        m.compared_edges(wr, wf, None, fb)
 
 
 # ---------------------------------------------------------------- net_charge_sign

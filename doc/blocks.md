@@ -8,7 +8,7 @@ order given here. Logic levels are CMOS rails of the domain named.
 | domain | supply | swing | blocks |
 |---|---|---|---|
 | vdd | 1.71–1.89 V | rail to rail | refbuf, divn, pd (flops, steering), cp, bias, obuf, ls outputs |
-| vreg | about 0.5–1.3 V, from reg | 0 to vreg | mux_in, vcdl, mux_tap, inv, the pd's replica gates, ls inputs |
+| vreg | about 0.8–1.3 V in use (the level shifters' floor + 50 mV to the regulator's top), from reg | 0 to vreg | mux_in, vcdl, mux_tap, inv, the pd's replica gates, ls inputs |
 
 Signals crossing from vdd into vreg gates (en_fb, en_ref, band, refd) drive gates directly: a gate
 input above its own supply only turns its NMOS harder on and its PMOS harder off. Signals crossing
@@ -30,8 +30,8 @@ from vreg into vdd always go through an `ls`, fed true and complement.
 |---|---|
 | refbuf | vdd vss ref_in ref_clk refd |
 | mux_in | vreg vss refd fb en_ref en_fb A |
-| vcdl | vreg vss vbn A e1 tap4 tap6 tap8 tap12 |
-| mux_tap | vreg vss tap4 tap6 tap8 tap12 band0 band1 T Tb |
+| vcdl | vreg vss vbn A e1 tap1 tap3 tap5 tap9 |
+| mux_tap | vreg vss tap1 tap3 tap5 tap9 band0 band1 T Tb |
 | inv | vreg vss T fb |
 | ls | vdd vreg vss in inb out |
 | reg | vdd vss vctrl vcas ibias vreg |
@@ -42,14 +42,15 @@ from vreg into vdd always go through an `ls`, fed true and complement.
 | pd | vdd vreg vss refd fb win en up dn slow_q lag_q far_q |
 | obuf | vdd vss osc clk_out |
 
-Band code: band1 band0 = 00 tap4, 01 tap6, 10 tap8, 11 tap12. N code nsel2..0 = 0..5 for N = 4, 5,
+Band code: band1 band0 = 00 tap1, 01 tap3, 10 tap5, 11 tap9. N code nsel2..0 = 0..5 for N = 4, 5,
 8, 10, 16, 20. icp = code × 5 µA. up and dn are active high; up raises vctrl, which raises vreg and
 speeds the line.
 
 ## The ring and one reference cycle
 
-A = fb·en_fb + refd·en_ref (NAND–NAND). A → vcdl → tap → mux_tap → T → inv → fb → A: one inversion,
-period 2D. e1 is the first stage's output (inverted A). osc = ls(T, Tb); e1v = ls(e1, ē1);
+A = fb·en_fb + refd·en_ref (NAND–NAND). A → vcdl (1, 3, 5 or 9 inverting stages) → tap → mux_tap
+(one inverting tristate level) → T → inv → fb → A: an odd count of inversions, period 2D. T has
+the polarity of A. e1 is the first stage's output (inverted A). osc = ls(T, Tb); e1v = ls(e1, ē1);
 fbv = ls(fb, T).
 
 divn, all in vdd, clocked by the ring itself:

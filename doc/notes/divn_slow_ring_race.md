@@ -12,3 +12,8 @@ meets the edge in flight. Nearer lock the margins are 544 ps and 460 ps (tt).
 Fix: none inside divn (the latency is already two gates to wq, one to en_fb, one to en_ref). The
 loop must see this as slow: the HLD samples win on the reference edge. Printed as a figure by the
 bench (ref_after_enref_ps_slow3, handback_before_fb_ps_slow3), not hidden.
+
+Seen again with the 192-device divn (ripple counter; window path unchanged): tt slow3 gives
+ref_after_enref -107 ps and hand-back 9 ps; at ss the window opened after the reference edge and
+en_ref waited for the next one (ref_after_enref 9.7 ns, count still 10), which is the intended
+reading of a ring this slow. Near lock the margins are 544/475 ps (tt) and 460/379 ps (ss).
