@@ -48,9 +48,14 @@ def logic_level(name, node, bit, vdd):
     return f"V{name} {node}_s 0 {vdd if bit else 0}\nR{name} {node}_s {node} 200\n"
 
 
-def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=None,
+def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=None, preset=True,
          step_at=None, step=0.0, title="MDLL loop"):
-    """Write the deck into run_dir and return its path and the wrdata file's path."""
+    """Write the deck into run_dir and return its path, the wrdata file's path and the stop time.
+
+    The charge pump is enabled at t_release; with preset, vctrl is held at pre_v by the filter's
+    preset switch until then; without it, vctrl starts at vctrl0 (an .ic on the filter) and the
+    ring and divider run from the start with the pump off, as in the sequencer's search.
+    """
     vdd = float(env("SIGNOFF_VDD"))
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -74,15 +79,14 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     # filtered cascode gate and vreg settled): the run starts where the sequencer's BIAS wait ends.
     # preset is held until release; the charge pump is enabled at release.
     lines.append(f"Ven en_s 0 {vdd}\nRen en_s en 200")
-    if t_release is None:
-        # no preset: the run starts in TRACK from vctrl0 (the preset switch would overwrite it)
-        lines.append(f"Vpre pre_s 0 0\nRpre pre_s preset 200")
-        lines.append(f"Vcpen cpen_s 0 {vdd}\nRcpen cpen_s cp_en 200")
-    else:
+    if preset:
         lines.append(f"Vpre pre_s 0 PWL(0 {vdd} {t_release:.6e} {vdd} {t_release + 0.2e-9:.6e} 0)"
                      "\nRpre pre_s preset 200")
-        lines.append(f"Vcpen cpen_s 0 PWL(0 0 {t_release:.6e} 0 {t_release + 0.2e-9:.6e} {vdd})"
-                     "\nRcpen cpen_s cp_en 200")
+    else:
+        # no preset: the run starts in TRACK from vctrl0 (the preset switch would overwrite it)
+        lines.append("Vpre pre_s 0 0\nRpre pre_s preset 200")
+    lines.append(f"Vcpen cpen_s 0 PWL(0 0 {t_release:.6e} 0 {t_release + 0.2e-9:.6e} {vdd})"
+                 "\nRcpen cpen_s cp_en 200")
     lines.append(f"Vref ref_s 0 PWL({ref_pwl(tref, 200e-12, cycles + 1, vdd, t0, step_at, step)})")
     lines.append("Rref ref_s ref_in 50")
     lines.append("Cpad ref_in 0 50f")

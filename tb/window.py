@@ -11,12 +11,12 @@ does not run as slow as 246 MHz inside its working span at tt). The start voltag
 the line bench's tuning points at tt; see START. In every run:
   - between two replaced edges the ring's input A must rise exactly N times (the injected edge
     counted), however slow the line;
-  - in every reference cycle in which the ring runs more than 1% slow, the net charge into the
-    filter (C times the change of vctrl over the cycle) must be UP;
+  - for every window compared after a stretch in which the ring ran more than 1% slow, the net
+    charge into the filter (C times the change of vctrl across that compare) must be UP.
 Prints, over the three runs (schematic figures, transistor runs):
   count_errors        replaced-edge intervals whose count of A's rising edges is not N
-  wrong_sign_cycles   slow reference cycles whose net charge was not UP
-  slow_cycles         slow reference cycles seen (so that the sign check is not empty)
+  wrong_sign_cycles   compares after a slow stretch whose net charge was not UP
+  slow_cycles         compares after a slow stretch seen (so that the sign check is not empty)
   and per run: a_counts_<case> = min and max counts, end_ratio_<case> = ring frequency over N*fref
   at the end.
 """
@@ -35,6 +35,7 @@ import mdll_deck  # noqa: E402
 import measure  # noqa: E402
 
 N = 10
+PUMP_OFF_CYCLES = 2     # reference cycles with the pump off at the start
 # Start voltages of vctrl for each case at tt, interpolated on the line bench's tuning points at
 # tt (band 0: 433.4 MHz at 0.95 V, 529.8 MHz at 1.05 V, 336.3 MHz at 0.85 V; band 1: 216.2 MHz at
 # 0.85 V, 276.2 MHz at 0.95 V); icp for g near 0.3 with Kd 2.1 ns/V (band 0 at 500 MHz) and
@@ -51,41 +52,54 @@ START = {
 def one(run_dir, case, band, icp, vctrl0, cycles, fref, vdd):
     sub = os.path.join(run_dir, case)
     os.makedirs(sub, exist_ok=True)
+    tref = 1 / fref
+    # the ring and divider run from the start; the pump is enabled a quarter cycle before the
+    # third reference edge, once the divider's count has come into step (as after the search)
+    t_on = mdll_deck.T0 + (PUMP_OFF_CYCLES - 0.25) * tref
     path, wr, tstop = mdll_deck.deck(sub, n=N, band=band, icp=icp, fref=fref, cycles=cycles,
-                                     t_release=None, tstep_max=5e-12, vctrl0=vctrl0,
-                                     title=f"window bench, {case}")
+                                     t_release=t_on, tstep_max=5e-12, vctrl0=vctrl0,
+                                     preset=False, title=f"window bench, {case}")
     mdll_deck.run(path, os.path.join(sub, "ngspice.log"))
     d = measure.read_wrdata(wr)
     t = d["time"]
     if t[-1] < tstop * 0.999:
         raise SystemExit(f"{case}: simulation ended at {t[-1]:.4e} s of {tstop:.4e} s")
+    return judge(d, vdd, fref, t_on)
+
+
+def judge(d, vdd, fref, t_on):
+    """Counts and correction signs of one run, per interval between replaced (injected) edges.
+
+    Interval k runs from injected edge k to injected edge k + 1; it holds the ring's rising edges
+    of A from the injected one on, and the ring is slow in it when the mean of its periods other
+    than the replaced one exceeds 1.01 Tref / N. The window compared at injected edge k + 1 moves
+    its charge around that edge: its net charge is C times the change of vctrl from the midpoint
+    of interval k to the midpoint of interval k + 1. Only compares after the pump was enabled are
+    judged for sign.
+    """
+    t = d["time"]
     thr = vdd / 2
     vreg_mid = float(np.median(d["xdut.vreg"])) / 2
     ref_r = measure.edges(t, d["xdut.refd"], thr, "rise")
-    en_ref = d["xdut.en_ref"]
-    entered = ref_r[np.interp(ref_r, t, en_ref) > thr]
+    entered = ref_r[measure.sample(t, d["xdut.en_ref"], ref_r) > thr]
     a_r = measure.edges(t, d["xdut.a"], vreg_mid, "rise")
-    # the injected edge of A: its first rise after each reference edge that entered
     inj = measure.injected_edges(a_r, entered)
     j = np.searchsorted(a_r, inj)
     counts = np.diff(j)
-    # slow cycles and the sign of their net charge, per reference cycle [ref_r[k], ref_r[k+1]]
-    osc_r = measure.edges(t, d["xdut.osc"], thr, "rise")
-    vctrl = d["xdut.vctrl"]
+    mid = 0.5 * (inj[1:] + inj[:-1])
+    vmid = measure.sample(t, d["xdut.vctrl"], mid)
     slow = wrong = 0
-    for k in range(ref_r.size - 1):
-        a, b = ref_r[k], ref_r[k + 1]
-        e = osc_r[(osc_r >= a) & (osc_r < b)]
-        if e.size < 2:
-            f_ring = 0.0 if e.size == 0 else 1 / (b - a)
-        else:
-            f_ring = (e.size - 1) / (e[-1] - e[0])
-        if f_ring < 0.99 * N * fref:
+    for k in range(counts.size - 1):
+        edges_k = a_r[j[k]:j[k + 1]]
+        if edges_k.size < 2 or mid[k] < t_on:
+            continue
+        t_ring = (edges_k[-1] - edges_k[0]) / (edges_k.size - 1)
+        if t_ring > 1.01 / (N * fref):
             slow += 1
-            dv = np.interp(b, t, vctrl) - np.interp(a, t, vctrl)
-            if dv <= 0:
+            if vmid[k + 1] - vmid[k] <= 0:
                 wrong += 1
     # the ring's frequency over the last 4 reference cycles, over N fref (1 once locked)
+    osc_r = measure.edges(t, d["xdut.osc"], thr, "rise")
     e_end = osc_r[osc_r >= ref_r[-5]]
     ratio = (e_end.size - 1) / (e_end[-1] - e_end[0]) / (N * fref)
     return {

@@ -55,9 +55,13 @@ fbv = ls(fb, T).
 
 divn, all in vdd, clocked by the ring itself:
 
-1. A 5-bit counter advances on each falling edge of e1v (each rising edge of A) and is loaded with 0
-   while `win` is high, so the injected edge counts as the first. `armed` = (count = N − 1), with N
-   latched from nsel when `win` rises (N taken at terminal count only).
+1. A 5-bit ripple counter of TSPC toggle flops advances on each falling edge of e1v (each rising
+   edge of A). `armed` holds it at its start value from the Nth edge through the injected edge, so
+   the injected edge counts as the first. The terminal count is recognised from the bits that must
+   be 1 at it (counting up from 4: 6, 7, 10, 12, 18, 22 for N = 4, 5, 8, 10, 16, 20); the first
+   count that holds them is the terminal one, and from any power-up state the counter reaches 31,
+   which holds every pattern, within 32 edges. N is taken from nsel by three latches open while
+   `win` is high (N taken at terminal count only).
 2. `win` is set on the rising edge of e1v (a falling edge of A) when `armed`: the Nth falling edge of
    A. From then A is parked low: en_fb = 0, en_ref = 0. The ring's fb still rises one D later: that
    is the compared edge.
@@ -66,13 +70,16 @@ divn, all in vdd, clocked by the ring itself:
 4. `win` is cleared when the injected edge has been seen (e1v low while en_ref is high) and fbv is
    high; en_fb = 1 and en_ref = 0 again, with both mux inputs high.
 
-pd, in vdd behind matched replica paths (nand2l + ls for refd and for fb):
+pd, in vdd behind matched replica paths: each of refd, fb and win passes its own instance of
+`mux_in` (the used input enabled, the other held off), an `invl` for the complement and an `ls`,
+so the compared edges are copies of A whatever mux_in becomes:
 
-- an edge PFD whose two flops take D = win: UP is set by the reference edge, DN by fb's, and both
-  are cleared through a reset delay (no dead zone) or when `win` is low;
+- an edge PFD: UP is set by the reference's copy, DN by fb's, both cleared through a one-gate reset
+  delay (no dead zone), and held cleared while winp = win OR its replica-delayed copy is low (the
+  window shuts one replica path after `win` does, so the delayed clocks still find it open);
 - HLD: a flop samples `win` on each reference rising edge; `win` low sets Detect, which holds until
   the next falling edge of `win` (the following window has shut). While Detect is set, up = UP or
   DN and dn = 0;
 - slow_q, lag_q, far_q are retimed on the reference edge for the logic: slow_q = Detect, lag_q = the
   last window's UP came first, far_q = that window's error exceeded about 100 ps;
-- en low forces up = dn = 0.
+- en low holds both detector flops cleared, so up = dn = 0.
