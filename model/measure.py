@@ -255,6 +255,18 @@ def injected_edges(osc_rise, ref_entered):
     return inj
 
 
+def _index_of(series, times, what, among):
+    """Index in series of each of times, each of which must be one of its values (to 1 fs)."""
+    j = np.clip(np.searchsorted(series, times), 0, series.size - 1)
+    lo = np.clip(j - 1, 0, series.size - 1)
+    j = np.where(np.abs(series[lo] - times) < np.abs(series[j] - times), lo, j)
+    off = np.abs(series[j] - times)
+    if np.any(off > 1e-15):
+        k = int(np.flatnonzero(off > 1e-15)[0])
+        raise ValueError(f"{what} {k} at {times[k]:.6e} s is not one of {among}")
+    return j
+
+
 def ref_cycles(osc_rise, inj_times, n):
     """Split the output's rising edges into reference cycles at the injected edges.
 
@@ -273,16 +285,9 @@ def ref_cycles(osc_rise, inj_times, n):
     _increasing("osc_rise", osc_rise)
     _increasing("inj_times", inj)
     n = _positive_int("n", n)
-    j = np.clip(np.searchsorted(osc_rise, inj), 0, osc_rise.size - 1)
-    # An injected edge is one of the output's rising edges: match it to 1 fs.
-    lo = np.clip(j - 1, 0, osc_rise.size - 1)
-    j = np.where(np.abs(osc_rise[lo] - inj) < np.abs(osc_rise[j] - inj), lo, j)
-    off = np.abs(osc_rise[j] - inj)
-    if np.any(off > 1e-15):
-        k = int(np.flatnonzero(off > 1e-15)[0])
-        raise ValueError(f"injected edge {k} at {inj[k]:.6e} s is not one of the output's rising "
-                         "edges; pass the output rising edge that follows each reference edge "
-                         "that entered the ring (injected_edges)")
+    j = _index_of(osc_rise, inj, "injected edge", "the output's rising edges; pass the output "
+                  "rising edge that follows each reference edge that entered the ring "
+                  "(injected_edges)")
     count = np.diff(j)
     if np.any(count < 1):
         k = int(np.flatnonzero(count < 1)[0])
@@ -314,15 +319,7 @@ def ref_periods(ref_rise, entered):
     ent = _series("entered", entered, 2)
     _increasing("ref_rise", ref)
     _increasing("entered", ent)
-    j = np.clip(np.searchsorted(ref, ent), 0, ref.size - 1)
-    lo = np.clip(j - 1, 0, ref.size - 1)
-    j = np.where(np.abs(ref[lo] - ent) < np.abs(ref[j] - ent), lo, j)
-    off = np.abs(ref[j] - ent)
-    if np.any(off > 1e-15):
-        k = int(np.flatnonzero(off > 1e-15)[0])
-        raise ValueError(f"entered edge {k} at {ent[k]:.6e} s is not one of the reference's "
-                         "rising edges")
-    return np.diff(j)
+    return np.diff(_index_of(ref, ent, "entered edge", "the reference's rising edges"))
 
 
 def lock_cycles(counts, errs, n, tol_ps=20.0, min_run=10):
