@@ -44,9 +44,10 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
      - critical
      - Detect holds until the following window has shut; while set, every detector output
        (minimum pulses included) charges UP; in LOCKED, 2 ``slow_q`` in 8 cycles is loss of lock.
-     - ``window`` bench start near 2×; model false-lock sweep from TRACK at 2.00, 2.03, 3.00,
-       3.03·Tref; reference doublings; logic bench case 1,0,1,0.
-     - window: yes. Model, logic: no.
+     - ``window`` bench start near 2×; the behavioural seed model's starts at 2.00, 2.03 and
+       3.03·Tref at tt (``make model-loop``); model false-lock sweep from TRACK at 2.00, 2.03,
+       3.00, 3.03·Tref; reference doublings; logic bench case 1,0,1,0.
+     - window and seed-model starts: yes. Sweep, logic: no.
    * - DR4
      - A mid-span search keeps a band that cannot reach the target (310 MHz between tap6 and
        tap8): TRACK rails, loss of lock, the same search forever, cal_fail low.
