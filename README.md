@@ -29,7 +29,28 @@ Ports, levels and the timing contract between blocks: `doc/blocks.md`.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from transistor-level schematics (junction areas and estimated wire loads, no
+extracted layout), run by `signoff run signoff/redmul.toml` on commit 702196f on 2026-12-20 (the
+run that `.ci/run` makes), unless a row says otherwise. Nothing here is from the model, and no
+random jitter or phase noise is estimated yet.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest frequency, slowest band (MHz) | ≤ 250 | 96.6–109.3 | 91.7–98.7 | 95.9–110.8 | line bench, −40/125 °C × 1.71/1.89 V |
+| Highest frequency, fastest band (MHz) | ≥ 500 | 698.7–970.9 | 587.5–792.3 | 816.9–1161 | line bench, as above |
+| Least band overlap (%) | ≥ 10 | 63.4–105.8 | 44.0–88.0 | 95.7–149.4 | line bench, as above |
+| vreg rejection of vdd ripple at 5 MHz (dB) | ≥ 51 (own row) | 67.4 | 72.5 | 60.8 | reg bench |
+| pre_v / vreg at pre_v / vreg top (V) | — | 1.076 / 1.025 / 1.221 | 1.064 / 1.036 / 1.177 | 1.105 / 1.039 / 1.274 | reg bench |
+LOOPROWS
+WINDOWROWS
+
+Open rows, with their reasons, are listed in `signoff/pending`; `doc/design_review.rst` says which
+review finding each run covers. Block benches (`cp`, `pd`, `divn`, `obuf`, `bias`) carry no rows
+and run with `signoff sim signoff/redmul.toml NAME --corner tt`; their last figures are in the
+failure notes under `doc/notes/`.
+
+Plots: `doc/plots/tuning_tt_125C_1v71.png` (line bench, tt, 125 °C, 1.71 V, from the run above;
+made by `doc/plots/plot_tuning.py`) and PLOTLOCK.
 
 ## Use
 
