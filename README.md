@@ -41,8 +41,14 @@ random jitter or phase noise is estimated yet.
 | Least band overlap (%) | ≥ 10 | 63.4–105.8 | 44.0–88.0 | 95.7–149.4 | line bench, as above |
 | vreg rejection of vdd ripple at 5 MHz (dB) | ≥ 51 (own row) | 67.4 | 72.5 | 60.8 | reg bench |
 | pre_v / vreg at pre_v / vreg top (V) | — | 1.076 / 1.025 / 1.221 | 1.064 / 1.036 / 1.177 | 1.105 / 1.039 / 1.274 | reg bench |
-LOOPROWS
-WINDOWROWS
+| Lock, whole transistor loop, 500 MHz, N = 10 (reference cycles) | ≤ 50 | no lock | no lock | no lock | loop bench: every compare an UP, vctrl to the top (doc/notes/loop-window-after-fb.md) |
+| Period error of the replaced cycle (ps), power (mW) | ≤ 40, ≤ 14 | not measured | not measured | not measured | loop bench prints them over locked cycles only |
+| A's rising edges between replaced edges, starts 3% / 20% slow | N = 10 | 10–30 / 10 | — | — | window bench, tt; the 30 is a late, uncompared entry (doc/notes/window-late-entry.md) |
+| Start near 2× harmonic | ends at N | dead ring | — | — | window bench, tt: operating point failed (doc/notes/window-harm2-op.md) |
+
+That run took 4,138 s on 8 cores: the three loop runs about 62 minutes each (36 reference
+cycles; about 1.7 CPU-minutes a cycle), the window bench's three starts 12-33 minutes side by
+side, the twelve line runs about 7 minutes each, the reg bench about 5 minutes a corner.
 
 Open rows, with their reasons, are listed in `signoff/pending`; `doc/design_review.rst` says which
 review finding each run covers. Block benches (`cp`, `pd`, `divn`, `obuf`, `bias`) carry no rows
@@ -50,7 +56,8 @@ and run with `signoff sim signoff/redmul.toml NAME --corner tt`; their last figu
 failure notes under `doc/notes/`.
 
 Plots: `doc/plots/tuning_tt_125C_1v71.png` (line bench, tt, 125 °C, 1.71 V, from the run above;
-made by `doc/plots/plot_tuning.py`) and PLOTLOCK.
+made by `doc/plots/plot_tuning.py`) and `doc/plots/lock_tt.png` (loop bench, tt, from the run above,
+which did not lock; made by `doc/plots/plot_lock.py`).
 
 ## Use
 
@@ -58,6 +65,7 @@ Two commands, from the repository's root on a machine with the SKY130 kit under 
 ngspice, xschem, OpenVAF and `signoff`:
 
     make loop     # main job: builds the netlists and runs the whole transistor loop at typical
+                  # (about an hour of one core; it does not lock yet: see signoff/pending)
     make test     # builds everything and passes the measurement code's tests (pytest)
 
 `signoff` is a tool this project needs: `signoff run signoff/redmul.toml` is the sign-off, run by
