@@ -47,7 +47,7 @@ random jitter or phase noise is estimated yet.
 | Start near 2× harmonic | ends at N | dead ring | — | — | window bench, tt: operating point failed (doc/notes/window-harm2-op.md) |
 
 That run took 4,138 s on 8 cores: the three loop runs about 62 minutes each (36 reference
-cycles; about 1.7 CPU-minutes a cycle), the window bench's three starts 12-33 minutes side by
+cycles; about 1.7 CPU-minutes a cycle), the window bench's three starts up to 33 minutes side by
 side, the twelve line runs about 7 minutes each, the reg bench about 5 minutes a corner.
 
 Open rows, with their reasons, are listed in `signoff/pending`; `doc/design_review.rst` says which

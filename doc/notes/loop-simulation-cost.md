@@ -9,4 +9,5 @@ every BSIM4 instance and its internal nodes.
 Fix: TSPC and ripple-counter divider (192), compact detector flops (238), binary-weighted pump legs
 with `m=` (77), a 102-transistor ring; the loop bench runs 36 reference cycles (2 of preset, 28 to
 the step, 6 after), and the window bench's three starts run side by side. Measured after the fix:
-about 1.2 CPU-minutes a reference cycle at tt.
+about 1.7 CPU-minutes a reference cycle on the loop bench (tt, ss and ff alike) and about 1.2 on
+the window bench's slow starts, whose ring is parked for half of its cycles.
