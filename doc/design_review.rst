@@ -37,7 +37,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
        reference edges is a dead ring.
      - ``window`` bench (transistor loop started 3% and 20% slow: N edges of A per replaced edge,
        UP charge); model start-error sweep with 25/50/75% duty references.
-     - window: yes. Model sweep: no.
+     - window: runs, its rows pending (late entry; dead-ring start). Model sweep: no.
    * - DR3
      - At an exact 2× harmonic, Detect cleared on the very edge compared, so the detector held the
        harmonic; ``slow_q`` ran 1,0,1,0 and loss of lock never fired.
@@ -47,7 +47,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
      - ``window`` bench start near 2×; the behavioural seed model's starts at 2.00, 2.03 and
        3.03·Tref at tt (``make model-loop``); model false-lock sweep from TRACK at 2.00, 2.03,
        3.00, 3.03·Tref; reference doublings; logic bench case 1,0,1,0.
-     - window and seed-model starts: yes. Sweep, logic: no.
+     - seed-model starts: yes. window: runs, rows pending. Sweep, logic: no.
    * - DR4
      - A mid-span search keeps a band that cannot reach the target (310 MHz between tap6 and
        tap8): TRACK rails, loss of lock, the same search forever, cal_fail low.
