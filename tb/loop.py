@@ -68,13 +68,8 @@ def main():
         raise SystemExit(f"simulation ended at {t[-1]:.4e} s of {tstop:.4e} s")
     vdd = float(mdll_deck.env("SIGNOFF_VDD"))
     thr_d = vdd / 2
-    osc_r = measure.edges(t, d["xdut.osc"], thr_d, "rise")
-    ref_r = measure.edges(t, d["xdut.refd"], thr_d, "rise")
     en_ref = d["xdut.en_ref"]
-    entered = ref_r[np.interp(ref_r, t, en_ref) > thr_d]
-    entered = entered[entered > t_release]
-    inj = measure.injected_edges(osc_r, entered)
-    cyc = measure.ref_cycles(osc_r, inj, N)
+    cyc, ref_r, entered = mdll_deck.ref_cycles(d, vdd, N, after=t_release)
     # a cycle that spans more than one reference period (a reference edge let pass, as at a
     # harmonic) is never locked, whatever its count
     refs = measure.ref_periods(ref_r, entered)

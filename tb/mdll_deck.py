@@ -10,6 +10,11 @@ and 30 fF of wire on its output, on a supply of its own so that it is not counte
 
 import os
 import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+
+import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -124,3 +129,17 @@ def run(path, log):
         if bad in text:
             raise SystemExit(f"ngspice reported '{bad}'; see {log}")
     return text
+
+
+def ref_cycles(d, vdd, n, after=0.0):
+    """The output's reference cycles in a run's waveforms d (measure.read_wrdata), as the loop
+    bench judges them: the reference edges that entered the ring (en_ref high as refd crossed
+    vdd/2) after time `after`, their injected output edges, and measure.ref_cycles of those.
+    Returns (cycles, ref_rise, entered)."""
+    t = d["time"]
+    osc_r = measure.edges(t, d["xdut.osc"], vdd / 2, "rise")
+    ref_r = measure.edges(t, d["xdut.refd"], vdd / 2, "rise")
+    entered = ref_r[measure.sample(t, d["xdut.en_ref"], ref_r) > vdd / 2]
+    entered = entered[entered > after]
+    inj = measure.injected_edges(osc_r, entered)
+    return measure.ref_cycles(osc_r, inj, n), ref_r, entered

@@ -17,8 +17,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(HERE)), "model"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(HERE)), "tb"))
 
+import mdll_deck  # noqa: E402
 import measure  # noqa: E402
 
 N = 10
@@ -27,14 +28,9 @@ N = 10
 def cycles(path, vdd=1.8):
     """start, count, err (ps), vctrl per reference cycle, as tb/loop.py measures them."""
     d = measure.read_wrdata(path)
-    t = d["time"]
-    osc_r = measure.edges(t, d["xdut.osc"], vdd / 2, "rise")
-    ref_r = measure.edges(t, d["xdut.refd"], vdd / 2, "rise")
-    entered = ref_r[measure.sample(t, d["xdut.en_ref"], ref_r) > vdd / 2]
-    inj = measure.injected_edges(osc_r, entered)
-    cyc = measure.ref_cycles(osc_r, inj, N)
+    cyc, _, _ = mdll_deck.ref_cycles(d, vdd, N)
     return (cyc["start"], cyc["count"], cyc["err"] * 1e12,
-            measure.sample(t, d["xdut.vctrl"], cyc["start"]))
+            measure.sample(d["time"], d["xdut.vctrl"], cyc["start"]))
 
 
 def main():
