@@ -7,9 +7,23 @@ NET      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VA       := $(wildcard model/*.va)
 OSDI     := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
-.PHONY: all netlist osdi test loop signoff model-loop plots clean
+.PHONY: all netlist osdi venv test loop signoff model-loop plots clean
 
-all: netlist osdi
+# A virtual environment inside the clone for the Python that the tests and benches import; it
+# sees the system's site packages, so a package already there is not fetched again.
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+all: netlist osdi venv
+
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --disable-pip-version-check -q numpy scipy pytest matplotlib
+	$(PYTHON) -c 'import numpy, scipy, pytest, matplotlib'
+	@touch $@
 
 netlist: $(NET)
 
@@ -26,7 +40,7 @@ build/osdi/%.osdi: model/%.va
 	openvaf -o $@ $<
 
 test: all
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 # The main job: the whole transistor loop at the typical corner (lock, period error, power).
 loop: all
@@ -37,8 +51,8 @@ signoff: all
 	signoff run signoff/redmul.toml
 
 # The behavioural loop model at typical (lock from several starts, harmonic starts included).
-model-loop: osdi
-	python3 model/run_loop.py
+model-loop: osdi venv
+	$(PYTHON) model/run_loop.py
 
 clean:
 	rm -rf build
