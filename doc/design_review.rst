@@ -3,7 +3,9 @@ REDMUL design review
 
 Two reviews of the plan were held before design work. Each looked only at the requirements and the
 plan, and worked by reading, hand calculation and small event models; no circuit was simulated in
-them. DR1–DR9 are the first review's findings, R2-1 … R2-5 the second's. Every fix keeps every limit
+them. DR1–DR9 are the first review's findings, R2-1 … R2-5 the second's. RV1–RV10 come from the
+review of the first transistor loop, which read its netlists, notes and sign-off figures and reran
+the loop, pump and detector benches; RV11–RV15 from one reading of the plan as revised after it. Every fix keeps every limit
 as the specification states it. "Runs yet" says whether the covering test or run exists in this
 repository now; a test that does not run yet is listed in ``signoff/pending``.
 
@@ -138,3 +140,121 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
        transistors' peak error after the imposed first cycle, plus a reference-period step.
      - ``loop`` bench's model comparison.
      - no (model comparison)
+   * - RV1
+     - The park came after fb's compared edge: the window opened 0.81 ns after A's Nth fall through
+       e1, a level shifter and two latch gates, while fb rose 0.50 ns after it; every compare was a
+       1.4 ns UP and vctrl ran to the top at every corner.
+     - critical
+     - Count fb's falls and decode a period ahead; one flop clocked by fb's fall parks the ring;
+       en_fb low at least 150 ps before fb's next rise.
+     - ``loop`` bench transistor run margins (own row ``window_margin`` ≥ 150 ps at every corner);
+       ``window`` bench.
+     - see ``signoff/pending``
+   * - RV2
+     - A reference edge entered late and uncompared through the en_ref latch's aperture (75 ps
+       after mid-swing, A raised 210–290 ps late), and the detector opened on the raw window.
+     - major
+     - en_ref sets only once parked and after refd has been low for 150 ps; refd, fb and the
+       window pass one replica path into the detector, and the HLD samples that window on that
+       reference edge.
+     - ``window`` bench ``count_errors`` = 0, with a start at band 0's top.
+     - see ``signoff/pending``
+   * - RV3
+     - No speed margin at ss: 587.5 MHz on the schematic at 1.71 V, and a drawn ring runs at 0.45–0.8
+       of it; near the top of the span the regulator rejects only 33–38 dB.
+     - critical
+     - Own row ``range_high_margin`` (625 MHz on the schematic at every corner and end); every
+       500 MHz lock point where the regulator rejects at least 51 dB.
+     - ``line`` bench row; ``reg`` bench across the span; ``ripple`` bench.
+     - see ``signoff/pending``
+   * - RV4
+     - The detector's outputs, sized for 13 fF, passed no charge below 200 ps into the pump's 30 fF
+       input at ss; the pump alone gave −53 to +53 ps of offset over corners and vctrl.
+     - critical
+     - Detector outputs sized for the pump's input; the pump balanced at the lock points.
+     - ``pdcp`` bench: own rows ``detector_offset`` (±15 ps, 10 mismatch samples) and
+       ``dead_zone`` (5 ps) at every corner.
+     - see ``signoff/pending``
+   * - RV5
+     - The compared edges crossed separate minimum-size level shifters: an estimated 20–40 ps at
+       3σ between the paths, against 10 ps.
+     - major
+     - Shifters on compared paths sized for matching.
+     - ``pdcp`` bench with 10 mismatch samples; ``duty`` bench.
+     - see ``signoff/pending``
+   * - RV6
+     - An icp table over N and band cannot hold g in [0.1, 0.4]: bias current 6.9–15 µA and Kd
+       1.45–2.1 ns/V over corners, 7–9:1 in all.
+     - major
+     - The pump's unit current is taken from the line's starve bias; icp from N, band and the half
+       band that BRACKET finds.
+     - Model prints g at every lock point; row ``loop_bandwidth``; row ``relock``.
+     - see ``signoff/pending``
+   * - RV7
+     - BIAS (256 cycles, 2.56 µs at 100 MHz) was shorter than the regulator's 4–7 µs settling.
+     - minor
+     - BIAS 1,024 cycles.
+     - Model cold start at 100 MHz at every corner.
+     - see ``signoff/pending``
+   * - RV8
+     - The seed model's hand-set 80 ps shifters and 25 ps gates locked where the transistors could
+       not.
+     - major
+     - Every delay on the window path fitted from the block benches of that corner.
+     - ``loop`` bench's model step and margins against the transistor run.
+     - see ``signoff/pending``
+   * - RV9
+     - The loop bench took 62 minutes a corner at a 5 ps step; the seed model took 0.43 CPU-s a
+       reference cycle.
+     - major
+     - The two-run loop bench at 200 steps a cycle; model at most 0.1 CPU-s a cycle.
+     - CI's per-bench times in the README; the model bench prints its own cost.
+     - see ``signoff/pending``
+   * - RV10
+     - Figures that could not fail: period error taken over cycles already held to 20 ps by the
+       lock test, lock_cycles capped near 17 by the run's length, a stopped ring printing 0 MHz.
+     - critical
+     - Definitions of lock_cycles, period_error_ps and period_dev_max_ps that the lock test does
+       not bound; a stopped ring fails the line bench; runs long enough to see a lock at 50.
+     - Measurement tests with a steady 30 ps error and a lock at cycle 45; ``line`` bench case of
+       a dead band.
+     - see ``signoff/pending``
+   * - RV11
+     - The hand-back through e1's level shifter lands after fb's fall: the period after the
+       injected edge is about 0.2 ns long and its duty 55%, while only the replaced period was
+       measured.
+     - critical
+     - en_fb rises from A on vreg once the injected edge has raised it; en_ref falls once fb is
+       high. Every period's deviation and the loop's duty are measured.
+     - ``loop`` bench own rows ``period_deviation`` (40 ps) and ``loop_duty`` (47–53%).
+     - see ``signoff/pending``
+   * - RV12
+     - A transistor run started at the model's vctrl measures the fit: 0.5% of D is 100 ps of start
+       error.
+     - major
+     - Start at the transistor ring's own 500 MHz vctrl, found in the same bench; at least 5 held
+       cycles settled within ±5 ps, or the run fails.
+     - ``loop`` bench transistor run.
+     - see ``signoff/pending``
+   * - RV13
+     - Two probes cannot place a target in a band's halves and also outside it; the 0.95× band-floor
+       case takes a wrong step and relock passes 150 cycles.
+     - major
+     - BRACKET probes pre_lo, pre_v and pre_hi; icp by half band; relock 124 cycles, 148 with a
+       step to a neighbour.
+     - Model relock sweep; logic bench.
+     - see ``signoff/pending``
+   * - RV14
+     - The full false-lock grid (180 runs a corner) did not fit the model's CPU budget.
+     - minor
+     - CI runs the locked grid (11 range-edge modes × 8 starts, 50% duty, 100 cycles); the whole
+       grid is ``make sweeps``, with its results recorded.
+     - ``model`` bench; ``make sweeps`` record.
+     - see ``signoff/pending``
+   * - RV15
+     - A dead ring in TRACK (a start at vctrl = 0) gives the detector no window and no pulse; vctrl
+       stays until TRACK's timeout.
+     - minor
+     - No window for two reference cycles is a dead ring in TRACK as in LOCKED: back to PRESET.
+     - Logic bench; model false-lock sweep from vctrl = 0.
+     - see ``signoff/pending``
