@@ -12,7 +12,8 @@ The benches put model/ on sys.path and `import measure`. A typical loop measurem
     c = ref_cycles(osc, inj, n)
     k = lock_cycles(c["count"], c["err"], n)
     print(f"lock_cycles = {k}")
-    print(f"period_error_ps = {period_error_ps(c['err'][k:]):.2f}")
+    h = held_periods(osc, inj[k:])
+    print(f"period_error_ps = {period_error_ps(h['replaced'] - h['mean']):.2f}")
 """
 
 import re
@@ -31,9 +32,15 @@ __all__ = [
     "ref_periods",
     "lock_cycles",
     "period_error_ps",
+    "held_periods",
     "duty_pct",
+    "period_duty_pct",
     "window_margins",
+    "handoff_margins",
     "compared_edges",
+    "step_error_pct",
+    "step_tail_error_pct",
+    "wrong_sign_cycles",
     "net_charge",
     "net_charge_sign",
 ]
@@ -322,13 +329,16 @@ def ref_periods(ref_rise, entered):
     return np.diff(_index_of(ref, ent, "entered edge", "the reference's rising edges"))
 
 
-def lock_cycles(counts, errs, n, tol_ps=20.0, min_run=10):
-    """The first reference cycle from which every later one is locked, as an index into counts.
+def lock_cycles(counts, errs, n, tol_ps=5.0, min_run=10):
+    """The first reference cycle from which every later one is held in lock, as an index.
 
-    A cycle is locked when it has exactly n output periods and |err| <= tol_ps (errs in seconds,
-    as ref_cycles gives them; NaN is not locked). Every cycle from the returned one to the last
-    given is locked, and there are at least min_run of them; otherwise NoLock is raised. Pass
-    the cycles that count (those before a phase step, say); the index is into what was passed.
+    From the returned cycle to the last given, every cycle has exactly n output periods and an
+    err (seconds, as ref_cycles gives them) within tol_ps of the mean err of those same cycles,
+    and there are at least min_run of them; otherwise NoLock is raised. The test is on the
+    spread, not on the size: a loop held at a steady 30 ps error is locked, and its error is
+    for period_error_ps to judge. NaN is not locked. Pass the cycles that count (those after
+    the release and before a phase step, with a count of 0 where a cycle spanned more than one
+    reference period); the index is into what was passed.
     """
     counts = _series("counts", counts, 1)
     if errs is None:
@@ -346,26 +356,57 @@ def lock_cycles(counts, errs, n, tol_ps=20.0, min_run=10):
     if tol <= 0:
         raise ValueError(f"tol_ps must be positive, got {tol_ps!r}")
     min_run = _positive_int("min_run", min_run)
-    with np.errstate(invalid="ignore"):
-        good = (counts == n) & (np.abs(errs) <= tol * 1e-12)
-    bad = np.flatnonzero(~good)
+
+    # Start after the last cycle with a wrong count or no error
+    bad = np.flatnonzero((counts != n) | np.isnan(errs))
     first = int(bad[-1]) + 1 if bad.size else 0
+
+    # Take the earliest start whose cycles all lie within tol of their own mean
+    limit = tol * 1e-12 * (1 + 1e-9)
+    for k in range(first, counts.size - min_run + 1):
+        tail = errs[k:]
+        if np.max(np.abs(tail - tail.mean())) <= limit:
+            return k
     run = counts.size - first
     if run < min_run:
         if bad.size:
             k = int(bad[-1])
-            why = (f"cycle {k} had {int(counts[k])} periods and err {errs[k] * 1e12:.1f} ps")
+            why = f"cycle {k} had {int(counts[k])} periods and err {errs[k] * 1e12:.1f} ps"
         else:
-            why = "every cycle was locked"
-        raise NoLock(f"no lock: {run} locked cycles at the end, {min_run} needed "
-                     f"(n = {n}, tol {tol:g} ps; {why})")
-    return first
+            why = f"{counts.size} cycles given"
+    else:
+        tail = errs[counts.size - min_run:]
+        why = (f"the last {min_run} cycles spread {np.ptp(tail) * 1e12:.1f} ps "
+               f"(err {tail.min() * 1e12:.1f} to {tail.max() * 1e12:.1f} ps)")
+    raise NoLock(f"no lock: no run of {min_run} or more cycles to the end with N = {n} periods "
+                 f"and err within {tol:g} ps of its mean ({why})")
 
 
 def period_error_ps(errs):
     """Worst |replaced period - mean period| in ps over the locked cycles' errs (seconds)."""
     errs = _series("errs", errs, 1)
     return float(np.max(np.abs(errs)) * 1e12)
+
+
+def held_periods(osc_rise, inj_times):
+    """Every output period of the reference cycles bounded by inj_times, and their mean.
+
+    inj_times are the injected edges that open and close the cycles (two or more, each one of
+    osc_rise, see injected_edges). Returns a dict: periods (every period from the first injected
+    edge to the last, s), replaced (the period that ends at each later injected edge, s) and mean
+    (the mean of periods, s). The replaced cycle's period error is replaced - mean, and every
+    period's deviation is periods - mean: pass either to period_error_ps for its worst.
+    """
+    osc_rise = _series("osc_rise", osc_rise, 2)
+    inj = _series("inj_times", inj_times, 2)
+    _increasing("osc_rise", osc_rise)
+    _increasing("inj_times", inj)
+    j = _index_of(osc_rise, inj, "injected edge", "the output's rising edges (injected_edges)")
+    if np.any(np.diff(j) < 1):
+        raise ValueError("two injected edges are the same output edge")
+    periods = np.diff(osc_rise[j[0]:j[-1] + 1])
+    replaced = osc_rise[j[1:]] - osc_rise[j[1:] - 1]
+    return {"periods": periods, "replaced": replaced, "mean": float(periods.mean())}
 
 
 def duty_pct(t, v, thr, t0, t1):
@@ -395,6 +436,32 @@ def duty_pct(t, v, thr, t0, t1):
     high = f[k] - r[:-1]
     period = np.diff(r)
     return float(100.0 * high.mean() / period.mean())
+
+
+def period_duty_pct(t, v, thr, t0, t1):
+    """Duty cycle of each whole period in [t0, t1], in percent, as an array.
+
+    A period runs from one rising crossing of thr to the next and is high from its rise to its
+    fall. At least one whole period must lie in the span.
+    """
+    t, v = _waveform(t, v)
+    t0 = _scalar("t0", t0)
+    t1 = _scalar("t1", t1)
+    if not t0 < t1:
+        raise ValueError(f"t0 ({t0:.6e} s) must come before t1 ({t1:.6e} s)")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"span {t0:.6e}..{t1:.6e} s is outside the data "
+                         f"{t[0]:.6e}..{t[-1]:.6e} s")
+    r = edges(t, v, thr, "rise")
+    f = edges(t, v, thr, "fall")
+    r = r[(r >= t0) & (r <= t1)]
+    if r.size < 2:
+        raise ValueError(f"{r.size} rising edges in {t0:.6e}..{t1:.6e} s: "
+                         "need at least one whole period")
+    k = np.searchsorted(f, r[:-1], side="right")
+    if k[-1] >= f.size or np.any(f[k] >= r[1:]):
+        raise ValueError("a period without a falling edge: the waveform is garbled")
+    return 100.0 * (f[k] - r[:-1]) / np.diff(r)
 
 
 def window_margins(ref_rise, en_ref_rise, win_fall, fb_fall):
@@ -459,6 +526,66 @@ def window_margins(ref_rise, en_ref_rise, win_fall, fb_fall):
     }
 
 
+def handoff_margins(ref_rise, en_fb_fall, en_fb_rise, en_ref_rise, en_ref_fall, fb_rise,
+                    fb_fall):
+    """Margins of the park, the entry and the hand-back of each reference cycle (s).
+
+    A window starts where en_fb falls (the park). park: from that fall to the rise of fb that
+    follows fb's last fall before it, negative when the park came after fb had risen again.
+    ref: from the next rise of en_ref to the next reference edge. handback: from the later of the
+    next rise of en_fb after that reference edge and the next fall of en_ref to the first fall of
+    fb after the reference edge, negative when the hand-back came late. Each event of a window
+    must come before the next park; a last window cut off by the end of the data is left out.
+    Returns a dict of arrays park, ref, handback and ref_edge (one value a window), their least
+    values park_min, ref_min, handback_min, and windows (how many were measured).
+    """
+    names = ("ref_rise", "en_fb_fall", "en_fb_rise", "en_ref_rise", "en_ref_fall", "fb_rise",
+             "fb_fall")
+    arrays = [_series(name, a, 1) for name, a in zip(names, (ref_rise, en_fb_fall, en_fb_rise,
+                                                             en_ref_rise, en_ref_fall, fb_rise,
+                                                             fb_fall))]
+    for name, a in zip(names, arrays):
+        _increasing(name, a)
+    ref, park, fbup, eru, erd, fbr, fbf = arrays
+
+    def after(series, time):
+        i = np.searchsorted(series, time, side="right")
+        return series[i] if i < series.size else np.inf
+
+    out = {"park": [], "ref": [], "handback": [], "ref_edge": []}
+    for k, tp in enumerate(park):
+        nxt = park[k + 1] if k + 1 < park.size else np.inf
+        i = np.searchsorted(fbf, tp, side="right") - 1
+        if i < 0:
+            continue
+        t_rise = after(fbr, fbf[i])
+        te = after(eru, tp)
+        tr = after(ref, te)
+        th = after(fbup, tr)
+        tf = after(erd, te)
+        tfb = after(fbf, tr)
+        last = max(t_rise, te, tr, th, tf, tfb)
+        if not np.isfinite(last):
+            if k + 1 < park.size:
+                raise ValueError(f"window {k} (parked at {tp:.6e} s) has no entry, reference "
+                                 "edge, hand-back or fb fall, yet another window follows")
+            break
+        if last >= nxt:
+            raise ValueError(f"window {k} (parked at {tp:.6e} s) did not finish before the next "
+                             f"park at {nxt:.6e} s")
+        out["park"].append(t_rise - tp)
+        out["ref"].append(tr - te)
+        out["handback"].append(tfb - max(th, tf))
+        out["ref_edge"].append(tr)
+    if not out["ref"]:
+        raise ValueError("no whole window in the data")
+    res = {key: np.array(v) for key, v in out.items()}
+    for key in ("park", "ref", "handback"):
+        res[f"{key}_min"] = float(res[key].min())
+    res["windows"] = int(res["ref"].size)
+    return res
+
+
 def compared_edges(win_rise, win_fall, ref_rise, fb_rise):
     """The detector's view of each window: its compared edge minus its reference edge.
 
@@ -506,6 +633,55 @@ def compared_edges(win_rise, win_fall, ref_rise, fb_rise):
     t_fb = np.array(t_fb)
     return {"open": np.array(t_open), "shut": np.array(t_shut), "ref": t_ref, "compared": t_fb,
             "err": t_fb - t_ref, "windows": int(t_ref.size)}
+
+
+def step_error_pct(e_model, e_tran, step):
+    """Largest |model - transistor| error over a step response, in percent of the step.
+
+    e_model and e_tran are the errors of the same reference cycles after the step (s), the
+    first of them the cycle the step was imposed on; step is the step's size (s, either sign).
+    """
+    e_model = _series("e_model", e_model, 2)
+    e_tran = _series("e_tran", e_tran, 2)
+    if e_model.size != e_tran.size:
+        raise ValueError(f"e_model has {e_model.size} cycles and e_tran {e_tran.size}")
+    step = _scalar("step", step)
+    if step == 0:
+        raise ValueError("step must not be zero")
+    return float(100.0 * np.max(np.abs(e_model - e_tran)) / abs(step))
+
+
+def step_tail_error_pct(e_model, e_tran):
+    """Largest |model - transistor| error after the imposed first cycle, in percent of the
+    transistors' largest |error| over those same cycles."""
+    e_model = _series("e_model", e_model, 2)
+    e_tran = _series("e_tran", e_tran, 2)
+    if e_model.size != e_tran.size:
+        raise ValueError(f"e_model has {e_model.size} cycles and e_tran {e_tran.size}")
+    peak = np.max(np.abs(e_tran[1:]))
+    if peak == 0:
+        raise ValueError("the transistors' response after the first cycle is zero: no response")
+    return float(100.0 * np.max(np.abs(e_model[1:] - e_tran[1:])) / peak)
+
+
+def wrong_sign_cycles(err_dev, dv, min_err):
+    """Reference cycles whose correction had the wrong sign.
+
+    err_dev is each compared cycle's error from the settled one (s, positive when the reference
+    edge came late, so the ring was early), dv the change of vctrl across that compare (V). A
+    late reference must lower vctrl: a cycle with |err_dev| above min_err (s) is wrong unless dv
+    has the opposite sign of err_dev. Returns (wrong, judged).
+    """
+    err = _series("err_dev", err_dev, 1)
+    dv = _series("dv", dv, 1)
+    if err.size != dv.size:
+        raise ValueError(f"err_dev has {err.size} cycles and dv {dv.size}")
+    min_err = _scalar("min_err", min_err)
+    if min_err < 0:
+        raise ValueError(f"min_err must not be negative, got {min_err!r}")
+    judged = np.abs(err) > min_err
+    right = np.sign(dv) == -np.sign(err)
+    return int(np.count_nonzero(judged & ~right)), int(np.count_nonzero(judged))
 
 
 def net_charge(t, i, bounds):

@@ -273,6 +273,18 @@ def test_injected_edges_follow_reference():
 
 def test_injected_edges_refuses():
     rise, inj = synthetic_ring([10, 10], [0.0, 0.0], tail=0)
+    with pytest.raises(ValueError, match="ref_entered is missing"):
+        m.injected_edges(rise, None)
+    with pytest.raises(ValueError, match="osc_rise is missing"):
+        m.injected_edges(None, inj)
+    with pytest.raises(ValueError, match="at least 1"):
+        m.injected_edges(rise, [])
+    with pytest.raises(ValueError, match="ref_entered is not strictly increasing"):
+        m.injected_edges(rise, (inj - 0.7 * NS)[::-1])
+    with pytest.raises(ValueError, match="osc_rise is not strictly increasing"):
+        m.injected_edges(rise[::-1], inj - 0.7 * NS)
+    with pytest.raises(ValueError, match="non-finite"):
+        m.injected_edges(rise, [inj[0], np.nan])
     with pytest.raises(ValueError, match="no output rising edge after"):
         m.injected_edges(rise, np.append(inj, inj[-1] + NS) - 0.1 * NS)
     with pytest.raises(ValueError, match="no output rising edge between"):
@@ -329,13 +341,47 @@ def test_lock_cycles_first_of_the_last_run():
     assert m.lock_cycles(counts, errs, 10) == 7
 
 
-def test_lock_cycles_tolerance_is_inclusive_and_two_sided():
+def test_lock_cycles_spread_about_the_mean_two_sided():
     counts = np.full(14, 10)
-    errs = np.array([25, -20.5, 20, -20] + [1] * 10) * PS
-    assert m.lock_cycles(counts, errs, 10) == 2
-    assert m.lock_cycles(counts, -errs, 10) == 2
-    assert m.lock_cycles(counts, errs, 10, tol_ps=21) == 1
-    assert m.lock_cycles(counts, errs, 10, tol_ps=30) == 0
+    # From cycle 1 the mean is 30.4 ps and 35 ps lies 4.6 ps off it; with cycle 0 the mean is
+    # 30.8 ps and 36 ps lies 5.2 ps off it.
+    errs = np.array([36, 35] + [30] * 12) * PS
+    assert m.lock_cycles(counts, errs, 10) == 1
+    assert m.lock_cycles(counts, -errs, 10) == 1
+    assert m.lock_cycles(counts, errs, 10, tol_ps=6) == 0
+    assert m.lock_cycles(counts, errs, 10, tol_ps=4) == 2
+
+
+def test_lock_cycles_steady_error_is_locked():
+    # A loop held at 30 ps: the lock test judges the spread, so this is a lock from cycle 0.
+    counts = np.full(12, 10)
+    errs = (30 + np.array([1, -1] * 6)) * PS
+    assert m.lock_cycles(counts, errs, 10) == 0
+    assert m.lock_cycles(counts, -errs, 10) == 0
+
+
+def late_lock(first_locked=45, cycles=70):
+    """counts and errs of a loop that settles at cycle first_locked: far before, 2 +- 1 ps after,
+    and 12 ps in the cycle just before it (10 ps off the settled mean)."""
+    errs = np.array([100 - 2 * k for k in range(first_locked - 1)] + [12]
+                    + [2 + (1 if k % 2 else -1) for k in range(cycles - first_locked)]) * PS
+    return np.full(cycles, 10), errs
+
+
+def test_lock_cycles_late_lock_is_seen():
+    counts, errs = late_lock()
+    assert m.lock_cycles(counts, errs, 10) == 45
+    assert m.lock_cycles(counts, -errs, 10) == 45
+    # a wrong count in cycle 44 instead of a large error
+    errs2 = errs.copy()
+    errs2[44] = 2 * PS
+    counts2 = counts.copy()
+    counts2[44] = 11
+    assert m.lock_cycles(counts2, errs2, 10) == 45
+    # nine held cycles are not enough
+    with pytest.raises(m.NoLock, match="no run of 10"):
+        m.lock_cycles(counts[:54], errs[:54], 10)
+    assert m.lock_cycles(counts[:54], errs[:54], 10, min_run=9) == 45
 
 
 def test_lock_cycles_nan_err_is_not_lock():
@@ -388,11 +434,54 @@ def test_period_error_ps_worst(errs, worst):
 
 
 def test_period_error_ps_end_to_end():
-    rise, inj = synthetic_ring([13, 8] + [10] * 14, [900 * PS, -400 * PS] + [6 * PS, -9 * PS] * 7)
+    rise, inj = synthetic_ring([13, 8] + [10] * 14, [900 * PS, -400 * PS] + [3 * PS, -4 * PS] * 7)
     c = m.ref_cycles(rise, inj, 10)
     k = m.lock_cycles(c["count"], c["err"], 10)
     assert k == 2
-    assert m.period_error_ps(c["err"][k:]) == pytest.approx(9.0, abs=1e-6)
+    h = m.held_periods(rise, inj[k:])
+    # mean period 2 ns - 0.05 ps: the replaced periods lie 3.05 and -3.95 ps off it
+    assert h["mean"] == pytest.approx(2 * NS - 0.05 * PS, abs=1e-6 * PS)
+    assert m.period_error_ps(h["replaced"] - h["mean"]) == pytest.approx(3.95, abs=1e-6)
+
+
+def test_period_error_not_bounded_by_the_lock_test():
+    # Replaced period 33.3 ps above the others, 30 ps above the mean of all ten: a steady error
+    # that the lock test accepts and the period error reports in full.
+    rise, inj = synthetic_ring([10] * 14, [100 / 3 * PS] * 14)
+    c = m.ref_cycles(rise, inj, 10)
+    k = m.lock_cycles(c["count"], c["err"], 10)
+    assert k == 0
+    h = m.held_periods(rise, inj[k:])
+    assert m.period_error_ps(h["replaced"] - h["mean"]) == pytest.approx(30.0, abs=1e-6)
+    # the others lie 1 ps either side of 2 ns, 3.33 ps below the mean: the replaced one is worst
+    assert m.period_error_ps(h["periods"] - h["mean"]) == pytest.approx(30.0, abs=1e-6)
+    assert h["periods"].size == 140 and h["replaced"].size == 14
+
+
+def test_held_periods_worst_period_anywhere():
+    # one ordinary period 50 ps long in cycle 3: the deviation finds it, the replaced error not
+    rise, inj = synthetic_ring([10] * 8, [0.0] * 8)
+    rise = rise.copy()
+    i = int(np.searchsorted(rise, inj[3])) + 4
+    rise[i:] += 50 * PS
+    inj = np.where(inj > rise[i - 1], inj + 50 * PS, inj)
+    h = m.held_periods(rise, inj)
+    dev = h["periods"] - h["mean"]
+    # 50 ps on a period of 2 ns + 1 ps, against a mean of 2 ns + 0.625 ps
+    assert m.period_error_ps(dev) == pytest.approx(50.375, abs=1e-6)
+    assert m.period_error_ps(h["replaced"] - h["mean"]) < 2
+
+
+def test_held_periods_refuses():
+    rise, inj = synthetic_ring([10] * 4, [0.0] * 4)
+    with pytest.raises(ValueError, match="not one of"):
+        m.held_periods(rise, inj + 1 * PS)
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        m.held_periods(rise, inj[::-1])
+    with pytest.raises(ValueError, match="at least 2"):
+        m.held_periods(rise, inj[:1])
+    with pytest.raises(ValueError, match="missing"):
+        m.held_periods(None, inj)
 
 
 @pytest.mark.parametrize("errs, why", [
@@ -442,6 +531,57 @@ def test_duty_pct_refuses_flat():
     t = np.linspace(0, 10 * NS, 50)
     with pytest.raises(ValueError, match="0 rising edges"):
         m.duty_pct(t, np.full(50, 1.8), 0.9, 0, 10 * NS)
+
+
+# ---------------------------------------------------------------- period_duty_pct
+
+def clock_of(periods, highs, t_first=1 * NS, edge=20 * PS, vdd=1.8):
+    """PWL samples of a clock with the given periods and high times (s), linear edges."""
+    t, v = [0.0], [0.0]
+    r = t_first
+    for p, h in zip(periods, highs):
+        f = r + h
+        t += [r - edge / 2, r + edge / 2, f - edge / 2, f + edge / 2]
+        v += [0.0, vdd, vdd, 0.0]
+        r += p
+    t += [r - edge / 2, r + edge / 2, r + edge]
+    v += [0.0, vdd, vdd]
+    return np.array(t), np.array(v)
+
+
+@pytest.mark.parametrize("highs, lo, hi", [
+    ([1.0, 0.9, 1.0, 1.1], 45.0, 55.0),
+    ([1.1, 1.0, 0.9, 1.0], 45.0, 55.0),
+    ([1.0, 1.0, 1.04, 1.0], 50.0, 52.0),
+])
+def test_period_duty_pct_each_period(highs, lo, hi):
+    t, v = clock_of([2 * NS] * 4, np.array(highs) * NS)
+    d = m.period_duty_pct(t, v, 0.9, 0, t[-1])
+    np.testing.assert_allclose(d, np.array(highs) * 50, atol=1e-9)
+    assert d.min() == pytest.approx(lo, abs=1e-9) and d.max() == pytest.approx(hi, abs=1e-9)
+    # the complement: high from each fall to the next rise, periods from fall to fall
+    h = np.array(highs)
+    dc = m.period_duty_pct(t, 1.8 - v, 0.9, 0, t[-1])
+    np.testing.assert_allclose(dc, 100 * (2 - h[:-1]) / (2 + h[1:] - h[:-1]), atol=1e-9)
+
+
+def test_period_duty_pct_uneven_periods():
+    # a 2.2 ns period high 1.0 ns, then 1.8 ns high 1.0 ns: 45.45 % and 55.56 %
+    t, v = clock_of([2.2 * NS, 1.8 * NS], [1.0 * NS, 1.0 * NS])
+    np.testing.assert_allclose(m.period_duty_pct(t, v, 0.9, 0, t[-1]), [100 / 2.2, 100 / 1.8],
+                               atol=1e-9)
+
+
+@pytest.mark.parametrize("t0, t1, why", [
+    (5 * NS, 4 * NS, "must come before"),
+    (0.0, 1.5 * NS, "need at least one whole period"),
+    (-1 * NS, 5 * NS, "outside the data"),
+    (None, 5 * NS, "t0 is missing"),
+])
+def test_period_duty_pct_refuses(t0, t1, why):
+    t, v = clock_of([2 * NS] * 3, [1 * NS] * 3)
+    with pytest.raises(ValueError, match=why):
+        m.period_duty_pct(t, v, 0.9, t0, t1)
 
 
 # ---------------------------------------------------------------- window_margins
@@ -521,6 +661,75 @@ def test_window_margins_refuses():
         m.window_margins(ref[:1], en[:1], win[:1], fb[:1])
 
 
+# ---------------------------------------------------------------- handoff_margins
+
+def handoffs(park_m, ref_m, fbup_m, erdn_m):
+    """Edge times of cycles with the given margins (s), one reference cycle every 20 ns.
+
+    fb falls at the park's fb edge 1 ns before the next rise; the park comes park_m before that
+    rise; en_ref rises ref_m before the reference edge; fb falls 1 ns after the reference edge;
+    en_fb rises and en_ref falls fbup_m and erdn_m before that fall. fb also runs at 500 MHz
+    before each park, and stray reference edges lie outside the windows.
+    """
+    ref, park, fbup, eru, erd, fbr, fbf = [0.5 * NS], [], [], [], [], [], []
+    for k, (pm, rm, hm, dm) in enumerate(zip(park_m, ref_m, fbup_m, erdn_m)):
+        t0 = (5 + 20 * k) * NS
+        for j in range(3):
+            fbr.append(t0 + 2 * j * NS)
+            fbf.append(t0 + (2 * j + 1) * NS)
+        tff = fbf[-1]
+        fbr.append(tff + 1 * NS)
+        park.append(tff + 1 * NS - pm)
+        tr = tff + 4 * NS
+        eru.append(tr - rm)
+        ref.append(tr)
+        fbf.append(tr + 1 * NS)
+        fbup.append(tr + 1 * NS - hm)
+        erd.append(tr + 1 * NS - dm)
+        fbr.append(tr + 2 * NS)
+    return [np.array(x) for x in (ref, park, fbup, eru, erd, fbr, fbf)]
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
+def test_handoff_margins_worst(order):
+    park_m = np.array([400, 200, 300])[order] * PS
+    ref_m = np.array([500, 250, 350])[order] * PS
+    fbup_m = np.array([300, 600, 200])[order] * PS
+    erdn_m = np.array([350, 160, 400])[order] * PS
+    h = m.handoff_margins(*handoffs(park_m, ref_m, fbup_m, erdn_m))
+    np.testing.assert_allclose(h["park"], park_m, atol=1e-6 * PS)
+    np.testing.assert_allclose(h["ref"], ref_m, atol=1e-6 * PS)
+    np.testing.assert_allclose(h["handback"], np.minimum(fbup_m, erdn_m), atol=1e-6 * PS)
+    assert h["park_min"] == pytest.approx(200 * PS, abs=1e-6 * PS)
+    assert h["ref_min"] == pytest.approx(250 * PS, abs=1e-6 * PS)
+    assert h["handback_min"] == pytest.approx(160 * PS, abs=1e-6 * PS)
+    assert h["windows"] == 3
+
+
+def test_handoff_margins_late_is_negative():
+    # park 100 ps after fb rose again, hand-back 50 ps after fb fell
+    h = m.handoff_margins(*handoffs(np.array([300, -100]) * PS, np.array([300, 300]) * PS,
+                                    np.array([300, -50]) * PS, np.array([300, 300]) * PS))
+    assert h["park_min"] == pytest.approx(-100 * PS, abs=1e-6 * PS)
+    assert h["handback_min"] == pytest.approx(-50 * PS, abs=1e-6 * PS)
+
+
+def test_handoff_margins_refuses():
+    ref, park, fbup, eru, erd, fbr, fbf = handoffs(*(np.array([300, 300, 300]) * PS,) * 4)
+    with pytest.raises(ValueError, match="yet another window follows"):
+        m.handoff_margins(ref[:2], park, fbup, eru, erd, fbr, fbf)
+    with pytest.raises(ValueError, match="did not finish before the next park"):
+        m.handoff_margins(ref, park, fbup[[0, 2]], eru, erd, fbr, fbf)
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        m.handoff_margins(ref, park[::-1], fbup, eru, erd, fbr, fbf)
+    with pytest.raises(ValueError, match="at least 1"):
+        m.handoff_margins(ref, park, [], eru, erd, fbr, fbf)
+    with pytest.raises(ValueError, match="missing"):
+        m.handoff_margins(ref, park, fbup, None, erd, fbr, fbf)
+    with pytest.raises(ValueError, match="no whole window"):
+        m.handoff_margins(ref[:1], park[:1], fbup, eru, erd, fbr, fbf)
+
+
 # ---------------------------------------------------------------- compared_edges
 
 def compared(errs, tail_cut=False):
@@ -590,6 +799,80 @@ def test_compared_edges_refuses():
         m.compared_edges(wr[-1:], wf[:1], ref, fb)
     with pytest.raises(ValueError, match="missing"):
         m.compared_edges(wr, wf, None, fb)
+
+
+# ---------------------------------------------------------------- step response
+
+def test_step_error_pct_known():
+    k = np.arange(7)
+    e_tran = 100 * 0.7 ** k * PS
+    e_model = 100 * 0.75 ** k * PS
+    worst = np.max(np.abs(e_model - e_tran)) / PS
+    assert m.step_error_pct(e_model, e_tran, 100 * PS) == pytest.approx(worst, rel=1e-9)
+    assert m.step_error_pct(e_tran, e_model, -100 * PS) == pytest.approx(worst, rel=1e-9)
+    # a model with twice the transistors' response is off by the whole step at the first cycle
+    assert m.step_error_pct(2 * e_tran, e_tran, 100 * PS) == pytest.approx(100.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("where", [0, 3, 6])
+def test_step_error_pct_worst_anywhere(where):
+    e_tran = np.zeros(7)
+    e_model = np.full(7, 2 * PS)
+    e_model[where] = -25 * PS
+    assert m.step_error_pct(e_model, e_tran, 100 * PS) == pytest.approx(25.0, rel=1e-9)
+
+
+def test_step_tail_error_pct_known():
+    e_tran = np.array([100, 70, 49, 34.3, 24]) * PS
+    e_model = np.array([100, 80, 49, 30.3, 24]) * PS
+    # worst difference after the first cycle 10 ps, the transistors' peak there 70 ps
+    assert m.step_tail_error_pct(e_model, e_tran) == pytest.approx(100 * 10 / 70, rel=1e-9)
+    assert m.step_tail_error_pct(-e_model, -e_tran) == pytest.approx(100 * 10 / 70, rel=1e-9)
+    # the first cycle is left out, however far apart
+    e_model[0] = 0
+    assert m.step_tail_error_pct(e_model, e_tran) == pytest.approx(100 * 10 / 70, rel=1e-9)
+
+
+@pytest.mark.parametrize("e_model, e_tran, step, why", [
+    ([1e-12, 2e-12, 0.0], [1e-12, 0.0], 1e-10, "cycles"),
+    ([1e-12, np.nan], [1e-12, 0.0], 1e-10, "non-finite"),
+    ([1e-12, 0.0], [1e-12, 0.0], 0.0, "must not be zero"),
+    (None, [1e-12, 0.0], 1e-10, "missing"),
+    ([1e-12], [1e-12], 1e-10, "at least 2"),
+])
+def test_step_error_pct_refuses(e_model, e_tran, step, why):
+    with pytest.raises(ValueError, match=why):
+        m.step_error_pct(e_model, e_tran, step)
+
+
+def test_step_tail_error_pct_refuses():
+    with pytest.raises(ValueError, match="no response"):
+        m.step_tail_error_pct([1e-10, 0.0, 0.0], [1e-10, 0.0, 0.0])
+    with pytest.raises(ValueError, match="cycles"):
+        m.step_tail_error_pct([1e-10, 0.0], [1e-10, 0.0, 0.0])
+
+
+def test_wrong_sign_cycles_known():
+    err = np.array([100, 70, 49, 34, 24, 3, -2]) * PS
+    dv = -np.array([0.7, 0.5, 0.35, 0.24, 0.17, 0.02, -0.01]) * 1e-3
+    assert m.wrong_sign_cycles(err, dv, 10 * PS) == (0, 5)
+    # a ring corrected the wrong way: every judged cycle counts
+    assert m.wrong_sign_cycles(err, -dv, 10 * PS) == (5, 5)
+    # a reference step the other way, corrected upward
+    assert m.wrong_sign_cycles(-err, -dv, 10 * PS) == (0, 5)
+    dv2 = dv.copy()
+    dv2[2] = 0.0
+    dv2[4] = 1e-4
+    assert m.wrong_sign_cycles(err, dv2, 10 * PS) == (2, 5)
+
+
+def test_wrong_sign_cycles_refuses():
+    with pytest.raises(ValueError, match="cycles"):
+        m.wrong_sign_cycles([1e-10, 0.0], [1e-3], 1e-11)
+    with pytest.raises(ValueError, match="must not be negative"):
+        m.wrong_sign_cycles([1e-10], [1e-3], -1e-11)
+    with pytest.raises(ValueError, match="missing"):
+        m.wrong_sign_cycles(None, [1e-3], 1e-11)
 
 
 # ---------------------------------------------------------------- net_charge_sign
