@@ -1,0 +1,530 @@
+// REDMUL control logic bench, event-level line
+
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+    // Line fit of the typical model (model/params_tt.inc), in ns and V
+    localparam real V0 = 0.45;
+
+    function automatic real fit_d0(input int b);
+        case (b)
+            0: return 0.182;
+            1: return 0.273;
+            2: return 0.364;
+            default: return 0.546;
+        endcase
+    endfunction
+
+    function automatic real fit_k(input int b);
+        case (b)
+            0: return 0.45;
+            1: return 0.675;
+            2: return 0.90;
+            default: return 1.35;
+        endcase
+    endfunction
+
+    // Preset voltages by select code, and N by code
+    function automatic real preset_v(input int code);
+        case (code)
+            1: return 0.85;
+            2: return 1.05;
+            default: return 1.25;
+        endcase
+    endfunction
+
+    function automatic int n_of(input int code);
+        case (code)
+            0: return 4;
+            1: return 5;
+            2: return 8;
+            3: return 10;
+            4: return 16;
+            default: return 20;
+        endcase
+    endfunction
+
+    // Watchdog in reference cycles
+    localparam int WATCHDOG = 40000;
+
+    logic       ref_clk = 1'b0;
+    logic       en = 1'b0;
+    logic       cfg_we = 1'b0;
+    logic [1:0] cfg_addr = 2'd3;
+    logic [7:0] cfg_wdata = 8'd0;
+    logic [7:0] cfg_rdata;
+    logic       slow_q = 1'b0, lag_q = 1'b0, far_q = 1'b0, win = 1'b0;
+    logic       lock, lol, cp_en;
+    logic [1:0] preset, band;
+    logic [2:0] nsel;
+    logic [4:0] icp;
+
+    redmul_ctrl dut (.*);
+
+    // Reference clock with a period the bench may change
+    real ref_period = 20.0;
+
+    always #(ref_period / 2) ref_clk = ~ref_clk;
+
+    // Line state and the bench's overrides
+    real vctrl = 1.05;
+    real pin_v = -1.0;          // >= 0 pins vctrl there
+    int  win_mode = 0;          // 0 live, 1 stuck low, 2 stuck high
+    int  force_slow = -1;       // >= 0 drives slow_q from the pattern below
+    int  force_far = -1;        // >= 0 drives far_q
+    logic [15:0] slow_pattern = 16'h0000;
+    int  pattern_index = 0;
+    logic slow_toggle = 1'b0;
+    int  cycle = 0;
+
+    function automatic real half_period(input int b, input real v);
+        if (v <= V0 + 0.01) return 1.0e6;
+        return fit_d0(b) + fit_k(b) / (v - V0);
+    endfunction
+
+    function automatic real lock_voltage(input int b, input real d);
+        if (d <= fit_d0(b)) return 1.8;
+        return V0 + fit_k(b) / (d - fit_d0(b));
+    endfunction
+
+    // One reference cycle of the line: vctrl, then the detector's flags
+    always @(posedge ref_clk) begin
+        real d, error, target_v;
+        int n;
+        cycle <= cycle + 1;
+        n = n_of(nsel);
+        if (pin_v >= 0.0) vctrl = pin_v;
+        else if (preset != 2'b00) vctrl = preset_v(preset) + 0.2 * (vctrl - preset_v(preset));
+        else if (cp_en) begin
+            target_v = lock_voltage(band, ref_period / (2.0 * n));
+            if (target_v > 1.55) target_v = 1.55;
+            if (target_v < 0.30) target_v = 0.30;
+            vctrl = vctrl + 0.3 * (target_v - vctrl);
+        end
+        d = half_period(band, vctrl);
+        error = 2.0 * n * d - ref_period;
+        #1;
+        slow_toggle = !slow_toggle;
+        lag_q <= error > 0.0;
+        if (force_slow >= 0) begin
+            slow_q <= slow_pattern[pattern_index % 16];
+            pattern_index = pattern_index + 1;
+        end else begin
+            slow_q <= (error > d) && slow_toggle;
+        end
+        far_q <= force_far >= 0 ? force_far[0] : (error > 0.1 || error < -0.1);
+    end
+
+    // Window around each reference edge
+    always @(posedge ref_clk) begin
+        #2 win = win_mode == 2;
+        #(ref_period - 4.0) win = win_mode == 0 ? (half_period(band, vctrl) < 1.0e5) : win_mode == 2;
+    end
+
+    // Checks and their count
+    int checks = 0;
+    int failures = 0;
+
+    task automatic check(input string name, input bit ok, input string detail = "");
+        checks++;
+        if (ok) $display("check %s pass %s", name, detail);
+        else begin
+            failures++;
+            $display("check %s FAIL %s", name, detail);
+        end
+    endtask
+
+    // Register port
+    task automatic write_reg(input logic [1:0] addr, input logic [7:0] data);
+        @(negedge ref_clk);
+        cfg_we = 1'b1;
+        cfg_addr = addr;
+        cfg_wdata = data;
+        @(negedge ref_clk);
+        cfg_we = 1'b0;
+        cfg_addr = 2'd3;
+    endtask
+
+    task automatic read_reg(input logic [1:0] addr, output logic [7:0] data);
+        @(negedge ref_clk);
+        cfg_addr = addr;
+        #1 data = cfg_rdata;
+        cfg_addr = 2'd3;
+    endtask
+
+    function automatic logic [1:0] state_group();
+        return cfg_rdata[7:6];
+    endfunction
+
+    // Wait for a state group, counting cycles; -1 when it does not come
+    task automatic wait_group(input logic [1:0] group, input int limit, output int cycles);
+        cycles = 0;
+        while (state_group() != group && cycles < limit) begin
+            @(posedge ref_clk);
+            #0.5 cycles++;
+        end
+        if (state_group() != group) cycles = -1;
+    endtask
+
+    task automatic run(input int n);
+        repeat (n) @(posedge ref_clk);
+        #0.5;
+    endtask
+
+    // Target of a mode in MHz and the band spans that hold it
+    function automatic real target_mhz();
+        return 1.0e3 * n_of(nsel) / ref_period;
+    endfunction
+
+    function automatic bit band_holds(input int b, input real f_mhz);
+        real f_lo, f_hi;
+        f_lo = 1.0e3 / (2.0 * half_period(b, preset_v(1)));
+        f_hi = 1.0e3 / (2.0 * half_period(b, preset_v(3)));
+        return f_mhz >= f_lo && f_mhz <= f_hi;
+    endfunction
+
+    function automatic int expected_half(input int b, input real f_mhz);
+        return f_mhz > 1.0e3 / (2.0 * half_period(b, preset_v(2)));
+    endfunction
+
+    // The icp table as rtl/redmul_ctrl.sv holds it
+    function automatic int table_icp(input int code, input int b, input int h);
+        logic [39:0] row;
+        case (code)
+            0: row = {5'd11, 5'd5, 5'd16, 5'd8, 5'd21, 5'd11, 5'd31, 5'd16};
+            1: row = {5'd9, 5'd4, 5'd13, 5'd6, 5'd17, 5'd9, 5'd26, 5'd13};
+            2: row = {5'd5, 5'd3, 5'd8, 5'd4, 5'd11, 5'd5, 5'd16, 5'd8};
+            3: row = {5'd4, 5'd2, 5'd6, 5'd3, 5'd9, 5'd4, 5'd13, 5'd6};
+            4: row = {5'd3, 5'd1, 5'd4, 5'd2, 5'd5, 5'd3, 5'd8, 5'd4};
+            default: row = {5'd2, 5'd1, 5'd3, 5'd2, 5'd4, 5'd2, 5'd6, 5'd3};
+        endcase
+        return row[5 * (2 * b + h) +: 5];
+    endfunction
+
+    // Calibrate to a mode and check band, half and pump code
+    task automatic calibrate_mode(input int code, input real period_ns);
+        int cycles;
+        real f;
+        ref_period = period_ns;
+        write_reg(2'd0, code[7:0]);
+        f = 1.0e3 * n_of(code) / period_ns;
+        wait_group(2'd3, 400, cycles);
+        check($sformatf("lock_N%0d_%0dMHz", n_of(code), int'(1.0e3 / period_ns)), cycles > 0,
+              $sformatf("cycles=%0d", cycles));
+        check($sformatf("band_N%0d_%0dMHz", n_of(code), int'(1.0e3 / period_ns)),
+              band_holds(band, f), $sformatf("band=%0d target=%.1fMHz", band, f));
+        check($sformatf("icp_N%0d_%0dMHz", n_of(code), int'(1.0e3 / period_ns)),
+              icp == table_icp(code, band, expected_half(band, f)),
+              $sformatf("icp=%0d band=%0d", icp, band));
+    endtask
+
+    // Watchdog
+    initial begin
+        #(WATCHDOG * 40.0);
+        $display("check watchdog FAIL bench did not finish");
+        $display("logic_tb done checks=%0d failures=%0d", checks + 1, failures + 1);
+        $finish;
+    end
+
+    logic [7:0] data;
+    logic [1:0] seen [$];
+    int cycles, start, bias_len, cal_len, i;
+    bit ok;
+
+    initial begin
+        $display("logic_tb: reset, BIAS and the first calibration");
+        run(4);
+        check("reset_outputs", preset == 2'b00 && !cp_en && !lock && !lol,
+              $sformatf("preset=%b cp_en=%b", preset, cp_en));
+        fork
+            begin
+                run(200);
+                check("bias_holds_pre_v", preset == 2'b10 && !cp_en && state_group() == 2'd0,
+                      $sformatf("preset=%b", preset));
+            end
+        join_none
+        // Two synchroniser cycles, one in OFF, then 1,024 in BIAS
+        @(negedge ref_clk);
+        en = 1'b1;
+        wait_group(2'd1, 2000, bias_len);
+        check("bias_length", bias_len == 1027, $sformatf("cycles from en=%0d", bias_len));
+
+        // Preset sequence of the first pass
+        ok = 1;
+        seen.delete();
+        cal_len = 0;
+        while (state_group() == 2'd1 && cal_len < 200) begin
+            seen.push_back(preset);
+            run(1);
+            cal_len++;
+        end
+        for (i = 0; i < 20 && i < seen.size(); i++) ok &= seen[i] == 2'b10;
+        for (i = 20; i < 28 && i < seen.size(); i++) ok &= seen[i] == 2'b01;
+        for (i = 28; i < 36 && i < seen.size(); i++) ok &= seen[i] == 2'b10;
+        for (i = 36; i < 44 && i < seen.size(); i++) ok &= seen[i] == 2'b11;
+        for (i = 44; i < 52 && i < seen.size(); i++) ok &= seen[i] == 2'b10;
+        check("calibration_length", cal_len == 52, $sformatf("cycles=%0d", cal_len));
+        check("preset_order", ok && seen.size() == 52, "pre_v 20, pre_lo 8, pre_v 8, pre_hi 8, pre_v 8");
+        check("track_releases", preset == 2'b00 && cp_en, $sformatf("preset=%b cp_en=%b", preset, cp_en));
+        start = cycle;
+        wait_group(2'd3, 100, cycles);
+        check("lock_after_16_quiet", cycles >= 16 && cycles < 64, $sformatf("cycles=%0d", cycles));
+        check("lock_pin", lock && !lol, "");
+        check("nsel_reset_value", nsel == 3'd3, $sformatf("nsel=%0d", nsel));
+
+        $display("logic_tb: every mode at the ends of its reference range");
+        calibrate_mode(0, 10.0);
+        calibrate_mode(0, 16.0);
+        calibrate_mode(1, 10.0);
+        calibrate_mode(1, 20.0);
+        calibrate_mode(2, 16.0);
+        calibrate_mode(2, 32.0);
+        calibrate_mode(3, 20.0);
+        calibrate_mode(3, 40.0);
+        calibrate_mode(4, 32.0);
+        calibrate_mode(4, 40.0);
+        calibrate_mode(5, 40.0);
+
+        $display("logic_tb: loss of lock");
+        calibrate_mode(3, 20.0);
+
+        // One slow reading in 8 holds lock
+        slow_pattern = 16'h0001;
+        pattern_index = 0;
+        force_slow = 0;
+        run(16);
+        check("one_slow_in_8_holds", lock, "");
+        slow_pattern = 16'h0101;
+        pattern_index = 0;
+        run(16);
+        check("slow_every_8th_holds", lock, "");
+
+        // Slow 1,0,1,0 drops lock within 8 cycles
+        slow_pattern = 16'h5555;
+        pattern_index = 0;
+        cycles = 0;
+        while (lock && cycles < 20) begin
+            run(1);
+            cycles++;
+        end
+        force_slow = -1;
+        check("slow_1010_loses_lock", !lock && cycles <= 8, $sformatf("cycles=%0d", cycles));
+        check("lol_sticky_set", lol, "");
+        check("lol_to_preset", preset == 2'b10 && !cp_en, $sformatf("preset=%b", preset));
+        wait_group(2'd3, 200, cycles);
+        check("relock_after_lol", cycles > 0 && cycles <= 124, $sformatf("cycles=%0d", cycles));
+        check("lol_holds_after_relock", lol, "");
+        write_reg(2'd3, 8'h02);
+        run(1);
+        check("lol_write_1_clears", !lol, "");
+
+        // far_q 3 running holds, 4 running drops
+        force_far = 1;
+        run(3);
+        force_far = 0;
+        run(8);
+        check("far_3_running_holds", lock, "");
+        force_far = 1;
+        cycles = 0;
+        while (lock && cycles < 20) begin
+            run(1);
+            cycles++;
+        end
+        force_far = -1;
+        check("far_4_running_loses_lock", !lock && cycles <= 6, $sformatf("cycles=%0d", cycles));
+        wait_group(2'd3, 200, cycles);
+
+        // Dead ring while locked, window stuck low and stuck high
+        win_mode = 1;
+        cycles = 0;
+        while (lock && cycles < 20) begin
+            run(1);
+            cycles++;
+        end
+        check("dead_low_in_locked", !lock && cycles <= 6, $sformatf("cycles=%0d", cycles));
+        win_mode = 0;
+        wait_group(2'd3, 200, cycles);
+        win_mode = 2;
+        cycles = 0;
+        while (lock && cycles < 20) begin
+            run(1);
+            cycles++;
+        end
+        check("dead_high_in_locked", !lock && cycles <= 6, $sformatf("cycles=%0d", cycles));
+        win_mode = 0;
+        wait_group(2'd3, 200, cycles);
+        check("relock_after_dead_ring", cycles > 0, $sformatf("cycles=%0d", cycles));
+
+        $display("logic_tb: dead ring in TRACK");
+        write_reg(2'd0, 8'd3);
+        wait_group(2'd2, 200, cycles);
+        win_mode = 1;
+        cycles = 0;
+        while (state_group() == 2'd2 && cycles < 80) begin
+            run(1);
+            cycles++;
+        end
+        win_mode = 0;
+        check("dead_ring_in_track_to_preset", state_group() == 2'd1 && cycles <= 6,
+              $sformatf("cycles=%0d", cycles));
+        wait_group(2'd3, 200, cycles);
+
+        $display("logic_tb: TRACK timeout and cal_fail");
+        force_far = 1;
+        write_reg(2'd0, 8'd3);
+        wait_group(2'd2, 200, cycles);
+        cycles = 0;
+        while (state_group() == 2'd2 && cycles < 100) begin
+            run(1);
+            cycles++;
+        end
+        check("track_timeout_64", cycles == 64, $sformatf("cycles=%0d", cycles));
+        read_reg(2'd3, data);
+        check("first_fail_no_cal_fail", !data[2], $sformatf("status=%h", data));
+        wait_group(2'd2, 200, cycles);
+        wait_group(2'd1, 100, cycles);
+        read_reg(2'd3, data);
+        check("second_fail_sets_cal_fail", data[2], $sformatf("status=%h", data));
+        wait_group(2'd2, 200, cycles);
+        check("cal_fail_retries", cycles > 0, $sformatf("cycles=%0d", cycles));
+        force_far = -1;
+        wait_group(2'd3, 200, cycles);
+        read_reg(2'd3, data);
+        check("cal_fail_cleared_on_lock", cycles > 0 && !data[2], $sformatf("status=%h", data));
+
+        $display("logic_tb: targets no band can reach");
+        ref_period = 10.0;
+        write_reg(2'd0, 8'd3);
+        wait_group(2'd0, 1, cycles);
+        cycles = 0;
+        data = 0;
+        while (!data[2] && cycles < 200) begin
+            read_reg(2'd3, data);
+            cycles++;
+        end
+        check("above_band0_cal_fail", data[2] && data[5:4] == 2'd0,
+              $sformatf("status=%h cycles=%0d", data, cycles));
+        run(300);
+        read_reg(2'd3, data);
+        check("above_band0_retries", data[7:6] == 2'd1 && !lock, $sformatf("status=%h", data));
+        ref_period = 40.0;
+        write_reg(2'd3, 8'h04);
+        write_reg(2'd0, 8'd0);
+        cycles = 0;
+        data = 0;
+        while (!data[2] && cycles < 200) begin
+            read_reg(2'd3, data);
+            cycles++;
+        end
+        check("below_band3_cal_fail", data[2] && data[5:4] == 2'd3,
+              $sformatf("status=%h cycles=%0d", data, cycles));
+
+        $display("logic_tb: line pinned at a rail");
+        ref_period = 20.0;
+        write_reg(2'd0, 8'd3);
+        pin_v = 0.0;
+        run(400);
+        read_reg(2'd3, data);
+        check("pinned_low_cal_fail", data[2] && !lock, $sformatf("status=%h", data));
+        pin_v = 1.8;
+        write_reg(2'd3, 8'h04);
+        run(400);
+        read_reg(2'd3, data);
+        check("pinned_high_cal_fail", data[2] && !lock, $sformatf("status=%h", data));
+        pin_v = -1.0;
+        wait_group(2'd3, 400, cycles);
+        read_reg(2'd3, data);
+        check("unpinned_relocks", cycles > 0 && !data[2], $sformatf("cycles=%0d", cycles));
+
+        $display("logic_tb: N and reference changed apart, both orders");
+        // 400 MHz (N = 4, 100 MHz) to 500 MHz (N = 20, 25 MHz): both halfway targets are illegal
+        calibrate_mode(0, 10.0);
+        write_reg(2'd0, 8'd5);
+        run(100);
+        read_reg(2'd3, data);
+        check("mode_first_cal_fail_between", data[2] && !lock, $sformatf("status=%h", data));
+        ref_period = 40.0;
+        wait_group(2'd3, 160, cycles);
+        check("mode_first_relock", cycles > 0 && cycles <= 150 && band_holds(band, 500.0),
+              $sformatf("cycles=%0d band=%0d", cycles, band));
+        calibrate_mode(0, 10.0);
+        ref_period = 40.0;
+        run(100);
+        read_reg(2'd3, data);
+        check("reference_first_cal_fail_between", data[2] && !lock, $sformatf("status=%h", data));
+        write_reg(2'd0, 8'd5);
+        wait_group(2'd3, 160, cycles);
+        check("reference_first_relock", cycles > 0 && cycles <= 150 && band_holds(band, 500.0),
+              $sformatf("cycles=%0d band=%0d", cycles, band));
+
+        $display("logic_tb: registers");
+        write_reg(2'd3, 8'h0e);
+        write_reg(2'd0, 8'd6);
+        read_reg(2'd0, data);
+        check("mode_6_refused", data == 8'd5, $sformatf("mode=%0d", data));
+        read_reg(2'd3, data);
+        check("mode_6_sets_err", data[3], $sformatf("status=%h", data));
+        write_reg(2'd3, 8'h08);
+        read_reg(2'd3, data);
+        check("err_write_1_clears", !data[3], $sformatf("status=%h", data));
+        write_reg(2'd0, 8'd7);
+        read_reg(2'd0, data);
+        check("mode_7_refused", data == 8'd5, $sformatf("mode=%0d", data));
+        check("mode_refusal_keeps_lock", lock, "");
+        write_reg(2'd3, 8'h08);
+
+        // ICP override at N = 10: 0 and codes outside 2..13 refused
+        ref_period = 20.0;
+        calibrate_mode(3, 20.0);
+        write_reg(2'd2, 8'h80);
+        read_reg(2'd2, data);
+        check("icp_0_refused", data == 8'h00, $sformatf("icp_reg=%h", data));
+        read_reg(2'd3, data);
+        check("icp_0_sets_err", data[3], $sformatf("status=%h", data));
+        write_reg(2'd3, 8'h08);
+        write_reg(2'd2, 8'h80 | 8'd14);
+        read_reg(2'd2, data);
+        check("icp_above_range_refused", data == 8'h00, $sformatf("icp_reg=%h", data));
+        write_reg(2'd2, 8'h80 | 8'd1);
+        read_reg(2'd2, data);
+        check("icp_below_range_refused", data == 8'h00, $sformatf("icp_reg=%h", data));
+        write_reg(2'd3, 8'h08);
+        write_reg(2'd2, 8'h80 | 8'd13);
+        run(1);
+        read_reg(2'd3, data);
+        check("icp_13_taken", icp == 5'd13 && !data[3], $sformatf("icp=%0d status=%h", icp, data));
+        write_reg(2'd0, 8'd5);
+        run(1);
+        read_reg(2'd3, data);
+        check("mode_drops_unsafe_override", icp != 5'd13 && data[3],
+              $sformatf("icp=%0d status=%h", icp, data));
+        write_reg(2'd3, 8'h08);
+
+        // BAND override skips the search
+        ref_period = 20.0;
+        write_reg(2'd0, 8'd3);
+        wait_group(2'd3, 200, cycles);
+        write_reg(2'd1, 8'h04 | 8'd1);
+        run(1);
+        cal_len = 0;
+        while (state_group() == 2'd1 && cal_len < 200) begin
+            run(1);
+            cal_len++;
+        end
+        check("band_override_no_search", band == 2'd1 && cal_len == 39,
+              $sformatf("band=%0d cycles=%0d", band, cal_len));
+        write_reg(2'd1, 8'h00);
+        wait_group(2'd3, 200, cycles);
+
+        $display("logic_tb: en low resets");
+        en = 1'b0;
+        #1;
+        check("en_low_resets", !lock && !cp_en && preset == 2'b00 && nsel == 3'd3,
+              $sformatf("lock=%b preset=%b nsel=%0d", lock, preset, nsel));
+
+        $display("logic_tb done checks=%0d failures=%0d", checks, failures);
+        $finish;
+    end
+
+endmodule
