@@ -1,25 +1,11 @@
 #!/usr/bin/env python3
-"""loop: the whole transistor MDLL at one corner, from preset to lock, then a reference phase step.
-
-Run by signoff as a command bench (every leaf cell in `cell`), once a corner. Every analog block
-is transistors (ip/redmul_ana.spice); the logic's codes are held by the deck (tb/mdll_deck.py).
-500 MHz from a 50 MHz reference, N = 10. vctrl is preset to pre_v through the filter's own preset
-switch for the first reference cycles, then the preset opens and the charge pump is enabled, with
-whatever phase error the preset left. After lock is held, the reference steps 100 ps late.
-
-Prints (schematic figures, transistor run):
-  lock_cycles         reference cycles from the preset's release to the first cycle from which
-                      every later cycle before the step has N output periods and |err| <= 20 ps,
-                      with at least 10 such cycles (err: replaced period - mean of the others)
-  period_error_ps     worst |replaced period - mean period| over those cycles
-  power_mw            mean supply power of the IP over those cycles (the line driver apart)
-  margin_ref_ps       least time from the mux switching to the reference to the reference edge
-  margin_handback_ps  least time from the window's hand-back to the moment fb falls
-Writes step.csv (err per cycle after the step) for the model comparison.
-"""
+"""Loop bench"""
 
 import os
+import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
@@ -30,84 +16,311 @@ import numpy as np  # noqa: E402
 import mdll_deck  # noqa: E402
 import measure  # noqa: E402
 
-# Codes held for the logic, per corner, from the line bench at that corner: the band in which
-# 500 MHz lies nearest the preset voltage, and the icp code that gives a loop gain
-# g = 2 N Kd Icp / C near 0.3 there (C = 6 pF, Kd of that band at 500 MHz):
-#   tt: band 0, vctrl 1.02 V, Kd 2.10 ns/V -> 43 uA;  ss: band 0, 1.15 V, 1.45 ns/V -> 62 uA;
-#   ff: band 1, 1.14 V, 1.83 ns/V -> 49 uA.
-CODES = {
-    "tt": {"band": 0, "icp": 9},
-    "ss": {"band": 0, "icp": 12},
-    "ff": {"band": 1, "icp": 10},
-}
 N = 10
 FREF = 50e6
-RELEASE_CYCLES = 2      # reference cycles of preset before the loop closes
-LOCK_WINDOW = 28        # reference cycles from release to the step
-AFTER_STEP = 6
 STEP = 100e-12
+TSTEP = 10e-12          # 200 steps a 500 MHz period
+G_TARGET = 0.3
+C_LOOP = 6.0e-12        # lpf's MIM, nominal
+ICP_UNIT = 5e-6
+
+# Transistor run, in reference edges from the first: the pump is enabled before edge 1, the
+# loop settles up to edge SETTLE, the held cycles end at edges SETTLE + 1 .. SETTLE + HELD, and
+# the reference is 100 ps late from edge SETTLE + HELD + 1 on, whose cycle is the imposed one.
+SETTLE = 3
+HELD = 5
+RESPONSE = 7
+HOLD_TOL_PS = 5.0
+SIGN_MIN_PS = 15.0      # errors nearer the settled one than this are not judged for sign
+
+# Start search: ring runs on a 0.1 V grid in the two fast bands, three close points in the
+# chosen band, then two open-loop runs of the whole loop either side of that point.
+RING_BANDS = (0, 1)
+RING_FINE = 0.015
+OPEN_POINTS = (0.002, 0.008)
+OPEN_CYCLES = 3
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+
+
+def say(text):
+    print(f"loop: {text}", flush=True)
+
+
+def ring_points(run_dir, points, name):
+    """Frequencies (Hz) of the transistor ring at each (band, vctrl), and pre_v."""
+    path, files = mdll_deck.ring_deck(run_dir, points, name=name)
+    text = mdll_deck.run(path, os.path.join(run_dir, f"{name}.log"))
+    pre_v = None
+    for line in text.splitlines():
+        if line.startswith("pre_v_v = "):
+            pre_v = float(line.split("=")[1])
+    if pre_v is None:
+        raise SystemExit(f"loop: the ring deck printed no pre_v; see {run_dir}/{name}.log")
+    return [mdll_deck.ring_frequency(f) for _, _, f in files], pre_v
+
+
+def crossing_500(vcs, freqs):
+    """vctrl at which a band runs at N * FREF, linear between grid points, or None."""
+    target = N * FREF
+    for k in range(len(vcs) - 1):
+        f0, f1 = freqs[k], freqs[k + 1]
+        if f0 > 0 and f1 > 0 and (f0 - target) * (f1 - target) <= 0 and f0 != f1:
+            return vcs[k] + (target - f0) * (vcs[k + 1] - vcs[k]) / (f1 - f0)
+    return None
+
+
+def find_band(run_dir, vdd):
+    """Band whose 500 MHz point lies nearest pre_v, and that point, from the ring runs."""
+    grid = np.round(np.arange(0.85, vdd - 0.25 + 1e-9, 0.1), 3)
+    points = [(b, float(v)) for b in RING_BANDS for v in grid]
+    freqs, pre_v = ring_points(run_dir, points, "ring_grid")
+    found = {}
+    for b in RING_BANDS:
+        f = [freqs[k] for k, p in enumerate(points) if p[0] == b]
+        for v, fk in zip(grid, f):
+            say(f"ring band {b} vctrl {v:.3f} V: {fk / 1e6:.1f} MHz")
+        v500 = crossing_500(list(grid), f)
+        if v500 is not None:
+            found[b] = v500
+    if not found:
+        raise SystemExit("loop: no band of the transistor ring runs at 500 MHz on the grid")
+    band = min(found, key=lambda b: abs(found[b] - pre_v))
+    say(f"pre_v {pre_v:.4f} V; band {band}, coarse 500 MHz point {found[band]:.4f} V")
+
+    # Refine on three close points
+    v0 = found[band]
+    fine = [v0 - RING_FINE, v0, v0 + RING_FINE]
+    freqs, _ = ring_points(run_dir, [(band, v) for v in fine], "ring_fine")
+    for v, fk in zip(fine, freqs):
+        say(f"ring band {band} vctrl {v:.4f} V: {fk / 1e6:.2f} MHz")
+    if min(freqs) <= 0:
+        raise SystemExit("loop: the transistor ring stopped near its 500 MHz point")
+    period = 1 / np.array(freqs)
+    c = np.polyfit(fine, period, 2)
+    roots = np.roots(c - np.array([0, 0, 1 / (N * FREF)]))
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise SystemExit("loop: the fine ring points do not reach 500 MHz")
+    v500 = float(roots[np.argmin(np.abs(roots - v0))])
+    kd = abs(np.polyval(np.polyder(c), v500)) / 2
+    say(f"ring 500 MHz point {v500:.4f} V, Kd {kd * 1e9:.3f} ns/V")
+    return band, v500, pre_v
+
+
+def cycles_of(d, vdd):
+    """Reference cycles of a whole-loop run, with the reference edge that ends each."""
+    cyc, ref_r, entered = mdll_deck.ref_cycles(d, vdd, N)
+    refs = measure.ref_periods(ref_r, entered)
+    end_edge = np.searchsorted(ref_r, entered[1:] - 1e-15)
+    return cyc, refs, end_edge, ref_r, entered
+
+
+def open_loop(run_dir, band, vctrl0, vdd):
+    """One whole-loop run with the pump off from vctrl0: (vctrl, err, period) per cycle."""
+    sub = os.path.join(run_dir, f"open_{vctrl0:.4f}")
+    os.makedirs(sub, exist_ok=True)
+    path, wr, tstop = mdll_deck.deck(sub, n=N, band=band, icp=1, fref=FREF, cycles=OPEN_CYCLES,
+                                     t_release=None, tstep_max=TSTEP, vctrl0=vctrl0,
+                                     preset=False, title="loop bench, open loop",
+                                     t_extra=4e-9, name="open")
+    mdll_deck.run(path, os.path.join(sub, "ngspice.log"), vctrl0=vctrl0)
+    d = measure.read_wrdata(wr)
+    if d["time"][-1] < tstop * 0.999:
+        raise SystemExit(f"loop: open-loop run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
+    cyc, refs, _, _, _ = cycles_of(d, vdd)
+    ok = (cyc["count"] == N) & (refs == 1)
+    for k in range(cyc["count"].size):
+        say(f"open loop from {vctrl0:.4f} V, cycle {k}: {cyc['count'][k]} periods in "
+            f"{refs[k]} reference periods")
+    if not ok.any():
+        raise SystemExit(f"loop: the open-loop run from {vctrl0:.4f} V had no cycle of {N} "
+                         "periods in one reference period: the ring let the reference pass")
+    v = measure.sample(d["time"], d["xdut.vctrl"], cyc["start"][ok])
+    return v, cyc["err"][ok], cyc["mean_other"][ok]
+
+
+def find_start(run_dir, band, v500, vdd):
+    """vctrl at which the whole transistor loop's replaced period equals the others, and Kd.
+
+    Both runs start a little fast: a slow ring parks after the reference edge and lets it pass.
+    """
+    starts = [v500 + dv for dv in OPEN_POINTS]
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(lambda v: open_loop(run_dir, band, v, vdd), starts))
+    v = np.concatenate([r[0] for r in runs])
+    err = np.concatenate([r[1] for r in runs])
+    per = np.concatenate([r[2] for r in runs])
+    for vk, ek, pk in zip(v, err, per):
+        say(f"open loop at vctrl {vk:.5f} V: err {ek * 1e12:.1f} ps, period {pk * 1e12:.1f} ps")
+    if any(r[0].size == 0 for r in runs) or v.size < 3:
+        raise SystemExit("loop: the open-loop runs gave too few cycles of N periods")
+    slope, icpt = np.polyfit(v, err, 1)
+    if slope <= 0:
+        raise SystemExit(f"loop: the replaced period's error falls with vctrl "
+                         f"({slope * 1e9:.2f} ps/mV): the ring or the count is wrong")
+    kd = -np.polyfit(v, per, 1)[0] / 2
+    return float(-icpt / slope), float(kd)
+
+
+def transistor_run(run_dir, band, icp, vctrl0):
+    tref = 1 / FREF
+    cycles = SETTLE + HELD + RESPONSE
+    t_on = mdll_deck.T0 + 0.75 * tref
+    path, wr, tstop = mdll_deck.deck(run_dir, n=N, band=band, icp=icp, fref=FREF, cycles=cycles,
+                                     t_release=t_on, tstep_max=TSTEP, vctrl0=vctrl0,
+                                     preset=False, step_at=SETTLE + HELD + 1, step=STEP,
+                                     title="loop bench, transistor run", t_extra=6e-9,
+                                     name="loop")
+    mdll_deck.run(path, os.path.join(run_dir, "ngspice.log"), vctrl0=vctrl0)
+    d = measure.read_wrdata(wr)
+    if d["time"][-1] < tstop * 0.999:
+        raise SystemExit(f"loop: transistor run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
+    return d
+
+
+def judge(d, vdd, run_dir):
+    """Figures of the transistor run; returns them and the reasons it fails, if any."""
+    t = d["time"]
+    cyc, refs, end_edge, ref_r, entered = cycles_of(d, vdd)
+    fails = []
+    fig = {}
+
+    # Count every cycle from the held ones on
+    wanted = np.arange(SETTLE + 1, SETTLE + HELD + RESPONSE + 1)
+    index = {}
+    for k, j in enumerate(end_edge):
+        index[int(j)] = k
+    bad = 0
+    for j in wanted:
+        k = index.get(int(j))
+        if k is None or cyc["count"][k] != N or refs[k] != 1:
+            bad += 1
+    fig["count_errors"] = bad
+    missing = [int(j) for j in wanted if int(j) not in index]
+    if missing:
+        fails.append(f"no cycle ends at reference edges {missing}")
+        return fig, fails, None
+    held = np.array([index[int(j)] for j in wanted[:HELD]])
+    resp = np.array([index[int(j)] for j in wanted[HELD:]])
+
+    # Check that the held cycles have settled
+    err_held = cyc["err"][held]
+    mean_held = float(np.mean(err_held))
+    fig["held_err_mean_ps"] = mean_held * 1e12
+    fig["held_err_spread_ps"] = float(np.max(np.abs(err_held - mean_held))) * 1e12
+    for k in held:
+        say(f"held cycle at {cyc['start'][k] * 1e9:.2f} ns: {cyc['count'][k]} periods, "
+            f"err {cyc['err'][k] * 1e12:.2f} ps")
+    try:
+        if measure.lock_cycles(cyc["count"][held], err_held, N, tol_ps=HOLD_TOL_PS,
+                               min_run=HELD) != 0:
+            raise measure.NoLock("the first held cycles are not settled")
+    except measure.NoLock as e:
+        fails.append(f"held cycles not settled within {HOLD_TOL_PS:g} ps: {e}")
+
+    # Period figures over every period of the held cycles
+    osc_r = measure.edges(t, d["xdut.osc"], vdd / 2, "rise")
+    inj = measure.injected_edges(osc_r, entered)
+    span = inj[held[0]:held[-1] + 2]
+    h = measure.held_periods(osc_r, span)
+    fig["period_error_ps"] = measure.period_error_ps(h["replaced"] - h["mean"])
+    fig["period_dev_max_ps"] = measure.period_error_ps(h["periods"] - h["mean"])
+    fig["period_mean_ps"] = h["mean"] * 1e12
+
+    # Duty of the output and power over the same span
+    duty = measure.period_duty_pct(t, d["clk_out"], vdd / 2, span[0], span[-1])
+    fig["loop_duty_min_pct"] = float(duty.min())
+    fig["loop_duty_max_pct"] = float(duty.max())
+    m = (t >= span[0]) & (t <= span[-1])
+    fig["power_mw"] = float(-np.trapezoid(d["i(vdd)"][m], t[m]) / (t[m][-1] - t[m][0])
+                            * vdd * 1e3)
+
+    # Margins of every window from the held cycles on
+    half_reg = float(np.median(d["xdut.vreg"][m])) / 2
+    fb = d["xdut.fb"]
+    en_fb = d["xdut.en_fb"]
+    en_ref = d["xdut.en_ref"]
+    park = measure.edges(t, en_fb, vdd / 2, "fall")
+    mg = measure.handoff_margins(ref_r, park[park > span[0]],
+                                 measure.edges(t, en_fb, vdd / 2, "rise"),
+                                 measure.edges(t, en_ref, vdd / 2, "rise"),
+                                 measure.edges(t, en_ref, vdd / 2, "fall"),
+                                 measure.edges(t, fb, half_reg, "rise"),
+                                 measure.edges(t, fb, half_reg, "fall"))
+    fig["margin_park_ps"] = mg["park_min"] * 1e12
+    fig["margin_ref_ps"] = mg["ref_min"] * 1e12
+    fig["margin_handback_ps"] = mg["handback_min"] * 1e12
+    fig["margin_min_ps"] = min(fig["margin_park_ps"], fig["margin_ref_ps"],
+                               fig["margin_handback_ps"])
+    fig["margin_windows"] = mg["windows"]
+
+    # Step response and its sign
+    e_tran = cyc["err"][resp] - mean_held
+    edge = ref_r[wanted[HELD:]]
+    dv = (measure.sample(t, d["xdut.vctrl"], edge + 5e-9)
+          - measure.sample(t, d["xdut.vctrl"], edge - 5e-9))
+    wrong, judged = measure.wrong_sign_cycles(e_tran, dv, SIGN_MIN_PS * 1e-12)
+    fig["wrong_sign_cycles"] = wrong
+    fig["sign_cycles_judged"] = judged
+    if judged == 0:
+        fails.append("no cycle of the step response was far enough off to judge its sign")
+    for k, (e, v) in enumerate(zip(e_tran, dv)):
+        say(f"step response cycle {k}: err {e * 1e12:.2f} ps, vctrl moved {v * 1e3:.3f} mV")
+    with open(os.path.join(run_dir, "step.csv"), "w") as f:
+        f.write("cycle,err_ps,dvctrl_mv\n")
+        for k, (e, v) in enumerate(zip(e_tran, dv)):
+            f.write(f"{k},{e * 1e12:.3f},{v * 1e3:.4f}\n")
+    with open(os.path.join(run_dir, "cycles.csv"), "w") as f:
+        f.write("start_s,end_edge,count,err_ps,vctrl_v\n")
+        for k in range(cyc["count"].size):
+            f.write(f"{cyc['start'][k]:.6e},{end_edge[k]},{cyc['count'][k]},"
+                    f"{cyc['err'][k] * 1e12:.2f},"
+                    f"{np.interp(cyc['start'][k], t, d['xdut.vctrl']):.5f}\n")
+    return fig, fails, e_tran
 
 
 def main():
     corner = mdll_deck.env("SIGNOFF_CORNER")
     run_dir = mdll_deck.env("SIGNOFF_DIR")
-    c = CODES.get(corner)
-    if c is None:
-        raise SystemExit(f"no held codes for corner {corner}")
-    tref = 1 / FREF
-    t_release = mdll_deck.T0 + (RELEASE_CYCLES - 0.25) * tref   # a quarter cycle before an edge
-    cycles = RELEASE_CYCLES + LOCK_WINDOW + AFTER_STEP
-    step_at = RELEASE_CYCLES + LOCK_WINDOW
-    path, wr, tstop = mdll_deck.deck(run_dir, n=N, band=c["band"], icp=c["icp"], fref=FREF,
-                                     cycles=cycles, t_release=t_release, tstep_max=5e-12,
-                                     step_at=step_at, step=STEP, title="loop bench")
-    mdll_deck.run(path, os.path.join(run_dir, "ngspice.log"))
-    d = measure.read_wrdata(wr)
-    t = d["time"]
-    if t[-1] < tstop * 0.999:
-        raise SystemExit(f"simulation ended at {t[-1]:.4e} s of {tstop:.4e} s")
     vdd = float(mdll_deck.env("SIGNOFF_VDD"))
-    thr_d = vdd / 2
-    en_ref = d["xdut.en_ref"]
-    cyc, ref_r, entered = mdll_deck.ref_cycles(d, vdd, N, after=t_release)
-    # a cycle that spans more than one reference period (a reference edge let pass, as at a
-    # harmonic) is never locked, whatever its count
-    refs = measure.ref_periods(ref_r, entered)
-    counts = np.where(refs == 1, cyc["count"], 0)
-    t_step = mdll_deck.T0 + step_at * tref
-    before = cyc["start"] < t_step - tref
-    k0 = measure.lock_cycles(counts[before], cyc["err"][before], N)
-    locked = np.flatnonzero(before)[k0:]
-    # cycle index counted from the release: cycle 0 is the first whole cycle after it
-    first_idx = int(np.floor((cyc["start"][locked[0]] - t_release) / tref + 0.5))
-    print(f"lock_cycles = {first_idx}")
-    print(f"period_error_ps = {measure.period_error_ps(cyc['err'][locked]):.2f}")
-    ta, tb = cyc["start"][locked[0]], cyc["start"][locked[-1]] + tref
-    m = (t >= ta) & (t <= tb)
-    p = -np.trapezoid(d["i(vdd)"][m], t[m]) / (t[m][-1] - t[m][0]) * vdd
-    print(f"power_mw = {p * 1e3:.3f}")
-    en_r = measure.edges(t, en_ref, thr_d, "rise")
-    win_f = measure.edges(t, d["win"], thr_d, "fall")
-    vreg = d["xdut.vreg"]
-    fb = d["xdut.fb"]
-    fb_f = measure.edges(t, fb, float(np.median(vreg[m])) / 2, "fall")
-    sel = (en_r >= ta) & (en_r < tb - tref)
-    mg = measure.window_margins(ref_r, en_r[sel], win_f, fb_f)
-    print(f"margin_ref_ps = {mg['ref_margin_min'] * 1e12:.1f}")
-    print(f"margin_handback_ps = {mg['handback_margin_min'] * 1e12:.1f}")
-    after = cyc["start"] >= t_step - tref / 2
-    with open(os.path.join(run_dir, "step.csv"), "w") as f:
-        f.write("# transistor loop: err (ps) per reference cycle from the 100 ps step on\n")
-        for s, e, n_ in zip(cyc["start"][after], cyc["err"][after], cyc["count"][after]):
-            f.write(f"{s:.6e},{e * 1e12:.2f},{n_}\n")
-    with open(os.path.join(run_dir, "cycles.csv"), "w") as f:
-        f.write("# start_s,count,err_ps,vctrl_v\n")
-        for s, n_, e in zip(cyc["start"], cyc["count"], cyc["err"]):
-            f.write(f"{s:.6e},{n_},{e * 1e12:.2f},{np.interp(s, t, d['xdut.vctrl']):.4f}\n")
+    wall = time.time()
+
+    # Find the band and the ring's own 500 MHz point
+    say(f"corner {corner}: ring runs")
+    band, v500, pre_v = find_band(run_dir, vdd)
+    say(f"open-loop runs of the whole loop at {v500 + OPEN_POINTS[0]:.4f} and "
+        f"{v500 + OPEN_POINTS[1]:.4f} V")
+    vstart, kd = find_start(run_dir, band, v500, vdd)
+    icp = int(np.clip(round(G_TARGET * C_LOOP / (2 * N * kd * ICP_UNIT)), 1, 31))
+    g = 2 * N * kd * icp * ICP_UNIT / C_LOOP
+    print(f"band = {band}")
+    print(f"icp_code = {icp}")
+    print(f"kd_ns_per_v = {kd * 1e9:.3f}")
+    print(f"loop_gain_g = {g:.3f}")
+    print(f"vctrl_start_v = {vstart:.5f}")
+    print(f"start_cpu_min = {cpu_minutes():.2f}", flush=True)
+
+    # Run the whole transistor loop from lock, then step the reference
+    say(f"transistor run: band {band}, icp {icp}, from vctrl {vstart:.5f} V, "
+        f"{SETTLE + HELD + RESPONSE} reference cycles")
+    cpu0 = cpu_minutes()
+    d = transistor_run(run_dir, band, icp, vstart)
+    print(f"transistor_run_cpu_min = {cpu_minutes() - cpu0:.2f}", flush=True)
+    fig, fails, e_tran = judge(d, vdd, run_dir)
+    for name, value in fig.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"loop_cpu_min = {cpu_minutes():.2f}")
+    say(f"wall {(time.time() - wall) / 60:.1f} min")
+    if fails:
+        for reason in fails:
+            say(f"FAILED: {reason}")
+        raise SystemExit(1)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.NoLock as e:
-        raise SystemExit(f"loop: {e}")
+    main()

@@ -9,10 +9,13 @@ and 30 fF of wire on its output, on a supply of its own so that it is not counte
 """
 
 import os
+import re
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+
+import numpy as np  # noqa: E402
 
 import measure  # noqa: E402
 
@@ -27,7 +30,7 @@ NSEL = {4: 0, 5: 1, 8: 2, 10: 3, 16: 4, 20: 5}
 
 # Saved vectors, written by wrdata; names as measure.read_wrdata returns them.
 SAVE = ["xdut.osc", "xdut.refd", "xdut.en_ref", "win", "xdut.fb", "xdut.vctrl",
-        "xdut.vreg", "xdut.up", "xdut.dn", "xdut.a"]
+        "xdut.vreg", "xdut.up", "xdut.dn", "xdut.a", "xdut.en_fb", "clk_out"]
 
 
 def env(name):
@@ -54,19 +57,23 @@ def logic_level(name, node, bit, vdd):
 
 
 def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=None, preset=True,
-         step_at=None, step=0.0, title="MDLL loop"):
+         step_at=None, step=0.0, title="MDLL loop", t_extra=0.0, name="loop"):
     """Write the deck into run_dir and return its path, the wrdata file's path and the stop time.
 
     The charge pump is enabled at t_release; with preset, vctrl is held at pre_v by the filter's
     preset switch until then; without it, vctrl starts at vctrl0 (an .ic on the filter) and the
     ring and divider run from the start with the pump off, as in the sequencer's search.
+    A t_release of None keeps the pump off for the whole run. The run stops t_extra after the
+    last reference cycle; name sets the deck's and the waveforms' file names.
     """
     vdd = float(env("SIGNOFF_VDD"))
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     tref = 1.0 / fref
     t0 = T0
-    tstop = t0 + cycles * tref
+    tstop = t0 + cycles * tref + t_extra
+    if t_release is None:
+        t_release = 2 * tstop
     lines = [f"* {title}: N = {n}, band {band}, icp {icp}, fref {fref / 1e6:g} MHz",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT}/ip/{b}.spice" for b in UPPER]
@@ -104,31 +111,112 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     lines.append("Cstat win 0 5f\nCslow slow_q 0 5f\nClag lag_q 0 5f\nCfar far_q 0 5f")
     if vctrl0 is not None:
         lines.append(f".ic v(xdut.vctrl)={vctrl0}")
+        lines.append(f".nodeset v(xdut.vctrl)={vctrl0}")
     lines.append(".option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15")
     lines.append(f".tran 1p {tstop:.6e} 0 {tstep_max:.3e}")
-    wr = os.path.join(run_dir, "loop.txt")
+    wr = os.path.join(run_dir, f"{name}.txt")
     save = " ".join(f"v({s})" for s in SAVE) + " i(vdd)"
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-              f"save {save}", "run", f"wrdata {wr} {save}", f"let tend = time[length(time)-1]",
-              "echo \"sim_end_s = $&tend\"", "quit", ".endc", ".end"]
-    path = os.path.join(run_dir, "loop.sp")
+              f"save {save}", "run", f"wrdata {wr} {save}", "let tend = time[length(time)-1]",
+              "echo \"sim_end_s = $&tend\"", "let vstart = v(xdut.vctrl)[0]",
+              "echo \"vctrl_t0_v = $&vstart\"", "quit", ".endc", ".end"]
+    path = os.path.join(run_dir, f"{name}.sp")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
     return path, wr, tstop
 
 
-def run(path, log):
-    """Run ngspice on the deck; a failed or cut-short simulation ends the bench with an error."""
+def run(path, log, vctrl0=None, tol=2e-3):
+    """Run ngspice on the deck; a failed or cut-short simulation ends the bench with an error.
+
+    ngspice falls back to a transient operating point that drops the .ic when its operating
+    point fails, and then runs from elsewhere without a word: that fallback fails the run, and
+    with vctrl0 given so does a vctrl at t = 0 more than tol (V) from it.
+    """
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", path], stdout=f, stderr=subprocess.STDOUT,
                            cwd=os.path.dirname(path))
     text = open(log).read()
     if r.returncode != 0:
         raise SystemExit(f"ngspice exited {r.returncode}; see {log}")
-    for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN"):
+    for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN",
+                "Transient op started"):
         if bad in text:
             raise SystemExit(f"ngspice reported '{bad}'; see {log}")
+    if vctrl0 is not None:
+        m = re.search(r"^vctrl_t0_v = (\S+)", text, re.M)
+        if m is None:
+            raise SystemExit(f"no vctrl at t = 0 in {log}: the start is not known")
+        v = float(m.group(1))
+        if abs(v - vctrl0) > tol:
+            raise SystemExit(f"vctrl at t = 0 is {v:.4f} V, not the start {vctrl0:.4f} V: "
+                             f"the operating point did not hold it; see {log}")
     return text
+
+
+def ring_deck(run_dir, points, *, tstop=30e-9, tstep_max=10e-12, name="ring"):
+    """Write a deck of the free-running transistor ring at each (band, vctrl) of points.
+
+    The ring is the IP's own (reg, mux_in, vcdl, mux_tap, inv) with the loads the IP puts on it
+    (level shifters, the detector's replica gate, the divider's inputs), on the real bias, and
+    vctrl is held through 1 kOhm onto 4 pF. Each point writes T and vreg to its own file.
+    Returns the deck's path and the list of (band, vctrl, wrdata path). The deck also prints
+    pre_v_v, the bias's preset voltage.
+    """
+    vdd = float(env("SIGNOFF_VDD"))
+    lines = ["* ring runs of the loop bench", f".include {env('SIGNOFF_HEADER')}",
+             f".include {env('SIGNOFF_NETLIST')}"]
+    lines += [f".include {ROOT}/ip/{b}.spice" for b in ("mux_in", "vcdl", "mux_tap", "inv")]
+    lines += [".param vc=1.0 bs0=0 bs1=0",
+              f"Vdd vdd 0 {vdd}",
+              f"Ven ens 0 {vdd}", "Ren ens en 1k",
+              "Xbias vdd 0 en vbp vbn ibias vcas pre_v bias",
+              "Vc vcs 0 {vc}", "Rc vcs vctrl 1k", "Clpf vctrl 0 4p",
+              "Xreg vdd 0 vctrl vcas ibias vreg reg",
+              f"Vfb enfbs 0 pwl(0 0 0.5n 0 0.55n {vdd})", "Rfb enfbs en_fb 1k",
+              "Rer en_ref 0 1k", "Rrd refd 0 1k",
+              f"Vb0 b0s 0 {{bs0*{vdd}}}", "Rb0 b0s band0 1k",
+              f"Vb1 b1s 0 {{bs1*{vdd}}}", "Rb1 b1s band1 1k",
+              "Xmuxin  vreg 0 refd fb en_ref en_fb A mux_in",
+              "Xline   vreg 0 vbn A e1 tap1 tap3 tap5 tap9 vcdl",
+              "Xmuxtap vreg 0 tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap",
+              "Xinv    vreg 0 T fb inv",
+              "Xls_osc vdd vreg 0 T Tb osc ls",
+              "Xe1b    vreg 0 e1 e1b invl",
+              "Xls_e1  vdd vreg 0 e1 e1b e1v ls",
+              "Xls_fb  vdd vreg 0 fb T fbv ls",
+              "Xpdrep  vreg 0 fb vreg pdr nand2l",
+              "Cosc osc 0 10f", "Ce1v e1v 0 3f", "Cfbv fbv 0 3f",
+              "Cw_A A 0 1f", "Cw_T T 0 2f", "Cw_Tb Tb 0 2f", "Cw_fb fb 0 3f", "Cw_e1b e1b 0 1f",
+              ".option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=15", "op", "let pv = v(pre_v)", "echo \"pre_v_v = $&pv\"", "destroy all"]
+    files = []
+    for k, (band, vc) in enumerate(points):
+        wr = os.path.join(run_dir, f"{name}_{k}.txt")
+        files.append((band, vc, wr))
+        lines += [f"alterparam vc = {vc:.5f}", f"alterparam bs0 = {band & 1}",
+                  f"alterparam bs1 = {band >> 1 & 1}", "reset",
+                  f"tran 1p {tstop:.4e} 0 {tstep_max:.3e}", f"wrdata {wr} v(t) v(vreg)",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    path = os.path.join(run_dir, f"{name}.sp")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return path, files
+
+
+def ring_frequency(path, settle=8e-9):
+    """Frequency of the ring in a ring_deck file: rising crossings of T at half of vreg after
+    settle, first to last over their count; 0 when fewer than four crossings (a stopped ring)."""
+    d = measure.read_wrdata(path)
+    t = d["time"]
+    half = float(np.median(d["vreg"][t > settle])) / 2
+    r = measure.edges(t, d["t"], half, "rise")
+    r = r[r > settle]
+    if r.size < 4:
+        return 0.0
+    return (r.size - 1) / (r[-1] - r[0])
 
 
 def ref_cycles(d, vdd, n, after=0.0):
