@@ -1,41 +1,293 @@
-REDMUL control logic: description (not built yet)
-=================================================
+REDMUL control logic
+====================
 
-The logic (``rtl/redmul_ctrl.sv``, clocked by ``ref_clk``, reset while ``en`` is low) is not
-written yet; the transistor loop bench holds its codes (band, N, icp, preset, cp_en) instead. This
-page fixes the rules it must follow when it is written. Each rule names the review finding behind
-it (doc/design_review.rst).
+The control logic (``rtl/redmul_ctrl.sv``) starts the loop, finds the band, closes the loop and
+watches it. It runs on ``ref_clk``, one step per reference cycle, so every timing below is in
+reference cycles. While ``en`` is low the logic is held in OFF with every output low. ``en`` clears
+the logic at once when it falls and releases it two ``ref_clk`` edges after it rises.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 50
+
+   * - Port
+     - Dir
+     - Width
+     - Use
+   * - ``ref_clk``
+     - in
+     - 1
+     - Reference clock from ``refbuf``
+   * - ``en``
+     - in
+     - 1
+     - Enable, low resets
+   * - ``cfg_we``, ``cfg_addr``, ``cfg_wdata``
+     - in
+     - 1, 2, 8
+     - Register write, sampled on the rising edge of ``ref_clk``
+   * - ``cfg_rdata``
+     - out
+     - 8
+     - Register read, combinational from ``cfg_addr``
+   * - ``slow_q``, ``lag_q``, ``far_q``
+     - in
+     - 1 each
+     - Detector flags, retimed by ``pd`` on the reference edge
+   * - ``win``
+     - in
+     - 1
+     - The divider's window, watched for a dead ring
+   * - ``lock``
+     - out
+     - 1
+     - High in LOCKED
+   * - ``lol``
+     - out
+     - 1
+     - Loss of lock, sticky until STATUS.lol is written with 1
+   * - ``preset``
+     - out
+     - 2
+     - Filter preset select: 00 released, 01 pre_lo, 10 pre_v, 11 pre_hi
+   * - ``cp_en``
+     - out
+     - 1
+     - Pump enable (the ``pd``'s ``en``)
+   * - ``band``
+     - out
+     - 2
+     - Tap select: 00 fastest (tap1) to 11 slowest (tap9)
+   * - ``nsel``
+     - out
+     - 3
+     - N code 0 to 5 for N = 4, 5, 8, 10, 16, 20
+   * - ``icp``
+     - out
+     - 5
+     - Pump current, code × 5 µA
 
 Sequence
 --------
 
-OFF → BIAS (256 cycles) → PRESET (vctrl to pre_v, 8) → SEARCH (binary over the two band bits at
-pre_v; each bit 2 settle + 4 windows of ``lag_q | slow_q``; DR4) → BRACKET → TRACK (charge pump on;
-lock after 16 cycles with ``slow_q`` = ``far_q`` = 0) → LOCKED.
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 50
 
-Rules
------
+   * - State
+     - Cycles
+     - ``preset``
+     - What happens
+   * - OFF
+     - 1
+     - 00
+     - First cycle after release
+   * - BIAS
+     - 1,024
+     - pre_v
+     - The regulator's filtered cascode gate settles (4 to 7 µs)
+   * - PRESET
+     - 8
+     - pre_v
+     - vctrl is set to pre_v
+   * - SEARCH
+     - 12
+     - pre_v
+     - Binary search over the two band bits, 2 settle and 4 windows each
+   * - BRACKET
+     - 24
+     - pre_lo, pre_v, pre_hi
+     - The chosen band at each preset, 4 settle and 4 windows each
+   * - RECENTER
+     - 8
+     - pre_v
+     - vctrl is set back to pre_v
+   * - TRACK
+     - up to 64
+     - 00
+     - Pump on, lock after 16 quiet cycles
+   * - LOCKED
+     -
+     - 00
+     - Pump on, loss of lock watched
 
-1. **cal_fail is a flag, not a stop** (R2-1). A failed calibration sets STATUS.cal_fail and the
-   sequencer returns to PRESET and tries again; cal_fail clears when lock is reached. A MODE write
-   and a reference change never coincide, so a transient illegal target between them must not
-   strand the loop.
-2. **BRACKET at guarded limits** (R2-2, R2-3). BRACKET reads the chosen band at a low and a high
-   preset voltage that lie inside the working span common to every supply and temperature, with a
-   guard, so that a lock point accepted there survives a legal drift of supply and temperature.
-   Those voltages come from ``bias`` (pre_lo, pre_hi) through a two-bit preset select into
-   ``lpf``; vctrl returns to pre_v before TRACK, and those cycles count in the relock budget. One
-   step to a neighbouring band when the target lies outside; cal_fail when that step would leave
-   an end band (DR4).
-3. **TRACK timeout** (DR4). TRACK that has not locked in 64 cycles goes back to PRESET.
-4. **Loss of lock** (DR3). In LOCKED: 2 ``slow_q`` in 8 cycles, ``far_q`` for 4 running, or a
-   window still open at the second reference edge after it opened (a dead ring) → loss of lock
-   (STATUS.lol sticky) → PRESET. A write to MODE → PRESET.
-5. **ICP override** (DR8). Refuses code 0 and any code outside the safe set for the current N
-   (loop gain g within [0.1, 0.4]); a refused write sets STATUS.err.
+A window reads slow when ``lag_q | slow_q`` is high. A step's verdict is slow when at least two of
+its four windows read slow.
 
-Tests owed when it is written: the self-checking bench around the model (calibration that cannot
-succeed; a line pinned at a rail; ``slow_q`` fed 1,0,1,0 in LOCKED; refused ICP codes), the model's
-relock sweep with N and the reference changed separately in both orders and a gap longer than one
-search (R2-1), and model runs that calibrate at one supply and temperature extreme and drift to the
-other (R2-2).
+SEARCH starts at band 10. A slow verdict keeps the faster half of the bands, a fast one the slower
+half, and the second bit is found the same way. The result is the slowest band that is still fast at
+pre_v, so the target lies just below that band's pre_v frequency or in the next band's upper half.
+
+BRACKET places the target in the chosen band. The line is slow at pre_hi when the target is above
+the band, fast at pre_lo when it is below, and otherwise the verdict at pre_v gives the half. A
+target above or below the band moves the band one step to its faster or slower neighbour, and
+BRACKET runs once more there. If the second BRACKET also finds the target outside, the band is kept
+and the half nearest the target is taken, so TRACK decides. A step that would leave band 0 or
+band 3 sets cal_fail and ends the pass.
+
+TRACK counts the cycles in which ``slow_q`` and ``far_q`` are both low. Sixteen in a row declare
+lock. A TRACK that has not locked after 64 cycles ends the pass.
+
+Relock after a loss of lock takes at most 8 + 8 + 12 + 24 + 8 + 64 = 124 cycles, or 148 with one
+step to a neighbour and its second BRACKET. A write to MODE or BAND after BIAS restarts the
+sequence at PRESET without a loss of lock.
+
+Failed passes and cal_fail
+--------------------------
+
+A pass fails when TRACK times out, when TRACK meets a dead ring, or when BRACKET would step off an
+end band. The sequencer then returns to PRESET and tries again, with no limit on the number of
+tries. STATUS.cal_fail is set by a step off an end band, and by the second failed pass in a row.
+It is cleared when lock is reached, and a write of 1 also clears it. A MODE or BAND write clears
+the count of failed passes.
+
+This keeps the loop from stranding when the reference and the ratio are changed one after the
+other. The target between the two changes may lie outside every band, and the retries pick up the
+second change.
+
+Loss of lock
+------------
+
+In LOCKED, any of these ends lock, sets STATUS.lol and returns to PRESET:
+
+- ``slow_q`` high in 2 of the last 8 cycles. A ring on a harmonic gives ``slow_q`` 1, 0, 1, 0,
+  which a count of consecutive cycles would never see.
+- ``far_q`` high for 4 cycles running.
+- A dead ring: no window for 2 reference cycles.
+
+A dead ring is also watched in TRACK. ``win`` is sampled on both edges of ``ref_clk`` through
+two-flop synchronisers. A live ring changes that sample at least once every two cycles, since at
+lock the window is open at the rising edge and shut at the falling one. A slow ring parks once
+every two cycles. A dead ring leaves the window stuck low, or stuck high when an injected edge
+never comes back round, and 2 cycles without a change send the sequencer to PRESET.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 10 50
+
+   * - Addr
+     - Register
+     - Reset
+     - Bits
+   * - 0
+     - MODE
+     - 0x03
+     - [2:0] N code 0 to 5 for N = 4, 5, 8, 10, 16, 20. Codes 6 and 7 are refused and set
+       STATUS.err.
+   * - 1
+     - BAND
+     - 0x00
+     - [1:0] band override, [2] its enable. With the override on, SEARCH and the band step are
+       skipped and BRACKET only finds the half.
+   * - 2
+     - ICP
+     - 0x00
+     - [4:0] icp override, [7] its enable. An enabled code of 0 or outside the safe range for the
+       current N is refused and sets STATUS.err. A MODE write to an N that the enabled code is
+       unsafe for turns the override off and sets STATUS.err.
+   * - 3
+     - STATUS
+     - 0x00
+     - [0] lock, [1] lol, [2] cal_fail, [3] err, [5:4] band, [7:6] state (0 OFF or BIAS,
+       1 calibrating, 2 TRACK, 3 LOCKED). Writing 1 to bits 1 to 3 clears them.
+
+A refused write leaves its register as it was.
+
+Pump current
+------------
+
+The loop gain per reference cycle is g = 2·N·Kd·Icp/C with C = 6 pF. Kd grows across a band
+and from band to band, so the code comes from a table over N, the band and the half of the band
+that BRACKET found. Each entry puts g near 0.2 at the geometric mean of Kd over that half, and g
+stays within 0.1 to 0.4 at both ends of every half. The pump's unit current tracks the line's
+starve bias, so the table holds at every corner.
+
+``model/ctrl_icp_table.py`` generates the table from the typical line fit in
+``model/params_tt.inc`` and the model's presets (0.85, 1.05 and 1.25 V), and
+``tests/test_logic_icp.py`` checks that the RTL holds it. When the fit changes, you regenerate the
+table and paste its case items into ``icp_table``.
+
+.. list-table:: icp code by N, band and half (lower / upper)
+   :header-rows: 1
+
+   * - N
+     - Band 0
+     - Band 1
+     - Band 2
+     - Band 3
+     - Safe range
+   * - 4
+     - 16 / 31
+     - 11 / 21
+     - 8 / 16
+     - 5 / 11
+     - 5 to 31
+   * - 5
+     - 13 / 26
+     - 9 / 17
+     - 6 / 13
+     - 4 / 9
+     - 4 to 26
+   * - 8
+     - 8 / 16
+     - 5 / 11
+     - 4 / 8
+     - 3 / 5
+     - 3 to 16
+   * - 10
+     - 6 / 13
+     - 4 / 9
+     - 3 / 6
+     - 2 / 4
+     - 2 to 13
+   * - 16
+     - 4 / 8
+     - 3 / 5
+     - 2 / 4
+     - 1 / 3
+     - 1 to 8
+   * - 20
+     - 3 / 6
+     - 2 / 4
+     - 2 / 3
+     - 1 / 2
+     - 1 to 6
+
+The safe range for an N is the table's own range for it. The loop stays stable (g below 2) with
+any of those codes in any band, though the bandwidth limit holds only with the table's own entry.
+
+Benches
+-------
+
+``python3 tb/logic.py`` is the logic's bench (``logic`` in ``signoff/redmul.toml``). It first
+runs ``tb/logic_tb.sv`` in Icarus, around the RTL and an event-level line that follows the
+typical model's fit. Those checks cover the state timings, every mode at both ends of its
+reference range, the loss-of-lock patterns, the dead ring, TRACK's timeout, unreachable targets,
+a line pinned at either rail, the N and reference changed apart in both orders, and the register
+refusals. It then runs the RTL through d_cosim in ngspice around the loop model
+(``tb/logic_loop.cir`` with ``tb/logic_loop.sv``) in three scenarios:
+
+- N = 10 at 50 MHz: cold start, the line pinned low (dead ring, cal_fail, retries), a dead ring
+  met in TRACK, the line pinned high (TRACK timeouts, cal_fail on the second failed pass), then
+  relock;
+- 400 MHz (N = 4 at 100 MHz) to 500 MHz (N = 20 at 25 MHz), MODE written first and the reference
+  changed 100 cycles later;
+- the same change with the reference first.
+
+The model runs set BIAS to 16 cycles because the model's bias and regulator are ideal. The bench
+prints each check, then ``checks`` and ``failures``. A run that does not finish fails the bench.
+
+``python3 tb/logic_reset.py`` (``logic_reset``) powers the RTL up with every flop unknown, resets
+it with unknown flag inputs, runs it through BIAS and calibration, and resets it again while it
+runs. It prints ``unknown_outputs``, the number of output bits that were ever unknown after the
+first reset.
+
+``model/ctrl_cosim.sv`` wraps the logic for other d_cosim decks. It takes the N code on three
+nodes, writes MODE when they change, and reads STATUS back on its own nodes. Its first lines give
+the compile command and the instance line.
