@@ -117,7 +117,7 @@ Sequence
 A window reads slow when ``lag_q | slow_q`` is high. A step's verdict is slow when at least two of
 its four windows read slow.
 
-SEARCH starts at band 10. A slow verdict keeps the faster half of the bands, a fast one the slower
+SEARCH starts at band 2 (code 10). A slow verdict keeps the faster half of the bands, a fast one the slower
 half, and the second bit is found the same way. The result is the slowest band that is still fast at
 pre_v, so the target lies just below that band's pre_v frequency or in the next band's upper half.
 
