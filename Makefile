@@ -42,9 +42,10 @@ build/osdi/%.osdi: model/%.va
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The main job: the whole transistor loop at the typical corner (lock, period error, power).
+# The main job: the whole transistor loop at the typical corner, from pre_v to lock (about 50
+# CPU-minutes; CI runs the loop bench's settling and transistor runs instead).
 loop: all
-	signoff sim signoff/redmul.toml loop --corner tt
+	signoff sim signoff/redmul.toml loop_whole --corner tt -j 1 --out build/loop_whole
 
 # The whole sign-off, as CI runs it.
 signoff: all

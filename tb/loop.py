@@ -31,7 +31,12 @@ SETTLE = 3
 HELD = 5
 RESPONSE = 7
 HOLD_TOL_PS = 5.0
+LOCK_RUN = 10
 SIGN_MIN_PS = 15.0      # errors nearer the settled one than this are not judged for sign
+
+# Settling runs: pre_v held for two reference cycles, then 60 cycles of the closed loop.
+PRESET_CYCLES = 2
+SETTLING_CYCLES = 60
 
 # Start search: ring runs on a 0.1 V grid in the two fast bands, three close points in the
 # chosen band, then two open-loop runs of the whole loop either side of that point.
@@ -109,7 +114,7 @@ def find_band(run_dir, vdd):
     v500 = float(roots[np.argmin(np.abs(roots - v0))])
     kd = abs(np.polyval(np.polyder(c), v500)) / 2
     say(f"ring 500 MHz point {v500:.4f} V, Kd {kd * 1e9:.3f} ns/V")
-    return band, v500, pre_v
+    return band, v500, pre_v, kd
 
 
 def cycles_of(d, vdd):
@@ -129,7 +134,7 @@ def open_loop(run_dir, band, vctrl0, vdd):
                                      preset=False, title="loop bench, open loop",
                                      t_extra=4e-9, name="open")
     mdll_deck.run(path, os.path.join(sub, "ngspice.log"), vctrl0=vctrl0)
-    d = measure.read_wrdata(wr)
+    d = mdll_deck.read(wr)
     if d["time"][-1] < tstop * 0.999:
         raise SystemExit(f"loop: open-loop run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
     cyc, refs, _, _, _ = cycles_of(d, vdd)
@@ -177,7 +182,7 @@ def transistor_run(run_dir, band, icp, vctrl0):
                                      title="loop bench, transistor run", t_extra=6e-9,
                                      name="loop")
     mdll_deck.run(path, os.path.join(run_dir, "ngspice.log"), vctrl0=vctrl0)
-    d = measure.read_wrdata(wr)
+    d = mdll_deck.read(wr)
     if d["time"][-1] < tstop * 0.999:
         raise SystemExit(f"loop: transistor run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
     return d
@@ -234,6 +239,7 @@ def judge(d, vdd, run_dir):
 
     # Duty of the output and power over the same span
     duty = measure.period_duty_pct(t, d["clk_out"], vdd / 2, span[0], span[-1])
+    fig["loop_duty_pct"] = float(duty[np.argmax(np.abs(duty - 50))])
     fig["loop_duty_min_pct"] = float(duty.min())
     fig["loop_duty_max_pct"] = float(duty.max())
     m = (t >= span[0]) & (t <= span[-1])
@@ -246,7 +252,8 @@ def judge(d, vdd, run_dir):
     en_fb = d["xdut.en_fb"]
     en_ref = d["xdut.en_ref"]
     park = measure.edges(t, en_fb, vdd / 2, "fall")
-    mg = measure.handoff_margins(ref_r, park[park > span[0]],
+    ref_mux = measure.edges(t, d[f"xdut.{mdll_deck.mux_reference()}"], vdd / 2, "rise")
+    mg = measure.handoff_margins(ref_mux, park[park > span[0]],
                                  measure.edges(t, en_fb, vdd / 2, "rise"),
                                  measure.edges(t, en_ref, vdd / 2, "rise"),
                                  measure.edges(t, en_ref, vdd / 2, "fall"),
@@ -284,26 +291,25 @@ def judge(d, vdd, run_dir):
     return fig, fails, e_tran
 
 
-def main():
-    corner = mdll_deck.env("SIGNOFF_CORNER")
-    run_dir = mdll_deck.env("SIGNOFF_DIR")
-    vdd = float(mdll_deck.env("SIGNOFF_VDD"))
-    wall = time.time()
+def icp_for(kd):
+    """icp code for a loop gain near G_TARGET, and that gain."""
+    icp = int(np.clip(round(G_TARGET * C_LOOP / (2 * N * kd * ICP_UNIT)), 1, 31))
+    return icp, 2 * N * kd * icp * ICP_UNIT / C_LOOP
 
-    # Find the band and the ring's own 500 MHz point
-    say(f"corner {corner}: ring runs")
-    band, v500, pre_v = find_band(run_dir, vdd)
+
+def print_figures(fig):
+    for name, value in fig.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def two_runs(run_dir, vdd):
+    band, v500, pre_v, _ = find_band(run_dir, vdd)
     say(f"open-loop runs of the whole loop at {v500 + OPEN_POINTS[0]:.4f} and "
         f"{v500 + OPEN_POINTS[1]:.4f} V")
     vstart, kd = find_start(run_dir, band, v500, vdd)
-    icp = int(np.clip(round(G_TARGET * C_LOOP / (2 * N * kd * ICP_UNIT)), 1, 31))
-    g = 2 * N * kd * icp * ICP_UNIT / C_LOOP
-    print(f"band = {band}")
-    print(f"icp_code = {icp}")
-    print(f"kd_ns_per_v = {kd * 1e9:.3f}")
-    print(f"loop_gain_g = {g:.3f}")
-    print(f"vctrl_start_v = {vstart:.5f}")
-    print(f"start_cpu_min = {cpu_minutes():.2f}", flush=True)
+    icp, g = icp_for(kd)
+    print_figures({"band": band, "icp_code": icp, "kd_ns_per_v": kd * 1e9, "loop_gain_g": g,
+                   "vctrl_start_v": vstart, "start_cpu_min": cpu_minutes()})
 
     # Run the whole transistor loop from lock, then step the reference
     say(f"transistor run: band {band}, icp {icp}, from vctrl {vstart:.5f} V, "
@@ -312,8 +318,82 @@ def main():
     d = transistor_run(run_dir, band, icp, vstart)
     print(f"transistor_run_cpu_min = {cpu_minutes() - cpu0:.2f}", flush=True)
     fig, fails, e_tran = judge(d, vdd, run_dir)
-    for name, value in fig.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(fig)
+    return fails
+
+
+def whole_run(run_dir, vdd):
+    """Every block as transistors from pre_v: the settling run without a stand-in."""
+    band, _, pre_v, kd = find_band(run_dir, vdd)
+    icp, g = icp_for(kd)
+    print_figures({"band": band, "icp_code": icp, "kd_ns_per_v": kd * 1e9, "loop_gain_g": g})
+    tref = 1 / FREF
+    t_release = mdll_deck.T0 + (PRESET_CYCLES - 0.25) * tref
+    say(f"whole transistor loop from pre_v {pre_v:.4f} V: band {band}, icp {icp}, "
+        f"{PRESET_CYCLES + SETTLING_CYCLES} reference cycles")
+    path, wr, tstop = mdll_deck.deck(run_dir, n=N, band=band, icp=icp, fref=FREF,
+                                     cycles=PRESET_CYCLES + SETTLING_CYCLES,
+                                     t_release=t_release, tstep_max=TSTEP, preset=True,
+                                     title="loop bench, whole transistor settling run",
+                                     t_extra=4e-9, name="whole")
+    mdll_deck.run(path, os.path.join(run_dir, "ngspice.log"))
+    d = mdll_deck.read(wr)
+    if d["time"][-1] < tstop * 0.999:
+        raise SystemExit(f"loop: whole run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
+    return settle_figures(d, vdd, t_release, run_dir)
+
+
+def settle_run(run_dir, vdd, band, icp, params, swing):
+    """Behavioural ring and divider, every other block as transistors, from pre_v."""
+    tref = 1 / FREF
+    t_release = mdll_deck.T0 + (PRESET_CYCLES - 0.25) * tref
+    say(f"settling run from pre_v: band {band}, icp {icp}, "
+        f"{PRESET_CYCLES + SETTLING_CYCLES} reference cycles")
+    path, wr, tstop = mdll_deck.deck(run_dir, n=N, band=band, icp=icp, fref=FREF,
+                                     cycles=PRESET_CYCLES + SETTLING_CYCLES,
+                                     t_release=t_release, tstep_max=TSTEP, preset=True,
+                                     title="loop bench, settling run", t_extra=4e-9,
+                                     name="settle", stand_in={"params": params, "swing": swing})
+    mdll_deck.run(path, os.path.join(run_dir, "settle.log"))
+    d = mdll_deck.read(wr)
+    if d["time"][-1] < tstop * 0.999:
+        raise SystemExit(f"loop: settling run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
+    return settle_figures(d, vdd, t_release, run_dir)
+
+
+def settle_figures(d, vdd, t_release, run_dir):
+    """lock_cycles of a settling run, counted from the release; fails on no lock."""
+    tref = 1 / FREF
+    cyc, refs, end_edge, _, _ = cycles_of(d, vdd)
+    after = cyc["start"] > t_release
+    counts = np.where(refs == 1, cyc["count"], 0)[after]
+    errs = cyc["err"][after]
+    number = np.floor((cyc["start"][after] - t_release) / tref + 0.5).astype(int)
+    with open(os.path.join(run_dir, "cycles.csv"), "w") as f:
+        f.write("cycle,count,ref_periods,err_ps,vctrl_v\n")
+        for k, c, r, e, s in zip(number, counts, refs[after], errs, cyc["start"][after]):
+            f.write(f"{k},{c},{r},{e * 1e12:.2f},"
+                    f"{np.interp(s, d['time'], d['xdut.vctrl']):.5f}\n")
+            say(f"cycle {k}: {c} periods, err {e * 1e12:.1f} ps")
+    try:
+        k = measure.lock_cycles(counts, errs, N, tol_ps=HOLD_TOL_PS, min_run=LOCK_RUN)
+    except measure.NoLock as e:
+        return [f"settling run: {e}"]
+    h = measure.held_periods(measure.edges(d["time"], d["xdut.osc"], vdd / 2, "rise"),
+                             cyc["start"][after][k:])
+    print_figures({"lock_cycles": int(number[k]),
+                   "settled_period_error_ps": measure.period_error_ps(h["replaced"] - h["mean"])})
+    return []
+
+
+def main():
+    corner = mdll_deck.env("SIGNOFF_CORNER")
+    run_dir = mdll_deck.env("SIGNOFF_DIR")
+    vdd = float(mdll_deck.env("SIGNOFF_VDD"))
+    whole = sys.argv[1:] == ["whole"]
+    wall = time.time()
+    say(f"corner {corner}: ring runs")
+    fails = whole_run(run_dir, vdd) if whole else two_runs(run_dir, vdd)
     print(f"loop_cpu_min = {cpu_minutes():.2f}")
     say(f"wall {(time.time() - wall) / 60:.1f} min")
     if fails:

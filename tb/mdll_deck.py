@@ -33,11 +33,107 @@ SAVE = ["xdut.osc", "xdut.refd", "xdut.en_ref", "win", "xdut.fb", "xdut.vctrl",
         "xdut.vreg", "xdut.up", "xdut.dn", "xdut.a", "xdut.en_fb", "clk_out"]
 
 
+# Blocks that the settling run's behavioural oscillator and divider stand in for.
+STAND_IN_DROP = {"xmuxin", "xline", "xmuxtap", "xinv", "xe1b", "xls_osc", "xls_e1", "xls_fb",
+                 "xdivn"}
+
+
 def env(name):
     v = os.environ.get(name)
     if not v:
         raise SystemExit(f"{name} is not set: run this bench through signoff")
     return v
+
+
+def mux_reference():
+    """The net that carries the reference into mux_in inside redmul_ana."""
+    for line in open(os.path.join(ROOT, "ip", "redmul_ana.spice")):
+        words = line.split()
+        if words and words[0].lower() == "xmuxin":
+            return words[3].lower()
+    raise SystemExit("ip/redmul_ana.spice has no Xmuxin instance")
+
+
+def saved():
+    """The vectors the deck saves: SAVE, and the mux's reference where it is not refd."""
+    ref = mux_reference()
+    return SAVE + ([f"xdut.{ref}"] if ref != "refd" else [])
+
+
+def stand_in_top(run_dir):
+    """redmul_ana without the ring and the divider, as redmul_settle: the ring's nets vctrl,
+    fb, osc and the mux's reference become ports, and wire loads left on no device are dropped.
+    Returns the file's path and the extra ports."""
+    ref = mux_reference()
+    ports = ["vctrl", "fb", "osc", ref]
+    src = open(os.path.join(ROOT, "ip", "redmul_ana.spice")).read().splitlines()
+    body, header = [], []
+    in_header = False
+    for line in src:
+        words = line.split()
+        low = [w.lower() for w in words]
+        in_header = low[:1] == [".subckt"] or (in_header and low[:1] == ["+"])
+        if in_header:
+            header.append(line)
+            continue
+        if low[:1] and low[0] in STAND_IN_DROP:
+            continue
+        body.append(line)
+    used = set(ports)
+    for line in header:
+        used.update(w.lower() for w in line.split()[2 if line.lower().startswith(".subckt") else 1:])
+    for line in body:
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "xX":
+            used.update(w.lower() for w in words[1:-1])
+    kept = []
+    for line in body:
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "cC" and not all(w.lower() in used for w in words[1:3]):
+            continue
+        kept.append(line.replace(".ends redmul_ana", ".ends redmul_settle"))
+    header[0] = header[0].replace("redmul_ana", "redmul_settle", 1)
+    header[-1] += " " + " ".join(ports)
+    path = os.path.join(run_dir, "redmul_settle.spice")
+    with open(path, "w") as f:
+        f.write("\n".join(["* Analog top without ring and divider"] + header + kept) + "\n")
+    return path, ports
+
+
+def stand_in_lines(ports, params, vdd, swing):
+    """The behavioural ring (model/line.va) and divider (model/divn.cir) around redmul_settle.
+
+    The ring's outputs swing to `swing`, the vreg of the transistor ring at that point; the
+    divider's outputs leave through bridges at vdd levels, with the level shifters' delay t_ls
+    on the ring's edges into it."""
+    ref = ports[3]
+    return [f".include {params}",
+            f".include {ROOT}/model/divn.cir",
+            f"Nline vctrl band0 band1 {ref} en_ref en_fb a e1 t fb 0 redmul_ring",
+            "a_ring [e1 fb t] [e1_d fb_d t_d] ring_dig",
+            "a_ls_e1 e1_d e1v ls_model",
+            "a_ls_fb fb_d fbv ls_model",
+            "a_ls_osc t_d osc_d ls_model",
+            f"a_ref [{ref} nsel0 nsel1 nsel2] [refd_d nsel0_d nsel1_d nsel2_d] vdd_dig",
+            "Xdivb osc_d e1v fbv refd_d nsel0_d nsel1_d nsel2_d en_fb_d en_ref_d win_d divn",
+            "* Hold the ring parked through the operating point, which has no stable state",
+            f"Vrun run 0 PWL(0 0 0.5n 0 0.52n {vdd})",
+            "a_run [run] [run_d] vdd_dig",
+            "a_hold [en_fb_d run_d] en_fb_r ring_and",
+            "a_div [en_fb_r en_ref_d win_d osc_d] [en_fb en_ref win osc] div_ana",
+            ".model ring_and d_and(rise_delay=1p fall_delay=1p input_load=0)",
+            "Cw_en_fb en_fb 0 4f", "Cw_en_ref en_ref 0 4f",
+            ".model redmul_ring redmul_line d0_0={line_d0_0} k_0={line_k_0} v0_0={line_v0_0}"
+            " d0_1={line_d0_1} k_1={line_k_1} v0_1={line_v0_1} d0_2={line_d0_2} k_2={line_k_2}"
+            " v0_2={line_v0_2} d0_3={line_d0_3} k_3={line_k_3} v0_3={line_v0_3} kr={line_kr}"
+            f" fmux={{line_fmux}} vdd={swing:.4f}",
+            f".model ring_dig adc_bridge(in_low={swing / 2:.4f} in_high={swing / 2:.4f}"
+            " rise_delay=1p fall_delay=1p)",
+            f".model vdd_dig adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p"
+            " fall_delay=1p)",
+            ".model ls_model d_buffer(rise_delay={t_ls} fall_delay={t_ls} input_load=0)",
+            f".model div_ana dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}"
+            " input_load=0 t_rise=20p t_fall=20p)"]
 
 
 def ref_pwl(tref, edge, cycles, vdd, t0, step_at=None, step=0.0):
@@ -57,14 +153,16 @@ def logic_level(name, node, bit, vdd):
 
 
 def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=None, preset=True,
-         step_at=None, step=0.0, title="MDLL loop", t_extra=0.0, name="loop"):
+         step_at=None, step=0.0, title="MDLL loop", t_extra=0.0, name="loop", stand_in=None):
     """Write the deck into run_dir and return its path, the wrdata file's path and the stop time.
 
     The charge pump is enabled at t_release; with preset, vctrl is held at pre_v by the filter's
     preset switch until then; without it, vctrl starts at vctrl0 (an .ic on the filter) and the
     ring and divider run from the start with the pump off, as in the sequencer's search.
     A t_release of None keeps the pump off for the whole run. The run stops t_extra after the
-    last reference cycle; name sets the deck's and the waveforms' file names.
+    last reference cycle; name sets the deck's and the waveforms' file names. stand_in, a dict
+    of params (a fitted parameter file for model/line.va and model/divn.cir) and swing (V),
+    replaces the ring and the divider by their behavioural models (see stand_in_lines).
     """
     vdd = float(env("SIGNOFF_VDD"))
     header = env("SIGNOFF_HEADER")
@@ -76,7 +174,14 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
         t_release = 2 * tstop
     lines = [f"* {title}: N = {n}, band {band}, icp {icp}, fref {fref / 1e6:g} MHz",
              f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT}/ip/{b}.spice" for b in UPPER]
+    upper = UPPER
+    if stand_in:
+        top, ports = stand_in_top(run_dir)
+        upper = [b for b in UPPER if b not in ("divn", "redmul_ana")]
+    lines += [f".include {ROOT}/ip/{b}.spice" for b in upper]
+    if stand_in:
+        lines.append(f".include {top}")
+        lines += stand_in_lines(ports, stand_in["params"], vdd, stand_in["swing"])
     lines.append(".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
                  .replace("$PDK_ROOT", env("PDK_ROOT")))
     lines.append(f"Vdd vdd 0 {vdd}")
@@ -104,21 +209,29 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     lines.append("Cpad ref_in 0 50f")
     lines.append("Xdut vdd 0 ref_in en preset cp_en band0 band1 nsel0 nsel1 nsel2 "
                  "icp0 icp1 icp2 icp3 icp4 clk_out ref_clk win slow_q lag_q far_q redmul_ana")
+    if stand_in:
+        lines[-1] = lines[-1].replace(" redmul_ana", " " + " ".join(ports) + " redmul_settle")
     # line driver input: the kit's clkbuf_16, 1 pF and 30 fF of wire on its output
     lines.append("Xdrv clk_out 0 0 vddl vddl drv_out sky130_fd_sc_hd__clkbuf_16")
     lines.append("Cdrv drv_out 0 1.03p")
     lines.append("Clogic ref_clk 0 20f")
     lines.append("Cstat win 0 5f\nCslow slow_q 0 5f\nClag lag_q 0 5f\nCfar far_q 0 5f")
+    vctrl = "vctrl" if stand_in else "xdut.vctrl"
     if vctrl0 is not None:
-        lines.append(f".ic v(xdut.vctrl)={vctrl0}")
-        lines.append(f".nodeset v(xdut.vctrl)={vctrl0}")
+        lines.append(f".ic v({vctrl})={vctrl0}")
+        lines.append(f".nodeset v({vctrl})={vctrl0}")
     lines.append(".option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15")
     lines.append(f".tran 1p {tstop:.6e} 0 {tstep_max:.3e}")
     wr = os.path.join(run_dir, f"{name}.txt")
-    save = " ".join(f"v({s})" for s in SAVE) + " i(vdd)"
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-              f"save {save}", "run", f"wrdata {wr} {save}", "let tend = time[length(time)-1]",
-              "echo \"sim_end_s = $&tend\"", "let vstart = v(xdut.vctrl)[0]",
+    names = saved()
+    if stand_in:
+        outside = set(ports) | {"a", "en_fb", "en_ref"}
+        names = [x[5:] if x.startswith("xdut.") and x[5:] in outside else x for x in names]
+    save = " ".join(f"v({x})" for x in names) + " i(vdd)"
+    osdi = [f"pre_osdi {ROOT}/build/osdi/line.osdi"] if stand_in else []
+    lines += [".control"] + osdi + ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=15", f"save {save}", "run", f"wrdata {wr} {save}", "let tend = time[length(time)-1]",
+              "echo \"sim_end_s = $&tend\"", f"let vstart = v({vctrl})[0]",
               "echo \"vctrl_t0_v = $&vstart\"", "quit", ".endc", ".end"]
     path = os.path.join(run_dir, f"{name}.sp")
     with open(path, "w") as f:
@@ -217,6 +330,16 @@ def ring_frequency(path, settle=8e-9):
     if r.size < 4:
         return 0.0
     return (r.size - 1) / (r[-1] - r[0])
+
+
+def read(wr):
+    """A run's waveforms (measure.read_wrdata), with the stand-in's outside nets under the names
+    they have inside redmul_ana (xdut.fb for fb, and so on)."""
+    d = measure.read_wrdata(wr)
+    for name in saved():
+        if name not in d and name.startswith("xdut.") and name[5:] in d:
+            d[name] = d[name[5:]]
+    return d
 
 
 def ref_cycles(d, vdd, n, after=0.0):
