@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
-"""Plots the lock transient of a loop bench run: phase error and vctrl per reference cycle.
+"""Lock transient plot"""
 
-Reads the waveforms that tb/loop.py leaves in its run folder (loop.txt), splits them into
-reference cycles with the loop bench's own measurement (model/measure.py), and writes
-doc/plots/lock_<corner>.png. Usage:
-  python3 doc/plots/plot_lock.py RUN_FOLDER CORNER "run label"
-The label names the run that made the data (for example the signoff sim command and its date).
-"""
 import os
 import sys
 
@@ -17,44 +11,49 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(HERE)), "tb"))
+USAGE = """usage: plot_lock.py RUN_FOLDER CORNER "run label"
 
-import mdll_deck  # noqa: E402
-import measure  # noqa: E402
-
-N = 10
+RUN_FOLDER is a loop bench run's folder for one corner (the one that holds cycles.csv of a
+settling run); the label names the run that made the data. Writes doc/plots/lock_CORNER.png."""
 
 
-def cycles(path, vdd=1.8):
-    """start, count, err (ps), vctrl per reference cycle, as tb/loop.py measures them."""
-    d = measure.read_wrdata(path)
-    cyc, _, _ = mdll_deck.ref_cycles(d, vdd, N)
-    return (cyc["start"], cyc["count"], cyc["err"] * 1e12,
-            measure.sample(d["time"], d["xdut.vctrl"], cyc["start"]))
+def read_cycles(path):
+    """cycle, count, err (ps) and vctrl (V) of each reference cycle in a settling run's table."""
+    with open(path) as f:
+        head = f.readline().strip().split(",")
+    want = ["cycle", "count", "ref_periods", "err_ps", "vctrl_v"]
+    if head != want:
+        raise SystemExit(f"{path}: columns {head}, not a settling run's {want}")
+    data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[0] < 2:
+        raise SystemExit(f"{path}: {data.shape[0]} cycles, nothing to plot")
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
 
 
 def main():
     if len(sys.argv) != 4:
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     run, corner, label = sys.argv[1:]
-    start, count, err, vctrl = cycles(os.path.join(run, "loop.txt"))
-    k = np.arange(start.size)
+    print(f"plot_lock: reading {run}/cycles.csv")
+    k, count, refs, err, vctrl = read_cycles(os.path.join(run, "cycles.csv"))
     fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.6))
     a1.plot(k, err, "o-", ms=3)
-    a1.axhspan(-20, 20, color="0.7", label="lock band ±20 ps")
-    a1.set_ylabel("replaced − mean period (ps)")
-    a1.legend(loc="upper right", fontsize=8)
-    bad = count != np.median(count)
+    settled = np.mean(err[-10:])
+    a1.axhspan(settled - 5, settled + 5, color="0.8", label="mean of the last 10 cycles ±5 ps")
+    bad = (count != 10) | (refs != 1)
     if bad.any():
-        a1.plot(k[bad], err[bad], "rx", label="count ≠ N")
+        a1.plot(k[bad], err[bad], "rx", label="not 10 periods in one reference period")
+    a1.set_ylabel("replaced − mean other period (ps)")
+    a1.set_yscale("symlog", linthresh=10)
+    a1.legend(loc="upper right", fontsize=8)
     a2.plot(k, vctrl, "o-", ms=3, color="C1")
     a2.set_ylabel("vctrl (V)")
-    a2.set_xlabel("reference cycle (from the first injected edge)")
-    fig.suptitle(f"REDMUL lock transient, transistor loop (schematic), {corner}\n{label}", fontsize=9)
+    a2.set_xlabel("reference cycle after the preset's release")
+    fig.suptitle(f"REDMUL lock transient, {corner}\n{label}", fontsize=9)
     fig.tight_layout()
     out = os.path.join(HERE, f"lock_{corner}.png")
     fig.savefig(out, dpi=90)
-    print(out)
+    print(f"plot_lock: wrote {out}")
 
 
 if __name__ == "__main__":
