@@ -271,14 +271,16 @@ typical model's fit. Those checks cover the state timings, every mode at both en
 reference range, the loss-of-lock patterns, the dead ring, TRACK's timeout, unreachable targets,
 a line pinned at either rail, the N and reference changed apart in both orders, and the register
 refusals. It then runs the RTL through d_cosim in ngspice around the loop model
-(``tb/logic_loop.cir`` with ``tb/logic_loop.sv``) in three scenarios:
+(``tb/logic_loop.cir`` with ``tb/logic_loop.sv``) in four scenarios:
 
 - N = 10 at 50 MHz: cold start, the line pinned low (dead ring, cal_fail, retries), a dead ring
   met in TRACK, the line pinned high (TRACK timeouts, cal_fail on the second failed pass), then
   relock;
 - 400 MHz (N = 4 at 100 MHz) to 500 MHz (N = 20 at 25 MHz), MODE written first and the reference
   changed 100 cycles later;
-- the same change with the reference first.
+- the same change with the reference first;
+- N = 10 with the reference doubled from 25 to 50 MHz and no register write, which leaves the
+  line on the 2x harmonic until loss of lock sends it back through the search.
 
 The model runs set BIAS to 16 cycles because the model's bias and regulator are ideal. The bench
 prints each check, then ``checks`` and ``failures``. A run that does not finish fails the bench.

@@ -19,6 +19,7 @@ SCENARIOS = (
     ("pinned", 0, "40u"),
     ("mode_first", 1, "20u"),
     ("reference_first", 2, "20u"),
+    ("doubling", 3, "20u"),
 )
 
 

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module logic_loop #(
-    parameter int SCENARIO = 0,         // 0 pinned line, 1 MODE first, 2 reference first
+    parameter int SCENARIO = 0,         // 0 pinned line, 1 MODE first, 2 reference first, 3 doubling
     parameter int unsigned BIAS_CYCLES = 16
 ) (
     input  wire ref_clk,
@@ -137,10 +137,13 @@ module logic_loop #(
         pin_low = 1'b0;
         pin_high = 1'b0;
         done = 1'b0;
-        if (SCENARIO != 0) begin
+        if (SCENARIO == 1 || SCENARIO == 2) begin
             half = 5.0;
             next_half = 5.0;
             mode = 3'd0;
+        end else if (SCENARIO == 3) begin
+            half = 20.0;
+            next_half = 20.0;
         end
         run(3);
         en = 1'b1;
@@ -192,6 +195,25 @@ module logic_loop #(
             check("released_relocks", cycles > 0, cycles);
             hold(30, fell);
             check("released_lock_holds", fell < 0, fell);
+        end else if (SCENARIO == 3) begin
+            $display("logic_loop: N = 10, reference doubled from 25 to 50 MHz with no register write");
+            wait_lock(400, cycles);
+            check("cold_start_lock", cycles > 0, cycles);
+            hold(30, fell);
+            check("lock_holds", fell < 0, fell);
+
+            // The line now sits on the 2x harmonic
+            next_half = 10.0;
+            changed = cycle;
+            while (lock && cycle - changed < 40) run(1);
+            check("doubling_loses_lock", !lock && cycle - changed <= 10, cycle - changed);
+            check("doubling_sets_lol", lol, lol);
+            changed = cycle;
+            wait_lock(300, cycles);
+            check("doubling_relock_within_150", cycles > 0 && cycle - changed <= 150, cycles);
+            check("doubling_band_0", {band1, band0} == 2'd0, {band1, band0});
+            hold(40, fell);
+            check("doubling_lock_holds", fell < 0, fell);
         end else begin
             $display("logic_loop: 400 MHz (N = 4, 100 MHz) to 500 MHz (N = 20, 25 MHz), %0s first",
                      SCENARIO == 1 ? "MODE" : "reference");
