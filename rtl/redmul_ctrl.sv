@@ -212,7 +212,7 @@ module redmul_ctrl #(
     assign icp_ok       = !cfg_wdata[7] || icp_safe(mode, cfg_wdata[4:0]);
     assign restart      = ((write_mode && mode_ok) || write_band) && state != OFF && state != BIAS;
 
-    // Read the window and the lock counters' verdicts
+    // Verdicts of the windows and the lock counters
     logic       sample, slow_vote, loss;
     logic [3:0] slow_count;
 
