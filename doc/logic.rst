@@ -293,3 +293,38 @@ first reset.
 ``model/ctrl_cosim.sv`` wraps the logic for other d_cosim decks. It takes the N code on three
 nodes, writes MODE when they change, and reads STATUS back on its own nodes. Its first lines give
 the compile command and the instance line.
+
+Results
+-------
+
+These figures come from ``signoff sim signoff/redmul.toml logic --corner tt`` and the same for
+``logic_reset``, on commit 091e3be. The loop scenarios ran on the seed model with its hand-set
+typical parameters (``model/params_tt.inc``), not on a model fitted to the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+   * - logic
+     - checks
+     - 135 (96 Icarus, 39 on the loop model)
+     - at least 40
+   * - logic
+     - failures
+     - 0
+     - at most 0
+   * - logic_reset
+     - unknown_outputs
+     - 0
+     - at most 0
+
+On the loop model, cold start locked 103 to 112 cycles after ``en`` with BIAS at 16 cycles. After
+the second of the two changes, lock came back in 83 cycles with MODE written first and in 95 with
+the reference changed first, and 88 cycles after the reference was doubled. The bench took
+362 CPU-s, nearly all of it in the four ngspice runs.
+
+With the fault patch ``tests/faults/logic_slow_consecutive.patch`` applied, the bench found 5
+failures, all in the 1, 0, 1, 0 case and what follows it.
