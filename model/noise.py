@@ -28,10 +28,13 @@ PUMP_ON = 150e-12
 # Simulation settings
 BAND = 0
 KICK_CHARGE = 0.25e-15
-KICK_SPACING = 2
-KICK_OFFSETS = (-1.2, -0.7, -0.35, -0.1, 0.1, 0.35, 0.7, 1.2)
+KICK_SPACING = 3
+DRIFT_ORDER = 8
+KICK_GUARD = 1.25
+KICK_OFFSETS = (-1.2, -0.6, -0.25, 0.0, 0.25, 0.6, 1.2)
 KICKS_PER_EDGE = len(KICK_OFFSETS)
-SETTLE = 12e-9
+SETTLE = 20e-9
+SEARCH_SETTLE = 12e-9
 NOISE_BAND = (1e3, 1e9, 5)
 
 SOURCES = ("ring_thermal", "ring_flicker", "supply", "pump")
@@ -99,7 +102,8 @@ def kick_shifts(series, kicks, guard):
     series: list of edge-time arrays (one node and direction each) of a free-running ring;
     kicks: kick times, rising; guard: edges closer than this after a kick are not used, while
     the ring's amplitude recovers. Every edge is modelled as its series' offset, plus a period
-    and a slow quadratic drift common to all series, plus the sum of the shifts of the kicks
+    and a smooth drift common to all series (Legendre terms of order 2 to DRIFT_ORDER in the
+    edge's nominal time, for the slow settling of vreg), plus the sum of the shifts of the kicks
     before it. Returns (shifts in s, period in s, rms residual in s)."""
     kicks = _finite("kick times", kicks)
     if np.any(np.diff(kicks) <= 0):
@@ -110,8 +114,7 @@ def kick_shifts(series, kicks, guard):
     guess = np.median(np.concatenate([np.diff(a) for a in arrays]))
     if guess <= 0:
         raise ValueError("edges do not rise")
-    t0 = min(a[0] for a in arrays)
-    rows, times = [], []
+    rows = []
     for k, a in enumerate(arrays):
         index = np.round((a - a[0]) / guess)
         if np.any(np.diff(index) != 1):
@@ -120,30 +123,29 @@ def kick_shifts(series, kicks, guard):
             since = e - kicks
             if np.any((since >= 0) & (since < guard)):
                 continue
-            rows.append((k, j, e, (since >= guard).astype(float)))
-            times.append(e)
-    kicks_seen = np.zeros(kicks.size)
-    for r in rows:
-        kicks_seen += r[3]
+            rows.append((k, j, a[0] + guess * j, e, (since >= guard).astype(float)))
+    kicks_seen = np.sum([r[4] for r in rows], axis=0)
     if np.any(kicks_seen == 0):
         raise ValueError(f"{int(np.sum(kicks_seen == 0))} kicks have no edge after them")
-    span = (max(times) - t0) or 1.0
-    a_matrix = np.zeros((len(rows), len(arrays) + 2 + kicks.size))
-    b = np.zeros(len(rows))
-    for i, (k, j, e, after) in enumerate(rows):
-        tau = (e - t0) / span
-        a_matrix[i, k] = 1.0
-        a_matrix[i, len(arrays)] = j
-        a_matrix[i, len(arrays) + 1] = tau * tau
-        a_matrix[i, len(arrays) + 2:] = after
-        b[i] = e - arrays[k][0]
+    nominal = np.array([r[2] for r in rows])
+    x = 2 * (nominal - nominal.min()) / (np.ptp(nominal) or 1.0) - 1
+    drift = np.polynomial.legendre.legvander(x, DRIFT_ORDER)[:, 2:]
+    offsets = np.zeros((len(rows), len(arrays)))
+    offsets[np.arange(len(rows)), [r[0] for r in rows]] = 1.0
+    steps = np.array([r[1] for r in rows])[:, None]
+    after = np.array([r[4] for r in rows])
+    a_matrix = np.hstack([offsets, steps, drift, after])
+    b = np.array([r[3] - arrays[r[0]][0] for r in rows])
     if len(rows) <= a_matrix.shape[1]:
         raise ValueError("fewer usable edges than unknowns")
-    x, _, rank, _ = np.linalg.lstsq(a_matrix, b, rcond=None)
+    scale = np.linalg.norm(a_matrix, axis=0)
+    solution, _, rank, _ = np.linalg.lstsq(a_matrix / scale, b, rcond=None)
     if rank < a_matrix.shape[1]:
         raise ValueError("kick shifts cannot be told apart (two kicks with no edge between)")
-    residual = b - a_matrix @ x
-    return x[len(arrays) + 2:], x[len(arrays)], float(np.sqrt(np.mean(residual ** 2)))
+    solution = solution / scale
+    residual = b - a_matrix @ solution
+    first = len(arrays) + 1 + drift.shape[1]
+    return solution[first:], solution[len(arrays)], float(np.sqrt(np.mean(residual ** 2)))
 
 
 def _periodic(phase, values, period):
@@ -223,14 +225,15 @@ def mdll_psd(f, ring_increments, pump_increments, n, g, f_out):
             raise ValueError("ring spectrum is not finite and positive")
         diff = steps[:, None] - steps[None, :]
         s_lift = (s_u[None, None, :] * np.exp(1j * wp[None, None, :] * diff[:, :, None])).sum(2) / n
+        # d[k] follows the pump's charge through the loop's integrator
         z = np.exp(-1j * big_w)
-        loop = z / (1 - (1 - g) * z) if g > 0 else 0.0
+        loop = z / (1 - (1 - g) * z)
         gain = lower - (g / n) * loop * np.outer(ramp, np.ones(n))
-        s_y = gain @ s_lift @ gain.conj().T
-        s_d = float(pump_increments(np.array([min(big_w % (2 * np.pi), 2 * np.pi - big_w % (2 * np.pi))]))[0])
+        folded = big_w % (2 * np.pi)
+        s_d = float(np.asarray(pump_increments(np.array([min(folded, 2 * np.pi - folded)])))[0])
         if not np.isfinite(s_d) or s_d < 0:
             raise ValueError("pump spectrum is not finite and positive")
-        s_y = s_y + s_d * abs(loop) ** 2 * np.outer(ramp, ramp) if g > 0 else s_y
+        s_y = gain @ s_lift @ gain.conj().T + s_d * abs(loop) ** 2 * np.outer(ramp, ramp)
         a = np.exp(-1j * w * steps)
         out[i] = 2 * float(np.real(a @ s_y @ a.conj())) / n / f_out
     return out
@@ -284,28 +287,30 @@ def _ring_frequency(d, settle):
 
 def _point(decks, run_dir, tag, band, vctrl, save):
     """One short free-running run: (frequency, mean vreg, waveforms)."""
-    out = decks.ring_tran(run_dir, tag, band, vctrl, SETTLE + 10e-9, 10e-12, save)
+    out = decks.ring_tran(run_dir, tag, band, vctrl, SEARCH_SETTLE + 10e-9, 10e-12, save)
     d = measure.read_wrdata(out)
-    f, vreg, _ = _ring_frequency(d, SETTLE)
+    f, vreg, _ = _ring_frequency(d, SEARCH_SETTLE)
     print(f"noise: ring at vctrl {vctrl:.4f} V runs at {f / 1e6:.2f} MHz, vreg {vreg:.4f} V",
           flush=True)
     return f, vreg, d
 
 
 def find_vctrl(decks, run_dir, band, save, vdd):
-    """vctrl at which the ring runs at F_OUT, by the secant method from two points."""
-    a, b = 1.0, 1.15
+    """vctrl at which the ring runs at F_OUT, by the secant method from two points.
+
+    Returns (vctrl, frequency, mean vreg, waveforms of that run)."""
+    a, b = 1.0, 1.05
     fa, _, _ = _point(decks, run_dir, "search0", band, a, save)
-    fb, _, _ = _point(decks, run_dir, "search1", band, b, save)
+    fb, vb, db = _point(decks, run_dir, "search1", band, b, save)
     for k in range(2, 9):
+        if abs(fb / F_OUT - 1) < 1e-3:
+            return b, fb, vb, db
         if fb == fa:
             raise BudgetError("the ring's frequency does not move with vctrl")
         c = b + (F_OUT - fb) * (b - a) / (fb - fa)
         c = float(np.clip(c, 0.5, vdd - 0.2))
-        fc, _, _ = _point(decks, run_dir, f"search{k}", band, c, save)
-        a, fa, b, fb = b, fb, c, fc
-        if abs(fc / F_OUT - 1) < 1e-3:
-            return c, fc
+        fc, vc, dc = _point(decks, run_dir, f"search{k}", band, c, save)
+        a, fa, b, fb, vb, db = b, fb, c, fc, vc, dc
     raise BudgetError(f"no vctrl found for {F_OUT / 1e6:g} MHz in band {band} "
                       f"(last {fb / 1e6:.1f} MHz at {b:.3f} V)")
 
@@ -323,7 +328,9 @@ def plan_kicks(d, path, vreg, period, start, count):
     """Kick times: KICKS_PER_EDGE across each transition of every ring node and one in each
     level between, every KICK_SPACING periods from start. Returns a list of (node, time)."""
     ref = measure.edges(d["time"], d["a"], vreg / 2, "rise")
-    ref = ref[ref > SETTLE]
+    ref = ref[ref > SEARCH_SETTLE]
+    if ref.size < 3:
+        raise BudgetError("too few periods in the planning run")
     t_ref = ref[-2]
     window = (d["time"] >= t_ref - 0.3 * period) & (d["time"] <= t_ref + 1.3 * period)
     t = d["time"][window]
@@ -375,7 +382,7 @@ def measure_isf(decks, run_dir, band, vctrl, path, save, plan_run, vreg, period)
     d = measure.read_wrdata(out)
     series = _crossings(d, path, vreg / 2, SETTLE)
     times = np.array([t for _, t in plan])
-    shifts, t_period, residual = kick_shifts(series, times, 0.75 * period)
+    shifts, t_period, residual = kick_shifts(series, times, KICK_GUARD * period)
     ref = measure.edges(d["time"], d["a"], vreg / 2, "rise")
     found = []
     for (n, t), shift in zip(plan, shifts):
@@ -444,15 +451,14 @@ def budget(run_dir, g=LOOP_GAIN, n=N, band=BAND):
     nodes = sorted({x for gate in gates for x in gate[2]} - {"0"})
 
     # find the 500 MHz point and the ring's path
-    vctrl, _ = find_vctrl(decks, work, band, nodes, vdd)
-    f0, vreg0, plan_run = _point(decks, work, "lock", band, vctrl, nodes)
+    vctrl, f0, vreg0, plan_run = find_vctrl(decks, work, band, nodes, vdd)
     f1, vreg1, _ = _point(decks, work, "lock_up", band, vctrl + 0.02, nodes)
     period = 1 / f0
     k_ctrl = (1 / f1 - 1 / f0) / 0.02
     k_vreg = (1 / f1 - 1 / f0) / (vreg1 - vreg0)
     if not (k_ctrl < 0 and k_vreg < 0):
         raise BudgetError("the ring does not speed up with vctrl and vreg")
-    late = plan_run["time"] > SETTLE
+    late = plan_run["time"] > SEARCH_SETTLE
     toggling = {x for x in nodes if np.ptp(plan_run[x][late]) > 0.5 * vreg0}
     path, driven = decks.ring_path(gates, band, toggling)
     iload = float(np.mean(plan_run["i(vload)"][late]))

@@ -212,3 +212,42 @@ def test_read_spectrum_ok():
 def test_read_spectrum_bad(name):
     with pytest.raises(ValueError):
         noise.read_spectrum(case(name))
+
+
+# ring path
+
+RING = [
+    ("x1", "inva", ["vreg", "0", "a", "tap1"]),
+    ("x2", "inva", ["vreg", "0", "tap1", "t"]),
+    ("x3", "inva", ["vreg", "0", "t", "fb"]),
+    ("x4", "nanda", ["vreg", "0", "fb", "ef", "nf"]),
+    ("x5", "nanda", ["vreg", "0", "nf", "vreg", "a"]),
+    ("x6", "inva", ["vreg", "0", "a", "ef"]),
+    ("x7", "inva", ["vreg", "0", "a", "e1"]),
+]
+
+
+@pytest.fixture
+def cells(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", case("noise_cells.spice"))
+    import noise_decks
+    return noise_decks
+
+
+def test_ring_path_over_toggling_nodes(cells):
+    print("ring path from a through tap1, the static node ef left out")
+    nodes, driven = cells.ring_path(RING, 0, {"a", "tap1", "t", "fb", "nf", "e1"})
+    assert nodes == ["a", "tap1", "t", "fb", "nf"]
+    assert [g[0] for g in driven["a"]] == ["x5"]
+    through_tap, _ = cells.ring_path(RING, 0, {"a", "tap1", "t", "fb", "nf", "ef"})
+    assert through_tap == ["a", "tap1", "t", "fb", "nf"]
+
+
+def test_ring_path_fails_without_a_ring(cells):
+    with pytest.raises(cells.DeckError, match="no toggling path"):
+        cells.ring_path(RING, 0, {"a", "tap1", "fb", "nf"})
+    with pytest.raises(cells.DeckError, match="even"):
+        cells.ring_path(RING[:3] + [("x9", "inva", ["vreg", "0", "fb", "a"])], 0,
+                        {"a", "tap1", "t", "fb"})
+    with pytest.raises(cells.DeckError, match="not in the netlist"):
+        cells.ring_path([("x1", "nora", ["vreg", "0", "a", "tap1"])], 0, {"a", "tap1"})
