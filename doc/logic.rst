@@ -274,8 +274,8 @@ refusals. It then runs the RTL through d_cosim in ngspice around the loop model
 (``tb/logic_loop.cir`` with ``tb/logic_loop.sv``) in four scenarios:
 
 - N = 10 at 50 MHz: cold start, the line pinned low (dead ring, cal_fail, retries), a dead ring
-  met in TRACK, the line pinned high (TRACK timeouts, cal_fail on the second failed pass), then
-  relock;
+  met in TRACK, the line pinned high (BRACKET steps to band 2, TRACK fails, cal_fail on the
+  second failed pass), then relock;
 - 400 MHz (N = 4 at 100 MHz) to 500 MHz (N = 20 at 25 MHz), MODE written first and the reference
   changed 100 cycles later;
 - the same change with the reference first;
