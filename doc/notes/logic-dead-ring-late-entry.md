@@ -4,8 +4,9 @@ Failed: logic bench, loop scenario with the line pinned at 1.8 V (tb/logic_loop.
 seed model at tt. BRACKET stepped to band 2 (about 485 MHz against 500 MHz, 3% slow) and TRACK
 ended after 8 cycles through the dead-ring watch, although the ring ran. A debug run printed the
 window opening 40 ps before refd, 10 ps after ref_clk, in every cycle (at 2011.05 ns, refd at
-2011.09 ns), and shutting 0.84 ns later: the logic's samples on both edges of ref_clk read it
-low, and it was caught high only once in four cycles.
+2011.09 ns), and shutting 0.84 ns later. The logic's samples on the two edges of ref_clk read
+it high in only 4 of the 11 TRACK cycles, and low in three cycles running, which the watch
+takes for a dead ring.
 Cause: the seed divider (model/divn.cir) still lets a reference edge in when the window opens on
 that edge (doc/notes/window-late-entry.md), so a slightly slow ring does not park to the next
 reference edge. Its window then sits between the logic's two samples, and the watch sees no
