@@ -1,0 +1,820 @@
+# Model fit from the transistor blocks
+#
+# Usage inside a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER,
+# SIGNOFF_VDD, SIGNOFF_DIR set; every leaf cell in the bench's `cell`):
+#
+#     import fit
+#     f = fit.fit_all(work)                  # transistor runs of this corner, two at a time
+#     fit.write_params(f, work + "/params.inc")
+#     e = fit.step_errors(work, f, n=10, fref=50e6, band=0, icp=9, step=100e-12,
+#                         held=5, after=7)      # model run: err per cycle, seconds
+#
+# f["line"][band] holds d0, k, v0 of D = d0 + k / (vctrl - v0) and the points it was fitted to;
+# f["window"] the window-path delays (s); f["pump"] the pump's unit current, mismatch, leakage
+# and the loop capacitance. Every figure comes from simulations made in the same call.
+
+import os
+import subprocess
+import sys
+import time
+
+import numpy as np
+from scipy.optimize import least_squares
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+import measure  # noqa: E402
+
+BANDS = (0, 1, 2, 3)
+NSEL = {4: 0, 5: 1, 8: 2, 10: 3, 16: 4, 20: 5}
+UPPER = ["mux_in", "vcdl", "mux_tap", "inv", "divn", "pd", "refbuf", "obuf"]
+SAVE = ["xdut.refd", "xdut.a", "xdut.fb", "xdut.en_fb", "xdut.en_ref", "win", "xdut.up",
+        "xdut.dn", "xdut.vreg"]
+
+# Ring sweep: vctrl from vdd - 0.25 V down in 0.1 V steps
+VCTRL_STEP = 0.1
+VCTRL_LOW = 0.6
+
+
+class FitFailed(RuntimeError):
+    """A transistor run of the fit failed or gave too little to fit."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise FitFailed(f"{name} is not set: run the fit inside a signoff command bench")
+    return value
+
+
+def ngspice(deck, log):
+    """Run one deck; a failed run, an ngspice error or a cut-short transient raises."""
+    deck = os.path.abspath(deck)
+    with open(log, "w") as out:
+        rc = subprocess.call(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT,
+                             cwd=os.path.dirname(deck))
+    text = open(log).read()
+    if rc != 0:
+        raise FitFailed(f"ngspice exited {rc}; see {log}")
+    for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN"):
+        if bad in text:
+            raise FitFailed(f"ngspice reported '{bad}'; see {log}")
+    return text
+
+
+def run_parallel(jobs, width):
+    """Run (deck, log) pairs, `width` at a time; raise on the first failure after all end."""
+    pending = list(jobs)
+    running = []
+    failed = []
+    while pending or running:
+        while pending and len(running) < width:
+            deck, log = pending.pop(0)
+            out = open(log, "w")
+            proc = subprocess.Popen(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT,
+                                    cwd=os.path.dirname(deck))
+            running.append((proc, out, deck, log))
+        time.sleep(0.2)
+        for item in list(running):
+            proc, out, deck, log = item
+            if proc.poll() is None:
+                continue
+            out.close()
+            running.remove(item)
+            text = open(log).read()
+            bad = [b for b in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN")
+                   if b in text]
+            if proc.returncode != 0 or bad:
+                failed.append(log)
+            print(f"fit: {os.path.basename(deck)} done", flush=True)
+    if failed:
+        raise FitFailed("ngspice failed; see " + " ".join(failed))
+
+
+# Transistor decks
+
+def top_variant(work, name, drop, ports):
+    """redmul_ana renamed `name`, without the instances in `drop`, with `ports` added."""
+    src = open(os.path.join(ROOT, "ip", "redmul_ana.spice")).read().splitlines()
+    out = []
+    in_header = False
+    for line in src:
+        low = line.lower()
+        if low.startswith(".subckt redmul_ana"):
+            line = f".subckt {name}" + line[len(".subckt redmul_ana"):]
+            in_header = True
+        elif in_header and not line.startswith("+"):
+            out[-1] += " " + " ".join(ports)
+            in_header = False
+        if low.split()[:1] and low.split()[0] in drop:
+            continue
+        if low.startswith(".ends"):
+            line = f".ends {name}"
+        out.append(line)
+    path = os.path.join(work, name + ".spice")
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+    return path
+
+
+def includes(top):
+    lines = [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
+    lines += [f".include {ROOT}/ip/{b}.spice" for b in UPPER]
+    lines.append(f".include {top}")
+    lines.append(f".include {env('PDK_ROOT')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/"
+                 "sky130_fd_sc_hd.spice")
+    return lines
+
+
+def code_sources(codes, vdd):
+    # held logic codes: a CMOS output of the logic, its rail through 200 ohm
+    lines = []
+    for node, bit in codes.items():
+        lines.append(f"V{node} {node}_s 0 {vdd if bit else 0}")
+        lines.append(f"R{node} {node}_s {node} 200")
+    return lines
+
+
+def control(save, wrfile, tstop, tmax):
+    return [".option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "set numdgt=15", f"save {save}", f"tran 1p {tstop:.6e} 0 {tmax:.3e}",
+            f"wrdata {wrfile} {save}", "quit", ".endc", ".end"]
+
+
+# Free-running ring: the IP without divider, filter, pump and output buffer, en_fb high.
+RING_DROP = {"xdivn", "xlpf", "xcp", "xobuf", "xrefbuf"}
+RING_PORTS = ["vctrl", "en_fb", "en_ref", "refd", "up", "dn"]
+RING_SAVE = ["xdut.fb", "xdut.vreg"]
+RING_SETTLE = 1e-9
+RING_PERIODS = 3
+RING_DEAD_AFTER = 60e-9
+RING_D_MAX = 3e-9
+
+
+def ring_deck(work, top, band, vctrl, tstop, tmax):
+    vdd = float(env("SIGNOFF_VDD"))
+    name = f"ring_b{band}_{vctrl:.3f}"
+    codes = {"band0": band & 1, "band1": band >> 1 & 1, "nsel0": 0, "nsel1": 0, "nsel2": 0,
+             "icp0": 0, "icp1": 0, "icp2": 0, "icp3": 0, "icp4": 0,
+             "en": 1, "preset": 0, "cp_en": 0, "en_ref": 0, "refd": 0, "win": 0}
+    lines = [f"* Free-running ring, band {band}, vctrl {vctrl:.3f} V"] + includes(top)
+    lines += [f"Vdd vdd 0 {vdd}", f"Vddl vddl 0 {vdd}"]
+    lines += code_sources(codes, vdd)
+    lines += [f"Vvc vctrl_s 0 {vctrl:.4f}", "Rvc vctrl_s vctrl 10", "Cvc vctrl 0 1p",
+              f"Venfb en_fb_s 0 PWL(0 0 0.5n 0 0.55n {vdd})", "Renfb en_fb_s en_fb 200",
+              "Cup up 0 30f", "Cdn dn 0 30f"]
+    lines.append("Xdut vdd 0 ref_in en preset cp_en band0 band1 nsel0 nsel1 nsel2 "
+                 "icp0 icp1 icp2 icp3 icp4 clk_out ref_clk win slow_q lag_q far_q "
+                 + " ".join(RING_PORTS) + " redmul_ring")
+    lines += ["Rrefin ref_in 0 1k", "Cclk clk_out 0 10f", "Clogic ref_clk 0 20f",
+              "Cslow slow_q 0 5f", "Clag lag_q 0 5f", "Cfar far_q 0 5f"]
+    folder = os.path.join(work, "ring")
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, name + ".sp")
+    wr = os.path.join(folder, name + ".txt")
+    lines += control(" ".join(f"v({s})" for s in RING_SAVE), wr, tstop, tmax)
+    with open(deck, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return deck, wr
+
+
+def ring_half_period(wr, tstop):
+    """D from the last RING_PERIODS periods of fb after RING_SETTLE; None for a dead ring."""
+    d = measure.read_wrdata(wr)
+    t = d["time"]
+    if t[-1] < tstop * 0.999:
+        raise FitFailed(f"{wr}: the run ended at {t[-1]:.4e} s of {tstop:.4e} s")
+    vreg = float(np.median(d["xdut.vreg"][t > RING_SETTLE]))
+    rise = measure.edges(t, d["xdut.fb"], vreg / 2, "rise")
+    rise = rise[rise > RING_SETTLE]
+    if rise.size < 3:
+        return None, vreg
+    last = rise[-(RING_PERIODS + 1):]
+    return float(np.mean(np.diff(last))) / 2, vreg
+
+
+def sweep_band(work, top, band, vctrls):
+    """Ring half period at each vctrl from the top down; stops at the first dead ring."""
+    points = []
+    dead = None
+    d_last = 0.3e-9
+    for vc in vctrls:
+        # run long enough for the settle and RING_PERIODS periods of a ring slower than the
+        # last; a ring that shows too few edges is run four times longer before it counts as dead
+        tstop = RING_SETTLE + 2 * d_last * 1.6 * (RING_PERIODS + 2) + 0.5e-9
+        while True:
+            tmax = min(max(d_last / 25, 10e-12), 50e-12)
+            deck, wr = ring_deck(work, top, band, vc, tstop, tmax)
+            ngspice(deck, deck[:-3] + ".log")
+            d, vreg = ring_half_period(wr, tstop)
+            if d is not None or tstop > RING_DEAD_AFTER:
+                break
+            tstop *= 4
+        if d is None:
+            dead = vc
+            print(f"fit: band {band} vctrl {vc:.3f} V: ring stopped (vreg {vreg:.3f} V)",
+                  flush=True)
+            break
+        print(f"fit: band {band} vctrl {vc:.3f} V: D = {d * 1e12:.1f} ps (vreg {vreg:.3f} V)",
+              flush=True)
+        points.append((vc, d))
+        d_last = d
+        # below about 170 MHz the range needs no more points; the model extends the fit
+        if d > RING_D_MAX:
+            break
+    return points, dead
+
+
+POLY_DEGREE = 5
+
+
+def fit_log_poly(points):
+    """ln D as a polynomial in x = (2 vctrl - lo - hi) / (hi - lo) over the live points."""
+    v = np.array([p[0] for p in points])
+    d = np.array([p[1] for p in points])
+    if v.size < POLY_DEGREE + 3:
+        raise FitFailed(f"{v.size} live points are too few to fit D(vctrl)")
+    lo, hi = float(v.min()), float(v.max())
+    x = (2 * v - lo - hi) / (hi - lo)
+    grid = np.linspace(-1, 1, 201)
+    for degree in range(POLY_DEGREE, 2, -1):
+        c = np.polyfit(x, np.log(d), degree)
+        # keep D falling with vctrl over the whole span: a wiggle would flip Kd's sign
+        if np.all(np.polyval(np.polyder(c), grid) < 0):
+            break
+    else:
+        raise FitFailed("no polynomial fit of ln D keeps D falling with vctrl")
+    err = float(np.max(np.abs(np.exp(np.polyval(c, x)) / d - 1))) * 100
+    coef = [float(a) for a in c[::-1]] + [0.0] * (POLY_DEGREE + 1 - len(c))
+    return {"lo": lo, "hi": hi, "coef": coef, "err_max_pct": err}
+
+
+def fit_line(work, width=2, bands=BANDS):
+    """Free-running transistor ring at 0.1 V steps of vctrl in every band, fitted per band."""
+    vdd = float(env("SIGNOFF_VDD"))
+    top = top_variant(work, "redmul_ring", RING_DROP, RING_PORTS)
+    top_v = vdd - 0.25
+    vctrls = [round(top_v - VCTRL_STEP * i, 3) for i in range(20)
+              if top_v - VCTRL_STEP * i >= VCTRL_LOW - 1e-9]
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=width) as pool:
+        results = list(pool.map(lambda b: sweep_band(work, top, b, vctrls), bands))
+    line = {}
+    for band, (points, dead) in zip(bands, results):
+        f = fit_log_poly(points)
+        f["points"] = points
+        f["v_dead"] = dead
+        line[band] = f
+        print(f"fit: band {band}: ln D polynomial over {f['lo']:.2f}-{f['hi']:.2f} V, "
+              f"worst residue {f['err_max_pct']:.2f} %", flush=True)
+    return line
+
+
+def _x(line_band, vctrl):
+    lo, hi = line_band["lo"], line_band["hi"]
+    return (2 * vctrl - lo - hi) / (hi - lo), 2 / (hi - lo)
+
+
+def half_period(line_band, vctrl):
+    """D of the fit (s); vctrl is held inside the fitted span."""
+    x, _ = _x(line_band, min(max(vctrl, line_band["lo"]), line_band["hi"]))
+    return float(np.exp(np.polyval(line_band["coef"][::-1], x)))
+
+
+def kd(line_band, vctrl):
+    """|dD/dvctrl| of the fit (s/V)."""
+    x, scale = _x(line_band, vctrl)
+    slope = np.polyval(np.polyder(np.array(line_band["coef"][::-1])), x) * scale
+    return float(-slope * half_period(line_band, vctrl))
+
+
+def vctrl_for(line_band, d):
+    """vctrl at which the fit gives half period d; None outside the fitted span."""
+    lo, hi = line_band["lo"], line_band["hi"]
+    if not half_period(line_band, hi) <= d <= half_period(line_band, lo):
+        return None
+    a, b = lo, hi
+    for _ in range(60):
+        m = 0.5 * (a + b)
+        if half_period(line_band, m) > d:
+            a = m
+        else:
+            b = m
+    return 0.5 * (a + b)
+
+
+# Window path: the whole IP with vctrl held, N = 10 at 50 MHz, the ring 2% fast.
+WINDOW_DROP = {"xlpf"}
+WINDOW_PORTS = ["vctrl"]
+WINDOW_SAVE = ["xdut.refd", "xdut.a", "xdut.fb", "xdut.en_fb", "xdut.en_ref", "win", "xdut.up",
+               "xdut.dn", "xdut.vreg"]
+WINDOW_N = 10
+WINDOW_FREF = 50e6
+WINDOW_FAST = 0.95
+WINDOW_CYCLES = 5
+WINDOW_T0 = 2e-9
+WINDOW_TMAX = 5e-12
+SHORT_HIGH = 0.6e-9
+LONG_LOW = 0.7e-9
+
+
+def window_reference(tref, vdd):
+    """Reference of the window run: short and long high phases in turn, 200 ps edges.
+
+    A short high phase lets the ring park while the reference is low; a long one makes it park
+    while the reference is high, so that en_ref's guard after the reference's fall is seen too.
+    """
+    pts = [(0.0, 0.0)]
+    for k in range(WINDOW_CYCLES + 1):
+        tr = WINDOW_T0 + k * tref
+        high = SHORT_HIGH if k % 2 == 0 else tref - LONG_LOW
+        pts += [(tr, 0.0), (tr + 200e-12, vdd), (tr + high, vdd), (tr + high + 200e-12, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
+
+
+def window_band(line):
+    """The band whose 500 MHz point lies nearest the middle of its span, and that vctrl."""
+    d = 1 / (2 * WINDOW_N * WINDOW_FREF) * WINDOW_FAST
+    best = None
+    for band, f in line.items():
+        v = vctrl_for(f, d)
+        if v is None:
+            continue
+        score = abs(v - 0.5 * (f["lo"] + f["hi"]))
+        if best is None or score < best[0]:
+            best = (score, band, v)
+    if best is None:
+        raise FitFailed("no band of the fitted line reaches 500 MHz")
+    return best[1], best[2]
+
+
+def window_deck(work, band, vctrl, icp=8):
+    vdd = float(env("SIGNOFF_VDD"))
+    top = top_variant(work, "redmul_fit", WINDOW_DROP, WINDOW_PORTS)
+    ns = NSEL[WINDOW_N]
+    codes = {"band0": band & 1, "band1": band >> 1 & 1,
+             "nsel0": ns & 1, "nsel1": ns >> 1 & 1, "nsel2": ns >> 2 & 1}
+    codes.update({f"icp{k}": icp >> k & 1 for k in range(5)})
+    codes.update({"en": 1, "preset": 0, "cp_en": 1})
+    tref = 1 / WINDOW_FREF
+    tstop = WINDOW_T0 + WINDOW_CYCLES * tref
+    lines = [f"* Window path fit, band {band}, vctrl {vctrl:.4f} V"] + includes(top)
+    lines += [f"Vdd vdd 0 {vdd}", f"Vddl vddl 0 {vdd}"]
+    lines += code_sources(codes, vdd)
+    lines += [f"Vvc vctrl_s 0 {vctrl:.4f}", "Rvc vctrl_s vctrl 10", "Cvc vctrl 0 1p"]
+    lines += [f"Vref ref_s 0 PWL({window_reference(tref, vdd)})", "Rref ref_s ref_in 50",
+              "Cpad ref_in 0 50f"]
+    lines.append("Xdut vdd 0 ref_in en preset cp_en band0 band1 nsel0 nsel1 nsel2 "
+                 "icp0 icp1 icp2 icp3 icp4 clk_out ref_clk win slow_q lag_q far_q vctrl "
+                 "redmul_fit")
+    lines += ["Xdrv clk_out 0 0 vddl vddl drv_out sky130_fd_sc_hd__clkbuf_16",
+              "Cdrv drv_out 0 1.03p", "Clogic ref_clk 0 20f",
+              "Cstat win 0 5f", "Cslow slow_q 0 5f", "Clag lag_q 0 5f", "Cfar far_q 0 5f"]
+    folder = os.path.join(work, "window")
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "window.sp")
+    wr = os.path.join(folder, "window.txt")
+    lines += control(" ".join(f"v({s})" for s in WINDOW_SAVE), wr, tstop, WINDOW_TMAX)
+    with open(deck, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return deck, wr, tstop
+
+
+def _after(series, t, within):
+    """The first value of series in (t, t + within], or None."""
+    j = np.searchsorted(series, t, side="right")
+    if j < series.size and series[j] <= t + within:
+        return float(series[j])
+    return None
+
+
+def _before(series, t, within):
+    """The last value of series in [t - within, t), or None."""
+    j = np.searchsorted(series, t, side="left") - 1
+    if j >= 0 and series[j] >= t - within:
+        return float(series[j])
+    return None
+
+
+def window_delays(d, vdd, tstop, n=WINDOW_N):
+    """Every delay of the window path from one run's waveforms (s); raises if one is unseen."""
+    t = d["time"]
+    if t[-1] < tstop * 0.999:
+        raise FitFailed(f"the window run ended at {t[-1]:.4e} s of {tstop:.4e} s")
+    vreg = float(np.median(d["xdut.vreg"]))
+    hv, hr = vdd / 2, vreg / 2
+
+    def e(name, thr, kind):
+        return measure.edges(t, d[name], thr, kind)
+
+    ref_r, ref_f = e("xdut.refd", hv, "rise"), e("xdut.refd", hv, "fall")
+    a_r, a_f = e("xdut.a", hr, "rise"), e("xdut.a", hr, "fall")
+    fb_r, fb_f = e("xdut.fb", hr, "rise"), e("xdut.fb", hr, "fall")
+    efb_r, efb_f = e("xdut.en_fb", hr, "rise"), e("xdut.en_fb", hr, "fall")
+    erf_r, erf_f = e("xdut.en_ref", hr, "rise"), e("xdut.en_ref", hr, "fall")
+    win_r, win_f = e("win", hv, "rise"), e("win", hv, "fall")
+    up_r, up_f = e("xdut.up", hv, "rise"), e("xdut.up", hv, "fall")
+    dn_r, dn_f = e("xdut.dn", hv, "rise"), e("xdut.dn", hv, "fall")
+    tref = 1 / WINDOW_FREF
+    span = 3e-9
+    got = {k: [] for k in ("t_ref_a", "t_fb_a_rise", "t_fb_a_fall", "t_park", "t_win",
+                           "t_enref", "t_guard", "t_back_fb", "t_back_ref", "t_win_off",
+                           "t_up", "t_dn", "t_rst")}
+    injected = set()
+
+    # entries: each reference edge that raised A while en_ref was high
+    for r in ref_r[ref_r > WINDOW_T0 + 0.5 * tref]:
+        if measure.sample(t, d["xdut.en_ref"], [r])[0] < hr:
+            continue
+        a = _after(a_r, r, span)
+        if a is None:
+            continue
+        injected.add(a)
+        got["t_ref_a"].append(a - r)
+        for key, series in (("t_back_fb", efb_r), ("t_back_ref", erf_f), ("t_win_off", win_f)):
+            x = _after(series, a, span)
+            if x is not None:
+                got[key].append(x - a)
+        u = _after(up_r, r, span)
+        if u is not None:
+            got["t_up"].append(u - r)
+
+    # the ring's own edges through mux_in
+    for a in a_r:
+        if a in injected or a < WINDOW_T0 + 0.5 * tref:
+            continue
+        f = _before(fb_r, a, 0.5e-9)
+        if f is not None:
+            got["t_fb_a_rise"].append(a - f)
+    for a in a_f[a_f > WINDOW_T0 + 0.5 * tref]:
+        f = _before(fb_f, a, 0.5e-9)
+        if f is not None:
+            got["t_fb_a_fall"].append(a - f)
+
+    # parks: fb's Nth fall to en_fb's fall, the window, and en_ref's set
+    for p in efb_f[efb_f > WINDOW_T0 + 0.5 * tref]:
+        f = _before(fb_f, p, 1.5e-9)
+        if f is None:
+            continue
+        got["t_park"].append(p - f)
+        w = _after(win_r, f, span)
+        if w is not None:
+            got["t_win"].append(w - f)
+        er = _after(erf_r, p, tref)
+        if er is None:
+            continue
+        if measure.sample(t, d["xdut.refd"], [p])[0] < hv:
+            got["t_enref"].append(er - p)
+        else:
+            rf = _before(ref_f, er, tref)
+            if rf is not None and rf > p:
+                got["t_guard"].append(er - rf)
+        # the compared fb edge and the detector's DN
+        c = _after(fb_r, f, span)
+        if c is not None:
+            dn = _after(dn_r, c, span)
+            if dn is not None:
+                got["t_dn"].append(dn - c)
+
+    # detector reset: both set, both cleared
+    for u in up_r:
+        dn = _before(dn_r, u + 1e-12, span)
+        uf = _after(up_f, u, span)
+        df = _after(dn_f, u, span) if dn is not None else None
+        if dn is not None and uf is not None and df is not None:
+            got["t_rst"].append(min(uf, df) - max(u, dn))
+
+    missing = [k for k, v in got.items() if not v]
+    if missing:
+        raise FitFailed("the window run did not show " + ", ".join(missing))
+    out = {k: float(np.median(v)) for k, v in got.items()}
+    out["t_fb_a"] = 0.5 * (out.pop("t_fb_a_rise") + out.pop("t_fb_a_fall"))
+    out["vreg"] = vreg
+    for k in sorted(out):
+        if k.startswith("t_"):
+            print(f"fit: window {k} = {out[k] * 1e12:.1f} ps ({len(got.get(k, [1]))} seen)",
+                  flush=True)
+    return out
+
+
+def fit_window(work, line):
+    band, vctrl = window_band(line)
+    print(f"fit: window run in band {band} at vctrl {vctrl:.4f} V, ring "
+          f"{(1 - WINDOW_FAST) * 100:.0f}% fast", flush=True)
+    deck, wr, tstop = window_deck(work, band, vctrl)
+    ngspice(deck, deck[:-3] + ".log")
+    w = window_delays(measure.read_wrdata(wr), float(env("SIGNOFF_VDD")), tstop)
+    w["band"], w["vctrl"] = band, vctrl
+    return w
+
+
+# Pump and filter: bias, regulator, pump and filter with vctrl held by a source.
+PUMP_KEEP = {"xbias", "xreg", "xlpf", "xcp"}
+PUMP_PORTS = ["vctrl", "up", "dn", "pre_v"]
+PUMP_GRID = (0.4, 0.6, 0.8, 1.0, 1.2, 1.4)
+PUMP_C_AT = 1.05
+PUMP_SEGMENT = 25e-9
+PUMP_EDGE = 100e-12
+PULSE_PERIOD = 4e-9
+PULSE_WIDTH = 1e-9
+PULSE_EDGE = 50e-12
+
+
+def pump_segments(vdd):
+    """(vctrl, code, up, dn) of each held segment of the pump run.
+
+    The pump's DC solution is not to be trusted (its replica amplifier has more than one), and
+    held on for long its source does not represent the loop's short pulses, so each current is
+    taken in a transient from a train of 1 ns pulses (every 4 ns), as charge over on-time.
+    Every segment runs at code 31: after a change of code the replica amplifier takes far longer
+    than a segment to settle, so the other codes are taken as code 31's current scaled by
+    code / 31, the array's binary weights.
+    """
+    seg = []
+    for v in PUMP_GRID + (vdd - 0.25,):
+        seg += [(v, 31, 1, 0), (v, 31, 0, 1), (v, 31, 0, 0)]
+    return seg
+
+
+def pwl_of(values, vdd_scale=1.0):
+    pts = []
+    for k, x in enumerate(values):
+        t = k * PUMP_SEGMENT
+        if k:
+            pts.append((t, values[k - 1] * vdd_scale))
+        pts.append((t + PUMP_EDGE, x * vdd_scale))
+    return "PWL(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in pts) + ")"
+
+
+def pulse_pwl(states, vdd):
+    """PWL of an up or dn input: a pulse train in every segment whose state is 1."""
+    pts = [(0.0, 0.0)]
+    for k, on in enumerate(states):
+        if not on:
+            continue
+        t = k * PUMP_SEGMENT + PULSE_PERIOD
+        while t + PULSE_WIDTH + PULSE_EDGE < (k + 1) * PUMP_SEGMENT - 0.5e-9:
+            pts += [(t, 0.0), (t + PULSE_EDGE, vdd), (t + PULSE_WIDTH, vdd),
+                    (t + PULSE_WIDTH + PULSE_EDGE, 0.0)]
+            t += PULSE_PERIOD
+    return "PWL(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in pts) + ")"
+
+
+def fit_pump(work):
+    """Up and dn currents against vctrl, per bit, leakage, pre_v and the capacitance on vctrl."""
+    vdd = float(env("SIGNOFF_VDD"))
+    src = open(os.path.join(ROOT, "ip", "redmul_ana.spice")).read().lower().splitlines()
+    drop = {ln.split()[0] for ln in src if ln[:1] == "x" and ln.split()[0] not in PUMP_KEEP}
+    top = top_variant(work, "redmul_pump", drop, PUMP_PORTS)
+    folder = os.path.join(os.path.abspath(work), "pump")
+    os.makedirs(folder, exist_ok=True)
+    seg = pump_segments(vdd)
+    codes = {"band0": 0, "band1": 0, "nsel0": 0, "nsel1": 0, "nsel2": 0,
+             "en": 1, "preset": 0, "cp_en": 0}
+    lines = ["* Pump and filter fit"] + includes(top)
+    lines += [f"Vdd vdd 0 {vdd}"] + code_sources(codes, vdd)
+    for k in range(5):
+        lines += [f"Vicp{k} icp{k}_s 0 {pwl_of([c >> k & 1 for _, c, _, _ in seg], vdd)}",
+                  f"Ricp{k} icp{k}_s icp{k} 200"]
+    lines += [f"Vup up_s 0 {pulse_pwl([u for _, _, u, _ in seg], vdd)}", "Rup up_s up 200",
+              f"Vdn dn_s 0 {pulse_pwl([d for _, _, _, d in seg], vdd)}", "Rdn dn_s dn 200",
+              f"Vh vctrl 0 dc {PUMP_C_AT} ac 1 {pwl_of([v for v, _, _, _ in seg])}",
+              "Rrefin ref_in 0 1k", "Cprev pre_v 0 5f"]
+    lines.append("Xdut vdd 0 ref_in en preset cp_en band0 band1 nsel0 nsel1 nsel2 "
+                 "icp0 icp1 icp2 icp3 icp4 clk_out ref_clk win slow_q lag_q far_q "
+                 + " ".join(PUMP_PORTS) + " redmul_pump")
+    tstop = len(seg) * PUMP_SEGMENT
+    wr = f"{folder}/pump.txt"
+    lines += [".option method=trap reltol=1e-4", ".control", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "op", f"print v(pre_v) > {folder}/pre_v.txt",
+              "ac lin 1 1meg 1meg", f"print imag(i(vh)) > {folder}/cap.txt",
+              f"tran 10p {tstop:.6e} 0 100p", f"wrdata {wr} i(vh)", "quit", ".endc", ".end"]
+    deck = os.path.join(folder, "pump.sp")
+    with open(deck, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    ngspice(deck, deck[:-3] + ".log")
+    d = measure.read_wrdata(wr)
+    if d["time"][-1] < tstop * 0.999:
+        raise FitFailed(f"the pump run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
+    t, i = d["time"], d["i(vh)"]
+
+    # i(vh) is the current into vh from vctrl: up charges vctrl and flows into vh. Each pulsed
+    # segment's mean current over whole pulse periods, less the idle segment's, over the duty.
+    duty = (PULSE_WIDTH + PULSE_EDGE) / PULSE_PERIOD
+    held = []
+    for k in range(len(seg)):
+        t0 = k * PUMP_SEGMENT + 3 * PULSE_PERIOD
+        sel = (t >= t0) & (t <= t0 + 2 * PULSE_PERIOD)
+        if np.count_nonzero(sel) < 3:
+            raise FitFailed(f"the pump run has too few points in segment {k}")
+        held.append(float(np.trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0])))
+    grid = []
+    up31, dn31, leak = [], [], []
+    for j, v in enumerate(PUMP_GRID + (vdd - 0.25,)):
+        i_up, i_dn, i_off = held[3 * j: 3 * j + 3]
+        grid.append(v)
+        up31.append((i_up - i_off) / duty)
+        dn31.append((i_off - i_dn) / duty)
+        leak.append(-i_off)
+    pump = {"vctrl": np.array(grid), "up31": np.array(up31), "dn31": np.array(dn31),
+            "leak": np.array(leak)}
+    if min(up31 + dn31) <= 0:
+        raise FitFailed("a pump current is not positive: " + ", ".join(
+            f"{x * 1e6:.2f}" for x in up31 + dn31) + " uA")
+    pump["pre_v"] = _print_value(f"{folder}/pre_v.txt")
+    pump["c"] = _print_value(f"{folder}/cap.txt") / (2 * np.pi * 1e6)
+    if not 1e-12 < pump["c"] < 100e-12:
+        raise FitFailed(f"loop capacitance {pump['c']:.3e} F is not believable")
+    for v, u, dn in zip(grid, up31, dn31):
+        print(f"fit: pump code 31 at {v:.2f} V: up {u * 1e6:.1f} uA, dn {dn * 1e6:.1f} uA",
+              flush=True)
+    print(f"fit: pump leakage {np.max(np.abs(pump['leak'])) * 1e9:.3f} nA at most, "
+          f"C = {pump['c'] * 1e12:.3f} pF, pre_v = {pump['pre_v']:.4f} V", flush=True)
+    return pump
+
+
+def _print_value(path):
+    """The value of a one-point ngspice print file."""
+    for line in open(path):
+        parts = line.replace("=", " = ").split()
+        if len(parts) >= 3 and (parts[0] == "0" or parts[1] == "="):
+            return abs(float(parts[-1]))
+    raise FitFailed(f"{path}: no value")
+
+
+def pump_current(pump, code, vctrl):
+    """Up and dn currents of a code at vctrl (A): code 31's, scaled by code / 31."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"icp code {code} is outside 0..31")
+    v = pump["vctrl"]
+    up = np.interp(vctrl, v, pump["up31"]) * code / 31
+    dn = np.interp(vctrl, v, pump["dn31"]) * code / 31
+    return float(up), float(dn)
+
+
+# Behavioural ring against the transistor ring
+
+CAL_PERIODS = 6
+CAL_ROUNDS = 2
+
+
+def model_ring_deck(work, p, band, vctrls, name):
+    """Free-running behavioural ring at each vctrl; one wrdata file per point."""
+    folder = os.path.join(os.path.abspath(work), "ring_model")
+    os.makedirs(folder, exist_ok=True)
+    vdd = p["vdd"]
+    lines = [f"* Behavioural ring, band {band}"]
+    lines += [f".param {k} = {v:.9g}" for k, v in sorted(p.items())]
+    lines += [f"Vc vctrl 0 {vctrls[0]:.4f}", f"Vb0 band0 0 {vdd * (band & 1)}",
+              f"Vb1 band1 0 {vdd * (band >> 1 & 1)}", "Vr refd 0 0", "Ver en_ref 0 0",
+              f"Vef en_fb 0 PWL(0 0 0.1n 0 0.11n {vdd})",
+              "Nring vctrl band0 band1 refd en_ref en_fb a fb 0 ring"]
+    model = open(os.path.join(HERE, "mdll.cir")).read()
+    start = model.index(".model ring")
+    end = model.index(".model pump")
+    lines.append(model[start:end].strip())
+    lines += [".option method=gear", ".control", f"pre_osdi {ROOT}/build/osdi/ring.osdi",
+              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
+    files = []
+    for i, vc in enumerate(vctrls):
+        d = half_period_model_guess(p, band, vc)
+        tstop = 0.2e-9 + 2 * d * (CAL_PERIODS + 2)
+        lines += [f"alter vc dc = {vc:.4f}", f"tran 1p {tstop:.6e} 0 50p uic",
+                  f"wrdata {folder}/{name}_{i}.txt v(fb)", "destroy all"]
+        files.append((f"{folder}/{name}_{i}.txt", tstop))
+    lines += ["quit", ".endc", ".end"]
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as out:
+        out.write("\n".join(lines) + "\n")
+    return deck, files
+
+
+def half_period_model_guess(p, band, vctrl):
+    lo, hi = p[f"lo_{band}"], p[f"hi_{band}"]
+    x = min(max((2 * vctrl - lo - hi) / (hi - lo), -1), 1)
+    return float(np.exp(np.polyval([p[f"c{k}_{band}"] for k in range(POLY_DEGREE, -1, -1)], x)))
+
+
+def model_half_periods(work, p, band, vctrls, name):
+    deck, files = model_ring_deck(work, p, band, vctrls, name)
+    ngspice(deck, deck[:-3] + ".log")
+    out = []
+    for path, tstop in files:
+        d = measure.read_wrdata(path)
+        rise = measure.edges(d["time"], d["fb"], p["vdd"] / 2, "rise")
+        if rise.size < CAL_PERIODS:
+            raise FitFailed(f"{path}: the behavioural ring gave {rise.size} periods")
+        out.append(float(np.mean(np.diff(rise[-CAL_PERIODS:]))) / 2)
+    return np.array(out)
+
+
+def calibrate_ring(work, f):
+    """Correct the behavioural ring's ln D so that its own half period meets the transistors'
+    at every fitted point; the ramps and the mux delay make it differ by a few percent."""
+    for band in BANDS:
+        lb = f["line"][band]
+        v = np.array([q[0] for q in lb["points"]])
+        target = np.array([q[1] for q in lb["points"]])
+        x = (2 * v - lb["lo"] - lb["hi"]) / (lb["hi"] - lb["lo"])
+        set_d = target.copy()
+        for k in range(CAL_ROUNDS + 1):
+            coef = np.polyfit(x, np.log(set_d), len(lb["coef"]) - 1)
+            lb["model_coef"] = [float(a) for a in coef[::-1]]
+            got = model_half_periods(work, model_params(f), band, v, f"b{band}_r{k}")
+            err = got / target - 1
+            print(f"fit: behavioural ring band {band}, round {k}: worst "
+                  f"{np.max(np.abs(err)) * 100:.2f} % off the transistors", flush=True)
+            if k < CAL_ROUNDS:
+                set_d = set_d / (1 + err)
+        lb["model_err_max_pct"] = float(np.max(np.abs(err)) * 100)
+
+
+def fit_all(work, width=2):
+    """Line, window path and pump of this corner, from transistor runs made here."""
+    t0 = time.time()
+    line = fit_line(work, width)
+    window = fit_window(work, line)
+    pump = fit_pump(work)
+    f = {"corner": env("SIGNOFF_CORNER"), "vdd": float(env("SIGNOFF_VDD")),
+         "line": line, "window": window, "pump": pump}
+    calibrate_ring(work, f)
+    print(f"fit: done in {time.time() - t0:.0f} s", flush=True)
+    return f
+
+
+# Parameter file of the behavioural model
+
+def pump_params(pump, vctrl):
+    """Per-bit currents, leakage and compliance of the pump, taken at vctrl."""
+    out = {}
+    for b in range(5):
+        out[f"iu{b}"], out[f"id{b}"] = pump_current(pump, 1 << b, vctrl)
+    out["ileak"] = float(np.interp(vctrl, pump["vctrl"], pump["leak"]))
+    # compliance: the grid's ends where code 31 still gives 90% of its current at vctrl
+    v = pump["vctrl"]
+    u0 = np.interp(vctrl, v, pump["up31"])
+    d0 = np.interp(vctrl, v, pump["dn31"])
+    ok_up = v[pump["up31"] >= 0.9 * u0]
+    ok_dn = v[pump["dn31"] >= 0.9 * d0]
+    out["cp_vhi"] = float(ok_up.max()) if ok_up.size else float(v.max())
+    out["cp_vlo"] = float(ok_dn.min()) if ok_dn.size else float(v.min())
+    out["c_loop"] = pump["c"]
+    out["pre_v"] = pump["pre_v"]
+    return out
+
+
+def model_params(f):
+    """{name: value} of every .param the behavioural model reads, from one corner's fit."""
+    p = {"vdd": f["vdd"], "cp_rpre": 1e3, "t_far": 100e-12}
+    for band in BANDS:
+        lb = f["line"][band]
+        p[f"lo_{band}"], p[f"hi_{band}"] = lb["lo"], lb["hi"]
+        for k, c in enumerate(lb.get("model_coef", lb["coef"])):
+            p[f"c{k}_{band}"] = c
+        # a stopped transistor ring stops the model halfway to the last live point
+        dead = lb["v_dead"]
+        p[f"vdead_{band}"] = 0.5 * (dead + lb["lo"]) if dead is not None else -1.0
+    w = f["window"]
+    for k in ("t_fb_a", "t_ref_a", "t_park", "t_win", "t_enref", "t_guard", "t_back_fb",
+              "t_back_ref", "t_win_off", "t_up", "t_dn", "t_rst"):
+        p[k] = w[k]
+    p.update(pump_params(f["pump"], f["pump"]["pre_v"]))
+    return p
+
+
+def write_params(f, path):
+    """The model's parameter file for one corner's fit."""
+    p = model_params(f)
+    lines = [f"* Model parameters, corner {f['corner']}, fitted from its transistor runs"]
+    for k in sorted(p):
+        lines.append(f".param {k} = {p[k]:.6g}")
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
+    return path
+
+
+def step_errors(work, f, n=10, fref=50e6, band=0, icp=9, step=100e-12, held=5, after=7,
+                settle=25, tmax=50e-12):
+    """Model run started at its own lock vctrl for n x fref: `settle` cycles for the start's
+    phase to settle, `held` cycles, then the reference steps late by `step`. Returns err (s)
+    per reference cycle from the step on, `after` of them."""
+    import mdll
+    p = model_params(f)
+    d = 1 / (2 * n * fref)
+    v0 = vctrl_for(f["line"][band], d)
+    if v0 is None:
+        raise FitFailed(f"band {band} of the fit does not reach {n * fref / 1e6:g} MHz")
+    run = mdll.run(os.path.join(work, f"step_n{n}_b{band}"), p, n=n, fref=fref, band=band,
+                   icp=icp, vctrl0=v0, cycles=settle + held + after + 1,
+                   step_at=settle + held, step=step, tmax=tmax)
+    cyc = run["cycles"]
+    t_step = run["t_step"]
+    sel = cyc["start"] >= t_step - 0.5 / fref
+    errs = cyc["err"][sel][:after]
+    if errs.size < after or not np.all(np.isfinite(errs)):
+        raise FitFailed(f"the model run gave {errs.size} whole cycles after the step, not {after}")
+    return [float(e) for e in errs]

@@ -1,0 +1,41 @@
+* MDLL loop, behavioural
+* The including deck sets the parameters (params_*.inc), drives ref_src, the codes band0 band1,
+* nsel0-2 and icp0-4, the detector's enable en_a, the preset pre_a and pre_v, and sets the start.
+
+* reference through 50 ohm into the pad
+Rref ref_src ref_in 50
+Cref ref_in 0 50f
+a_rin [ref_in] [refd] to_dig
+a_cd  [nsel0 nsel1 nsel2 en_a] [nsel0_d nsel1_d nsel2_d en_d] to_dig
+
+* ring, divider and detector
+a_li  [refd en_ref en_fb] [refd_an en_ref_an en_fb_an] to_ana
+Nring vctrl band0 band1 refd_an en_ref_an en_fb_an a_an fb_an 0 ring
+a_lo  [a_an fb_an] [ad fbd] to_dig
+Xdiv  fbd ad refd nsel0_d nsel1_d nsel2_d en_fb en_ref win divider
+Xpd   refd fbd win en_d up dn slow_q lag_q far_q detector
+
+* pump and loop capacitor
+a_cpi [up dn] [up_an dn_an] to_ana
+Ncp   up_an dn_an pre_a pre_v icp0 icp1 icp2 icp3 icp4 vctrl 0 pump
+
+* probes for the measurements (equal bridges, so their delays cancel)
+a_prb [refd win up dn en_ref slow_q lag_q far_q]
++ [refd_p win_p up_p dn_p en_ref_p slow_p lag_p far_p] to_ana
+
+* the reference path's dac bridge adds half its 10 ps edge to the fitted refd-to-A delay
+.model ring redmul_ring lo_0={lo_0} hi_0={hi_0} c0_0={c0_0} c1_0={c1_0} c2_0={c2_0}
++ c3_0={c3_0} c4_0={c4_0} c5_0={c5_0} vdead_0={vdead_0}
++ lo_1={lo_1} hi_1={hi_1} c0_1={c0_1} c1_1={c1_1} c2_1={c2_1}
++ c3_1={c3_1} c4_1={c4_1} c5_1={c5_1} vdead_1={vdead_1}
++ lo_2={lo_2} hi_2={hi_2} c0_2={c0_2} c1_2={c1_2} c2_2={c2_2}
++ c3_2={c3_2} c4_2={c4_2} c5_2={c5_2} vdead_2={vdead_2}
++ lo_3={lo_3} hi_3={hi_3} c0_3={c0_3} c1_3={c1_3} c2_3={c2_3}
++ c3_3={c3_3} c4_3={c4_3} c5_3={c5_3} vdead_3={vdead_3}
++ t_fb_a={t_fb_a} t_ref_a={max(t_ref_a - 5p, 1p)} vdd={vdd}
+.model pump redmul_pump iu0={iu0} iu1={iu1} iu2={iu2} iu3={iu3} iu4={iu4}
++ id0={id0} id1={id1} id2={id2} id3={id3} id4={id4} ileak={ileak} c={c_loop}
++ vlo={cp_vlo} vhi={cp_vhi} rpre={cp_rpre} vdd={vdd}
+.model to_dig adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model to_ana dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0
++ t_rise=10p t_fall=10p)

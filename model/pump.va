@@ -1,0 +1,57 @@
+// Charge pump and loop capacitor, behavioural
+//
+//   C dvctrl/dt = Iup s(up) hi(vctrl) - Idn s(dn) lo(vctrl) - ileak + s(preset) (pre_v - vctrl) / rpre
+//
+//   Iup = sum of iu_k s(icp_k),  Idn = sum of id_k s(icp_k)   the fitted currents of each bit
+//   s(x)  = 0.5 (1 + tanh((V(x) - vdd/2) / 0.05))               logic input
+//   hi(v) = 0.5 (1 - tanh((v - vhi) / vsat))                    up source fades above compliance
+//   lo(v) = 0.5 (1 + tanh((v - vlo) / vsat))                    dn sink fades below compliance
+//
+// up raises vctrl (faster line). preset closes the filter's switch to pre_v through rpre.
+
+`include "disciplines.vams"
+
+`define s(x) (0.5 * (1 + tanh((V(x, vss) - 0.5 * vdd) / 0.05)))
+
+module redmul_pump(up, dn, preset, pre_v, icp0, icp1, icp2, icp3, icp4, vctrl, vss);
+    input up, dn, preset, pre_v, icp0, icp1, icp2, icp3, icp4;
+    inout vctrl, vss;
+    electrical up, dn, preset, pre_v, icp0, icp1, icp2, icp3, icp4, vctrl, vss;
+
+    // fitted up and dn current of each bit (A)
+    parameter real iu0 = 5e-6;
+    parameter real iu1 = 10e-6;
+    parameter real iu2 = 20e-6;
+    parameter real iu3 = 40e-6;
+    parameter real iu4 = 80e-6;
+    parameter real id0 = 5e-6;
+    parameter real id1 = 10e-6;
+    parameter real id2 = 20e-6;
+    parameter real id3 = 40e-6;
+    parameter real id4 = 80e-6;
+    parameter real ileak = 0;           // leakage out of vctrl (A)
+    parameter real c     = 6e-12;       // loop capacitance (F)
+    parameter real vlo   = 0.3;         // compliance, low end (V)
+    parameter real vhi   = 1.55;        // compliance, high end (V)
+    parameter real vsat  = 0.03;        // softness of the compliance ends (V)
+    parameter real rpre  = 1e3;         // preset switch resistance (ohm)
+    parameter real vdd   = 1.8;         // logic level of the inputs (V)
+
+    real v, b0, b1, b2, b3, b4, iup, idn;
+
+    analog begin
+        v  = V(vctrl, vss);
+        b0 = `s(icp0);
+        b1 = `s(icp1);
+        b2 = `s(icp2);
+        b3 = `s(icp3);
+        b4 = `s(icp4);
+        iup = (iu0 * b0 + iu1 * b1 + iu2 * b2 + iu3 * b3 + iu4 * b4)
+            * `s(up) * 0.5 * (1 - tanh((v - vhi) / vsat));
+        idn = (id0 * b0 + id1 * b1 + id2 * b2 + id3 * b3 + id4 * b4)
+            * `s(dn) * 0.5 * (1 + tanh((v - vlo) / vsat));
+
+        I(vctrl, vss) <+ c * ddt(v) - iup + idn + ileak;
+        I(vctrl, vss) <+ -`s(preset) * (V(pre_v, vss) - v) / rpre;
+    end
+endmodule

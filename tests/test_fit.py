@@ -1,0 +1,224 @@
+"""Tests of the model fit's measurements: fits with known answers and refused inputs."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import fit
+import loopgain
+
+CASES = Path(__file__).parent / "cases"
+NS = 1e-9
+PS = 1e-12
+
+
+def hyperbola_points(d0=0.2 * NS, k=0.4 * NS, v0=0.5, grid=np.arange(0.65, 1.56, 0.1)):
+    return [(float(v), d0 + k / (v - v0)) for v in grid]
+
+
+# line fit
+
+def test_log_poly_follows_a_hyperbola():
+    print("fit of D = d0 + k / (v - v0) over 10 points")
+    lb = fit.fit_log_poly(hyperbola_points())
+    lb["points"] = hyperbola_points()
+    assert lb["err_max_pct"] < 0.5
+    assert fit.half_period(lb, 1.0) == pytest.approx(0.2 * NS + 0.4 * NS / 0.5, rel=0.005)
+
+
+def test_kd_is_the_slope_with_its_sign():
+    lb = fit.fit_log_poly(hyperbola_points())
+    # |dD/dv| = k / (v - v0)^2 = 0.4 ns / 0.25 = 1.6 ns/V at 1.0 V
+    assert fit.kd(lb, 1.0) == pytest.approx(1.6 * NS, rel=0.03)
+    assert fit.kd(lb, 1.0) > 0
+
+
+def test_vctrl_for_inverts_the_fit_and_refuses_outside_the_span():
+    pts = hyperbola_points()
+    lb = fit.fit_log_poly(pts)
+    lb["points"] = pts
+    v = fit.vctrl_for(lb, 1.0 * NS)
+    assert v == pytest.approx(1.0, abs=0.005)
+    assert fit.vctrl_for(lb, 0.1 * NS) is None
+    assert fit.vctrl_for(lb, 10 * NS) is None
+
+
+def test_too_few_points_fail():
+    with pytest.raises(fit.FitFailed):
+        fit.fit_log_poly(hyperbola_points()[:4])
+
+
+def test_a_line_that_speeds_up_with_less_vctrl_fails():
+    pts = [(v, 1 * NS * (0.5 + v)) for v in np.arange(0.65, 1.56, 0.1)]
+    with pytest.raises(fit.FitFailed):
+        fit.fit_log_poly(pts)
+
+
+# window-path delays from waveforms
+
+def ramp_wave(times_levels, t, vdd, edge=20 * PS):
+    """A logic waveform: (time, level) changes, each a linear edge of `edge` centred there."""
+    v = np.zeros_like(t)
+    level = 0
+    for tc, lv in times_levels:
+        a = np.clip((t - tc) / edge + 0.5, 0, 1)
+        v = np.where(t >= tc - edge / 2, level * (1 - a) + lv * a, v) if lv != level else v
+        level = lv
+    return v * vdd
+
+
+def window_waves(t_park=300 * PS, t_up=250 * PS, t_dn=230 * PS, t_rst=90 * PS):
+    """Two reference cycles of an MDLL with known delays: N = 10, D = 1 ns, 50 MHz."""
+    vdd, vreg = 1.8, 1.0
+    tref, d = 20 * NS, 0.95 * NS
+    t = np.arange(0, 3 * tref + 2 * NS, 2 * PS)
+    ref, a, fb, efb, erf, win, up, dn = ([] for _ in range(8))
+    efb.append((0, 1))
+    fb.append((0, 1))
+    for k in range(3):
+        r = 2 * NS + k * tref
+        ai = r + 150 * PS
+        ref += [(r, 1), (r + (0.6 * NS if k % 2 == 0 else tref - 0.7 * NS), 0)]
+        if k > 0:
+            a += [(ai, 1)]
+            efb += [(ai + 160 * PS, 1)]
+            erf += [(ai + 250 * PS, 0)]
+            win += [(ai + 300 * PS, 0)]
+        start = ai if k > 0 else r
+        for j in range(10):
+            ar = start + 2 * j * d
+            if j > 0:
+                a += [(ar - 0.001 * PS + 90 * PS, 1)]
+                fb += [(ar, 1)]
+            fb += [(ar + d - 90 * PS, 0)]
+            a += [(ar + d, 0)]
+        last_fall = start + 19 * d - 90 * PS
+        park = last_fall + t_park
+        efb += [(park, 0)]
+        win += [(last_fall + 350 * PS, 1)]
+        erf += [(park + 60 * PS if k % 2 == 0 else r + tref - 0.7 * NS + 200 * PS, 1)]
+        cmp_fb = last_fall + d
+        fb += [(cmp_fb, 1)]
+        nxt = r + tref
+        dn += [(cmp_fb + t_dn, 1)]
+        up += [(nxt + t_up, 1)]
+        late = max(cmp_fb + t_dn, nxt + t_up)
+        up += [(late + t_rst, 0)]
+        dn += [(late + t_rst, 0)]
+    waves = {}
+    for name, ev, full in (("xdut.refd", ref, vdd), ("xdut.a", a, vreg), ("xdut.fb", fb, vreg),
+                           ("xdut.en_fb", efb, vreg), ("xdut.en_ref", erf, vreg),
+                           ("win", win, vdd), ("xdut.up", up, vdd), ("xdut.dn", dn, vdd)):
+        ev = sorted(ev)
+        clean = []
+        for tc, lv in ev:
+            if not clean or clean[-1][1] != lv:
+                clean.append((tc, lv))
+        waves[name] = ramp_wave(clean, t, full)
+    waves["xdut.vreg"] = np.full_like(t, vreg)
+    waves["time"] = t
+    return waves, vdd, t[-1]
+
+
+def test_window_delays_known_answers():
+    print("window delays from two synthetic reference cycles")
+    w, vdd, tstop = window_waves()
+    got = fit.window_delays(w, vdd, tstop)
+    assert got["t_park"] == pytest.approx(300 * PS, abs=3 * PS)
+    assert got["t_up"] == pytest.approx(250 * PS, abs=3 * PS)
+    assert got["t_dn"] == pytest.approx(230 * PS, abs=3 * PS)
+    assert got["t_rst"] == pytest.approx(90 * PS, abs=3 * PS)
+    assert got["t_ref_a"] == pytest.approx(150 * PS, abs=3 * PS)
+    assert got["t_back_fb"] == pytest.approx(160 * PS, abs=3 * PS)
+    assert got["t_back_ref"] == pytest.approx(250 * PS, abs=3 * PS)
+    assert got["t_enref"] == pytest.approx(60 * PS, abs=3 * PS)
+    assert got["t_guard"] == pytest.approx(200 * PS, abs=3 * PS)
+
+
+def test_window_delays_up_and_dn_are_not_swapped():
+    w, vdd, tstop = window_waves(t_up=300 * PS, t_dn=200 * PS)
+    got = fit.window_delays(w, vdd, tstop)
+    assert got["t_up"] > got["t_dn"] + 80 * PS
+
+
+def test_window_without_dn_fails():
+    w, vdd, tstop = window_waves()
+    w["xdut.dn"] = np.zeros_like(w["time"])
+    with pytest.raises(fit.FitFailed):
+        fit.window_delays(w, vdd, tstop)
+
+
+def test_window_run_cut_short_fails():
+    w, vdd, tstop = window_waves()
+    with pytest.raises(fit.FitFailed):
+        fit.window_delays(w, vdd, tstop * 1.5)
+
+
+# pump
+
+def pump_of(i31=155e-6):
+    v = np.array([0.4, 0.8, 1.2, 1.55])
+    return {"vctrl": v, "up31": np.full(4, i31), "dn31": np.array([1, 1, 1, 0.5]) * i31,
+            "leak": np.zeros(4), "c": 6e-12, "pre_v": 1.05}
+
+
+def test_pump_current_scales_with_code_and_keeps_up_and_dn_apart():
+    up, dn = fit.pump_current(pump_of(), 10, 1.0)
+    assert up == pytest.approx(50e-6)
+    assert dn == pytest.approx(50e-6)
+    up, dn = fit.pump_current(pump_of(), 10, 1.55)
+    assert up == pytest.approx(50e-6)
+    assert dn == pytest.approx(25e-6)
+
+
+def test_pump_code_outside_range_fails():
+    with pytest.raises(ValueError):
+        fit.pump_current(pump_of(), 32, 1.0)
+
+
+# loop gain and bandwidth
+
+def test_bandwidth_of_the_sampled_loop():
+    assert loopgain.bandwidth_ratio(0.5) == pytest.approx(0.115, abs=0.001)
+    assert loopgain.bandwidth_ratio(0.25) == pytest.approx(
+        math.acos((1 + 0.75 ** 2 - 2 * 0.0625) / 1.5) / (2 * math.pi), rel=1e-9)
+    assert loopgain.bandwidth_ratio(0.45) < 0.1 < loopgain.bandwidth_ratio(0.5)
+
+
+def test_bandwidth_grows_with_gain():
+    g = [0.05, 0.1, 0.2, 0.4, 0.8]
+    bw = [loopgain.bandwidth_ratio(x) for x in g]
+    assert bw == sorted(bw)
+    assert bw[1] > 1.8 * bw[0]
+
+
+def test_bandwidth_of_a_loop_that_does_not_correct_fails():
+    with pytest.raises(ValueError):
+        loopgain.bandwidth_ratio(-0.1)
+    with pytest.raises(ValueError):
+        loopgain.bandwidth_ratio(float("nan"))
+    assert loopgain.bandwidth_ratio(2.5) == 0.5
+
+
+def test_icp_table_reads_the_rtl_and_refuses_a_short_one():
+    table = loopgain.icp_table()
+    assert len(table) == 48
+    assert all(1 <= v <= 31 for v in table.values())
+    with pytest.raises(ValueError):
+        loopgain.icp_table(CASES / "icp_table_short.sv")
+
+
+def test_lock_points_pick_the_half_and_the_gain():
+    pts = hyperbola_points(d0=0.3 * NS, k=0.3 * NS, v0=0.45)
+    lb = fit.fit_log_poly(pts)
+    lb["points"] = pts
+    line = {b: dict(lb) for b in range(4)}
+    table = {(c, b, h): 4 + h for c in range(6) for b in range(4) for h in range(2)}
+    points = loopgain.lock_points(line, pump_of(), table)
+    assert points
+    for p in points:
+        assert p["half"] == (1 if p["vctrl"] > 1.05 else 0)
+        up, dn = fit.pump_current(pump_of(), p["code"], p["vctrl"])
+        assert p["g"] == pytest.approx(2 * p["n"] * p["kd"] * 0.5 * (up + dn) / 6e-12)
