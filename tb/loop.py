@@ -24,10 +24,14 @@ G_TARGET = 0.3
 C_LOOP = 6.0e-12        # lpf's MIM, nominal
 ICP_UNIT = 5e-6
 
-# Transistor run, in reference edges from the first: the pump is enabled before edge 1, the
-# loop settles up to edge SETTLE, the held cycles end at edges SETTLE + 1 .. SETTLE + HELD, and
-# the reference is 100 ps late from edge SETTLE + HELD + 1 on, whose cycle is the imposed one.
-SETTLE = 3
+# Transistor run, in reference edges from the first. The cycles up to edge 2 start from the
+# operating point, before the divider is in step, so the pump's code is written just before
+# edge 3; the detector runs from the start, as in the open-loop runs, since its replica gates
+# load vreg.
+# The loop settles up to edge SETTLE, the held cycles end at edges SETTLE + 1 .. SETTLE + HELD,
+# and the reference is 100 ps late from edge SETTLE + HELD + 1 on, whose cycle is the imposed one.
+PUMP_EDGE = 3
+SETTLE = 5
 HELD = 5
 RESPONSE = 7
 HOLD_TOL_PS = 5.0
@@ -43,13 +47,21 @@ SETTLING_CYCLES = 60
 RING_BANDS = (0, 1)
 RING_FINE = 0.015
 OPEN_POINTS = (0.002, 0.008)
-OPEN_CYCLES = 3
+OPEN_CYCLES = 4
 
 
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     kids = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+
+
+def run_cpu_minutes(log_text):
+    """CPU time of one ngspice run, from the line mdll_deck.run appends to its log."""
+    for line in reversed(log_text.splitlines()):
+        if line.startswith("ngspice_cpu_s = "):
+            return float(line.split("=")[1]) / 60
+    raise SystemExit("loop: an ngspice log without its CPU time")
 
 
 def say(text):
@@ -126,62 +138,73 @@ def cycles_of(d, vdd):
 
 
 def open_loop(run_dir, band, vctrl0, vdd):
-    """One whole-loop run with the pump off from vctrl0: (vctrl, err, period) per cycle."""
+    """One whole-loop run with the pump off from vctrl0 (.ic while the ring is parked).
+
+    Returns vctrl, err and ring period of each cycle that follows a whole cycle, vctrl as its
+    mean over the cycle: vreg sags by tens of mV while the ring runs, and vctrl follows it
+    through the regulator's gate by about a millivolt, so a cycle right after a park runs
+    faster than the next. Also returns the mean of vctrl0 less those cycle means."""
     sub = os.path.join(run_dir, f"open_{vctrl0:.4f}")
     os.makedirs(sub, exist_ok=True)
-    path, wr, tstop = mdll_deck.deck(sub, n=N, band=band, icp=1, fref=FREF, cycles=OPEN_CYCLES,
-                                     t_release=None, tstep_max=TSTEP, vctrl0=vctrl0,
+    path, wr, tstop = mdll_deck.deck(sub, n=N, band=band, icp=0, fref=FREF, cycles=OPEN_CYCLES,
+                                     t_release=0.5e-9, tstep_max=TSTEP, vctrl0=vctrl0,
                                      preset=False, title="loop bench, open loop",
                                      t_extra=4e-9, name="open")
     mdll_deck.run(path, os.path.join(sub, "ngspice.log"), vctrl0=vctrl0)
     d = mdll_deck.read(wr)
     if d["time"][-1] < tstop * 0.999:
         raise SystemExit(f"loop: open-loop run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
-    cyc, refs, _, _, _ = cycles_of(d, vdd)
-    ok = (cyc["count"] == N) & (refs == 1)
+    cyc, refs, end_edge, _, _ = cycles_of(d, vdd)
+    whole = (cyc["count"] == N) & (refs == 1)
+    ok = whole & np.concatenate(([False], whole[:-1]))
     for k in range(cyc["count"].size):
         say(f"open loop from {vctrl0:.4f} V, cycle {k}: {cyc['count'][k]} periods in "
             f"{refs[k]} reference periods")
     if not ok.any():
-        raise SystemExit(f"loop: the open-loop run from {vctrl0:.4f} V had no cycle of {N} "
-                         "periods in one reference period: the ring let the reference pass")
-    v = measure.sample(d["time"], d["xdut.vctrl"], cyc["start"][ok])
-    return v, cyc["err"][ok], cyc["mean_other"][ok]
+        raise SystemExit(f"loop: the open-loop run from {vctrl0:.4f} V had no two cycles of {N} "
+                         "periods in one reference period running")
+    tref = 1 / FREF
+    v = np.array([measure.sample(d["time"], d["xdut.vctrl"],
+                                 s + np.linspace(0, tref, 41)).mean()
+                  for s in cyc["start"][ok]])
+    return v, cyc["err"][ok], cyc["mean_other"][ok], float(np.mean(vctrl0 - v))
 
 
 def find_start(run_dir, band, v500, vdd):
-    """vctrl at which the whole transistor loop's replaced period equals the others, and Kd.
+    """The .ic of vctrl at which the whole transistor loop, running, has its replaced period
+    equal to the others, and Kd.
 
     Both runs start a little fast: a slow ring parks after the reference edge and lets it pass.
+    They run one after the other, beside the model's fit.
     """
-    starts = [v500 + dv for dv in OPEN_POINTS]
-    with ThreadPoolExecutor(2) as pool:
-        runs = list(pool.map(lambda v: open_loop(run_dir, band, v, vdd), starts))
+    runs = [open_loop(run_dir, band, v500 + dv, vdd) for dv in OPEN_POINTS]
     v = np.concatenate([r[0] for r in runs])
     err = np.concatenate([r[1] for r in runs])
     per = np.concatenate([r[2] for r in runs])
+    sag = float(np.mean([r[3] for r in runs]))
     for vk, ek, pk in zip(v, err, per):
         say(f"open loop at vctrl {vk:.5f} V: err {ek * 1e12:.1f} ps, period {pk * 1e12:.1f} ps")
-    if any(r[0].size == 0 for r in runs) or v.size < 3:
-        raise SystemExit("loop: the open-loop runs gave too few cycles of N periods")
     slope, icpt = np.polyfit(v, err, 1)
     if slope <= 0:
         raise SystemExit(f"loop: the replaced period's error falls with vctrl "
                          f"({slope * 1e9:.2f} ps/mV): the ring or the count is wrong")
     kd = -np.polyfit(v, per, 1)[0] / 2
-    return float(-icpt / slope), float(kd)
+    say(f"running vctrl for zero error {-icpt / slope:.5f} V, {sag * 1e3:.2f} mV below its .ic")
+    return float(-icpt / slope + sag), float(kd)
 
 
 def transistor_run(run_dir, band, icp, vctrl0):
     tref = 1 / FREF
     cycles = SETTLE + HELD + RESPONSE
-    t_on = mdll_deck.T0 + 0.75 * tref
+    t_on = mdll_deck.T0 + (PUMP_EDGE - 0.25) * tref
     path, wr, tstop = mdll_deck.deck(run_dir, n=N, band=band, icp=icp, fref=FREF, cycles=cycles,
-                                     t_release=t_on, tstep_max=TSTEP, vctrl0=vctrl0,
+                                     t_release=0.5e-9, icp_at=t_on, tstep_max=TSTEP,
+                                     vctrl0=vctrl0,
                                      preset=False, step_at=SETTLE + HELD + 1, step=STEP,
                                      title="loop bench, transistor run", t_extra=6e-9,
                                      name="loop")
-    mdll_deck.run(path, os.path.join(run_dir, "ngspice.log"), vctrl0=vctrl0)
+    text = mdll_deck.run(path, os.path.join(run_dir, "ngspice.log"), vctrl0=vctrl0)
+    print(f"transistor_run_cpu_min = {run_cpu_minutes(text):.2f}", flush=True)
     d = mdll_deck.read(wr)
     if d["time"][-1] < tstop * 0.999:
         raise SystemExit(f"loop: transistor run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
@@ -253,10 +276,20 @@ def judge(d, vdd, run_dir):
     en_ref = d["xdut.en_ref"]
     park = measure.edges(t, en_fb, vdd / 2, "fall")
     ref_mux = measure.edges(t, d[f"xdut.{mdll_deck.mux_reference()}"], vdd / 2, "rise")
-    mg = measure.handoff_margins(ref_mux, park[park > span[0]],
-                                 measure.edges(t, en_fb, vdd / 2, "rise"),
-                                 measure.edges(t, en_ref, vdd / 2, "rise"),
-                                 measure.edges(t, en_ref, vdd / 2, "fall"),
+
+    # Take the hand-back at the mux's gates: fb is let in by en_fb or, in a mux that holds A
+    # itself, by A high while en_ref is set; the reference is shut by en_ref or by the mux's hold
+    fb_on = measure.edges(t, en_fb, vdd / 2, "rise")
+    ref_off = measure.edges(t, en_ref, vdd / 2, "fall")
+    hold = mdll_deck.mux_hold()
+    if hold:
+        a_rise = measure.edges(t, d["xdut.a"], half_reg, "rise")
+        a_in = a_rise[measure.sample(t, en_ref, a_rise) > vdd / 2]
+        fb_on = np.unique(np.concatenate((fb_on, a_in)))
+        ref_off = np.unique(np.concatenate((ref_off, measure.edges(t, d[hold], half_reg,
+                                                                   "fall"))))
+    mg = measure.handoff_margins(ref_mux, park[park > span[0]], fb_on,
+                                 measure.edges(t, en_ref, vdd / 2, "rise"), ref_off,
                                  measure.edges(t, fb, half_reg, "rise"),
                                  measure.edges(t, fb, half_reg, "fall"))
     fig["margin_park_ps"] = mg["park_min"] * 1e12
@@ -302,23 +335,76 @@ def print_figures(fig):
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def two_runs(run_dir, vdd):
-    band, v500, pre_v, _ = find_band(run_dir, vdd)
-    say(f"open-loop runs of the whole loop at {v500 + OPEN_POINTS[0]:.4f} and "
-        f"{v500 + OPEN_POINTS[1]:.4f} V")
-    vstart, kd = find_start(run_dir, band, v500, vdd)
-    icp, g = icp_for(kd)
-    print_figures({"band": band, "icp_code": icp, "kd_ns_per_v": kd * 1e9, "loop_gain_g": g,
-                   "vctrl_start_v": vstart, "start_cpu_min": cpu_minutes()})
+def model_side(run_dir, ring):
+    """Fit the model at this corner, run the settling run on it and the model's own step.
 
-    # Run the whole transistor loop from lock, then step the reference
-    say(f"transistor run: band {band}, icp {icp}, from vctrl {vstart:.5f} V, "
-        f"{SETTLE + HELD + RESPONSE} reference cycles")
-    cpu0 = cpu_minutes()
-    d = transistor_run(run_dir, band, icp, vstart)
-    print(f"transistor_run_cpu_min = {cpu_minutes() - cpu0:.2f}", flush=True)
-    fig, fails, e_tran = judge(d, vdd, run_dir)
-    print_figures(fig)
+    ring is a future of (band, v500, pre_v, kd) from the ring runs. Returns the settling run's
+    failures and the model's step response (s, from its own settled error), or None."""
+    try:
+        import fit
+    except ImportError as e:
+        return [f"no model fit: {e}"], None
+
+    work = os.path.join(run_dir, "fit")
+    os.makedirs(work, exist_ok=True)
+    say("model fit at this corner (model/fit.py)")
+    try:
+        f = fit.fit_all(work, width=1)
+    except fit.FitFailed as e:
+        return [f"model fit: {e}"], None
+    params = fit.write_params(f, os.path.join(work, "params.inc"))
+    try:
+        band, _, _, kd = ring.result()
+        icp, _ = icp_for(kd)
+        fails = settle_run(run_dir, float(mdll_deck.env("SIGNOFF_VDD")), band, icp, params)
+    except SystemExit as e:
+        return [f"settling run: {e}"], None
+
+    # Take the model's response from its own settled error, as the transistors' is taken
+    say("model step runs")
+    try:
+        stepped = fit.step_errors(work, f, n=N, fref=FREF, band=band, icp=icp, step=STEP,
+                                  held=HELD, after=RESPONSE)
+        still = fit.step_errors(work, f, n=N, fref=FREF, band=band, icp=icp, step=0.0,
+                                held=HELD, after=RESPONSE)
+    except fit.FitFailed as e:
+        return fails + [f"model step: {e}"], None
+    return fails, np.asarray(stepped) - float(np.mean(still))
+
+
+def two_runs(run_dir, vdd):
+    with ThreadPoolExecutor(2) as pool:
+        ring = pool.submit(find_band, run_dir, vdd)
+        model = pool.submit(model_side, run_dir, ring)
+        fails, e_tran = [], None
+        try:
+            band, v500, pre_v, _ = ring.result()
+
+            # Find the start with the pump off, then run the transistor loop from it
+            say(f"open-loop runs of the whole loop at {v500 + OPEN_POINTS[0]:.4f} and "
+                f"{v500 + OPEN_POINTS[1]:.4f} V")
+            vstart, kd = find_start(run_dir, band, v500, vdd)
+            icp, g = icp_for(kd)
+            print_figures({"band": band, "icp_code": icp, "kd_ns_per_v": kd * 1e9,
+                           "loop_gain_g": g, "vctrl_start_v": vstart})
+            say(f"transistor run: band {band}, icp {icp}, from vctrl {vstart:.5f} V, "
+                f"{SETTLE + HELD + RESPONSE} reference cycles")
+            cpu0 = cpu_minutes()
+            d = transistor_run(run_dir, band, icp, vstart)
+            say(f"transistor run done, {cpu_minutes() - cpu0:.1f} CPU-min for the bench since")
+            fig, fails, e_tran = judge(d, vdd, run_dir)
+            print_figures(fig)
+        except SystemExit as e:
+            fails.append(f"transistor run: {e}")
+        model_fails, e_model = model.result()
+    fails += model_fails
+
+    # Compare the model's step response with the transistors'
+    if e_model is not None and e_tran is not None:
+        for k, (em, et) in enumerate(zip(e_model, e_tran)):
+            say(f"step cycle {k}: model {em * 1e12:.2f} ps, transistors {et * 1e12:.2f} ps")
+        print_figures({"step_error_pct": measure.step_error_pct(e_model, e_tran, STEP),
+                       "step_tail_error_pct": measure.step_tail_error_pct(e_model, e_tran)})
     return fails
 
 
@@ -336,14 +422,15 @@ def whole_run(run_dir, vdd):
                                      t_release=t_release, tstep_max=TSTEP, preset=True,
                                      title="loop bench, whole transistor settling run",
                                      t_extra=4e-9, name="whole")
-    mdll_deck.run(path, os.path.join(run_dir, "ngspice.log"))
+    text = mdll_deck.run(path, os.path.join(run_dir, "ngspice.log"))
+    print(f"whole_run_cpu_min = {run_cpu_minutes(text):.2f}", flush=True)
     d = mdll_deck.read(wr)
     if d["time"][-1] < tstop * 0.999:
         raise SystemExit(f"loop: whole run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
     return settle_figures(d, vdd, t_release, run_dir)
 
 
-def settle_run(run_dir, vdd, band, icp, params, swing):
+def settle_run(run_dir, vdd, band, icp, params):
     """Behavioural ring and divider, every other block as transistors, from pre_v."""
     tref = 1 / FREF
     t_release = mdll_deck.T0 + (PRESET_CYCLES - 0.25) * tref
@@ -353,8 +440,9 @@ def settle_run(run_dir, vdd, band, icp, params, swing):
                                      cycles=PRESET_CYCLES + SETTLING_CYCLES,
                                      t_release=t_release, tstep_max=TSTEP, preset=True,
                                      title="loop bench, settling run", t_extra=4e-9,
-                                     name="settle", stand_in={"params": params, "swing": swing})
-    mdll_deck.run(path, os.path.join(run_dir, "settle.log"))
+                                     name="settle", stand_in={"params": params})
+    text = mdll_deck.run(path, os.path.join(run_dir, "settle.log"))
+    print(f"settling_run_cpu_min = {run_cpu_minutes(text):.2f}", flush=True)
     d = mdll_deck.read(wr)
     if d["time"][-1] < tstop * 0.999:
         raise SystemExit(f"loop: settling run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")

@@ -30,7 +30,8 @@ NSEL = {4: 0, 5: 1, 8: 2, 10: 3, 16: 4, 20: 5}
 
 # Saved vectors, written by wrdata; names as measure.read_wrdata returns them.
 SAVE = ["xdut.osc", "xdut.refd", "xdut.en_ref", "win", "xdut.fb", "xdut.vctrl",
-        "xdut.vreg", "xdut.up", "xdut.dn", "xdut.a", "xdut.en_fb", "clk_out"]
+        "xdut.vreg", "xdut.up", "xdut.dn", "xdut.a", "xdut.en_fb", "clk_out",
+        "xdut.xmuxin.nf", "xdut.xmuxin.nr"]
 
 
 # Blocks that the settling run's behavioural oscillator and divider stand in for.
@@ -54,18 +55,30 @@ def mux_reference():
     raise SystemExit("ip/redmul_ana.spice has no Xmuxin instance")
 
 
+def mux_hold():
+    """The mux's own hold on the reference (rh), as a saved name, or None if it has none."""
+    for line in open(os.path.join(ROOT, "ip", "mux_in.spice")):
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "xX" and "rh" in (w.lower() for w in words[1:-1]):
+            return "xdut.xmuxin.rh"
+    return None
+
+
 def saved():
-    """The vectors the deck saves: SAVE, and the mux's reference where it is not refd."""
+    """The vectors the deck saves: SAVE, the mux's reference where it is not refd, and the
+    mux's hold on the reference where it has one."""
     ref = mux_reference()
-    return SAVE + ([f"xdut.{ref}"] if ref != "refd" else [])
+    hold = mux_hold()
+    return (SAVE + ([f"xdut.{ref}"] if ref != "refd" else [])
+            + ([hold] if hold else []))
 
 
 def stand_in_top(run_dir):
     """redmul_ana without the ring and the divider, as redmul_settle: the ring's nets vctrl,
-    fb, osc and the mux's reference become ports, and wire loads left on no device are dropped.
-    Returns the file's path and the extra ports."""
+    fb, osc, refd and the mux's reference become ports, and wire loads left on no device are
+    dropped. Returns the file's path and the extra ports."""
     ref = mux_reference()
-    ports = ["vctrl", "fb", "osc", ref]
+    ports = ["vctrl", "fb", "osc", "refd"] + ([ref] if ref != "refd" else [])
     src = open(os.path.join(ROOT, "ip", "redmul_ana.spice")).read().splitlines()
     body, header = [], []
     in_header = False
@@ -100,40 +113,36 @@ def stand_in_top(run_dir):
     return path, ports
 
 
-def stand_in_lines(ports, params, vdd, swing):
-    """The behavioural ring (model/line.va) and divider (model/divn.cir) around redmul_settle.
+def stand_in_lines(ports, params, vdd):
+    """The model's behavioural ring (model/ring.va) and divider (model/divider.cir), with the
+    corner's fitted parameters, around redmul_settle.
 
-    The ring's outputs swing to `swing`, the vreg of the transistor ring at that point; the
-    divider's outputs leave through bridges at vdd levels, with the level shifters' delay t_ls
-    on the ring's edges into it."""
-    ref = ports[3]
+    The ring takes the mux's reference and the divider refd, as mux_in and divn do; fb, osc
+    and the window go back to the transistor detector and buffer through bridges."""
+    ref = ports[-1]
+    model = open(os.path.join(ROOT, "model", "mdll.cir")).read()
+    card = model[model.index(".model ring"):model.index(".model pump")].strip()
     return [f".include {params}",
-            f".include {ROOT}/model/divn.cir",
-            f"Nline vctrl band0 band1 {ref} en_ref en_fb a e1 t fb 0 redmul_ring",
-            "a_ring [e1 fb t] [e1_d fb_d t_d] ring_dig",
-            "a_ls_e1 e1_d e1v ls_model",
-            "a_ls_fb fb_d fbv ls_model",
-            "a_ls_osc t_d osc_d ls_model",
-            f"a_ref [{ref} nsel0 nsel1 nsel2] [refd_d nsel0_d nsel1_d nsel2_d] vdd_dig",
-            "Xdivb osc_d e1v fbv refd_d nsel0_d nsel1_d nsel2_d en_fb_d en_ref_d win_d divn",
+            f".include {ROOT}/model/divider.cir",
+            f"a_dig [{ref} refd nsel0 nsel1 nsel2] [ref_d refd_d nsel0_d nsel1_d nsel2_d] to_dig",
+            "a_ena [en_ref_d en_fb_r] [en_ref en_fb] to_ana",
+            f"Nring vctrl band0 band1 {ref} en_ref en_fb a fb 0 ring",
+            "a_ring [a fb] [ad fbd] to_dig",
+            "Xdiv fbd ad refd_d nsel0_d nsel1_d nsel2_d en_fb_d en_ref_d win_d divider",
+            "a_osc fbd osc_d osc_inv",
+            "a_out [win_d osc_d] [win osc] to_ana",
+            "Cw_en_fb en_fb 0 4f", "Cw_en_ref en_ref 0 4f",
             "* Hold the ring parked through the operating point, which has no stable state",
             f"Vrun run 0 PWL(0 0 0.5n 0 0.52n {vdd})",
-            "a_run [run] [run_d] vdd_dig",
+            "a_run [run] [run_d] to_dig",
             "a_hold [en_fb_d run_d] en_fb_r ring_and",
-            "a_div [en_fb_r en_ref_d win_d osc_d] [en_fb en_ref win osc] div_ana",
+            card,
             ".model ring_and d_and(rise_delay=1p fall_delay=1p input_load=0)",
-            "Cw_en_fb en_fb 0 4f", "Cw_en_ref en_ref 0 4f",
-            ".model redmul_ring redmul_line d0_0={line_d0_0} k_0={line_k_0} v0_0={line_v0_0}"
-            " d0_1={line_d0_1} k_1={line_k_1} v0_1={line_v0_1} d0_2={line_d0_2} k_2={line_k_2}"
-            " v0_2={line_v0_2} d0_3={line_d0_3} k_3={line_k_3} v0_3={line_v0_3} kr={line_kr}"
-            f" fmux={{line_fmux}} vdd={swing:.4f}",
-            f".model ring_dig adc_bridge(in_low={swing / 2:.4f} in_high={swing / 2:.4f}"
-            " rise_delay=1p fall_delay=1p)",
-            f".model vdd_dig adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p"
+            ".model osc_inv d_inverter(rise_delay=1p fall_delay=1p input_load=0)",
+            f".model to_dig adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p"
             " fall_delay=1p)",
-            ".model ls_model d_buffer(rise_delay={t_ls} fall_delay={t_ls} input_load=0)",
-            f".model div_ana dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}"
-            " input_load=0 t_rise=20p t_fall=20p)"]
+            f".model to_ana dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}"
+            " input_load=0 t_rise=10p t_fall=10p)"]
 
 
 def ref_pwl(tref, edge, cycles, vdd, t0, step_at=None, step=0.0):
@@ -153,16 +162,17 @@ def logic_level(name, node, bit, vdd):
 
 
 def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=None, preset=True,
-         step_at=None, step=0.0, title="MDLL loop", t_extra=0.0, name="loop", stand_in=None):
+         step_at=None, step=0.0, title="MDLL loop", t_extra=0.0, name="loop", stand_in=None,
+         icp_at=None):
     """Write the deck into run_dir and return its path, the wrdata file's path and the stop time.
 
     The charge pump is enabled at t_release; with preset, vctrl is held at pre_v by the filter's
     preset switch until then; without it, vctrl starts at vctrl0 (an .ic on the filter) and the
     ring and divider run from the start with the pump off, as in the sequencer's search.
     A t_release of None keeps the pump off for the whole run. The run stops t_extra after the
-    last reference cycle; name sets the deck's and the waveforms' file names. stand_in, a dict
-    of params (a fitted parameter file for model/line.va and model/divn.cir) and swing (V),
-    replaces the ring and the divider by their behavioural models (see stand_in_lines).
+    last reference cycle; name sets the deck's and the waveforms' file names. stand_in, the
+    corner's fitted parameter file of the model, replaces the ring and the divider by their
+    behavioural models (see stand_in_lines). With icp_at, the icp code is 0 until then.
     """
     vdd = float(env("SIGNOFF_VDD"))
     header = env("SIGNOFF_HEADER")
@@ -181,7 +191,7 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     lines += [f".include {ROOT}/ip/{b}.spice" for b in upper]
     if stand_in:
         lines.append(f".include {top}")
-        lines += stand_in_lines(ports, stand_in["params"], vdd, stand_in["swing"])
+        lines += stand_in_lines(ports, stand_in["params"], vdd)
     lines.append(".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
                  .replace("$PDK_ROOT", env("PDK_ROOT")))
     lines.append(f"Vdd vdd 0 {vdd}")
@@ -189,9 +199,17 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     ns = NSEL[n]
     codes = {"band0": band & 1, "band1": band >> 1 & 1,
              "nsel0": ns & 1, "nsel1": ns >> 1 & 1, "nsel2": ns >> 2 & 1}
-    codes.update({f"icp{k}": icp >> k & 1 for k in range(5)})
     for node, bit in codes.items():
         lines.append(logic_level(node, node, bit, vdd).rstrip())
+
+    # The icp code is written at icp_at, from 0 (no pump current), when icp_at is given
+    for k in range(5):
+        bit = icp >> k & 1
+        if icp_at is None or not bit:
+            lines.append(logic_level(f"icp{k}", f"icp{k}", bit, vdd).rstrip())
+        else:
+            lines.append(f"Vicp{k} icp{k}_s 0 PWL(0 0 {icp_at:.6e} 0 {icp_at + 0.2e-9:.6e} {vdd})"
+                         f"\nRicp{k} icp{k}_s icp{k} 200")
     # enabled since long before the transient (the operating point holds the bias, the regulator's
     # filtered cascode gate and vreg settled): the run starts where the sequencer's BIAS wait ends.
     # preset is held until release; the charge pump is enabled at release.
@@ -226,9 +244,10 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     names = saved()
     if stand_in:
         outside = set(ports) | {"a", "en_fb", "en_ref"}
-        names = [x[5:] if x.startswith("xdut.") and x[5:] in outside else x for x in names]
+        names = [x[5:] if x.startswith("xdut.") and x[5:] in outside else x for x in names
+                 if not (x.count(".") > 1 and x.split(".")[1] in STAND_IN_DROP)]
     save = " ".join(f"v({x})" for x in names) + " i(vdd)"
-    osdi = [f"pre_osdi {ROOT}/build/osdi/line.osdi"] if stand_in else []
+    osdi = [f"pre_osdi {ROOT}/build/osdi/ring.osdi"] if stand_in else []
     lines += [".control"] + osdi + ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15", f"save {save}", "run", f"wrdata {wr} {save}", "let tend = time[length(time)-1]",
               "echo \"sim_end_s = $&tend\"", f"let vstart = v({vctrl})[0]",
@@ -247,11 +266,17 @@ def run(path, log, vctrl0=None, tol=2e-3):
     with vctrl0 given so does a vctrl at t = 0 more than tol (V) from it.
     """
     with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", path], stdout=f, stderr=subprocess.STDOUT,
-                           cwd=os.path.dirname(path))
+        proc = subprocess.Popen(["ngspice", "-b", path], stdout=f, stderr=subprocess.STDOUT,
+                                cwd=os.path.dirname(path))
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with open(log, "a") as f:
+        f.write(f"ngspice_cpu_s = {cpu:.1f}\n")
+    print(f"{os.path.basename(path)}: ngspice took {cpu / 60:.2f} CPU-min", flush=True)
     text = open(log).read()
-    if r.returncode != 0:
-        raise SystemExit(f"ngspice exited {r.returncode}; see {log}")
+    if proc.returncode != 0:
+        raise SystemExit(f"ngspice exited {proc.returncode}; see {log}")
     for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN",
                 "Transient op started"):
         if bad in text:
