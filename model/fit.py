@@ -14,12 +14,12 @@
 # and the loop capacitance. Every figure comes from simulations made in the same call.
 
 import os
+import shutil
 import subprocess
 import sys
 import time
 
 import numpy as np
-from scipy.optimize import least_squares
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -95,9 +95,20 @@ def run_parallel(jobs, width):
 
 # Transistor decks
 
+def ip_file(work, block):
+    """The block's netlist as this fit first read it: copied once into the work folder, so that
+    every run of one fit sees the same blocks."""
+    folder = os.path.join(os.path.abspath(work), "ip")
+    path = os.path.join(folder, block + ".spice")
+    if not os.path.exists(path):
+        os.makedirs(folder, exist_ok=True)
+        shutil.copyfile(os.path.join(ROOT, "ip", block + ".spice"), path)
+    return path
+
+
 def top_variant(work, name, drop, ports):
     """redmul_ana renamed `name`, without the instances in `drop`, with `ports` added."""
-    src = open(os.path.join(ROOT, "ip", "redmul_ana.spice")).read().splitlines()
+    src = open(ip_file(work, "redmul_ana")).read().splitlines()
     out = []
     in_header = False
     for line in src:
@@ -121,7 +132,8 @@ def top_variant(work, name, drop, ports):
 
 def includes(top):
     lines = [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
-    lines += [f".include {ROOT}/ip/{b}.spice" for b in UPPER]
+    work = os.path.dirname(top)
+    lines += [f".include {ip_file(work, b)}" for b in UPPER]
     lines.append(f".include {top}")
     lines.append(f".include {env('PDK_ROOT')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/"
                  "sky130_fd_sc_hd.spice")
@@ -566,7 +578,7 @@ def pulse_pwl(states, vdd):
 def fit_pump(work):
     """Up and dn currents against vctrl, per bit, leakage, pre_v and the capacitance on vctrl."""
     vdd = float(env("SIGNOFF_VDD"))
-    src = open(os.path.join(ROOT, "ip", "redmul_ana.spice")).read().lower().splitlines()
+    src = open(ip_file(work, "redmul_ana")).read().lower().splitlines()
     drop = {ln.split()[0] for ln in src if ln[:1] == "x" and ln.split()[0] not in PUMP_KEEP}
     top = top_variant(work, "redmul_pump", drop, PUMP_PORTS)
     folder = os.path.join(os.path.abspath(work), "pump")

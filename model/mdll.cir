@@ -20,8 +20,8 @@ a_cpi [up dn] [up_an dn_an] to_ana
 Ncp   up_an dn_an pre_a pre_v icp0 icp1 icp2 icp3 icp4 vctrl 0 pump
 
 * probes for the measurements (equal bridges, so their delays cancel)
-a_prb [refd win up dn en_ref slow_q lag_q far_q]
-+ [refd_p win_p up_p dn_p en_ref_p slow_p lag_p far_p] to_ana
+a_prb [refd en_ref]
++ [refd_p en_ref_p] to_ana
 
 * the reference path's dac bridge adds half its 10 ps edge to the fitted refd-to-A delay
 .model ring redmul_ring lo_0={lo_0} hi_0={hi_0} c0_0={c0_0} c1_0={c1_0} c2_0={c2_0}

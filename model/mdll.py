@@ -3,7 +3,7 @@
 # Usage:
 #     import mdll
 #     r = mdll.run(folder, params, n=10, fref=50e6, band=0, icp=9, vctrl0=1.02, cycles=20)
-#     r["cycles"]          measure.ref_cycles of A's rising edges: start, count, err (s)
+#     r["cycles"]          measure.ref_cycles of fb's falls (A's periods): start, count, err (s)
 #     r["refs"]            reference periods each cycle spans (1 unless an edge was let pass)
 #     r["vctrl"]           vctrl at each cycle's start (V)
 #     r["cpu_s"]           ngspice's CPU time
@@ -28,8 +28,7 @@ import measure  # noqa: E402
 NSEL = {4: 0, 5: 1, 8: 2, 10: 3, 16: 4, 20: 5}
 T0 = 2e-9
 EDGE = 200e-12
-VECTORS = ("refd_p", "a_an", "fb_an", "win_p", "up_p", "dn_p", "en_ref_p", "slow_p", "lag_p",
-           "far_p", "vctrl")
+VECTORS = ("refd_p", "a_an", "fb_an", "en_ref_p", "vctrl", "en_fb_an", "en_ref_an", "refd_an")
 
 
 class RunFailed(RuntimeError):
@@ -109,11 +108,12 @@ def simulate(path, wr, tstop):
 
 
 def cycles_of(d, vdd, n, after=0.0):
-    """Reference cycles of a run: measure.ref_cycles of A, the reference periods each spans,
-    and vctrl at each cycle's start."""
+    """Reference cycles of a run: measure.ref_cycles of fb's falls, the reference periods each
+    spans, and vctrl at each cycle's start. fb falls a fixed delay after each rising edge of A,
+    injected or not, so its periods are A's."""
     t = d["time"]
     h = vdd / 2
-    a_r = measure.edges(t, d["a_an"], h, "rise")
+    a_r = measure.edges(t, d["fb_an"], h, "fall")
     ref_r = measure.edges(t, d["refd_p"], h, "rise")
     entered = ref_r[measure.sample(t, d["en_ref_p"], ref_r) >= h]
     entered = entered[entered > after]

@@ -1,26 +1,23 @@
 // Ring path on vreg, behavioural and fast
 //
-// mux_in and the line to fb as two ramp stages. Each stage state y follows its input s at a
-// fixed rate, dy/dt = r lim((s - y) / eps), so that it crosses half swing exactly 0.5 / r after
-// its input did:
+// mux_in's logic and two timers from its input to fb. Timer yr runs at the rate r while the
+// mux's logic s is high and is reset while it is low; yf the other way round. fb falls as yr
+// crosses half swing and rises as yf does, so every edge of s reaches fb exactly 0.5 / r later:
 //
-//   s_a = fb.en_fb + refd.en_ref        y_a = A       r_a = 0.5 / t_mux
-//   s_l = y_a                           fb = not y_l  r_l = 0.5 / (D - t_fb_a)
-//
-//   t_mux = t_fb_a on the ring's own path, t_ref_a while the reference path is enabled
+//   s = fb.en_fb + refd.en_ref          fb = not (s delayed by 0.5 / r)
+//   r = 0.5 / D on the ring's own path, 0.5 / (D + t_ref_a - t_fb_a) on the reference's
 //   ln D_b = sum c_k x^k,  x = (2 vctrl - lo_b - hi_b) / (hi_b - lo_b), in [-1, 1]
 //   and the polynomial's tangent beyond the fitted span
 //
 // D is the fitted half period of the free-running transistor ring in band b, so the ring's own
-// period is 2 D. Below vdead_b the transistor ring stopped, and so does this one; the fit's
+// period is 2 D, and an injected edge reaches fb t_ref_a - t_fb_a later than a ring edge would.
+// Output a is the mux's logic s, which leads the transistor A by mux_in's own delay; the
+// divider adds it. Below vdead_b the transistor ring stopped, and so does this one; the fit's
 // sweep sets vdead_b far below its span where it saw no stop.
-// Each stage's output o flips within tout as its ramp crosses half swing; once o agrees with the
-// stage's input, the ramp is held at that rail within tsnap, so that the next input edge starts
-// its ramp from the rail. The line's ramp is as long as the ring's half period, and without that
-// hold a reversal would start from wherever the ramp had got to.
-// Each stage bounds the time step to land just past its next half-swing crossing: the
-// ramps are straight, so the bridges that read A and fb see the crossing within about 0.5 ps
-// while the ramps themselves take long steps.
+// The idle timer is reset during the other's run, so each edge's timer starts from zero
+// however short the pulse before it. Each running timer bounds the time step to land just
+// before its crossing and then crosses in steps of `land`, so that the flip and the bridge that
+// reads fb are resolved while the ramps themselves take long steps.
 
 `include "disciplines.vams"
 
@@ -37,7 +34,7 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     output a, fb;
     inout vss;
     electrical vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss;
-    electrical ya, yl, oa, ol;
+    electrical yr, yf, o;
 
     // fitted ln D per band
     parameter real lo_0 = 0.65;
@@ -85,14 +82,15 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     parameter real w = 0.02;           // input threshold width (fraction of swing)
     parameter real eps = 0.1;          // ramp knee (fraction of swing)
     parameter real vstop = 0.01;       // sharpness of the dead-ring edge (V)
-    parameter real land = 0.5e-12;     // step past a crossing (s)
-    parameter real tsnap = 3e-12;      // hold of a ramp at its rail
+    parameter real land = 2e-12;       // step through a crossing (s)
+    parameter real treset = 50e-12;    // the idle timer falls to zero at 1 / treset
+    parameter real ycap = 0.7;         // a running timer stops here
     parameter real tout = 1e-12;       // output flip
     parameter real wy = 0.002;         // width of the half-swing threshold
     parameter real cn = 1e-12;         // capacitance that carries the states (F)
 
     real vc, x0, x1, x2, x3, d0, d1, d2, d3, live, wb0, wb1, d, live_d;
-    real lf, lef, lr, ler, sa, sl, tmux, ra, rl, dya, dyl, ga, gl, ta, tl;
+    real lf, lef, lr, ler, sa, hs, hr, hf, r, dyr, dyf, tr_, tf_;
 
     analog begin
         // fitted half period of each band at this vctrl
@@ -114,38 +112,47 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
                + wb1 * ((1 - wb0) * vdead_2 + wb0 * vdead_3);
         live = 0.5 * (1 + tanh((vc - live_d) / vstop));
 
-        // mux_in: A = fb.en_fb + refd.en_ref
-        lf  = 1 - V(ol, vss);
+        // mux_in's logic: A = fb.en_fb + refd.en_ref
+        lf  = 1 - V(o, vss);
         lef = `sig(V(en_fb, vss) / vdd, w);
         lr  = `sig(V(refd, vss) / vdd, w);
         ler = `sig(V(en_ref, vss) / vdd, w);
         sa  = 1 - (1 - lf * lef) * (1 - lr * ler);
-        tmux = t_fb_a + (t_ref_a - t_fb_a) * lr * ler;
-        sl  = V(oa, vss);
 
-        // ramps; once a stage's output agrees with its input, the ramp is held at that rail
-        ra = 0.5 / tmux;
-        rl = 0.5 * live / max(d - t_fb_a, 1e-12);
-        ga = 0.5 * (1 - tanh((sqrt((sa - V(oa, vss)) * (sa - V(oa, vss)) + 1e-6) - 0.1) / 0.02));
-        gl = 0.5 * (1 - tanh((sqrt((sl - V(ol, vss)) * (sl - V(ol, vss)) + 1e-6) - 0.1) / 0.02));
-        dya = ra * `lim((sa - V(ya, vss)) / eps);
-        dyl = rl * `lim((sl - V(yl, vss)) / eps);
-        I(ya, vss) <+ cn * ddt(V(ya, vss)) - cn * (dya + ga * (V(oa, vss) - V(ya, vss)) / tsnap);
-        I(yl, vss) <+ cn * ddt(V(yl, vss)) - cn * (dyl + gl * (V(ol, vss) - V(yl, vss)) / tsnap);
+        // two timers from mux_in's input to fb: yr runs while the input is high, yf while it
+        // is low, each reset while the other runs; longer by t_ref_a - t_fb_a on the
+        // reference's path
+        r = 0.5 * live / max(d + (t_ref_a - t_fb_a) * lr * ler, 1e-12);
+        hs = `sig(sa, w);
+        // a timer near its crossing is not reset before the latch has flipped: the ring's one
+        // inversion turns the input round as the latch passes half swing, and a reset then
+        // would leave the latch undecided
+        hr = (1 - V(o, vss)) * 0.5 * (1 + tanh((V(yr, vss) - 0.45) / 0.01));
+        hf = V(o, vss) * 0.5 * (1 + tanh((V(yf, vss) - 0.45) / 0.01));
+        dyr = r * hs * 0.5 * (1 - tanh((V(yr, vss) - ycap) / 0.05))
+            - (1 - hs) * (1 - hr) * tanh(V(yr, vss) / 0.02) / treset;
+        dyf = r * (1 - hs) * 0.5 * (1 - tanh((V(yf, vss) - ycap) / 0.05))
+            - hs * (1 - hf) * tanh(V(yf, vss) / 0.02) / treset;
+        I(yr, vss) <+ cn * ddt(V(yr, vss)) - cn * dyr;
+        I(yf, vss) <+ cn * ddt(V(yf, vss)) - cn * dyf;
 
-        // outputs flip as their ramps cross half swing
-        I(oa, vss) <+ cn * ddt(V(oa, vss)) - cn * (0.5 * (1 + tanh((V(ya, vss) - 0.5) / wy)) - V(oa, vss)) / tout;
-        I(ol, vss) <+ cn * ddt(V(ol, vss)) - cn * (0.5 * (1 + tanh((V(yl, vss) - 0.5) / wy)) - V(ol, vss)) / tout;
+        // the delayed input, a latch: set as yr crosses half swing, cleared as yf does, and
+        // regenerative so that a flip once begun completes after its timer is reset
+        I(o, vss) <+ cn * ddt(V(o, vss)) - cn * ((1 - V(o, vss)) * 0.5 * (1 + tanh((V(yr, vss) - 0.5) / wy))
+                                               - V(o, vss) * 0.5 * (1 + tanh((V(yf, vss) - 0.5) / wy))
+                                               + 4 * V(o, vss) * (1 - V(o, vss)) * (V(o, vss) - 0.5)) / tout;
 
-        // land each ramp's next half-swing crossing
-        ta = (0.5 - V(ya, vss)) / (dya + 1e-3);
-        if (abs(dya) > 1e6 && ta > 0)
-            $bound_step(ta + land);
-        tl = (0.5 - V(yl, vss)) / (dyl + 1e-3);
-        if (abs(dyl) > 1e6 && tl > 0)
-            $bound_step(tl + land);
+        // step to just before each timer's crossing, then through it and the flip in short steps
+        tr_ = (0.5 - V(yr, vss)) / (dyr + 1e-3);
+        if (dyr > 1e6 && tr_ > 0)
+            $bound_step(max(tr_ - land, land));
+        tf_ = (0.5 - V(yf, vss)) / (dyf + 1e-3);
+        if (dyf > 1e6 && tf_ > 0)
+            $bound_step(max(tf_ - land, land));
+        if (V(o, vss) > 0.01 && V(o, vss) < 0.99)
+            $bound_step(land);
 
-        V(a, vss)  <+ vdd * V(oa, vss);
-        V(fb, vss) <+ vdd * (1 - V(ol, vss));
+        V(a, vss)  <+ vdd * sa;
+        V(fb, vss) <+ vdd * (1 - V(o, vss));
     end
 endmodule
