@@ -1,32 +1,20 @@
-* cp: REDMUL charge pump. Current-steering, replica-biased, 5-bit: icp = code x 5 uA (code 1-31).
-*
-* - Sinks: five binary-weighted NMOS legs, one instance each (m = 8 x 2^k fingers of W 0.5 L 1),
-*   behind five enable switches; each enable also feeds a replica sink of one eighth, so the
-*   replica follows the code with no logic of its own.
-* - Source: one PMOS source for all codes at vp. A replica source (one eighth) pulls against the
-*   replica sink at vrep; the replica amplifier drives vp until vrep = vctrl, so the source equals
-*   the enabled sinks at the vctrl of the moment, at any code.
-* - Steering: one switch pair per polarity, shared by all bits: the source current goes to vctrl
-*   while up is high and to the idle node vx otherwise; the sink current likewise with dn. vx is
-*   held at vctrl by a unity-gain buffer (two stages).
-* Devices: nfet_01v8 / pfet_01v8; L 1 um for every current source and mirror (bias contract),
-* L 0.5 um for the amplifier input pairs, L 0.15 um for switches and logic.
-* 77 transistor instances: each bit's multiple is m= on one instance (ngspice and the kit scale
-* the current by m; `mult` alone is ignored, doc/notes/native-mult-ignored.md).
-* Power at tt: code x 5 uA (main) x 9/8 (replica) + 10 uA (local bias) + 30 uA (buff) + 15 uA
-* (repl): 0.18 mW at code 10, 0.38 mW at code 31 (tb/cp.sp).
-* Ports (doc/blocks.md): vdd vss up dn icp0 icp1 icp2 icp3 icp4 vbp vbn vctrl.
+* Replica-biased charge pump
 
 .subckt cp vdd vss up dn icp0 icp1 icp2 icp3 icp4 vbp vbn vctrl
 
 *---------------------------------------------------------------------------------------------
-* local sink bias: 10 uA from the vbp mirror (W 4 L 1, the bias block's PMOS unit) into an NMOS
-* diode of 16 fingers W 0.5 L 1, the finger every current-setting NMOS below is made of
-* (0.625 uA a finger). Kept apart from the shared vbn line: only the sinks' drain kicks (Cgd)
-* reach it, and a 0.8 pF MIM holds it against them.
-xbp   vnl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1  $ 10 uA, bias contract unit
+* unit current from the line's starve bias
+* The unit is taken from vbn, the gate the line's starve devices share, so that the pump current
+* follows the line's bias over corners and temperature; icp[4:0] scales it. vbn (bias unit W 2 L 1,
+* 10 uA) feeds a PMOS diode whose mirror sets the local NMOS diode vnl of 16 fingers W 0.5 L 1,
+* the finger of every current-setting NMOS below (0.625 uA a finger). The sinks stay off the
+* shared vbn line itself: only their drain kicks reach vnl, and a 0.8 pF MIM holds it.
+xbv   vpl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)' nf=1 mult=1 m=1  $ 10 uA from vbn
+xbd   vpl vpl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1  $ PMOS diode
+xbp   vnl vpl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1  $ 10 uA into vnl
 xbn   vnl vnl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad='0.5*0.29' as='0.5*0.29' pd='2*(0.5+0.29)' ps='2*(0.5+0.29)' nf=1 mult=16 m=16  $ diode, 16 fingers
 xcn   vnl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1 m=1  $ 0.8 pF
+Cw_vpl vpl vss 2f $ wire estimate
 Cw_vnl vnl vss 10f $ wire estimate: sink gate line
 
 *---------------------------------------------------------------------------------------------
@@ -85,30 +73,24 @@ xpw   vrep vss spr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='
 xnw   vrep vdd snr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nf=1 mult=1 m=1  $ replica, on
 Cw_vrep vrep vss 3f $ wire estimate
 *---------------------------------------------------------------------------------------------
-* up/dn drivers. Each pin sees one 4/12 inverter (16 um of gate, ~30 fF). A splitter then makes
-* true and complement, crossing only two stages after its input x:
-*   x (~60 fF: driven by a 4/12) -> inv a (2/6) -> xb -> inv d -> T    (two inversions)
-*   x -> pass gate (4/8, always on) -> xd -> inv c -> C                 (one inversion)
-* inv c and inv d drive one steering switch (PMOS 24, NMOS 8 unit fingers) plus wire.
-* A pump pulse starts when the idle switch opens and ends when the output switch opens. At
-* mid-rail vctrl the PMOS steering switches conduct only with the gate within ~0.15 V of ground
-* (|Vt| ~1 V, source near vctrl + 0.2 V), the NMOS ones only within ~0.3 V of vdd. Lines crossing
-* at mid-swing would leave both switches of a pair off for most of an edge, and the source's
-* charge would pile on its drain node and go the wrong way. So the up lines' final inverters
-* are skewed to fall fast and rise slowly (4/4, upc's 3/4: the lines cross low, make before
-* break) and the dn lines' the other way (12/1.5: they cross high), set for near-equal charge from
-* simultaneous 100 ps UP and DN pulses at tt (-10 ps at vdd/2, code 10). The thresholds move with vctrl (an NMOS
-* switch opens at ~1 V when vctrl is 0.4 V), so away from mid-rail UP and DN pulses differ:
-* tb/cp.sp prints the charges at three vctrl per corner.
-* The up splitter is fed through a buffer and the dn splitter through an inverter, so that both
-* pulses start on the same splitter path and end on the same other one: the residual delay
-* difference between the paths then lengthens or shortens UP and DN alike.
-* up: x = up (buffer 4/12, 4/12); T = upt takes the sources off vx, C = upc (low) steers them into
-*     vctrl. UP starts at upt rising (T path), ends at upc rising (C path).
-xuip upi0 up vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad='12*0.29' as='12*0.29' pd='2*(12+0.29)' ps='2*(12+0.29)' nf=1 mult=1 m=1
-xuin upi0 up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1
-xujp upx upi0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad='12*0.29' as='12*0.29' pd='2*(12+0.29)' ps='2*(12+0.29)' nf=1 mult=1 m=1
-xujn upx upi0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1
+*---------------------------------------------------------------------------------------------
+* up/dn drivers
+* Each pin sees one 2/4 inverter (about 12 fF with its wire). The 4/12 input of the first pump left
+* the detector's 100-200 ps pulses as runts (no charge below about 100 ps at tt, 200 ps at ss); a 1/3
+* input then starved its own next stage at ss (no charge below 110 ps). A tapered stage then feeds the splitter, which makes true and
+* complement with equal depth:
+*   x -> inv a (2/6) -> xb -> inv d -> T    (two inversions)
+*   x -> pass gate (4/8, always on) -> xd -> inv c -> C    (one inversion)
+* A pump pulse starts when the idle switch opens and ends when the output switch opens. The PMOS
+* switches conduct only with their gate near ground at mid-rail vctrl, the NMOS ones only near vdd,
+* so the up lines' final inverters fall fast and rise slowly (make before break, crossing low) and
+* the dn lines' the other way. The up splitter is fed through an even chain and the dn splitter
+* through an odd one, so that both pulses start on the T path and end on the C path.
+* up: x = up (2/4, 3/9); T = upt takes the sources off vx, C = upc (low) steers them into vctrl.
+xuiap upi0 up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1
+xuian upi0 up vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)' nf=1 mult=1 m=1
+xuibp upx upi0 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad='9*0.29' as='9*0.29' pd='2*(9+0.29)' ps='2*(9+0.29)' nf=1 mult=1 m=1
+xuibn upx upi0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad='3*0.29' as='3*0.29' pd='2*(3+0.29)' ps='2*(3+0.29)' nf=1 mult=1 m=1
 xuap upb upx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad='6*0.29' as='6*0.29' pd='2*(6+0.29)' ps='2*(6+0.29)' nf=1 mult=1 m=1
 xuan upb upx vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)' nf=1 mult=1 m=1
 xudp upt upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1
@@ -123,10 +105,14 @@ Cw_upb upb vss 1f $ wire estimate
 Cw_upd upd vss 1f $ wire estimate
 Cw_upt upt vss 10f $ wire estimate: switch line
 Cw_upc upc vss 10f $ wire estimate: switch line
-* dn: x = not dn (inverter 4/12); T = dnc (low) takes the sinks off vx, C = dnt (high) steers them
-*     onto vctrl. DN starts at dnc falling (T path), ends at dnt falling (C path).
-xdip dnx dn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad='12*0.29' as='12*0.29' pd='2*(12+0.29)' ps='2*(12+0.29)' nf=1 mult=1 m=1
-xdin dnx dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1
+* dn: x = not dn (2/4, 2/6, 4/12); T = dnc (low) takes the sinks off vx, C = dnt (high) steers
+* them onto vctrl.
+xdiap dni0 dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1
+xdian dni0 dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)' nf=1 mult=1 m=1
+xdibp dni1 dni0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad='6*0.29' as='6*0.29' pd='2*(6+0.29)' ps='2*(6+0.29)' nf=1 mult=1 m=1
+xdibn dni1 dni0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)' nf=1 mult=1 m=1
+xdicp dnx dni1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad='12*0.29' as='12*0.29' pd='2*(12+0.29)' ps='2*(12+0.29)' nf=1 mult=1 m=1
+xdicn dnx dni1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nf=1 mult=1 m=1
 xdap dnb dnx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad='6*0.29' as='6*0.29' pd='2*(6+0.29)' ps='2*(6+0.29)' nf=1 mult=1 m=1
 xdan dnb dnx vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)' nf=1 mult=1 m=1
 xddp dnc dnb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad='12*0.29' as='12*0.29' pd='2*(12+0.29)' ps='2*(12+0.29)' nf=1 mult=1 m=1
@@ -136,6 +122,8 @@ xdgn dnd vdd dnx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad='4*0.29' as='4*0.29' 
 xdcp dnt dnd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad='12*0.29' as='12*0.29' pd='2*(12+0.29)' ps='2*(12+0.29)' nf=1 mult=1 m=1
 xdcn dnt dnd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad='1.5*0.29' as='1.5*0.29' pd='2*(1.5+0.29)' ps='2*(1.5+0.29)' nf=1 mult=1 m=1
 Cw_dnx dnx vss 2f $ wire estimate
+Cw_dni0 dni0 vss 1f $ wire estimate
+Cw_dni1 dni1 vss 1f $ wire estimate
 Cw_dnb dnb vss 1f $ wire estimate
 Cw_dnd dnd vss 1f $ wire estimate
 Cw_dnt dnt vss 8f $ wire estimate: switch line

@@ -9,8 +9,15 @@
 *   the net charge of one 100 ps up pulse, of one 100 ps dn pulse and of both together, and the
 *   static phase offset the latter gives (code 10 at vctrl 0.4 V, vdd/2, vdd - 0.4 V; code 31
 *   at vdd/2),
-*   the preset settling time to 1 mV from either end of the compliance.
+*   the preset settling time to 1 mV from either end of the compliance,
+*   and at the corner's 500 MHz lock point: both currents, (Idn - Iup) / mean, the leakage, and the
+*   charge of simultaneous 100 ps pulses at code 9 (offset_ps_c9_lock).
 * Inputs are driven by kit inverters from sources with 20 ps edges; the bias is ip/bias.spice.
+
+* 500 MHz lock points, chosen by the corner's supply: tt 1.80 V, ss 1.71 V, ff 1.89 V
+.param vlock = {vdd > 1.85 ? 1.00 : (vdd < 1.75 ? 1.15 : 1.02)}
+Vlock vlk 0 {vlock}
+Rlock vlk 0 1k
 
 * supplies: the pump alone on vddcp so its power reads apart from the bias and drivers
 Vdd   vdd   0 {vdd}
@@ -72,6 +79,7 @@ Vrel vrel 0 dc 1 pwl(0 1 1 1)
 set noaskquit
 op
 let vddv = v(vdd)
+set vlockv = "$&v(vlk)"
 let vtop = vddv - 0.05
 let vhi = vddv
 set vtopv = "$&vtop"
@@ -80,6 +88,7 @@ let chiv = vddv - 0.25
 set chiv = "$&chiv"
 setplot const
 let vmid = $vhiv / 2
+let vlk = $vlockv
 let clo = 0.3
 let chi = $vhiv - 0.25
 
@@ -131,12 +140,16 @@ foreach code 10 31
   let n = length(vcv)
   let k = 0
   let kmid = 0
+  let klock = 0
   let mmax = 0
   let msmax = 0
   let lmax = 0
   while k < n
     if vcv[k] < vmid
       let kmid = k
+    end
+    if vcv[k] < vlk + 0.01
+      let klock = k
     end
     if vcv[k] >= clo
       if vcv[k] <= chi
@@ -203,6 +216,17 @@ foreach code 10 31
   echo compliance_hi_v_c$code = $&hi
   echo leak_max_na_c$code = $&lna
   echo power_uw_c$code = $&puw
+  * at the corner's lock point: currents, (Idn - Iup) / mean, leakage
+  let iupl = iup[klock] * 1e6
+  let idnl = idn[klock] * 1e6
+  let mml = 200 * (idn[klock] - iup[klock]) / (iup[klock] + idn[klock])
+  let lnl = il[klock] * 1e9
+  let vcl = vcv[klock]
+  echo vctrl_lock_v = $&vcl
+  echo i_up_ua_c{$code}_lock = $&iupl
+  echo i_dn_ua_c{$code}_lock = $&idnl
+  echo mismatch_lock_pct_c$code = $&mml
+  echo leak_lock_na_c$code = $&lnl
   print vcv mm mms iup idn > mm_c{$code}.txt
 end
 
@@ -222,7 +246,7 @@ let vhq = $vhiv - 0.4
 set vhqv = "$&vhq"
 alter @vupi[pwl] = [ 0 0 5n 0 5.02n $vhiv 5.1n $vhiv 5.12n 0 45n 0 45.02n $vhiv 45.1n $vhiv 45.12n 0 ]
 alter @vdni[pwl] = [ 0 0 25n 0 25.02n $vhiv 25.1n $vhiv 25.12n 0 45n 0 45.02n $vhiv 45.1n $vhiv 45.12n 0 ]
-foreach run 1 2 3 4
+foreach run 1 2 3 4 5
   if $run = 1
     set nm = c10_mid
     alter vhold dc = $vmv
@@ -241,6 +265,15 @@ foreach run 1 2 3 4
     alter vi0 dc = $vhiv
     alter vi2 dc = $vhiv
     alter vi4 dc = $vhiv
+  end
+  if $run = 5
+    set nm = c9_lock
+    alter vhold dc = $vlockv
+    alter vi0 dc = $vhiv
+    alter vi1 dc = 0
+    alter vi2 dc = 0
+    alter vi3 dc = $vhiv
+    alter vi4 dc = 0
   end
   tran 2p 85n 0 5p
   meas tran w_up when v(up)=$vmv rise=1 td=4n
@@ -277,6 +310,7 @@ foreach run 1 2 3 4
   echo vp_pp_mv_$nm = $&dvp
 end
 alter vi0 dc = 0
+alter vi1 dc = $vhiv
 alter vi2 dc = 0
 alter vi4 dc = 0
 

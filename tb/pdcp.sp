@@ -1,0 +1,313 @@
+* Detector into pump bench
+
+.include ip/bias.spice
+.include ip/reg.spice
+.include ip/lpf.spice
+.include ip/refbuf.spice
+.include ip/mux_in.spice
+.include ip/inv.spice
+.include ip/pd.spice
+
+* 500 MHz lock points, chosen by the corner's supply (tt 1.80 V, ss 1.71 V, ff 1.89 V). tt and ss are
+* the line bench's vctrl_500_b0_v (1.02, 1.15 V). ff 1.00 V is an estimate: that line reaches 500 MHz
+* at ff in band 1 at 1.14 V, and a sped-up line in band 0 at 0.88 V. Refresh them when the line changes.
+.param vlock = {vdd > 1.85 ? 1.00 : (vdd < 1.75 ? 1.15 : 1.02)}
+
+* first guess of the A-path skew of the bench's muxes at equal pin times; the first pass measures
+* it, and the error itself is measured at A in every window
+.param askew = {vdd > 1.85 ? -40 : (vdd < 1.75 ? 2 : -46)}
+Vaskew askew 0 {askew}
+Raskew askew 0 1k
+
+* icp code 9 (43 uA at tt): the N = 10, 500 MHz setting
+.param c0 = 1
+.param c1 = 0
+.param c2 = 0
+.param c3 = 1
+.param c4 = 0
+
+* supplies and enables
+Vdd vdd 0 {vdd}
+Ven ens 0 {vdd}
+Ren ens en 1k
+Cw_en en 0 5f
+
+* bias, regulator and filter as in the IP
+Xbias vdd 0 en vbp vbn ibias vcas pre_v bias
+Xreg vdd 0 vctrl vcas ibias vreg reg
+Vpre prs 0 0
+Rpre prs preset 1k
+Xlpf vctrl 0 preset pre_v vdd lpf
+Cw_vbn vbn 0 10f
+Cw_vbp vbp 0 5f
+Cw_ibias ibias 0 3f
+Cw_vcas vcas 0 3f
+Cw_pre_v pre_v 0 3f
+Cw_preset preset 0 2f
+Cw_vreg vreg 0 20f
+
+* ring's mean draw on vreg while it runs at 500 MHz: ten bias units from vbn
+XLR vreg vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)' nf=1 mult=10 m=10
+
+* hold vctrl at the lock point; the net charge into vctrl is read from this source
+Vhold hold 0 {vlock}
+Rhold hold vctrl 10
+Cw_vctrl vctrl 0 20f
+
+* reference: pad source through 50 Ohm with 200 ps edges into the reference buffer
+Vref refs 0 0
+Rref refs ref_in 50
+Cw_ref_in ref_in 0 20f
+Xrefbuf vdd 0 ref_in ref_clk refd refbuf
+Cw_ref_clk ref_clk 0 50f
+Cw_refd refd 0 6f
+* divider's refd input
+Cdivn_refd refd 0 3f
+
+* fb: a source of fb's polarity through 1 kOhm, an invl to T, the ring's own inv to fb
+Vfb fbs 0 0
+Rfb fbs fbi 1k
+Cw_fbi fbi 0 2f
+XTB vreg 0 fbi T invl
+Cw_T T 0 2f
+XINV vreg 0 T fb inv
+Cw_fb fb 0 3f
+* fb level shifter into the divider, fed true and complement as in the IP
+XLSF vdd vreg 0 fb T fbv ls
+Cw_fbv fbv 0 3f
+Cdivn_fbv fbv 0 3f
+
+* the ring's mux: one copy for each path, each input loaded once as in the IP; the reference's
+* copy takes the window as its en_ref, which clears its hand-back latch between windows
+XMR vreg 0 refd 0 win 0 Ar mux_in
+XMF vreg 0 0 fb 0 vdd Af mux_in
+XSR1 vreg 0 vbn Ar sr1 stg
+XSR2 vreg 0 vbn Ar sr2 stg
+XSF1 vreg 0 vbn Af sf1 stg
+XSF2 vreg 0 vbn Af sf2 stg
+Cw_Ar Ar 0 2f
+Cw_Af Af 0 2f
+Cw_sr1 sr1 0 2f
+Cw_sr2 sr2 0 2f
+Cw_sf1 sf1 0 2f
+Cw_sf2 sf2 0 2f
+
+* window from the divider: a source through 200 Ohm
+Vwin wins 0 0
+Rwin wins win 200
+Cw_win win 0 5f
+
+* detector and pump
+Vcp cps 0 {vdd}
+Rcp cps cp_en 1k
+Cw_cp_en cp_en 0 2f
+Xpd vdd vreg 0 refd fb win cp_en up dn slow_q lag_q far_q pd
+Cw_up up 0 3f
+Cw_dn dn 0 3f
+Cw_slow_q slow_q 0 5f
+Cw_lag_q lag_q 0 5f
+Cw_far_q far_q 0 5f
+Vi0 icp0 0 {c0*vdd}
+Vi1 icp1 0 {c1*vdd}
+Vi2 icp2 0 {c2*vdd}
+Vi3 icp3 0 {c3*vdd}
+Vi4 icp4 0 {c4*vdd}
+Xcp vdd 0 up dn icp0 icp1 icp2 icp3 icp4 vbp vbn vctrl cp
+
+.option method=trap
+
+.control
+set noaskquit
+
+* read the corner's settings at the operating point
+op
+echo "vctrl_v = $&v(vctrl)"
+echo "vreg_v = $&v(vreg)"
+echo "vbn_v = $&v(vbn)"
+set vdds = "$&v(vdd)"
+set vregs = "$&v(vreg)"
+set askews = "$&v(askew)"
+
+* keep the bench's vectors in the const plot, which every later plot sees
+setplot const
+let vddv = $vdds
+let vregv = $vregs
+let askewv = $askews
+
+* find the A-path skew and a first estimate of the crossing with three windows, then sweep the
+* error at A through the crossing. The first estimate takes its slope from the DN side: far on the
+* UP side the net charge steps up by 3-4 fC (tt, ss), which would pull it off.
+let tref = 10n
+let t0 = 3n
+let dhalf = 1n
+let tedge = 40p
+let shift = askewv
+let centre = 0
+let pass = 0
+while pass < 2
+  if pass = 0
+    let targets = vector(3)
+    compose targets values 0 0 (-12)
+  else
+    let targets = vector(13)
+    compose targets values 0 (-40) (-28) (-18) (-11) (-6) (-2) 2 6 11 18 28 40
+    let targets = targets + centre
+  end
+  let nw = length(targets)
+
+  * build the reference: rising edges at t0 + k tref, 200 ps edges
+  let pr = vector(8 * nw + 2)
+  let n = 0
+  let k = 0
+  while k < nw
+    let tk = t0 + k * tref
+    let pr[n] = tk
+    let pr[n + 1] = 0
+    let pr[n + 2] = tk + 200p
+    let pr[n + 3] = vddv
+    let pr[n + 4] = tk + tref / 2
+    let pr[n + 5] = vddv
+    let pr[n + 6] = tk + tref / 2 + 200p
+    let pr[n + 7] = 0
+    let n = n + 8
+    let k = k + 1
+  end
+  let pr[n] = t0 + nw * tref
+  let pr[n + 1] = 0
+  alter @vref[pwl] = pr
+
+  * build fb: five periods of 2 ns a window, the compared rise at the reference's mid-edge plus
+  * the target and the skew
+  let sk = vector(nw)
+  let pf = vector(40 * nw + 4)
+  let pf[0] = 0
+  let pf[1] = vddv
+  let n = 2
+  let k = 0
+  while k < nw
+    let sk[k] = t0 + k * tref + 100p + shift * 1e-12 + targets[k] * 1e-12
+    let j = 4
+    while j >= 0
+      let tfall = sk[k] - dhalf - 2 * dhalf * j
+      if tfall > 0.3n
+        let pf[n] = tfall - tedge / 2
+        let pf[n + 1] = vddv
+        let pf[n + 2] = tfall + tedge / 2
+        let pf[n + 3] = 0
+        let pf[n + 4] = tfall + dhalf - tedge / 2
+        let pf[n + 5] = 0
+        let pf[n + 6] = tfall + dhalf + tedge / 2
+        let pf[n + 7] = vddv
+        let n = n + 8
+      end
+      let j = j - 1
+    end
+    let k = k + 1
+  end
+  let pf[n] = t0 + nw * tref
+  let pf[n + 1] = vddv
+  let pfu = vector(n + 2)
+  let i = 0
+  while i < n + 2
+    let pfu[i] = pf[i]
+    let i = i + 1
+  end
+  alter @vfb[pwl] = pfu
+
+  * build the window: open 0.5 ns before the compared fb edge, shut as the divider's hand-back
+  * does, half a ring period after fb's first fall after the later edge
+  let pw = vector(8 * nw + 2)
+  let n = 0
+  let k = 0
+  while k < nw
+    let tlate = t0 + k * tref + 100p
+    if sk[k] > tlate
+      let tlate = sk[k]
+    end
+    let pw[n] = sk[k] - 0.5n
+    let pw[n + 1] = 0
+    let pw[n + 2] = sk[k] - 0.5n + 50p
+    let pw[n + 3] = vddv
+    let pw[n + 4] = tlate + 1.5 * dhalf
+    let pw[n + 5] = vddv
+    let pw[n + 6] = tlate + 1.5 * dhalf + 50p
+    let pw[n + 7] = 0
+    let n = n + 8
+    let k = k + 1
+  end
+  let pw[n] = t0 + nw * tref
+  let pw[n + 1] = 0
+  alter @vwin[pwl] = pw
+
+  * run the windows in one transient
+  let tstop = t0 + (nw - 1) * tref + 7n
+  echo "pass $&pass: $&nw windows"
+  tran 1p $&tstop 0 10p
+
+  * measure each window: the error at A and the net charge into vctrl over one reference period
+  let vq = vregv / 2
+  if pass = 1
+    shell rm -f pdcp_points.txt
+  end
+  let k = 1
+  while k < nw
+    let tk = t0 + k * tref
+    let ta = tk - 3n
+    let tb = tk + 7n
+    let tsa = tk - 1n
+    let tsf = sk[k] - 0.6n
+    let tar = -1
+    let taf = -1
+    meas tran tar when v(Ar)=$&vq rise=1 td=$&tsa
+    meas tran taf when v(Af)=$&vq rise=1 td=$&tsf
+    meas tran qnet integ i(vhold) from=$&ta to=$&tb
+    meas tran aup integ v(up) from=$&ta to=$&tb
+    meas tran adn integ v(dn) from=$&ta to=$&tb
+    if tar < 0
+      echo "error: no reference edge at A in window $&k"
+      quit 1
+    end
+    if taf < 0
+      echo "error: no fb edge at A in window $&k"
+      quit 1
+    end
+    let e = (taf - tar) * 1e12
+    let q = qnet * 1e15
+    let wup = aup / vddv * 1e12
+    let wdn = adn / vddv * 1e12
+    echo "window $&k error_ps $&e charge_fc $&q up_ps $&wup dn_ps $&wdn"
+    if pass = 1
+      echo "$&e $&q" >> pdcp_points.txt
+    end
+    if pass = 0
+      if k = 1
+        let e0 = e
+        let q0 = q
+      else
+        let e1 = e
+        let q1 = q
+      end
+    end
+    let k = k + 1
+  end
+
+  * take the skew out, and centre the sweep on the crossing the first windows point to
+  if pass = 0
+    let shift = shift - e0
+    let centre = 0
+    if q0 > q1
+      let centre = e0 - q0 * (e1 - e0) / (q1 - q0)
+    end
+    if centre > 80
+      let centre = 80
+    end
+    if centre < -80
+      let centre = -80
+    end
+    echo "skew_ps = $&shift"
+    echo "sweep_centre_ps = $&centre"
+  end
+  let pass = pass + 1
+end
+.endc
+.end
