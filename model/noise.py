@@ -493,9 +493,15 @@ def budget(run_dir, g=LOOP_GAIN, n=N, band=BAND):
     code = int(np.clip(round(g * LOOP_CAP / (2 * n * k_d) / PUMP_UNIT), 1, 31))
     pump_file, pump_net = decks.pump_noise(work, "pump", vctrl, code, NOISE_BAND)
     pump = read_spectrum(pump_file)
-    result = combine(freq, sigma2, flicker_c2, supply["frequency"], supply["onoise_spectrum"] ** 2,
-                     k_vreg, pump["frequency"], pump["onoise_spectrum"] ** 2, k_d, g, n, period)
+    inputs = {
+        "freq": freq.tolist(), "sigma2": sigma2, "flicker_c2": flicker_c2.tolist(),
+        "f_supply": supply["frequency"].tolist(), "s_supply": (supply["onoise_spectrum"] ** 2).tolist(),
+        "k_vreg": k_vreg, "f_pump": pump["frequency"].tolist(),
+        "s_pump": (pump["onoise_spectrum"] ** 2).tolist(), "k_d": k_d, "n": n, "period": period,
+    }
+    result = combine(g=g, **inputs)
     result.update({
+        "inputs": inputs,
         "vctrl_500_v": vctrl, "vreg_500_v": vreg0, "band": band, "loop_gain": g,
         "kd_ns_per_v": k_d * 1e9, "dt_dvreg_ns_per_v": k_vreg * 1e9, "icp_code": code,
         "pump_net_ua": pump_net * 1e6, "kicks": len(found), "kick_residual_fs": residual * 1e15,
@@ -555,6 +561,13 @@ def combine(freq, sigma2, flicker_c2, f_supply, s_supply, k_vreg, f_pump, s_pump
     return result
 
 
+def regain(result, g):
+    """The same budget at another loop gain g, from a budget's saved sensitivities.
+
+    The pump's noise stays that of the code chosen for the budget's own g."""
+    return combine(g=g, **result["inputs"])
+
+
 def _cpu():
     t = os.times()
     return t.user + t.system + t.children_user + t.children_system
@@ -565,13 +578,14 @@ def main():
     if not run_dir:
         raise SystemExit("SIGNOFF_DIR is not set: run through a signoff command bench")
     g = float(sys.argv[1]) if len(sys.argv) > 1 else LOOP_GAIN
+    band = int(sys.argv[2]) if len(sys.argv) > 2 else BAND
     start = time.time()
     try:
-        result = budget(run_dir, g=g)
+        result = budget(run_dir, g=g, band=band)
     except Exception as e:  # every failure ends the bench without a figure
         raise SystemExit(f"noise: {type(e).__name__}: {e}")
     print(f"noise: model estimate from simulated sensitivities and device noise, "
-          f"g = {g:g}, {time.time() - start:.0f} s", flush=True)
+          f"band {band}, g = {g:g}, {time.time() - start:.0f} s", flush=True)
     for key in ["jitter_rms_ps"] + [f"jitter_{s}_ps" for s in SOURCES] + [
             "period_jitter_fs", "ring_pn_1mhz_dbc", "vctrl_500_v", "kd_ns_per_v",
             "dt_dvreg_ns_per_v", "icp_code", "kicks", "kick_residual_fs", "cpu_s"]:

@@ -53,7 +53,7 @@ def main():
                  f"{run}, N = 10 from 50 MHz, g = {result['loop_gain']:g}, schematic",
                  fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=8, loc="lower left")
+    ax.legend(fontsize=8, loc="upper right")
     fig.tight_layout()
     fig.savefig(out, dpi=120)
     print(f"plot_noise: wrote {out}")
