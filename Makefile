@@ -7,7 +7,7 @@ NET      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VA       := $(wildcard model/*.va)
 OSDI     := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
-.PHONY: all netlist osdi venv test loop signoff model-loop plots clean
+.PHONY: all netlist osdi venv test loop signoff model-loop sweeps plots clean
 
 # A virtual environment inside the clone for the Python that the tests and benches import; it
 # sees the system's site packages, so a package already there is not fetched again.
@@ -54,6 +54,15 @@ signoff: all
 # The behavioural loop model at typical (lock from several starts, harmonic starts included).
 model-loop: osdi venv
 	$(PYTHON) model/run_loop.py
+
+# The model's whole false-lock grid at every corner (harmonics 2.00, 2.03, 3.00 and 3.03 Tref,
+# 25, 50 and 75% duty), outside CI; each corner's log is kept under doc/sweeps/.
+sweeps: all
+	@mkdir -p doc/sweeps
+	for c in tt ss ff; do \
+	  MODEL_GRID=full signoff sim signoff/redmul.toml model --corner $$c -j 1 --out build/sweeps/$$c; \
+	  cp build/sweeps/$$c/spec/model/$$c/command.log doc/sweeps/$$c.log || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -21,6 +21,11 @@ SETTLED = 10
 SETTLED_SPREAD = 20e-12
 STARTS_V = 6
 HARMONICS = (2.00, 3.00)
+DUTIES = (0.5,)
+
+# The whole grid, run by `make sweeps` outside CI (MODEL_GRID=full)
+FULL_HARMONICS = (2.00, 2.03, 3.00, 3.03)
+FULL_DUTIES = (0.25, 0.5, 0.75)
 SWEEP_TMAX = float(os.environ.get("MODEL_TMAX", 100e-12))
 
 
@@ -43,9 +48,9 @@ def start_vctrl(lb, d):
     return lb["lo"] if d > fit.half_period(lb, lb["lo"]) else lb["hi"]
 
 
-def sweep_runs(f, table):
+def sweep_runs(f, table, harmonics=HARMONICS, duties=DUTIES):
     """The false-lock grid: every range-edge mode from STARTS_V voltages over 0-vdd and from
-    the harmonics, 50% duty."""
+    the harmonics, at each reference duty."""
     runs = []
     for n, fref in loopgain.RANGE_EDGE_MODES:
         pick = track_band(f["line"], f["pump"], n, fref)
@@ -55,11 +60,13 @@ def sweep_runs(f, table):
         half = 1 if v_lock > f["pump"]["pre_v"] else 0
         code = table[(loopgain.N_OF_CODE.index(n), band, half)]
         starts = [("v%.2f" % v, v) for v in np.linspace(0, f["vdd"], STARTS_V)]
-        for h in HARMONICS:
+        for h in harmonics:
             starts.append(("nt%.2f" % h, start_vctrl(f["line"][band], h / (2 * n * fref))))
-        for tag, v0 in starts:
-            runs.append({"n": n, "fref": fref, "band": band, "icp": code, "vctrl0": float(v0),
-                         "tag": tag, "name": f"n{n}_f{fref / 1e6:g}_{tag}"})
+        for duty in duties:
+            for tag, v0 in starts:
+                name = f"n{n}_f{fref / 1e6:g}_{tag}" + ("" if duty == 0.5 else f"_d{duty:g}")
+                runs.append({"n": n, "fref": fref, "band": band, "icp": code,
+                             "vctrl0": float(v0), "duty": duty, "tag": tag, "name": name})
     return runs
 
 
@@ -86,7 +93,7 @@ def judge(cyc, n):
 def run_one(work, params, r):
     out = mdll.run(os.path.join(work, "sweep", r["name"]), params, n=r["n"], fref=r["fref"],
                    band=r["band"], icp=r["icp"], vctrl0=r["vctrl0"], cycles=SWEEP_CYCLES,
-                   tmax=SWEEP_TMAX)
+                   tmax=SWEEP_TMAX, duty=r["duty"])
     verdict = judge(out, r["n"])
     vend = float(out["data"]["vctrl"][-1])
     print(f"model: sweep {r['name']}: band {r['band']}, icp {r['icp']}, from "
@@ -119,7 +126,10 @@ def main():
           f"{max(f['line'][b]['model_err_max_pct'] for b in fit.BANDS):.3f}", flush=True)
 
     # false-lock sweep in TRACK from the control voltage itself
-    runs = sweep_runs(f, table)
+    if os.environ.get("MODEL_GRID", "ci") == "full":
+        runs = sweep_runs(f, table, FULL_HARMONICS, FULL_DUTIES)
+    else:
+        runs = sweep_runs(f, table)
     workers = int(os.environ.get("MODEL_WORKERS", WORKERS))
     print(f"model: false-lock sweep, {len(runs)} runs of {SWEEP_CYCLES} cycles, "
           f"{workers} at a time", flush=True)
@@ -127,7 +137,6 @@ def main():
         results = list(pool.map(lambda r: run_one(work, params, r), runs))
     verdicts = [v for v, _ in results]
     cpu = sum(c for _, c in results)
-    cycles = sum(r["n"] * 0 + SWEEP_CYCLES for r in runs)
     cpu_n10 = [c for (v, c), r in zip(results, runs) if r["n"] == 10]
     failed = [(r["name"], v) for r, v in zip(runs, verdicts) if v != "lock"]
     for name, v in failed:
