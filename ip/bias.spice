@@ -1,14 +1,7 @@
-* bias: constant-gm (beta multiplier) reference with res_high_po, start-up and enable, and the
-* project's bias outputs (doc/blocks.md):
-*   vbn   gate of the core's NMOS diode nfet_01v8 2/1 at 10 uA (tt)
-*   vbp   gate of the core's PMOS diode pfet_01v8 4/1 from vdd at 10 uA (tt)
-*   ibias 10 uA sourced into reg's own NMOS diode
-*   vcas  reg's cascode gate bias: vdd while enabled (reg filters it), vss when disabled
-*   pre_v preset for vctrl: a native replica of reg's follower stacked on a vdd divider, so vreg
-*         lands near the middle of the working span at each corner, copied out by a class-AB
-*         stage so the loop capacitor settles fast from either side
-* en (vdd level) low: every branch off, vbn and vcas at vss, vbp at vdd, pre_v at vss.
-.subckt bias vdd vss en vbp vbn ibias vcas pre_v
+* Bias: beta multiplier, start-up, reg's bias and the three presets
+
+* en (vdd level) low: every branch off, vbn and vcas at vss, vbp at vdd, the presets at vss.
+.subckt bias vdd vss en vbp vbn ibias vcas pre_lo pre_v pre_hi
 
 * ---- enable: enb = not en
 XMIP enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
@@ -57,60 +50,152 @@ XMIB ibias vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
 
 * ---- vcas: vdd through a PMOS switch while enabled (reg filters it; the cascode there has the
 * headroom it needs with its gate at vdd), pulled to vss when disabled, which turns reg off.
-* 2/0.15: a few kOhm, to charge reg's 3 pF filter fast through its start-up diode.
+* 2/0.15: a few kOhm, to charge reg's 9.8 pF filter fast through its start-up diode.
 XMCS vcas enb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
 + ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)' nrd='0.29/2' nrs='0.29/2' sa=0 sb=0 sd=0
 XMCD vcas enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
 
-* ---- pre_v: a replica of reg's follower stacked on a vdd divider, copied out by a class-AB stage
-* stack: about 4 uA (PMOS 1.2/1, 0.3 unit, drawn narrow) down a native diode (gn -> a); from a,
-* under 1 uA leaves through a PMOS diode (a -> gp) and a 0.42/2 sink, the rest (3.2 uA) through
-* XMR, the replica: a native diode (a -> m), the follower's device and length, its source on m and
-* body at vss as the follower's is on vreg. So a = m + Vgs(native). m = 0.96 V at tt: about
-* 0.32 vdd from the divider plus XMR's current into its 95 kOhm; the span's top tracks vdd and its
-* floor does not, so the middle tracks vdd by about half. Nothing has to balance at m or a: XMR
-* takes what the PMOS diode leaves. Tuned on tb/reg.sp: vreg at pre_v near the span's middle.
-XMBP gn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=1 nf=1
+* ---- presets: pre_lo, pre_v and pre_hi for vctrl, each from a replica of reg's follower
+* Each stack holds its replica (one 5/0.5 finger of the follower, body at vss) with its source on
+* a ladder tap m and its drain well above it, as the follower's drain sits at X: a native follower
+* from d sets the replica's gate a, so a = m + Vgs(follower) at every corner and temperature. A
+* class-AB pair copies a onto the preset, native up and lvt PMOS down, so the loop capacitor
+* settles fast both ways. Each replica's current is taken back out of its tap by a matched sink.
+
+* pre_hi stack
+* replica current, 0.3 unit
+XMRP_hi d_hi vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=1 nf=1
 + ad='1.2*0.29' as='1.2*0.29' pd='2*(1.2+0.29)' ps='2*(1.2+0.29)' nrd='0.29/1.2' nrs='0.29/1.2' sa=0 sb=0 sd=0
-XMBD gn gn a vss sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 nf=1
+* replica: one 5/0.5 finger of the follower
+XMR_hi d_hi a_hi m_hi vss sky130_fd_pr__nfet_03v3_nvt W=5 L=0.5 nf=1
++ ad='5*0.29' as='5*0.29' pd='2*(5+0.29)' ps='2*(5+0.29)' nrd='0.29/5' nrs='0.29/5' sa=0 sb=0 sd=0
+* replica's gate from its drain: d = a + 0.2-0.35 V, the replica's Vds near the follower's
+XMS_hi vdd d_hi a_hi vss sky130_fd_pr__nfet_03v3_nvt W=1 L=0.9 nf=1
 + ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)' nrd='0.29/1' nrs='0.29/1' sa=0 sb=0 sd=0
-* PMOS diode 4/0.5: wide, so its Vsg (0.94 V at 0.7 uA) leaves its sink a little headroom
-XMBQ gp gp a a sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
+* a's sink, above what the gn branch brings in, so XMS always conducts
+XMSN_hi a_hi vbn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=1 nf=1
++ ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0
+* takes the replica's current back out of the tap
+XMMN_hi m_hi vbn vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1
++ ad='1.2*0.29' as='1.2*0.29' pd='2*(1.2+0.29)' ps='2*(1.2+0.29)' nrd='0.29/1.2' nrs='0.29/1.2' sa=0 sb=0 sd=0
+* class-AB copy of a: gn = a + Vgs(native), gp = a - Vsg(lvt PMOS)
+XMBP_hi gn_hi vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=1 nf=1
++ ad='1.2*0.29' as='1.2*0.29' pd='2*(1.2+0.29)' ps='2*(1.2+0.29)' nrd='0.29/1.2' nrs='0.29/1.2' sa=0 sb=0 sd=0
+XMBD_hi gn_hi gn_hi a_hi vss sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 nf=1
++ ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)' nrd='0.29/1' nrs='0.29/1' sa=0 sb=0 sd=0
+XMBQ_hi gp_hi gp_hi a_hi a_hi sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1
 + ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0
-XMBN gp vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1
+XMBN_hi gp_hi vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1
 + ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
-XMR a a m vss sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 nf=1
+XMON_hi nd gn_hi pre_hi vss sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 nf=1 mult=2 m=2
 + ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)' nrd='0.29/1' nrs='0.29/1' sa=0 sb=0 sd=0
-* divider about 300k/140k (xhigh_po, 2 kOhm/sq at 0.35 um), 2 uA; switched off with the bias
-XMDS dt enb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
-+ ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)' nrd='0.29/1' nrs='0.29/1' sa=0 sb=0 sd=0
-XRD1 dt m vss sky130_fd_pr__res_xhigh_po_0p35 L=52
-XRD2 m vss vss sky130_fd_pr__res_xhigh_po_0p35 L=24
-* output pair (diamond): native 2 x XMBD and PMOS 9 x XMBQ share pre_v, 14 uA quiescent at tt,
-* pre_v = a + 53 mV (the PMOS side runs at 20x its diode's density); either side's overdrive
-* grows with the error, so the stage slews the loop capacitor both ways far beyond its bias. The native's drain goes through a PMOS switch: a native
-* is on at Vgs = 0, so without it the stage would conduct with gn and pre_v both at vss.
-XMOS nd enb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
-+ ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)' nrd='0.29/2' nrs='0.29/2' sa=0 sb=0 sd=0
-XMON nd gn pre_v vss sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 nf=1 mult=2 m=2
-+ ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)' nrd='0.29/1' nrs='0.29/1' sa=0 sb=0 sd=0
-XMOP vss gp pre_v pre_v sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 mult=9 m=9
+XMOP_hi vss gp_hi pre_hi pre_hi sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 mult=9 m=9
 + ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0
-* disabled: gn and pre_v to vss (the PMOS sources are off with vbp at vdd)
-XMOD pre_v enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+* disabled: preset, gn and d to vss
+XMOD_hi pre_hi enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
-XMGD gn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XMGD_hi gn_hi enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
+XMDD_hi d_hi enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
 
-* wire estimates
-Cw_enb enb vss 2f $ wire estimate
-Cw_nr nr vss 2f $ wire estimate
-Cw_su su vss 1f $ wire estimate
-Cw_dt dt vss 1f $ wire estimate
-Cw_m m vss 2f $ wire estimate
-Cw_a a vss 2f $ wire estimate
-Cw_gn gn vss 1f $ wire estimate
-Cw_gp gp vss 1f $ wire estimate
-Cw_nd nd vss 1f $ wire estimate
+* pre_v stack
+XMRP_v d_v vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=1 nf=1
++ ad='1.2*0.29' as='1.2*0.29' pd='2*(1.2+0.29)' ps='2*(1.2+0.29)' nrd='0.29/1.2' nrs='0.29/1.2' sa=0 sb=0 sd=0
+XMR_v d_v a_v m_v vss sky130_fd_pr__nfet_03v3_nvt W=5 L=0.5 nf=1
++ ad='5*0.29' as='5*0.29' pd='2*(5+0.29)' ps='2*(5+0.29)' nrd='0.29/5' nrs='0.29/5' sa=0 sb=0 sd=0
+XMS_v vdd d_v a_v vss sky130_fd_pr__nfet_03v3_nvt W=1 L=0.9 nf=1
++ ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)' nrd='0.29/1' nrs='0.29/1' sa=0 sb=0 sd=0
+XMSN_v a_v vbn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=1 nf=1
++ ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0
+XMMN_v m_v vbn vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1
++ ad='1.2*0.29' as='1.2*0.29' pd='2*(1.2+0.29)' ps='2*(1.2+0.29)' nrd='0.29/1.2' nrs='0.29/1.2' sa=0 sb=0 sd=0
+XMBP_v gn_v vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=1 nf=1
++ ad='1.2*0.29' as='1.2*0.29' pd='2*(1.2+0.29)' ps='2*(1.2+0.29)' nrd='0.29/1.2' nrs='0.29/1.2' sa=0 sb=0 sd=0
+XMBD_v gn_v gn_v a_v vss sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 nf=1
++ ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)' nrd='0.29/1' nrs='0.29/1' sa=0 sb=0 sd=0
+XMBQ_v gp_v gp_v a_v a_v sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1
++ ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0
+XMBN_v gp_v vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1
++ ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
+XMON_v nd gn_v pre_v vss sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 nf=1 mult=2 m=2
++ ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)' nrd='0.29/1' nrs='0.29/1' sa=0 sb=0 sd=0
+XMOP_v vss gp_v pre_v pre_v sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 mult=9 m=9
++ ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0
+XMOD_v pre_v enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
+XMGD_v gn_v enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
+XMDD_v d_v enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
+
+* pre_lo stack
+XMRP_lo d_lo vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=1 nf=1
++ ad='1.2*0.29' as='1.2*0.29' pd='2*(1.2+0.29)' ps='2*(1.2+0.29)' nrd='0.29/1.2' nrs='0.29/1.2' sa=0 sb=0 sd=0
+XMR_lo d_lo a_lo m_lo vss sky130_fd_pr__nfet_03v3_nvt W=5 L=0.5 nf=1
++ ad='5*0.29' as='5*0.29' pd='2*(5+0.29)' ps='2*(5+0.29)' nrd='0.29/5' nrs='0.29/5' sa=0 sb=0 sd=0
+XMS_lo vdd d_lo a_lo vss sky130_fd_pr__nfet_03v3_nvt W=1 L=0.9 nf=1
++ ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)' nrd='0.29/1' nrs='0.29/1' sa=0 sb=0 sd=0
+XMSN_lo a_lo vbn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=1 nf=1
++ ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0
+XMMN_lo m_lo vbn vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1
++ ad='1.2*0.29' as='1.2*0.29' pd='2*(1.2+0.29)' ps='2*(1.2+0.29)' nrd='0.29/1.2' nrs='0.29/1.2' sa=0 sb=0 sd=0
+XMBP_lo gn_lo vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=1 nf=1
++ ad='1.2*0.29' as='1.2*0.29' pd='2*(1.2+0.29)' ps='2*(1.2+0.29)' nrd='0.29/1.2' nrs='0.29/1.2' sa=0 sb=0 sd=0
+XMBD_lo gn_lo gn_lo a_lo vss sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 nf=1
++ ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)' nrd='0.29/1' nrs='0.29/1' sa=0 sb=0 sd=0
+XMBQ_lo gp_lo gp_lo a_lo a_lo sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1
++ ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0
+XMBN_lo gp_lo vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1
++ ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
+XMON_lo nd gn_lo pre_lo vss sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 nf=1 mult=2 m=2
++ ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)' nrd='0.29/1' nrs='0.29/1' sa=0 sb=0 sd=0
+XMOP_lo vss gp_lo pre_lo pre_lo sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 mult=9 m=9
++ ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0
+XMOD_lo pre_lo enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
+XMGD_lo gn_lo enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
+XMDD_lo d_lo enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
+
+* output natives' drain switch: a native is on at Vgs = 0, so without it the stages would conduct
+* with their gates and outputs at vss
+XMOS nd enb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1
++ ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0
+
+* ladder: one PMOS unit from vbp into m_hi, high_po down to m_lo, which sits on a thick-oxide
+* NMOS diode at low density (64/1). That diode's Vgs falls with temperature and the ladder's
+* current rises with it, so pre_hi moves little over temperature while pre_lo falls by about
+* 0.25 V from -40 to 125 C, as the span's bottom does; the preset windows of adjacent bands then
+* overlap at the hot corners too. Neither moves much with vdd.
+XMDS m_hi vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
++ ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0
+XRD1 m_hi m_v vss sky130_fd_pr__res_high_po_0p35 L=18
+XRD2 m_v m_lo vss sky130_fd_pr__res_high_po_0p35 L=21
+* the diode, fed by one more PMOS unit so that it never starves
+XMRB m_lo vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
++ ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0
+XMRN m_lo m_lo vss vss sky130_fd_pr__nfet_g5v0d10v5 W=64 L=1 nf=4
++ ad='64*0.29' as='64*0.29' pd='2*(64+0.29)' ps='2*(64+0.29)' nrd='0.29/64' nrs='0.29/64' sa=0 sb=0 sd=0
+XMRD m_lo enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0
+
+Cw_m_hi m_hi vss 1f $ wire estimate
+Cw_a_hi a_hi vss 1f $ wire estimate
+Cw_d_hi d_hi vss 1f $ wire estimate
+Cw_gn_hi gn_hi vss 1f $ wire estimate
+Cw_gp_hi gp_hi vss 1f $ wire estimate
+Cw_m_v m_v vss 1f $ wire estimate
+Cw_a_v a_v vss 1f $ wire estimate
+Cw_d_v d_v vss 1f $ wire estimate
+Cw_gn_v gn_v vss 1f $ wire estimate
+Cw_gp_v gp_v vss 1f $ wire estimate
+Cw_m_lo m_lo vss 1f $ wire estimate
+Cw_a_lo a_lo vss 1f $ wire estimate
+Cw_d_lo d_lo vss 1f $ wire estimate
+Cw_gn_lo gn_lo vss 1f $ wire estimate
+Cw_gp_lo gp_lo vss 1f $ wire estimate
+Cw_nd nd vss 2f $ wire estimate
 .ends bias

@@ -3,13 +3,13 @@
 * benches hold them until the logic is built. Wire loads are estimates for the floorplan of the
 * plan (line, muxes and level shifters in one row of about 60 um; divider and detector beside it);
 * each is labelled Cw_<net>.
-.subckt redmul_ana vdd vss ref_in en preset cp_en band0 band1 nsel0 nsel1 nsel2
+.subckt redmul_ana vdd vss ref_in en preset0 preset1 cp_en band0 band1 nsel0 nsel1 nsel2
 + icp0 icp1 icp2 icp3 icp4 clk_out ref_clk win slow_q lag_q far_q
 
 * bias and supply of the line
-Xbias   vdd vss en vbp vbn ibias vcas pre_v bias
+Xbias   vdd vss en vbp vbn ibias vcas pre_lo pre_v pre_hi bias
 Xreg    vdd vss vctrl vcas ibias vreg reg
-Xlpf    vctrl vss preset pre_v vdd lpf
+Xlpf    vctrl vss preset0 preset1 pre_lo pre_v pre_hi vdd lpf
 Xcp     vdd vss up dn icp0 icp1 icp2 icp3 icp4 vbp vbn vctrl cp
 
 * reference in
@@ -50,6 +50,8 @@ Cw_vbn   vbn   vss 10f  $ bias to cp and the line's starve gates, long
 Cw_vbp   vbp   vss 5f   $ bias to cp
 Cw_ib    ibias vss 3f   $ bias to reg
 Cw_vcas  vcas  vss 3f   $ bias to reg
+Cw_prelo pre_lo vss 3f  $ bias to lpf
 Cw_prev  pre_v vss 3f   $ bias to lpf
+Cw_prehi pre_hi vss 3f  $ bias to lpf
 Cw_rclk  ref_clk vss 5f $ refbuf to the logic
 .ends redmul_ana

@@ -1,38 +1,52 @@
-* line bench: the free-running ring of the IP, A -> vcdl -> tap -> mux_tap -> T -> inv -> fb -> mux_in,
-* on the real regulator and bias, with the osc level shifter and the loads the IP puts on e1, fb and
-* osc. en_fb high, en_ref low, refd low. vctrl is swept by the bench through 1 kOhm onto a 4 pF
-* loop-filter stand-in, from vdd - 0.25 V down in 0.1 V steps in every band, until vreg falls below
-* the working span.
+line bench: the free-running ring of the IP on its regulator, bias and loop filter
+* A -> vcdl -> tap -> mux_tap -> T -> inv -> fb -> mux_in on the real regulator and bias, with the
+* osc level shifter and the loads the IP puts on e1, fb and osc. en_fb high, en_ref low, refd low.
+* vctrl is driven through 1 kOhm onto the real loop filter (its preset switches open), from
+* vdd - 0.25 V down in 0.1 V steps in every band, until vreg falls below the working span. Then
+* the bench's resistor opens and the filter's own preset select sets vctrl to pre_lo, pre_v and
+* pre_hi from the bias block, in every band.
 * First the level shifter's floor: the lowest vreg at which an ls follows a 500 MHz square wave
-* (0 to vreg, 50 ps edges through 1 kOhm) with full swing and under 0.4 ns of delay on both edges,
-* by bisection; vreg_floor_v = that floor + 50 mV. No measure here can fail: levels are read at
-* fixed times and the ring's period comes from counting rising crossings of T.
+* (0 to vreg, 50 ps edges through 1 kOhm) with full swing, by bisection between 0.3 and 1.3 V;
+* vreg_floor_v = that floor + 50 mV. A bisection that never passes or never fails has found no
+* floor, and the bench stops with an error. Levels are read at fixed times, so no measure fails.
+* The ring's period comes from counting rising crossings of T (vreg/2) after 3 ns. A point that
+* reads fewer than three crossings is a stopped ring: every point the sweep takes is inside the
+* span or the first one below it (kept for the interpolation), so a stopped ring anywhere stops
+* the bench with an error and no figures.
 * Prints: ls_floor_v, vreg_floor_v, vreg_top_v, vctrl_lo_v, vctrl_hi_v, per band f at both ends
 * (f_bK_lo_mhz, f_bK_hi_mhz), fmin_mhz (slowest band at the bottom of the span), fmax_mhz (fastest
 * band at the top), overlap_min_pct ((top of the slower band - bottom of the faster) / bottom of the
-* faster x 100, least over adjacent bands; -100 when a band's bottom reads 0), kd_bK_ns_per_v
-* (|dD/dvctrl|, D = half the period, at 500 MHz if the band reaches it over the span, else at the
-* middle of the span). The grid is 0.1 V: the Kd table is a chord over one step. vctrl_500_bK_v: the
-* vctrl at which band K runs at 500 MHz (linear between grid points), for each band that reaches it
-* inside the span.
+* faster x 100, least over adjacent bands), kd_bK_ns_per_v (|dD/dvctrl|, D = half the period, at
+* 500 MHz if the band reaches it over the span, else at the middle of the span; a chord over one
+* 0.1 V step), vctrl_500_bK_v (the vctrl at which band K runs at 500 MHz, linear between grid
+* points, for each band that reaches it inside the span), pre_lo_v, pre_v_v, pre_hi_v and
+* f_bK_pre_lo_mhz, f_bK_pre_v_mhz, f_bK_pre_hi_mhz.
 * Band K: band1 band0 = K, ports tap1, tap3, tap5, tap9 = 1, 3, 5, 9 stages (ip/vcdl.spice).
 
 .include ip/mux_in.spice
 .include ip/vcdl.spice
 .include ip/mux_tap.spice
 .include ip/inv.spice
+.include ip/lpf.spice
 
-.param vc=1.2 bs0=0 bs1=0 enfb=0 vrf=1.0
+.param vc=1.2 bs0=0 bs1=0 enfb=0 vrf=1.0 rc=1k p0=0 p1=0
 
 Vdd vdd 0 {vdd}
 * bias on, as in the IP
 Ven ens 0 {vdd}
 Ren ens en 1k
-Xbias vdd 0 en vbp vbn ibias vcas pre_v bias
-* vctrl from the bench through 1 kOhm onto a 4 pF loop-filter stand-in
+Xbias vdd 0 en vbp vbn ibias vcas pre_lo pre_v pre_hi bias
+* vctrl from the bench through 1 kOhm onto the loop filter, or from the filter's preset select
 Vc vcs 0 {vc}
-Rc vcs vctrl 1k
-Clpf vctrl 0 4p
+Rc vcs vctrl {rc}
+Vp0 p0s 0 {p0*vdd}
+Rp0 p0s preset0 200
+Vp1 p1s 0 {p1*vdd}
+Rp1 p1s preset1 200
+Xlpf vctrl 0 preset0 preset1 pre_lo pre_v pre_hi vdd lpf
+Cw_pre_lo pre_lo 0 3f $ wire estimate: bias to lpf
+Cw_pre_v pre_v 0 3f $ wire estimate: bias to lpf
+Cw_pre_hi pre_hi 0 3f $ wire estimate: bias to lpf
 Xreg vdd 0 vctrl vcas ibias vreg reg
 
 * controls: en_fb rises at 0.5 ns (the ring starts from the parked state), en_ref and refd low
@@ -84,12 +98,23 @@ let x = v(vdd)
 set vdd0 = "$&x"
 let x = v(vdd) - 0.25
 set vhi = "$&x"
+let x = v(pre_lo)
+set prelo = "$&x"
+let x = v(pre_v)
+set prev = "$&x"
+let x = v(pre_hi)
+set prehi = "$&x"
+echo "pre_lo_v = $prelo"
+echo "pre_v_v = $prev"
+echo "pre_hi_v = $prehi"
 destroy all
 
 * ---- level shifter floor by bisection between 0.3 and 1.3 V (ring parked)
 alterparam enfb=0
 set lo = 0.3
 set hi = 1.3
+set npass = 0
+set nfail = 0
 foreach it 1 2 3 4 5 6 7 8
   let x = ($lo + $hi)/2
   set mid = "$&x"
@@ -108,10 +133,19 @@ foreach it 1 2 3 4 5 6 7 8
   let ok = (vb1 lt vh) and (va1 gt vh) and (vb2 gt vh) and (va2 lt vh) and (vomax gt 0.9*$vdd0) and (vomin lt 0.1*$vdd0)
   if ok
     set hi = $mid
+    let x = $npass + 1
+    set npass = "$&x"
   else
     set lo = $mid
+    let x = $nfail + 1
+    set nfail = "$&x"
   end
+  echo "floor step $it vrf $mid pass $&ok"
   destroy all
+end
+if ($npass = 0) or ($nfail = 0)
+  echo "line bench failed: the level shifter's floor bisection never converged ($npass passes, $nfail fails between 0.3 and 1.3 V)"
+  quit 1
 end
 let x = $hi
 echo "ls_floor_v = $&x"
@@ -121,9 +155,9 @@ echo "vreg_floor_v = $vfloor"
 
 * ---- ring sweeps: vctrl = vhi - 0.1 i per band, from the top down to 0.3 V or until vreg is
 * below the span (that point is kept for the interpolation). f from the rising crossings of T (vreg/2)
-* after 3 ns (the period has settled by then; the first to the last over their count), on a run
-* whose length follows the last period found (at most 100 ns: fewer than three crossings, a ring
-* slower than about 35 MHz or stopped, reads f = 0).
+* after 3 ns (the first to the last over their count). Each run's length and largest time step
+* follow the period found at the point before: 3 ns and six periods (at most 100 ns), 50 steps a
+* period (20-200 ps); the first point of a band runs 40 ns at 20 ps.
 setplot const
 let vcg = 0*vector(14)
 let fg = 0*vector(56)
@@ -131,6 +165,7 @@ let vrg = 0*vector(56)
 let nb = 0*vector(4)
 alterparam enfb=1
 alterparam vrf=1.0
+set dead = 0
 foreach b 0 1 2 3
   let x = $b - 2*floor($b/2)
   alterparam bs0 = $&x
@@ -138,13 +173,14 @@ foreach b 0 1 2 3
   alterparam bs1 = $&x
   set go = 1
   set tstop = 40n
+  set tstep = 20p
   foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13
     if $go
       let x = $vhi - 0.1*$i
       set vci = "$&x"
       alterparam vc = $vci
       reset
-      tran 20p $tstop
+      tran $tstep $tstop
       let vh = v(vreg)[length(v(vreg))-1]/2
       let n = length(time)
       let nm = n - 1
@@ -161,11 +197,19 @@ foreach b 0 1 2 3
         let t0 = vecmin(tt1*rr + 1*(1 - rr))
         let tp = (vecmax(tt1*rr) - t0)/(nr - 1)
         let fi = 1/tp/1e6
-        let x = 3n + 8*tp*1.2
+        let x = 3n + 6*tp*1.2
         if x gt 100n
           let x = 100n
         end
         set tstop = "$&x"
+        let x = tp/50
+        if x gt 200p
+          let x = 200p
+        end
+        if x lt 10p
+          let x = 10p
+        end
+        set tstep = "$&x"
       end
       meas tran vrm avg v(vreg) from=$&t0 to=$&tend
       set fi_s = "$&fi"
@@ -178,11 +222,85 @@ foreach b 0 1 2 3
       let vcg[$i] = $vci
       let nb[$b] = $i + 1
       echo "point band $b vctrl $vci vreg $vr_s f_mhz $fi_s"
+      if $fi_s = 0
+        echo "stopped ring: band $b vctrl $vci vreg $vr_s"
+        set dead = 1
+      end
       if ($vr_s lt $vfloor) or ($vci lt 0.35)
         set go = 0
       end
     end
   end
+end
+
+if $dead = 1
+  echo "line bench failed: the ring stopped at a point of the sweep"
+  quit 1
+end
+
+* ---- the presets: bench resistor open, the filter's select on pre_lo (01), pre_v (10), pre_hi (11);
+* 20 ns at 20 ps in band 0, 13 ns and 20 ps more for each slower band
+alterparam rc=1e12
+foreach b 0 1 2 3
+  let x = $b - 2*floor($b/2)
+  alterparam bs0 = $&x
+  let x = floor($b/2)
+  alterparam bs1 = $&x
+  let x = 20n + 13n*$b
+  set pstop = "$&x"
+  let x = 20p + 20p*$b
+  set pstep = "$&x"
+  foreach k 1 2 3
+    let x = $k - 2*floor($k/2)
+    alterparam p0 = $&x
+    let x = floor($k/2)
+    alterparam p1 = $&x
+    reset
+    tran $pstep $pstop
+    let vh = v(vreg)[length(v(vreg))-1]/2
+    let n = length(time)
+    let nm = n - 1
+    let nm2 = n - 2
+    let hi = v(t) gt vh
+    let r = hi[1,$&nm] * (1 - hi[0,$&nm2])
+    let tt1 = time[1,$&nm]
+    let rr = r * (tt1 gt 3n)
+    let nr = mean(rr)*nm
+    let fi = 0
+    if nr ge 3
+      let t0 = vecmin(tt1*rr + 1*(1 - rr))
+      let tp = (vecmax(tt1*rr) - t0)/(nr - 1)
+      let fi = 1/tp/1e6
+    end
+    meas tran vcm avg v(vctrl) from=3n to=$pstop
+    meas tran vrm avg v(vreg) from=3n to=$pstop
+    set fi_s = "$&fi"
+    set vc_s = "$&vcm"
+    set vr_s = "$&vrm"
+    destroy all
+    if $k = 1
+      set pn = lo
+    end
+    if $k = 2
+      set pn = v
+    end
+    if $k = 3
+      set pn = hi
+    end
+    echo "preset band $b pre_$pn vctrl $vc_s vreg $vr_s f_mhz $fi_s"
+    echo "f_b{$b}_pre_{$pn}_mhz = $fi_s"
+    if $fi_s = 0
+      echo "stopped ring: band $b at pre_$pn"
+      set dead = 1
+    end
+  end
+end
+alterparam rc=1k
+alterparam p0=0
+alterparam p1=0
+if $dead = 1
+  echo "line bench failed: the ring stopped at a preset"
+  quit 1
 end
 
 * ---- the working span: vctrl_lo = the highest vctrl at which some band's vreg falls to the floor

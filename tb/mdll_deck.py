@@ -214,18 +214,20 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     # filtered cascode gate and vreg settled): the run starts where the sequencer's BIAS wait ends.
     # preset is held until release; the charge pump is enabled at release.
     lines.append(f"Ven en_s 0 {vdd}\nRen en_s en 200")
+    # preset1 preset0 = 10 selects pre_v, 00 releases the filter
     if preset:
-        lines.append(f"Vpre pre_s 0 PWL(0 {vdd} {t_release:.6e} {vdd} {t_release + 0.2e-9:.6e} 0)"
-                     "\nRpre pre_s preset 200")
+        lines.append(f"Vpre1 pre1_s 0 PWL(0 {vdd} {t_release:.6e} {vdd} {t_release + 0.2e-9:.6e} 0)"
+                     "\nRpre1 pre1_s preset1 200")
     else:
         # no preset: the run starts in TRACK from vctrl0 (the preset switch would overwrite it)
-        lines.append("Vpre pre_s 0 0\nRpre pre_s preset 200")
+        lines.append("Vpre1 pre1_s 0 0\nRpre1 pre1_s preset1 200")
+    lines.append("Vpre0 pre0_s 0 0\nRpre0 pre0_s preset0 200")
     lines.append(f"Vcpen cpen_s 0 PWL(0 0 {t_release:.6e} 0 {t_release + 0.2e-9:.6e} {vdd})"
                  "\nRcpen cpen_s cp_en 200")
     lines.append(f"Vref ref_s 0 PWL({ref_pwl(tref, 200e-12, cycles + 1, vdd, t0, step_at, step)})")
     lines.append("Rref ref_s ref_in 50")
     lines.append("Cpad ref_in 0 50f")
-    lines.append("Xdut vdd 0 ref_in en preset cp_en band0 band1 nsel0 nsel1 nsel2 "
+    lines.append("Xdut vdd 0 ref_in en preset0 preset1 cp_en band0 band1 nsel0 nsel1 nsel2 "
                  "icp0 icp1 icp2 icp3 icp4 clk_out ref_clk win slow_q lag_q far_q redmul_ana")
     if stand_in:
         lines[-1] = lines[-1].replace(" redmul_ana", " " + " ".join(ports) + " redmul_settle")

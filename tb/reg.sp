@@ -1,20 +1,22 @@
-reg bench: vreg against vctrl with the line's ring as load, pre_v, PSRR from vdd at 5 MHz
+reg bench: vreg against vctrl with the line's ring as load, the presets, PSRR from vdd at 5 MHz
 * bias and reg as in the IP (ip/bias.spice, ip/reg.spice); the load is the real ring: mux_in, vcdl,
 * mux_tap, inv, and the osc level shifter loading T and Tb. The ring free-runs (en_fb high, en_ref
 * low, refd low), started by en_fb's edge at 1 ns. vctrl is driven by the bench through 1 kOhm onto
-* the loop filter's 6 pF (the charge pump's place).
-* Each vctrl point is a transient: vreg is averaged over 25-50 ns, with its peak-to-peak ripple
-* and the line's average current (a line per point in the log, figures for the top and pre_v). Band: tap1 (band 00), the fastest band and
-* the heaviest load; tap9 (band 11), the lightest, at 0.9 V, the top and pre_v.
-* PSRR: .ac from vdd (bias, reg and ring together) to vreg at vctrl = pre_v, with the ring parked
-* and the running ring's average current drawn by a resistor instead (a ring has no small-signal
+* 6 pF (the loop filter's place).
+* Band 0 (tap1, the fastest band and the heaviest load) is run at vctrl = 0.8 V to vdd - 0.25 V in
+* 50 mV steps: vreg and the line's current are averaged over 10-30 ns, the ring's frequency comes
+* from T's rising crossings, and its peak-to-peak ripple is printed (a line per point in the log).
+* PSRR: .ac from vdd (bias, reg and ring together) to vreg at 5 MHz at every point, with the ring
+* parked and that point's running current drawn by a resistor instead (a ring has no small-signal
 * operating point of its own); vctrl on 6 pF through 100 kOhm (the pump is a current source).
-* psrr_reg_only_5mhz_db repeats it with bias on a quiet supply.
+* It is also taken at pre_lo, pre_v and pre_hi and at the band-0 500 MHz lock point (vctrl_500_v,
+* linear between grid points), with the current interpolated the same way.
+* psrr_5mhz_db is the least rejection over the preset window (pre_lo to pre_hi, which holds every
+* lock point that the band search accepts) and at the 500 MHz lock point. psrr_top_db is at the
+* top of the span. psrr_reg_only_5mhz_db repeats the pre_v point with bias on a quiet supply.
 * Start-up: en rises at 100 ns (ring parked, vctrl held at pre_v's value); reg_start_us is the time
 * vreg takes to come within 10 mV of where it settles.
 * i_reg_ua: reg's own bias (its ibias diode and the floor sink), ring parked, no load.
-* The level shifters' floor (floor_v, 0.75 V: the ls cell's own figure at tt) is an input here, the
-* same at every corner; span_mid_v is the middle of the working span, floor + 50 mV to vreg_top_v.
 .include ip/bias.spice
 .include ip/reg.spice
 .include ip/mux_in.spice
@@ -29,10 +31,14 @@ Vdd vdd 0 {vdd} ac 1
 Vddb vddb 0 {vdd} ac 1
 Vmr vdd vddr 0
 Vml vdd vddl 0
-Xb vddb 0 en vbp vbn ibias_b vcas pre_v bias
+Xb vddb 0 en vbp vbn ibias_b vcas pre_lo pre_v pre_hi bias
 Ven en 0 pulse({vdd*(1-st)} {vdd} 100n 1n 1n 1 2)
 Vib ibias_b ibias 0
 Xr vddr 0 vctrl vcas ibias vreg reg
+Cw_pre_lo pre_lo 0 3f $ wire estimate: bias to lpf
+Cw_pre_v pre_v 0 3f $ wire estimate: bias to lpf
+Cw_pre_hi pre_hi 0 3f $ wire estimate: bias to lpf
+
 * vctrl: the bench's source on the loop capacitor
 Vc vcs 0 {vc}
 Rc vcs vctrl 1k
@@ -61,10 +67,10 @@ Cw_Tb Tb 0 2f $ wire estimate
 
 .control
 set noaskquit
-* values kept across analyses live in variables (set), as each analysis starts a new plot
-let floor_v = 0.75
-set floor_s = "$&floor_v"
-* ---- reg's own current and the bias power: ring parked, no load
+* values kept across analyses live in variables (set) or in the const plot, as each analysis
+* starts a new plot
+
+* reg's own current, the bias power and the presets: ring parked, no load
 alterparam en_on=0
 reset
 op
@@ -73,102 +79,204 @@ set vs_s = "$&vs"
 let i_reg_ua = (i(Vmr) + i(Vib)) * 1e6
 let ibias_ua = i(Vib) * 1e6
 let bias_power_uw = -i(Vddb) * v(vdd) * 1e6
-let pre = v(pre_v)
-set pre_s = "$&pre"
+let x = v(pre_lo)
+set plo = "$&x"
+let x = v(pre_v)
+set pv = "$&x"
+let x = v(pre_hi)
+set phi = "$&x"
 let vcas_v = v(vcas)
 echo "i_reg_ua = $&i_reg_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "bias_power_uw = $&bias_power_uw"
-echo "pre_v_v = $&pre"
+echo "pre_lo_v = $plo"
+echo "pre_v_v = $pv"
+echo "pre_hi_v = $phi"
 echo "vcas_v = $&vcas_v"
-alter Vc dc = $pre_s
+alter Vc dc = $pv
 op
 let vpk = v(vreg)
 echo "vreg_parked_at_pre_v = $&vpk"
+destroy all
 
-* ---- sweeps with the ring running (point 8 is the top of the compliance, 9 is pre_v)
-alterparam en_on=1
+* band 0 across the span, ring running
 let vlim = $vs_s - 0.25
 set vlim_s = "$&vlim"
-foreach band 0 3
-  if $band = 0
-    alterparam bsel=0
-    set pts = ( 0.3 0.5 0.7 0.9 1.1 1.3 8 9 )
-  else
-    alterparam bsel=1
-    set pts = ( 0.9 8 9 )
+setplot const
+let npt = floor(($vlim_s - 0.8)/0.05 + 1 - 1e-6) + 1
+set npt_s = "$&npt"
+let gvc = 0*vector($npt_s)
+let gvr = 0*vector($npt_s)
+let gil = 0*vector($npt_s)
+let gf = 0*vector($npt_s)
+let gps = 0*vector($npt_s)
+alterparam en_on=1
+alterparam bsel=0
+let k = 0
+while k lt npt
+  let vcx = 0.8 + 0.05*k
+  if k eq npt - 1
+    let vcx = $vlim_s
   end
+  set vcx_s = "$&vcx"
+  set k_s = "$&k"
+  alter Rc = 1k
+  alter Rl = 1e9
+  alterparam en_on=1
   reset
-  foreach pt $pts
-    if $pt = 8
-      let vcx = $vlim_s
-    else
-      if $pt = 9
-        let vcx = $pre_s
-      else
-        let vcx = $pt
-      end
+  alter Vc dc = $vcx_s
+  tran 10p 30n 0 10p
+  let n = length(time)
+  let nm = n - 1
+  let nm2 = n - 2
+  let vh = v(vreg)[nm]/2
+  let hi = v(t) gt vh
+  let r = hi[1,$&nm] * (1 - hi[0,$&nm2])
+  let tt1 = time[1,$&nm]
+  let rr = r * (tt1 gt 10n)
+  let nr = mean(rr)*nm
+  let fi = 0
+  if nr ge 3
+    let t0 = vecmin(tt1*rr + 1*(1 - rr))
+    let tp = (vecmax(tt1*rr) - t0)/(nr - 1)
+    let fi = 1/tp/1e6
+  end
+  meas tran vr avg v(vreg) from=10n to=30n
+  meas tran vmax max v(vreg) from=10n to=30n
+  meas tran vmin min v(vreg) from=10n to=30n
+  meas tran il avg i(Vmv) from=10n to=30n
+  set vr_s = "$&vr"
+  set il_s = "$&il"
+  set fi_s = "$&fi"
+  let vrpp_mv = (vmax - vmin)*1e3
+  set pp_s = "$&vrpp_mv"
+  if fi = 0
+    echo "reg bench failed: the ring stopped at vctrl $vcx_s"
+    quit 1
+  end
+  * the same point with the ring parked and its current drawn by Rl
+  alterparam en_on=0
+  reset
+  let rload = $vr_s/$il_s
+  set rl_s = "$&rload"
+  alter Rl = $rl_s
+  alter Rc = 100k
+  ac lin 1 5meg 5meg
+  let ps = -db(v(vreg)/v(vdd))
+  set ps_s = "$&ps"
+  destroy all
+  setplot const
+  let gvc[$k_s] = $vcx_s
+  let gvr[$k_s] = $vr_s
+  let gil[$k_s] = $il_s
+  let gf[$k_s] = $fi_s
+  let gps[$k_s] = $ps_s
+  let ilu = $il_s*1e6
+  echo "band 0 vctrl $vcx_s : vreg $vr_s f_mhz $fi_s line_ua $&ilu ripple_pp_mv $pp_s psrr_db $ps_s"
+  let k = k + 1
+end
+let x = gvr[npt - 1]
+echo "vreg_top_v = $&x"
+let x = gil[npt - 1]*1e6
+echo "line_ua_at_top = $&x"
+let x = gps[npt - 1]
+echo "psrr_top_db = $&x"
+
+* the 500 MHz lock point of band 0 and the three presets, current interpolated between points
+let v500 = 0
+let k = 1
+while k lt npt
+  if (gf[k - 1] lt 500) and (gf[k] ge 500)
+    let v500 = gvc[k - 1] + (gvc[k] - gvc[k - 1])*(500 - gf[k - 1])/(gf[k] - gf[k - 1])
+  end
+  let k = k + 1
+end
+if v500 = 0
+  echo "reg bench failed: band 0 does not cross 500 MHz between 0.8 V and the top"
+  quit 1
+end
+echo "vctrl_500_v = $&v500"
+set v500_s = "$&v500"
+let psmin = 1000
+foreach pt $plo $pv $phi $v500_s
+  setplot const
+  let vq = $pt
+  let iq = gil[0]
+  let vrq = gvr[0]
+  let k = 1
+  while k lt npt
+    if (gvc[k - 1] le vq) and (gvc[k] ge vq)
+      let w = (vq - gvc[k - 1])/(gvc[k] - gvc[k - 1])
+      let iq = gil[k - 1] + w*(gil[k] - gil[k - 1])
+      let vrq = gvr[k - 1] + w*(gvr[k] - gvr[k - 1])
     end
-    alter Vc dc = vcx
-    set vcx_s = "$&vcx"
-    tran 5p 50n 0 5p
-    meas tran vr avg v(vreg) from=25n to=50n
-    meas tran vmax max v(vreg) from=25n to=50n
-    meas tran vmin min v(vreg) from=25n to=50n
-    meas tran il avg i(Vmv) from=25n to=50n
-    let vrpp_mv = (vmax - vmin)*1e3
-    let il_ua = il*1e6
-    echo "band $band vctrl $vcx_s : vreg $&vr ripple_pp_mv $&vrpp_mv line_ua $&il_ua"
-    if $pt = 8
-      if $band = 0
-        echo "vreg_top_v = $&vr"
-        set vtopv_s = "$&vr"
-        echo "line_ua_at_top = $&il_ua"
-        echo "ripple_pp_mv_at_top = $&vrpp_mv"
-      else
-        echo "vreg_top_tap9_v = $&vr"
-      end
-    end
-    if $pt = 9
-      if $band = 0
-        echo "vreg_at_pre_v = $&vr"
-        echo "line_ua_at_pre_v = $&il_ua"
-        echo "ripple_pp_mv_at_pre_v = $&vrpp_mv"
-        let rload = vr/il
-        set rload_s = "$&rload"
-      else
-        echo "vreg_at_pre_v_tap9 = $&vr"
-      end
-    end
+    let k = k + 1
+  end
+  let rq = vrq/iq
+  set rq_s = "$&rq"
+  alterparam en_on=0
+  reset
+  alter Rl = $rq_s
+  alter Rc = 100k
+  alter Vc dc = $pt
+  ac lin 1 5meg 5meg
+  let ps = -db(v(vreg)/v(vdd))
+  set ps_s = "$&ps"
+  let vrr = v(vreg)
+  echo "psrr at vctrl $pt : psrr_db $ps_s"
+  destroy all
+  setplot const
+  if $ps_s lt psmin
+    let psmin = $ps_s
   end
 end
-let span_mid = ($floor_s + 0.05 + $vtopv_s)/2
-echo "span_mid_v = $&span_mid"
+* the grid points inside the preset window count too
+let k = 0
+while k lt npt
+  if (gvc[k] ge $plo) and (gvc[k] le $phi) and (gps[k] lt psmin)
+    let psmin = gps[k]
+  end
+  let k = k + 1
+end
+echo "psrr_5mhz_db = $&psmin"
 
-* ---- PSRR at pre_v, ring parked, its current drawn by Rl
+* the same at pre_v with bias on a quiet supply: reg's own rejection, without the part of the
+* ripple that comes through ibias (the sink's current moves with vdd, opposite in sign, and
+* cancels some)
+let vq = $pv
+let iq = gil[0]
+let vrq = gvr[0]
+let k = 1
+while k lt npt
+  if (gvc[k - 1] le vq) and (gvc[k] ge vq)
+    let w = (vq - gvc[k - 1])/(gvc[k] - gvc[k - 1])
+    let iq = gil[k - 1] + w*(gil[k] - gil[k - 1])
+    let vrq = gvr[k - 1] + w*(gvr[k] - gvr[k - 1])
+  end
+  let k = k + 1
+end
+let rq = vrq/iq
+set rq_s = "$&rq"
+echo "vreg_at_pre_v = $&vrq"
 alterparam en_on=0
-alterparam bsel=0
 reset
-alter Rl = $rload_s
+alter Rl = $rq_s
 alter Rc = 100k
-alter Vc dc = $pre_s
-ac lin 1 5meg 5meg
-let psrr_5mhz_db = -db(v(vreg)/v(vdd))
-echo "psrr_5mhz_db = $&psrr_5mhz_db"
-* the same with bias on a quiet supply: reg's own rejection, without the part of the ripple that
-* comes through ibias (the sink's current moves with vdd, opposite in sign, and cancels some)
+alter Vc dc = $pv
 alter @Vddb[acmag] = 0
 ac lin 1 5meg 5meg
 let psrr_reg_only_5mhz_db = -db(v(vreg)/v(vdd))
 echo "psrr_reg_only_5mhz_db = $&psrr_reg_only_5mhz_db"
 alter @Vddb[acmag] = 1
 
-* ---- start-up: en rises at 100 ns, ring parked, vctrl held at pre_v's value; time for vreg to
-* come within 10 mV of its settled value (vcas filter: fast-charge diode, then its RC)
+* start-up: en rises at 100 ns, ring parked, vctrl held at pre_v's value; time for vreg to come
+* within 10 mV of its settled value (vcas filter: fast-charge diode, then its RC)
+alter Rl = 1e9
+alter Rc = 1k
 alterparam st=1
 reset
-alter Vc dc = $pre_s
-tran 2n 12u 0 20n
+alter Vc dc = $pv
+tran 2n 16u 0 20n
 let vfin = v(vreg)[length(v(vreg))-1]
 let vlo = vfin - 0.01
 meas tran t_reg when v(vreg)=vlo rise=last

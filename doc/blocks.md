@@ -8,7 +8,7 @@ order given here. Logic levels are CMOS rails of the domain named.
 | domain | supply | swing | blocks |
 |---|---|---|---|
 | vdd | 1.71–1.89 V | rail to rail | refbuf, divn, pd (flops, steering), cp, bias, obuf, ls outputs |
-| vreg | about 0.8–1.3 V in use (the level shifters' floor + 50 mV to the regulator's top), from reg | 0 to vreg | mux_in, vcdl, mux_tap, inv, the pd's replica gates, ls inputs |
+| vreg | about 0.8–1.4 V in use (the level shifters' floor + 50 mV to the regulator's top), from reg | 0 to vreg | mux_in, vcdl, mux_tap, inv, the pd's replica gates, ls inputs |
 
 Signals crossing from vdd into vreg gates (en_fb, en_ref, band, refd) drive gates directly: a gate
 input above its own supply only turns its NMOS harder on and its PMOS harder off. Signals crossing
@@ -22,7 +22,7 @@ from vreg into vdd always go through an `ls`, fed true and complement.
 | vbp | gate of a PMOS diode `pfet_01v8` W = 4 µm, L = 1 µm from vdd carrying 10 µA at tt: mirror with L = 1 µm, W scaled |
 | ibias | 10 µA sourced by `bias` into `reg` (reg's own NMOS diode sets its sink) |
 | vcas | gate bias of reg's cascode native device, RC-filtered inside reg |
-| pre_v | preset voltage for vctrl, from a replica of reg's follower, at the middle of the working span |
+| pre_lo, pre_v, pre_hi | preset voltages for vctrl, each from a replica of reg's follower on a current-fed ladder: inside the working span at every supply and temperature (pre_lo is closest to its bottom at ss, −40 °C, 1.71 V, where no drift can raise the bottom further), pre_lo falling and pre_hi nearly flat over temperature as the span's ends do; reg rejects at least 51 dB at 5 MHz from pre_lo to pre_hi |
 
 ## Ports
 
@@ -36,14 +36,15 @@ from vreg into vdd always go through an `ls`, fed true and complement.
 | ls | vdd vreg vss in inb out |
 | reg | vdd vss vctrl vcas ibias vreg |
 | cp | vdd vss up dn icp0 icp1 icp2 icp3 icp4 vbp vbn vctrl |
-| lpf | vctrl vss preset pre_v vdd (vdd feeds the preset switch's gate inverter) |
-| bias | vdd vss en vbp vbn ibias vcas pre_v |
+| lpf | vctrl vss preset0 preset1 pre_lo pre_v pre_hi vdd (vdd feeds the select decode and the switches' n-wells) |
+| bias | vdd vss en vbp vbn ibias vcas pre_lo pre_v pre_hi |
 | divn | vdd vss osc e1v fbv refd nsel0 nsel1 nsel2 en_fb en_ref win |
 | pd | vdd vreg vss refd fb win en up dn slow_q lag_q far_q |
 | obuf | vdd vss osc clk_out |
 
 Band code: band1 band0 = 00 tap1, 01 tap3, 10 tap5, 11 tap9. N code nsel2..0 = 0..5 for N = 4, 5,
-8, 10, 16, 20. icp = code × 5 µA. up and dn are active high; up raises vctrl, which raises vreg and
+8, 10, 16, 20. Preset code preset1 preset0 = 00 released (the filter holds), 01 pre_lo, 10 pre_v,
+11 pre_hi. icp = code × 5 µA. up and dn are active high; up raises vctrl, which raises vreg and
 speeds the line.
 
 ## The ring and one reference cycle
