@@ -1,16 +1,17 @@
-* mux_in: the ring's input, A = fb.en_fb + refd.en_ref, NAND-NAND on vreg (doc/blocks.md:
-* vreg vss refd fb en_ref en_fb A). Three states: follow fb (en_fb), follow the reference (en_ref),
-* park (both low: A held low). The enables reach the b pins at vdd levels, which only turn the
-* NMOS harder on and the PMOS harder off.
-* Two gates deep on either path. fb and refd each enter the a pin (next to the output) of their first
-* NAND. The output NAND is one gate (a doubled pair with swapped inputs doubles the load on nf, nr, A): A
-* rises, the compared edge, through one of two alike PMOS in parallel on either path; only A's fall
-* differs by the stack position (nf on a, nr on b).
+* Ring input multiplexer
 .subckt mux_in vreg vss refd fb en_ref en_fb A
-Xnf vreg vss fb en_fb nf nand2l
-Xnr vreg vss refd en_ref nr nand2l
+
+* A = fb.(en_fb | A.en_ref) + refd.en_ref.rh, two gates deep on either path
+* en_fb and en_ref enter the first gates themselves: the park and the entry take one gate each.
+* Hand-back: once the injected edge has raised A, fb's gate holds A (A.en_ref), and once fb is
+* high too, rh lets the reference go; A then falls with fb, and rh stays low until en_ref does.
+Xnf vreg vss fb en_fb A en_ref nf muxfb
+Xnr vreg vss refd en_ref rh nr nand3l
 Xo  vreg vss nf nr A nand2l
-Cw_nf nf vss 1f $ wire estimate: first NAND to the output NAND
-Cw_nr nr vss 1f $ wire estimate: first NAND to the output NAND
+Xhb vreg vss A fb en_ref rh mux_hb
+
+Cw_rh rh vss 1f $ wire estimate: hold latch to the reference's NAND
+Cw_nf nf vss 1f $ wire estimate: first gate to the output NAND
+Cw_nr nr vss 1f $ wire estimate: first gate to the output NAND
 Cw_A A vss 2f $ wire estimate: output NAND to the line's first stages
 .ends mux_in

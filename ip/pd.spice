@@ -1,121 +1,133 @@
-* pd: window-gated phase-frequency detector, harmonic lock detector (HLD), steering and retiming.
-* Ports: vdd vreg vss refd fb win en up dn slow_q lag_q far_q (doc/blocks.md).
+* Window-gated phase-frequency detector with harmonic lock detector
 *
-* Replica paths: refd (vdd level), fb (vreg level) and win each pass an instance of mux_in itself (the
-* unused input and its enable tied low, the used enable tied to vdd as divn drives it), then an invl for
-* the complement and an ls into vdd, as the ring's own crossings. The compared edges (rr, rf) are copies
-* of A whatever mux_in becomes; their delays (about 1 ns at vreg 0.9 V) cancel. winr is win as the
-* delayed clocks see it: winp = win | winr opens with win and shuts one replica path after it.
-*
-* Detector: two pd_edge flops, set by rr (UP) and rf (DN), cleared by pd_rst in one gate:
-* rst = (UP & DN) | !winp | !en. rst is held while the window is shut (flops act as d = win) and while en
-* is low (up = dn = 0). Minimum pulses are three gates (rst, then x and yn inside the flop).
-*
-* HLD: pd_hld samples win on refd's own rising edge (ckh, two inverters): win low there (the Nth edge has
-* not come) sets Detect, which nothing but clrb clears: a pulse on winp's falling edge, after the
-* following window has shut as the flops see it. Detect is set about 1 ns before the compared edges'
-* copies reach the flops, so they are steered from their start. Steering: up = UP | DN & Detect,
-* dn = DN & !Detect.
-*
-* Flags: one sampling clock, ckt (rr after four inverters), and fb's replica level along its own line
-* (rf, then g1 ... g4). Three pd_tspcn flops, each fed through one gate with winp (a shut window gives
-* lag = 1, far = 0): lag = fb not yet through g3; far = fb not yet through g1 (the reference early) or
-* already through g4 (fb early). The taps differ because a TSPC flop needs more setup for a falling d
-* than for a rising one: the fb-early look, whose d falls as fb comes, takes a later tap, and the
-* loads on g1 (XG2) and g2 (XG3) trim the two looks (thresholds: tb/pd.sp's far_* and lag_*). Three
-* tspc on ckh retime Detect, lag and far: the outputs change about 0.3 ns after refd rises and give the
-* window compared at the previous reference edge.
-*
-* Wire estimates: 1 fF for a net inside a cell row, 2 fF for a net with three or more loads or
-* running between the replica paths and the vdd logic, 3 fF on the clock nets and the outputs.
+* refd, fb and win each pass one copy of mux_in's path (its first gate with the enables held at
+* vreg, its output NAND with the other input held high), an invl for the complement, a level
+* shifter and two inverters (lsm on the compared paths, sized for matching; ls on the window).
+* rr, rf and winr are what the mux saw, delayed alike, so the detector's window opens with winr,
+* before either compared edge's copy. It shuts with win itself, the divider's hand-back, about half
+* a ring period after fb's first fall after the injection: after both copies, and a replica path
+* earlier than winr would, which came too close to fb's next rise. Only relative timing matters:
+* the copies' loads differ from the ring's, equally for all three.
 .subckt pd vdd vreg vss refd fb win en up dn slow_q lag_q far_q
 
-* ---- replica paths: mux_in itself, then invl and ls, for the reference, fb and the window ---------
-XMR vreg vss refd vss vdd vss ra mux_in  $ reference path: en_ref high, fb and en_fb low
-XIR vreg vss ra rab invl                 $ complement for the ls
-XLR vdd vreg vss ra rab rr ls            $ rr rises with refd
-XMF vreg vss vss fb vss vdd fa mux_in    $ fb path: en_fb high, refd and en_ref low
+* replica paths
+XRA1 vreg vss refd vreg vreg rn nand3l    $ reference: the mux's nr
+XRA2 vreg vss vreg rn ra nand2l           $ output NAND, nr on b as in the ring
+XIR vreg vss ra rab invl
+XLR vdd vreg vss ra rab rro lsm          $ rr rises with refd
+XBR1 vdd vss rro rrb dinv                $ two inverters square the lsm's averaged edge for the flops
+XBR2 vdd vss rrb rr dinv2
+XFA1 vreg vss fb vreg vss vss fn muxfb    $ fb: the mux's nf, en_fb high, A and en_ref low
+XFA2 vreg vss fn vreg fa nand2l           $ output NAND, nf on a as in the ring
 XIF vreg vss fa fab invl
-XLF vdd vreg vss fa fab rf ls            $ rf rises with fb
-XMW vreg vss win vss vdd vss wa mux_in   $ win through the reference's path
+XLF vdd vreg vss fa fab rfo lsm          $ rf rises with fb
+XBF1 vdd vss rfo rfb dinv
+XBF2 vdd vss rfb rf dinv2
+XWA1 vreg vss win vreg vreg wn nand3l     $ win through the reference's path
+XWA2 vreg vss vreg wn wa nand2l
 XIW vreg vss wa wab invl
-XLW vdd vreg vss wa wab winr ls
-XWN vdd vss win winr winpb dnor2         $ winp = win | winr: opens with win, shuts a replica path later
-XWP vdd vss winpb winp dinv2             $ twice the unit: five loads and the wire across the block
+XLW vdd vreg vss wa wab winro ls           $ the window needs no matching: the small ls, less charge on vreg
+XBW1 vdd vss winro winrob dinv
+XBW2 vdd vss winrob winr dinv2
+XWB vdd vss winr winrb dinv
+XEW vdd vss en win enwb dnand2           $ the detector's window shuts with win (or en low)
+XEI vdd vss enwb enw dinv
+Cw_rn rn vss 1f $ wire estimate
+Cw_fn fn vss 1f $ wire estimate
+Cw_wn wn vss 1f $ wire estimate
 Cw_ra ra vss 1f $ wire estimate
 Cw_rab rab vss 1f $ wire estimate
 Cw_fa fa vss 1f $ wire estimate
 Cw_fab fab vss 1f $ wire estimate
 Cw_wa wa vss 1f $ wire estimate
 Cw_wab wab vss 1f $ wire estimate
+Cw_rro rro vss 1f $ wire estimate
+Cw_rrb rrb vss 1f $ wire estimate
 Cw_rr rr vss 2f $ wire estimate
+Cw_rfo rfo vss 1f $ wire estimate
+Cw_rfb rfb vss 1f $ wire estimate
 Cw_rf rf vss 2f $ wire estimate
-Cw_winr winr vss 1f $ wire estimate
-Cw_winpb winpb vss 2f $ wire estimate
-Cw_winp winp vss 3f $ wire estimate
+Cw_winro winro vss 1f $ wire estimate
+Cw_winrob winrob vss 1f $ wire estimate
+Cw_winr winr vss 3f $ wire estimate: five loads across the block
+Cw_winrb winrb vss 2f $ wire estimate
 Cw_win win vss 2f $ wire estimate
+Cw_enwb enwb vss 1f $ wire estimate
+Cw_enw enw vss 1f $ wire estimate
 
-* ---- detector: rr and rf clock the flops directly (equal loads: flop and one dinv each) ----------
-XUP vdd vss rr rst upn pd_edge           $ set by the reference
-XDN vdd vss rf rst dnn pd_edge           $ set by fb
-XRS vdd vss upn dnn winp en rst pd_rst   $ rst = both set, window shut or en low: one gate
+* detector: rr and rf clock the flops directly (equal loads: flop and one dinv each)
+XUP vdd vss rr rst upn pd_edgef          $ set by the reference
+XDN vdd vss rf rst dnn pd_edgef          $ set by fb
+XRS vdd vss upn dnn winr enw rst pd_rst  $ rst = both set, window shut or en low: one gate
 Cw_upn upn vss 1f $ wire estimate
 Cw_dnn dnn vss 1f $ wire estimate
 Cw_rst rst vss 2f $ wire estimate
 Cw_en en vss 2f $ wire estimate
 
-* ---- steering: up = UP | DN & Detect, dn = DN & !Detect; three gates from either flop, alike ----------
-XQU vdd vss upn upq dinv                 $ each flop's yn sees pd_rst and one dinv: equal loads
+* steering: up = UP | DN & Detect, dn = DN & !Detect, alike from either flop
+XQU vdd vss upn upq dinv
 XQD vdd vss dnn dnq dinv
 XSB vdd vss dnq det sdb dnand2           $ sdb low: DN, steered onto up
 XSN vdd vss dnq detb sdn dnand2          $ sdn low: DN, kept on dn
-XSX vdd vss upq vdd sux dnand2           $ UP alone through a NAND too, so both outputs are
-*                                          inverter, NAND, NAND from the flop
-XOU vdd vss sux sdb up dnand2x2          $ up = UP | DN & Detect; twice the unit: the cp's gates and wire
-XOD vdd vss sdn vdd dn dnand2x2          $ dn = DN & !Detect; the same gate, other input high
+XSX vdd vss upq vdd sux dnand2           $ UP alone through a NAND too
+XOU vdd vss sux sdb upx dnand2x2
+XOD vdd vss sdn vdd dnx dnand2x2
+
+* output drivers: two inverters into the pump's 16 um of gate and its wire (about 30 fF)
+XBU1 vdd vss upx upb dinv2
+XBU2 vdd vss upb up dinv4
+XBD1 vdd vss dnx dnb dinv2
+XBD2 vdd vss dnb dn dinv4
 Cw_upq upq vss 1f $ wire estimate
 Cw_dnq dnq vss 1f $ wire estimate
 Cw_sdb sdb vss 1f $ wire estimate
 Cw_sdn sdn vss 1f $ wire estimate
 Cw_sux sux vss 1f $ wire estimate
+Cw_upx upx vss 1f $ wire estimate
+Cw_dnx dnx vss 1f $ wire estimate
+Cw_upb upb vss 1f $ wire estimate
+Cw_dnb dnb vss 1f $ wire estimate
 Cw_up up vss 3f $ wire estimate
 Cw_dn dn vss 3f $ wire estimate
 
-* ---- harmonic lock detector --------------------------------------------------------------------------
-XH1 vdd vss refd refb dinv               $ refd's own edge, about 50 ps after the pin
-XH2 vdd vss refb ckh dinv
-XHD vdd vss win ckh clrb det detb pd_hld $ Detect set by a shut window at the reference edge
-XW1 vdd vss winp w1 dinv                 $ clear pulse: winp low while its copy two gates later is high
+* harmonic lock detector: winr, a dinvd and a dinv late, sampled two inverters after rr
+* The window must lead the reference's copy by about 0.27 ns (tt) to read open, more than the UP
+* flop needs to set: a window that opens too late for UP sets Detect, so fb's DN is steered onto up.
+XD1 vdd vss winr hd1 dinvd
+XD2 vdd vss hd1 hd2 dinv
+XHD vdd vss hd2 c2 clrb det detb pd_hld  $ Detect set by a window shut (or too late) at the reference's copy
+XW1 vdd vss winrb w1 dinv                $ clear pulse: winr low while its copy three gates later is high
 XW2 vdd vss w1 w2 dinv
-XWC vdd vss winpb w2 clrb dnand2         $ clrb low for about three gates after winp falls
-Cw_refb refb vss 1f $ wire estimate
-Cw_ckh ckh vss 3f $ wire estimate
+XW3 vdd vss w2 w3 dinv
+XWC vdd vss winrb w3 clrb dnand2
+Cw_hd1 hd1 vss 1f $ wire estimate
+Cw_hd2 hd2 vss 1f $ wire estimate
 Cw_det det vss 2f $ wire estimate
 Cw_detb detb vss 2f $ wire estimate
 Cw_w1 w1 vss 1f $ wire estimate
 Cw_w2 w2 vss 1f $ wire estimate
+Cw_w3 w3 vss 1f $ wire estimate
 Cw_clrb clrb vss 1f $ wire estimate
 
-* ---- sign and far flags: fb's replica level sampled at the reference's replica edge -------------------
+* sign and far flags: fb's replica level sampled at the reference's replica edge
 XC1 vdd vss rr c1 dinv                   $ reference line: four inverters to the sampling clock
 XC2 vdd vss c1 c2 dinv
 XC3 vdd vss c2 c3 dinv
-XC4 vdd vss c3 ckt dinv2                  $ twice the unit: ckt clocks three flops
+XC4 vdd vss c3 ckt dinv2                 $ twice the unit: ckt clocks three flops
 XG1 vdd vss rf g1 dinv                   $ fb line: taps g1 (far, reference early), g3 (lag), g4 (far, fb early)
 XG2 vdd vss g1 g2 dinv4                  $ four units: its input loads g1, which sets the reference-early look
 XG3 vdd vss g2 g3 dinv4                  $ four units: fast into g4
 XG4 vdd vss g3 g4 dinv                   $ the fb-early look's tap
-XLD vdd vss g3 winpb fbf dnor2           $ fbf = fb through g3 inside a window: it rises as fb
-*                                          comes, so the flop sees a rising d (short setup)
+XLD vdd vss g3 winrb fbf dnor2           $ fbf = fb through g3 inside a window: a rising d, short setup
 XLG vdd vss fbf ckt lagf pd_tspcn        $ lagf = lag: no window, or fb not yet
-XPD vdd vss g1 winp fpd dnand2           $ fpd rises as fb passes g1 (or is high, window shut)
+XPD vdd vss g1 winr fpd dnand2           $ fpd rises as fb passes g1 (or is high, window shut)
 XFP vdd vss fpd ckt farp pd_tspcn        $ farp: fb not yet through g1 at ckt: the reference early
-XMD vdd vss g4 winp fmd dnand2           $ fmd falls as fb passes g4
+XMD vdd vss g4 winr fmd dnand2           $ fmd falls as fb passes g4
 XFM vdd vss fmd ckt farm pd_tspcn        $ farm: fb through g4 before ckt: fb early
 XFN vdd vss farp farm farb dnor2
 XFI vdd vss farb farf dinv               $ farf = far
 Cw_c1 c1 vss 1f $ wire estimate
-Cw_c2 c2 vss 1f $ wire estimate
+Cw_c2 c2 vss 2f $ wire estimate
 Cw_c3 c3 vss 1f $ wire estimate
 Cw_ckt ckt vss 2f $ wire estimate
 Cw_g1 g1 vss 1f $ wire estimate
@@ -131,12 +143,16 @@ Cw_farb farb vss 1f $ wire estimate
 Cw_lagf lagf vss 1f $ wire estimate
 Cw_farf farf vss 1f $ wire estimate
 
-* ---- retiming on refd: outputs change only just after a reference edge ---------------------------
+* retiming on refd's own edge: the outputs change just after a reference edge and give the
+* window compared at the previous one (its flags settle a replica path after that edge)
+XH1 vdd vss refd refb dinv
+XH2 vdd vss refb ckh dinv
 XRS1 vdd vss det ckh slow_q tspc
 XRL vdd vss lagf ckh lag_q tspc
 XRF vdd vss farf ckh far_q tspc
+Cw_refb refb vss 1f $ wire estimate
+Cw_ckh ckh vss 3f $ wire estimate
 Cw_slow_q slow_q vss 3f $ wire estimate
 Cw_lag_q lag_q vss 3f $ wire estimate
 Cw_far_q far_q vss 3f $ wire estimate
-
 .ends pd

@@ -16,7 +16,10 @@ Xcp     vdd vss up dn icp0 icp1 icp2 icp3 icp4 vbp vbn vctrl cp
 Xrefbuf vdd vss ref_in ref_clk refd refbuf
 
 * the ring: A -> line -> tap -> T -> inv -> fb -> mux -> A (one inversion)
-Xmuxin  vreg vss refd fb en_ref en_fb A mux_in
+* the reference for the mux and the detector, later than divn's refd by the entry guard
+Xrm0    vdd vss refd refmb dinvd
+Xrm1    vdd vss refmb refm dinv2
+Xmuxin  vreg vss refm fb en_ref en_fb A mux_in
 Xline   vreg vss vbn A e1 tap1 tap3 tap5 tap9 vcdl
 Xmuxtap vreg vss tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap
 Xinv    vreg vss T fb inv
@@ -29,11 +32,13 @@ Xls_fb  vdd vreg vss fb T fbv ls
 
 * window, detector, output
 Xdivn   vdd vss osc e1v fbv refd nsel0 nsel1 nsel2 en_fb en_ref win divn
-Xpd     vdd vreg vss refd fb win cp_en up dn slow_q lag_q far_q pd
+Xpd     vdd vreg vss refm fb win cp_en up dn slow_q lag_q far_q pd
 Xobuf   vdd vss osc clk_out obuf
 
 * wire loads between blocks (estimates: about 0.1 fF/um of metal 1-2 plus vias)
-Cw_refd  refd  vss 6f   $ refbuf to mux_in, pd and divn, about 50 um
+Cw_refd  refd  vss 4f   $ refbuf to divn and the reference delay
+Cw_refmb refmb vss 1f   $ wire estimate, inside the reference delay
+Cw_refm  refm  vss 5f   $ reference delay to mux_in and pd, about 40 um
 Cw_fb    fb    vss 3f   $ inv to mux_in, pd and ls_fb, about 25 um
 Cw_T     T     vss 2f   $ mux_tap to inv and ls_osc
 Cw_Tb    Tb    vss 2f   $ mux_tap to ls_osc

@@ -711,3 +711,59 @@ def net_charge_sign(t, i, bounds, q_tol=1e-15):
         raise ValueError(f"q_tol must not be negative, got {q_tol!r}")
     q = net_charge(t, i, bounds)
     return np.where(q > q_tol, 1, np.where(q < -q_tol, -1, 0))
+
+
+def window_judge(d, vdd, n, fref, t_on, fast=False, tol=0.01):
+    """Counts and correction signs of one whole-loop run, per interval between injected edges.
+
+    d holds the waveforms (read_wrdata) xdut.refm (the reference at the mux), xdut.en_ref,
+    xdut.a, xdut.vreg, xdut.vctrl and xdut.osc. A reference edge entered the ring where en_ref
+    was high as refm crossed vdd/2; its injected edge is A's next rise (at half of vreg).
+    Interval k runs from injected edge k to k + 1 and holds counts[k] rises of A. The ring's
+    period in it is the mean of its periods other than the replaced one; the compare at injected
+    edge k + 1 moves vctrl from the midpoint of interval k to that of interval k + 1. Judged
+    after t_on (the pump on): with fast False, each interval whose ring period exceeds
+    (1 + tol) Tref / n is checked and counts as wrong unless vctrl rose; with fast True, each
+    whose period is under (1 - tol) Tref / n is checked and is wrong unless vctrl fell.
+    Returns a dict: counts (array), checked, wrong, and ratio, the ring's frequency over the last
+    four reference cycles over n fref.
+    """
+    vdd = _scalar("vdd", vdd)
+    fref = _scalar("fref", fref)
+    n = _positive_int("n", n)
+    for name in ("xdut.refm", "xdut.en_ref", "xdut.a", "xdut.vreg", "xdut.vctrl", "xdut.osc"):
+        if name not in d:
+            raise ValueError(f"no vector {name} in the run")
+    t = d["time"]
+    ref_r = edges(t, d["xdut.refm"], vdd / 2, "rise")
+    if ref_r.size < 6:
+        raise ValueError(f"{ref_r.size} reference edges: need at least 6")
+    entered = ref_r[sample(t, d["xdut.en_ref"], ref_r) > vdd / 2]
+    if entered.size < 3:
+        raise ValueError(f"{entered.size} reference edges entered the ring: need at least 3")
+    a_r = edges(t, d["xdut.a"], float(np.median(d["xdut.vreg"])) / 2, "rise")
+    inj = injected_edges(a_r, entered)
+    j = np.searchsorted(a_r, inj)
+    counts = np.diff(j)
+    mid = 0.5 * (inj[1:] + inj[:-1])
+    vmid = sample(t, d["xdut.vctrl"], mid)
+    t_ideal = 1.0 / (n * fref)
+    checked = wrong = 0
+    for k in range(counts.size - 1):
+        ring = a_r[j[k]:j[k + 1]]
+        if ring.size < 2 or mid[k] < t_on:
+            continue
+        t_ring = (ring[-1] - ring[0]) / (ring.size - 1)
+        dv = vmid[k + 1] - vmid[k]
+        if not fast and t_ring > (1 + tol) * t_ideal:
+            checked += 1
+            wrong += int(dv <= 0)
+        if fast and t_ring < (1 - tol) * t_ideal:
+            checked += 1
+            wrong += int(dv >= 0)
+    osc_r = edges(t, d["xdut.osc"], vdd / 2, "rise")
+    e_end = osc_r[osc_r >= ref_r[-5]]
+    if e_end.size < 2:
+        raise ValueError("no output edges over the last four reference cycles: a stopped ring")
+    ratio = (e_end.size - 1) / (e_end[-1] - e_end[0]) / (n * fref)
+    return {"counts": counts, "checked": checked, "wrong": wrong, "ratio": float(ratio)}

@@ -1,14 +1,13 @@
 * pd bench: detector gain and offset over -500...+500 ps of phase error, minimum pulses, HLD and
 * steering, Detect held until the following window shuts, retimed flags, en, and power.
-* The pd instantiates mux_in for its replica paths (included below, as it stands); device_count is the
-* number of transistors inside the pd after flattening (ngspice listing expand).
+* device_count is the number of transistors inside the pd after flattening (ngspice listing expand).
 *
 * The bench plays the ring and the divider as they behave around the pd: fb toggles at a half period
 * d (1 ns: 500 MHz, N = 5, 100 MHz reference); after each injection at a reference edge tr_k, fb
 * falls d later, runs N cycles, and its Nth falling edge opens the window 0.35 ns later (through the
-* mux, the first stage, the ls and the window flop); fb's next rising edge, at tf_k = tr_k + e_k, is
-* the compared edge; the window shuts 0.35 ns after the injection or 0.2 ns after fb rose, whichever
-* is later. Every input is a 50 ps ramp through 200 ohm into the pin and an estimate of its other
+* ls and the park flop); fb's next rising edge, at tf_k = tr_k + e_k, is the compared edge; the
+* window shuts 0.45 ns after fb's first fall after the injection (the divider's hand-back), d after
+* the reference edge. Every input is a 50 ps ramp through 200 ohm into the pin and an estimate of its other
 * loads. e = tf - tr: positive when the reference edge comes first (line slow: UP).
 *
 * mode 0: windows compare the reference edges at 5, 15, 25, 35 ns; the second has error e.
@@ -40,10 +39,10 @@
 .param wr2 = {tf2 - d2 + 0.35n}
 .param wr3 = {tf3 - d3 + 0.35n}
 .param wr4 = {tf4 - d4 + 0.35n}
-.param wf1 = {max(tr1 + 0.35n, tf1 + 0.2n)}
-.param wf2 = {max(tr2 + 0.35n, tf2 + 0.2n)}
-.param wf3 = {max(tr3 + 0.35n, tf3 + 0.2n)}
-.param wf4 = {max(tr4 + 0.35n, tf4 + 0.2n)}
+.param wf1 = {tr1 + d2 + 0.45n}
+.param wf2 = {tr2 + d3 + 0.45n}
+.param wf3 = {tr3 + d4 + 0.45n}
+.param wf4 = {tr4 + d4 + 0.45n}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -85,15 +84,14 @@ Ven ens 0 {env*vdd}
 Ren ens en 1k
 
 XDUT vdd vreg vss refd fb win en up dn slow_q lag_q far_q pd
-* loads: the cp's switch gates and the wire to them; the logic's flop inputs and wire
-Cup up 0 10f
-Cdn dn 0 10f
+* loads: the cp's input inverters (16 um of gate each) and the wire to them; the logic's flop inputs
+Cup up 0 30f
+Cdn dn 0 30f
 Cslow slow_q 0 5f
 Clag lag_q 0 5f
 Cfar far_q 0 5f
 
 .option method=trap
-.include ip/mux_in.spice
 .include ip/pd.spice
 
 .control
@@ -114,6 +112,7 @@ let lags = vector(nerr)
 let fars = vector(nerr)
 let eas = vector(nerr)
 let z = vector(8)
+let zz = vector(3)
 let i = 0
 * ---- error zero at the pins, timed in detail: the copies of A, pulse widths, paths, margin, power ----
 tran 5p 20n 0 5p
@@ -127,8 +126,16 @@ let pwr = pvdd + pvreg
 meas tran tra0 when v(xdut.ra)=vq rise=1 td=14n
 meas tran tfa0 when v(xdut.fa)=vq rise=1 td=14n
 meas tran tckr when v(xdut.rr)=vh rise=1 td=14n
-meas tran twinp when v(xdut.winp)=vh fall=1 td=14n
+meas tran twinp when v(xdut.winr)=vh fall=1 td=14n
 meas tran tckf when v(xdut.rf)=vh rise=1 td=14n
+meas tran tfbin when v(fb)=vq rise=1 td=14n
+meas tran twin_r when v(win)=vh rise=1 td=13n
+meas tran twinr_r when v(xdut.winr)=vh rise=1 td=13n
+meas tran twin_f when v(win)=vh fall=1 td=15n
+meas tran twinr_f when v(xdut.winr)=vh fall=1 td=15n
+let zz[0] = (tckf - tfbin) * 1e12
+let zz[1] = (twinr_r - twin_r) * 1e12
+let zz[2] = (twinr_f - twin_f) * 1e12
 let z[0] = (tfa0 - tra0) * 1e12
 let z[1] = (tckr - 15n) * 1e12
 let z[2] = (twinp - tckf) * 1e12
@@ -209,6 +216,12 @@ echo "min_pulse_ps = $&wmin"
 echo "mux_copy_skew_ps = $&skew"
 echo "refd_to_clock_ps = $&path"
 echo "window_margin_ps = $&wmarg"
+let fbclk = zz[0]
+let winrise = zz[1]
+let winfall = zz[2]
+echo "fb_to_clock_ps = $&fbclk"
+echo "win_to_winr_rise_ps = $&winrise"
+echo "win_to_winr_fall_ps = $&winfall"
 echo "power_vdd_uw = $&pvdd"
 echo "power_vreg_uw = $&pvreg"
 echo "power_uw = $&pwr"
@@ -227,9 +240,9 @@ meas tran sd integ v(dn) from=22n to=30n
 meas tran det14 find v(xdut.det) at=14.9n
 meas tran det17 find v(xdut.det) at=17n
 meas tran tckl when v(xdut.rr)=vh rise=1 td=24n
-meas tran twp when v(xdut.winp)=vh fall=1 td=24n
+meas tran twp when v(xdut.winr)=vh fall=1 td=24n
 meas tran detck find v(xdut.det) when v(xdut.rr)=vh rise=1 td=24n
-meas tran detwp find v(xdut.det) when v(xdut.winp)=vh fall=1 td=24n
+meas tran detwp find v(xdut.det) when v(xdut.winr)=vh fall=1 td=24n
 meas tran det28 find v(xdut.det) at=28n
 meas tran sq27 find v(slow_q) at=27.5n
 meas tran lq27 find v(lag_q) at=27.5n

@@ -1,24 +1,27 @@
 #!/usr/bin/env python3
-"""window: the transistor loop started slow and near the 2x harmonic (the transistor side of the
-review's findings on the window and the harmonic lock detector).
+"""window: the whole transistor loop started slow, near the 2x harmonic and at band 0's top.
 
-Run by signoff as a command bench with every leaf cell in `cell`. Three runs of the whole
-transistor MDLL (tb/mdll_deck.py), side by side, each in its own folder and on one ngspice
-thread, N = 10, the charge pump on from the start and vctrl started (by .ic on the filter
-capacitor, the preset switch open: the loop starts in TRACK) where the free-running ring is slow:
-N*T = 1.03*Tref and 1.2*Tref at 50 MHz in band 0, and N*T = 2.03*Tref at 45 MHz in band 1 (band 0
-does not run as slow as 246 MHz inside its working span at tt). The start voltages are read off
-the line bench's tuning points at tt; see START. In every run:
-  - between two replaced edges the ring's input A must rise exactly N times (the injected edge
-    counted), however slow the line;
-  - for every window compared after a stretch in which the ring ran more than 1% slow, the net
-    charge into the filter (C times the change of vctrl across that compare) must be UP.
-Prints, over the three runs (schematic figures, transistor runs):
-  count_errors        replaced-edge intervals whose count of A's rising edges is not N
-  wrong_sign_cycles   compares after a slow stretch whose net charge was not UP
-  slow_cycles         compares after a slow stretch seen (so that the sign check is not empty)
-  and per run: a_counts_<case> = min and max counts, end_ratio_<case> = ring frequency over N*fref
-  at the end.
+Run by signoff as a command bench with every leaf cell in `cell`. Four runs of the whole
+transistor MDLL (tb/mdll_deck.py), each in its own folder and on one ngspice thread, N = 10,
+12 reference cycles at a 10 ps step, the pump enabled a quarter cycle before the third reference
+edge (the divider's count has come into step by then, as after the search). vctrl starts by .ic
+and .nodeset on the filter with the preset switch open, so the loop starts in TRACK. The start
+voltages come from the transistor ring of the same corner (a short ring run at a few vctrl, in
+the same bench), for these ring frequencies:
+  slow3   band 0, N T = 1.03 Tref at 50 MHz
+  slow20  band 0, N T = 1.2 Tref at 50 MHz
+  harm2   band 1, N T = 2.03 Tref at 45 MHz
+  fast    band 0 at the top of its span, N T about 0.6 Tref at 50 MHz (the late-park case)
+A start whose vctrl at t = 0 is more than 10 mV off its start voltage fails the bench.
+Judged per interval between injected edges (measure.window_judge):
+  - in the three slow starts A must rise exactly N times between injected edges;
+  - a compare after an interval in which the ring ran over 1% slow must move net charge UP;
+  - in the fast start, a compare after an interval over 1% fast must move net charge DN.
+Prints (schematic, transistor runs): count_errors, wrong_sign_cycles and slow_cycles over the
+slow starts; count_errors_fast, wrong_sign_fast and fast_cycles for the fast start; per start
+a_count_min_<case>, a_count_max_<case>, end_ratio_<case> (ring frequency over N fref at the
+end) and start_mhz_<case>, start_vctrl_<case>.
+Set WINDOW_JOBS to run fewer starts side by side (default 4).
 """
 
 import os
@@ -35,102 +38,106 @@ import mdll_deck  # noqa: E402
 import measure  # noqa: E402
 
 N = 10
-PUMP_OFF_CYCLES = 2     # reference cycles with the pump off at the start
-# Start voltages of vctrl for each case at tt, interpolated on the line bench's tuning points at
-# tt (band 0: 433.4 MHz at 0.95 V, 529.8 MHz at 1.05 V, 336.3 MHz at 0.85 V; band 1: 216.2 MHz at
-# 0.85 V, 276.2 MHz at 0.95 V); icp for g near 0.3 with Kd 2.1 ns/V (band 0 at 500 MHz) and
-# 1.5 ns/V (band 1 at 450 MHz). (band, icp, vctrl0, reference cycles, fref)
-START = {
-    "tt": {
-        "slow3": (0, 9, 1.004, 10, 50e6),     # 485 MHz: N T = 1.03 Tref
-        "slow20": (0, 9, 0.933, 12, 50e6),    # 417 MHz: N T = 1.2 Tref
-        "harm2": (1, 12, 0.859, 20, 45e6),    # 222 MHz: N T = 2.03 Tref of 45 MHz
-    },
+CYCLES = 12
+PUMP_OFF_CYCLES = 2
+TSTEP = 10e-12
+VCTRL_TOL = 0.010
+
+# ring points searched for the start voltages, per band
+RING_POINTS = {
+    0: [0.86, 0.90, 0.94, 0.98, 1.02, 1.25, 1.40, 1.55],
+    1: [0.80, 0.84, 0.88, 0.92, 0.96],
 }
+# (band, icp, reference, target ring frequency or None for the band's top)
+CASES = {
+    "slow3": (0, 9, 50e6, N * 50e6 / 1.03),
+    "slow20": (0, 9, 50e6, N * 50e6 / 1.2),
+    "harm2": (1, 12, 45e6, N * 45e6 / 2.03),
+    "fast": (0, 9, 50e6, None),
+}
+TOP_VCTRL_MAX = 1.55
 
 
-def one(run_dir, case, band, icp, vctrl0, cycles, fref, vdd):
+def ring_table(run_dir):
+    """Free-running frequency of the transistor ring at each searched (band, vctrl)."""
+    pts = [(b, v) for b, vs in RING_POINTS.items() for v in vs]
+    path, files = mdll_deck.ring_deck(run_dir, pts, tstop=30e-9, name="ring")
+    print(f"ring runs at {len(pts)} points", flush=True)
+    mdll_deck.run(path, os.path.join(run_dir, "ring.log"))
+    table = {}
+    for band, vc, wr in files:
+        f = mdll_deck.ring_frequency(wr)
+        print(f"ring band {band} vctrl {vc:.3f} V: {f / 1e6:.1f} MHz", flush=True)
+        table.setdefault(band, []).append((vc, f))
+    return table
+
+
+def start_point(table, band, target):
+    """vctrl for a target frequency in band (linear between the two points around it), or the
+    fastest point of the band up to TOP_VCTRL_MAX when target is None."""
+    pts = sorted(table[band])
+    if target is None:
+        vc, f = max((p for p in pts if p[0] <= TOP_VCTRL_MAX), key=lambda p: p[1])
+        return vc, f
+    for (v0, f0), (v1, f1) in zip(pts, pts[1:]):
+        if f0 > 0 and f1 > f0 and f0 <= target <= f1:
+            return v0 + (target - f0) * (v1 - v0) / (f1 - f0), target
+    raise SystemExit(f"band {band}: {target / 1e6:.1f} MHz is outside the ring points "
+                     f"{[round(f / 1e6, 1) for _, f in pts]} MHz")
+
+
+def one(run_dir, case, band, icp, fref, vctrl0, vdd):
     sub = os.path.join(run_dir, case)
     os.makedirs(sub, exist_ok=True)
     tref = 1 / fref
-    # the ring and divider run from the start; the pump is enabled a quarter cycle before the
-    # third reference edge, once the divider's count has come into step (as after the search)
     t_on = mdll_deck.T0 + (PUMP_OFF_CYCLES - 0.25) * tref
-    path, wr, tstop = mdll_deck.deck(sub, n=N, band=band, icp=icp, fref=fref, cycles=cycles,
-                                     t_release=t_on, tstep_max=5e-12, vctrl0=vctrl0,
+    path, wr, tstop = mdll_deck.deck(sub, n=N, band=band, icp=icp, fref=fref, cycles=CYCLES,
+                                     t_release=t_on, tstep_max=TSTEP, vctrl0=vctrl0,
                                      preset=False, title=f"window bench, {case}")
-    mdll_deck.run(path, os.path.join(sub, "ngspice.log"))
+    print(f"{case}: started, vctrl0 {vctrl0:.4f} V, band {band}, {fref / 1e6:g} MHz", flush=True)
+    mdll_deck.run(path, os.path.join(sub, "ngspice.log"), vctrl0=vctrl0, tol=VCTRL_TOL)
     d = measure.read_wrdata(wr)
-    t = d["time"]
-    if t[-1] < tstop * 0.999:
-        raise SystemExit(f"{case}: simulation ended at {t[-1]:.4e} s of {tstop:.4e} s")
-    return judge(d, vdd, fref, t_on)
-
-
-def judge(d, vdd, fref, t_on):
-    """Counts and correction signs of one run, per interval between replaced (injected) edges.
-
-    Interval k runs from injected edge k to injected edge k + 1; it holds the ring's rising edges
-    of A from the injected one on, and the ring is slow in it when the mean of its periods other
-    than the replaced one exceeds 1.01 Tref / N. The window compared at injected edge k + 1 moves
-    its charge around that edge: its net charge is C times the change of vctrl from the midpoint
-    of interval k to the midpoint of interval k + 1. Only compares after the pump was enabled are
-    judged for sign.
-    """
-    t = d["time"]
-    thr = vdd / 2
-    vreg_mid = float(np.median(d["xdut.vreg"])) / 2
-    ref_r = measure.edges(t, d["xdut.refd"], thr, "rise")
-    entered = ref_r[measure.sample(t, d["xdut.en_ref"], ref_r) > thr]
-    a_r = measure.edges(t, d["xdut.a"], vreg_mid, "rise")
-    inj = measure.injected_edges(a_r, entered)
-    j = np.searchsorted(a_r, inj)
-    counts = np.diff(j)
-    mid = 0.5 * (inj[1:] + inj[:-1])
-    vmid = measure.sample(t, d["xdut.vctrl"], mid)
-    slow = wrong = 0
-    for k in range(counts.size - 1):
-        edges_k = a_r[j[k]:j[k + 1]]
-        if edges_k.size < 2 or mid[k] < t_on:
-            continue
-        t_ring = (edges_k[-1] - edges_k[0]) / (edges_k.size - 1)
-        if t_ring > 1.01 / (N * fref):
-            slow += 1
-            if vmid[k + 1] - vmid[k] <= 0:
-                wrong += 1
-    # the ring's frequency over the last 4 reference cycles, over N fref (1 once locked)
-    osc_r = measure.edges(t, d["xdut.osc"], thr, "rise")
-    e_end = osc_r[osc_r >= ref_r[-5]]
-    ratio = (e_end.size - 1) / (e_end[-1] - e_end[0]) / (N * fref)
-    return {
-        "count_errors": int(np.count_nonzero(counts != N)),
-        "cmin": int(counts.min()), "cmax": int(counts.max()),
-        "slow": slow, "wrong": wrong, "ratio": ratio,
-    }
+    if d["time"][-1] < tstop * 0.999:
+        raise SystemExit(f"{case}: simulation ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
+    r = measure.window_judge(d, vdd, N, fref, t_on, fast=(case == "fast"))
+    print(f"{case}: done, counts {r['counts'].tolist()}", flush=True)
+    return r
 
 
 def main():
     corner = mdll_deck.env("SIGNOFF_CORNER")
     run_dir = mdll_deck.env("SIGNOFF_DIR")
     vdd = float(mdll_deck.env("SIGNOFF_VDD"))
-    cases = START.get(corner)
-    if cases is None:
-        raise SystemExit(f"no start points for corner {corner}")
-    tot = {"count_errors": 0, "slow": 0, "wrong": 0}
-    with ThreadPoolExecutor(len(cases)) as pool:
+    if corner != "tt":
+        raise SystemExit(f"the window bench runs at tt only, not {corner}")
+    table = ring_table(run_dir)
+    starts = {}
+    for case, (band, icp, fref, target) in CASES.items():
+        vc, f = start_point(table, band, target)
+        starts[case] = (band, icp, fref, vc)
+        print(f"start_mhz_{case} = {f / 1e6:.2f}")
+        print(f"start_vctrl_{case} = {vc:.4f}")
+    jobs = int(os.environ.get("WINDOW_JOBS", "4"))
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
         futures = {case: pool.submit(one, run_dir, case, *args, vdd)
-                   for case, args in cases.items()}
-    for case, fut in futures.items():
-        r = fut.result()
-        tot["count_errors"] += r["count_errors"]
-        tot["slow"] += r["slow"]
-        tot["wrong"] += r["wrong"]
-        print(f"a_count_min_{case} = {r['cmin']}")
-        print(f"a_count_max_{case} = {r['cmax']}")
+                   for case, args in starts.items()}
+    results = {case: fut.result() for case, fut in futures.items()}
+    slow = {"count_errors": 0, "checked": 0, "wrong": 0}
+    for case, r in results.items():
+        print(f"a_count_min_{case} = {int(r['counts'].min())}")
+        print(f"a_count_max_{case} = {int(r['counts'].max())}")
         print(f"end_ratio_{case} = {r['ratio']:.4f}")
-    print(f"count_errors = {tot['count_errors']}")
-    print(f"wrong_sign_cycles = {tot['wrong']}")
-    print(f"slow_cycles = {tot['slow']}")
+        if case != "fast":
+            slow["count_errors"] += int(np.count_nonzero(r["counts"] != N))
+            slow["checked"] += r["checked"]
+            slow["wrong"] += r["wrong"]
+    fast = results["fast"]
+    print(f"count_errors = {slow['count_errors']}")
+    print(f"wrong_sign_cycles = {slow['wrong']}")
+    print(f"slow_cycles = {slow['checked']}")
+    print(f"count_errors_fast = {int(np.count_nonzero(fast['counts'] != N))}")
+    print(f"wrong_sign_fast = {fast['wrong']}")
+    print(f"fast_cycles = {fast['checked']}")
 
 
 if __name__ == "__main__":

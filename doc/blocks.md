@@ -29,7 +29,7 @@ from vreg into vdd always go through an `ls`, fed true and complement.
 | block | ports |
 |---|---|
 | refbuf | vdd vss ref_in ref_clk refd |
-| mux_in | vreg vss refd fb en_ref en_fb A |
+| mux_in | vreg vss refd fb en_ref en_fb A (refd is refm in the top) |
 | vcdl | vreg vss vbn A e1 tap1 tap3 tap5 tap9 |
 | mux_tap | vreg vss tap1 tap3 tap5 tap9 band0 band1 T Tb |
 | inv | vreg vss T fb |
@@ -39,7 +39,7 @@ from vreg into vdd always go through an `ls`, fed true and complement.
 | lpf | vctrl vss preset0 preset1 pre_lo pre_v pre_hi vdd (vdd feeds the select decode and the switches' n-wells) |
 | bias | vdd vss en vbp vbn ibias vcas pre_lo pre_v pre_hi |
 | divn | vdd vss osc e1v fbv refd nsel0 nsel1 nsel2 en_fb en_ref win |
-| pd | vdd vreg vss refd fb win en up dn slow_q lag_q far_q |
+| pd | vdd vreg vss refd fb win en up dn slow_q lag_q far_q (refd is refm in the top) |
 | obuf | vdd vss osc clk_out |
 
 Band code: band1 band0 = 00 tap1, 01 tap3, 10 tap5, 11 tap9. N code nsel2..0 = 0..5 for N = 4, 5,
@@ -49,38 +49,57 @@ speeds the line.
 
 ## The ring and one reference cycle
 
-A = fb·en_fb + refd·en_ref (NAND–NAND). A → vcdl (1, 3, 5 or 9 inverting stages) → tap → mux_tap
-(one inverting tristate level) → T → inv → fb → A: an odd count of inversions, period 2D. T has
-the polarity of A. e1 is the first stage's output (inverted A). osc = ls(T, Tb); e1v = ls(e1, ē1);
-fbv = ls(fb, T).
+A = fb·(en_fb + A·en_ref) + refm·en_ref·rh (mux_in, two gates deep on either path). A → vcdl (1, 3,
+5 or 9 inverting stages) → tap → mux_tap (one inverting tristate level) → T → inv → fb → A: an odd
+count of inversions, period 2D. T has the polarity of A. e1 is the first stage's output (inverted
+A). osc = ls(T, Tb); e1v = ls(e1, ē1); fbv = ls(fb, T). refm is refd through a dinvd and a dinv2 in
+the analog top (about 0.35 ns at tt): mux_in and pd take refm, divn takes refd.
 
-divn, all in vdd, clocked by the ring itself:
+divn, in vdd, clocked by fb's falls (its e1v and osc ports are kept but not used):
 
-1. A 5-bit ripple counter of TSPC toggle flops advances on each falling edge of e1v (each rising
-   edge of A). `armed` holds it at its start value from the Nth edge through the injected edge, so
-   the injected edge counts as the first. The terminal count is recognised from the bits that must
-   be 1 at it (counting up from 4: 6, 7, 10, 12, 18, 22 for N = 4, 5, 8, 10, 16, 20); the first
-   count that holds them is the terminal one, and from any power-up state the counter reaches 31,
-   which holds every pattern, within 32 edges. N is taken from nsel by three latches open while
-   `win` is high (N taken at terminal count only).
-2. `win` is set on the rising edge of e1v (a falling edge of A) when `armed`: the Nth falling edge of
-   A. From then A is parked low: en_fb = 0, en_ref = 0. The ring's fb still rises one D later: that
-   is the compared edge.
-3. en_ref is set only while `win` is high and refd is low (a latch), so only a rising reference edge
-   ever enters the ring.
-4. `win` is cleared when the injected edge has been seen (e1v low while en_ref is high) and fbv is
-   high; en_fb = 1 and en_ref = 0 again, with both mux inputs high.
+1. A 5-bit ripple counter of TSPC toggle flops advances on each fall of fbv. The terminal count is
+   recognised from the bits that must be 1 at it (counting up from 4: 6, 7, 10, 12, 18, 22 for N = 4,
+   5, 8, 10, 16, 20), so the match is decoded during the (N−1)th period and has a whole period to
+   settle. From any power-up state the counter reaches 31, which holds every pattern, within 32
+   falls. N is taken from nsel by three latches open while `win` is high.
+2. The park flop (`armed`, a TSPC flop on fb's fall, input the match) rises on the Nth fall:
+   en_fb = !armed falls about 0.37 ns after fb (tt) and parks A low. It also holds the counter at 4
+   until the next fall, so the injected edge counts as the first. `win` = armed.
+3. en_ref is a latch set while parked and while refd has been low for two dinvd (about 0.6 ns), so
+   that a reference edge seen low here reaches the mux, as refm, at least 0.35 ns later: it enters
+   whole, or the ring stays parked to the next reference edge.
+4. The injected edge's fall samples a count of 4, no match: armed falls, en_fb rises, and en_ref
+   falls one gate later.
 
-pd, in vdd behind matched replica paths: each of refd, fb and win passes its own instance of
-`mux_in` (the used input enabled, the other held off), an `invl` for the complement and an `ls`,
-so the compared edges are copies of A whatever mux_in becomes:
+mux_in hands back on vreg, before divn does:
 
-- an edge PFD: UP is set by the reference's copy, DN by fb's, both cleared through a one-gate reset
-  delay (no dead zone), and held cleared while winp = win OR its replica-delayed copy is low (the
-  window shuts one replica path after `win` does, so the delayed clocks still find it open);
-- HLD: a flop samples `win` on each reference rising edge; `win` low sets Detect, which holds until
-  the next falling edge of `win` (the following window has shut). While Detect is set, up = UP or
-  DN and dn = 0;
-- slow_q, lag_q, far_q are retimed on the reference edge for the logic: slow_q = Detect, lag_q = the
-  last window's UP came first, far_q = that window's error exceeded about 100 ps;
-- en low holds both detector flops cleared, so up = dn = 0.
+- once the injected edge has raised A while en_ref is set, fb's gate holds A high (the A·en_ref
+  term), one gate after A;
+- once A and fb are both high, the latch mux_hb drops rh and the reference's NAND lets go, one gate
+  later still; rh stays low while A is high or fb low, until en_ref falls, so the reference (still
+  high) cannot raise A again. A then falls with fb: the period after the injected edge is the
+  ring's own. A state with A low and fb high clears the latch, so no power-up state locks out the
+  reference.
+
+| margin (loop bench, tt, 500 MHz) | from | to | aim |
+|---|---|---|---|
+| park | en_fb low (at vreg/2) | fb's compared rise | ≥ 150 ps |
+| entry | en_ref high (at vreg/2) | refm's edge | ≥ 150 ps |
+| hold | nf low in mux_in | fb's first fall after the injection | ≥ 150 ps |
+| release | nr high in mux_in | the same fall | ≥ 150 ps |
+
+pd, in vdd behind replica paths: each of refm, fb and win passes a copy of mux_in's path (its first
+gate with the enables held at vreg, the output NAND with the other input held high), an invl and a
+level shifter (lsm, sized for matching, on the two compared paths; ls on the window), then two
+inverters. rr, rf and winr are what the mux saw, delayed alike.
+
+- An edge PFD: UP is set by rr, DN by rf, both cleared through a one-gate reset (no dead zone), and
+  held cleared while winr is low or `win` itself is low (the window shuts with the divider's
+  hand-back, after both compared copies) or en is low.
+- HLD: winr, six inverters late, is sampled two inverters after rr. A window shut there (slow, on
+  a harmonic, or opened too late for UP to set) sets Detect, which holds until the next fall of
+  winr. While Detect is set, up = UP or DN and dn = 0.
+- slow_q, lag_q and far_q are retimed on refm's own edge for the logic: slow_q = Detect, lag_q =
+  the last window's UP came first, far_q = that window's error exceeded about 100 ps.
+- en low holds both detector flops cleared, so up = dn = 0. up and dn each end in two inverters
+  (dinv2, dinv4) into the pump's input, about 30 fF.

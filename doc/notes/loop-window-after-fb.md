@@ -11,8 +11,9 @@ opens, so fb's copy found them cleared and DN was never set; the reference's cop
 which lasted until the window shut. The plan's timing assumes the window opens within one half
 period of A's fall, before fb rises; the divider's latency (block bench: about 0.45 ns from e1v)
 plus the e1 path and the faster ring broke it.
-Fix (not yet made): open the detector's window earlier than the compared edge by construction:
-arm the detector from the divider's `armed` state (one half period earlier, on A's Nth rise)
-instead of from `win`, or delay both replica paths of the detector equally by more than the
-window's latency (matching kept), and add a row that holds the margin from the window's opening
-to fb's compared edge, measured on the loop bench at every corner.
+Fix: the divider counts fb's falls and decodes the Nth a whole period ahead; one TSPC flop on fb's
+fall (the park) drops en_fb about 0.37 ns after fb's Nth fall (tt), and the detector's window is
+that flop's output. The whole transistor loop at tt, band 0, started at the ring's 500 MHz vctrl
+(0.979 V, schematic) held N = 10 in every one of 9 compared cycles with en_fb low 543 ps before
+fb's compared rise, and its replaced-period error settled from -51 ps towards -10 ps
+(doc/blocks.md, "The ring and one reference cycle").

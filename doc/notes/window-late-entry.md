@@ -12,8 +12,10 @@ Cause: the en_ref latch's aperture. "Switch to the reference only while it is lo
 gate that still reads low during the first part of the rising edge, so a window that opens on the
 edge passes its tail, late, without a compare; the harmonic detector marks the cycle slow but the
 next window can fall in the same aperture.
-Fix (not yet made): let en_ref set only when refd has been low for a guard time after the window
-opened (a delayed copy of win on the set path, about 150 ps, the margin the plan already asks of
-the reference edge after the switch), so a window that opens on the edge parks until the next
-reference edge and the harmonic detector steers that compare to UP. The row window_counts stays
-pending until then.
+Fix: en_ref sets only while parked and while refd has been low for two dinvd (about 0.6 ns), and
+the mux and the detector take the reference as refm, a dinvd and a dinv2 (about 0.31 ns) after the
+refd that the latch sees. An edge that the latch has seen low reaches the mux at least that much
+later, so it enters whole or waits a reference cycle. In the whole loop at tt started 3% slow, the
+park came 31 ps after refd had risen at the divider: en_ref stayed low and the edge was let pass,
+with no late entry; the detector's reading of that cycle is the subject of
+doc/notes/window-skip-held-dn.md.
