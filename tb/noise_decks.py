@@ -71,6 +71,13 @@ def read_subckt(block):
     return ports, lines[head[0] + 1:ends[0]]
 
 
+def instance(block, renames):
+    """An instance line of ip/<block>.spice, each port on the node of its own name or a rename."""
+    ports, _ = read_subckt(block)
+    nodes = [renames.get(p, p) for p in ports]
+    return f"X{block} {' '.join(nodes)} {block}"
+
+
 def flatten(block, prefix, actual):
     """Element lines of one block instance, its internal nodes named prefix_node.
 
@@ -107,8 +114,8 @@ def ring(band):
     """Bias, regulator, ring blocks and loads; returns (lines, gates)."""
     lines = [
         "Vdd vdd 0 {vdd}",
-        "Xbias vdd 0 en vbp vbn ibias vcas pre_v bias",
-        "Xreg vdd 0 vctrl vcas ibias vregr reg",
+        instance("bias", {"vss": "0"}),
+        instance("reg", {"vss": "0", "vreg": "vregr"}),
         "Vload vregr vreg 0",
     ]
     gates = []
@@ -334,8 +341,8 @@ def supply_noise(run_dir, tag, vctrl, iload, band):
     deck = header(f"Supply noise {tag}") + [
         "Vdd vdd 0 {vdd}",
         "Ven ens 0 {vdd}", "Ren ens en 1k",
-        "Xbias vdd 0 en vbp vbn ibias vcas pre_v bias",
-        "Xreg vdd 0 vctrl vcas ibias vreg reg",
+        instance("bias", {"vss": "0"}),
+        instance("reg", {"vss": "0"}),
         f"Vc vctrl 0 {vctrl:.6f} ac 1",
         f"Iring vreg 0 {iload:.6e}",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
@@ -356,17 +363,16 @@ def pump_noise(run_dir, tag, vctrl, code, band):
     and the current density into vctrl (A/sqrt(Hz)) and the pump's net current (A)."""
     fstart, fstop, per_decade = band
     out = os.path.join(run_dir, f"{tag}.txt")
-    bits = " ".join(f"icp{k}" for k in range(5))
     deck = header(f"Pump noise {tag}") + [
         "Vdd vdd 0 {vdd}",
         "Ven ens 0 {vdd}", "Ren ens en 1k",
-        "Xbias vdd 0 en vbp vbn ibias vcas pre_v bias",
+        instance("bias", {"vss": "0"}),
         "Vup up 0 {vdd}", "Vdn dn 0 {vdd}",
     ]
     for k in range(5):
         deck.append(f"Vicp{k} icp{k} 0 {{{code >> k & 1}*vdd}}")
     deck += [
-        f"Xcp vdd 0 up dn {bits} vbp vbn vpump cp",
+        instance("cp", {"vss": "0", "vctrl": "vpump"}),
         f"Vc vctrl 0 {vctrl:.6f} ac 1",
         "Vsense vpump vctrl 0",
         "Hsense hs 0 Vsense 1",
