@@ -2,8 +2,8 @@
 * Counts fb's falls from the hand-back and parks on the Nth. Every delay is fitted from the
 * transistor window run of the corner (params_*.inc), measured at mux_in's threshold; each model
 * delay here is that figure less the model's own bridge and gate steps on the same path. The
-* ring model's a is mux_in's logic, which leads the transistor A by t_ref_a at an injected edge,
-* so the hand-back delays, measured from A, get t_ref_a added.
+* ring model's a is mux_in's logic, which leads the transistor A by mux_in's delay t_fb_a, so the
+* hand-back delays, measured from A, get t_fb_a added.
 .subckt divider fbd ad refd nsel0 nsel1 nsel2 en_fb en_ref win
 
 * N code, taken while parked
@@ -71,13 +71,13 @@ a_inj  [ad en_ref] inj dv_and
 + ic=0 data_load=0 clk_load=0 set_load=0 reset_load=0)
 .model dv_park d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 + ic=0 data_load=0 clk_load=0 set_load=0 reset_load=0)
-.model dv_enfb d_inverter(fall_delay={max(t_park - 8p, 1p)} rise_delay={max(t_back_fb + t_ref_a - 8p, 1p)}
+.model dv_enfb d_inverter(fall_delay={max(t_park - 8p, 1p)} rise_delay={max(t_back_fb + t_fb_a - 8p, 1p)}
 + input_load=0)
-.model dv_win  d_buffer(rise_delay={max(t_win - 3p, 1p)} fall_delay={max(t_win_off + t_ref_a - 3p, 1p)}
+.model dv_win  d_buffer(rise_delay={max(t_win - 3p, 1p)} fall_delay={max(t_win_off + t_fb_a - 3p, 1p)}
 + input_load=0)
 .model dv_guard d_inverter(rise_delay={max(t_guard - 7p, 1p)} fall_delay=1p input_load=0)
 .model dv_enref d_buffer(rise_delay={max(t_park + t_enref - 10p, 1p)} fall_delay=1p
 + input_load=0)
-.model dv_eref d_dff(clk_delay=1p set_delay=1p reset_delay={max(t_back_ref + t_ref_a - 7p, 1p)}
+.model dv_eref d_dff(clk_delay=1p set_delay=1p reset_delay={max(t_back_ref + t_fb_a - 7p, 1p)}
 + rise_delay=1p fall_delay=1p ic=0 data_load=0 clk_load=0 set_load=0 reset_load=0)
 .ends divider

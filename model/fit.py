@@ -130,6 +130,39 @@ def top_variant(work, name, drop, ports):
     return path
 
 
+def ana_ports(work):
+    """The port list of redmul_ana, as the copied netlist declares it."""
+    ports, in_header = [], False
+    for line in open(ip_file(work, "redmul_ana")):
+        low = line.strip()
+        if low.lower().startswith(".subckt redmul_ana"):
+            ports += low.split()[2:]
+            in_header = True
+        elif in_header and low.startswith("+"):
+            ports += low[1:].split()
+        elif in_header:
+            break
+    if not ports:
+        raise FitFailed("ip/redmul_ana.spice declares no ports")
+    return ports
+
+
+def dut_line(work, name, extra):
+    """The bench's instance of a redmul_ana variant: every port on the bench net of its name."""
+    ports = ["0" if p == "vss" else p for p in ana_ports(work)]
+    return "Xdut " + " ".join(ports + list(extra)) + " " + name
+
+
+def with_presets(work, codes):
+    """codes, with every preset select of redmul_ana released (0) unless set."""
+    out = dict(codes)
+    out.pop("preset", None)
+    for p in ana_ports(work):
+        if p.startswith("preset") and p not in out:
+            out[p] = 0
+    return out
+
+
 def includes(top):
     lines = [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
     work = os.path.dirname(top)
@@ -174,13 +207,11 @@ def ring_deck(work, top, band, vctrl, tstop, tmax):
              "en": 1, "preset": 0, "cp_en": 0, "en_ref": 0, "refd": 0, "win": 0}
     lines = [f"* Free-running ring, band {band}, vctrl {vctrl:.3f} V"] + includes(top)
     lines += [f"Vdd vdd 0 {vdd}", f"Vddl vddl 0 {vdd}"]
-    lines += code_sources(codes, vdd)
+    lines += code_sources(with_presets(work, codes), vdd)
     lines += [f"Vvc vctrl_s 0 {vctrl:.4f}", "Rvc vctrl_s vctrl 10", "Cvc vctrl 0 1p",
               f"Venfb en_fb_s 0 PWL(0 0 0.5n 0 0.55n {vdd})", "Renfb en_fb_s en_fb 200",
               "Cup up 0 30f", "Cdn dn 0 30f"]
-    lines.append("Xdut vdd 0 ref_in en preset cp_en band0 band1 nsel0 nsel1 nsel2 "
-                 "icp0 icp1 icp2 icp3 icp4 clk_out ref_clk win slow_q lag_q far_q "
-                 + " ".join(RING_PORTS) + " redmul_ring")
+    lines.append(dut_line(work, "redmul_ring", RING_PORTS))
     lines += ["Rrefin ref_in 0 1k", "Cclk clk_out 0 10f", "Clogic ref_clk 0 20f",
               "Cslow slow_q 0 5f", "Clag lag_q 0 5f", "Cfar far_q 0 5f"]
     folder = os.path.join(work, "ring")
@@ -325,12 +356,12 @@ WINDOW_SAVE = ["xdut.refd", "xdut.a", "xdut.fb", "xdut.en_fb", "xdut.en_ref", "w
                "xdut.dn", "xdut.vreg"]
 WINDOW_N = 10
 WINDOW_FREF = 50e6
-WINDOW_FAST = 0.95
+WINDOW_FAST = 0.8
 WINDOW_CYCLES = 5
 WINDOW_T0 = 2e-9
 WINDOW_TMAX = 5e-12
 SHORT_HIGH = 0.6e-9
-LONG_LOW = 0.7e-9
+LONG_LOW = 3e-9
 
 
 def window_reference(tref, vdd):
@@ -338,6 +369,8 @@ def window_reference(tref, vdd):
 
     A short high phase lets the ring park while the reference is low; a long one makes it park
     while the reference is high, so that en_ref's guard after the reference's fall is seen too.
+    The ring runs 20% fast, so that it parks 4 ns early, inside the long high phase, and the low
+    phase after it is longer than any guard.
     """
     pts = [(0.0, 0.0)]
     for k in range(WINDOW_CYCLES + 1):
@@ -375,13 +408,11 @@ def window_deck(work, band, vctrl, icp=8):
     tstop = WINDOW_T0 + WINDOW_CYCLES * tref
     lines = [f"* Window path fit, band {band}, vctrl {vctrl:.4f} V"] + includes(top)
     lines += [f"Vdd vdd 0 {vdd}", f"Vddl vddl 0 {vdd}"]
-    lines += code_sources(codes, vdd)
+    lines += code_sources(with_presets(work, codes), vdd)
     lines += [f"Vvc vctrl_s 0 {vctrl:.4f}", "Rvc vctrl_s vctrl 10", "Cvc vctrl 0 1p"]
     lines += [f"Vref ref_s 0 PWL({window_reference(tref, vdd)})", "Rref ref_s ref_in 50",
               "Cpad ref_in 0 50f"]
-    lines.append("Xdut vdd 0 ref_in en preset cp_en band0 band1 nsel0 nsel1 nsel2 "
-                 "icp0 icp1 icp2 icp3 icp4 clk_out ref_clk win slow_q lag_q far_q vctrl "
-                 "redmul_fit")
+    lines.append(dut_line(work, "redmul_fit", WINDOW_PORTS))
     lines += ["Xdrv clk_out 0 0 vddl vddl drv_out sky130_fd_sc_hd__clkbuf_16",
               "Cdrv drv_out 0 1.03p", "Clogic ref_clk 0 20f",
               "Cstat win 0 5f", "Cslow slow_q 0 5f", "Clag lag_q 0 5f", "Cfar far_q 0 5f"]
@@ -493,7 +524,7 @@ def window_delays(d, vdd, tstop, n=WINDOW_N):
 
     # detector reset: both set, both cleared
     for u in up_r:
-        dn = _before(dn_r, u + 1e-12, span)
+        dn = _before(dn_r, u + 1e-12, tref)
         uf = _after(up_f, u, span)
         df = _after(dn_f, u, span) if dn is not None else None
         if dn is not None and uf is not None and df is not None:
@@ -587,7 +618,7 @@ def fit_pump(work):
     codes = {"band0": 0, "band1": 0, "nsel0": 0, "nsel1": 0, "nsel2": 0,
              "en": 1, "preset": 0, "cp_en": 0}
     lines = ["* Pump and filter fit"] + includes(top)
-    lines += [f"Vdd vdd 0 {vdd}"] + code_sources(codes, vdd)
+    lines += [f"Vdd vdd 0 {vdd}"] + code_sources(with_presets(work, codes), vdd)
     for k in range(5):
         lines += [f"Vicp{k} icp{k}_s 0 {pwl_of([c >> k & 1 for _, c, _, _ in seg], vdd)}",
                   f"Ricp{k} icp{k}_s icp{k} 200"]
@@ -595,9 +626,7 @@ def fit_pump(work):
               f"Vdn dn_s 0 {pulse_pwl([d for _, _, _, d in seg], vdd)}", "Rdn dn_s dn 200",
               f"Vh vctrl 0 dc {PUMP_C_AT} ac 1 {pwl_of([v for v, _, _, _ in seg])}",
               "Rrefin ref_in 0 1k", "Cprev pre_v 0 5f"]
-    lines.append("Xdut vdd 0 ref_in en preset cp_en band0 band1 nsel0 nsel1 nsel2 "
-                 "icp0 icp1 icp2 icp3 icp4 clk_out ref_clk win slow_q lag_q far_q "
-                 + " ".join(PUMP_PORTS) + " redmul_pump")
+    lines.append(dut_line(work, "redmul_pump", PUMP_PORTS))
     tstop = len(seg) * PUMP_SEGMENT
     wr = f"{folder}/pump.txt"
     lines += [".option method=trap reltol=1e-4", ".control", "set num_threads=1",

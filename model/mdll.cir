@@ -9,7 +9,9 @@ a_rin [ref_in] [refd] to_dig
 a_cd  [nsel0 nsel1 nsel2 en_a] [nsel0_d nsel1_d nsel2_d en_d] to_dig
 
 * ring, divider and detector
-a_li  [refd en_ref en_fb] [refd_an en_ref_an en_fb_an] to_ana
+* the reference reaches mux_in later than the divider's refd by its own path's extra delay
+a_rm  refd refm ref_path
+a_li  [refm en_ref en_fb] [refd_an en_ref_an en_fb_an] to_ana
 Nring vctrl band0 band1 refd_an en_ref_an en_fb_an a_an fb_an 0 ring
 a_lo  [a_an fb_an] [ad fbd] to_dig
 Xdiv  fbd ad refd nsel0_d nsel1_d nsel2_d en_fb en_ref win divider
@@ -23,7 +25,9 @@ Ncp   up_an dn_an pre_a pre_v icp0 icp1 icp2 icp3 icp4 vctrl 0 pump
 a_prb [refd en_ref]
 + [refd_p en_ref_p] to_ana
 
-* the reference path's dac bridge adds half its 10 ps edge to the fitted refd-to-A delay
+* the dac bridge adds half its 10 ps edge to the reference path
+.model ref_path d_buffer(rise_delay={max(t_ref_a - t_fb_a - 5p, 1p)}
++ fall_delay={max(t_ref_a - t_fb_a - 5p, 1p)} input_load=0)
 .model ring redmul_ring lo_0={lo_0} hi_0={hi_0} c0_0={c0_0} c1_0={c1_0} c2_0={c2_0}
 + c3_0={c3_0} c4_0={c4_0} c5_0={c5_0} vdead_0={vdead_0}
 + lo_1={lo_1} hi_1={hi_1} c0_1={c0_1} c1_1={c1_1} c2_1={c2_1}
@@ -32,7 +36,7 @@ a_prb [refd en_ref]
 + c3_2={c3_2} c4_2={c4_2} c5_2={c5_2} vdead_2={vdead_2}
 + lo_3={lo_3} hi_3={hi_3} c0_3={c0_3} c1_3={c1_3} c2_3={c2_3}
 + c3_3={c3_3} c4_3={c4_3} c5_3={c5_3} vdead_3={vdead_3}
-+ t_fb_a={t_fb_a} t_ref_a={max(t_ref_a - 5p, 1p)} vdd={vdd}
++ t_fb_a={t_fb_a} t_ref_a={t_fb_a} vdd={vdd}
 .model pump redmul_pump iu0={iu0} iu1={iu1} iu2={iu2} iu3={iu3} iu4={iu4}
 + id0={id0} id1={id1} id2={id2} id3={id3} id4={id4} ileak={ileak} c={c_loop}
 + vlo={cp_vlo} vhi={cp_vhi} rpre={cp_rpre} vdd={vdd}

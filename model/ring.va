@@ -14,8 +14,9 @@
 // Output a is the mux's logic s, which leads the transistor A by mux_in's own delay; the
 // divider adds it. Below vdead_b the transistor ring stopped, and so does this one; the fit's
 // sweep sets vdead_b far below its span where it saw no stop.
-// The idle timer is reset during the other's run, so each edge's timer starts from zero
-// however short the pulse before it. Each running timer bounds the time step to land just
+// A timer once started runs until the latch has followed it, as an edge already in the
+// transistor line reaches fb however the line's input turns afterwards, and is then reset, so
+// that each edge times from zero. Each running timer bounds the time step to land just
 // before its crossing and then crosses in steps of `land`, so that the flip and the bridge that
 // reads fb are resolved while the ramps themselves take long steps.
 
@@ -90,7 +91,7 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     parameter real cn = 1e-12;         // capacitance that carries the states (F)
 
     real vc, x0, x1, x2, x3, d0, d1, d2, d3, live, wb0, wb1, d, live_d;
-    real lf, lef, lr, ler, sa, hs, hr, hf, r, dyr, dyf, tr_, tf_;
+    real lf, lef, lr, ler, sa, hs, kr, kf, runr, runf, r, dyr, dyf, tr_, tf_;
 
     analog begin
         // fitted half period of each band at this vctrl
@@ -119,20 +120,21 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
         ler = `sig(V(en_ref, vss) / vdd, w);
         sa  = 1 - (1 - lf * lef) * (1 - lr * ler);
 
-        // two timers from mux_in's input to fb: yr runs while the input is high, yf while it
-        // is low, each reset while the other runs; longer by t_ref_a - t_fb_a on the
-        // reference's path
+        // two timers from mux_in's input to fb: yr times a rise of the input and yf a fall, each
+        // from zero; longer by t_ref_a - t_fb_a on the reference's path
         r = 0.5 * live / max(d + (t_ref_a - t_fb_a) * lr * ler, 1e-12);
         hs = `sig(sa, w);
-        // a timer near its crossing is not reset before the latch has flipped: the ring's one
-        // inversion turns the input round as the latch passes half swing, and a reset then
-        // would leave the latch undecided
-        hr = (1 - V(o, vss)) * 0.5 * (1 + tanh((V(yr, vss) - 0.45) / 0.01));
-        hf = V(o, vss) * 0.5 * (1 + tanh((V(yf, vss) - 0.45) / 0.01));
-        dyr = r * hs * 0.5 * (1 - tanh((V(yr, vss) - ycap) / 0.05))
-            - (1 - hs) * (1 - hr) * tanh(V(yr, vss) / 0.02) / treset;
-        dyf = r * (1 - hs) * 0.5 * (1 - tanh((V(yf, vss) - ycap) / 0.05))
-            - hs * (1 - hf) * tanh(V(yf, vss) / 0.02) / treset;
+
+        // a timer once started runs on until the latch has followed it, whatever the input does
+        // meanwhile, as an edge already in the line reaches fb; only then is it reset
+        kr = 0.5 * (1 + tanh((V(yr, vss) - 0.02) / 0.005)) * 0.5 * (1 + tanh((0.95 - V(o, vss)) / 0.01));
+        kf = 0.5 * (1 + tanh((V(yf, vss) - 0.02) / 0.005)) * 0.5 * (1 + tanh((V(o, vss) - 0.05) / 0.01));
+        runr = 1 - (1 - hs) * (1 - kr);
+        runf = 1 - hs * (1 - kf);
+        dyr = r * runr * 0.5 * (1 - tanh((V(yr, vss) - ycap) / 0.05))
+            - (1 - runr) * tanh(V(yr, vss) / 0.02) / treset;
+        dyf = r * runf * 0.5 * (1 - tanh((V(yf, vss) - ycap) / 0.05))
+            - (1 - runf) * tanh(V(yf, vss) / 0.02) / treset;
         I(yr, vss) <+ cn * ddt(V(yr, vss)) - cn * dyr;
         I(yf, vss) <+ cn * ddt(V(yf, vss)) - cn * dyf;
 
