@@ -146,7 +146,26 @@ def main():
     print(f"modes_swept = {len({(r['n'], r['fref']) for r in runs})}")
     print(f"cpu_s_per_cycle = {np.mean(cpu_n10) / SWEEP_CYCLES:.4f}")
     print(f"sweep_cpu_s = {cpu:.0f}")
+
+    # jitter budget at 500 MHz from 50 MHz, with this corner's loop gain there
+    main = [p for p in points if p["n"] == 10 and p["fref"] == 50e6]
+    pick = track_band(f["line"], f["pump"], 10, 50e6)
+    failed_parts = []
+    if pick is None or not main:
+        failed_parts.append("no lock point at 500 MHz from 50 MHz for the jitter budget")
+    else:
+        g500 = [p["g"] for p in main if p["band"] == pick[0]][0]
+        print(f"model: jitter budget in band {pick[0]} with g = {g500:.3f} (model estimate from "
+              f"simulated sensitivities and device noise)", flush=True)
+        try:
+            import noise
+            result = noise.budget(work, g=g500, n=10, band=pick[0])
+            print(f"jitter_rms_ps = {result['jitter_rms_ps']:.3f}")
+        except Exception as e:  # the budget's own failures end the bench after the other figures
+            failed_parts.append(f"jitter budget: {type(e).__name__}: {e}")
     print(f"model: done in {time.time() - t0:.0f} s", flush=True)
+    if failed_parts:
+        raise SystemExit("model: " + "; ".join(failed_parts))
 
 
 if __name__ == "__main__":
