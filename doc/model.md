@@ -1,0 +1,56 @@
+# Behavioural model
+
+The behavioural model is the MDLL loop in ngspice with the ring and the pump in Verilog-A and the
+divider and detector in XSPICE logic. Its parameters are not set by hand. Every bench that uses it
+first simulates the transistor blocks at its own corner and fits the model to them, so a change in
+a block reaches the model at the next run.
+
+## What is fitted
+
+| Part | File | Fitted from (transistor runs in the same bench) |
+|---|---|---|
+| Ring: D(vctrl) per band | `model/ring.va` | the IP without divider, filter, pump and buffer, free-running at vctrl from vdd - 0.25 V down in 0.1 V steps, until the half period passes 3 ns |
+| Window path delays | `model/divider.cir`, `model/detector.cir` | the whole IP with vctrl held, N = 10 from 50 MHz, the ring 20% fast: fb to A, refd to A, fb's Nth fall to the park, the window, en_ref's set and guard, both hand-back edges, UP and DN from their edges, the detector's reset |
+| Pump and capacitor | `model/pump.va` | bias, regulator, pump and filter with vctrl held: 1 ns pulse trains at code 31 over vctrl, the leakage, pre_v, and the capacitance on vctrl from an ac run |
+
+ln D is a polynomial in vctrl over the fitted span and its tangent outside it. The behavioural ring
+is then run free at every fitted point and its polynomial corrected twice, so that its own period
+meets the transistors' (within 0.2% in band 0 and 0.8% in bands 2 and 3 in the runs so far). Other
+codes of the pump are code 31's current scaled by code / 31.
+
+## How the ring model works
+
+The path from mux_in's input to fb is two timers and a latch. One timer runs while mux_in's logic
+is high and the other while it is low, each at the rate 0.5 / D, and the latch that drives fb
+flips as a timer crosses half swing. A timer once started runs on until the latch has followed it,
+as an edge already in the line reaches fb. The reference reaches mux_in through a digital delay of
+its own path's extra delay. The timers bound the time step so that each crossing is resolved, and
+the ramps between take long steps: a free-running ring holds its period to 0.4 ps rms at a 100 ps
+maximum step.
+
+## Using it
+
+In a signoff command bench (every leaf cell in the bench's `cell`):
+
+    import fit, mdll
+    f = fit.fit_all(work)
+    params = fit.model_params(f)
+    r = mdll.run(folder, params, n=10, fref=50e6, band=0, icp=6, vctrl0=1.0, cycles=100)
+
+`r["cycles"]` holds each reference cycle's count of output periods and its error (replaced period
+less the mean of the others), `r["refs"]` the reference periods each cycle spans, and `r["cpu_s"]`
+the run's CPU time. `fit.step_errors` runs a reference phase step from the model's own lock point.
+
+## Benches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `model_bw` | line and pump fits; the logic's icp table at every lock point of the eleven range-edge modes, in every band that holds the target | bandwidth_ratio_max, g_min, g_max, modes_unreached |
+| `model` | the whole fit; the loop gain as above; the false-lock sweep started in TRACK from vctrl itself (every range-edge mode, six voltages over 0 to vdd and N·T = 2.00 and 3.00 Tref, 100 cycles a run); the jitter budget of `model/noise.py` | bandwidth_ratio_max, lock_runs, false_locks, cpu_s_per_cycle, jitter_rms_ps |
+
+`make sweeps` runs the whole grid (also 2.03 and 3.03 Tref, 25 and 75% duty) at every corner and
+keeps each corner's log under `doc/sweeps/`.
+
+The model does not yet close the logic around it, so the relock sweep and the cold start are not
+run, and a start whose ring is too slow to open a window stays there in TRACK, where the logic would
+return to PRESET.
