@@ -25,12 +25,14 @@ Vddcp vddcp 0 {vdd}
 Ven   en    0 {vdd}
 
 * bias block; ibias goes into a kit diode as in reg
-Xbias vdd 0 en vbp vbn ibias vcas pre_v bias
+Xbias vdd 0 en vbp vbn ibias vcas pre_lo pre_v pre_hi bias
 xdib ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)' nf=1 mult=1 m=1
 Ccas vcas 0 0.5p
 Cw_vbp vbp 0 10f $ wire estimate
 Cw_vbn vbn 0 10f $ wire estimate
 Cw_prev pre_v 0 5f $ wire estimate
+Cw_prelo pre_lo 0 5f $ wire estimate
+Cw_prehi pre_hi 0 5f $ wire estimate
 
 * up / dn: 20 ps source edges into two kit inverters 4/12 (the detector's output stage)
 Vupi upi 0 dc 0 pwl(0 0 1 0)
@@ -62,7 +64,9 @@ xp2n preset pre1 0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad='1*0.29' as='1*0.
 
 * the blocks
 Xcp  vddcp 0 up dn icp0 icp1 icp2 icp3 icp4 vbp vbn vctrl cp
-Xlpf vctrl 0 preset pre_v vdd lpf
+* preset select 10 (pre_v): preset1 is the driven line, preset0 a static register bit
+Vps0 preset0 0 dc 0
+Xlpf vctrl 0 preset0 preset pre_lo pre_v pre_hi vdd lpf
 Cw_vctrl vctrl 0 20f $ wire estimate: pump to filter to regulator
 
 * vctrl holder: a source through 10 Ohm, and the bench's release for the preset runs

@@ -33,17 +33,21 @@ Ren ens en 1k
 Cw_en en 0 5f
 
 * bias, regulator and filter as in the IP
-Xbias vdd 0 en vbp vbn ibias vcas pre_v bias
+Xbias vdd 0 en vbp vbn ibias vcas pre_lo pre_v pre_hi bias
 Xreg vdd 0 vctrl vcas ibias vreg reg
 Vpre prs 0 0
-Rpre prs preset 1k
-Xlpf vctrl 0 preset pre_v vdd lpf
+Rpre0 prs preset0 1k
+Rpre1 prs preset1 1k
+Xlpf vctrl 0 preset0 preset1 pre_lo pre_v pre_hi vdd lpf
 Cw_vbn vbn 0 10f
 Cw_vbp vbp 0 5f
 Cw_ibias ibias 0 3f
 Cw_vcas vcas 0 3f
+Cw_pre_lo pre_lo 0 3f
 Cw_pre_v pre_v 0 3f
-Cw_preset preset 0 2f
+Cw_pre_hi pre_hi 0 3f
+Cw_preset0 preset0 0 2f
+Cw_preset1 preset1 0 2f
 Cw_vreg vreg 0 20f
 
 * ring's mean draw on vreg while it runs at 500 MHz: ten bias units from vbn
