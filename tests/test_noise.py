@@ -251,3 +251,10 @@ def test_ring_path_fails_without_a_ring(cells):
                         {"a", "tap1", "t", "fb"})
     with pytest.raises(cells.DeckError, match="not in the netlist"):
         cells.ring_path([("x1", "nora", ["vreg", "0", "a", "tap1"])], 0, {"a", "tap1"})
+
+
+def test_per_sample_variance():
+    print("a flat one-sided density sampled once a period: variance S f0 / 2, averaged by the period")
+    s = 4e-18
+    assert noise.per_sample(s, 1e3, F_OUT) == pytest.approx(0.5 * F_OUT * s, rel=1e-6)
+    assert noise.per_sample(s, F_OUT / 2, F_OUT) == pytest.approx(0.5 * F_OUT * s * (2 / np.pi) ** 2)
