@@ -294,6 +294,15 @@ def run(path, log, vctrl0=None, tol=2e-3):
     return text
 
 
+def bias_instance():
+    """The bias block's instance, each port on the net of its own name (vss on ground)."""
+    for line in open(os.path.join(ROOT, "ip", "bias.spice")):
+        words = line.split()
+        if words[:2] == [".subckt", "bias"]:
+            return "Xbias " + " ".join("0" if w == "vss" else w for w in words[2:]) + " bias"
+    raise SystemExit("ip/bias.spice has no .subckt bias line")
+
+
 def ring_deck(run_dir, points, *, tstop=30e-9, tstep_max=10e-12, name="ring"):
     """Write a deck of the free-running transistor ring at each (band, vctrl) of points.
 
@@ -310,7 +319,7 @@ def ring_deck(run_dir, points, *, tstop=30e-9, tstep_max=10e-12, name="ring"):
     lines += [".param vc=1.0 bs0=0 bs1=0",
               f"Vdd vdd 0 {vdd}",
               f"Ven ens 0 {vdd}", "Ren ens en 1k",
-              "Xbias vdd 0 en vbp vbn ibias vcas pre_v bias",
+              bias_instance(),
               "Vc vcs 0 {vc}", "Rc vcs vctrl 1k", "Clpf vctrl 0 4p",
               "Xreg vdd 0 vctrl vcas ibias vreg reg",
               f"Vfb enfbs 0 pwl(0 0 0.5n 0 0.55n {vdd})", "Rfb enfbs en_fb 1k",
