@@ -1,13 +1,12 @@
 * Window-gated phase-frequency detector with harmonic lock detector
 *
-* refd, fb and win each pass one copy of mux_in's path (its first gate with the enables held at
-* vreg, its output NAND with the other input held high), an invl for the complement, a level
-* shifter and two inverters (lsm on the compared paths, sized for matching; ls on the window).
-* rr, rf and winr are what the mux saw, delayed alike, so the detector's window opens with winr,
-* before either compared edge's copy. It shuts with win itself, the divider's hand-back, about half
-* a ring period after fb's first fall after the injection: after both copies, and a replica path
-* earlier than winr would, which came too close to fb's next rise. Only relative timing matters:
-* the copies' loads differ from the ring's, equally for all three.
+* refd and fb each pass one copy of mux_in's path (its first gate with the enables held at vreg,
+* its output NAND with the other input held high), an invl for the complement, an lsm (sized for
+* matching) and two inverters: rr and rf are what the mux saw, delayed alike. The window is win
+* itself (the park): it opens a replica path ahead of the compared copies, which a copy of it did
+* not (the fast ring's fb rise came 140 ps after it, too soon for the flop), and after the copy of
+* fb's Nth rise; it shuts with the divider's hand-back, after both copies. Only relative timing
+* matters: the copies' loads differ from the ring's, equally for both.
 .subckt pd vdd vreg vss refd fb win en up dn slow_q lag_q far_q
 
 * replica paths
@@ -23,42 +22,28 @@ XIF vreg vss fa fab invl
 XLF vdd vreg vss fa fab rfo lsm          $ rf rises with fb
 XBF1 vdd vss rfo rfb dinv
 XBF2 vdd vss rfb rf dinv2
-XWA1 vreg vss win vreg vreg wn nand3l     $ win through the reference's path
-XWA2 vreg vss vreg wn wa nand2l
-XIW vreg vss wa wab invl
-XLW vdd vreg vss wa wab winro ls           $ the window needs no matching: the small ls, less charge on vreg
-XBW1 vdd vss winro winrob dinv
-XBW2 vdd vss winrob winr dinv2
-XWB vdd vss winr winrb dinv
-XEW vdd vss en win enwb dnand2           $ the detector's window shuts with win (or en low)
-XEI vdd vss enwb enw dinv
+XEW vdd vss en win enwb dnand2           $ the detector's window: win and en
+XEI vdd vss enwb enw dinv2
 Cw_rn rn vss 1f $ wire estimate
 Cw_fn fn vss 1f $ wire estimate
-Cw_wn wn vss 1f $ wire estimate
 Cw_ra ra vss 1f $ wire estimate
 Cw_rab rab vss 1f $ wire estimate
 Cw_fa fa vss 1f $ wire estimate
 Cw_fab fab vss 1f $ wire estimate
-Cw_wa wa vss 1f $ wire estimate
-Cw_wab wab vss 1f $ wire estimate
 Cw_rro rro vss 1f $ wire estimate
 Cw_rrb rrb vss 1f $ wire estimate
 Cw_rr rr vss 2f $ wire estimate
 Cw_rfo rfo vss 1f $ wire estimate
 Cw_rfb rfb vss 1f $ wire estimate
 Cw_rf rf vss 2f $ wire estimate
-Cw_winro winro vss 1f $ wire estimate
-Cw_winrob winrob vss 1f $ wire estimate
-Cw_winr winr vss 3f $ wire estimate: five loads across the block
-Cw_winrb winrb vss 2f $ wire estimate
 Cw_win win vss 2f $ wire estimate
 Cw_enwb enwb vss 1f $ wire estimate
-Cw_enw enw vss 1f $ wire estimate
+Cw_enw enw vss 3f $ wire estimate: five loads across the block
 
 * detector: rr and rf clock the flops directly (equal loads: flop and one dinv each)
 XUP vdd vss rr rst upn pd_edgef          $ set by the reference
 XDN vdd vss rf rst dnn pd_edgef          $ set by fb
-XRS vdd vss upn dnn winr enw rst pd_rst  $ rst = both set, window shut or en low: one gate
+XRS vdd vss upn dnn enw enw rst pd_rst   $ rst = both set, or window shut or en low: one gate
 Cw_upn upn vss 1f $ wire estimate
 Cw_dnn dnn vss 1f $ wire estimate
 Cw_rst rst vss 2f $ wire estimate
@@ -90,16 +75,16 @@ Cw_dnb dnb vss 1f $ wire estimate
 Cw_up up vss 3f $ wire estimate
 Cw_dn dn vss 3f $ wire estimate
 
-* harmonic lock detector: winr, a dinvd and a dinv late, sampled two inverters after rr
-* The window must lead the reference's copy by about 0.27 ns (tt) to read open, more than the UP
+* harmonic lock detector: the window, two dinvd late, sampled two inverters after rr
+* The window must lead the reference's copy by about 0.5 ns (tt) to read open, more than the UP
 * flop needs to set: a window that opens too late for UP sets Detect, so fb's DN is steered onto up.
-XD1 vdd vss winr hd1 dinvd
-XD2 vdd vss hd1 hd2 dinv
+XD1 vdd vss enw hd1 dinvd
+XD2 vdd vss hd1 hd2 dinvd
 XHD vdd vss hd2 c2 clrb det detb pd_hld  $ Detect set by a window shut (or too late) at the reference's copy
-XW1 vdd vss winrb w1 dinv                $ clear pulse: winr low while its copy three gates later is high
+XW1 vdd vss enwb w1 dinv                 $ clear pulse: the window shut while its copy three gates later is open
 XW2 vdd vss w1 w2 dinv
 XW3 vdd vss w2 w3 dinv
-XWC vdd vss winrb w3 clrb dnand2
+XWC vdd vss enwb w3 clrb dnand2
 Cw_hd1 hd1 vss 1f $ wire estimate
 Cw_hd2 hd2 vss 1f $ wire estimate
 Cw_det det vss 2f $ wire estimate
@@ -118,11 +103,11 @@ XG1 vdd vss rf g1 dinv                   $ fb line: taps g1 (far, reference earl
 XG2 vdd vss g1 g2 dinv4                  $ four units: its input loads g1, which sets the reference-early look
 XG3 vdd vss g2 g3 dinv4                  $ four units: fast into g4
 XG4 vdd vss g3 g4 dinv                   $ the fb-early look's tap
-XLD vdd vss g3 winrb fbf dnor2           $ fbf = fb through g3 inside a window: a rising d, short setup
+XLD vdd vss g3 enwb fbf dnor2            $ fbf = fb through g3 inside a window: a rising d, short setup
 XLG vdd vss fbf ckt lagf pd_tspcn        $ lagf = lag: no window, or fb not yet
-XPD vdd vss g1 winr fpd dnand2           $ fpd rises as fb passes g1 (or is high, window shut)
+XPD vdd vss g1 enw fpd dnand2            $ fpd rises as fb passes g1 (or is high, window shut)
 XFP vdd vss fpd ckt farp pd_tspcn        $ farp: fb not yet through g1 at ckt: the reference early
-XMD vdd vss g4 winr fmd dnand2           $ fmd falls as fb passes g4
+XMD vdd vss g4 enw fmd dnand2            $ fmd falls as fb passes g4
 XFM vdd vss fmd ckt farm pd_tspcn        $ farm: fb through g4 before ckt: fb early
 XFN vdd vss farp farm farb dnor2
 XFI vdd vss farb farf dinv               $ farf = far

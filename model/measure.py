@@ -713,20 +713,22 @@ def net_charge_sign(t, i, bounds, q_tol=1e-15):
     return np.where(q > q_tol, 1, np.where(q < -q_tol, -1, 0))
 
 
-def window_judge(d, vdd, n, fref, t_on, fast=False, tol=0.01):
+def window_judge(d, vdd, n, fref, t_on, fast=False, tol=0.01, t_count=0.0):
     """Counts and correction signs of one whole-loop run, per interval between injected edges.
 
     d holds the waveforms (read_wrdata) xdut.refm (the reference at the mux), xdut.en_ref,
     xdut.a, xdut.vreg, xdut.vctrl and xdut.osc. A reference edge entered the ring where en_ref
     was high as refm crossed vdd/2; its injected edge is A's next rise (at half of vreg).
-    Interval k runs from injected edge k to k + 1 and holds counts[k] rises of A. The ring's
+    Interval k runs from injected edge k to k + 1 and holds counts[k] rises of A; counted holds
+    those of the intervals that open after t_count (the first interval may open on the power-up
+    state, before the divider has made a whole pass). The ring's
     period in it is the mean of its periods other than the replaced one; the compare at injected
     edge k + 1 moves vctrl from the midpoint of interval k to that of interval k + 1. Judged
     after t_on (the pump on): with fast False, each interval whose ring period exceeds
     (1 + tol) Tref / n is checked and counts as wrong unless vctrl rose; with fast True, each
     whose period is under (1 - tol) Tref / n is checked and is wrong unless vctrl fell.
-    Returns a dict: counts (array), checked, wrong, and ratio, the ring's frequency over the last
-    four reference cycles over n fref.
+    Returns a dict: counts and counted (arrays), checked, wrong, and ratio, the ring's frequency
+    over the last four reference cycles over n fref.
     """
     vdd = _scalar("vdd", vdd)
     fref = _scalar("fref", fref)
@@ -766,4 +768,6 @@ def window_judge(d, vdd, n, fref, t_on, fast=False, tol=0.01):
     if e_end.size < 2:
         raise ValueError("no output edges over the last four reference cycles: a stopped ring")
     ratio = (e_end.size - 1) / (e_end[-1] - e_end[0]) / (n * fref)
-    return {"counts": counts, "checked": checked, "wrong": wrong, "ratio": float(ratio)}
+    counted = counts[inj[:-1] > t_count]
+    return {"counts": counts, "counted": counted, "checked": checked, "wrong": wrong,
+            "ratio": float(ratio)}

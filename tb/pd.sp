@@ -126,16 +126,13 @@ let pwr = pvdd + pvreg
 meas tran tra0 when v(xdut.ra)=vq rise=1 td=14n
 meas tran tfa0 when v(xdut.fa)=vq rise=1 td=14n
 meas tran tckr when v(xdut.rr)=vh rise=1 td=14n
-meas tran twinp when v(xdut.winr)=vh fall=1 td=14n
+meas tran twinp when v(xdut.enw)=vh fall=1 td=14n
 meas tran tckf when v(xdut.rf)=vh rise=1 td=14n
 meas tran tfbin when v(fb)=vq rise=1 td=14n
 meas tran twin_r when v(win)=vh rise=1 td=13n
-meas tran twinr_r when v(xdut.winr)=vh rise=1 td=13n
-meas tran twin_f when v(win)=vh fall=1 td=15n
-meas tran twinr_f when v(xdut.winr)=vh fall=1 td=15n
 let zz[0] = (tckf - tfbin) * 1e12
-let zz[1] = (twinr_r - twin_r) * 1e12
-let zz[2] = (twinr_f - twin_f) * 1e12
+let zz[1] = (tckr - twin_r) * 1e12
+let zz[2] = (tckf - twin_r) * 1e12
 let z[0] = (tfa0 - tra0) * 1e12
 let z[1] = (tckr - 15n) * 1e12
 let z[2] = (twinp - tckf) * 1e12
@@ -220,8 +217,8 @@ let fbclk = zz[0]
 let winrise = zz[1]
 let winfall = zz[2]
 echo "fb_to_clock_ps = $&fbclk"
-echo "win_to_winr_rise_ps = $&winrise"
-echo "win_to_winr_fall_ps = $&winfall"
+echo "window_before_rr_ps = $&winrise"
+echo "window_before_rf_ps = $&winfall"
 echo "power_vdd_uw = $&pvdd"
 echo "power_vreg_uw = $&pvreg"
 echo "power_uw = $&pwr"
@@ -240,9 +237,9 @@ meas tran sd integ v(dn) from=22n to=30n
 meas tran det14 find v(xdut.det) at=14.9n
 meas tran det17 find v(xdut.det) at=17n
 meas tran tckl when v(xdut.rr)=vh rise=1 td=24n
-meas tran twp when v(xdut.winr)=vh fall=1 td=24n
+meas tran twp when v(xdut.enw)=vh fall=1 td=24n
 meas tran detck find v(xdut.det) when v(xdut.rr)=vh rise=1 td=24n
-meas tran detwp find v(xdut.det) when v(xdut.winr)=vh fall=1 td=24n
+meas tran detwp find v(xdut.det) when v(xdut.enw)=vh fall=1 td=24n
 meas tran det28 find v(xdut.det) at=28n
 meas tran sq27 find v(slow_q) at=27.5n
 meas tran lq27 find v(lag_q) at=27.5n

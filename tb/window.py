@@ -13,7 +13,8 @@ the same bench), for these ring frequencies:
   harm2   band 1, N T = 2.03 Tref at 45 MHz
   fast    band 0 at the top of its span, N T about 0.6 Tref at 50 MHz (the late-park case)
 A start whose vctrl at t = 0 is more than 10 mV off its start voltage fails the bench.
-Judged per interval between injected edges (measure.window_judge):
+Judged per interval between injected edges (measure.window_judge), leaving out the first, which
+opens on the power-up state:
   - in the three slow starts A must rise exactly N times between injected edges;
   - a compare after an interval in which the ring ran over 1% slow must move net charge UP;
   - in the fast start, a compare after an interval over 1% fast must move net charge DN.
@@ -58,10 +59,55 @@ CASES = {
 TOP_VCTRL_MAX = 1.55
 
 
+def top_line(name):
+    """The instance line of ip/redmul_ana.spice named name, with vss as 0."""
+    for line in open(os.path.join(mdll_deck.ROOT, "ip", "redmul_ana.spice")):
+        words = line.split()
+        if words and words[0].lower() == name.lower():
+            return " ".join("0" if w == "vss" else w for w in words)
+    raise SystemExit(f"ip/redmul_ana.spice has no {name}")
+
+
+def ring_deck(run_dir, points, tstop=30e-9, tstep_max=10e-12):
+    """The free-running transistor ring (bias, reg, mux_in, vcdl, mux_tap, inv and the level
+    shifters as in the analog top) at each (band, vctrl), vctrl held through 1 kOhm onto 4 pF,
+    the mux on fb alone. Returns the deck's path and the list of (band, vctrl, wrdata path)."""
+    vdd = float(mdll_deck.env("SIGNOFF_VDD"))
+    lines = ["* window bench: ring runs", f".include {mdll_deck.env('SIGNOFF_HEADER')}",
+             f".include {mdll_deck.env('SIGNOFF_NETLIST')}"]
+    lines += [f".include {mdll_deck.ROOT}/ip/{b}.spice" for b in ("mux_in", "vcdl", "mux_tap", "inv")]
+    lines += [".param vc=1.0 bs0=0 bs1=0", f"Vdd vdd 0 {vdd}", f"Ven ens 0 {vdd}", "Ren ens en 1k",
+              top_line("Xbias"), "Vc vcs 0 {vc}", "Rc vcs vctrl 1k", "Clpf vctrl 0 4p",
+              top_line("Xreg"), f"Vfb enfbs 0 {vdd}", "Rfb enfbs en_fb 1k", "Rer en_ref 0 1k",
+              "Rrd refm 0 1k", f"Vb0 b0s 0 {{bs0*{vdd}}}", "Rb0 b0s band0 1k",
+              f"Vb1 b1s 0 {{bs1*{vdd}}}", "Rb1 b1s band1 1k",
+              top_line("Xmuxin"), top_line("Xline"), top_line("Xmuxtap"), top_line("Xinv"),
+              top_line("Xls_osc"), top_line("Xe1b"), top_line("Xls_e1"), top_line("Xls_fb"),
+              "Cosc osc 0 10f", "Ce1v e1v 0 3f", "Cfbv fbv 0 3f", "Cw_A A 0 2f", "Cw_T T 0 2f",
+              "Cw_Tb Tb 0 2f", "Cw_fb fb 0 3f", "Cw_e1b e1b 0 1f",
+              "XKfb vreg 0 fb vreg 0 0 kfb muxfb",
+              ".option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=15"]
+    files = []
+    for k, (band, vc) in enumerate(points):
+        wr = os.path.join(run_dir, f"ring_{k}.txt")
+        files.append((band, vc, wr))
+        lines += [f"alterparam vc = {vc:.5f}", f"alterparam bs0 = {band & 1}",
+                  f"alterparam bs1 = {band >> 1 & 1}", "reset",
+                  f"tran 1p {tstop:.4e} 0 {tstep_max:.3e}", f"wrdata {wr} v(t) v(vreg)",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    path = os.path.join(run_dir, "ring.sp")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return path, files
+
+
 def ring_table(run_dir):
     """Free-running frequency of the transistor ring at each searched (band, vctrl)."""
     pts = [(b, v) for b, vs in RING_POINTS.items() for v in vs]
-    path, files = mdll_deck.ring_deck(run_dir, pts, tstop=30e-9, name="ring")
+    path, files = ring_deck(run_dir, pts)
     print(f"ring runs at {len(pts)} points", flush=True)
     mdll_deck.run(path, os.path.join(run_dir, "ring.log"))
     table = {}
@@ -99,7 +145,8 @@ def one(run_dir, case, band, icp, fref, vctrl0, vdd):
     d = measure.read_wrdata(wr)
     if d["time"][-1] < tstop * 0.999:
         raise SystemExit(f"{case}: simulation ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
-    r = measure.window_judge(d, vdd, N, fref, t_on, fast=(case == "fast"))
+    r = measure.window_judge(d, vdd, N, fref, t_on, fast=(case == "fast"),
+                             t_count=mdll_deck.T0 + 0.5 * tref)
     print(f"{case}: done, counts {r['counts'].tolist()}", flush=True)
     return r
 
@@ -124,18 +171,20 @@ def main():
     results = {case: fut.result() for case, fut in futures.items()}
     slow = {"count_errors": 0, "checked": 0, "wrong": 0}
     for case, r in results.items():
-        print(f"a_count_min_{case} = {int(r['counts'].min())}")
-        print(f"a_count_max_{case} = {int(r['counts'].max())}")
+        if r["counted"].size == 0:
+            raise SystemExit(f"{case}: no interval after the first to count")
+        print(f"a_count_min_{case} = {int(r['counted'].min())}")
+        print(f"a_count_max_{case} = {int(r['counted'].max())}")
         print(f"end_ratio_{case} = {r['ratio']:.4f}")
         if case != "fast":
-            slow["count_errors"] += int(np.count_nonzero(r["counts"] != N))
+            slow["count_errors"] += int(np.count_nonzero(r["counted"] != N))
             slow["checked"] += r["checked"]
             slow["wrong"] += r["wrong"]
     fast = results["fast"]
     print(f"count_errors = {slow['count_errors']}")
     print(f"wrong_sign_cycles = {slow['wrong']}")
     print(f"slow_cycles = {slow['checked']}")
-    print(f"count_errors_fast = {int(np.count_nonzero(fast['counts'] != N))}")
+    print(f"count_errors_fast = {int(np.count_nonzero(fast['counted'] != N))}")
     print(f"wrong_sign_fast = {fast['wrong']}")
     print(f"fast_cycles = {fast['checked']}")
 

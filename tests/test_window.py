@@ -88,6 +88,15 @@ def test_extra_edge_counted():
     print("one extra rise of A in cycle 3")
     r = measure.window_judge(make_run(1.03, +1e-3, extra=3), VDD, N, FREF, t_on=T0)
     assert list(r["counts"]) == [N, N, N, N + 1, N, N, N, N]
+    assert list(r["counted"]) == list(r["counts"])
+
+
+def test_first_interval_left_out_of_counted():
+    print("an extra rise in the first interval: in counts, not in counted after t_count")
+    r = measure.window_judge(make_run(1.03, +1e-3, extra=0), VDD, N, FREF, t_on=T0,
+                             t_count=T0 + 0.5 * TREF)
+    assert list(r["counts"]) == [N + 1] + [N] * 7
+    assert list(r["counted"]) == [N] * 7
 
 
 def test_ratio_of_a_locked_ring():

@@ -88,17 +88,17 @@ mux_in hands back on vreg, before divn does:
 | hold | nf low in mux_in | fb's first fall after the injection | ≥ 150 ps |
 | release | nr high in mux_in | the same fall | ≥ 150 ps |
 
-pd, in vdd behind replica paths: each of refm, fb and win passes a copy of mux_in's path (its first
-gate with the enables held at vreg, the output NAND with the other input held high), an invl and a
-level shifter (lsm, sized for matching, on the two compared paths; ls on the window), then two
-inverters. rr, rf and winr are what the mux saw, delayed alike.
+pd, in vdd behind replica paths: refm and fb each pass a copy of mux_in's path (its first gate
+with the enables held at vreg, the output NAND with the other input held high), an invl, an lsm
+(sized for matching) and two inverters. rr and rf are what the mux saw, delayed alike. The window
+is `win` itself: it opens at the park, a replica path ahead of both compared copies and after the
+copy of fb's Nth rise, and shuts with the divider's hand-back, after both.
 
 - An edge PFD: UP is set by rr, DN by rf, both cleared through a one-gate reset (no dead zone), and
-  held cleared while winr is low or `win` itself is low (the window shuts with the divider's
-  hand-back, after both compared copies) or en is low.
-- HLD: winr, six inverters late, is sampled two inverters after rr. A window shut there (slow, on
-  a harmonic, or opened too late for UP to set) sets Detect, which holds until the next fall of
-  winr. While Detect is set, up = UP or DN and dn = 0.
+  held cleared while win or en is low.
+- HLD: the window, two dinvd late (about 0.6 ns), is sampled two inverters after rr. A window shut
+  there (slow, on a harmonic, or opened too late for UP to set) sets Detect, which holds until the
+  window next shuts. While Detect is set, up = UP or DN and dn = 0.
 - slow_q, lag_q and far_q are retimed on refm's own edge for the logic: slow_q = Detect, lag_q =
   the last window's UP came first, far_q = that window's error exceeded about 100 ps.
 - en low holds both detector flops cleared, so up = dn = 0. up and dn each end in two inverters

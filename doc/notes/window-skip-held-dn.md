@@ -7,5 +7,7 @@ reference's copy: UP was not set, fb's compared copy set DN, and DN held while t
 whole reference cycle parked. vctrl fell from 0.970 V to 0.841 V in two cycles, the wrong way.
 Cause: the harmonic detector sampled winr two inverters after rr and read it open, so Detect did
 not steer the DN.
-Fix: the detector samples winr six inverters late, so a window that opens too late for the UP flop
-always reads shut and sets Detect: the DN then charges UP, as a slow ring must.
+Fix: the harmonic detector samples the window late (now win itself two dinvd late, about 0.6 ns,
+two inverters after rr), so a window that opens too late for the UP flop always reads shut and
+sets Detect: the DN then charges UP, as a slow ring must. The same start then pulled vctrl up at
+every compare and settled (window bench, tt).
