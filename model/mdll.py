@@ -46,9 +46,12 @@ def reference_edges(fref, cycles, duty=0.5, step_at=None, step=0.0, t0=T0):
 
 
 def pwl(edges, vdd):
+    # each edge has a corner at mid-swing: the bridge that reads the reference puts its edge on
+    # the first time step past the crossing, and a corner is a step
     pts = [(0.0, 0.0)]
     for tr, tf in edges:
-        pts += [(tr, 0.0), (tr + EDGE, vdd), (tf, vdd), (tf + EDGE, 0.0)]
+        pts += [(tr, 0.0), (tr + EDGE / 2, vdd / 2), (tr + EDGE, vdd),
+                (tf, vdd), (tf + EDGE / 2, vdd / 2), (tf + EDGE, 0.0)]
     return " ".join(f"{t:.9e} {v:.4g}" for t, v in pts)
 
 
@@ -138,7 +141,10 @@ def run(folder, params, n, fref, band, icp, vctrl0, cycles, step_at=None, step=0
         t_en = T0 + 0.75 / fref
     path, wr = deck(folder, params, n, band, icp, vctrl0, edges, tstop, tmax, extra, t_en)
     d, cpu = simulate(path, wr, tstop)
-    out = cycles_of(d, params["vdd"], n) or {"cycles": None}
+    try:
+        out = cycles_of(d, params["vdd"], n) or {"cycles": None}
+    except ValueError as e:
+        out = {"cycles": None, "error": str(e)}
     out.update({"cpu_s": cpu, "data": d, "tstop": tstop,
                 "t_step": T0 + step_at / fref if step_at is not None else None})
     return out

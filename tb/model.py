@@ -94,7 +94,9 @@ def run_one(work, params, r):
     out = mdll.run(os.path.join(work, "sweep", r["name"]), params, n=r["n"], fref=r["fref"],
                    band=r["band"], icp=r["icp"], vctrl0=r["vctrl0"], cycles=SWEEP_CYCLES,
                    tmax=SWEEP_TMAX, duty=r["duty"])
-    verdict = judge(out, r["n"])
+    # a run whose cycles cannot be read (an entered edge with no output edge after it) ended in
+    # no lock; the simulation itself ran, so the sweep goes on
+    verdict = judge(out, r["n"]) if "error" not in out else f"unreadable: {out['error']}"
     vend = float(out["data"]["vctrl"][-1])
     print(f"model: sweep {r['name']}: band {r['band']}, icp {r['icp']}, from "
           f"{r['vctrl0']:.3f} V: {verdict}, vctrl {vend:.3f} V, {out['cpu_s']:.1f} CPU-s",
