@@ -11,8 +11,8 @@ tristate mux's sizes moved fmax by under 1%, and a forced vreg showed about 1 MH
 
 Fix: cascode 400/1 (Vgs about 0.1 V lower), follower 120/0.5 (half the triode drop), and the vcas
 filter's capacitor grown with the cascode's gate-drain capacitance (9.8 pF with 500 kOhm, RC
-4.9 us). The top of vreg rose 80-120 mV at ss, and band 0 reached 667-670 MHz at ss,
-1.71 V (line bench, schematic). On the reg bench at tt the rejection at 5 MHz is 57.5 dB at the
-top of the span and 55.5 dB or more over the preset window and at the 500 MHz lock point. The
-start-up to within 10 mV became 8.2 us at tt, inside the sequencer's BIAS wait of 1,024 cycles
-(10.24 us at 100 MHz).
+4.9 us). The top of vreg rose 80-120 mV at ss, and band 0 reaches 650 MHz (125 C) and 656 MHz
+(-40 C) at ss, 1.71 V (line bench, schematic, with the input mux of the same run). The reg bench
+gives at least 53.4 dB of rejection at 5 MHz over the preset window and at the 500 MHz lock point
+(ff; 55.5 dB at ss), 55.9-59.2 dB at the top of the span, and a start-up to within 10 mV of
+6.8-8.6 us, inside the sequencer's BIAS wait of 1,024 cycles (10.24 us at 100 MHz).
