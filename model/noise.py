@@ -34,7 +34,9 @@ KICK_GUARD = 1.25
 KICK_OFFSETS = (-1.2, -0.6, -0.25, 0.0, 0.25, 0.6, 1.2)
 KICKS_PER_EDGE = len(KICK_OFFSETS)
 SETTLE = 20e-9
-SEARCH_SETTLE = 12e-9
+SEARCH_SETTLE = 8e-9
+SEARCH_RUN = 8e-9
+KICK_STEP = 10e-12
 NOISE_BAND = (1e3, 1e9, 5)
 
 SOURCES = ("ring_thermal", "ring_flicker", "supply", "pump")
@@ -287,7 +289,7 @@ def _ring_frequency(d, settle):
 
 def _point(decks, run_dir, tag, band, vctrl, save):
     """One short free-running run: (frequency, mean vreg, waveforms)."""
-    out = decks.ring_tran(run_dir, tag, band, vctrl, SEARCH_SETTLE + 10e-9, 10e-12, save)
+    out = decks.ring_tran(run_dir, tag, band, vctrl, SEARCH_SETTLE + SEARCH_RUN, 10e-12, save)
     d = measure.read_wrdata(out)
     f, vreg, _ = _ring_frequency(d, SEARCH_SETTLE)
     print(f"noise: ring at vctrl {vctrl:.4f} V runs at {f / 1e6:.2f} MHz, vreg {vreg:.4f} V",
@@ -378,7 +380,7 @@ def measure_isf(decks, run_dir, band, vctrl, path, save, plan_run, vreg, period)
     for n, t in plan:
         kicks.setdefault(n, []).append((t, KICK_CHARGE))
     tstop = plan[-1][1] + (KICK_SPACING + 1) * period
-    out = decks.ring_tran(run_dir, "isf", band, vctrl, tstop, 5e-12, save, kicks)
+    out = decks.ring_tran(run_dir, "isf", band, vctrl, tstop, KICK_STEP, save, kicks)
     d = measure.read_wrdata(out)
     series = _crossings(d, path, vreg / 2, SETTLE)
     times = np.array([t for _, t in plan])
