@@ -14,4 +14,10 @@ Fix: 0.25 fC kicks (peak shifts of about 4 ps, within 10% of the 1 fC sensitivit
 node's rise kick is followed by its fall kick at the same offset, whose shift has the opposite
 sign. The kicks are also denser near the mid-swing crossing. The residual is about 52-65 fs, and
 a run at reltol 1e-5 gave the same 51.6 fs at five times the cost, so the kick transient stays at
-reltol 1e-4 and a 5 ps step.
+reltol 1e-4. A 10 ps step instead of 5 ps moved the tt total from 2.29 to 2.37 ps and brought a
+corner under 5 CPU-minutes, so the budget runs at 10 ps.
+
+Later, on the rebuilt regulator, the residual rose to 216 fs. vreg drifted by about 0.1 mV over
+the 400 ns run, which a quadratic drift term could not follow, and the ring's swing took longer
+than 0.75 periods to recover after a kick. The fit now takes Legendre terms up to order 8 for the
+drift and leaves out 1.25 periods after each kick, with kicks three periods apart (59-76 fs).
