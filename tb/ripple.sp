@@ -1,0 +1,401 @@
+* Supply ripple to period jitter at 500 MHz
+
+* Two circuits share the deck and never run together: params pm and pf power one or the other.
+* The MDLL is the IP's line and divider path: bias, regulator, reference buffer and its delay into
+* the input mux, band 0 of the line, tap mux, inverter, the three level shifters, divn and obuf,
+* with the detector's input gates as its load. The pump is off: vctrl is held on the loop filter's
+* 6 pF, set through 10 GOhm (60 ms) from the bench. The reference is 50 MHz with N = 10 or 25 MHz
+* with N = 20, so the divider parks the ring and the reference replaces every Nth edge, as in
+* lock. The free ring is the same line with en_fb held high and the divider's inputs as
+* capacitors, with vctrl through 1 kOhm onto a 4 pF stand-in; a secant search on it finds the
+* 500 MHz vctrl, at which the MDLL is held. Both drive the line driver (clkbuf_16 on a supply of
+* its own, 1 pF and 30 fF on its output). The ripple, 20 mV peak at 5 MHz, rides on the powered
+* circuit's vdd from tr0.
+
+.include ip/mux_in.spice
+.include ip/vcdl.spice
+.include ip/mux_tap.spice
+.include ip/inv.spice
+.include ip/divn.spice
+.include ip/refbuf.spice
+.include ip/obuf.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param pm=0 pf=1 amp=0 tr0=1 vc=1.0 tref=20n n0=1 n1=1 n2=0
+
+* supplies
+Vddm vddm 0 sin({pm*vdd} {pm*amp} 5meg {tr0})
+Vddf vddf 0 sin({pf*vdd} {pf*amp} 5meg {tr0})
+Vddl vddl 0 {vdd}
+
+* ---- MDLL: codes through 200 ohm, reference through 50 ohm with 200 ps edges
+Ven  ens 0 {pm*vdd}
+Ren  ens en 200
+Rb0  band0 0 200
+Rb1  band1 0 200
+Vn0  n0s 0 {pm*n0*vdd}
+Rn0  n0s nsel0 200
+Vn1  n1s 0 {pm*n1*vdd}
+Rn1  n1s nsel1 200
+Vn2  n2s 0 {pm*n2*vdd}
+Rn2  n2s nsel2 200
+Vref refs 0 pulse(0 {pm*vdd} 2n 200p 200p {tref/2 - 200p} {tref})
+Rref refs ref_in 50
+Cpad ref_in 0 50f
+
+* bias, regulator, loop filter capacitor (pump off)
+Xbias vddm 0 en vbp vbn ibias vcas pre_lo pre_v pre_hi bias
+Cw_prlo pre_lo 0 3f
+Cw_prv  pre_v  0 3f
+Cw_prhi pre_hi 0 3f
+Xreg  vddm 0 vctrl vcas ibias vreg reg
+XCL   0 vctrl sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 m=4
+Vhold vhs 0 {vc}
+Rhold vhs vctrl 10G
+
+* reference, and its delay into the mux
+Xrefbuf vddm 0 ref_in ref_clk refd refbuf
+Xrm0    vddm 0 refd refmb dinvd
+Xrm1    vddm 0 refmb refm dinv2
+Clogic  ref_clk 0 20f
+
+* the ring
+Xmuxin  vreg 0 refm fb en_ref en_fb A mux_in
+Xline   vreg 0 vbn A e1 tap1 tap3 tap5 tap9 vcdl
+Xmuxtap vreg 0 tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap
+Xinv    vreg 0 T fb inv
+
+* level shifters, divider, output
+Xe1b    vreg 0 e1 e1b invl
+Xls_osc vddm vreg 0 T Tb osc ls
+Xls_e1  vddm vreg 0 e1 e1b e1v ls
+Xls_fb  vddm vreg 0 fb T fbv ls
+Xdivn   vddm 0 osc e1v fbv refd nsel0 nsel1 nsel2 en_fb en_ref win divn
+Xobuf   vddm 0 osc clkm obuf
+Xdrvm   clkm 0 0 vddl vddl drvm sky130_fd_sc_hd__clkbuf_16
+Cdrvm   drvm 0 1.03p
+
+* the detector's input gates
+Xpdr vreg 0 refm vreg vreg pdrn nand3l
+Xpdf vreg 0 fb vreg 0 0 pdfn muxfb
+Xpdw vreg 0 win vreg vreg pdwn nand3l
+Cpdrn pdrn 0 2f
+Cpdfn pdfn 0 2f
+Cpdwn pdwn 0 2f
+
+* wire estimates, as in redmul_ana
+Cw_refd   refd   0 4f
+Cw_refmb  refmb  0 1f
+Cw_refm   refm   0 5f
+Cw_fb     fb     0 3f
+Cw_T      T      0 2f
+Cw_Tb     Tb     0 2f
+Cw_e1b    e1b    0 1f
+Cw_osc    osc    0 5f
+Cw_e1v    e1v    0 3f
+Cw_fbv    fbv    0 3f
+Cw_en_fb  en_fb  0 4f
+Cw_en_ref en_ref 0 4f
+Cw_win    win    0 5f
+Cw_vbn    vbn    0 10f
+Cw_ib     ibias  0 3f
+Cw_vcas   vcas   0 3f
+Cw_clkm   clkm   0 5f
+
+* ---- free ring: the same path with en_fb high and the reference low
+Venf  ensf 0 {pf*vdd}
+Renf  ensf enf 1k
+Xbiasf vddf 0 enf vbpf vbnf ibiasf vcasf pre_lof pre_vf pre_hif bias
+Cprlof pre_lof 0 3f
+Cprvf  pre_vf  0 3f
+Cprhif pre_hif 0 3f
+Vcf   vcfs 0 {pf*vc}
+Rcf   vcfs vctrlf 1k
+Clpff vctrlf 0 4p
+Xregf vddf 0 vctrlf vcasf ibiasf vregf reg
+Vfbf  enfbs 0 pwl(0 0 0.5n 0 0.55n {pf*vdd})
+Rfbf  enfbs en_fbf 1k
+Rerf  en_reff 0 1k
+Rrdf  refdf 0 1k
+Rb0f  band0f 0 1k
+Rb1f  band1f 0 1k
+Xmuxf  vregf 0 refdf fbf en_reff en_fbf Af mux_in
+Xlinef vregf 0 vbnf Af e1f tap1f tap3f tap5f tap9f vcdl
+Xtapf  vregf 0 tap1f tap3f tap5f tap9f band0f band1f Tf Tbf mux_tap
+Xinvf  vregf 0 Tf fbf inv
+Xe1bf  vregf 0 e1f e1bf invl
+Xlse1f vddf vregf 0 e1f e1bf e1vf ls
+Xlsfbf vddf vregf 0 fbf Tf fbvf ls
+Xlsosf vddf vregf 0 Tf Tbf oscf ls
+Xobuff vddf 0 oscf clkf obuf
+Xdrvf  clkf 0 0 vddl vddl drvf sky130_fd_sc_hd__clkbuf_16
+Cdrvf  drvf 0 1.03p
+Xpdff  vregf 0 fbf vregf 0 0 pdffn muxfb
+Cpdffn pdffn 0 2f
+Ce1vf  e1vf 0 14f $ divn's clock inputs
+Cfbvf  fbvf 0 3f  $ divn's hand-back gate
+Cw_Af     Af     0 2f
+Cw_Tf     Tf     0 2f
+Cw_Tbf    Tbf    0 2f
+Cw_fbf    fbf    0 3f
+Cw_e1bf   e1bf   0 1f
+Cw_e1vf   e1vf   0 3f
+Cw_fbvf   fbvf   0 3f
+Cw_oscf   oscf   0 5f
+Cw_clkf   clkf   0 5f
+
+* start obuf's duty loops near their working point, as the duty bench does
+.ic v(xobuf.ve)=0.8 v(xobuff.ve)=0.8
+
+.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15
+.control
+set num_threads=1
+op
+let x = v(vddf)
+set vdd0 = "$&x"
+destroy all
+let vhd = $vdd0/2
+
+* ---- free ring: trim vctrl to 500 MHz by secant steps on T's rising crossings after 12 ns
+setplot const
+let vcs = 0*vector(9)
+let fs = 0*vector(9)
+let vhi = $vdd0 - 0.25
+let vcs[0] = 1.0
+set done = 0
+foreach i 0 1 2 3 4 5 6 7
+  if $done eq 0
+    let x = vcs[$i]
+    set vci = "$&x"
+    alterparam vc = $vci
+    reset
+    tran 5p 26n 0 5p
+    let vh = v(vregf)[length(v(vregf))-1]/2
+    let n = length(time)
+    let nm = n - 1
+    let nm2 = n - 2
+    let hi = v(tf) gt vh
+    let rr = hi[1,$&nm] * (1 - hi[0,$&nm2]) * (time[1,$&nm] gt 12n)
+    let tt1 = time[1,$&nm]
+    let nr = mean(rr)*nm
+    let fi = 0
+    if nr ge 3
+      let t0 = vecmin(tt1*rr + 1*(1 - rr))
+      let fi = (nr - 1)/(vecmax(tt1*rr) - t0)/1e6
+    end
+    set f_s = "$&fi"
+    echo "trim step $i vctrl $vci f_mhz $f_s"
+    destroy all
+    setplot const
+    let fs[$i] = $f_s
+    if abs(fs[$i] - 500) lt 0.5
+      set done = 1
+      set vlock = $vci
+    end
+
+    * next vctrl: from 800 MHz/V after the first run, then the secant; a dead ring steps up
+    let ip = $i + 1
+    let v1 = vcs[$i]
+    let f1 = fs[$i]
+    let vn = v1 + (500 - f1)/800
+    if $i ge 1
+      let im = $i - 1
+      let f0 = fs[$&im]
+      let v0 = vcs[$&im]
+      if (f1 gt 0) and (f0 gt 0) and (abs(f1 - f0) gt 1)
+        let vn = v1 + (500 - f1)*(v1 - v0)/(f1 - f0)
+      end
+    end
+    if f1 lt 100
+      let vn = v1 + 0.15
+    end
+    if vn lt 0.6
+      let vn = 0.6
+    end
+    if vn gt vhi
+      let vn = vhi
+    end
+    let vcs[$&ip] = vn
+  end
+end
+if $done eq 0
+  echo "trim did not reach 500 MHz within 0.5 MHz in 8 runs"
+  quit 1
+end
+echo "vctrl_500_v = $vlock"
+alterparam vc = $vlock
+
+* ---- MDLL at N = 10 (50 MHz) and N = 20 (25 MHz), each run twice: without ripple, then with it
+* from the start. Reference edges come at tk = 2 ns + k tref. The judged cycles start one cycle
+* after the first that entered the ring and span one ripple period: ten cycles at N = 10, five at
+* N = 20. The first rise of clk_out after a reference edge is the injected one. Each period with
+* ripple is taken against the same period without it, so the static pattern (the replaced
+* period's own error, vctrl's slow drift on the held filter) drops out and what is left is the
+* ripple's. The free-running figure is that spread over the ring's own periods alone (every
+* period but the replaced one).
+setplot const
+let worst = 0
+let fworst = 0
+set ok = 1
+alterparam pm = 1
+alterparam pf = 0
+alterparam tr0 = 0
+foreach nn 10 20
+  if $nn eq 10
+    alterparam tref = 20n
+    alterparam n0 = 1
+    alterparam n1 = 1
+    alterparam n2 = 0
+    set m = 10
+    let trf = 20n
+    let kmax = 3
+  else
+    alterparam tref = 40n
+    alterparam n0 = 1
+    alterparam n1 = 0
+    alterparam n2 = 1
+    set m = 5
+    let trf = 40n
+    let kmax = 2
+  end
+  let x = 2n + (kmax + $m)*trf + 3n
+  set tstop_s = "$&x"
+  set trf_s = "$&trf"
+  set kmax_s = "$&kmax"
+  let np = $nn*$m
+  let pclean = vector(np)
+  let oclean = vector(np)
+  foreach ripple 0 1
+    let x = 0.02*$ripple
+    set amp_s = "$&x"
+    alterparam amp = $amp_s
+    reset
+    tran 10p $tstop_s 0 10p
+    set runplot = $curplot
+    echo "N $nn ripple $ripple run done"
+    let trf = $trf_s
+    let kmax = $kmax_s
+    let vhd = $vdd0/2
+
+    * vctrl held: its start and its drift over the run
+    let vcst = v(vctrl)[0]
+    let vcdr = 1e3*(v(vctrl)[length(time)-1] - vcst)
+    echo "vctrl_drift_n{$nn}_r{$ripple}_mv = $&vcdr"
+    if abs(vcst - $vlock) gt 0.005
+      echo "vctrl did not start at the held value"
+      set ok = 0
+    end
+
+    * the window opens (en_ref) before the first reference edge that enters; the judged cycles
+    * start one cycle after that edge, once vreg has recovered from the long first park
+    meas tran tent when v(en_ref)=vhd rise=1
+    let ks = floor((tent - 2n)/trf) + 2
+    if ks gt kmax
+      echo "the first entry came too late for the run"
+      set ok = 0
+      let ks = kmax
+    end
+    let tks = 2n + ks*trf
+    set tks_s = "$&tks"
+    echo "first entry window at $&tent s, judged cycles from $&tks s"
+
+    * every period at clk_out over the judged cycles; each cycle must hold exactly N
+    let prw = vector(np)
+    meas tran r0 when v(clkm)=vhd rise=1 td=$tks_s
+    let ta = r0
+    let k = 1
+    let cnt = 0
+    while k le np
+      let tq = ta + 0.1n
+      meas tran rk when v(clkm)=vhd rise=1 td=$&tq
+      let km = k - 1
+      let prw[$&km] = rk - ta
+      let ta = rk
+      let pos = k - $nn*floor(k/$nn)
+      if pos eq 0
+        let cnt = cnt + 1
+        let tnext = tks + cnt*trf
+        if (rk lt tnext) or (rk - prw[$&km] gt tnext)
+          echo "cycle $&cnt: the injected edge is not the first after its reference edge"
+          set ok = 0
+        end
+      end
+      let k = k + 1
+    end
+
+    * the same periods at osc, before obuf
+    let pro = vector(np)
+    meas tran q0 when v(osc)=vhd rise=1 td=$tks_s
+    let ta = q0
+    let k = 1
+    while k le np
+      let tq = ta + 0.1n
+      meas tran qk when v(osc)=vhd rise=1 td=$&tq
+      let km = k - 1
+      let pro[$&km] = qk - ta
+      let ta = qk
+      let k = k + 1
+    end
+    if $ripple eq 0
+      let x = 1e12*mean(prw)
+      echo "period_mean_n{$nn}_ps = $&x"
+      let x = 1e12*(vecmax(prw) - vecmin(prw))
+      echo "static_pp_n{$nn}_ps = $&x"
+    end
+
+    * keep the clean periods in the const plot, or take the ripple's against them
+    let k = 0
+    while k lt np
+      let x = prw[$&k]
+      let y = pro[$&k]
+      set xs = "$&x"
+      set ys = "$&y"
+      set kk = "$&k"
+      setplot const
+      if $ripple eq 0
+        let pclean[$kk] = $xs
+        let oclean[$kk] = $ys
+      else
+        let pclean[$kk] = $xs - pclean[$kk]
+        let oclean[$kk] = $ys - oclean[$kk]
+      end
+      setplot $runplot
+      let k = k + 1
+    end
+    destroy all
+    setplot const
+  end
+
+  * what the ripple added: the spread of the differences, all periods and the ring's own
+  let own = vector(np)*0
+  let k = 0
+  while k lt np
+    let pos = k - $nn*floor(k/$nn)
+    if pos lt $nn - 1
+      let own[$&k] = pclean[$&k]
+    end
+    let k = k + 1
+  end
+  let ppj = 1e12*(vecmax(pclean) - vecmin(pclean))
+  let ppf = 1e12*(vecmax(own) - vecmin(own))
+  let ppo = 1e12*(vecmax(oclean) - vecmin(oclean))
+  echo "added_pp_n{$nn}_ps = $&ppj"
+  echo "free_pp_n{$nn}_ps = $&ppf"
+  echo "added_pp_osc_n{$nn}_ps = $&ppo"
+  if ppj gt worst
+    let worst = ppj
+  end
+  if ppf gt fworst
+    let fworst = ppf
+  end
+end
+
+* report: the worse of N = 10 and 20, and the free ring beside it
+echo "free_running_pp_ps = $&fworst"
+if $ok
+  echo "period_jitter_pp_ps = $&worst"
+else
+  echo "a check of the MDLL runs failed: period_jitter_pp_ps is not given"
+end
+.endc
+.end

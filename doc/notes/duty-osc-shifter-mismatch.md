@@ -15,3 +15,7 @@ clk_out, averaged over 5 ns, with vdd/2 from a matched divider and integrates th
 (0.5 pF behind a 44 kOhm zero, about 10 uA). The skew spans 39-74% at ss and 47-63% at ff over ve 0.3-1.5 V.
 From a 44% input at ss it settles to 50.0% within 60 ns. The ring's and shifter's errors now only
 have to stay inside that span.
+While the ring is parked (preset, band search) osc is static and ve runs to a rail, so after each
+restart the duty cycle takes up to about 100 ns to settle; the duty bench starts ve at 0.8 V.
+Result (duty bench, schematic, ten mismatch samples, run on the tree of commit 14e1095): ff
+49.39-50.51%; ss 50.13% without mismatch and 50.42, 50.72% in the first two samples.
