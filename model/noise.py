@@ -35,7 +35,7 @@ KICK_OFFSETS = (-1.2, -0.6, -0.25, 0.0, 0.25, 0.6, 1.2)
 KICKS_PER_EDGE = len(KICK_OFFSETS)
 SETTLE = 20e-9
 SEARCH_SETTLE = 8e-9
-SEARCH_RUN = 8e-9
+SEARCH_RUN = 10e-9
 KICK_STEP = 10e-12
 NOISE_BAND = (1e3, 1e9, 5)
 
@@ -281,8 +281,9 @@ def _ring_frequency(d, settle):
     vreg = float(np.median(d["vreg"][d["time"] > settle]))
     rise = measure.edges(d["time"], d["a"], vreg / 2, "rise")
     rise = rise[rise > settle]
-    if rise.size < 4:
-        raise BudgetError("the ring stopped or runs below a few edges a run")
+    if rise.size < 3:
+        raise BudgetError(f"the ring stopped or runs too slowly: {rise.size} rising edges after "
+                          f"{settle * 1e9:g} ns")
     period = (rise[-1] - rise[0]) / (rise.size - 1)
     return 1 / period, vreg, rise
 
