@@ -153,8 +153,8 @@ while pass < 2
     let targets = vector(3)
     compose targets values 0 0 (-12)
   else
-    let targets = vector(13)
-    compose targets values 0 (-40) (-28) (-18) (-11) (-6) (-2) 2 6 11 18 28 40
+    let targets = vector(15)
+    compose targets values 0 (-64) (-44) (-28) (-18) (-11) (-6) (-2) 2 6 11 18 28 44 64
     let targets = targets + centre
   end
   let nw = length(targets)
