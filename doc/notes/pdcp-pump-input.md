@@ -23,3 +23,13 @@ The detector_offset row also carries the mismatch of the paths in front of the f
 mux copies and level shifters of the detector, and the bench's own copies of the ring's mux that
 define the error at A. Their share is read from the bench's mismatch samples; the pump's own
 corner offset is in cp_corner_offset.md.
+
+The detector's own offset is the larger share of the nominal figures. At zero error at A its up
+pulse is 7-10 ps wider than its dn pulse (pdcp runs at tt and ss, pin widths from the area under
+the pin voltage), and the nominal crossings (-12.0, -31.2, -11.5 ps at tt, ss, ff) less the pump's
+own part (about +3, -18, +9 ps, cp_corner_offset.md) leave -13 to -20 ps at every corner.
+
+Beyond +30 to +45 ps of error at A (reference first) the net charge steps up by 2-5 fC in every
+pdcp run, and it does so with the pump's up and dn swapped as well, so it is not a property of one
+pump path. Its cause was not found; it lies outside the span the rows use unless mismatch moves the
+crossing there.
