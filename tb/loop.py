@@ -25,9 +25,8 @@ C_LOOP = 6.0e-12        # lpf's MIM, nominal
 ICP_UNIT = 5e-6
 
 # Transistor run, in reference edges from the first. The cycles up to edge 2 start from the
-# operating point, before the divider is in step, so the pump's code is written just before
-# edge 3; the detector runs from the start, as in the open-loop runs, since its replica gates
-# load vreg.
+# operating point, before the divider is in step, so the detector and pump are enabled just
+# before edge 3, as the sequencer enables them when it closes the loop.
 # The loop settles up to edge SETTLE, the held cycles end at edges SETTLE + 1 .. SETTLE + HELD,
 # and the reference is 100 ps late from edge SETTLE + HELD + 1 on, whose cycle is the imposed one.
 PUMP_EDGE = 3
@@ -146,8 +145,8 @@ def open_loop(run_dir, band, vctrl0, vdd):
     faster than the next. Also returns the mean of vctrl0 less those cycle means."""
     sub = os.path.join(run_dir, f"open_{vctrl0:.4f}")
     os.makedirs(sub, exist_ok=True)
-    path, wr, tstop = mdll_deck.deck(sub, n=N, band=band, icp=0, fref=FREF, cycles=OPEN_CYCLES,
-                                     t_release=0.5e-9, tstep_max=TSTEP, vctrl0=vctrl0,
+    path, wr, tstop = mdll_deck.deck(sub, n=N, band=band, icp=1, fref=FREF, cycles=OPEN_CYCLES,
+                                     t_release=None, tstep_max=TSTEP, vctrl0=vctrl0,
                                      preset=False, title="loop bench, open loop",
                                      t_extra=4e-9, name="open")
     mdll_deck.run(path, os.path.join(sub, "ngspice.log"), vctrl0=vctrl0)
@@ -198,8 +197,7 @@ def transistor_run(run_dir, band, icp, vctrl0):
     cycles = SETTLE + HELD + RESPONSE
     t_on = mdll_deck.T0 + (PUMP_EDGE - 0.25) * tref
     path, wr, tstop = mdll_deck.deck(run_dir, n=N, band=band, icp=icp, fref=FREF, cycles=cycles,
-                                     t_release=0.5e-9, icp_at=t_on, tstep_max=TSTEP,
-                                     vctrl0=vctrl0,
+                                     t_release=t_on, tstep_max=TSTEP, vctrl0=vctrl0,
                                      preset=False, step_at=SETTLE + HELD + 1, step=STEP,
                                      title="loop bench, transistor run", t_extra=6e-9,
                                      name="loop")

@@ -241,6 +241,10 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
         lines.append(f".ic v({vctrl})={vctrl0}")
         lines.append(f".nodeset v({vctrl})={vctrl0}")
     lines.append(".option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15")
+    if stand_in:
+        # Tie every node to ground through 1 TOhm: the ring model's ramp states have no DC
+        # path, and the operating point needs one
+        lines.append(".option rshunt=1e12")
     lines.append(f".tran 1p {tstop:.6e} 0 {tstep_max:.3e}")
     wr = os.path.join(run_dir, f"{name}.txt")
     names = saved()

@@ -8,5 +8,10 @@ Cause (run from 1.0265 V, times in ns): A's tenth fall at 21.489, fb's next rise
 park (en_fb low) only at 22.221, 0.73 ns after A's fall. A rose once more, and en_ref set at
 22.330, after the reference edge at 22.281, which passed unentered. This is the late park of the
 first loop, not a fault of the bench.
-Fix: the divider's count-ahead decode and park flop on fb's fall. The bench keeps its start
-search and fails with the counts printed until the divider parks in time.
+Fix: the divider's count-ahead decode and park flop on fb's fall, now in the rebuilt divider.
+With it the open-loop runs at tt give 10 periods in one reference period from the second whole
+cycle on (loop bench run on commit f5893bb).
+The same runs showed that a cycle right after a park runs fast: vreg sits 40 to 60 mV higher
+while the ring is parked, and vctrl follows it by about 1 mV through the follower's gate. The
+bench therefore takes the start point only from a cycle that follows a whole one, and applies
+the measured 0.7 mV between the .ic and the running vctrl.
