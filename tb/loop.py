@@ -42,7 +42,7 @@ PRESET_CYCLES = 2
 SETTLING_CYCLES = 60
 
 # Start search: ring runs on a 0.1 V grid in the two fast bands, three close points in the
-# chosen band, then two open-loop runs of the whole loop either side of that point.
+# chosen band, then two open-loop runs of the whole loop a little fast of that point.
 RING_BANDS = (0, 1)
 RING_FINE = 0.015
 OPEN_POINTS = (0.002, 0.008)
@@ -376,15 +376,17 @@ def two_runs(run_dir, vdd):
         model = pool.submit(model_side, run_dir, ring)
         fails, e_tran = [], None
         try:
-            band, v500, pre_v, _ = ring.result()
+            band, v500, pre_v, kd = ring.result()
 
             # Find the start with the pump off, then run the transistor loop from it
             say(f"open-loop runs of the whole loop at {v500 + OPEN_POINTS[0]:.4f} and "
                 f"{v500 + OPEN_POINTS[1]:.4f} V")
-            vstart, kd = find_start(run_dir, band, v500, vdd)
+            # Take icp from the ring runs' Kd, as the settling run and the model's step do
+            vstart, kd_open = find_start(run_dir, band, v500, vdd)
             icp, g = icp_for(kd)
             print_figures({"band": band, "icp_code": icp, "kd_ns_per_v": kd * 1e9,
-                           "loop_gain_g": g, "vctrl_start_v": vstart})
+                           "kd_open_loop_ns_per_v": kd_open * 1e9, "loop_gain_g": g,
+                           "vctrl_start_v": vstart})
             say(f"transistor run: band {band}, icp {icp}, from vctrl {vstart:.5f} V, "
                 f"{SETTLE + HELD + RESPONSE} reference cycles")
             cpu0 = cpu_minutes()
