@@ -278,12 +278,13 @@ def fit_log_poly(points):
     """ln D as a polynomial in x = (2 vctrl - lo - hi) / (hi - lo) over the live points."""
     v = np.array([p[0] for p in points])
     d = np.array([p[1] for p in points])
-    if v.size < POLY_DEGREE + 3:
+    if v.size < 4:
         raise FitFailed(f"{v.size} live points are too few to fit D(vctrl)")
     lo, hi = float(v.min()), float(v.max())
     x = (2 * v - lo - hi) / (hi - lo)
     grid = np.linspace(-1, 1, 201)
-    for degree in range(POLY_DEGREE, 2, -1):
+    # at least two points more than the polynomial's coefficients, so that it does not interpolate
+    for degree in range(min(POLY_DEGREE, v.size - 3), 1, -1):
         c = np.polyfit(x, np.log(d), degree)
         # keep D falling with vctrl over the whole span: a wiggle would flip Kd's sign
         if np.all(np.polyval(np.polyder(c), grid) < 0):

@@ -30,7 +30,7 @@ def main():
     work = fit.env("SIGNOFF_DIR")
     print(f"model_bw: corner {fit.env('SIGNOFF_CORNER')}, transistor line and pump fits",
           flush=True)
-    line = fit.fit_line(work)
+    line = fit.fit_line(work, int(os.environ.get("MODEL_WORKERS", 2)))
     pump = fit.fit_pump(work)
     table = loopgain.icp_table()
     points = loopgain.lock_points(line, pump, table)

@@ -45,9 +45,16 @@ def test_vctrl_for_inverts_the_fit_and_refuses_outside_the_span():
     assert fit.vctrl_for(lb, 10 * NS) is None
 
 
+def test_a_short_band_gets_a_lower_degree():
+    pts = hyperbola_points(grid=np.arange(1.05, 1.56, 0.1))
+    lb = fit.fit_log_poly(pts)
+    assert lb["coef"][-1] == 0.0
+    assert lb["err_max_pct"] < 1.0
+
+
 def test_too_few_points_fail():
     with pytest.raises(fit.FitFailed):
-        fit.fit_log_poly(hyperbola_points()[:4])
+        fit.fit_log_poly(hyperbola_points()[:3])
 
 
 def test_a_line_that_speeds_up_with_less_vctrl_fails():
