@@ -16,13 +16,21 @@ The row allows 15 ps either way in every sample. Each sample's net charge stays 
 (43-73 uA of gain against 43 uA of pump current) and is simply shifted: at ss the charge at zero
 error is -1.6 fC in one sample and +1.8 fC in the other.
 
-Cause: mismatch in front of the detector's flops, where the compared edges are still at vreg
-level and slow. The bench's own copies of the ring's mux, which define the error at A, move the
-A-path skew by up to 17 ps between samples (tt -42 to -55 ps, ss +2 to -15 ps, ff -51 to -63 ps); the detector's
-replica paths (a mux copy, two invl and an lsm for each of refd and fb) carry more of the same
-devices. The pump's own current mismatch is small next to it: the replica loop matches the
-source to the sinks at vctrl, and the remaining random mismatch of a 9-finger replica sink is
-estimated at 2-3%, about 5 ps on a 200 ps pulse.
+Cause: mismatch on both sides of the detector's flops. A copy of the bench that also times the
+flops' clocks (rr, rf) split three ss runs (schematic, one nominal and two mismatch samples):
 
-Fix: not in the pump. The compared edges' paths need devices sized for matching (or the compare
-moved into the vreg domain), as the detector's rework intends.
+| run | error at A at zero charge | clock skew at zero error at A | clock skew at zero charge |
+|---|---|---|---|
+| nominal | -30.8 ps | +2.3 ps | -28.8 ps |
+| sample 1 | +4.6 ps | -25 ps | -20 ps |
+| sample 2 | -43.5 ps | -36 ps | -79 ps |
+
+The third column is the replica paths against the ring's mux (the bench's two mux copies): 27 and
+38 ps off nominal in the samples. The last column is everything behind the clocks (the flops, the
+detector's steering and output drivers, the pump): +9 and -50 ps off nominal. The pump's own
+nominal part at ss is about -18 ps (cp_corner_offset.md). The bench's copies of the ring's mux
+themselves move the A-path skew by up to 17 ps between samples.
+
+Fix: not done. The compared edges' paths need devices sized for matching (or the compare moved
+into the vreg domain), and the share behind the clocks has to be split between the detector's
+output drivers and the pump before either is resized.
