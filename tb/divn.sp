@@ -1,44 +1,66 @@
-* divn bench: the divider and window of divn, with refbuf squaring the reference, in front of a
-* stand-in for the ring (mux_in, line, inv and the three level shifters), so that divn sees osc, e1v,
-* fbv and refd as the ring gives them and the ring answers en_fb and en_ref as mux_in would.
+* divn bench: divider, park and reference window, with mux_in on a vreg source as the ring's input
 *
-* The stand-in is bench stimulus, not IP: A = fb.en_fb + refd.en_ref (smooth logic, thresholds of a
-* vreg gate at 0.45 V for the enables and refd), a 20 ps mux edge, a lossless-line delay to fb
-* (half period D), and e1v = !A after 150 ps, fbv = fb after 120 ps, osc = !fbv, each through a
-* 2 kohm source (a level shifter's output) into its wire. ref_in comes through 50 ohm with 300 ps edges.
+* divn, refbuf, the reference delay (dinvd, dinv2) and mux_in are the IP's; the rest of the ring
+* is bench stimulus: fb = !A a lossless-line delay later (half period D less dmux, the mux's and the
+* stand-in's own delays), T = !fb at the same time, each a smooth vreg-level source through 1 kohm
+* into 20 fF, and fbv from
+* the kit-level ls fed fb and T, as in the analog top. ref_in comes through 50 ohm with 300 ps edges.
+* The stand-in takes about 0.6 ns from A's rise to fb's fall where the transistor ring at 500 MHz
+* takes 0.72 ns, and its vreg is 0.95 V against 1.01 V there: the hold and release margins read
+* 150-300 ps less than in the whole loop.
 *
 * Runs (one deck): ring 500 MHz with N = 10 from 50 MHz, N = 4 from 125 MHz, N = 20 from 25 MHz;
-* N = 10 with the ring 3% slow and 3% fast, each from divn's power-up state to its third window;
-* then the top counting frequency: e1v a free clock (fbv high, refd low) with N = 20, swept up in
-* 300 MHz steps from 0.7 GHz until a count between windows is not 20.
-* Prints per run: count_min_*, count_max_* (e1v falling edges between window openings, must be N),
-* wrap_edges_* (edges before the first window from the power-up state, at most 32 + N),
-* ref_after_enref_ps_* (reference edge after en_ref rose; negative: the edge raced en_ref),
-* handback_before_fb_ps_* (en_ref off, at the mux threshold 0.45 V, before fb falls),
-* mbb_ps_* (en_fb on before en_ref off), ring_period_ns_* (the stand-in's free period);
-* power_mw (divn, N = 10, 500 MHz), refbuf_power_mw and refbuf_delay_ps (ref_in to refd, 50 MHz);
-* top_count_ghz.
+* N = 10 with the ring 3% slow and 3% fast, each from the power-up state to its third window;
+* then the top counting frequency: fb a free clock (refd low) with N = 20, swept up in 300 MHz
+* steps from 0.7 GHz until a count between windows is not 20.
+* Prints per run: count_min_*, count_max_* (A's rising edges between window openings, must be N),
+* wrap_edges_* (A's rising edges before the first window), and the delays and margins of the
+* window path, least over the windows after the first:
+*   park_ps_*              fb's Nth fall to en_fb low at the mux (en_fb at vreg/2)
+*   park_margin_ps_*       en_fb low to fb's next rise, the compared edge
+*   enref_set_ps_*         en_fb low to en_ref high (refd low)
+*   ref_after_enref_ps_*   en_ref high (vreg/2) to the reference edge at the mux (refm)
+*   hold_before_fb_ps_*    the mux's hold of A (nf low) to fb's first fall after the injection
+*   release_before_fb_ps_* the reference let go (nr high) to that fall
+*   handback_ps_*          that fall to en_fb high (the divider's hand-back)
+*   ring_period_ns_*       the stand-in's free period
+* power_mw (divn, N = 10, 500 MHz), refbuf_power_mw, refbuf_delay_ps (ref_in to refd, 50 MHz),
+* refd_to_refm_ps (the reference delay), top_count_ghz.
 .option method=trap
 
 .param nb0=1 nb1=1 nb2=0 fref=50e6 dring=1n sel=0 fck=1e9
-.param dov=28p
-.param tdl={dring-dov}
+.param vregb=0.95
+.param dmux=445p
+.param tdl={dring-dmux}
 
 * supplies: divn and refbuf on their own sources for power
 Vddd vddd 0 {vdd}
 Vddr vddr 0 {vdd}
 Vdd  vdd  0 {vdd}
+Vreg vreg 0 {vregb}
 
+.include ip/mux_in.spice
 .include ip/divn.spice
+.include ip/refbuf.spice
 Xdut vddd 0 osc e1v fbv refd nsel0 nsel1 nsel2 en_fb en_ref win divn
 Xref vddr 0 ref_in ref_clk refd refbuf
+Xrm0 vdd 0 refd refmb dinvd
+Xrm1 vdd 0 refmb refm dinv2
+Xmux vreg 0 refm fb en_ref en_fb a mux_in
+Xls  vdd vreg 0 fb tt fbv ls
+Re1v e1v 0 10k
+Rosc osc 0 10k
 
-* loads: mux_in gates and the inter-block wire (as the analog top estimates), pd, the logic
-Cl_enfb  en_fb  0 8f
-Cl_enref en_ref 0 8f
+* loads: mux_in's gates and the inter-block wire (as the analog top estimates), pd, the logic
+Cl_enfb  en_fb  0 5f
+Cl_enref en_ref 0 5f
 Cl_win   win    0 12f
-Cl_refd  refd   0 12f
+Cl_refd  refd   0 6f
+Cl_refm  refm   0 8f
 Cl_rclk  ref_clk 0 40f
+Cl_a     a      0 20f
+Cw_refmb refmb  0 1f
+Cw_fbv   fbv    0 3f
 
 * reference: 50 ohm source with 300 ps edges; held low in the free-clock runs
 Vref refs 0 pulse(0 {vdd*(1-sel)} 5n 300p 300p {0.5/fref-300p} {1/fref})
@@ -52,34 +74,19 @@ Rn0 ns0 nsel0 1k
 Rn1 ns1 nsel1 1k
 Rn2 ns2 nsel2 1k
 
-* ring stand-in; kick holds A high for the first ns, then the ring starts from divn's power-up state
+* ring stand-in: kick holds fb low for the first ns, then the ring starts from the power-up state;
+* sel = 1 makes fb a free clock
 Vkick kick 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-Ba ai 0 V = {vdd}*(1-(1-0.25*(1+tanh((v(fb)-0.9)/0.02))*(1+tanh((v(en_fb)-0.45)/0.02)))*(1-0.25*(1+tanh((v(refd)-0.45)/0.02))*(1+tanh((v(en_ref)-0.45)/0.02)))*(1-0.5*(1+tanh((v(kick)-0.9)/0.02))))
-Ra ai a 1k
-Ca a 0 20f
+Vck ck 0 pulse(0 {vregb} 1n 30p 30p {0.5/fck-30p} {1/fck})
 Eab ab 0 a 0 1
 Tl ab 0 ad 0 z0=50 td={tdl}
 Rtl ad 0 50
-Bfb fbi 0 V = {vdd}*0.5*(1-tanh((v(ad)-0.9)/0.02))
+Bfb fbi 0 V = (sel > 0.5) ? v(ck) : {vregb}*0.5*(1-tanh((v(ad)-{vregb/2})/0.02))*(1-0.5*(1+tanh((v(kick)-0.9)/0.02)))
 Rfb fbi fb 1k
 Cfb fb 0 20f
-* e1v: inverted A, 150 ps later (first stage and ls); or a free clock
-Vck ck 0 pulse(0 {vdd} 1n 30p 30p {0.5/fck-30p} {1/fck})
-Te ab 0 ae 0 z0=50 td=150p
-Rte ae 0 50
-Be e1i 0 V = (sel > 0.5) ? v(ck) : {vdd}*0.5*(1-tanh((v(ae)-0.9)/0.02))
-Re e1i e1v 2k
-Cw_e1v e1v 0 5f $ wire estimate, ls to divn
-* fbv: fb 120 ps later (ls); high in the free-clock runs
-Efb fbb 0 fb 0 1
-Tf fbb 0 fvd 0 z0=50 td=120p
-Rtf fvd 0 50
-Bfv fvi 0 V = (sel > 0.5) ? {vdd} : {vdd}*0.5*(1+tanh((v(fvd)-0.9)/0.02))
-Rfv fvi fbv 2k
-Cw_fbv fbv 0 5f $ wire estimate, ls to divn
-Bos osi 0 V = {vdd}*0.5*(1-tanh((v(fvd)-0.9)/0.02))
-Ros osi osc 2k
-Cw_osc osc 0 10f $ wire estimate, ls to divn and obuf
+Btt tti 0 V = {vregb} - v(fbi)
+Rtt tti tt 1k
+Ctt tt 0 20f
 
 .control
 set noaskquit
@@ -128,7 +135,7 @@ while scen <= 5
     alterparam nb2=1
     alterparam fref=25e6
     alterparam dring=1n
-    let tstop = 154n
+    let tstop = 214n
     let nexp = 20
   end
   if scen = 4
@@ -154,6 +161,7 @@ while scen <= 5
   reset
   tran 2p $&tstop 0 5p
   let vh = v(vdd)[0]/2
+  let vq = v(vreg)[0]/2
   * window openings
   let nw = 0
   let k = 1
@@ -167,12 +175,12 @@ while scen <= 5
     let nw = nw + 1
     let k = k + 1
   end
-  * falling edges of e1v
+  * rising edges of A
   let nf = 0
   let k = 1
   while k <= 399
     let tk = -1
-    meas tran tk when v(e1v)=vh fall=$&k
+    meas tran tk when v(a)=vq rise=$&k
     if tk < 0
       break
     end
@@ -215,81 +223,114 @@ while scen <= 5
     let cmin = -1
     let cmax = -1
   end
-  * margins of every complete window after the first
+  * delays and margins of every complete window after the first
+  let mpk = 1
+  let mpm = 1
+  let mes = 1
   let mref = 1
-  let mhb = 1
-  let mmbb = 1
+  let mhold = 1
+  let mrel = 1
+  let mhb = -1
   let w = 1
   while w < nw - 1
-    let t0 = tw[w]
+    let t0 = tw[w] - 1.5e-9
+    let tpk = -1
+    meas tran tpk when v(en_fb)=vq fall=1 from=$&t0
+    let tfrom = tpk - 3e-9
+    let tfn = -1
+    let tfx = -1
+    meas tran tfn when v(fb)=vq fall=1 from=$&tfrom
+    meas tran tfx when v(fb)=vq fall=2 from=$&tfrom
+    if tfx < tpk
+      let tfn = tfx
+    end
+    let tfr = -1
+    meas tran tfr when v(fb)=vq rise=1 from=$&tpk
     let ten = -1
-    meas tran ten when v(en_ref)=vh rise=1 from=$&t0
-    * the reference edge that entered: the first refd rise after en_ref rose, or just before it
-    * (a race, printed as a negative margin)
-    let tfrom = ten - 0.5e-9
-    let trf = -1
-    meas tran trf when v(refd)=vh rise=1 from=$&tfrom
-    let tfbon = -1
-    meas tran tfbon when v(en_fb)=0.45 rise=1 from=$&trf
-    let troff = -1
-    meas tran troff when v(en_ref)=0.45 fall=1 from=$&trf
-    let tfbf = -1
-    meas tran tfbf when v(fb)=vh fall=1 from=$&troff
-    let a1 = trf - ten
-    let a2 = tfbf - troff
-    let a3 = troff - tfbon
-    if ten < 0
-      let a1 = -1
+    meas tran ten when v(en_ref)=vq rise=1 from=$&tpk
+    let trm = -1
+    meas tran trm when v(refm)=vh rise=1 from=$&ten
+    let tfa = -1
+    meas tran tfa when v(fb)=vq fall=1 from=$&trm
+    let tfrom = tfa - 1.5e-9
+    let thold = -1
+    let trel = -1
+    meas tran thold when v(xmux.nf)=vq fall=1 from=$&tfrom
+    meas tran trel when v(xmux.nr)=vq rise=1 from=$&trm
+    let thb = -1
+    meas tran thb when v(en_fb)=vq rise=1 from=$&tfa
+    let a1 = tpk - tfn
+    let a2 = tfr - tpk
+    let a3 = ten - tpk
+    let a4 = trm - ten
+    let a5 = tfa - thold
+    let a6 = tfa - trel
+    let a7 = thb - tfa
+    if w = 1
+      let mpk = a1
+      let mes = a3
+      let mhb = a7
     end
-    if trf < 0
-      let a1 = -1
+    if a1 > mpk
+      let mpk = a1
     end
-    if tfbf < 0
-      let a2 = -1
+    if a3 > mes
+      let mes = a3
     end
-    if troff < 0
-      let a2 = -1
-      let a3 = -1
+    if a7 > mhb
+      let mhb = a7
     end
-    if tfbon < 0
-      let a3 = -1
+    if a2 < mpm
+      let mpm = a2
     end
-    if a1 < mref
-      let mref = a1
+    if a4 < mref
+      let mref = a4
     end
-    if a2 < mhb
-      let mhb = a2
+    if a5 < mhold
+      let mhold = a5
     end
-    if a3 < mmbb
-      let mmbb = a3
+    if a6 < mrel
+      let mrel = a6
     end
     let w = w + 1
   end
   if nw < 3
+    let mpk = -1
+    let mpm = -1
+    let mes = -1
     let mref = -1
+    let mhold = -1
+    let mrel = -1
     let mhb = -1
-    let mmbb = -1
   end
-  * free-running period of the stand-in: two e1v periods after the second window's hand-back
+  * free-running period of the stand-in: two periods of A after the second window's hand-back
   let tper = -1
   if nw > 2
-    let t0 = tw[1] + 2e-9
+    let t0 = tw[1] + 4e-9
     let ta = -1
     let tb = -1
-    meas tran ta when v(e1v)=vh fall=2 from=$&t0
-    meas tran tb when v(e1v)=vh fall=4 from=$&t0
+    meas tran ta when v(a)=vq rise=2 from=$&t0
+    meas tran tb when v(a)=vq rise=4 from=$&t0
     let tper = (tb - ta)/2
   end
-  let mref_ps = mref*1e12
-  let mhb_ps = mhb*1e12
-  let mmbb_ps = mmbb*1e12
+  let v1 = mpk*1e12
+  let v2 = mpm*1e12
+  let v3 = mes*1e12
+  let v4 = mref*1e12
+  let v5 = mhold*1e12
+  let v6 = mrel*1e12
+  let v7 = mhb*1e12
   let tper_ns = tper*1e9
   echo count_min_$sname = $&cmin
   echo count_max_$sname = $&cmax
   echo wrap_edges_$sname = $&wrap
-  echo ref_after_enref_ps_$sname = $&mref_ps
-  echo handback_before_fb_ps_$sname = $&mhb_ps
-  echo mbb_ps_$sname = $&mmbb_ps
+  echo park_ps_$sname = $&v1
+  echo park_margin_ps_$sname = $&v2
+  echo enref_set_ps_$sname = $&v3
+  echo ref_after_enref_ps_$sname = $&v4
+  echo hold_before_fb_ps_$sname = $&v5
+  echo release_before_fb_ps_$sname = $&v6
+  echo handback_ps_$sname = $&v7
   echo ring_period_ns_$sname = $&tper_ns
   if scen = 1
     let pw = -1
@@ -312,11 +353,15 @@ while scen <= 5
     meas tran trd when v(refd)=vh rise=2
     let rbd = (trd - tri)*1e12
     echo refbuf_delay_ps = $&rbd
+    let trm2 = -1
+    meas tran trm2 when v(refm)=vh rise=2
+    let rmd = (trm2 - trd)*1e12
+    echo refd_to_refm_ps = $&rmd
   end
   let scen = scen + 1
 end
 
-* top counting frequency: e1v a free clock, fbv high, refd low, N = 20
+* top counting frequency: fb a free clock, refd low, N = 20
 alterparam sel=1
 alterparam nb0=1
 alterparam nb1=0

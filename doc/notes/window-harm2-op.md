@@ -8,7 +8,8 @@ edge of A", so no window figure was printed (the other two starts had finished).
 Cause: the .ic only holds while the ordinary operating point converges; the fallback ignores it.
 The start voltage of this case, near the bottom of band 1's working span, is also where the bias
 and regulator have the least margin.
-Fix (not yet made): start the case from a converged operating point (a nodeset on vctrl with the
-.ic, or more operating-point iterations and steps), checked by an operating-point-only run of
-each start before its transient, and make the bench report each start's figures even when one start fails, so the
-row still fails on the missing one. The window rows stay pending until then.
+Fix: the deck sets a .nodeset on vctrl with the .ic, and the bench fails a start whose vctrl at
+t = 0 is more than 10 mV from its start voltage (the run's own first point), or whose operating
+point fell back to the transient one. The start voltages come from the bench's own ring runs at
+the corner. The start near 2x then began at 0.8128 V (221.7 MHz, band 1) and held 10 rises of A
+in every counted interval (window bench, tt, schematic).
