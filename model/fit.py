@@ -284,7 +284,7 @@ def fit_log_poly(points):
     x = (2 * v - lo - hi) / (hi - lo)
     grid = np.linspace(-1, 1, 201)
     # at least two points more than the polynomial's coefficients, so that it does not interpolate
-    for degree in range(min(POLY_DEGREE, v.size - 3), 1, -1):
+    for degree in range(min(POLY_DEGREE, v.size - 3), 0, -1):
         c = np.polyfit(x, np.log(d), degree)
         # keep D falling with vctrl over the whole span: a wiggle would flip Kd's sign
         if np.all(np.polyval(np.polyder(c), grid) < 0):
