@@ -11,13 +11,13 @@
 
 * replica paths
 XRA1 vreg vss refd vreg vreg rn nand3l    $ reference: the mux's nr
-XRA2 vreg vss vreg rn ra nand2l           $ output NAND, nr on b as in the ring
+XRA2 vreg vss vreg rn ra nand2ls          $ output NAND, nr on b as in the ring
 XIR vreg vss ra rab invl
 XLR vdd vreg vss ra rab rro lsm          $ rr rises with refd
 XBR1 vdd vss rro rrb dinv                $ two inverters square the lsm's averaged edge for the flops
 XBR2 vdd vss rrb rr dinv2
 XFA1 vreg vss fb vreg vss vss fn muxfb    $ fb: the mux's nf, en_fb high, A and en_ref low
-XFA2 vreg vss fn vreg fa nand2l           $ output NAND, nf on a as in the ring
+XFA2 vreg vss fn vreg fa nand2ls          $ output NAND, nf on a as in the ring
 XIF vreg vss fa fab invl
 XLF vdd vreg vss fa fab rfo lsm          $ rf rises with fb
 XBF1 vdd vss rfo rfb dinv
