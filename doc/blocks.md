@@ -49,7 +49,8 @@ speeds the line.
 
 ## The ring and one reference cycle
 
-A = fb·(en_fb + A·en_ref) + refm·en_ref·rh (mux_in, two gates deep on either path). A → vcdl (1, 3,
+A = fb·(en_fb + A·en_ref) + refm·en_ref·rh (mux_in, two gates deep on either path; its output NAND,
+nand2ls, has both inputs alike, so A rises alike from either). A → vcdl (1, 3,
 5 or 9 inverting stages) → tap → mux_tap (one inverting tristate level) → T → inv → fb → A: an odd
 count of inversions, period 2D. T has the polarity of A. e1 is the first stage's output (inverted
 A). osc = ls(T, Tb); e1v = ls(e1, ē1); fbv = ls(fb, T). refm is refd through a dinvd and a dinv2 in
