@@ -3,10 +3,9 @@
 * refd and fb each pass one copy of mux_in's path (its first gate with the enables held at vreg,
 * its output NAND with the other input held high), an invl for the complement, an lsm (sized for
 * matching) and two inverters: rr and rf are what the mux saw, delayed alike. The window is win
-* itself (the park): it opens a replica path ahead of the compared copies, which a copy of it did
-* not (the fast ring's fb rise came 140 ps after it, too soon for the flop), and after the copy of
-* fb's Nth rise; it shuts with the divider's hand-back, after both copies. Only relative timing
-* matters: the copies' loads differ from the ring's, equally for both.
+* itself (the park), with no copy: it opens a replica path ahead of both compared copies and
+* after the copy of fb's Nth rise, and shuts with the divider's hand-back, after both. Only
+* relative timing matters: the copies' loads differ from the ring's, equally for both.
 .subckt pd vdd vreg vss refd fb win en up dn slow_q lag_q far_q
 
 * replica paths
