@@ -8,11 +8,13 @@ run: a slow oscillation of about 12 reference cycles. Three of the seven step-re
 moved vctrl the wrong way (wrong_sign_cycles = 3). The counts stayed right (count_errors = 0)
 and the window margins held (least 505 ps, the hand-back), so the fault is in what the detector
 and pump do with each compare, not in the window.
-Cause: not found yet. In this run the detector was enabled 0.5 ns after the operating point,
-while the first cycles still came from the start-up state (19 periods in the first cycle), and
-the pump code was written before the third reference edge; in an earlier run on the detector
-then in progress, enabled only at the third edge, the step was corrected with the right sign.
-A harmonic-detector state left from the start-up cycles would steer every output to one side.
-Fix (not yet made): the bench now enables the detector and pump together before the third edge,
-as the sequencer closes the loop; the detector's own bench must show the sign of the net charge
-for errors of both signs from -200 to +1500 ps, with the harmonic detector's state at entry.
+Cause: the detector was enabled 0.5 ns after the operating point, while the first cycles still
+came from the start-up state (19 periods in the first cycle); the pump code was only written
+before the third reference edge. Whatever state the start-up cycles left in the detector then
+steered the first compares the wrong way. The exact detector node was not traced.
+Fix: the bench enables the detector and pump together before the third edge, as the sequencer
+closes the loop, and the open-loop runs keep both off. Rerun at tt on the same commit: right sign
+on every judged cycle, counts right, margins 506 ps least, but the held cycles still drift from
+35 to 47 ps (spread 6.5 ps against 5), so the run still fails its settling test, and the replaced
+period sits 42 ps long, over the 40 ps row. The detector's own bench should still show the sign
+of the net charge with the detector enabled in the middle of a start-up cycle.
