@@ -16,6 +16,10 @@ both replica paths, so that A rises alike from either input. Same run from 0.985
 the first period after the injected edge at A fell from +48 to +38 ps, but at the output the
 replaced period still read +58 ps over the others and falling slowly (cycles 5 to 8: +80, +68,
 +64, +58 ps), so the slew was not the main part. Kept, since the rise is alike by construction.
-Fix (not yet made): take the detector's replica gates and the mux's hand-back charge off the
+Also tried (not kept): the detector on its own vreg through res_high_po (L = 1 um) and 1.5 pF MIM.
+The sixth period's +10 ps bump went, but the first period at A stayed +35 ps and the output's
+replaced period read +49 ps after 8 cycles, still falling (+198, +136, +122, +90, +73, +59, +49).
+Fix (not yet made): run long enough to see where the output's error settles, take the mux's
+hand-back charge and the detector's replica gates and the mux's hand-back charge off the
 ring's vreg (a filtered supply for the replica paths, a larger vreg decap), and measure the line's
 delay of the injected edge against its own edges at each corner.
