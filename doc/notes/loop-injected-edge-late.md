@@ -20,6 +20,5 @@ Also tried (not kept): the detector on its own vreg through res_high_po (L = 1 u
 The sixth period's +10 ps bump went, but the first period at A stayed +35 ps and the output's
 replaced period read +49 ps after 8 cycles, still falling (+198, +136, +122, +90, +73, +59, +49).
 Fix (not yet made): run long enough to see where the output's error settles, take the mux's
-hand-back charge and the detector's replica gates and the mux's hand-back charge off the
-ring's vreg (a filtered supply for the replica paths, a larger vreg decap), and measure the line's
-delay of the injected edge against its own edges at each corner.
+hand-back charge and the detector's replica gates off the ring's vreg (a larger vreg decap), and
+measure the line's delay of the injected edge against its own edges at each corner.
