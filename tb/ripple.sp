@@ -256,7 +256,7 @@ foreach nn 10 20
     alterparam n2 = 1
     set m = 5
     let trf = 40n
-    let kmax = 2
+    let kmax = 3
   end
   let x = 2n + (kmax + $m)*trf + 3n
   set tstop_s = "$&x"
