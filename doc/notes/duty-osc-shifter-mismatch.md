@@ -17,6 +17,6 @@ From a 44% input at ss it settles to 50.0% within 60 ns. The ring's and shifter'
 have to stay inside that span.
 While the ring is parked (preset, band search) osc is static and ve runs to a rail, so after each
 restart the duty cycle takes up to about 100 ns to settle; the duty bench starts ve at 0.8 V.
-Result (duty bench, schematic, ten mismatch samples a corner, 10 ps step): ff 49.39-50.51% and
-ss 49.42-51.22% on the tree of commit 14e1095; tt 49.45-51.17% on the tree as it stood at commit
-b160449's mux_in (nand2ls). The shifter's own output (osc) ranged 48.5-52.6% at tt in those runs.
+Result (duty bench, schematic, ten mismatch samples a corner, 10 ps step): ff 49.39-50.51% on the
+tree of commit 14e1095; ss 49.42-51.22% and tt 49.45-51.17% with mux_in's output NAND of commit
+b160449 (nand2ls). The shifter's own output (osc) ranged 48.5-52.6% at tt in those runs.
