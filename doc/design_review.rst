@@ -258,3 +258,86 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
      - No window for two reference cycles is a dead ring in TRACK as in LOCKED: back to PRESET.
      - Logic bench; model false-lock sweep from vctrl = 0.
      - see ``signoff/pending``
+
+Review of the output buffer's duty loop
+---------------------------------------
+
+The output buffer became a duty-correction loop (a skew stage steered by an integrator of
+clk_out's average against vdd/2) after the osc level shifter alone left 43.8% at ff with mismatch.
+That change to the architecture had one independent reading, by hand calculation only; its
+figures are estimates, not simulated. OB1–OB3 are open and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs yet
+   * - OB1
+     - The skew stage moves both edges of clk_out, so a 20 ps period error of the replaced cycle
+       moves the control voltage 10–15 mV and the forwarded edges by an estimated 6–10 ps over the
+       next periods; the loop bench took its period figures at osc, before the buffer.
+     - major
+     - Correct only the edge the link does not use, or narrow the loop to about a tenth of the
+       lowest reference.
+     - Loop bench period figures at clk_out as well as osc, with the duty loop settled.
+     - no
+   * - OB2
+     - Each park holds clk_out low and drives the control voltage to a rail; the first cycles
+       after a restart run an estimated 75–85% duty at ss, and settling (about 100 ns) is only 1.6
+       times shorter than TRACK's 16-cycle lock at 100 MHz.
+     - major
+     - Hold the integrator outside TRACK and LOCKED or while a low phase lasts over two periods;
+       clamp the control voltage inside its span.
+     - Duty bench started from both rails at every corner, at 500, 400 and 250 MHz, printing the
+       settling time.
+     - no
+   * - OB3
+     - At ff the skew stage's span is 47–63%, so 50% sits near the bottom and only 1.5–2.5 points
+       of downward correction remain at 500 MHz.
+     - major
+     - Size the skew devices so that 50% sits mid-span at every corner, or widen the integrator's
+       swing.
+     - Injected ±100 ps of skew at osc at every corner and crossing; 30 samples at ff.
+     - no
+   * - OB4
+     - Stability shown only by a settled reading; the loop gain moves about 8:1 over corners.
+     - minor
+     - Show a step response.
+     - A ±2% duty step at osc at each corner.
+     - no
+   * - OB5
+     - At 250 MHz the sense ripple doubles and the duty span halves.
+     - minor
+     - State duty per mode.
+     - Duty bench at 250 and 400 MHz.
+     - no
+   * - OB6
+     - The loop's own offset, up to about 1–1.3% at 3σ, exceeds the buffer's 0.5% budget line,
+       though inside 47–53%.
+     - minor
+     - Larger mirror or a cascode; budget restated.
+     - Duty bench mismatch samples.
+     - yes (duty bench)
+   * - OB7
+     - The buffer's noise, after the ring and unsuppressed, is not in the jitter budget.
+     - minor
+     - Add the buffer's ``.noise`` at its settled control voltage.
+     - Jitter budget.
+     - no
+   * - OB8
+     - The ripple bench judges cycles while the control voltage is still settling from its start.
+     - minor
+     - Judge after it has settled.
+     - Ripple bench.
+     - no
+   * - OB9
+     - About 0.1–0.3 mW and 600–800 µm² more, and the buffer draws about 25–30 µW with en low.
+     - minor
+     - Budgets and block table restated; an enable.
+     - Loop bench power.
+     - no
