@@ -47,6 +47,17 @@ test: all
 loop: all
 	signoff sim signoff/redmul.toml loop_whole --corner tt -j 1 --out build/loop_whole
 
+# The loop bench with the model's fit, the settling run and the model's step, at typical.
+loop-model: all
+	signoff sim signoff/redmul.toml loop_model --corner tt -j 2 --out build/loop_model
+
+# The model bench (fit, false-lock sweep, jitter budget) and the ripple bench at every corner.
+model-bench: all
+	signoff sim signoff/redmul.toml model_full -j 4 --out build/model_full
+
+ripple: all
+	signoff sim signoff/redmul.toml ripple_full -j 3 --out build/ripple_full
+
 # The whole sign-off, as CI runs it.
 signoff: all
 	signoff run signoff/redmul.toml
@@ -60,7 +71,7 @@ model-loop: osdi venv
 sweeps: all
 	@mkdir -p doc/sweeps
 	for c in tt ss ff; do \
-	  MODEL_GRID=full signoff sim signoff/redmul.toml model --corner $$c -j 1 --out build/sweeps/$$c; \
+	  MODEL_GRID=full signoff sim signoff/redmul.toml model_full --corner $$c -j 1 --out build/sweeps/$$c; \
 	  cp build/sweeps/$$c/spec/model/$$c/command.log doc/sweeps/$$c.log || exit 1; \
 	done
 
