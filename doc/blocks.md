@@ -104,3 +104,12 @@ copy of fb's Nth rise, and shuts with the divider's hand-back, after both.
   the last window's UP came first, far_q = that window's error exceeded about 100 ps.
 - en low holds both detector flops cleared, so up = dn = 0. up and dn each end in two inverters
   (dinv2, dinv4) into the pump's input, about 30 fF.
+
+## Output buffer
+
+obuf drives clk_out into the line driver's input (the kit's clkbuf_16). A skew stage, whose
+balance is set by a control voltage, drives its output inverter, and a small amplifier integrates
+clk_out's average against vdd/2 from a matched divider onto that voltage, so the duty at clk_out
+is corrected to 50% whatever the osc level shifter's mismatch leaves. The loop settles in 60 to
+100 ns after the ring restarts. Every park of the ring drives its control voltage towards a rail,
+and the review of this loop (doc/design_review.rst, OB1–OB9) lists what is still owed.
