@@ -13,20 +13,27 @@ import numpy as np  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 USAGE = """usage: plot_lock.py RUN_FOLDER CORNER "run label"
 
-RUN_FOLDER is a loop bench run's folder for one corner (the one that holds cycles.csv of a
-settling run); the label names the run that made the data. Writes doc/plots/lock_CORNER.png."""
+RUN_FOLDER is a loop bench run's folder for one corner, holding cycles.csv of a settling run or
+of the transistor run; the label names the run that made the data. Writes
+doc/plots/lock_CORNER.png."""
+
+
+SETTLING = ["cycle", "count", "ref_periods", "err_ps", "vctrl_v"]
+TRANSISTOR = ["start_s", "end_edge", "count", "err_ps", "vctrl_v"]
 
 
 def read_cycles(path):
-    """cycle, count, err (ps) and vctrl (V) of each reference cycle in a settling run's table."""
+    """cycle, count, reference periods, err (ps) and vctrl (V) of each reference cycle, from a
+    settling run's table or the transistor run's (whose cycles each span one reference period)."""
     with open(path) as f:
         head = f.readline().strip().split(",")
-    want = ["cycle", "count", "ref_periods", "err_ps", "vctrl_v"]
-    if head != want:
-        raise SystemExit(f"{path}: columns {head}, not a settling run's {want}")
+    if head not in (SETTLING, TRANSISTOR):
+        raise SystemExit(f"{path}: columns {head}, neither {SETTLING} nor {TRANSISTOR}")
     data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
     if data.shape[0] < 2:
         raise SystemExit(f"{path}: {data.shape[0]} cycles, nothing to plot")
+    if head == TRANSISTOR:
+        return data[:, 1], data[:, 2], np.ones(data.shape[0]), data[:, 3], data[:, 4]
     return data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
 
 
@@ -48,7 +55,7 @@ def main():
     a1.legend(loc="upper right", fontsize=8)
     a2.plot(k, vctrl, "o-", ms=3, color="C1")
     a2.set_ylabel("vctrl (V)")
-    a2.set_xlabel("reference cycle after the preset's release")
+    a2.set_xlabel("reference cycle")
     fig.suptitle(f"REDMUL lock transient, {corner}\n{label}", fontsize=9)
     fig.tight_layout()
     out = os.path.join(HERE, f"lock_{corner}.png")
