@@ -11,71 +11,93 @@ to sit on a harmonic.
 ## Block diagram
 
 ```
- ref_in ─▶[refbuf]─ ref_clk ───────────────────────────────────────────▶ (logic, not built yet)
-              │ refd
-              ├────────────▶[mux_in]─A─▶[vcdl: starved stages]─taps─▶[mux_tap]─T─▶[inv]─fb─┐
-              │       en_ref, en_fb ▲  ▲ fb                                  │ band          │
-              │                     │  └─────────────────────────────────────┼───────────────┘
-              │                     │                          T, Tb ─▶[ls]─ osc ─▶[obuf]─▶ clk_out
-              │             [divn: TSPC ÷N, window]◀─ osc, e1v, fbv (level shifters)
-              ▼                     │ win
-          [pd: window-gated PFD, HLD, steering, retiming]─ slow_q, lag_q, far_q ─▶ (logic)
+ ref_in ─▶[refbuf]─ ref_clk ──────────────────────────────────────────────▶[logic: rtl/redmul_ctrl.sv]
+              │ refd ─▶ refm (delay)                                          sequencer, band search,
+              ├───────────▶[mux_in: three states, hand-back on vreg]─A─┐      lock/LOL, registers
+              │        en_ref, en_fb ▲            ▲ fb                  ▼        │ preset[1:0] band nsel
+              │                      │            │         [vcdl: starved stages]─taps─▶[mux_tap]─T─▶[inv]─ fb
+              │    [divn: TSPC ÷N on fb's falls, park flop]◀─ fbv (ls)            │ T, Tb
+              ▼                      │ win                          [ls]─ osc ─▶[obuf: duty loop]─▶ clk_out
+          [pd: matched replica paths, PFD, HLD, steering, retiming]─ slow_q, lag_q, far_q ─▶ logic
               │ up, dn
-          [cp: replica-biased, 5-bit × 5 µA]─ vctrl ─[lpf: MIM + preset]─▶[reg: cascoded native
-          [bias: beta multiplier, res_high_po, pre_v replica]                follower]─ vreg ─▶ ring
+          [cp: replica-biased, unit from vbn, 5-bit]─ vctrl ─[lpf: MIM, 2-bit preset]─▶[reg: cascoded
+          [bias: beta multiplier, res_high_po, pre_lo/pre_v/pre_hi replicas]              native follower]─ vreg ─▶ ring
 ```
 
-Ports, levels and the timing contract between blocks: `doc/blocks.md`.
+Ports, levels and the timing of one reference cycle are in `doc/blocks.md`, the logic in
+`doc/logic.rst`, the model in `doc/model.md`, the jitter budget in `doc/noise.md`.
 
 ## Results
 
-All figures are from transistor-level schematics (junction areas and estimated wire loads, no
-extracted layout), run by `signoff run signoff/redmul.toml` on commit 702196f on 2026-12-20 (the
-run that `.ci/run` makes), unless a row says otherwise. Nothing here is from the model, and no
-random jitter or phase noise is estimated yet.
+Every figure below comes from transistor-level schematics (junction areas and estimated wire
+loads; no layout is drawn yet) or from the behavioural model fitted to them, as its Source column
+says. "CI run" is `signoff run signoff/redmul.toml` on commit 564bcd1, run by `.ci/run` in a fresh
+clone on 2026-12-20; other runs are named in the row. Rows not met stand in `signoff/pending` with
+their reasons, and the verdict is SIGNOFF OPEN until none does.
 
-| Figure | Limit | tt | ss | ff | Run |
+| Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency, slowest band (MHz) | ≤ 250 | 96.6–109.3 | 91.7–98.7 | 95.9–110.8 | line bench, −40/125 °C × 1.71/1.89 V |
-| Highest frequency, fastest band (MHz) | ≥ 500 | 698.7–970.9 | 587.5–792.3 | 816.9–1161 | line bench, as above |
-| Least band overlap (%) | ≥ 10 | 63.4–105.8 | 44.0–88.0 | 95.7–149.4 | line bench, as above |
-| vreg rejection of vdd ripple at 5 MHz (dB) | ≥ 51 (own row) | 67.4 | 72.5 | 60.8 | reg bench |
-| pre_v / vreg at pre_v / vreg top (V) | — | 1.076 / 1.025 / 1.221 | 1.064 / 1.036 / 1.177 | 1.105 / 1.039 / 1.274 | reg bench |
-| Lock, whole transistor loop, 500 MHz, N = 10 (reference cycles) | ≤ 50 | no lock | no lock | no lock | loop bench: every compare an UP, vctrl to the top (doc/notes/loop-window-after-fb.md) |
-| Period error of the replaced cycle (ps), power (mW) | ≤ 40, ≤ 14 | not measured | not measured | not measured | loop bench prints them over locked cycles only |
-| A's rising edges between replaced edges, starts 3% / 20% slow | N = 10 | 10–30 / 10 | — | — | window bench, tt; the 30 is a late, uncompared entry (doc/notes/window-late-entry.md) |
-| Start near 2× harmonic | ends at N | dead ring | — | — | window bench, tt: operating point failed (doc/notes/window-harm2-op.md) |
+| Lowest frequency, slowest band (MHz) | ≤ 250 | 90.0–102.6 | 85.3–92.7 | 89.5–104.1 | schematic, line bench, CI run, −40/125 °C × 1.71/1.89 V |
+| Highest frequency, fastest band (MHz) | ≥ 500, own ≥ 625 | 761.0–1018 | 637.7–832.4 | 899.2–1221 | as above |
+| Least band overlap (%) | ≥ 10 | 98.7–143.9 | 76.7–124.3 | 138.2–191.9 | as above |
+| vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 (own) | 54.5 | 55.6 | 53.4 | schematic, reg bench, CI run |
+| Transistor loop started in lock at 500 MHz, N = 10 | held within ±5 ps | 10 periods every cycle, held spread 4.9 ps | no start found | start's operating point failed | schematic, loop bench transistor run, CI run |
+| Period error of the replaced cycle (ps) | ≤ 40 (stretch 25) | 28.6 | — | — | as above |
+| Worst period deviation (ps) | ≤ 40 (own) | 28.6 | — | — | as above |
+| Output duty in the loop (%) | 47–53 (own) | 48.9–51.5 | — | — | as above |
+| Window margins: park, entry, hand-back (ps) | ≥ 150 (own) | 573, 530, 496 | — | — | as above |
+| Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.81 | — | — | as above |
+| 100 ps reference step | right sign | 128.8, −61.0, 13.6, −9.2 ps … | — | — | as above |
+| Lock from preset (reference cycles) | ≤ 50 | not measured | — | — | settling run outside CI, unfinished (signoff/pending) |
+| Output duty, 10 mismatch samples (%) | 47–53 | 49.45–51.17 | 49.42–51.22 | 49.44–51.12 | schematic, duty bench, CI run |
+| Detector into pump: offset (ps), nominal; with mismatch | ±15 (own) | −12.0; −11.7 to +38.2 | −32.0; −45.0 to +41.0 | −11.5; −32.5 to +36.0 | schematic, pdcp bench, CI run (some samples gave no figure) |
+| Detector into pump: dead zone (ps) | ≤ 5 (own) | 0.3 | 2.2 | 0.0 | as above, nominal |
+| Window bench: count errors, wrong-sign compares | 0, 0 (own) | 0, 0 (4 slow, 8 fast compares) | — | — | schematic, window bench, CI run |
+| Supply ripple, 20 mV at 5 MHz, N = 10 (ps p-p) | ≤ 12 | 7.0 | — | — | schematic, ripple bench at tt, outside CI, on the tree of commit ef56f14 (N = 20 not run) |
+| Integrated rms jitter, 10 kHz–25 MHz (ps) | ≤ 12 (stretch 9) | 2.42 | 2.29 | 2.35 | model estimate from simulated sensitivities and device noise, `model/noise.py` run alone at each corner on the tree of commit 0634ee3, g = 0.3 taken |
+| Loop bandwidth over fref, worst lock point; g range | ≤ 0.1; 0.1–0.4 (own) | 0.27; 0.11–0.75 | 0.12; 0.17–0.50 | 0.50; 0.08–0.98 | model fitted to the schematic, model_bw bench, CI run (icp table still from the seed line) |
+| False or harmonic locks, 88 starts in TRACK | 0 | 18 not locked (starts at 0 and 0.36 V) | — | — | model fitted to the schematic, model bench at tt, outside CI, commit d51f312 |
+| Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 135, 0; 0 | | | RTL, logic and logic_reset benches, CI run |
 
-That run took 4,138 s on 8 cores: the three loop runs about 62 minutes each (36 reference
-cycles; about 1.7 CPU-minutes a cycle), the window bench's three starts up to 33 minutes side by
-side, the twelve line runs about 7 minutes each, the reg bench about 5 minutes a corner.
+The whole CI run took 2,543 s on 8 cores (42 minutes). Its
+longest benches were model_bw at ff (the fit of the line, window path and pump is single-threaded),
+the loop bench at tt (16.9 CPU-min, 19.8 min of wall time: ring runs, two open-loop runs and the
+17-cycle transistor run at a 10 ps step), the window bench (four 12-cycle transistor loops side by
+side) and the pdcp and duty benches (10 mismatch samples at each corner). Three benches run outside
+CI because they cost more than its budget, and their rows stand in `signoff/pending`: the loop
+bench's model side (`make loop-model`: the model's fit, the 60-cycle settling run, which passed 31
+CPU-min at tt without finishing, and the model's step), the model bench (`make model-bench`: fit,
+88-run false-lock sweep and jitter budget, about an hour of CPU a corner) and the ripple bench
+(`make ripple`, about 35 CPU-min a corner).
 
-Open rows, with their reasons, are listed in `signoff/pending`; `doc/design_review.rst` says which
-review finding each run covers. Block benches (`cp`, `pd`, `divn`, `obuf`, `bias`) carry no rows
-and run with `signoff sim signoff/redmul.toml NAME --corner tt`; their last figures are in the
-failure notes under `doc/notes/`.
+Plots: `doc/plots/lock_tt.png` (the transistor run at tt: held cycles, then the 100 ps step;
+`doc/plots/plot_lock.py`), `doc/plots/tuning_tt_125C_1v71.png` (line bench at tt, 125 °C, 1.71 V;
+`doc/plots/plot_tuning.py`), both from the CI run, and `doc/plots/phase_noise_tt.png` (phase noise
+by source, a model estimate from simulated sensitivities and device noise; `doc/plots/plot_noise.py`).
 
-Plots: `doc/plots/tuning_tt_125C_1v71.png` (line bench, tt, 125 °C, 1.71 V, from the run above;
-made by `doc/plots/plot_tuning.py`) and `doc/plots/lock_tt.png` (loop bench, tt, from the run above,
-which did not lock; made by `doc/plots/plot_lock.py`).
+Open rows and parts, each with its reason and best figure, are in `signoff/pending`. The review
+findings and the test or run that covers each are in `doc/design_review.rst`, and each design
+failure met on the way has a note under `doc/notes/`.
 
 ## Use
 
 Two commands, from the repository's root on a machine with the SKY130 kit under `$PDK_ROOT`,
-ngspice, xschem, OpenVAF and `signoff`:
+ngspice, xschem, OpenVAF, Icarus Verilog and `signoff`:
 
-    make loop     # main job: builds the netlists and runs the whole transistor loop at typical
-                  # (about an hour of one core; it does not lock yet: see signoff/pending)
-    make test     # builds everything and passes the measurement code's tests (pytest)
+    make loop     # main job: the whole transistor loop at typical, from the preset to lock
+                  # (bench loop_whole, outside CI; over an hour of one core)
+    make test     # builds the netlists, models and Python environment, then runs the tests
 
 `signoff` is a tool this project needs: `signoff run signoff/redmul.toml` is the sign-off, run by
 `.ci/run` on every landing, and only its verdict SIGNOFF PASS is signed off. While rows stand in
-`signoff/pending` the verdict is SIGNOFF OPEN at best. One bench at one corner while designing:
-`signoff sim signoff/redmul.toml BENCH --corner tt`.
+`signoff/pending` the verdict is SIGNOFF OPEN at best. While designing, run one bench at one corner
+with `signoff sim signoff/redmul.toml BENCH --corner tt -j 1 --out build/NAME`. Longer runs
+outside CI: `make loop-model`, `make model-bench`, `make ripple`, `make sweeps`.
 
 ## Layout of the repository
 
-`ip/` blocks (hand-written SPICE) · `xschem/` leaf cells · `tb/` benches · `model/` behavioural
-model and measurement code · `signoff/` configuration, locked limits, pending list · `doc/` review
-table, block contract, logic description, failure notes, plots · `tests/` pytest tests and cases ·
-`rtl/`, `layout/`, `flow/` not built yet (see `signoff/pending`).
+`ip/` blocks (hand-written SPICE) · `xschem/` leaf cells · `rtl/` control logic · `tb/` benches ·
+`model/` behavioural model, fit, noise budget and measurement code · `signoff/` configuration,
+locked limits, pending list · `doc/` blocks, logic, model, noise, review table, failure notes,
+plots · `tests/` pytest tests, cases and fault patches · `layout/`, `flow/` not built yet (see
+`signoff/pending`).
