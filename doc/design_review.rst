@@ -5,9 +5,10 @@ Two reviews of the plan were held before design work. Each looked only at the re
 plan, and worked by reading, hand calculation and small event models; no circuit was simulated in
 them. DR1–DR9 are the first review's findings, R2-1 … R2-5 the second's. RV1–RV10 come from the
 review of the first transistor loop, which read its netlists, notes and sign-off figures and reran
-the loop, pump and detector benches; RV11–RV15 from one reading of the plan as revised after it. Every fix keeps every limit
-as the specification states it. "Runs yet" says whether the covering test or run exists in this
-repository now; a test that does not run yet is listed in ``signoff/pending``.
+the loop, pump and detector benches; RV11–RV15 from one reading of the plan as revised after it.
+Every fix keeps every limit as the specification states it. "Runs yet" says whether the covering
+test or run exists in this repository now and what it gave; a test that does not run yet is
+listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +59,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
        neighbour; TRACK timeout to PRESET; cal_fail on a second failed pass or off an end band.
      - Model relock at 0.95× each band floor and 1.05× each preset frequency; logic bench with an
        unreachable target and a line pinned at a rail.
-     - no (logic, model)
+     - logic bench: yes; model relock: no
    * - DR5
      - Loop gain: the sampled loop's bandwidth is 0.115·fref at g = 0.5; a 250 MHz lock has twice
        the Kd of a 500 MHz one; g reaches 3 at ss and diverges.
@@ -88,7 +89,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
      - minor
      - ICP register refuses 0 and codes outside the safe set for the current N (STATUS.err).
      - Logic bench.
-     - no (logic)
+     - yes (logic bench)
    * - DR9
      - The period-error budget's terms summed to 22 ps, not the 20 written.
      - minor
@@ -104,7 +105,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
        cal_fail on lock (doc/logic.rst).
      - Model relock sweep changing N and reference separately, in both orders, with a gap longer
        than one search; logic bench case.
-     - no (logic, model)
+     - logic bench: yes (relock 83 and 95 cycles on the seed model); model sweep: no
    * - R2-2
      - A target 1.25× a band's centre is kept by BRACKET at the span's edge (vctrl 1.60 V at
        1.89 V); a legal drift to 1.71 V lowers the top to 1.46 V and the clock loses lock with no
@@ -122,7 +123,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
      - Low and high preset voltages from ``bias`` and a two-bit preset select into ``lpf``;
        vctrl returns to pre_v before TRACK and those cycles count in the relock budget.
      - ``lpf``/``bias`` preset bench at each setting; model relock budget.
-     - no (preset ends not built)
+     - presets and select built (bias bench); relock budget: no
    * - R2-4
      - Ripple at N = 20 (25 MHz × 20 = 500 MHz): the replaced cycle absorbs 19·ΔT, about twice
        N = 10's, 16 ps against 12; a bench injecting every 10 cycles passes.
@@ -130,7 +131,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
      - Ripple bench injects every 20 cycles (25 MHz, N = 20) as well as every 10; vreg rejection
        target raised to ≥ 51 dB at 5 MHz.
      - Row ``ripple_jitter`` at N = 20; ``reg`` bench PSRR at 5 MHz.
-     - reg PSRR: yes. Ripple bench: no.
+     - ripple bench at tt, N = 10 (7.0 ps), outside CI; N = 20: no
    * - R2-5
      - The agreement figure barely sees loop gain: after a 100 ps step the first error is imposed
        in both runs, so g = 0.58 against 0.40 differs by only 18% of the step and passes, hiding a
@@ -149,7 +150,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
        en_fb low at least 150 ps before fb's next rise.
      - ``loop`` bench transistor run margins (own row ``window_margin`` ≥ 150 ps at every corner);
        ``window`` bench.
-     - see ``signoff/pending``
+     - tt: yes, margins 573/530/496 ps (CI run of 564bcd1); ss, ff: the bench stops at its start search
    * - RV2
      - A reference edge entered late and uncompared through the en_ref latch's aperture (75 ps
        after mid-swing, A raised 210–290 ps late), and the detector opened on the raw window.
@@ -158,7 +159,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
        window pass one replica path into the detector, and the HLD samples that window on that
        reference edge.
      - ``window`` bench ``count_errors`` = 0, with a start at band 0's top.
-     - see ``signoff/pending``
+     - yes: window bench at tt, 0 count errors, fast start 0 wrong-sign
    * - RV3
      - No speed margin at ss: 587.5 MHz on the schematic at 1.71 V, and a drawn ring runs at 0.45–0.8
        of it; near the top of the span the regulator rejects only 33–38 dB.
@@ -166,7 +167,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
      - Own row ``range_high_margin`` (625 MHz on the schematic at every corner and end); every
        500 MHz lock point where the regulator rejects at least 51 dB.
      - ``line`` bench row; ``reg`` bench across the span; ``ripple`` bench.
-     - see ``signoff/pending``
+     - yes: line bench, 637.7 MHz least (ss, 125 °C, 1.71 V); reg 53.4 dB least; ripple bench outside CI
    * - RV4
      - The detector's outputs, sized for 13 fF, passed no charge below 200 ps into the pump's 30 fF
        input at ss; the pump alone gave −53 to +53 ps of offset over corners and vctrl.
@@ -174,14 +175,14 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
      - Detector outputs sized for the pump's input; the pump balanced at the lock points.
      - ``pdcp`` bench: own rows ``detector_offset`` (±15 ps, 10 mismatch samples) and
        ``dead_zone`` (5 ps) at every corner.
-     - see ``signoff/pending``
+     - pdcp runs: dead zone met (2.2 ps worst); offset not met
    * - RV5
      - The compared edges crossed separate minimum-size level shifters: an estimated 20–40 ps at
        3σ between the paths, against 10 ps.
      - major
      - Shifters on compared paths sized for matching.
      - ``pdcp`` bench with 10 mismatch samples; ``duty`` bench.
-     - see ``signoff/pending``
+     - pdcp runs with 10 samples: offset not met; duty bench met
    * - RV6
      - An icp table over N and band cannot hold g in [0.1, 0.4]: bias current 6.9–15 µA and Kd
        1.45–2.1 ns/V over corners, 7–9:1 in all.
@@ -189,27 +190,27 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
      - The pump's unit current is taken from the line's starve bias; icp from N, band and the half
        band that BRACKET finds.
      - Model prints g at every lock point; row ``loop_bandwidth``; row ``relock``.
-     - see ``signoff/pending``
+     - model_bw runs: g 0.08–0.98, not met
    * - RV7
      - BIAS (256 cycles, 2.56 µs at 100 MHz) was shorter than the regulator's 4–7 µs settling.
      - minor
      - BIAS 1,024 cycles.
      - Model cold start at 100 MHz at every corner.
-     - see ``signoff/pending``
+     - logic: yes (BIAS 1,024); model cold start: no
    * - RV8
      - The seed model's hand-set 80 ps shifters and 25 ps gates locked where the transistors could
        not.
      - major
      - Every delay on the window path fitted from the block benches of that corner.
      - ``loop`` bench's model step and margins against the transistor run.
-     - see ``signoff/pending``
+     - fit: yes (model/fit.py); step comparison: outside CI, not run
    * - RV9
      - The loop bench took 62 minutes a corner at a 5 ps step; the seed model took 0.43 CPU-s a
        reference cycle.
      - major
      - The two-run loop bench at 200 steps a cycle; model at most 0.1 CPU-s a cycle.
      - CI's per-bench times in the README; the model bench prints its own cost.
-     - see ``signoff/pending``
+     - partly: transistor run 16.9 CPU-min at tt; settling run and model bench outside CI
    * - RV10
      - Figures that could not fail: period error taken over cycles already held to 20 ps by the
        lock test, lock_cycles capped near 17 by the run's length, a stopped ring printing 0 MHz.
@@ -218,7 +219,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
        not bound; a stopped ring fails the line bench; runs long enough to see a lock at 50.
      - Measurement tests with a steady 30 ps error and a lock at cycle 45; ``line`` bench case of
        a dead band.
-     - see ``signoff/pending``
+     - yes: measurement tests; line bench fails on a stopped ring
    * - RV11
      - The hand-back through e1's level shifter lands after fb's fall: the period after the
        injected edge is about 0.2 ns long and its duty 55%, while only the replaced period was
@@ -227,7 +228,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
      - en_fb rises from A on vreg once the injected edge has raised it; en_ref falls once fb is
        high. Every period's deviation and the loop's duty are measured.
      - ``loop`` bench own rows ``period_deviation`` (40 ps) and ``loop_duty`` (47–53%).
-     - see ``signoff/pending``
+     - tt: yes, period deviation 28.6 ps, duty 48.9–51.5%; ss, ff: no figure
    * - RV12
      - A transistor run started at the model's vctrl measures the fit: 0.5% of D is 100 ps of start
        error.
@@ -235,7 +236,7 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
      - Start at the transistor ring's own 500 MHz vctrl, found in the same bench; at least 5 held
        cycles settled within ±5 ps, or the run fails.
      - ``loop`` bench transistor run.
-     - see ``signoff/pending``
+     - tt: yes, held within 4.9 ps; ss, ff: no start found
    * - RV13
      - Two probes cannot place a target in a band's halves and also outside it; the 0.95× band-floor
        case takes a wrong step and relock passes 150 cycles.
@@ -243,21 +244,21 @@ repository now; a test that does not run yet is listed in ``signoff/pending``.
      - BRACKET probes pre_lo, pre_v and pre_hi; icp by half band; relock 124 cycles, 148 with a
        step to a neighbour.
      - Model relock sweep; logic bench.
-     - see ``signoff/pending``
+     - logic bench: yes; model relock sweep: no
    * - RV14
      - The full false-lock grid (180 runs a corner) did not fit the model's CPU budget.
      - minor
      - CI runs the locked grid (11 range-edge modes × 8 starts, 50% duty, 100 cycles); the whole
        grid is ``make sweeps``, with its results recorded.
      - ``model`` bench; ``make sweeps`` record.
-     - see ``signoff/pending``
+     - model bench outside CI; make sweeps not run
    * - RV15
      - A dead ring in TRACK (a start at vctrl = 0) gives the detector no window and no pulse; vctrl
        stays until TRACK's timeout.
      - minor
      - No window for two reference cycles is a dead ring in TRACK as in LOCKED: back to PRESET.
      - Logic bench; model false-lock sweep from vctrl = 0.
-     - see ``signoff/pending``
+     - logic bench: yes; model sweep from 0 V: not with the logic yet
 
 Review of the output buffer's duty loop
 ---------------------------------------
