@@ -33,7 +33,7 @@ Every figure below comes from transistor-level schematics (junction areas and es
 loads; no layout is drawn yet) or from the behavioural model fitted to them, as its Source column
 says. "CI run" is `signoff run signoff/redmul.toml` on commit 564bcd1, run by `.ci/run` in a fresh
 clone on 2026-12-20; other runs are named in the row. Rows not met stand in `signoff/pending` with
-their reasons, and the verdict is SIGNOFF OPEN until none does.
+their reasons, and the verdict is SIGNOFF OPEN while any does.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
