@@ -31,8 +31,9 @@ Ports, levels and the timing of one reference cycle are in `doc/blocks.md`, the 
 
 Every figure below comes from transistor-level schematics (junction areas and estimated wire
 loads; no layout is drawn yet) or from the behavioural model fitted to them, as its Source column
-says. "CI run" is `signoff run signoff/redmul.toml` on commit 564bcd1, run by `.ci/run` in a fresh
-clone on 2026-12-20; other runs are named in the row. Rows not met stand in `signoff/pending` with
+says. "CI run" is `signoff run signoff/redmul.toml` on commit 05de5b6, run by `.ci/run` in a fresh
+clone on 2026-12-20 (verdict SIGNOFF OPEN; an earlier run of 564bcd1 gave the same figures); other
+runs are named in the row. Rows not met stand in `signoff/pending` with
 their reasons, and the verdict is SIGNOFF OPEN while any does.
 
 | Figure | Limit | tt | ss | ff | Source, run |
@@ -59,7 +60,7 @@ their reasons, and the verdict is SIGNOFF OPEN while any does.
 | False or harmonic locks, 88 starts in TRACK | 0 | 18 not locked (starts at 0 and 0.36 V) | — | — | model fitted to the schematic, model bench at tt, outside CI, commit d51f312 |
 | Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 135, 0; 0 | | | RTL, logic and logic_reset benches, CI run |
 
-The whole CI run took 2,543 s on 8 cores (42 minutes). Its
+The whole CI run took 2,706 s on 8 cores (45 minutes). Its
 longest benches were model_bw at ff (the fit of the line, window path and pump is single-threaded),
 the loop bench at tt (16.9 CPU-min, 19.8 min of wall time: ring runs, two open-loop runs and the
 17-cycle transistor run at a 10 ps step), the window bench (four 12-cycle transistor loops side by
