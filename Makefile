@@ -7,7 +7,7 @@ NET      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VA       := $(wildcard model/*.va)
 OSDI     := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
-.PHONY: all netlist osdi venv test loop signoff model-loop sweeps plots clean
+.PHONY: all netlist osdi venv test loop signoff model-loop sweeps crossings plots clean
 
 # A virtual environment inside the clone for the Python that the tests and benches import; it
 # sees the system's site packages, so a package already there is not fetched again.
@@ -74,6 +74,11 @@ sweeps: all
 	  MODEL_GRID=full signoff sim signoff/redmul.toml model_full --corner $$c -j 1 --out build/sweeps/$$c; \
 	  cp build/sweeps/$$c/spec/model/$$c/command.log doc/sweeps/$$c.log || exit 1; \
 	done
+
+# Each block's shortest bench at the corners CI leaves out (slow and cold, fast and hot at low
+# supply, sf, fs, passives against transistors); results, failures too, in doc/crossings.md.
+crossings: all
+	$(PYTHON) tb/crossings.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,41 @@
+# Crossed-corner runner: reading signoff sim's output
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tb"))
+
+import crossings  # noqa: E402
+
+OUTPUT = """pdcp sf: offset_ps=-12.5, dead_zone_ps=0.4
+row detector_offset, met on the schematic: -12.5 ps (at least -15, at most 15) at sf
+row dead_zone, not met: 6.1 ps (at most 5) at sf
+Not a sign-off."""
+
+
+def test_rows_and_figures():
+    rows, figures = crossings.parse(OUTPUT, "pdcp", "sf")
+    assert rows == [("detector_offset", "met", "on the schematic: -12.5 ps (at least -15, at most 15) at sf"),
+                    ("dead_zone", "not met", "6.1 ps (at most 5) at sf")]
+    assert figures == "offset_ps=-12.5, dead_zone_ps=0.4"
+
+
+def test_other_corner_not_taken():
+    _, figures = crossings.parse(OUTPUT.replace("pdcp sf:", "pdcp fs:"), "pdcp", "sf")
+    assert figures is None
+
+
+def test_garbled_output_fails():
+    with pytest.raises(crossings.NoResult):
+        crossings.parse("Traceback (most recent call last):\n  boom", "pdcp", "sf")
+    with pytest.raises(crossings.NoResult):
+        crossings.parse("", "bias", "ss_cold")
+
+
+def test_every_corner_has_its_benches():
+    todo = crossings.runs()
+    assert len(todo) == len(crossings.CORNERS) * len(crossings.BLOCK_BENCHES) + len(crossings.LINE_CORNERS)
+    assert ("line", "sf") in todo and ("line", "ss_cold") not in todo
+    assert set(crossings.CORNER_AT) == set(crossings.LINE_CORNERS)
