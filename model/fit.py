@@ -704,7 +704,7 @@ CAL_PERIODS = 6
 CAL_ROUNDS = 2
 
 
-def model_ring_deck(work, p, band, vctrls, name):
+def model_ring_deck(work, p, band, vctrls, name, tmax=50e-12):
     """Free-running behavioural ring at each vctrl; one wrdata file per point."""
     folder = os.path.join(os.path.abspath(work), "ring_model")
     os.makedirs(folder, exist_ok=True)
@@ -725,7 +725,7 @@ def model_ring_deck(work, p, band, vctrls, name):
     for i, vc in enumerate(vctrls):
         d = half_period_model_guess(p, band, vc)
         tstop = 0.2e-9 + 2 * d * (CAL_PERIODS + 2)
-        lines += [f"alter vc dc = {vc:.4f}", f"tran 1p {tstop:.6e} 0 50p uic",
+        lines += [f"alter vc dc = {vc:.4f}", f"tran 1p {tstop:.6e} 0 {tmax:.3e} uic",
                   f"wrdata {folder}/{name}_{i}.txt v(fb)", "destroy all"]
         files.append((f"{folder}/{name}_{i}.txt", tstop))
     lines += ["quit", ".endc", ".end"]
@@ -741,8 +741,8 @@ def half_period_model_guess(p, band, vctrl):
     return float(np.exp(np.polyval([p[f"c{k}_{band}"] for k in range(POLY_DEGREE, -1, -1)], x)))
 
 
-def model_half_periods(work, p, band, vctrls, name):
-    deck, files = model_ring_deck(work, p, band, vctrls, name)
+def model_half_periods(work, p, band, vctrls, name, tmax=50e-12):
+    deck, files = model_ring_deck(work, p, band, vctrls, name, tmax)
     ngspice(deck, deck[:-3] + ".log")
     out = []
     for path, tstop in files:

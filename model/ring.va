@@ -86,9 +86,11 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     parameter real land = 2e-12;       // step through a crossing (s)
     parameter real treset = 50e-12;    // the idle timer falls to zero at 1 / treset
     parameter real ycap = 0.7;         // a running timer stops here
-    parameter real tout = 1e-12;       // output flip
+    parameter real tout = 5e-12;       // output flip
     parameter real wy = 0.002;         // width of the half-swing threshold
-    parameter real cn = 1e-12;         // capacitance that carries the states (F)
+    // A small cn loosens the charge test on the states, whose ramps are straight lines, and
+    // halves the steps an edge; a 1 ps flip with it let the latch bounce.
+    parameter real cn = 1e-14;         // capacitance that carries the states (F)
 
     real vc, x0, x1, x2, x3, d0, d1, d2, d3, live, wb0, wb1, d, live_d;
     real lf, lef, lr, ler, sa, hs, kr, kf, runr, runf, r, dyr, dyf, tr_, tf_;

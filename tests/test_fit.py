@@ -1,6 +1,7 @@
 """Tests of the model fit's measurements: fits with known answers and refused inputs."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -229,3 +230,22 @@ def test_lock_points_pick_the_half_and_the_gain():
         assert p["half"] == (1 if p["vctrl"] > 1.05 else 0)
         up, dn = fit.pump_current(pump_of(), p["code"], p["vctrl"])
         assert p["g"] == pytest.approx(2 * p["n"] * p["kd"] * 0.5 * (up + dn) / 6e-12)
+
+
+# behavioural ring's time step
+
+def record_params():
+    text = (Path(__file__).parent.parent / "model" / "params_fit_tt.inc").read_text()
+    return {k: float(v) for k, v in re.findall(r"^\.param (\w+) = (\S+)$", text, re.M)}
+
+
+def test_ring_period_holds_at_the_sweep_step(tmp_path):
+    p = record_params()
+    vctrls = [0.7, 1.0, 1.5]
+    print("running the behavioural ring free at 100 ps and 5 ps maximum steps")
+    coarse = fit.model_half_periods(tmp_path, p, 0, vctrls, "coarse", tmax=100e-12)
+    fine = fit.model_half_periods(tmp_path, p, 0, vctrls, "fine", tmax=5e-12)
+    for v, c, f in zip(vctrls, coarse, fine):
+        print(f"vctrl {v:.2f} V: half period {c / PS:.2f} ps at 100 ps, {f / PS:.2f} ps at 5 ps")
+    assert np.all(fine > 0.5 * NS)
+    assert np.max(np.abs(coarse / fine - 1)) < 0.002
