@@ -22,8 +22,8 @@ a_cpi [up dn] [up_an dn_an] to_ana
 Ncp   up_an dn_an pre_a pre_v icp0 icp1 icp2 icp3 icp4 vctrl 0 pump
 
 * probes for the measurements (equal bridges, so their delays cancel)
-a_prb [refd en_ref]
-+ [refd_p en_ref_p] to_ana
+a_prb [refd en_ref win slow_q far_q]
++ [refd_p en_ref_p win_p slow_p far_p] to_ana
 
 * the dac bridge adds half its 10 ps edge to the reference path
 .model ref_path d_buffer(rise_delay={max(t_ref_a - t_fb_a - 5p, 1p)}

@@ -13,7 +13,6 @@
 # reference edge), so that the first window, whose phase the start sets, is not compared.
 
 import os
-import resource
 import subprocess
 import sys
 
@@ -28,7 +27,8 @@ import measure  # noqa: E402
 NSEL = {4: 0, 5: 1, 8: 2, 10: 3, 16: 4, 20: 5}
 T0 = 2e-9
 EDGE = 200e-12
-VECTORS = ("refd_p", "a_an", "fb_an", "en_ref_p", "vctrl", "en_fb_an", "en_ref_an", "refd_an")
+VECTORS = ("refd_p", "a_an", "fb_an", "en_ref_p", "vctrl", "en_fb_an", "en_ref_an", "refd_an",
+           "win_p", "slow_p", "far_p")
 
 
 class RunFailed(RuntimeError):
@@ -94,13 +94,17 @@ def simulate(path, wr, tstop):
     """Run the deck; returns (waveforms, CPU seconds). A failed run raises RunFailed."""
     if os.path.exists(wr):
         os.remove(wr)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = path[:-3] + ".log"
+
+    # Take this child's own CPU time: the sweep runs several at once, and the process's total
+    # for its children would count each other's runs too
     with open(log, "w") as out:
-        rc = subprocess.call(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
-                             cwd=os.path.dirname(path))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        proc = subprocess.Popen(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
+                                cwd=os.path.dirname(path))
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    rc = proc.returncode
+    cpu = usage.ru_utime + usage.ru_stime
     text = open(log).read()
     if rc != 0 or "Error" in text or "Timestep too small" in text:
         raise RunFailed(f"ngspice failed (rc {rc}); see {log}")
