@@ -48,6 +48,9 @@ RING_FINE = 0.015
 OPEN_POINTS = (0.002, 0.008)
 OPEN_CYCLES = 4
 
+# A start whose operating point fails is taken once more this much higher
+OP_NUDGE = 0.1e-3
+
 
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -65,6 +68,18 @@ def run_cpu_minutes(log_text):
 
 def say(text):
     print(f"loop: {text}", flush=True)
+
+
+def nudged(start, vctrl0, *args):
+    """start(*args, vctrl0), and once more from OP_NUDGE higher if its operating point fails.
+
+    The operating point of the whole loop, ring running, converges or not by the start's
+    last digits; 0.1 mV moves the replaced period by about 3 ps, which the loop takes out."""
+    try:
+        return start(*args, vctrl0)
+    except mdll_deck.OpFailed as e:
+        say(f"{e}: starting again from {vctrl0 + OP_NUDGE:.5f} V")
+        return start(*args, vctrl0 + OP_NUDGE)
 
 
 def ring_points(run_dir, points, name):
@@ -136,7 +151,7 @@ def cycles_of(d, vdd):
     return cyc, refs, end_edge, ref_r, entered
 
 
-def open_loop(run_dir, band, vctrl0, vdd):
+def open_loop(run_dir, band, vdd, vctrl0):
     """One whole-loop run with the pump off from vctrl0 (.ic while the ring is parked).
 
     Returns vctrl, err and ring period of each cycle that follows a whole cycle, vctrl as its
@@ -176,7 +191,7 @@ def find_start(run_dir, band, v500, vdd):
     Both runs start a little fast: a slow ring parks after the reference edge and lets it pass.
     They run one after the other, beside the model's fit.
     """
-    runs = [open_loop(run_dir, band, v500 + dv, vdd) for dv in OPEN_POINTS]
+    runs = [nudged(open_loop, v500 + dv, run_dir, band, vdd) for dv in OPEN_POINTS]
     v = np.concatenate([r[0] for r in runs])
     err = np.concatenate([r[1] for r in runs])
     per = np.concatenate([r[2] for r in runs])
@@ -391,7 +406,7 @@ def two_runs(run_dir, vdd, with_model):
             say(f"transistor run: band {band}, icp {icp}, from vctrl {vstart:.5f} V, "
                 f"{SETTLE + HELD + RESPONSE} reference cycles")
             cpu0 = cpu_minutes()
-            d = transistor_run(run_dir, band, icp, vstart)
+            d = nudged(transistor_run, vstart, run_dir, band, icp)
             say(f"transistor run done, {cpu_minutes() - cpu0:.1f} CPU-min for the bench since")
             fig, fails, e_tran = judge(d, vdd, run_dir)
             print_figures(fig)
@@ -470,7 +485,9 @@ def settle_figures(d, vdd, t_release, run_dir):
         return [f"settling run: {e}"]
     h = measure.held_periods(measure.edges(d["time"], d["xdut.osc"], vdd / 2, "rise"),
                              cyc["start"][after][k:])
-    print_figures({"lock_cycles": int(number[k]),
+    first = errs[np.isfinite(errs)]
+    print_figures({"settle_start_error_ps": float(first[0]) * 1e12,
+                   "lock_cycles": int(number[k]),
                    "settled_period_error_ps": measure.period_error_ps(h["replaced"] - h["mean"])})
     return []
 
@@ -484,8 +501,6 @@ def main():
         raise SystemExit(f"loop: unknown mode {mode} (transistor, model or whole)")
     wall = time.time()
     say(f"corner {corner}: ring runs")
-    # The settling run and the model's step are left to mode "model" (bench loop_model), whose
-    # settling run alone passed 31 CPU-min at tt unfinished: too long for CI.
     if mode == "whole":
         fails = whole_run(run_dir, vdd)
     else:

@@ -39,6 +39,10 @@ STAND_IN_DROP = {"xmuxin", "xline", "xmuxtap", "xinv", "xe1b", "xls_osc", "xls_e
                  "xdivn"}
 
 
+class OpFailed(SystemExit):
+    """ngspice's operating point failed and it fell back to a transient one."""
+
+
 def env(name):
     v = os.environ.get(name)
     if not v:
@@ -241,6 +245,10 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
         lines.append(f".ic v({vctrl})={vctrl0}")
         lines.append(f".nodeset v({vctrl})={vctrl0}")
     lines.append(".option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15")
+
+    # Use KLU: at ff the default solver's operating point failed from some starts (singular
+    # matrix in the output buffer's source stepping) where KLU's converged by gmin stepping
+    lines.append(".option klu")
     if stand_in:
         # Tie every node to ground through 1 TOhm: the ring model's ramp states have no DC
         # path, and the operating point needs one
@@ -283,8 +291,9 @@ def run(path, log, vctrl0=None, tol=2e-3):
     text = open(log).read()
     if proc.returncode != 0:
         raise SystemExit(f"ngspice exited {proc.returncode}; see {log}")
-    for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN",
-                "Transient op started"):
+    if "Transient op started" in text:
+        raise OpFailed(f"ngspice's operating point failed (transient operating point); see {log}")
+    for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN"):
         if bad in text:
             raise SystemExit(f"ngspice reported '{bad}'; see {log}")
     if vctrl0 is not None:
@@ -384,12 +393,15 @@ def read(wr):
 
 def ref_cycles(d, vdd, n, after=0.0):
     """The output's reference cycles in a run's waveforms d (measure.read_wrdata), as the loop
-    bench judges them: the reference edges that entered the ring (en_ref high as refd crossed
-    vdd/2) after time `after`, their injected output edges, and measure.ref_cycles of those.
-    Returns (cycles, ref_rise, entered)."""
+    bench judges them: the reference edges that entered the ring (en_ref high as the mux's
+    reference crossed vdd/2) after time `after`, their injected output edges, and
+    measure.ref_cycles of those. Returns (cycles, ref_rise, entered), ref_rise at the mux.
+
+    Take the crossing at the mux, not at refd: at ss en_ref rises within 0.1 ns of refd and
+    after it as often as not, yet some 0.4 ns before the delayed copy that the mux takes."""
     t = d["time"]
     osc_r = measure.edges(t, d["xdut.osc"], vdd / 2, "rise")
-    ref_r = measure.edges(t, d["xdut.refd"], vdd / 2, "rise")
+    ref_r = measure.edges(t, d[f"xdut.{mux_reference()}"], vdd / 2, "rise")
     entered = ref_r[measure.sample(t, d["xdut.en_ref"], ref_r) > vdd / 2]
     entered = entered[entered > after]
     inj = measure.injected_edges(osc_r, entered)

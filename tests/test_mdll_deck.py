@@ -1,0 +1,106 @@
+"""Tests of the loop bench's cycle split (tb/mdll_deck.py) and its retry of a failed start."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tb"))
+
+import loop  # noqa: E402
+import mdll_deck  # noqa: E402
+
+NS = 1e-9
+VDD = 1.8
+TREF = 20 * NS
+REF_FIRST = 2 * NS
+MUX_DELAY = 0.44 * NS
+
+
+def pulses(t, starts, width, edge=20e-12):
+    """A logic wave on t, high for width from each start, with linear edges of edge."""
+    pts_t, pts_v = [0.0], [0.0]
+    for s in starts:
+        pts_t += [s - edge / 2, s + edge / 2, s + width - edge / 2, s + width + edge / 2]
+        pts_v += [0.0, VDD, VDD, 0.0]
+    pts_t.append(t[-1])
+    pts_v.append(0.0)
+    return np.interp(t, pts_t, pts_v)
+
+
+def run_waves(en_ref_after, cycles=4):
+    """Waveforms of a loop held at N = 10 with no error: the reference enters at the mux,
+    MUX_DELAY after refd, and en_ref rises en_ref_after[k] after refd's edge k."""
+    t = np.arange(0, REF_FIRST + cycles * TREF + 3 * NS, 1e-12)
+    refd = REF_FIRST + TREF * np.arange(cycles + 1)
+    osc = REF_FIRST + MUX_DELAY + 0.3 * NS + 2 * NS * np.arange(10 * cycles + 1)
+    en_ref = [r + a for r, a in zip(refd, en_ref_after)]
+    return {"time": t,
+            "xdut.refd": pulses(t, refd, TREF / 2),
+            "xdut.refm": pulses(t, refd + MUX_DELAY, TREF / 2),
+            "xdut.en_ref": pulses(t, en_ref, 1.5 * NS),
+            "xdut.osc": pulses(t, osc, 1 * NS)}
+
+
+# ---------------------------------------------------------------- ref_cycles
+
+def test_reference_enters_at_the_mux_not_at_refd():
+    # en_ref rises 40 ps after refd but 400 ps before the mux's copy: every edge enters
+    assert mdll_deck.mux_reference() == "refm"
+    d = run_waves([40e-12] * 5)
+    cyc, ref_r, entered = mdll_deck.ref_cycles(d, VDD, 10)
+    np.testing.assert_array_equal(cyc["count"], [10, 10, 10, 10])
+    np.testing.assert_allclose(entered, REF_FIRST + MUX_DELAY + TREF * np.arange(5), atol=2e-12)
+    np.testing.assert_allclose(cyc["err"], 0, atol=1e-13)
+
+
+def test_reference_after_en_ref_is_let_pass():
+    # en_ref of edge 2 rises 150 ps after the mux's copy: that edge passes, and its cycle
+    # spans two reference periods
+    d = run_waves([40e-12, 40e-12, MUX_DELAY + 150e-12, 40e-12, 40e-12])
+    cyc, ref_r, entered = mdll_deck.ref_cycles(d, VDD, 10)
+    np.testing.assert_array_equal(cyc["count"], [10, 20, 10])
+    np.testing.assert_array_equal(np.diff(np.searchsorted(ref_r, entered - 1e-15)), [1, 2, 1])
+
+
+def test_run_without_the_mux_reference_fails():
+    d = run_waves([40e-12] * 5)
+    del d["xdut.refm"]
+    with pytest.raises(KeyError):
+        mdll_deck.ref_cycles(d, VDD, 10)
+
+
+# ---------------------------------------------------------------- nudged starts
+
+def test_failed_operating_point_starts_once_more_higher():
+    tried = []
+
+    def start(name, vctrl0):
+        tried.append(vctrl0)
+        if len(tried) == 1:
+            raise mdll_deck.OpFailed("operating point failed")
+        return name, vctrl0
+
+    assert loop.nudged(start, 1.0, "run") == ("run", pytest.approx(1.0001))
+    assert tried == [1.0, pytest.approx(1.0001)]
+
+
+def test_second_failed_operating_point_ends_the_bench():
+    def start(vctrl0):
+        raise mdll_deck.OpFailed(f"operating point failed at {vctrl0}")
+
+    with pytest.raises(SystemExit, match="1.0001"):
+        loop.nudged(start, 1.0)
+
+
+def test_other_failures_are_not_retried():
+    tried = []
+
+    def start(vctrl0):
+        tried.append(vctrl0)
+        raise SystemExit("ngspice exited 1")
+
+    with pytest.raises(SystemExit, match="exited"):
+        loop.nudged(start, 1.0)
+    assert tried == [1.0]
