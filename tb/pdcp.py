@@ -49,15 +49,19 @@ def intercept(a, b):
 
 def offset_and_dead_zone(errors, charges, floor_ps=1.0):
     """Offset (ps): the error at zero net charge. Dead zone (ps): the span between the zero
-    crossings of the two sides, each taken from its two windows nearest to zero charge."""
+    crossings of the two sides, each taken from its two windows nearest to zero charge. Gain
+    (fC/ps): the least-squares slope of net charge against error, negative when UP and DN are
+    swapped; the crossings are taken on the charge times the gain's sign."""
     gain = slope(errors, charges)
-    if gain <= 0:
-        raise ValueError(f"net charge falls as the error grows ({gain:.4g} fC/ps): UP and DN are swapped")
-    floor = gain * floor_ps
-    up = [(e, q) for e, q in zip(errors, charges) if q > floor]
-    down = [(e, q) for e, q in zip(errors, charges) if q < -floor]
+    if gain == 0:
+        raise ValueError("net charge does not change with the error")
+    sign = 1.0 if gain > 0 else -1.0
+    floor = abs(gain) * floor_ps
+    up = [(e, sign * q) for e, q in zip(errors, charges) if sign * q > floor]
+    down = [(e, sign * q) for e, q in zip(errors, charges) if sign * q < -floor]
     if len(up) < 2 or len(down) < 2:
-        raise ValueError(f"the sweep needs two windows of net UP and two of net DN, got {len(up)} and {len(down)}")
+        raise ValueError(f"the sweep needs two windows of net UP and two of net DN, got {len(up)} and "
+                         f"{len(down)} (the crossing lies outside the swept errors)")
     if max(e for e, _ in down) > min(e for e, _ in up):
         raise ValueError("net UP and net DN windows interleave: the charge is not monotonic in the error")
     rising = intercept(up[0], up[1])
@@ -70,8 +74,15 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "pdcp_points.txt")
     print(f"pdcp: reading {path}")
     errors, charges = read_points(path)
-    offset, dead_zone, gain = offset_and_dead_zone(errors, charges)
-    print(f"gain_ua = {gain * 1e3:.2f}")
+    print(f"pdcp: {len(errors)} windows from {errors[0]:.1f} to {errors[-1]:.1f} ps")
+
+    # print the gain before the crossings, so that a swapped pair still shows
+    gain = slope(errors, charges)
+    print(f"gain_ua = {gain * 1e3:.2f}", flush=True)
+    if gain < 0:
+        print("pdcp: net charge falls as the error grows: UP and DN are swapped")
+
+    offset, dead_zone, _ = offset_and_dead_zone(errors, charges)
     print(f"offset_ps = {offset:.2f}")
     print(f"dead_zone_ps = {dead_zone:.2f}")
     return 0

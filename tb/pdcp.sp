@@ -140,26 +140,36 @@ let askewv = $askews
 
 * find the A-path skew and a first estimate of the crossing with three windows, then sweep the
 * error at A through the crossing. The first estimate takes its slope from the DN side: far on the
-* UP side the net charge steps up by 3-4 fC (tt, ss), which would pull it off.
-let tref = 10n
+* UP side the net charge steps up by 3-4 fC (tt, ss), which would pull it off. A mismatch sample
+* can put the crossing beyond the sweep, so a third pass extends it on the side short of windows.
+let tref = 12n
 let t0 = 3n
 let dhalf = 1n
 let tedge = 40p
 let shift = askewv
 let centre = 0
+let qside = 0.1
+let extend = 0
+let passes = 2
 let pass = 0
-while pass < 2
+while pass < passes
   if pass = 0
     let targets = vector(3)
     compose targets values 0 0 (-12)
-  else
+  end
+  if pass = 1
     let targets = vector(15)
     compose targets values 0 (-64) (-44) (-28) (-18) (-11) (-6) (-2) 2 6 11 18 28 44 64
     let targets = targets + centre
   end
+  if pass = 2
+    let targets = vector(7)
+    compose targets values 64 84 104 128 154 184 220
+    let targets = centre + extend * targets
+  end
   let nw = length(targets)
 
-  * build the reference: rising edges at t0 + k tref, 200 ps edges
+  * build the reference: rising edges at t0 + k tref, 200 ps edges, high for 2.5 ns
   let pr = vector(8 * nw + 2)
   let n = 0
   let k = 0
@@ -169,9 +179,9 @@ while pass < 2
     let pr[n + 1] = 0
     let pr[n + 2] = tk + 200p
     let pr[n + 3] = vddv
-    let pr[n + 4] = tk + tref / 2
+    let pr[n + 4] = tk + 2.5n
     let pr[n + 5] = vddv
-    let pr[n + 6] = tk + tref / 2 + 200p
+    let pr[n + 6] = tk + 2.5n + 200p
     let pr[n + 7] = 0
     let n = n + 8
     let k = k + 1
@@ -180,7 +190,7 @@ while pass < 2
   let pr[n + 1] = 0
   alter @vref[pwl] = pr
 
-  * build fb: five periods of 2 ns a window, the compared rise at the reference's mid-edge plus
+  * build fb: three periods of 2 ns a window, the compared rise at the reference's mid-edge plus
   * the target and the skew
   let sk = vector(nw)
   let pf = vector(40 * nw + 4)
@@ -190,7 +200,7 @@ while pass < 2
   let k = 0
   while k < nw
     let sk[k] = t0 + k * tref + 100p + shift * 1e-12 + targets[k] * 1e-12
-    let j = 4
+    let j = 2
     while j >= 0
       let tfall = sk[k] - dhalf - 2 * dhalf * j
       if tfall > 0.3n
@@ -244,20 +254,24 @@ while pass < 2
   alter @vwin[pwl] = pw
 
   * run the windows in one transient
-  let tstop = t0 + (nw - 1) * tref + 7n
+  let tstop = t0 + (nw - 1) * tref + 6n
   echo "pass $&pass: $&nw windows"
   tran 1p $&tstop 0 10p
 
-  * measure each window: the error at A and the net charge into vctrl over one reference period
+  * measure each window: the error at A and the net charge into vctrl over one reference period.
+  * Start and end the period while fb, the reference and the window are all still: equal windows
+  * whose span ended while the next window's fb toggled read up to 2.5 fC apart.
   let vq = vregv / 2
   if pass = 1
     shell rm -f pdcp_points.txt
+    let nup = 0
+    let ndn = 0
   end
   let k = 1
   while k < nw
     let tk = t0 + k * tref
-    let ta = tk - 3n
-    let tb = tk + 7n
+    let ta = tk - 6.5n
+    let tb = tk + 5.5n
     let tsa = tk - 1n
     let tsf = sk[k] - 0.6n
     let tar = -1
@@ -280,8 +294,18 @@ while pass < 2
     let wup = aup / vddv * 1e12
     let wdn = adn / vddv * 1e12
     echo "window $&k error_ps $&e charge_fc $&q up_ps $&wup dn_ps $&wdn"
-    if pass = 1
+    if pass > 0
       echo "$&e $&q" >> pdcp_points.txt
+      if q > qside
+        let nup = nup + 1
+      end
+      if q < 0 - qside
+        let ndn = ndn + 1
+      end
+      if k = 1
+        let qfirst = q
+      end
+      let qlast = q
     end
     if pass = 0
       if k = 1
@@ -310,6 +334,33 @@ while pass < 2
     end
     echo "skew_ps = $&shift"
     echo "sweep_centre_ps = $&centre"
+  end
+
+  * extend the sweep towards the side that lacks two windows of net charge
+  if pass = 1
+    let rising = 1
+    if qlast < qfirst
+      let rising = -1
+    end
+    if nup < 2
+      let extend = rising
+    end
+    if ndn < 2
+      let extend = 0 - rising
+    end
+    if nup < 2 & ndn < 2
+      let extend = 0
+    end
+    if extend <> 0
+      let passes = 3
+      echo "pass 1 found $&nup windows of net UP and $&ndn of net DN"
+    end
+    if extend > 0
+      echo "sweeping on above the crossing estimate"
+    end
+    if extend < 0
+      echo "sweeping on below the crossing estimate"
+    end
   end
   let pass = pass + 1
 end

@@ -43,10 +43,15 @@ def test_dead_zone_shuffled():
     assert measure("pdcp_dead_zone_6_shuffled.txt") == pytest.approx(measure("pdcp_dead_zone_6.txt"))
 
 
-# inputs that must fail
+# swapped UP and DN: the gain turns negative and the crossing is still found
 def test_swapped_up_and_dn():
-    with pytest.raises(ValueError, match="swapped"):
-        measure("pdcp_swapped.txt")
+    offset, dead_zone, gain = measure("pdcp_swapped.txt")
+    assert gain * 1e3 == pytest.approx(-45.0, rel=0.01)
+    assert offset == pytest.approx(3.0, abs=0.05)
+    assert dead_zone == pytest.approx(0.0, abs=0.05)
+
+
+# inputs that must fail
 
 
 def test_sweep_on_one_side():
@@ -74,8 +79,17 @@ def test_script_prints_figures():
     assert "dead_zone_ps = 0.00" in out
 
 
-def test_script_fails_on_bad_input():
+def test_script_prints_negative_gain():
     run = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "pdcp.py"),
-                          os.path.join(CASES, "pdcp_swapped.txt")], capture_output=True, text=True)
+                          os.path.join(CASES, "pdcp_swapped.txt")], capture_output=True, text=True, check=True)
+    assert "gain_ua = -45.00" in run.stdout
+    assert "offset_ps = 3.00" in run.stdout
+    assert "swapped" in run.stdout
+
+
+def test_script_fails_on_one_side():
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "pdcp.py"),
+                          os.path.join(CASES, "pdcp_one_side.txt")], capture_output=True, text=True)
     assert run.returncode != 0
+    assert "outside the swept errors" in run.stderr
     assert "offset_ps" not in run.stdout

@@ -29,7 +29,7 @@ pulse is 7-10 ps wider than its dn pulse (pdcp runs at tt and ss, pin widths fro
 the pin voltage), and the nominal crossings (-12.0, -31.2, -11.5 ps at tt, ss, ff) less the pump's
 own part (about +3, -18, +9 ps, cp_corner_offset.md) leave -13 to -20 ps at every corner.
 
-Beyond +30 to +45 ps of error at A (reference first) the net charge steps up by 2-5 fC in every
-pdcp run, and it does so with the pump's up and dn swapped as well, so it is not a property of one
-pump path. Its cause was not found; it lies outside the span the rows use unless mismatch moves the
-crossing there.
+Beyond +30 to +45 ps of error at A (reference first) the net charge stepped up by 2-5 fC in every
+pdcp run, with the pump's up and dn swapped as well. It was the bench's last window, whose charge
+span ended with the circuit still while every other window's ended with fb toggling
+(pdcp-charge-span.md).
