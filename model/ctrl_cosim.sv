@@ -10,6 +10,8 @@
 // A code on mode2..0 other than MODE's is written on the next reference edge (codes 6 and 7 are
 // not written). STATUS is read on every edge without a write, so cal_fail and state lag the
 // logic by one cycle. BIAS_CYCLES = 1024 is the product's value, for cold-start runs.
+// Give en a falling edge before its rise: Icarus resets the logic on that edge, and an en that is
+// low from the first time point leaves MODE and the other registers unknown.
 
 `timescale 1ns / 1ps
 
