@@ -443,7 +443,7 @@ def whole_run(run_dir, vdd):
     d = mdll_deck.read(wr)
     if d["time"][-1] < tstop * 0.999:
         raise SystemExit(f"loop: whole run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
-    return settle_figures(d, vdd, t_release, run_dir)
+    return settle_figures(d, vdd, t_release, os.path.join(run_dir, "whole_cycles.csv"))
 
 
 def settle_run(run_dir, vdd, band, icp, params):
@@ -462,18 +462,19 @@ def settle_run(run_dir, vdd, band, icp, params):
     d = mdll_deck.read(wr)
     if d["time"][-1] < tstop * 0.999:
         raise SystemExit(f"loop: settling run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
-    return settle_figures(d, vdd, t_release, run_dir)
+    return settle_figures(d, vdd, t_release, os.path.join(run_dir, "settle_cycles.csv"))
 
 
-def settle_figures(d, vdd, t_release, run_dir):
-    """lock_cycles of a settling run, counted from the release; fails on no lock."""
+def settle_figures(d, vdd, t_release, table):
+    """lock_cycles of a settling run, counted from the release, and its cycles written to
+    table; fails on no lock."""
     tref = 1 / FREF
     cyc, refs, end_edge, _, _ = cycles_of(d, vdd)
     after = cyc["start"] > t_release
     counts = np.where(refs == 1, cyc["count"], 0)[after]
     errs = cyc["err"][after]
     number = np.floor((cyc["start"][after] - t_release) / tref + 0.5).astype(int)
-    with open(os.path.join(run_dir, "cycles.csv"), "w") as f:
+    with open(table, "w") as f:
         f.write("cycle,count,ref_periods,err_ps,vctrl_v\n")
         for k, c, r, e, s in zip(number, counts, refs[after], errs, cyc["start"][after]):
             f.write(f"{k},{c},{r},{e * 1e12:.2f},"

@@ -121,16 +121,18 @@ def stand_in_lines(ports, params, vdd):
     """The model's behavioural ring (model/ring.va) and divider (model/divider.cir), with the
     corner's fitted parameters, around redmul_settle.
 
-    The ring takes the mux's reference and the divider refd, as mux_in and divn do; fb, osc
-    and the window go back to the transistor detector and buffer through bridges."""
-    ref = ports[-1]
+    The divider takes refd, as divn does. The ring takes refd through the model's own
+    reference path (t_ref_a - t_fb_a), as the model does: its injected edge then stands for an
+    edge at fb, as its fit has it. fb, osc and the window go back to the transistor detector
+    and buffer through bridges."""
     model = open(os.path.join(ROOT, "model", "mdll.cir")).read()
-    card = model[model.index(".model ring"):model.index(".model pump")].strip()
+    card = model[model.index(".model ref_path"):model.index(".model pump")].strip()
     return [f".include {params}",
             f".include {ROOT}/model/divider.cir",
-            f"a_dig [{ref} refd nsel0 nsel1 nsel2] [ref_d refd_d nsel0_d nsel1_d nsel2_d] to_dig",
-            "a_ena [en_ref_d en_fb_r] [en_ref en_fb] to_ana",
-            f"Nring vctrl band0 band1 {ref} en_ref en_fb a fb 0 ring",
+            "a_dig [refd nsel0 nsel1 nsel2] [refd_d nsel0_d nsel1_d nsel2_d] to_dig",
+            "a_ref refd_d ref_ring_d ref_path",
+            "a_ena [ref_ring_d en_ref_d en_fb_r] [ref_ring en_ref en_fb] to_ana",
+            "Nring vctrl band0 band1 ref_ring en_ref en_fb a fb 0 ring",
             "a_ring [a fb] [ad fbd] to_dig",
             "Xdiv fbd ad refd_d nsel0_d nsel1_d nsel2_d en_fb_d en_ref_d win_d divider",
             "a_osc fbd osc_d osc_inv",
