@@ -3,7 +3,8 @@
 # Usage:
 #     import loopgain
 #     table = loopgain.icp_table()                  # {(N code, band, half): icp code}, from the RTL
-#     points = loopgain.lock_points(line, pump, table)
+#     presets = loopgain.fit_presets(work)          # (pre_lo, pre_v, pre_hi) at the corner
+#     points = loopgain.lock_points(line, pump, table, presets)
 #     loopgain.bandwidth_ratio(0.5)                 # 0.115: -3 dB bandwidth over fref
 # line and pump are fit.fit_line and fit.fit_pump of one corner.
 
@@ -62,27 +63,124 @@ def bandwidth_ratio(g):
     return math.acos(c) / (2 * math.pi)
 
 
-def lock_points(line, pump, table):
-    """Every lock point of every range-edge mode: each band whose fitted span holds the target.
+def lock_points(line, pump, table, presets=None):
+    """Every lock point of every range-edge mode.
 
-    Returns dicts of n, fref, band, vctrl, kd (s/V), half, code, icp (A, mean of up and dn) and g.
+    Without presets, each band whose fitted span holds the target counts, and the half is taken
+    about the pump fit's pre_v. With presets (pre_lo, pre_v, pre_hi), the points are those of
+    mode_points, each marked whether only a band override reaches it.
+    Returns dicts of n, fref, band, vctrl, kd (s/V), half, code, icp (A, mean of up and dn), g
+    and override.
+    """
+    if presets is None:
+        presets = (-math.inf, pump["pre_v"], math.inf)
+    points = []
+    for p in mode_points(line, pump, presets, RANGE_EDGE_MODES):
+        p["code"] = table[(N_OF_CODE.index(p["n"]), p["band"], p["half"])]
+        up, dn = fit.pump_current(pump, p["code"], p["vctrl"])
+        p["icp"] = 0.5 * (up + dn)
+        p["g"] = 2 * p["n"] * p["kd"] * p["icp"] / pump["c"]
+        points.append(p)
+    return points
+
+
+def mode_points(line, pump, presets, modes):
+    """Every band whose fitted span holds each mode's target, with Kd and the gain per code.
+
+    The logic locks by itself in a band whose preset window (pre_lo to pre_hi) holds the target,
+    or where SEARCH and BRACKET leave it when no window does. Any other band is reached only
+    through a band override, and the point is marked override.
     """
     points = []
-    for n, fref in RANGE_EDGE_MODES:
+    for n, fref in modes:
         d = 1 / (2 * n * fref)
+        found = search(line, presets, d)
         for band in fit.BANDS:
             v = fit.vctrl_for(line[band], d)
             if v is None:
                 continue
-            half = 1 if v > pump["pre_v"] else 0
-            code = table[(N_OF_CODE.index(n), band, half)]
-            up, dn = fit.pump_current(pump, code, v)
-            icp = 0.5 * (up + dn)
-            kd = fit.kd(line[band], v)
-            g = 2 * n * kd * icp / pump["c"]
-            points.append({"n": n, "fref": fref, "band": band, "vctrl": v, "kd": kd,
-                           "half": half, "code": code, "icp": icp, "g": g})
+            automatic = inside(v, presets) or (found is not None and found[0] == band)
+            points.append({"n": n, "fref": fref, "band": band, "vctrl": v,
+                           "half": 1 if v > presets[1] else 0, "kd": fit.kd(line[band], v),
+                           "unit": unit_gain(n, line[band], pump, v),
+                           "override": not automatic})
     return points
+
+
+def inside(vctrl, presets):
+    """Whether vctrl lies in the preset window, pre_lo to pre_hi."""
+    return presets[0] <= vctrl <= presets[2]
+
+
+def unit_gain(n, line_band, pump, vctrl):
+    """Loop gain per code step, 2 N Kd I1 / C, with I1 the mean of up and dn at code 1."""
+    up, dn = fit.pump_current(pump, 1, vctrl)
+    return 2 * n * fit.kd(line_band, vctrl) * 0.5 * (up + dn) / float(pump["c"])
+
+
+def slow(line_band, vctrl, d):
+    """The window's verdict: the ring's half period at vctrl longer than the target d."""
+    return fit.half_period(line_band, vctrl) > d
+
+
+def search(line, presets, d):
+    """(band, half) where SEARCH and BRACKET leave a target half period d, or None where the
+    logic sets cal_fail (above band 0's window or below band 3's)."""
+    pre_lo, pre_v, pre_hi = presets
+
+    # Search the band bits at pre_v
+    band = 1 if slow(line[2], pre_v, d) else 3
+    if band == 1:
+        band = 0 if slow(line[1], pre_v, d) else 1
+    else:
+        band = 2 if slow(line[3], pre_v, d) else 3
+
+    # Bracket, stepping once to a neighbour
+    for stepped in (False, True):
+        at_lo, at_v, at_hi = (slow(line[band], p, d) for p in presets)
+        if (at_hi or not at_lo) and not stepped:
+            if (at_hi and band == 0) or (not at_hi and band == 3):
+                return None
+            band = band - 1 if at_hi else band + 1
+            continue
+        return band, 1 if at_hi else 0 if not at_lo else int(at_v)
+
+
+PRESETS = ("pre_lo", "pre_v", "pre_hi")
+
+
+def fit_presets(work):
+    """pre_lo, pre_v and pre_hi of the bias block at this corner (V), from an operating point."""
+    vdd = float(fit.env("SIGNOFF_VDD"))
+    src = open(fit.ip_file(work, "redmul_ana")).read().lower().splitlines()
+    drop = {ln.split()[0] for ln in src if ln[:1] == "x" and ln.split()[0] != "xbias"}
+    top = fit.top_variant(work, "redmul_presets", drop, list(PRESETS))
+    folder = os.path.join(os.path.abspath(work), "presets")
+    os.makedirs(folder, exist_ok=True)
+    codes = {"band0": 0, "band1": 0, "nsel0": 0, "nsel1": 0, "nsel2": 0, "icp0": 0, "icp1": 0,
+             "icp2": 0, "icp3": 0, "icp4": 0, "en": 1, "preset": 0, "cp_en": 0}
+    lines = ["* Bias presets"] + fit.includes(top)
+    lines += [f"Vdd vdd 0 {vdd}"] + fit.code_sources(fit.with_presets(work, codes), vdd)
+    lines += ["Rrefin ref_in 0 1k", "Rvc vctrl 0 1meg", "Cup up 0 30f", "Cdn dn 0 30f"]
+    lines.append(fit.dut_line(work, "redmul_presets", PRESETS))
+    lines += [".control", "set num_threads=1", "op"]
+    for name in PRESETS:
+        lines += [f"let {name} = v({name})", f'echo "preset {name} = $&{name}"']
+    lines += ["quit", ".endc", ".end"]
+    deck = os.path.join(folder, "presets.sp")
+    with open(deck, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    text = fit.ngspice(deck, deck[:-3] + ".log")
+    found = dict(re.findall(r"^preset (pre_\w+) = ([-+0-9.eE]+)\s*$", text, re.M))
+    missing = [name for name in PRESETS if name not in found]
+    if missing:
+        raise fit.FitFailed(f"the presets run printed no {', '.join(missing)}; see {deck[:-3]}.log")
+    out = {name: float(found[name]) for name in PRESETS}
+    if not 0 < out["pre_lo"] < out["pre_v"] < out["pre_hi"] < vdd:
+        raise fit.FitFailed("presets out of order: " + ", ".join(
+            f"{k} {v:.4f} V" for k, v in out.items()))
+    print("presets: " + ", ".join(f"{k} {v:.4f} V" for k, v in out.items()), flush=True)
+    return out
 
 
 def unreached(points):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Loop gain and bandwidth at every lock point
 
+import json
 import os
 import sys
 
@@ -11,19 +12,16 @@ import fit  # noqa: E402
 import loopgain  # noqa: E402
 
 
-def report(points, prefix=""):
-    """Print every lock point and the worst figures; returns bandwidth_ratio_max."""
-    print(f"{prefix}lock points: N  fref_MHz  band  half  vctrl_V  kd_ns_per_V  icp_code  icp_uA  g"
+def report(points, title):
+    """Print every lock point; returns the one with the widest bandwidth."""
+    print(f"{title}: N  fref_MHz  band  half  vctrl_V  kd_ns_per_V  icp_code  icp_uA  g"
           "  bw_over_fref", flush=True)
     for p in points:
         p["bw"] = loopgain.bandwidth_ratio(p["g"])
-        print(f"{prefix}  {p['n']:2d}  {p['fref'] / 1e6:7.2f}  {p['band']}  {p['half']}  "
+        print(f"  {p['n']:2d}  {p['fref'] / 1e6:7.2f}  {p['band']}  {p['half']}  "
               f"{p['vctrl']:.4f}  {p['kd'] * 1e9:6.3f}  {p['code']:2d}  {p['icp'] * 1e6:7.2f}  "
               f"{p['g']:.3f}  {p['bw']:.4f}", flush=True)
-    worst = max(points, key=lambda p: p["bw"])
-    print(f"{prefix}widest: N = {worst['n']}, {worst['fref'] / 1e6:g} MHz, band {worst['band']}",
-          flush=True)
-    return worst["bw"]
+    return max(points, key=lambda p: p["bw"])
 
 
 def main():
@@ -32,20 +30,43 @@ def main():
           flush=True)
     line = fit.fit_line(work, int(os.environ.get("MODEL_WORKERS", 2)))
     pump = fit.fit_pump(work)
+    presets = loopgain.fit_presets(work)
+
+    # Keep the fit beside the run for the icp table's design
+    dump = {"corner": fit.env("SIGNOFF_CORNER"), "vdd": float(fit.env("SIGNOFF_VDD")),
+            "line": {str(b): {k: line[b][k] for k in ("lo", "hi", "coef", "points", "v_dead")}
+                     for b in line},
+            "pump": {k: (v.tolist() if hasattr(v, "tolist") else v) for k, v in pump.items()},
+            "presets": presets}
+    with open(os.path.join(work, "loop_fit.json"), "w") as out:
+        json.dump(dump, out, indent=1)
+
+    # Split the logic's own lock points from band overrides
     table = loopgain.icp_table()
-    points = loopgain.lock_points(line, pump, table)
-    if not points:
-        raise SystemExit("model_bw: no lock point in any band")
-    bw = report(points)
-    missing = loopgain.unreached(points)
+    points = loopgain.lock_points(line, pump, table, tuple(presets[k] for k in loopgain.PRESETS))
+    own = [p for p in points if not p["override"]]
+    override = [p for p in points if p["override"]]
+    if not own:
+        raise SystemExit("model_bw: the logic reaches no lock point in any band")
+    worst = report(own, "lock points")
+    print(f"widest: N = {worst['n']}, {worst['fref'] / 1e6:g} MHz, band {worst['band']}",
+          flush=True)
+    if override:
+        report(override, "band override only, not judged")
+    missing = loopgain.unreached(own)
     for n, fref in missing:
-        print(f"model_bw: N = {n} at {fref / 1e6:g} MHz has no lock point in any band", flush=True)
-    print(f"lock_points = {len(points)}")
+        print(f"model_bw: N = {n} at {fref / 1e6:g} MHz has no lock point the logic reaches",
+              flush=True)
+
+    print(f"lock_points = {len(own)}")
     print(f"modes_unreached = {len(missing)}")
-    print(f"g_min = {min(p['g'] for p in points):.4f}")
-    print(f"g_max = {max(p['g'] for p in points):.4f}")
+    print(f"g_min = {min(p['g'] for p in own):.4f}")
+    print(f"g_max = {max(p['g'] for p in own):.4f}")
+    if override:
+        print(f"override_g_min = {min(p['g'] for p in override):.4f}")
+        print(f"override_g_max = {max(p['g'] for p in override):.4f}")
     print(f"c_loop_pf = {pump['c'] * 1e12:.4f}")
-    print(f"bandwidth_ratio_max = {bw:.4f}")
+    print(f"bandwidth_ratio_max = {worst['bw']:.4f}")
 
 
 if __name__ == "__main__":
