@@ -3,7 +3,7 @@
 # Usage:
 #     import loopgain
 #     table = loopgain.icp_table()                  # {(N code, band, half): icp code}, from the RTL
-#     presets = loopgain.fit_presets(work)          # (pre_lo, pre_v, pre_hi) at the corner
+#     presets = loopgain.fit_presets(work)          # {"pre_lo": V, "pre_v": V, "pre_hi": V}
 #     points = loopgain.lock_points(line, pump, table, presets)
 #     loopgain.bandwidth_ratio(0.5)                 # 0.115: -3 dB bandwidth over fref
 # line and pump are fit.fit_line and fit.fit_pump of one corner.
@@ -74,6 +74,8 @@ def lock_points(line, pump, table, presets=None):
     """
     if presets is None:
         presets = (-math.inf, pump["pre_v"], math.inf)
+    elif isinstance(presets, dict):
+        presets = tuple(presets[k] for k in PRESETS)
     points = []
     for p in mode_points(line, pump, presets, RANGE_EDGE_MODES):
         p["code"] = table[(N_OF_CODE.index(p["n"]), p["band"], p["half"])]

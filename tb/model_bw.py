@@ -43,7 +43,7 @@ def main():
 
     # Split the logic's own lock points from band overrides
     table = loopgain.icp_table()
-    points = loopgain.lock_points(line, pump, table, tuple(presets[k] for k in loopgain.PRESETS))
+    points = loopgain.lock_points(line, pump, table, presets)
     own = [p for p in points if not p["override"]]
     override = [p for p in points if p["override"]]
     if not own:

@@ -86,3 +86,14 @@ def test_mode_points_mark_band_overrides():
     assert by_band[1]["vctrl"] == pytest.approx(1.1 - math.log(d / (1.5 * NS)) / 0.6, abs=1e-6)
     assert by_band[2]["override"] is True
     assert by_band[2]["vctrl"] == pytest.approx(1.4, abs=1e-6)
+
+
+def test_lock_points_take_presets_by_name():
+    table = {(c, b, h): 4 + h for c in range(6) for b in range(4) for h in range(2)}
+    by_tuple = loopgain.lock_points(line_of(), pump_of(), table, PRESETS)
+    by_name = loopgain.lock_points(line_of(), pump_of(), table,
+                                   dict(zip(loopgain.PRESETS, PRESETS)))
+    assert by_tuple and by_name == by_tuple
+    assert {p["half"] for p in by_tuple} == {0, 1}
+    for p in by_tuple:
+        assert p["g"] == pytest.approx(p["code"] * p["unit"], rel=1e-9)
