@@ -194,9 +194,9 @@ def run_one(work, params, r):
     # no lock; the simulation itself ran, so the sweep goes on
     own = judge(out, r["n"]) if "error" not in out else f"unreadable: {out['error']}"
     if state == "PRESET":
-        verdict = f"to PRESET at cycle {edge} ({why})"
+        verdict = f"to PRESET after {edge - start} cycles of TRACK ({why})"
     elif state == "LOCKED":
-        verdict = own if own != "lock" else f"lock (declared at cycle {edge})"
+        verdict = own if own != "lock" else f"lock (declared after {edge - start} cycles)"
     else:
         verdict = f"no lock declared: {own}"
     vend = float(out["data"]["vctrl"][-1])

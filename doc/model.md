@@ -25,8 +25,10 @@ is high and the other while it is low, each at the rate 0.5 / D, and the latch t
 flips as a timer crosses half swing. A timer once started runs on until the latch has followed it,
 as an edge already in the line reaches fb. The reference reaches mux_in through a digital delay of
 its own path's extra delay. The timers bound the time step so that each crossing is resolved, and
-the ramps between take long steps: a free-running ring holds its period to 0.4 ps rms at a 100 ps
-maximum step.
+the ramps between take long steps. The latch flips in 5 ps, and the states sit on 10 fF so that
+the charge test does not cut the straight ramps into short steps. At a 100 ps maximum step a
+free-running ring keeps its period within 0.2% of a 5 ps run, and a loop run at N = 10 takes about
+48 steps an edge.
 
 ## Using it
 
@@ -46,11 +48,28 @@ the run's CPU time. `fit.step_errors` runs a reference phase step from the model
 | Bench | What it runs | Figures |
 |---|---|---|
 | `model_bw` | line and pump fits; the logic's icp table at every lock point of the eleven range-edge modes, in every band that holds the target | bandwidth_ratio_max, g_min, g_max, modes_unreached |
-| `model` | the whole fit; the loop gain as above; the false-lock sweep started in TRACK from vctrl itself (every range-edge mode, six voltages over 0 to vdd and N·T = 2.00 and 3.00 Tref, 100 cycles a run); the jitter budget of `model/noise.py` | bandwidth_ratio_max, lock_runs, false_locks, cpu_s_per_cycle, jitter_rms_ps |
+| `model` | the whole fit; the loop gain as above; the false-lock sweep started in TRACK from vctrl itself (every range-edge mode, six voltages over 0 to vdd and N·T = 2.00 and 3.00 Tref, 100 cycles a run) and one restart from pre_v for each mode; the jitter budget of `model/noise.py` with the loop gain of the 500 MHz lock point | bandwidth_ratio_max, lock_runs, false_locks, preset_returns, cpu_s_per_cycle, jitter_rms_ps, fit_cpu_s, sweep_cpu_s, bench_cpu_s |
 
 `make sweeps` runs the whole grid (also 2.03 and 3.03 Tref, 25 and 75% duty) at every corner and
 keeps each corner's log under `doc/sweeps/`.
 
+## How the sweep judges a run
+
+The sweep's runs hold no logic, so the bench reads the detector's `win`, `slow_q` and `far_q` on
+each reference edge and steps the logic's TRACK and LOCKED through them as `rtl/redmul_ctrl.sv`
+does. TRACK starts on the fourth reference edge, once the window's synchronisers are full. The
+logic leaves TRACK for PRESET when the window has not changed for two reference cycles (a dead
+ring, or one so slow that a window spans several reference edges) or when no lock has been
+declared after 64 cycles. It leaves LOCKED on two `slow_q` in eight cycles, four running `far_q`
+or a dead ring.
+
+A run counts as locked when the logic declares lock, holds it to the end, and the last ten cycles
+each hold N periods in one reference period with their errors within 40 ps of each other. A run
+that the logic sends to PRESET ends as its mode's restart does. The restart is a run from pre_v
+in the same band, since the logic searches the band again and re-enters TRACK from pre_v. The
+search itself is not simulated here, so the restart assumes that it finds the band that the sweep
+uses, which holds the target nearest pre_v. A restart that goes back to PRESET again counts as no
+lock. `preset_returns` counts the starts sent to PRESET.
+
 The model does not yet close the logic around it, so the relock sweep and the cold start are not
-run, and a start whose ring is too slow to open a window stays there in TRACK, where the logic would
-return to PRESET.
+run by this bench.
