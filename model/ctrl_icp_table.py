@@ -1,71 +1,152 @@
 #!/usr/bin/env python3
-"""Pump current table of the control logic: icp code over N, band and half band.
+# Pump current table of the control logic
 
-The loop's gain per reference cycle is g = 2 N Kd Icp / C. The code for each N, band and
-half band puts g at G_TARGET with Kd taken as the geometric mean of the two ends of that
-half of the preset span, on the typical line fit in model/params_tt.inc. The pump's unit
-current tracks the line's starve bias, so Icp Kd is taken as flat over corners.
-
-Usage: python3 model/ctrl_icp_table.py          prints the table, g at each half's ends,
-                                                and the case items of rtl/redmul_ctrl.sv
-       import ctrl_icp_table; ctrl_icp_table.table()   {(code, band, half): icp}
-"""
+import json
+import math
 import os
-import re
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PARAMS = os.path.join(ROOT, "model", "params_tt.inc")
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
 
-N_OF_CODE = (4, 5, 8, 10, 16, 20)
-C_LOOP = 6e-12
-I_UNIT = 5e-6
-G_TARGET = 0.2
+import fit  # noqa: E402
+import loopgain  # noqa: E402
+
+FITS = os.path.join(HERE, "fits")
+CORNERS = ("tt", "ss", "ff")
+
+N_OF_CODE = loopgain.N_OF_CODE
+FREF_RANGE = {4: (62.5e6, 100e6), 5: (50e6, 100e6), 8: (31.25e6, 62.5e6),
+              10: (25e6, 50e6), 16: (25e6, 31.25e6), 20: (25e6, 25e6)}
+FREF_STEPS = 33
+G_LOW = 0.1
+G_HIGH = 0.4
 CODE_MAX = 31
 
-# Preset voltages of the model's filter: pre_lo, pre_v, pre_hi
-PRESETS = (0.85, 1.05, 1.25)
+
+class SpreadTooWide(ValueError):
+    """No single code holds g within G_LOW..G_HIGH over a cell's lock points."""
 
 
-def line_fit(path=PARAMS):
-    """(k, v0) of each band from the .param lines of the fit file."""
-    text = open(path).read()
-    fit = {}
-    for name, value in re.findall(r"(line_(?:k|v0)_\d)\s*=\s*([0-9.eE+-]+n?)", text):
-        fit[name] = float(value[:-1]) * 1e-9 if value.endswith("n") else float(value)
+# Corner fits
+
+def load_fit(path):
+    """One corner's line, pump and presets as tb/model_bw.py writes them (loop_fit.json)."""
     try:
-        return [(fit["line_k_%d" % b], fit["line_v0_%d" % b]) for b in range(4)]
-    except KeyError as missing:
-        raise ValueError("%s: no %s" % (path, missing)) from None
+        with open(path) as f:
+            raw = json.load(f)
+    except (OSError, json.JSONDecodeError) as e:
+        raise ValueError(f"{path}: {e}") from None
+    try:
+        line = {int(b): raw["line"][str(b)] for b in fit.BANDS}
+        for lb in line.values():
+            if len(lb["coef"]) < 2 or not lb["lo"] < lb["hi"]:
+                raise ValueError(f"{path}: a band's fit is empty")
+        pump = raw["pump"]
+        for key in ("vctrl", "up31", "dn31"):
+            if len(pump[key]) != len(pump["vctrl"]) or len(pump[key]) < 2:
+                raise ValueError(f"{path}: pump {key} does not match its vctrl grid")
+        presets = tuple(float(raw["presets"][k]) for k in ("pre_lo", "pre_v", "pre_hi"))
+        c = float(pump["c"])
+    except (KeyError, TypeError) as e:
+        raise ValueError(f"{path}: no {e}") from None
+    if not presets[0] < presets[1] < presets[2]:
+        raise ValueError(f"{path}: presets out of order {presets}")
+    if not 1e-12 < c < 100e-12:
+        raise ValueError(f"{path}: loop capacitance {c} F")
+    return {"corner": raw.get("corner", os.path.basename(path)), "line": line, "pump": pump,
+            "presets": presets}
 
 
-def kd(k, v0, vctrl):
-    """|dD/dvctrl| of the fit D = d0 + k / (vctrl - v0), in s/V."""
-    if vctrl <= v0:
-        raise ValueError("vctrl %.3f V is below the fit's v0 %.3f V" % (vctrl, v0))
-    return k / (vctrl - v0) ** 2
+def load_fits(folder=FITS, corners=CORNERS):
+    return [load_fit(os.path.join(folder, c + ".json")) for c in corners]
 
 
-def code_for(n, kd_center):
-    """The code that puts g nearest G_TARGET, within 1..CODE_MAX."""
-    code = round(G_TARGET * C_LOOP / (2 * n * kd_center * I_UNIT))
-    return min(max(code, 1), CODE_MAX)
+# Lock points
 
-
-def gain(n, kd_value, code):
-    return 2 * n * kd_value * code * I_UNIT / C_LOOP
-
-
-def table(fit=None, presets=PRESETS):
-    """{(N code, band, half): icp code}; half 0 is the lower half of the span."""
-    fit = fit or line_fit()
-    pre_lo, pre_v, pre_hi = presets
-    out = {}
-    for code_n, n in enumerate(N_OF_CODE):
-        for band, (k, v0) in enumerate(fit):
-            for half, (a, b) in enumerate(((pre_lo, pre_v), (pre_v, pre_hi))):
-                out[(code_n, band, half)] = code_for(n, (kd(k, v0, a) * kd(k, v0, b)) ** 0.5)
+def modes(fref_steps=FREF_STEPS):
+    """(N, fref) over the whole mode table, fref_steps a ratio, log-spaced."""
+    out = []
+    for n in N_OF_CODE:
+        low, high = FREF_RANGE[n]
+        steps = 1 if low == high else fref_steps
+        out += [(n, low * (high / low) ** (k / max(steps - 1, 1))) for k in range(steps)]
     return out
+
+
+def lock_points(fits, fref_steps=FREF_STEPS):
+    """loopgain.mode_points over the whole mode table at every corner."""
+    out = []
+    for f in fits:
+        for p in loopgain.mode_points(f["line"], f["pump"], f["presets"], modes(fref_steps)):
+            p["corner"] = f["corner"]
+            p["code_n"] = N_OF_CODE.index(p["n"])
+            out.append(p)
+    return out
+
+
+# Codes
+
+def code_for(units):
+    """The code that centres g = code x unit on G_LOW..G_HIGH; SpreadTooWide if none holds."""
+    u_min, u_max = min(units), max(units)
+    if u_min <= 0:
+        raise ValueError(f"unit gain {u_min} is not positive")
+    centre = math.sqrt(G_LOW * G_HIGH / (u_min * u_max))
+    low = max(1, math.ceil(G_LOW / u_min - 1e-9))
+    high = min(CODE_MAX, math.floor(G_HIGH / u_max + 1e-9))
+    if low > high:
+        raise SpreadTooWide(f"unit gain {u_min:.4f}-{u_max:.4f} ({u_max / u_min:.2f}:1) "
+                            f"needs a code in {G_LOW / u_min:.2f}-{G_HIGH / u_max:.2f}")
+    return min(range(low, high + 1), key=lambda c: abs(math.log(c / centre)))
+
+
+def nearest_code(units):
+    """The code nearest the centre, held to 1..CODE_MAX, for a cell no code can hold."""
+    centre = math.sqrt(G_LOW * G_HIGH / (min(units) * max(units)))
+    return min(max(round(centre), 1), CODE_MAX)
+
+
+def table(points):
+    """{(N code, band, half): code} and {cell: note} for cells no code holds or only an
+    override reaches."""
+    cells = {}
+    for p in points:
+        key = (p["code_n"], p["band"], p["half"])
+        cells.setdefault(key, {"auto": [], "override": []})
+        cells[key]["override" if p["override"] else "auto"].append(p["unit"])
+    out, notes = {}, {}
+    keys = [(c, b, h) for c in range(len(N_OF_CODE)) for b in fit.BANDS for h in (0, 1)]
+    empty = {"auto": [], "override": []}
+
+    # Centre g on the logic's own lock points
+    for key in keys:
+        units = cells.get(key, empty)["auto"]
+        if not units:
+            continue
+        try:
+            out[key] = code_for(units)
+        except SpreadTooWide as e:
+            out[key] = nearest_code(units)
+            notes[key] = str(e)
+
+    # Fill the cells only a band override reaches, or none
+    for key in keys:
+        if key in out:
+            continue
+        own = [v for (c, _, _), v in out.items() if c == key[0]]
+        if not own:
+            raise ValueError(f"N = {N_OF_CODE[key[0]]} has no lock point the logic reaches")
+        units = cells.get(key, empty)["override"]
+        if units:
+            # Hold g at most G_HIGH, and inside the codes of the N's own cells
+            top = math.floor(G_HIGH / max(units) + 1e-9)
+            out[key] = min(max(top, min(own)), max(own))
+            notes[key] = "band override only"
+        else:
+            out[key] = min(own)
+            notes[key] = "no lock point"
+    return out, notes
 
 
 def safe_range(tab, code_n):
@@ -80,20 +161,45 @@ def case_items(tab):
             for (c, b, h), v in sorted(tab.items())]
 
 
+def safe_items(tab):
+    """The case items of the RTL's icp_safe function."""
+    out = []
+    for code_n in range(len(N_OF_CODE)):
+        low, high = safe_range(tab, code_n)
+        label = "default:" if code_n == len(N_OF_CODE) - 1 else "3'd%d:   " % code_n
+        out.append("%s begin low = 5'd%d; high = 5'd%d; end" % (label, low, high))
+    return out
+
+
 def main():
-    fit = line_fit()
-    tab = table(fit)
-    print("icp codes (g = %.2f at the geometric centre of each half)" % G_TARGET)
-    print("   N  band  half  code   g_low   g_high")
-    pre_lo, pre_v, pre_hi = PRESETS
-    for (c, b, h), v in sorted(tab.items()):
-        a, z = ((pre_lo, pre_v), (pre_v, pre_hi))[h]
-        k, v0 = fit[b]
-        g_a, g_z = gain(N_OF_CODE[c], kd(k, v0, a), v), gain(N_OF_CODE[c], kd(k, v0, z), v)
-        print("  %2d  %4d  %4d  %4d  %6.3f  %6.3f" % (N_OF_CODE[c], b, h, v, g_a, g_z))
-    for c, n in enumerate(N_OF_CODE):
-        print("safe range N = %d: %d..%d" % ((n,) + safe_range(tab, c)))
+    fits = load_fits()
+    print("icp table from the fits of " + ", ".join(f["corner"] for f in fits), flush=True)
+    points = lock_points(fits)
+    tab, notes = table(points)
+
+    # g over each cell's lock points
+    print("   N  band  half  code  points  g_min  g_max  kd_ns_per_V  note")
+    for key in sorted(tab):
+        code_n, band, half = key
+        cell = [p for p in points if (p["code_n"], p["band"], p["half"]) == key]
+        auto = [p for p in cell if not p["override"]] or cell
+        if auto:
+            g = [tab[key] * p["unit"] for p in auto]
+            kd = [p["kd"] * 1e9 for p in auto]
+            span = f"{min(g):5.3f}  {max(g):5.3f}  {min(kd):5.2f}-{max(kd):5.2f}"
+        else:
+            span = "    -      -            -"
+        print(f"  {N_OF_CODE[code_n]:2d}  {band:4d}  {half:4d}  {tab[key]:4d}  {len(auto):6d}  "
+              f"{span}  {notes.get(key, '')}")
+
+    auto = [p for p in points if not p["override"]]
+    g = [tab[(p["code_n"], p["band"], p["half"])] * p["unit"] for p in auto]
+    print(f"lock points {len(auto)}, g {min(g):.3f} to {max(g):.3f}")
+    for code_n, n in enumerate(N_OF_CODE):
+        print("safe range N = %d: %d..%d" % ((n,) + safe_range(tab, code_n)))
     print("\n".join(case_items(tab)))
+    print("\n".join(safe_items(tab)))
+    return 1 if any(isinstance(v, str) and ":1)" in v for v in notes.values()) else 0
 
 
 if __name__ == "__main__":
