@@ -357,6 +357,9 @@ WINDOW_SAVE = ["xdut.refd", "xdut.a", "xdut.fb", "xdut.en_fb", "xdut.en_ref", "w
                "xdut.dn", "xdut.vreg"]
 WINDOW_N = 10
 WINDOW_FREF = 50e6
+# Slower references for a corner whose line cannot run 20% above 500 MHz inside its span
+WINDOW_FREF_FALLBACK = (45e6, 40e6, 35e6)
+WINDOW_CENTRE = 0.4
 WINDOW_FAST = 0.8
 WINDOW_CYCLES = 5
 WINDOW_T0 = 2e-9
@@ -382,22 +385,32 @@ def window_reference(tref, vdd):
 
 
 def window_band(line):
-    """The band whose 500 MHz point lies nearest the middle of its span, and that vctrl."""
-    d = 1 / (2 * WINDOW_N * WINDOW_FREF) * WINDOW_FAST
-    best = None
-    for band, f in line.items():
-        v = vctrl_for(f, d)
-        if v is None:
-            continue
-        score = abs(v - 0.5 * (f["lo"] + f["hi"]))
-        if best is None or score < best[0]:
-            best = (score, band, v)
-    if best is None:
-        raise FitFailed("no band of the fitted line reaches 500 MHz")
-    return best[1], best[2]
+    """The reference, band and vctrl of the window run: at 50 MHz the band whose point lies
+    nearest the middle of its span; a slower reference only when no band holds the 50 MHz point
+    inside the middle 80% of its span."""
+    fallback = None
+    for fref in (WINDOW_FREF,) + WINDOW_FREF_FALLBACK:
+        d = 1 / (2 * WINDOW_N * fref) * WINDOW_FAST
+        best = None
+        for band, f in line.items():
+            v = vctrl_for(f, d)
+            if v is None:
+                continue
+            score = abs(v - 0.5 * (f["lo"] + f["hi"])) / (f["hi"] - f["lo"])
+            if best is None or score < best[0]:
+                best = (score, band, v, fref)
+        if best is not None and best[0] <= WINDOW_CENTRE:
+            return best[1:]
+        if best is not None and fallback is None:
+            fallback = best
+    if fallback is None:
+        raise FitFailed(f"no band of the fitted line runs {1 / WINDOW_FAST:.2f} times "
+                        f"N x fref for the window run at any of "
+                        f"{', '.join(f'{f / 1e6:g}' for f in (WINDOW_FREF,) + WINDOW_FREF_FALLBACK)} MHz")
+    return fallback[1:]
 
 
-def window_deck(work, band, vctrl, icp=8):
+def window_deck(work, band, vctrl, icp=8, fref=WINDOW_FREF):
     vdd = float(env("SIGNOFF_VDD"))
     top = top_variant(work, "redmul_fit", WINDOW_DROP, WINDOW_PORTS)
     ns = NSEL[WINDOW_N]
@@ -405,7 +418,7 @@ def window_deck(work, band, vctrl, icp=8):
              "nsel0": ns & 1, "nsel1": ns >> 1 & 1, "nsel2": ns >> 2 & 1}
     codes.update({f"icp{k}": icp >> k & 1 for k in range(5)})
     codes.update({"en": 1, "preset": 0, "cp_en": 1})
-    tref = 1 / WINDOW_FREF
+    tref = 1 / fref
     tstop = WINDOW_T0 + WINDOW_CYCLES * tref
     lines = [f"* Window path fit, band {band}, vctrl {vctrl:.4f} V"] + includes(top)
     lines += [f"Vdd vdd 0 {vdd}", f"Vddl vddl 0 {vdd}"]
@@ -443,7 +456,7 @@ def _before(series, t, within):
     return None
 
 
-def window_delays(d, vdd, tstop, n=WINDOW_N):
+def window_delays(d, vdd, tstop, n=WINDOW_N, fref=WINDOW_FREF):
     """Every delay of the window path from one run's waveforms (s); raises if one is unseen."""
     t = d["time"]
     if t[-1] < tstop * 0.999:
@@ -462,7 +475,7 @@ def window_delays(d, vdd, tstop, n=WINDOW_N):
     win_r, win_f = e("win", hv, "rise"), e("win", hv, "fall")
     up_r, up_f = e("xdut.up", hv, "rise"), e("xdut.up", hv, "fall")
     dn_r, dn_f = e("xdut.dn", hv, "rise"), e("xdut.dn", hv, "fall")
-    tref = 1 / WINDOW_FREF
+    tref = 1 / fref
     span = 3e-9
     got = {k: [] for k in ("t_ref_a", "t_fb_a_rise", "t_fb_a_fall", "t_park", "t_win",
                            "t_enref", "t_guard", "t_back_fb", "t_back_ref", "t_win_off",
@@ -545,13 +558,13 @@ def window_delays(d, vdd, tstop, n=WINDOW_N):
 
 
 def fit_window(work, line):
-    band, vctrl = window_band(line)
-    print(f"fit: window run in band {band} at vctrl {vctrl:.4f} V, ring "
-          f"{(1 - WINDOW_FAST) * 100:.0f}% fast", flush=True)
-    deck, wr, tstop = window_deck(work, band, vctrl)
+    band, vctrl, fref = window_band(line)
+    print(f"fit: window run in band {band} at vctrl {vctrl:.4f} V from {fref / 1e6:g} MHz, "
+          f"ring {(1 - WINDOW_FAST) * 100:.0f}% fast", flush=True)
+    deck, wr, tstop = window_deck(work, band, vctrl, fref=fref)
     ngspice(deck, deck[:-3] + ".log")
-    w = window_delays(measure.read_wrdata(wr), float(env("SIGNOFF_VDD")), tstop)
-    w["band"], w["vctrl"] = band, vctrl
+    w = window_delays(measure.read_wrdata(wr), float(env("SIGNOFF_VDD")), tstop, fref=fref)
+    w["band"], w["vctrl"], w["fref"] = band, vctrl, fref
     return w
 
 

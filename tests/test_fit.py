@@ -130,6 +130,29 @@ def window_waves(t_park=300 * PS, t_up=250 * PS, t_dn=230 * PS, t_rst=90 * PS):
     return waves, vdd, t[-1]
 
 
+def line_of(**kw):
+    lb = fit.fit_log_poly(hyperbola_points(**kw))
+    return {b: dict(lb) for b in range(4)}
+
+
+def test_window_run_takes_50_mhz_where_the_line_reaches_it_mid_span():
+    band, vctrl, fref = fit.window_band(line_of())
+    assert fref == 50e6
+    assert vctrl == pytest.approx(0.5 + 0.4 / 0.6, abs=0.01)
+
+
+def test_window_run_takes_a_slower_reference_on_a_slow_line():
+    print("a line whose top is 567 MHz: 45 MHz sits at the span's edge, 40 MHz inside")
+    band, vctrl, fref = fit.window_band(line_of(d0=0.5 * NS))
+    assert fref == 40e6
+    assert vctrl == pytest.approx(1.3, abs=0.01)
+
+
+def test_window_run_on_a_line_too_slow_for_every_reference_fails():
+    with pytest.raises(fit.FitFailed):
+        fit.window_band(line_of(d0=2 * NS))
+
+
 def test_window_delays_known_answers():
     print("window delays from two synthetic reference cycles")
     w, vdd, tstop = window_waves()
