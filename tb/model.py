@@ -309,6 +309,10 @@ def main():
             print(f"jitter_rms_ps = {result['jitter_rms_ps']:.3f}")
         except Exception as e:  # the budget's own failures end the bench after the other figures
             failed_parts.append(f"jitter budget: {type(e).__name__}: {e}")
+
+    # relock sweep, drift and cold start with the logic in the loop
+    import model_relock
+    failed_parts += model_relock.bench(work, f, workers)
     print(f"bench_cpu_s = {cpu_s():.0f}")
     print(f"model: done in {time.time() - t0:.0f} s", flush=True)
     if failed_parts:

@@ -23,7 +23,7 @@ GLUE = os.path.join(ROOT, "model", "ctrl_cosim.sv")
 
 SEGMENT = 162
 INTERMEDIATE = 100
-START = 200
+START = 170
 SETTLED = 10
 BIAS_SHORT = 16
 BIAS_PRODUCT = 1024
@@ -39,9 +39,6 @@ SAVE = ("refd_p", "fb_an", "en_ref_p", "vctrl", "lock_p", "code_p")
 # The mode table's range-edge pairs, visited so that most changes jump between 250 and 500 MHz
 TOUR = [(10, 25e6), (5, 100e6), (4, 62.5e6), (20, 25e6), (8, 31.25e6), (16, 31.25e6),
         (5, 50e6), (8, 62.5e6), (4, 100e6), (10, 50e6), (16, 25e6), (10, 25e6)]
-
-# Preference of N for a band-boundary target, rotated from one target to the next
-N_ORDER = (10, 8, 5, 16, 4, 20)
 
 
 class RelockFailed(RuntimeError):
@@ -164,19 +161,19 @@ def ring_at(work, band, vctrl, d_guess, condition):
     return d
 
 
-DRIFT_N = 10
-DRIFT_FREF = 50e6
-DRIFT_RATE = 2.5e-4
-DRIFT_HOLD = 60
+DRIFT_N = 5
+DRIFT_FREF = 100e6
+DRIFT_RATE = 5e-4
+DRIFT_HOLD = SEGMENT
 
 
 def drift_chains(work, f, presets):
     """Two chains that calibrate at one supply and temperature end and drift to the other.
 
     The ring's half period at the two ends, as a ratio to the corner's, is taken from the
-    transistor ring at the lock point of 500 MHz. The model's ring is the corner's, so the
-    drift is applied as the same ratio on the reference period, which moves the lock point as
-    the line's drift would."""
+    transistor ring at the lock point of 500 MHz from 100 MHz. The model's ring is the
+    corner's, so the drift is applied as the same ratio on the reference period, which moves
+    the lock point as the line's drift would."""
     vdd = f["vdd"]
     target = 1 / (2 * DRIFT_N * DRIFT_FREF)
     picks = [(abs(v - presets["pre_v"]), b, v) for b in fit.BANDS
@@ -184,24 +181,26 @@ def drift_chains(work, f, presets):
     if not picks:
         raise RelockFailed(f"no band of the fit reaches {DRIFT_N * DRIFT_FREF / 1e6:g} MHz")
     _, band, v0 = min(picks)
-    ends = [("slow", 0.95 * vdd, 125.0), ("fast", 1.05 * vdd, -40.0), ("nominal", vdd, None)]
+    ends = [("hot", 0.95 * vdd, 125.0), ("cold", 1.05 * vdd, -40.0), ("nominal", vdd, None)]
     temp0 = re.search(r"^\.temp\s+(\S+)", open(fit.env("SIGNOFF_HEADER")).read(), re.M)
     ends[2] = ("nominal", vdd, float(temp0.group(1)) if temp0 else 27.0)
     with ThreadPoolExecutor(max_workers=2) as pool:
         d = list(pool.map(lambda c: ring_at(work, band, v0, target, c), ends))
     ratio = {ends[k][0]: d[k] / d[2] for k in range(2)}
+    where = {name: f"{v:.3f} V and {temp:g} C" for name, v, temp in ends[:2]}
     for k in range(2):
         print(f"relock: drift: band {band} at {v0:.3f} V, {ends[k][1]:.3f} V and "
               f"{ends[k][2]:g} C: D = {d[k] * 1e12:.1f} ps, x{ratio[ends[k][0]]:.4f} of "
               f"{d[2] * 1e12:.1f} ps at the corner (transistors)", flush=True)
     out = {}
-    for name, a, b in (("drift_to_fast", "slow", "fast"), ("drift_to_slow", "fast", "slow")):
+    for name, a, b in (("drift_hot_to_cold", "hot", "cold"), ("drift_cold_to_hot", "cold", "hot")):
         f_a, f_b = DRIFT_FREF * ratio[a], DRIFT_FREF * ratio[b]
         cycles = int(np.ceil(abs(np.log(f_b / f_a)) / DRIFT_RATE))
-        steps = [step(f"calibrated at the {a} end", DRIFT_N, f_a, cycles=START, counted=False)]
-        steps += [step(f"drift to the {b} end", DRIFT_N, f_a * (f_b / f_a) ** ((k + 1) / cycles),
-                       cycles=1, counted=False, write=False, quiet=True) for k in range(cycles)]
-        steps.append(step(f"held at the {b} end", DRIFT_N, f_b, cycles=DRIFT_HOLD, write=False))
+        steps = [step(f"calibrated at {where[a]}", DRIFT_N, f_a, cycles=START, counted=False)]
+        steps += [step("drift", DRIFT_N, f_a * (f_b / f_a) ** ((k + 1) / cycles), cycles=1,
+                       counted=False, write=False, quiet=True) for k in range(cycles)]
+        steps.append(step(f"after {cycles} cycles of drift, held at {where[b]}", DRIFT_N, f_b,
+                          cycles=DRIFT_HOLD, write=False))
         out[name] = steps
     return out
 
@@ -211,10 +210,10 @@ def fref_range(n):
     return max(25e6, 250e6 / n), min(100e6, 500e6 / n)
 
 
-def mode_for(target, turn=0):
-    """(N, fref) of the mode table that makes target (Hz), or None outside every mode."""
-    order = N_ORDER[turn % len(N_ORDER):] + N_ORDER[:turn % len(N_ORDER)]
-    for n in order:
+def mode_for(target):
+    """(N, fref) of the mode table that makes target (Hz) from the highest reference, or None
+    outside every mode."""
+    for n in sorted(mdll.NSEL):
         lo, hi = fref_range(n)
         if lo * (1 - 1e-9) <= target / n <= hi * (1 + 1e-9):
             return n, target / n
@@ -249,18 +248,16 @@ def chains(line, presets):
         steps += [step(f"to N = {n} at {fr / 1e6:g} MHz", n, fr) for n, fr in part[1:]]
         out[name] = steps
 
-    # reference doubled with no register write, linked by changes of both
+    # reference doubled with no register write, then N and the reference changed apart in
+    # both orders, counted from the second change
     out["doubling"] = [
-        step("start", 10, 25e6, cycles=START, counted=False),
-        step("reference doubled to 50 MHz at N = 10", 10, 50e6, write=False),
+        step("start", 5, 50e6, cycles=START, counted=False),
+        step("reference doubled to 100 MHz at N = 5", 5, 100e6, write=False),
         step("to N = 8 at 31.25 MHz", 8, 31.25e6),
         step("reference doubled to 62.5 MHz at N = 8", 8, 62.5e6, write=False),
-        step("to N = 5 at 50 MHz", 5, 50e6),
-        step("reference doubled to 100 MHz at N = 5", 5, 100e6, write=False)]
-
-    # N and the reference changed apart, in both orders; counted from the second change
-    out["apart"] = [
-        step("start", 4, 100e6, cycles=START, counted=False),
+        step("to N = 10 at 25 MHz", 10, 25e6),
+        step("reference doubled to 50 MHz at N = 10", 10, 50e6, write=False),
+        step("to N = 4 at 100 MHz", 4, 100e6),
         step("N = 20 written, reference still 100 MHz", 20, 100e6, cycles=INTERMEDIATE,
              counted=False),
         step("reference to 25 MHz after N", 20, 25e6, write=False),
@@ -268,10 +265,11 @@ def chains(line, presets):
              counted=False, write=False),
         step("N = 4 written after the reference", 4, 100e6)]
 
-    # band-boundary targets, visited in turn and then the other way round
+    # band-boundary targets, visited in turn and then the other way round, each at the
+    # highest reference that makes it, which costs the fewest simulated nanoseconds
     picks = []
-    for k, (label, f) in enumerate(boundary_targets(line, presets)):
-        m = mode_for(f, k)
+    for label, f in boundary_targets(line, presets):
+        m = mode_for(f)
         if m is not None:
             picks.append((label, f, m))
     for name, seq in (("boundary_up", picks), ("boundary_down", picks[::-1])):
@@ -423,19 +421,24 @@ def read_raw(path):
         out[m.group(1) if m else name] = data[:, j].copy()
     if "time" not in out:
         raise ValueError(f"{path}: no time vector")
-    if npts < 2 or not np.all(np.diff(out["time"]) > 0):
-        raise ValueError(f"{path}: time is not strictly increasing")
-    return out
+    # drop the first of two equal time points, which ngspice writes at some breakpoints
+    dt = np.diff(out["time"])
+    if npts < 2 or np.any(dt < 0):
+        raise ValueError(f"{path}: time falls")
+    keep = np.append(dt > 0, True)
+    return {k: v[keep] for k, v in out.items()}
 
 
 def relock_cycles(fb_fall, ref_rise, entered, t0, t1, n):
-    """Reference cycles from t0 to the first cycle of the lock test (measure.lock_cycles),
-    counting every reference edge from the one at t0; cycles end before t1. Returns
+    """Reference cycles from t0 to the first cycle from which SETTLED cycles in a row pass the
+    lock test (measure.lock_cycles) and every later cycle before t1 still holds N periods in
+    one reference period, counting every reference edge from the one at t0. Returns
     (cycles, None) or (None, reason)."""
     rise = ref_rise[(ref_rise >= t0 - 1e-12) & (ref_rise < t1 - 1e-12)]
     e = entered[(entered >= t0 - 1e-12) & (entered < t1 - 1e-12)]
     a = fb_fall
-    # keep the entered edges after the last one with no output edge before the next
+
+    # Keep the entered edges after the last one with no output edge before the next
     j = np.searchsorted(a, e, side="right")
     if e.size and j[-1] >= a.size:
         e, j = e[:-1], j[:-1]
@@ -448,11 +451,28 @@ def relock_cycles(fb_fall, ref_rise, entered, t0, t1, n):
     cyc = measure.ref_cycles(a, inj, n)
     refs = measure.ref_periods(ref_rise, e)
     counts = np.where(refs == 1, cyc["count"], 0)
-    try:
-        k = measure.lock_cycles(counts, cyc["err"], n)
-    except measure.NoLock as why:
-        return None, str(why)
-    return int(np.searchsorted(rise, e[k] - 1e-12)), None
+    errs = cyc["err"]
+
+    # Take the test on a window of SETTLED cycles, not on every cycle to the segment's end:
+    # the model's error has single-cycle outliers of 5-10 ps at its 50 ps step, and the last
+    # of them would set the count
+    bad = np.flatnonzero((counts != n) | np.isnan(errs))
+    first = int(bad[-1]) + 1 if bad.size else 0
+    why = None
+    for k in range(first, counts.size - SETTLED + 1):
+        try:
+            measure.lock_cycles(counts[k:k + SETTLED], errs[k:k + SETTLED], n)
+        except measure.NoLock as no:
+            why = why or str(no)
+            continue
+        return int(np.searchsorted(rise, e[k] - 1e-12)), None
+    if counts.size - first < SETTLED:
+        k = int(bad[-1])
+        return None, (f"cycle {k} of {counts.size} had {int(counts[k])} periods over "
+                      f"{int(refs[k])} reference periods")
+    tail = errs[-SETTLED:]
+    return None, (f"no {SETTLED} cycles in a row within 5 ps of their mean; the last "
+                  f"{SETTLED} spread {np.ptp(tail) * 1e12:.1f} ps")
 
 
 def judge(d, vdd, steps, starts, tstop):
@@ -470,7 +490,7 @@ def judge(d, vdd, steps, starts, tstop):
     since = T_EN
     for i, s in enumerate(steps):
         t0 = starts[i] if i else T_EN
-        t1 = starts[i + 1] if i + 1 < len(steps) else tstop
+        t1 = min(starts[i + 1] if i + 1 < len(steps) else tstop, float(t[-1]))
         if s["quiet"]:
             out.append(None)
             continue
@@ -480,9 +500,11 @@ def judge(d, vdd, steps, starts, tstop):
         k_flag = int(np.searchsorted(rise, flag[0])) if flag.size else None
         falls = int(np.count_nonzero((lock_fall > since) & (lock_fall < t1)))
         since = t1
-        code = int(round(float(measure.sample(t, d["code_p"], [t1 - 1e-12])[0])))
+        # read the codes half a reference period before the next change is written
+        t_end = t1 - 0.5 / s["fref"]
+        code = int(round(float(measure.sample(t, d["code_p"], [t_end])[0])))
         out.append({"cycles": k, "why": why, "lock_flag": k_flag, "lock_falls": falls,
-                    "vctrl_end": float(measure.sample(t, d["vctrl"], [t1 - 1e-12])[0]),
+                    "vctrl_end": float(measure.sample(t, d["vctrl"], [t_end])[0]),
                     "band": code // 100, "icp": code % 100})
     return out
 

@@ -49,6 +49,14 @@ def loop_edges(errs, n, counts=None, skip=()):
     return np.array(falls), ref, np.array(entered)
 
 
+def test_raw_reader_drops_a_repeated_time_point(tmp_path):
+    path = str(tmp_path / "c.raw")
+    write_raw(path, ["time", "v(x)"], [[0.0, 1e-9, 1e-9, 2e-9], [0.0, 1.0, 1.5, 2.0]])
+    d = mr.read_raw(path)
+    assert np.allclose(d["time"], [0.0, 1e-9, 2e-9])
+    assert np.allclose(d["x"], [0.0, 1.5, 2.0])
+
+
 def test_raw_reader_reads_each_vector(tmp_path):
     path = str(tmp_path / "a.raw")
     t = np.array([0.0, 1e-9, 2e-9])
@@ -77,17 +85,35 @@ def test_raw_reader_refuses_bad_files(tmp_path, kind):
         mr.read_raw(path)
 
 
+def window_passes(errs, k):
+    w = errs[k:k + mr.SETTLED]
+    return np.max(np.abs(w - w.mean())) <= 5e-12
+
+
 def test_relock_counts_from_the_change_to_the_lock_test():
-    # err falls from 200 ps by 0.8 a cycle: within 5 ps of the tail's mean from cycle 17 on
+    # err falls from 200 ps by 0.8 a cycle
     errs = 200e-12 * 0.8 ** np.arange(40)
     falls, ref, entered = loop_edges(errs, 10)
     k, why = mr.relock_cycles(falls, ref, entered, ref[0], ref[-1] + 1e-9, 10)
     assert why is None
-    tail = errs[k:]
-    assert np.max(np.abs(tail - tail.mean())) <= 5e-12
-    before = errs[k - 1:]
-    assert np.max(np.abs(before - before.mean())) > 5e-12
-    assert 14 <= k <= 18
+    assert window_passes(errs, k) and not window_passes(errs, k - 1)
+    assert 12 <= k <= 16
+
+
+def test_a_late_outlier_does_not_move_the_relock():
+    errs = 200e-12 * 0.8 ** np.arange(60)
+    k0, _ = mr.relock_cycles(*loop_edges(errs, 10), t0=5e-9, t1=1, n=10)
+    errs[50] += 9e-12
+    k1, _ = mr.relock_cycles(*loop_edges(errs, 10), t0=5e-9, t1=1, n=10)
+    assert k1 == k0
+
+
+def test_an_outlier_in_the_window_moves_the_relock():
+    errs = 200e-12 * 0.8 ** np.arange(60)
+    k0, _ = mr.relock_cycles(*loop_edges(errs, 10), t0=5e-9, t1=1, n=10)
+    errs[k0 + 3] += 12e-12
+    k1, _ = mr.relock_cycles(*loop_edges(errs, 10), t0=5e-9, t1=1, n=10)
+    assert k1 == k0 + 4
 
 
 def test_relock_counts_from_a_later_change():
@@ -118,7 +144,16 @@ def test_no_lock_in_the_segment_gives_the_reason():
     errs = 40e-12 * np.cos(np.arange(40) * 2.0)
     falls, ref, entered = loop_edges(errs, 10)
     k, why = mr.relock_cycles(falls, ref, entered, ref[0], ref[-1] + 1e-9, 10)
-    assert k is None and "no lock" in why
+    assert k is None and "within 5 ps" in why
+
+
+def test_a_slip_after_the_window_voids_it():
+    errs = np.zeros(40)
+    counts = [10] * 40
+    counts[35] = 11
+    falls, ref, entered = loop_edges(errs, 10, counts=counts)
+    k, why = mr.relock_cycles(falls, ref, entered, ref[0], ref[-1] + 1e-9, 10)
+    assert k is None and "11 periods" in why
 
 
 def test_too_few_entered_edges_is_no_relock():
@@ -146,14 +181,13 @@ def test_settle_tau_refuses_unsettled_or_empty_steps(tau, size):
         mr.settle_tau(t, v, 0.0, 250e-9)
 
 
-def test_mode_for_keeps_the_table():
-    assert mr.mode_for(500e6, 0) == (10, 50e6)
-    assert mr.mode_for(500e6, 2) == (5, 100e6)
-    n, fref = mr.mode_for(300e6, 4)
-    lo, hi = mr.fref_range(n)
-    assert lo <= fref <= hi and n * fref == pytest.approx(300e6)
-    assert mr.mode_for(520e6, 0) is None
-    assert mr.mode_for(240e6, 0) is None
+def test_mode_for_takes_the_highest_reference():
+    assert mr.mode_for(500e6) == (5, 100e6)
+    assert mr.mode_for(400e6) == (4, 100e6)
+    n, fref = mr.mode_for(300e6)
+    assert (n, fref) == (4, pytest.approx(75e6))
+    assert mr.mode_for(520e6) is None
+    assert mr.mode_for(240e6) is None
 
 
 def test_boundary_targets_scale_the_preset_frequencies():
