@@ -37,6 +37,10 @@ HOLD_TOL_PS = 5.0
 LOCK_RUN = 10
 SIGN_MIN_PS = 15.0      # errors nearer the settled one than this are not judged for sign
 
+# Model's step: its start settles for MODEL_SETTLE cycles at a 50 ps maximum step
+MODEL_SETTLE = 25
+MODEL_TSTEP = 50e-12
+
 # Settling runs: pre_v held for two reference cycles, then 60 cycles of the closed loop.
 PRESET_CYCLES = 2
 SETTLING_CYCLES = 60
@@ -376,13 +380,47 @@ def model_side(run_dir, ring):
     # Take the model's response from its own settled error, as the transistors' is taken
     say("model step runs")
     try:
-        stepped = fit.step_errors(work, f, n=N, fref=FREF, band=band, icp=icp, step=STEP,
-                                  held=HELD, after=RESPONSE)
-        still = fit.step_errors(work, f, n=N, fref=FREF, band=band, icp=icp, step=0.0,
-                                held=HELD, after=RESPONSE)
+        stepped = model_step(work, f, band, icp, STEP)
+        still = model_step(work, f, band, icp, 0.0)
     except fit.FitFailed as e:
         return fails + [f"model step: {e}"], None
-    return fails, np.asarray(stepped) - float(np.mean(still))
+    return fails, stepped - float(np.mean(still))
+
+
+def model_step(work, f, band, icp, step):
+    """Errors (s) of the fitted model's response cycles, started at its own 500 MHz vctrl.
+
+    The first is the cycle that ends at the delayed reference edge, as in the transistor run:
+    MODEL_SETTLE cycles for the start to settle, HELD cycles, then the step."""
+    import fit
+    import mdll
+    v0 = fit.vctrl_for(f["line"][band], 1 / (2 * N * FREF))
+    if v0 is None:
+        raise fit.FitFailed(f"band {band} of the fit does not reach {N * FREF / 1e6:g} MHz")
+    step_at = MODEL_SETTLE + HELD
+    run = mdll.run(os.path.join(work, f"step_{step * 1e12:.0f}ps"), fit.model_params(f), n=N,
+                   fref=FREF, band=band, icp=icp, vctrl0=v0, cycles=step_at + RESPONSE + 1,
+                   step_at=step_at, step=step, tmax=MODEL_TSTEP)
+    if run["cycles"] is None:
+        raise fit.FitFailed(f"the model's step run gave no cycles: {run.get('error', '')}")
+    try:
+        errs = response_errors(run["cycles"], run["t_step"])
+    except ValueError as e:
+        raise fit.FitFailed(f"the model's step run: {e}") from None
+    say(f"model step {step * 1e12:g} ps: " + ", ".join(f"{e * 1e12:.2f}" for e in errs) + " ps")
+    return errs
+
+
+def response_errors(cyc, t_step):
+    """err (s) of the RESPONSE cycles from the one that ends at the delayed reference edge,
+    whose undelayed time is t_step, out of measure.ref_cycles' cycles; each must hold N."""
+    sel = cyc["start"] >= t_step - 1.5 / FREF
+    errs = cyc["err"][sel][:RESPONSE]
+    counts = cyc["count"][sel][:RESPONSE]
+    if errs.size < RESPONSE or not np.all(np.isfinite(errs)) or np.any(counts != N):
+        raise ValueError(f"{errs.size} whole cycles of {N} periods from the step on, "
+                         f"not {RESPONSE}")
+    return errs
 
 
 def two_runs(run_dir, vdd, with_model):

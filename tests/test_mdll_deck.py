@@ -104,3 +104,32 @@ def test_other_failures_are_not_retried():
     with pytest.raises(SystemExit, match="exited"):
         loop.nudged(start, 1.0)
     assert tried == [1.0]
+
+
+# ---------------------------------------------------------------- the model's response cycles
+
+def model_cycles(step_at, cycles=20, count=10):
+    """measure.ref_cycles-like cycles of a run whose reference edge step_at came 100 ps late:
+    each cycle's err is its index in ps, and the cycle that ends at the late edge holds 100."""
+    start = REF_FIRST + TREF * np.arange(cycles)
+    err = np.arange(cycles) * 1e-12
+    err[step_at - 1] = 100e-12
+    return {"start": start, "count": np.full(cycles, count), "err": err}
+
+
+def test_response_starts_with_the_cycle_that_ends_at_the_late_edge():
+    step_at = 12
+    errs = loop.response_errors(model_cycles(step_at), REF_FIRST + step_at * TREF)
+    assert errs.size == loop.RESPONSE
+    assert errs[0] == pytest.approx(100e-12)
+    np.testing.assert_allclose(errs[1:], np.arange(step_at, step_at + loop.RESPONSE - 1) * 1e-12)
+
+
+def test_response_too_short_or_miscounted_fails():
+    step_at = 15
+    with pytest.raises(ValueError, match="whole cycles"):
+        loop.response_errors(model_cycles(step_at, cycles=19), REF_FIRST + step_at * TREF)
+    cyc = model_cycles(step_at)
+    cyc["count"][step_at + 1] = 11
+    with pytest.raises(ValueError, match="whole cycles"):
+        loop.response_errors(cyc, REF_FIRST + step_at * TREF)
