@@ -804,19 +804,29 @@ def fit_all(work, width=2):
 # Parameter file of the behavioural model
 
 def pump_params(pump, vctrl):
-    """Per-bit currents, leakage and compliance of the pump, taken at vctrl."""
+    """Per-bit currents and leakage of the pump at vctrl, the shape of code 31's currents over
+    the fitted span, and its ends."""
     out = {}
     for b in range(5):
         out[f"iu{b}"], out[f"id{b}"] = pump_current(pump, 1 << b, vctrl)
     out["ileak"] = float(np.interp(vctrl, pump["vctrl"], pump["leak"]))
-    # compliance: the grid's ends where code 31 still gives 90% of its current at vctrl
+
+    # Shape each current over the whole span as a cubic, 1 at vctrl. A cut where code 31 fell
+    # below 90% stopped the model's up current at 1.0 V at ss, where the pump still gave 87%.
     v = pump["vctrl"]
-    u0 = np.interp(vctrl, v, pump["up31"])
-    d0 = np.interp(vctrl, v, pump["dn31"])
-    ok_up = v[pump["up31"] >= 0.9 * u0]
-    ok_dn = v[pump["dn31"] >= 0.9 * d0]
-    out["cp_vhi"] = float(ok_up.max()) if ok_up.size else float(v.max())
-    out["cp_vlo"] = float(ok_dn.min()) if ok_dn.size else float(v.min())
+    x = v - vctrl
+    degree = min(3, v.size - 2)
+    if degree < 1:
+        raise FitFailed(f"{v.size} pump points are too few for the pump's shape")
+    basis = np.stack([x ** (k + 1) for k in range(degree)], axis=1)
+    for name, key in (("ua", "up31"), ("da", "dn31")):
+        ratio = pump[key] / np.interp(vctrl, v, pump[key])
+        a = list(np.linalg.lstsq(basis, ratio - 1, rcond=None)[0]) + [0.0] * (3 - degree)
+        for k in range(3):
+            out[f"cp_{name}{k + 1}"] = float(a[k])
+    out["cp_vref"] = float(vctrl)
+    out["cp_vhi"] = float(v.max())
+    out["cp_vlo"] = float(v.min())
     out["c_loop"] = pump["c"]
     out["pre_v"] = pump["pre_v"]
     return out

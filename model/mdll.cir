@@ -39,7 +39,8 @@ a_prb [refd en_ref win slow_q far_q]
 + t_fb_a={t_fb_a} t_ref_a={t_fb_a} vdd={vdd}
 .model pump redmul_pump iu0={iu0} iu1={iu1} iu2={iu2} iu3={iu3} iu4={iu4}
 + id0={id0} id1={id1} id2={id2} id3={id3} id4={id4} ileak={ileak} c={c_loop}
-+ vlo={cp_vlo} vhi={cp_vhi} rpre={cp_rpre} vdd={vdd}
++ vlo={cp_vlo} vhi={cp_vhi} rpre={cp_rpre} vdd={vdd} vref={cp_vref}
++ ua1={cp_ua1} ua2={cp_ua2} ua3={cp_ua3} da1={cp_da1} da2={cp_da2} da3={cp_da3}
 .model to_dig adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model to_ana dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0
 + t_rise=10p t_fall=10p)

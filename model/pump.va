@@ -2,12 +2,16 @@
 //
 //   C dvctrl/dt = Iup s(up) hi(vctrl) - Idn s(dn) lo(vctrl) - ileak + s(preset) (pre_v - vctrl) / rpre
 //
-//   Iup = sum of iu_k s(icp_k),  Idn = sum of id_k s(icp_k)   the fitted currents of each bit
+//   Iup = sum of iu_k s(icp_k) fu(vctrl),  Idn = sum of id_k s(icp_k) fd(vctrl)
+//   iu_k, id_k  the fitted currents of each bit at vref
+//   fu(v) = pos(1 + ua1 (v - vref) + ua2 (v - vref)^2 + ua3 (v - vref)^3)   and fd alike
+//   pos(q) = 0.5 (q + sqrt(q^2 + 1e-4))                          a smooth floor at zero
 //   s(x)  = 0.5 (1 + tanh((V(x) - vdd/2) / 0.05))               logic input
 //   hi(v) = 0.5 (1 - tanh((v - vhi) / vsat))                    up source fades above compliance
 //   lo(v) = 0.5 (1 + tanh((v - vlo) / vsat))                    dn sink fades below compliance
 //
 // up raises vctrl (faster line). preset closes the filter's switch to pre_v through rpre.
+// vlo and vhi are the ends of the fitted span, beyond which the currents are not known.
 
 `include "disciplines.vams"
 
@@ -34,22 +38,34 @@ module redmul_pump(up, dn, preset, pre_v, icp0, icp1, icp2, icp3, icp4, vctrl, v
     parameter real vlo   = 0.3;         // compliance, low end (V)
     parameter real vhi   = 1.55;        // compliance, high end (V)
     parameter real vsat  = 0.03;        // softness of the compliance ends (V)
+    parameter real vref  = 1.0;         // vctrl of the per-bit currents (V)
+    parameter real ua1   = 0;           // up current's shape over vctrl (1/V, 1/V^2, 1/V^3)
+    parameter real ua2   = 0;
+    parameter real ua3   = 0;
+    parameter real da1   = 0;           // dn current's shape over vctrl
+    parameter real da2   = 0;
+    parameter real da3   = 0;
     parameter real rpre  = 1e3;         // preset switch resistance (ohm)
     parameter real vdd   = 1.8;         // logic level of the inputs (V)
 
-    real v, b0, b1, b2, b3, b4, iup, idn;
+    real v, x, qu, qd, fu, fd, b0, b1, b2, b3, b4, iup, idn;
 
     analog begin
         v  = V(vctrl, vss);
+        x  = v - vref;
+        qu = 1 + x * (ua1 + x * (ua2 + x * ua3));
+        qd = 1 + x * (da1 + x * (da2 + x * da3));
+        fu = 0.5 * (qu + sqrt(qu * qu + 1e-4));
+        fd = 0.5 * (qd + sqrt(qd * qd + 1e-4));
         b0 = `s(icp0);
         b1 = `s(icp1);
         b2 = `s(icp2);
         b3 = `s(icp3);
         b4 = `s(icp4);
         iup = (iu0 * b0 + iu1 * b1 + iu2 * b2 + iu3 * b3 + iu4 * b4)
-            * `s(up) * 0.5 * (1 - tanh((v - vhi) / vsat));
+            * fu * `s(up) * 0.5 * (1 - tanh((v - vhi) / vsat));
         idn = (id0 * b0 + id1 * b1 + id2 * b2 + id3 * b3 + id4 * b4)
-            * `s(dn) * 0.5 * (1 + tanh((v - vlo) / vsat));
+            * fd * `s(dn) * 0.5 * (1 + tanh((v - vlo) / vsat));
 
         I(vctrl, vss) <+ c * ddt(v) - iup + idn + ileak;
         I(vctrl, vss) <+ -`s(preset) * (V(pre_v, vss) - v) / rpre;

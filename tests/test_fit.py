@@ -211,6 +211,33 @@ def test_pump_code_outside_range_fails():
 
 # loop gain and bandwidth
 
+def shaped(params, name, v, vref):
+    x = v - vref
+    return 1 + x * (params[f"cp_{name}1"] + x * (params[f"cp_{name}2"] + x * params[f"cp_{name}3"]))
+
+
+def test_pump_shape_follows_a_falling_up_current_and_keeps_dn_apart():
+    print("up falls to 87% of its pre_v value at 1.2 V and to 53% at 1.46 V; dn is flat")
+    v = np.array([0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.46])
+    up = np.array([132.1, 168.1, 188.6, 176.3, 157.6, 125.2, 93.8]) * 1e-6
+    pump = {"vctrl": v, "up31": up, "dn31": np.full(7, 140e-6), "leak": np.zeros(7),
+            "c": 6.9e-12, "pre_v": 0.959}
+    p = fit.pump_params(pump, 0.959)
+    assert (p["cp_vlo"], p["cp_vhi"]) == (0.4, 1.46)
+    assert p["iu4"] == pytest.approx(np.interp(0.959, v, up) * 16 / 31)
+    got = shaped(p, "ua", v, 0.959) * np.interp(0.959, v, up)
+    assert np.max(np.abs(got / up - 1)) < 0.1
+    assert shaped(p, "ua", 1.2, 0.959) < 0.95
+    assert shaped(p, "da", v, 0.959) == pytest.approx(np.ones(7), abs=1e-9)
+
+
+def test_pump_shape_with_too_few_points_fails():
+    pump = dict(pump_of(), vctrl=np.array([0.8, 1.2]), up31=np.full(2, 1e-4),
+                dn31=np.full(2, 1e-4), leak=np.zeros(2))
+    with pytest.raises(fit.FitFailed):
+        fit.pump_params(pump, 1.0)
+
+
 def test_bandwidth_of_the_sampled_loop():
     assert loopgain.bandwidth_ratio(0.5) == pytest.approx(0.115, abs=0.001)
     assert loopgain.bandwidth_ratio(0.25) == pytest.approx(
