@@ -294,6 +294,67 @@ first reset.
 nodes, writes MODE when they change, and reads STATUS back on its own nodes. Its first lines give
 the compile command and the instance line.
 
+Relock on the fitted model
+--------------------------
+
+The model bench (``tb/model.py``, bench ``model``) closes the logic around the behavioural loop
+fitted at its own corner and runs the relock sweep, two drift runs and the cold start
+(``tb/model_relock.py``). The RTL runs in Icarus through d_cosim (``model/ctrl_cosim.sv``) and
+drives the band, N, icp, preset and pump enable of ``model/mdll.cir``. The presets are the bias
+block's own pre_lo, pre_v and pre_hi at the corner. The model's preset switch is set so that its
+slowest step settles to 1 mV as fast as the transistor filter does in the same bench, so
+BRACKET's probes see the filter as slow as it is. Every run takes 50 ps steps and BIAS = 16,
+except the cold start, which keeps the product's 1,024 cycles.
+
+The changes are made in chains. Each chain locks from its start and then makes its changes one
+after another, each held for 162 reference cycles. A MODE write moves the mode pins a quarter
+period before the reference edge at which the new reference period begins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 60
+
+   * - Chain
+     - Changes
+   * - ``tour_a``, ``tour_b``
+     - The eleven range-edge modes in turn, N and the reference changed together (11)
+   * - ``doubling``
+     - The reference doubled with no register write at N = 5, 8 and 10, and the changes
+       between them (6). N and the reference changed apart in both orders, 100 cycles apart and
+       counted from the second change (2)
+   * - ``boundary_up``, ``boundary_down``
+     - 0.95 times each band's frequency at pre_lo and 1.05 times its frequency at each preset,
+       where that lies in 250 to 500 MHz, each from the highest reference that makes it, visited
+       in both orders
+   * - ``drift_hot_to_cold``, ``drift_cold_to_hot``
+     - Calibration at one supply and temperature end, a drift to the other, then 162 cycles
+   * - ``cold``
+     - ``en`` raised at N = 5 and 100 MHz
+
+A relock is counted from the change to the first of ten cycles in a row that each hold N output
+periods in one reference period, with errors within 5 ps of their mean (the lock test of
+``model/measure.py``). Every later cycle of the segment must still hold N periods. The test is
+taken on ten cycles, not on every cycle to the segment's end, because the model's error has
+single-cycle outliers of 5 to 10 ps at its 50 ps step, and the last of them would set the count.
+A change with no such window in its 162 cycles counts as 162 cycles, which fails the limit of
+150.
+
+The model's ring is fitted at the corner's own supply and temperature. For the drift runs the
+bench runs the transistor ring at the 500 MHz lock point at 1.71 V and 125 C and at 1.89 V and
+-40 C, and takes the ratio of each half period to the corner's. The drift is applied as the same
+ratio on the reference period, ramped by 0.05% a cycle, which moves the lock point as the line's
+drift would. The ramp is far faster than any real drift, so the loop's
+tracking error during it is an upper bound.
+
+To run only some chains while you work on them, set ``MODEL_RELOCK`` to a list such as
+``tour_a,cold`` and run ``python3 tb/model_relock.py`` as a command bench with every leaf cell in
+its ``cell`` list. It fits the model itself.
+
+The bench prints ``relock_runs``, ``relock_missed``, ``relock_cycles_max``, ``drift_runs``,
+``drift_lock_losses``, ``cold_start_cycles`` and ``relock_cpu_s``, and one line for every change
+with its count, the cycle at which the logic's LOCKED rose, the band, the icp code, vctrl and the
+loop gain g there.
+
 Results
 -------
 

@@ -31,7 +31,6 @@ COLD_FREF = 100e6
 COLD_N = 5
 COLD_CYCLES = BIAS_PRODUCT + 200
 TMAX = 50e-12
-EDGE = mdll.EDGE
 T0 = mdll.T0
 T_EN = 1e-9
 SAVE = ("refd_p", "fb_an", "en_ref_p", "vctrl", "lock_p", "code_p")
@@ -46,14 +45,15 @@ class RelockFailed(RuntimeError):
 
 
 PRESET_KEEP = {"xbias", "xreg", "xlpf", "xcp"}
-PRESET_STEPS = ((0, 1), (1, 0), (1, 1), (0, 1))
+# BRACKET's own steps: pre_v, pre_lo, pre_v, pre_hi and back to pre_v
+PRESET_STEPS = ((0, 1), (1, 0), (0, 1), (1, 1), (0, 1))
 PRESET_FIRST = 400e-9
 PRESET_HOLD = 250e-9
 PRESET_TOL = 1e-3
 
 
 def preset_wave(vdd):
-    """PWL of preset0 and preset1: pre_v first, then pre_lo, pre_hi and pre_v."""
+    """PWL of preset0 and preset1 through PRESET_STEPS."""
     pts0, pts1 = [(0.0, 0.0)], [(0.0, vdd)]
     t = PRESET_FIRST
     last = (0, 1)
@@ -165,6 +165,7 @@ DRIFT_N = 5
 DRIFT_FREF = 100e6
 DRIFT_RATE = 5e-4
 DRIFT_HOLD = SEGMENT
+DRIFT_ENDS = ((1.71, 125.0), (1.89, -40.0))
 
 
 def drift_chains(work, f, presets):
@@ -181,7 +182,8 @@ def drift_chains(work, f, presets):
     if not picks:
         raise RelockFailed(f"no band of the fit reaches {DRIFT_N * DRIFT_FREF / 1e6:g} MHz")
     _, band, v0 = min(picks)
-    ends = [("hot", 0.95 * vdd, 125.0), ("cold", 1.05 * vdd, -40.0), ("nominal", vdd, None)]
+    (v_hot, t_hot), (v_cold, t_cold) = DRIFT_ENDS
+    ends = [("hot", v_hot, t_hot), ("cold", v_cold, t_cold), ("nominal", vdd, None)]
     temp0 = re.search(r"^\.temp\s+(\S+)", open(fit.env("SIGNOFF_HEADER")).read(), re.M)
     ends[2] = ("nominal", vdd, float(temp0.group(1)) if temp0 else 27.0)
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -580,8 +582,12 @@ def bench(work, f, workers):
     only = os.environ.get("MODEL_RELOCK", "").split(",") if os.environ.get("MODEL_RELOCK") \
         else None
     plan = chains(f["line"], presets)
+    failed = []
     if only is None or any(k.startswith("drift") for k in only):
-        plan.update(drift_chains(work, f, presets))
+        try:
+            plan.update(drift_chains(work, f, presets))
+        except (RelockFailed, fit.FitFailed) as e:
+            failed.append(f"drift: {e}")
     if only is not None:
         plan = {k: v for k, v in plan.items() if k in only}
     jobs = [(name, steps, vvp_short) for name, steps in plan.items()]
@@ -606,8 +612,8 @@ def bench(work, f, workers):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(one, jobs))
-    failed = [f"relock {job[0]}: {r}" for job, r in zip(jobs, results)
-              if isinstance(r, Exception)]
+    failed += [f"relock {job[0]}: {r}" for job, r in zip(jobs, results)
+               if isinstance(r, Exception)]
     counted = []
     drift = []
     cold = None
