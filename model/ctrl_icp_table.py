@@ -65,7 +65,7 @@ def load_fits(folder=FITS, corners=CORNERS):
 # Lock points
 
 def modes(fref_steps=FREF_STEPS):
-    """(N, fref) over the whole mode table, fref_steps a ratio, log-spaced."""
+    """(N, fref) over the whole mode table, fref_steps log-spaced references for each N."""
     out = []
     for n in N_OF_CODE:
         low, high = FREF_RANGE[n]
