@@ -98,9 +98,9 @@ Sequence
      - pre_v
      - Binary search over the two band bits, 2 settle and 4 windows each
    * - BRACKET
-     - 24
+     - 24 (36 at N = 4, 5)
      - pre_lo, pre_v, pre_hi
-     - The chosen band at each preset, 4 settle and 4 windows each
+     - The chosen band at each preset, 4 settle cycles (8 at N = 4 and 5) and 4 windows each
    * - RECENTER
      - 8
      - pre_v
@@ -132,7 +132,10 @@ TRACK counts the cycles in which ``slow_q`` and ``far_q`` are both low. Sixteen 
 lock. A TRACK that has not locked after 64 cycles ends the pass.
 
 Relock after a loss of lock takes at most 8 + 8 + 12 + 24 + 8 + 64 = 124 cycles, or 148 with one
-step to a neighbour and its second BRACKET. A write to MODE or BAND after BIAS restarts the
+step to a neighbour and its second BRACKET. At N = 4 and 5 BRACKET waits 8 cycles before each
+probe's windows, because their reference reaches 100 MHz and a preset step takes up to 127 ns to
+settle to 1 mV at ss. Their bounds are 136 cycles, or 172 with a step, and the step case stays
+within 150 only while TRACK locks within 42 cycles. A write to MODE or BAND after BIAS restarts the
 sequence at PRESET without a loss of lock.
 
 Failed passes and cal_fail

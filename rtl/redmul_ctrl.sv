@@ -45,6 +45,7 @@ module redmul_ctrl #(
     localparam int unsigned PRESET_CYCLES  = 8;
     localparam int unsigned SEARCH_SETTLE  = 2;
     localparam int unsigned BRACKET_SETTLE = 4;
+    localparam int unsigned BRACKET_SETTLE_FAST = 8;
     localparam int unsigned WINDOWS        = 4;
     localparam int unsigned TRACK_CYCLES   = 64;
     localparam int unsigned LOCK_QUIET     = 16;
@@ -212,6 +213,13 @@ module redmul_ctrl #(
     assign icp_ok       = !cfg_wdata[7] || icp_safe(mode, cfg_wdata[4:0]);
     assign restart      = ((write_mode && mode_ok) || write_band) && state != OFF && state != BIAS;
 
+    // Settle the presets for 8 cycles at N = 4 and 5, whose reference reaches 100 MHz: a step
+    // between presets takes up to 127 ns to settle to 1 mV at ss, and 4 cycles misread a target
+    // 2% inside pre_hi
+    logic [10:0] bracket_settle;
+
+    assign bracket_settle = mode <= 3'd1 ? 11'(BRACKET_SETTLE_FAST) : 11'(BRACKET_SETTLE);
+
     // Verdicts of the windows and the lock counters
     logic       sample, slow_vote, loss;
     logic [3:0] slow_count;
@@ -304,8 +312,8 @@ module redmul_ctrl #(
 
                 // Bracket the target at pre_lo, pre_v and pre_hi
                 BRACKET: begin
-                    if (timer >= 11'(BRACKET_SETTLE)) votes <= votes + {2'b00, sample};
-                    if (timer == 11'(BRACKET_SETTLE + WINDOWS - 1)) begin
+                    if (timer >= bracket_settle) votes <= votes + {2'b00, sample};
+                    if (timer == bracket_settle + 11'(WINDOWS - 1)) begin
                         timer <= '0;
                         votes <= 3'd0;
                         case (probe)
