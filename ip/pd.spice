@@ -13,7 +13,7 @@ XRA1 vreg vss refd vreg vreg rn nand3l    $ reference: the mux's nr
 XRA2 vreg vss vreg rn ra nand2ls          $ output NAND, nr on b as in the ring
 XIR vreg vss ra rab invl
 XLR vdd vreg vss ra rab rro lsm          $ rr rises with refd
-XBR1 vdd vss rro rrb dinv                $ two inverters square the lsm's averaged edge for the flops
+XBR1 vdd vss rro rrb dinv                $ two inverters square the lsm's edge for the flops
 XBR2 vdd vss rrb rr dinv2
 XFA1 vreg vss fb vreg vss vss fn muxfb    $ fb: the mux's nf, en_fb high, A and en_ref low
 XFA2 vreg vss fn vreg fa nand2ls          $ output NAND, nf on a as in the ring
@@ -54,6 +54,7 @@ XQD vdd vss dnn dnq dinv
 XSB vdd vss dnq det sdb dnand2           $ sdb low: DN, steered onto up
 XSN vdd vss dnq detb sdn dnand2          $ sdn low: DN, kept on dn
 XSX vdd vss upq vdd sux dnand2           $ UP alone through a NAND too
+XSY vdd vss upq vss suy dnand2           $ dummy: loads upq as XSB loads dnq, so up and dn rise alike
 XOU vdd vss sux sdb upx dnand2x2
 XOD vdd vss sdn vdd dnx dnand2x2
 
@@ -67,6 +68,7 @@ Cw_dnq dnq vss 1f $ wire estimate
 Cw_sdb sdb vss 1f $ wire estimate
 Cw_sdn sdn vss 1f $ wire estimate
 Cw_sux sux vss 1f $ wire estimate
+Cw_suy suy vss 1f $ wire estimate
 Cw_upx upx vss 1f $ wire estimate
 Cw_dnx dnx vss 1f $ wire estimate
 Cw_upb upb vss 1f $ wire estimate

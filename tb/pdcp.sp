@@ -139,23 +139,30 @@ let vregv = $vregs
 let askewv = $askews
 
 * find the A-path skew and a first estimate of the crossing with three windows, then sweep the
-* error at A through the crossing. The first estimate takes its slope from the DN side: far on the
-* UP side the net charge steps up by 3-4 fC (tt, ss), which would pull it off. A mismatch sample
-* can put the crossing beyond the sweep, so a third pass extends it on the side short of windows.
+* error at A through the crossing. A mismatch sample can put the crossing beyond the sweep, so a
+* third pass extends it on the side short of windows.
 let tref = 12n
 let t0 = 3n
 let dhalf = 1n
 let tedge = 40p
 let shift = askewv
 let centre = 0
+
+* make every counter here: a vector first made after a tran lives in that tran's plot and is gone
+* after the next one
 let qside = 0.1
 let extend = 0
 let passes = 2
+let nup = 0
+let ndn = 0
+let qfirst = 0
+let qlast = 0
+let rising = 1
 let pass = 0
 while pass < passes
   if pass = 0
     let targets = vector(3)
-    compose targets values 0 0 (-12)
+    compose targets values 0 0 (-40)
   end
   if pass = 1
     let targets = vector(15)

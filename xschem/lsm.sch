@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {lsm: vreg to vdd level shifter for the detector's compared paths, the ls topology with devices} -200 -420 0 0 0.3 0.3 {}
+T {lsm: vreg to vdd level shifter for the detector's compared paths, ls's cross-coupled pair with devices} -200 -420 0 0 0.3 0.3 {}
 T {sized for matching. in and inb pull x and y down through lvt NMOS against a cross-coupled PMOS pair;} -200 -390 0 0 0.3 0.3 {}
-T {out averages the early pull-down edge of x and the late pull-up edge of y (B, C), as in ls.} -200 -360 0 0 0.3 0.3 {}
+T {out rises with x's early fall (A) and falls with y's early fall (B, then C through MNI): no edge waits for the pair to regenerate.} -200 -360 0 0 0.3 0.3 {}
 T {vreg only names the input domain: no device sits on it.} -200 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPX W=1.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=lMPAt lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=lMPAg lab=x}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=lMPAs lab=out}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=lMPAb lab=vdd}
-T {A, B, C as in ls: the P/N ratio trims rise against fall} 1240 -60 0 0 0.2 0.2 {}
+T {A pulls out up alone: averaged with a pull-up from y, out stood on a shelf near 1.15 V whose crossing in the next inverter moved 40 ps with mismatch} 1240 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MNA W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=lMNAt lab=out}
@@ -59,18 +59,19 @@ C {devices/lab_pin.sym} 320 270 0 0 {name=lMNBt lab=yd}
 C {devices/lab_pin.sym} 280 300 0 0 {name=lMNBg lab=y}
 C {devices/lab_pin.sym} 320 330 0 0 {name=lMNBs lab=vss}
 C {devices/lab_pin.sym} 320 300 0 0 {name=lMNBb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MPC W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 270 0 0 {name=lMPCt lab=vdd}
-C {devices/lab_pin.sym} 580 300 0 0 {name=lMPCg lab=yd}
-C {devices/lab_pin.sym} 620 330 0 0 {name=lMPCs lab=out}
-C {devices/lab_pin.sym} 620 300 0 0 {name=lMPCb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MNC W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MNC W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 270 0 0 {name=lMNCt lab=out}
 C {devices/lab_pin.sym} 880 300 0 0 {name=lMNCg lab=yd}
-C {devices/lab_pin.sym} 920 330 0 0 {name=lMNCs lab=vss}
+C {devices/lab_pin.sym} 920 330 0 0 {name=lMNCs lab=nc}
 C {devices/lab_pin.sym} 920 300 0 0 {name=lMNCb lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MNI W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=lMNIt lab=nc}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=lMNIg lab=inb}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=lMNIs lab=vss}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=lMNIb lab=vss}
+T {MNC 4/0.15 in series with MNI 4/0.15 lvt (gate inb): out falls with y, but only once in has fallen, so y's late rise on a rising edge does not fight A} 640 240 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -80 0 0 {name=p2 lab=vreg}
 C {devices/iopin.sym} -400 -60 0 0 {name=p3 lab=vss}

@@ -91,9 +91,10 @@ mux_in hands back on vreg, before divn does:
 
 pd, in vdd behind replica paths: refm and fb each pass a copy of mux_in's path (its first gate
 with the enables held at vreg, the output NAND with the other input held high), an invl, an lsm
-(sized for matching) and two inverters. rr and rf are what the mux saw, delayed alike. The window
-is `win` itself: it opens at the park, a replica path ahead of both compared copies and after the
-copy of fb's Nth rise, and shuts with the divider's hand-back, after both.
+(sized for matching, its output rising with x's fall alone) and two inverters. rr and rf are what
+the mux saw, delayed alike. The window is `win` itself: it opens at the park, a replica path ahead
+of both compared copies and after the copy of fb's Nth rise, and shuts with the divider's
+hand-back, after both.
 
 - An edge PFD: UP is set by rr, DN by rf, both cleared through a one-gate reset (no dead zone), and
   held cleared while win or en is low.
@@ -103,7 +104,8 @@ copy of fb's Nth rise, and shuts with the divider's hand-back, after both.
 - slow_q, lag_q and far_q are retimed on refm's own edge for the logic: slow_q = Detect, lag_q =
   the last window's UP came first, far_q = that window's error exceeded about 100 ps.
 - en low holds both detector flops cleared, so up = dn = 0. up and dn each end in two inverters
-  (dinv2, dinv4) into the pump's input, about 30 fF.
+  (dinv2, dinv4) into the pump's input, about 30 fF. A dummy NAND loads upq as the Detect steering
+  loads dnq, so that up and dn rise alike.
 
 ## Output buffer
 
