@@ -371,9 +371,10 @@ def model_side(run_dir, ring):
         return [f"model fit: {e}"], None
     params = fit.write_params(f, os.path.join(work, "params.inc"))
     try:
-        band, _, _, kd = ring.result()
+        band, _, pre_v, kd = ring.result()
         icp, _ = icp_for(kd)
-        fails = settle_run(run_dir, float(mdll_deck.env("SIGNOFF_VDD")), band, icp, params)
+        fails = settle_run(run_dir, float(mdll_deck.env("SIGNOFF_VDD")), band, icp, params,
+                           pre_v)
     except SystemExit as e:
         return [f"settling run: {e}"], None
 
@@ -476,7 +477,8 @@ def whole_run(run_dir, vdd):
                                      t_release=t_release, tstep_max=TSTEP, preset=True,
                                      title="loop bench, whole transistor settling run",
                                      t_extra=4e-9, name="whole")
-    text = mdll_deck.run(path, os.path.join(run_dir, "ngspice.log"))
+    text = mdll_deck.run(path, os.path.join(run_dir, "ngspice.log"), vctrl0=pre_v,
+                         transient_op=True)
     print(f"whole_run_cpu_min = {run_cpu_minutes(text):.2f}", flush=True)
     d = mdll_deck.read(wr)
     if d["time"][-1] < tstop * 0.999:
@@ -484,8 +486,12 @@ def whole_run(run_dir, vdd):
     return settle_figures(d, vdd, t_release, os.path.join(run_dir, "whole_cycles.csv"))
 
 
-def settle_run(run_dir, vdd, band, icp, params):
-    """Behavioural ring and divider, every other block as transistors, from pre_v."""
+def settle_run(run_dir, vdd, band, icp, params, pre_v):
+    """Behavioural ring and divider, every other block as transistors, from pre_v.
+
+    The filter's preset holds vctrl at pre_v through the operating point, so a transient
+    operating point (at ff the plain one failed) is taken if it held vctrl within 2 mV of the
+    ring runs' pre_v."""
     tref = 1 / FREF
     t_release = mdll_deck.T0 + (PRESET_CYCLES - 0.25) * tref
     say(f"settling run from pre_v: band {band}, icp {icp}, "
@@ -495,7 +501,8 @@ def settle_run(run_dir, vdd, band, icp, params):
                                      t_release=t_release, tstep_max=TSTEP, preset=True,
                                      title="loop bench, settling run", t_extra=4e-9,
                                      name="settle", stand_in={"params": params})
-    text = mdll_deck.run(path, os.path.join(run_dir, "settle.log"))
+    text = mdll_deck.run(path, os.path.join(run_dir, "settle.log"), vctrl0=pre_v,
+                         transient_op=True)
     print(f"settling_run_cpu_min = {run_cpu_minutes(text):.2f}", flush=True)
     d = mdll_deck.read(wr)
     if d["time"][-1] < tstop * 0.999:

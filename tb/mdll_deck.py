@@ -121,18 +121,20 @@ def stand_in_lines(ports, params, vdd):
     """The model's behavioural ring (model/ring.va) and divider (model/divider.cir), with the
     corner's fitted parameters, around redmul_settle.
 
-    The divider takes refd, as divn does. The ring takes refd through the model's own
-    reference path (t_ref_a - t_fb_a), as the model does: its injected edge then stands for an
-    edge at fb, as its fit has it. fb, osc and the window go back to the transistor detector
-    and buffer through bridges."""
+    The ring takes the mux's reference and the divider refd, as mux_in and divn do; fb, osc
+    and the window go back to the transistor detector and buffer through bridges.
+
+    Keep the ring's reference analog: through the model's digital reference path (refd, an
+    adc bridge, t_ref_a - t_fb_a) each injected edge moved by up to a 10 ps time step, and at ss
+    the settled cycles scattered over 13 ps, wider than the lock test's 10 ps window."""
+    ref = ports[-1]
     model = open(os.path.join(ROOT, "model", "mdll.cir")).read()
-    card = model[model.index(".model ref_path"):model.index(".model pump")].strip()
+    card = model[model.index(".model ring"):model.index(".model pump")].strip()
     return [f".include {params}",
             f".include {ROOT}/model/divider.cir",
             "a_dig [refd nsel0 nsel1 nsel2] [refd_d nsel0_d nsel1_d nsel2_d] to_dig",
-            "a_ref refd_d ref_ring_d ref_path",
-            "a_ena [ref_ring_d en_ref_d en_fb_r] [ref_ring en_ref en_fb] to_ana",
-            "Nring vctrl band0 band1 ref_ring en_ref en_fb a fb 0 ring",
+            "a_ena [en_ref_d en_fb_r] [en_ref en_fb] to_ana",
+            f"Nring vctrl band0 band1 {ref} en_ref en_fb a fb 0 ring",
             "a_ring [a fb] [ad fbd] to_dig",
             "Xdiv fbd ad refd_d nsel0_d nsel1_d nsel2_d en_fb_d en_ref_d win_d divider",
             "a_osc fbd osc_d osc_inv",
@@ -274,12 +276,14 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     return path, wr, tstop
 
 
-def run(path, log, vctrl0=None, tol=2e-3):
+def run(path, log, vctrl0=None, tol=2e-3, transient_op=False):
     """Run ngspice on the deck; a failed or cut-short simulation ends the bench with an error.
 
     ngspice falls back to a transient operating point that drops the .ic when its operating
     point fails, and then runs from elsewhere without a word: that fallback fails the run, and
-    with vctrl0 given so does a vctrl at t = 0 more than tol (V) from it.
+    with vctrl0 given so does a vctrl at t = 0 more than tol (V) from it. A deck whose start
+    needs no .ic (vctrl held at a preset) may pass transient_op and vctrl0, the preset: its
+    transient operating point is then taken where it finished and held vctrl at vctrl0.
     """
     with open(log, "w") as f:
         proc = subprocess.Popen(["ngspice", "-b", path], stdout=f, stderr=subprocess.STDOUT,
@@ -294,7 +298,12 @@ def run(path, log, vctrl0=None, tol=2e-3):
     if proc.returncode != 0:
         raise SystemExit(f"ngspice exited {proc.returncode}; see {log}")
     if "Transient op started" in text:
-        raise OpFailed(f"ngspice's operating point failed (transient operating point); see {log}")
+        if not (transient_op and vctrl0 is not None
+                and "Transient op finished successfully" in text):
+            raise OpFailed(f"ngspice's operating point failed (transient operating point); "
+                           f"see {log}")
+        print(f"{os.path.basename(path)}: operating point from ngspice's transient operating "
+              "point, no .ic to lose", flush=True)
     for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN"):
         if bad in text:
             raise SystemExit(f"ngspice reported '{bad}'; see {log}")

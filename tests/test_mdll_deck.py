@@ -133,3 +133,46 @@ def test_response_too_short_or_miscounted_fails():
     cyc["count"][step_at + 1] = 11
     with pytest.raises(ValueError, match="whole cycles"):
         loop.response_errors(cyc, REF_FIRST + step_at * TREF)
+
+
+# ---------------------------------------------------------------- operating point checks
+
+def fake_ngspice(tmp_path, monkeypatch, log_text):
+    """An ngspice on PATH that prints log_text and exits 0."""
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    (tmp_path / "out.txt").write_text(log_text)
+    tool.write_text(f"#!/bin/sh\ncat {tmp_path / 'out.txt'}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    deck = tmp_path / "settle.sp"
+    deck.write_text("* deck\n")
+    return str(deck), str(tmp_path / "settle.log")
+
+
+FALLBACK = ("Note: Transient op started\nNote: Transient op finished successfully\n"
+            "sim_end_s = 1e-06\n")
+
+
+def test_transient_op_taken_where_the_preset_held_vctrl(tmp_path, monkeypatch):
+    deck, log = fake_ngspice(tmp_path, monkeypatch, FALLBACK + "vctrl_t0_v = 1.0672\n")
+    assert "vctrl_t0_v" in mdll_deck.run(deck, log, vctrl0=1.0673, transient_op=True)
+
+
+def test_transient_op_refused_by_default(tmp_path, monkeypatch):
+    deck, log = fake_ngspice(tmp_path, monkeypatch, FALLBACK + "vctrl_t0_v = 1.0672\n")
+    with pytest.raises(mdll_deck.OpFailed):
+        mdll_deck.run(deck, log, vctrl0=1.0673)
+
+
+def test_transient_op_with_vctrl_elsewhere_fails(tmp_path, monkeypatch):
+    deck, log = fake_ngspice(tmp_path, monkeypatch, FALLBACK + "vctrl_t0_v = 1.0610\n")
+    with pytest.raises(SystemExit, match="not the start"):
+        mdll_deck.run(deck, log, vctrl0=1.0673, transient_op=True)
+
+
+def test_transient_op_unfinished_fails(tmp_path, monkeypatch):
+    deck, log = fake_ngspice(tmp_path, monkeypatch,
+                             "Note: Transient op started\nvctrl_t0_v = 1.0672\n")
+    with pytest.raises(mdll_deck.OpFailed):
+        mdll_deck.run(deck, log, vctrl0=1.0673, transient_op=True)
