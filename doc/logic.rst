@@ -358,6 +358,48 @@ The bench prints ``relock_runs``, ``relock_missed``, ``relock_cycles_max``, ``dr
 with its count, the cycle at which the logic's LOCKED rose, the band, the icp code, vctrl and the
 loop gain g there.
 
+The figures below come from the sweep run alone in scratch command benches, on models fitted at
+tt and at ss in this tree, with the logic of commit c6722df. ff has not been run, and the model
+bench has not yet run the sweep itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - relock_runs
+     - 35
+     - 31
+     - at least 30
+   * - Changes relocked, and in how many cycles
+     - 31, in 5 to 150
+     - 18, in 63 to 86
+     -
+   * - relock_cycles_max
+     - 162 (4 misses)
+     - 162 (13 misses)
+     - at most 150
+   * - drift_lock_losses
+     - 0
+     - 0 (neither calibration locked)
+     -
+   * - cold_start_cycles
+     - 1,095
+     - no lock
+     - stretch
+   * - relock_cpu_s
+     - 899
+     - 717
+     -
+
+At tt the four misses lock in band 0 just above pre_lo, where the icp table gives g = 0.38 to
+0.41 and the model's error alternates by 12 to 22 ps from cycle to cycle, so the 5 ps test never
+passes although LOCKED holds. At ss the loop settles with a static error of about +137 ps, above
+far_q's 100 ps, so TRACK never counts a quiet cycle and the sequencer retries. Both are failure
+notes under ``doc/notes/`` (``relock-period-two-dither.md``, ``relock-ss-static-offset.md``).
+
 Results
 -------
 
