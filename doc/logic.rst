@@ -404,7 +404,8 @@ Results
 -------
 
 These figures come from ``signoff sim signoff/redmul.toml logic --corner tt`` and the same for
-``logic_reset``, on commit 091e3be. The loop scenarios ran on the seed model with its hand-set
+``logic_reset``, on commit 091e3be, and again with the same figures on the logic of commit c6722df
+(BRACKET's longer settle at N = 4 and 5). The loop scenarios ran on the seed model with its hand-set
 typical parameters (``model/params_tt.inc``), not on a model fitted to the transistors.
 
 .. list-table::
