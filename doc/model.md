@@ -16,7 +16,9 @@ a block reaches the model at the next run.
 ln D is a polynomial in vctrl over the fitted span and its tangent outside it. The behavioural ring
 is then run free at every fitted point and its polynomial corrected twice, so that its own period
 meets the transistors' (within 0.2% in band 0 and 0.8% in bands 2 and 3 in the runs so far). Other
-codes of the pump are code 31's current scaled by code / 31.
+codes of the pump are code 31's current scaled by code / 31. Each of the pump's currents is its
+value at pre_v times a cubic in vctrl fitted over the pump's whole span, and beyond the span's
+ends it fades out.
 
 ## How the ring model works
 

@@ -49,7 +49,7 @@ then integrated over the band.
 
 | Quantity | Value | Source |
 |---|---|---|
-| Loop gain g | 0.3 | taken until the fitted model supplies it |
+| Loop gain g | the 500 MHz lock point's | in the model bench, from the fitted line and pump and the logic's icp table; 0.3 when the budget runs alone |
 | Loop capacitor | 6.0 pF | `ip/lpf.spice` |
 | Pump on-time at lock | 150 ps | near the detector's minimum pulse |
 | Pump code | g·C/(2·N·Kd) in units of 5 µA | Kd from step 1 |
@@ -91,6 +91,17 @@ a model estimate from simulated sensitivities and device noise. The limit is 12 
 | tt | 0.991 | 1.87 | 2.27 | 0.28 | 0.76 | 0.21 | 2.42 |
 | ss | 1.111 | 1.29 | 2.18 | 0.24 | 0.63 | 0.18 | 2.29 |
 | ff | 0.890 | 2.54 | 2.17 | 0.26 | 0.82 | 0.23 | 2.35 |
+
+The model bench (`tb/model.py`, bench model_full) runs the same budget in the band where the
+loop locks at 500 MHz, with the loop gain of that lock point from the fitted line and pump and the
+logic's icp table. Its runs (`build/h-model/full/tt_first`, `ss`, `ff`) gave the figures below,
+again model estimates from simulated sensitivities and device noise on the schematic.
+
+| Corner | Band | g | vctrl (V) | Ring thermal (ps) | Ring flicker (ps) | Regulator (ps) | Pump (ps) | Total (ps rms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.187 | 0.991 | 2.22 | 0.30 | 0.79 | 0.21 | 2.39 |
+| ss | 0 | 0.195 | 1.111 | 2.14 | 0.26 | 0.64 | 0.18 | 2.26 |
+| ff | 1 | 0.237 | 1.115 | 1.17 | 0.25 | 0.43 | 0.17 | 1.29 |
 
 The ring's own thermal noise dominates at every corner. Its period jitter is about 1.3-1.4 ps,
 and a free-running ring would show about -93.4 dBc/Hz at 1 MHz at tt (a figure of merit near
