@@ -6,10 +6,11 @@ declared and vctrl steady at 0.983 V, but their last ten errors spread over more
 error sat near 42 ps and jumped by 45 to 55 ps about every 13 cycles, then decayed back over three
 or four cycles. The other six starts and the restart from pre_v passed.
 
-**Cause.** Not found. The jumps are rare events of the model's ring, one in about 400 edges. A
-rerun of the same start on the parameters rounded to six digits showed none, with either the
-current ring (5 ps flip, 10 fF states) or the earlier one (1 ps flip, 1 pF states), so a single
-rerun cannot tell the two apart. At tt no locked run spread over more than 34 ps in its last 30
-cycles.
+**Cause.** Not found. The jumps are rare events, and they are not from the ring's faster
+settings: the run's own deck, rerun once as it stood and once with the earlier ring (1 ps flip,
+1 pF states), gave a jump of the same size, once four cycles later. The decay over three or four
+cycles is the loop's. In the cycle before the jump vctrl rose by 0.6 mV instead of the usual
+0.03 mV, an extra UP charge of about 4 fC, as if the detector's DN pulse of that cycle was
+missed. At tt no locked run spread over more than 34 ps in its last 30 cycles.
 
 **Fix.** None yet. The two runs count as not locked.
