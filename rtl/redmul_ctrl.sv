@@ -61,54 +61,54 @@ module redmul_ctrl #(
     function automatic logic [4:0] icp_table(input logic [2:0] code, input logic [1:0] b,
                                              input logic h);
         case ({code, b, h})
-            {3'd0, 2'd0, 1'b0}: icp_table = 5'd16;
-            {3'd0, 2'd0, 1'b1}: icp_table = 5'd31;
-            {3'd0, 2'd1, 1'b0}: icp_table = 5'd11;
-            {3'd0, 2'd1, 1'b1}: icp_table = 5'd21;
+            {3'd0, 2'd0, 1'b0}: icp_table = 5'd10;
+            {3'd0, 2'd0, 1'b1}: icp_table = 5'd15;
+            {3'd0, 2'd1, 1'b0}: icp_table = 5'd9;
+            {3'd0, 2'd1, 1'b1}: icp_table = 5'd17;
             {3'd0, 2'd2, 1'b0}: icp_table = 5'd8;
-            {3'd0, 2'd2, 1'b1}: icp_table = 5'd16;
-            {3'd0, 2'd3, 1'b0}: icp_table = 5'd5;
-            {3'd0, 2'd3, 1'b1}: icp_table = 5'd11;
-            {3'd1, 2'd0, 1'b0}: icp_table = 5'd13;
-            {3'd1, 2'd0, 1'b1}: icp_table = 5'd26;
-            {3'd1, 2'd1, 1'b0}: icp_table = 5'd9;
-            {3'd1, 2'd1, 1'b1}: icp_table = 5'd17;
+            {3'd0, 2'd2, 1'b1}: icp_table = 5'd14;
+            {3'd0, 2'd3, 1'b0}: icp_table = 5'd9;
+            {3'd0, 2'd3, 1'b1}: icp_table = 5'd12;
+            {3'd1, 2'd0, 1'b0}: icp_table = 5'd8;
+            {3'd1, 2'd0, 1'b1}: icp_table = 5'd18;
+            {3'd1, 2'd1, 1'b0}: icp_table = 5'd7;
+            {3'd1, 2'd1, 1'b1}: icp_table = 5'd13;
             {3'd1, 2'd2, 1'b0}: icp_table = 5'd6;
-            {3'd1, 2'd2, 1'b1}: icp_table = 5'd13;
-            {3'd1, 2'd3, 1'b0}: icp_table = 5'd4;
+            {3'd1, 2'd2, 1'b1}: icp_table = 5'd12;
+            {3'd1, 2'd3, 1'b0}: icp_table = 5'd7;
             {3'd1, 2'd3, 1'b1}: icp_table = 5'd9;
-            {3'd2, 2'd0, 1'b0}: icp_table = 5'd8;
-            {3'd2, 2'd0, 1'b1}: icp_table = 5'd16;
+            {3'd2, 2'd0, 1'b0}: icp_table = 5'd5;
+            {3'd2, 2'd0, 1'b1}: icp_table = 5'd11;
             {3'd2, 2'd1, 1'b0}: icp_table = 5'd5;
-            {3'd2, 2'd1, 1'b1}: icp_table = 5'd11;
+            {3'd2, 2'd1, 1'b1}: icp_table = 5'd8;
             {3'd2, 2'd2, 1'b0}: icp_table = 5'd4;
             {3'd2, 2'd2, 1'b1}: icp_table = 5'd8;
-            {3'd2, 2'd3, 1'b0}: icp_table = 5'd3;
-            {3'd2, 2'd3, 1'b1}: icp_table = 5'd5;
-            {3'd3, 2'd0, 1'b0}: icp_table = 5'd6;
-            {3'd3, 2'd0, 1'b1}: icp_table = 5'd13;
+            {3'd2, 2'd3, 1'b0}: icp_table = 5'd5;
+            {3'd2, 2'd3, 1'b1}: icp_table = 5'd6;
+            {3'd3, 2'd0, 1'b0}: icp_table = 5'd4;
+            {3'd3, 2'd0, 1'b1}: icp_table = 5'd9;
             {3'd3, 2'd1, 1'b0}: icp_table = 5'd4;
-            {3'd3, 2'd1, 1'b1}: icp_table = 5'd9;
+            {3'd3, 2'd1, 1'b1}: icp_table = 5'd7;
             {3'd3, 2'd2, 1'b0}: icp_table = 5'd3;
             {3'd3, 2'd2, 1'b1}: icp_table = 5'd6;
-            {3'd3, 2'd3, 1'b0}: icp_table = 5'd2;
-            {3'd3, 2'd3, 1'b1}: icp_table = 5'd4;
-            {3'd4, 2'd0, 1'b0}: icp_table = 5'd4;
-            {3'd4, 2'd0, 1'b1}: icp_table = 5'd8;
+            {3'd3, 2'd3, 1'b0}: icp_table = 5'd4;
+            {3'd3, 2'd3, 1'b1}: icp_table = 5'd5;
+            {3'd4, 2'd0, 1'b0}: icp_table = 5'd3;
+            {3'd4, 2'd0, 1'b1}: icp_table = 5'd6;
             {3'd4, 2'd1, 1'b0}: icp_table = 5'd3;
             {3'd4, 2'd1, 1'b1}: icp_table = 5'd5;
-            {3'd4, 2'd2, 1'b0}: icp_table = 5'd2;
-            {3'd4, 2'd2, 1'b1}: icp_table = 5'd4;
-            {3'd4, 2'd3, 1'b0}: icp_table = 5'd1;
+            {3'd4, 2'd2, 1'b0}: icp_table = 5'd3;
+            {3'd4, 2'd2, 1'b1}: icp_table = 5'd5;
+            {3'd4, 2'd3, 1'b0}: icp_table = 5'd3;
             {3'd4, 2'd3, 1'b1}: icp_table = 5'd3;
             {3'd5, 2'd0, 1'b0}: icp_table = 5'd3;
-            {3'd5, 2'd0, 1'b1}: icp_table = 5'd6;
-            {3'd5, 2'd1, 1'b0}: icp_table = 5'd2;
+            {3'd5, 2'd0, 1'b1}: icp_table = 5'd7;
+            {3'd5, 2'd1, 1'b0}: icp_table = 5'd3;
             {3'd5, 2'd1, 1'b1}: icp_table = 5'd4;
-            {3'd5, 2'd2, 1'b0}: icp_table = 5'd2;
-            {3'd5, 2'd2, 1'b1}: icp_table = 5'd3;
-            {3'd5, 2'd3, 1'b0}: icp_table = 5'd1;
-            {3'd5, 2'd3, 1'b1}: icp_table = 5'd2;
+            {3'd5, 2'd2, 1'b0}: icp_table = 5'd3;
+            {3'd5, 2'd2, 1'b1}: icp_table = 5'd7;
+            {3'd5, 2'd3, 1'b0}: icp_table = 5'd3;
+            {3'd5, 2'd3, 1'b1}: icp_table = 5'd3;
             default:            icp_table = 5'd1;
         endcase
     endfunction
@@ -117,12 +117,12 @@ module redmul_ctrl #(
     function automatic logic icp_safe(input logic [2:0] code, input logic [4:0] value);
         logic [4:0] low, high;
         case (code)
-            3'd0:    begin low = 5'd5; high = 5'd31; end
-            3'd1:    begin low = 5'd4; high = 5'd26; end
-            3'd2:    begin low = 5'd3; high = 5'd16; end
-            3'd3:    begin low = 5'd2; high = 5'd13; end
-            3'd4:    begin low = 5'd1; high = 5'd8;  end
-            default: begin low = 5'd1; high = 5'd6;  end
+            3'd0:    begin low = 5'd8; high = 5'd17; end
+            3'd1:    begin low = 5'd6; high = 5'd18; end
+            3'd2:    begin low = 5'd4; high = 5'd11; end
+            3'd3:    begin low = 5'd3; high = 5'd9; end
+            3'd4:    begin low = 5'd3; high = 5'd6; end
+            default: begin low = 5'd3; high = 5'd7; end
         endcase
         icp_safe = (value >= low) && (value <= high);
     endfunction

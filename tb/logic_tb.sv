@@ -192,12 +192,12 @@ module logic_tb;
     function automatic int table_icp(input int code, input int b, input int h);
         logic [39:0] row;
         case (code)
-            0: row = {5'd11, 5'd5, 5'd16, 5'd8, 5'd21, 5'd11, 5'd31, 5'd16};
-            1: row = {5'd9, 5'd4, 5'd13, 5'd6, 5'd17, 5'd9, 5'd26, 5'd13};
-            2: row = {5'd5, 5'd3, 5'd8, 5'd4, 5'd11, 5'd5, 5'd16, 5'd8};
-            3: row = {5'd4, 5'd2, 5'd6, 5'd3, 5'd9, 5'd4, 5'd13, 5'd6};
-            4: row = {5'd3, 5'd1, 5'd4, 5'd2, 5'd5, 5'd3, 5'd8, 5'd4};
-            default: row = {5'd2, 5'd1, 5'd3, 5'd2, 5'd4, 5'd2, 5'd6, 5'd3};
+            0: row = {5'd12, 5'd9, 5'd14, 5'd8, 5'd17, 5'd9, 5'd15, 5'd10};
+            1: row = {5'd9, 5'd7, 5'd12, 5'd6, 5'd13, 5'd7, 5'd18, 5'd8};
+            2: row = {5'd6, 5'd5, 5'd8, 5'd4, 5'd8, 5'd5, 5'd11, 5'd5};
+            3: row = {5'd5, 5'd4, 5'd6, 5'd3, 5'd7, 5'd4, 5'd9, 5'd4};
+            4: row = {5'd3, 5'd3, 5'd5, 5'd3, 5'd5, 5'd3, 5'd6, 5'd3};
+            default: row = {5'd3, 5'd3, 5'd7, 5'd3, 5'd4, 5'd3, 5'd7, 5'd3};
         endcase
         return row[5 * (2 * b + h) +: 5];
     endfunction
@@ -474,7 +474,7 @@ module logic_tb;
         check("mode_refusal_keeps_lock", lock, "");
         write_reg(2'd3, 8'h08);
 
-        // ICP override at N = 10: 0 and codes outside 2..13 refused
+        // ICP override at N = 10: 0 and codes outside 3..9 refused
         ref_period = 20.0;
         calibrate_mode(3, 20.0);
         write_reg(2'd2, 8'h80);
@@ -483,21 +483,21 @@ module logic_tb;
         read_reg(2'd3, data);
         check("icp_0_sets_err", data[3], $sformatf("status=%h", data));
         write_reg(2'd3, 8'h08);
-        write_reg(2'd2, 8'h80 | 8'd14);
+        write_reg(2'd2, 8'h80 | 8'd10);
         read_reg(2'd2, data);
         check("icp_above_range_refused", data == 8'h00, $sformatf("icp_reg=%h", data));
-        write_reg(2'd2, 8'h80 | 8'd1);
+        write_reg(2'd2, 8'h80 | 8'd2);
         read_reg(2'd2, data);
         check("icp_below_range_refused", data == 8'h00, $sformatf("icp_reg=%h", data));
         write_reg(2'd3, 8'h08);
-        write_reg(2'd2, 8'h80 | 8'd13);
+        write_reg(2'd2, 8'h80 | 8'd9);
         run(1);
         read_reg(2'd3, data);
-        check("icp_13_taken", icp == 5'd13 && !data[3], $sformatf("icp=%0d status=%h", icp, data));
+        check("icp_9_taken", icp == 5'd9 && !data[3], $sformatf("icp=%0d status=%h", icp, data));
         write_reg(2'd0, 8'd5);
         run(1);
         read_reg(2'd3, data);
-        check("mode_drops_unsafe_override", icp != 5'd13 && data[3],
+        check("mode_drops_unsafe_override", icp != 5'd9 && data[3],
               $sformatf("icp=%0d status=%h", icp, data));
         write_reg(2'd3, 8'h08);
 

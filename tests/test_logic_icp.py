@@ -75,13 +75,6 @@ def test_committed_fits_load():
 
 # the RTL's copy
 
-RTL_WAITS = pytest.mark.xfail(
-    strict=True, reason="the RTL still holds the table of the seed line: the new one goes in "
-    "together with the logic bench's own copy of it (tb/logic_tb.sv, table_icp and the N = 10 "
-    "override range)")
-
-
-@RTL_WAITS
 def test_rtl_holds_the_generated_table():
     rtl = open(os.path.join(ROOT, "rtl", "redmul_ctrl.sv")).read()
     tab, _ = icp.table(icp.lock_points(icp.load_fits()))
@@ -91,7 +84,6 @@ def test_rtl_holds_the_generated_table():
     assert loopgain.icp_table() == tab
 
 
-@RTL_WAITS
 def test_rtl_safe_ranges_match_the_table():
     rtl = open(os.path.join(ROOT, "rtl", "redmul_ctrl.sv")).read()
     tab, _ = icp.table(icp.lock_points(icp.load_fits()))
