@@ -47,9 +47,10 @@ test: all
 loop: all
 	signoff sim signoff/redmul.toml loop_whole --corner tt -j 1 --out build/loop_whole
 
-# The loop bench with the model's fit, the settling run and the model's step, at typical.
+# The loop bench (the model's fit, the settling run, the transistor run and the model's step), at
+# typical.
 loop-model: all
-	signoff sim signoff/redmul.toml loop_model --corner tt -j 2 --out build/loop_model
+	signoff sim signoff/redmul.toml loop --corner tt -j 2 --out build/loop_model
 
 # The model bench (fit, false-lock sweep, jitter budget) and the ripple bench at every corner.
 model-bench: all
