@@ -94,7 +94,7 @@ a model estimate from simulated sensitivities and device noise. The limit is 12 
 
 The model bench (`tb/model.py`, bench model_full) runs the same budget in the band where the
 loop locks at 500 MHz, with the loop gain of that lock point from the fitted line and pump and the
-logic's icp table. Its runs (`build/h-model/full/tt_first`, `ss`, `ff`) gave the figures below,
+logic's icp table. Its runs (`build/h-model/full/tt`, `ss`, `ff`) gave the figures below,
 again model estimates from simulated sensitivities and device noise on the schematic.
 
 | Corner | Band | g | vctrl (V) | Ring thermal (ps) | Ring flicker (ps) | Regulator (ps) | Pump (ps) | Total (ps rms) |
