@@ -68,6 +68,11 @@ module redmul_pump(up, dn, preset, pre_v, icp0, icp1, icp2, icp3, icp4, vctrl, v
             * fd * `s(dn) * 0.5 * (1 + tanh((v - vlo) / vsat));
 
         I(vctrl, vss) <+ c * ddt(v) - iup + idn + ileak;
+
+        // Hold the step short while a pump input is high. The current is taken at each step's
+        // end, so a 100 ps step across a pump edge gave up to 4 fC of false charge.
+        if (`s(up) > 0.01 || `s(dn) > 0.01)
+            $bound_step(10e-12);
         I(vctrl, vss) <+ -`s(preset) * (V(pre_v, vss) - v) / rpre;
     end
 endmodule
