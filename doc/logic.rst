@@ -121,8 +121,10 @@ SEARCH starts at band 2 (code 10). A slow verdict keeps the faster half of the b
 half, and the second bit is found the same way. The result is the slowest band that is still fast at
 pre_v, so the target lies just below that band's pre_v frequency or in the next band's upper half.
 
-BRACKET places the target in the chosen band. The line is slow at pre_hi when the target is above
-the band, fast at pre_lo when it is below, and otherwise the verdict at pre_v gives the half. A
+BRACKET places the target in the chosen band. The verdict at pre_v gives the half. A target in
+the upper half is above the band when the line is also slow at pre_hi, and one in the lower half
+is below it when the line is also fast at pre_lo. The third probe's verdict is not used, because a
+line about twice as fast as the target, as band 0 is at pre_hi at ff, can read slow. A
 target above or below the band moves the band one step to its faster or slower neighbour, and
 BRACKET runs once more there. If the second BRACKET also finds the target outside, the band is kept
 and the half nearest the target is taken, so TRACK decides. A step that would leave band 0 or

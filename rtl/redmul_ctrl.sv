@@ -230,6 +230,13 @@ module redmul_ctrl #(
     assign slow_count = ones({slow_history[6:0], slow_r});
     assign loss       = slow_count >= 4'd2 || (far_r && far_run >= 3'd3) || ring_dead;
 
+    // Read pre_hi only when the line is slow at pre_v, and pre_lo only when it is fast there: a
+    // line about twice as fast as the target (band 0 at pre_hi at ff) can read slow
+    logic bracket_above, bracket_below;
+
+    assign bracket_above = slow_v && slow_vote;
+    assign bracket_below = !slow_v && !slow_lo;
+
     // Sequencer
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -327,21 +334,22 @@ module redmul_ctrl #(
                             end
                             default: begin
                                 probe <= 2'd0;
-                                if ((slow_vote || !slow_lo) && !stepped && !band_override_en) begin
+                                if ((bracket_above || bracket_below) && !stepped
+                                    && !band_override_en) begin
                                     // Step once to the neighbour, or fail off an end band
-                                    if ((slow_vote && band_q == 2'd0)
-                                        || (!slow_vote && band_q == 2'd3)) begin
+                                    if ((bracket_above && band_q == 2'd0)
+                                        || (bracket_below && band_q == 2'd3)) begin
                                         cal_fail      <= 1'b1;
                                         failed_passes <= failed_passes == 2'd3
                                                          ? 2'd3 : failed_passes + 2'd1;
                                         state         <= PRESET;
                                     end else begin
-                                        band_q  <= slow_vote ? band_q - 2'd1 : band_q + 2'd1;
+                                        band_q  <= bracket_above ? band_q - 2'd1 : band_q + 2'd1;
                                         stepped <= 1'b1;
                                     end
                                 end else begin
                                     // Outside after a step: keep the band, nearest half
-                                    half  <= slow_vote ? 1'b1 : !slow_lo ? 1'b0 : slow_v;
+                                    half  <= slow_v;
                                     state <= RECENTER;
                                 end
                             end
