@@ -140,7 +140,8 @@ let askewv = $askews
 
 * find the A-path skew and a first estimate of the crossing with three windows, then sweep the
 * error at A through the crossing. A mismatch sample can put the crossing beyond the sweep, so a
-* third pass extends it on the side short of windows.
+* third pass extends it on the side short of windows, and a fourth sweeps finely about the crossing
+* the third pass brackets.
 let tref = 12n
 let t0 = 3n
 let dhalf = 1n
@@ -158,6 +159,12 @@ let ndn = 0
 let qfirst = 0
 let qlast = 0
 let rising = 1
+let efirst = 0
+let elast = 0
+let eedge = 0
+let qedge = 0
+let found = 0
+let crossing = 0
 let pass = 0
 while pass < passes
   if pass = 0
@@ -173,6 +180,11 @@ while pass < passes
     let targets = vector(7)
     compose targets values 64 84 104 128 154 184 220
     let targets = centre + extend * targets
+  end
+  if pass = 3
+    let targets = vector(9)
+    compose targets values 0 (-20) (-12) (-6) (-2) 2 6 12 20
+    let targets = targets + crossing
   end
   let nw = length(targets)
 
@@ -311,8 +323,21 @@ while pass < passes
       end
       if k = 1
         let qfirst = q
+        let efirst = e
       end
       let qlast = q
+      let elast = e
+    end
+    if pass = 2
+      if found = 0
+        if q * qedge < 0
+          let crossing = eedge - qedge * (e - eedge) / (q - qedge)
+          let found = 1
+        else
+          let eedge = e
+          let qedge = q
+        end
+      end
     end
     if pass = 0
       if k = 1
@@ -355,8 +380,10 @@ while pass < passes
     if ndn < 2
       let extend = 0 - rising
     end
-    if nup < 2 & ndn < 2
-      let extend = 0
+    if nup < 2
+      if ndn < 2
+        let extend = 0
+      end
     end
     if extend <> 0
       let passes = 3
@@ -364,9 +391,21 @@ while pass < passes
     end
     if extend > 0
       echo "sweeping on above the crossing estimate"
+      let eedge = elast
+      let qedge = qlast
     end
     if extend < 0
       echo "sweeping on below the crossing estimate"
+      let eedge = efirst
+      let qedge = qfirst
+    end
+  end
+
+  * sweep finely about the crossing that the third pass bracketed
+  if pass = 2
+    if found = 1
+      let passes = 4
+      echo "crossing_estimate_ps = $&crossing"
     end
   end
   let pass = pass + 1

@@ -34,3 +34,9 @@ themselves move the A-path skew by up to 17 ps between samples.
 Fix: not done. The compared edges' paths need devices sized for matching (or the compare moved
 into the vreg domain), and the share behind the clocks has to be split between the detector's
 output drivers and the pump before either is resized.
+
+Later: the replica paths' share was mostly the lsm's averaged edge, whose shelf put the squaring
+inverter's crossing 43 ps early or late (pd-lsm-averaged-edge-mismatch.md); with the lsm rising
+from x alone the detector's part, read as the error at which up and dn leave the detector equally
+wide, spans -15.2 to +14.6 ps over seven tt samples. Behind the pins the pump's part spans -42.3 to
++29.5 ps in the same samples and is the larger share now (cp_sample_offset.md).
