@@ -9,5 +9,8 @@ Cause: this lock point sits just above pre_lo, where band 0's Kd is steepest, an
 icp code 16 gives g = 0.41 there, the highest of the sweep. Lock points with g of 0.17 to 0.38
 passed the test in the same sweep, though the error of the N = 5 point at 100 MHz alternates by
 about 4 ps too.
-Fix: none in the logic yet. The icp table must hold g at or below 0.4 at this point (row
-loop_gain_max), and the sweep keeps the case.
+Fix: the high code came from BRACKET. Band 0 runs about twice the target at pre_hi, and the
+verdict there set the upper half's code although the line was fast at pre_v. Once BRACKET reads
+pre_hi only when the line
+is slow at pre_v (doc/notes/relock-bracket-fast-line-ff.md), this point takes the lower half's
+code 10, g = 0.26, and both approaches relocked in 93 and 94 cycles.
