@@ -38,5 +38,5 @@ output drivers and the pump before either is resized.
 Later: the replica paths' share was mostly the lsm's averaged edge, whose shelf put the squaring
 inverter's crossing 43 ps early or late (pd-lsm-averaged-edge-mismatch.md); with the lsm rising
 from x alone the detector's part, read as the error at which up and dn leave the detector equally
-wide, spans -15.2 to +14.6 ps over seven tt samples. Behind the pins the pump's part spans -42.3 to
+wide, spans -15.2 to +14.6 ps over ten tt samples. Behind the pins the pump's part spans -42.3 to
 +29.5 ps in the same samples and is the larger share now (cp_sample_offset.md).
