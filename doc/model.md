@@ -18,7 +18,8 @@ is then run free at every fitted point and its polynomial corrected twice, so th
 meets the transistors' (within 0.2% in band 0 and 0.8% in bands 2 and 3 in the runs so far). Other
 codes of the pump are code 31's current scaled by code / 31. Each of the pump's currents is its
 value at pre_v times a cubic in vctrl fitted over the pump's whole span, and beyond the span's
-ends it fades out.
+ends it fades out. The pump holds the time step to 10 ps while either input is high,
+so that no long step counts its current past an edge.
 
 ## How the ring model works
 

@@ -6,15 +6,13 @@ declared and vctrl steady at 0.983 V, but their last ten errors spread over more
 error sat near 42 ps and jumped by 45 to 55 ps about every 13 cycles, then decayed back over three
 or four cycles. The other six starts and the restart from pre_v passed.
 
-**Cause.** Not found. The jumps are rare events, and they are not from the ring's faster
-settings: the run's own deck, rerun once as it stood and once with the earlier ring (1 ps flip,
-1 pF states), gave a jump of the same size, once four cycles later. The decay over three or four
-cycles is the loop's. In the cycle before the jump vctrl rose by 0.6 mV instead of the usual
-0.03 mV, an extra UP charge of about 4 fC. The UP and DN pulses of that cycle had the same
-widths as in the cycles around it (218 and 248 ps), and the extra charge came while both were
-on. 4 fC is about the pump's 46 uA of UP over one 100 ps time step, so the suspect is a long step
-across a pump edge, where the model's current is taken at the step's end. At tt no locked run
-spread over more than 34 ps in its last 30 cycles.
+**Cause.** The model's pump. The UP and DN pulses of the cycle before each jump had the same
+widths as in the cycles around it (218 and 248 ps), but vctrl rose by 0.6 mV instead of the usual
+0.03 mV, an extra UP charge of about 4 fC, while both were on. That is the pump's 46 uA of UP over
+one 100 ps time step: the model's current is taken at each step's end, and a long step across a
+pump edge counted it for the whole step. The jumps are not from the ring's faster settings: the
+run's own deck with the earlier ring (1 ps flip, 1 pF states) showed one of the same size.
 
-**Fix.** None yet. The two runs count as not locked. A shorter maximum step while a pump
-input is high would test the suspect.
+**Fix.** The pump bounds the step to 10 ps while either input is high. The same deck then held
+its last 30 errors within 10 ps, and the ss sweep rerun on the same fitted parameters ended all
+88 starts locked.
