@@ -531,7 +531,7 @@ def settle_figures(d, vdd, t_release, table):
         return [f"settling run: {e}"]
     h = measure.held_periods(measure.edges(d["time"], d["xdut.osc"], vdd / 2, "rise"),
                              cyc["start"][after][k:])
-    first = errs[np.isfinite(errs)]
+    first = errs[np.isfinite(errs) & (counts == N)]
     print_figures({"settle_start_error_ps": float(first[0]) * 1e12,
                    "lock_cycles": int(number[k]),
                    "settled_period_error_ps": measure.period_error_ps(h["replaced"] - h["mean"])})
