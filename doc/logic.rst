@@ -361,8 +361,9 @@ with its count, the cycle at which the logic's LOCKED rose, the band, the icp co
 loop gain g there.
 
 The figures below come from the sweep run alone in scratch command benches, on models fitted at
-tt and at ss in this tree, with the logic of commit c6722df. ff has not been run, and the model
-bench has not yet run the sweep itself.
+each corner in this tree. At tt the whole sweep ran on the logic of commit a2d0b22. At ss it ran
+on the logic of commit c6722df, and at ff the band-boundary chains ran on a2d0b22's logic and the
+rest on c6722df's. The model bench has not yet run the sweep itself.
 
 .. list-table::
    :header-rows: 1
@@ -370,37 +371,43 @@ bench has not yet run the sweep itself.
    * - Figure
      - tt
      - ss
+     - ff
      - Limit
    * - relock_runs
      - 35
      - 31
+     - 41
      - at least 30
    * - Changes relocked, and in how many cycles
-     - 31, in 5 to 150
+     - 35, in 0 to 110
      - 18, in 63 to 86
+     - 41, in 0 to 121
      -
    * - relock_cycles_max
-     - 162 (4 misses)
+     - 110
      - 162 (13 misses)
+     - 121
      - at most 150
    * - drift_lock_losses
      - 0
      - 0 (neither calibration locked)
+     - 0
      -
    * - cold_start_cycles
-     - 1,095
+     - 1,100
      - no lock
+     - 1,129
      - stretch
    * - relock_cpu_s
-     - 899
+     - 1,022
      - 717
+     - 926 and 260
      -
 
-At tt the four misses lock in band 0 just above pre_lo, where the icp table gives g = 0.38 to
-0.41 and the model's error alternates by 12 to 22 ps from cycle to cycle, so the 5 ps test never
-passes although LOCKED holds. At ss the loop settles with a static error of about +137 ps, above
-far_q's 100 ps, so TRACK never counts a quiet cycle and the sequencer retries. Both are failure
-notes under ``doc/notes/`` (``relock-period-two-dither.md``, ``relock-ss-static-offset.md``).
+At ss the loop settles with a static error of about +137 ps, above far_q's 100 ps, so TRACK never
+counts a quiet cycle and the sequencer retries (``doc/notes/relock-ss-static-offset.md``). The
+sweep costs about 15 CPU-min a corner at the model's 50 ps step, more than the 10 it was meant to
+take, because each change needs 162 cycles and the range-edge tour alone holds three 25 MHz modes.
 
 Results
 -------
