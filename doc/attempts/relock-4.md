@@ -13,5 +13,6 @@ band-boundary chains on the models fitted at ff and tt (scratch command benches,
 What it gave: at ff all 20 band-boundary changes relocked in 75 to 105 cycles, against 12 of 20
 before; with the 21 other ff changes, run on the logic of attempt 3 (0 to 121 cycles), every ff
 change relocked. At tt all 14 band-boundary changes relocked in 85 to 110 cycles, and the bottom
-of band 0 took code 10, g = 0.26. The whole tt sweep: see signoff/pending. ss is unchanged: its
+of band 0 took code 10, g = 0.26. The whole tt sweep on this logic relocked all 35 changes in 0
+to 110 cycles (1,022 CPU-s), and the cold start locked after 1,100 cycles. ss is unchanged: its
 misses come from the static error above far_q's threshold (doc/notes/relock-ss-static-offset.md).
