@@ -247,14 +247,17 @@ def main():
     t0 = time.time()
     print(f"model: corner {corner}: fitting the model to this corner's transistor blocks",
           flush=True)
-    f = fit.fit_all(work)
+    workers = int(os.environ.get("MODEL_WORKERS", WORKERS))
+    f = fit.fit_all(work, width=workers)
     fit.write_params(f, os.path.join(work, "params.inc"))
     print(f"fit_cpu_s = {cpu_s():.0f}", flush=True)
     params = fit.model_params(f)
     table = loopgain.icp_table()
 
-    # loop gain at every lock point
-    points = loopgain.lock_points(f["line"], f["pump"], table)
+    # loop gain at every lock point the logic reaches (band overrides are model_bw's to print)
+    presets = loopgain.fit_presets(work)
+    points = [p for p in loopgain.lock_points(f["line"], f["pump"], table, presets)
+              if not p["override"]]
     if not points:
         raise SystemExit("model: no lock point in any band")
     for p in points:
@@ -270,7 +273,6 @@ def main():
         runs = sweep_runs(f, table, FULL_HARMONICS, FULL_DUTIES)
     else:
         runs = sweep_runs(f, table)
-    workers = int(os.environ.get("MODEL_WORKERS", WORKERS))
     print(f"model: false-lock sweep, {len(runs)} runs of {SWEEP_CYCLES} cycles and a restart "
           f"from pre_v for each mode, {workers} at a time", flush=True)
     restarts = restart_runs(f, runs)
