@@ -26,8 +26,7 @@ BLOCK_BENCHES = ("bias", "reg", "cp", "pd", "obuf", "pdcp", "duty")
 
 # The line bench already runs ss and ff at both temperature and supply ends in CI
 LINE_CORNERS = ("sf", "fs", "ss_rc_low", "ff_rc_high")
-CORNER_AT = {"sf": "temp=27,vdd=1.8", "fs": "temp=27,vdd=1.8",
-             "ss_rc_low": "temp=125,vdd=1.71", "ff_rc_high": "temp=-40,vdd=1.89"}
+CORNER_AT = {"sf": (27, 1.8), "fs": (27, 1.8), "ss_rc_low": (125, 1.71), "ff_rc_high": (-40, 1.89)}
 
 ROW = re.compile(r"^row (\S+), (met|not met|not measured)\b(.*)$")
 
@@ -58,19 +57,32 @@ def parse(text, bench, corner):
     return rows, figures
 
 
+def saved(bench, corner):
+    """A run's result from its saved output, as run_one returns it."""
+    path = os.path.join(ROOT, OUT, f"{bench}-{corner}", "sim.log")
+    text = open(path).read()
+    code = int(text.rsplit("exit ", 1)[1]) if "\nexit " in text else 1
+    try:
+        rows, figures = parse(text, bench, corner)
+    except NoResult as e:
+        rows, figures = [], f"no result (exit {code}): {e}"
+    return bench, corner, code, rows, figures
+
+
 def run_one(bench, corner):
     folder = os.path.join(OUT, f"{bench}-{corner}")
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", folder]
     if bench in ("pdcp", "duty"):
         cmd += ["--samples", "0"]
     if bench == "line":
-        cmd += ["--at", CORNER_AT[corner]]
+        temp, vdd = CORNER_AT[corner]
+        cmd += ["--at", f"temp={temp}", "--at", f"vdd={vdd}"]
     print(f"crossings: {bench} at {corner}", flush=True)
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     text = proc.stdout + proc.stderr
     os.makedirs(os.path.join(ROOT, folder), exist_ok=True)
     with open(os.path.join(ROOT, folder, "sim.log"), "w") as f:
-        f.write(text)
+        f.write(text + f"\nexit {proc.returncode}\n")
     try:
         rows, figures = parse(text, bench, corner)
     except NoResult as e:
@@ -110,11 +122,15 @@ def write_doc(results, commit):
 
 def main():
     jobs = int(os.environ.get("CROSSINGS_JOBS", "4"))
-    todo = runs()
+    only = sys.argv[1:]
+    todo = [r for r in runs() if not only or r[0] in only]
     commit = tree()
     print(f"crossings: {len(todo)} runs, {jobs} at a time, tree of {commit}", flush=True)
     with ThreadPoolExecutor(jobs) as pool:
-        results = list(pool.map(lambda r: run_one(*r), todo))
+        done = {(r[0], r[1]): r for r in pool.map(lambda r: run_one(*r), todo)}
+
+    # Take the runs left out from their saved output, on the same tree
+    results = [done[r] if r in done else saved(*r) for r in runs()]
     failed = write_doc(results, commit)
     print(f"crossings: {failed} of {len(results)} runs failed; see {DOC}", flush=True)
     return 1 if failed else 0

@@ -39,3 +39,15 @@ def test_every_corner_has_its_benches():
     assert len(todo) == len(crossings.CORNERS) * len(crossings.BLOCK_BENCHES) + len(crossings.LINE_CORNERS)
     assert ("line", "sf") in todo and ("line", "ss_cold") not in todo
     assert set(crossings.CORNER_AT) == set(crossings.LINE_CORNERS)
+
+
+def test_saved_run_keeps_its_exit(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
+    folder = tmp_path / crossings.OUT / "pdcp-sf"
+    folder.mkdir(parents=True)
+    (folder / "sim.log").write_text(OUTPUT + "\nexit 1\n")
+    bench, corner, code, rows, figures = crossings.saved("pdcp", "sf")
+    assert (bench, corner, code) == ("pdcp", "sf", 1)
+    assert [r[1] for r in rows] == ["met", "not met"]
+    (folder / "sim.log").write_text("SIGNOFF ERROR: at.temp takes numbers\nexit 2\n")
+    assert crossings.saved("pdcp", "sf")[2:] == (2, [], "no result (exit 2): pdcp at sf: no row and no figure in the output")
