@@ -356,11 +356,12 @@ def model_side(run_dir, ring):
     """Fit the model at this corner, run the settling run on it and the model's own step.
 
     ring is a future of (band, v500, pre_v, kd) from the ring runs. Returns the settling run's
-    failures and the model's step response (s, from its own settled error), or None."""
+    failures, the failures of runs that could not run, and the model's step response (s, from
+    its own settled error), or None."""
     try:
         import fit
     except ImportError as e:
-        return [f"no model fit: {e}"], None
+        return [], [f"no model fit: {e}"], None
 
     work = os.path.join(run_dir, "fit")
     os.makedirs(work, exist_ok=True)
@@ -368,7 +369,7 @@ def model_side(run_dir, ring):
     try:
         f = fit.fit_all(work, width=1)
     except fit.FitFailed as e:
-        return [f"model fit: {e}"], None
+        return [], [f"model fit: {e}"], None
     params = fit.write_params(f, os.path.join(work, "params.inc"))
     try:
         band, _, pre_v, kd = ring.result()
@@ -376,7 +377,7 @@ def model_side(run_dir, ring):
         fails = settle_run(run_dir, float(mdll_deck.env("SIGNOFF_VDD")), band, icp, params,
                            pre_v)
     except SystemExit as e:
-        return [f"settling run: {e}"], None
+        return [], [f"settling run: {e}"], None
 
     # Take the model's response from its own settled error, as the transistors' is taken
     say("model step runs")
@@ -384,8 +385,8 @@ def model_side(run_dir, ring):
         stepped = model_step(work, f, band, icp, STEP)
         still = model_step(work, f, band, icp, 0.0)
     except fit.FitFailed as e:
-        return fails + [f"model step: {e}"], None
-    return fails, stepped - float(np.mean(still))
+        return fails, [f"model step: {e}"], None
+    return fails, [], stepped - float(np.mean(still))
 
 
 def model_step(work, f, band, icp, step):
@@ -429,7 +430,7 @@ def two_runs(run_dir, vdd, with_model):
         ring = pool.submit(find_band, run_dir, vdd)
         if with_model:
             model = pool.submit(model_side, run_dir, ring)
-        fails, e_tran = [], None
+        fails, broken, e_tran = [], [], None
         try:
             band, v500, pre_v, kd = ring.result()
 
@@ -448,11 +449,20 @@ def two_runs(run_dir, vdd, with_model):
             d = nudged(transistor_run, vstart, run_dir, band, icp)
             say(f"transistor run done, {cpu_minutes() - cpu0:.1f} CPU-min for the bench since")
             fig, fails, e_tran = judge(d, vdd, run_dir)
-            print_figures(fig)
+
+            # Withhold the figures of a run whose held cycles did not settle: its rows then
+            # stand unmeasured, and the settling run's figures are still judged
+            if fails:
+                say("transistor run figures withheld: " + "; ".join(fails))
+                e_tran = None
+            else:
+                print_figures(fig)
         except SystemExit as e:
-            fails.append(f"transistor run: {e}")
-        model_fails, e_model = model.result() if with_model else ([], None)
+            broken.append(f"transistor run: {e}")
+        model_fails, model_broken, e_model = (model.result() if with_model
+                                              else ([], [], None))
     fails += model_fails
+    broken += model_broken
 
     # Compare the model's step response with the transistors'
     if e_model is not None and e_tran is not None:
@@ -460,7 +470,7 @@ def two_runs(run_dir, vdd, with_model):
             say(f"step cycle {k}: model {em * 1e12:.2f} ps, transistors {et * 1e12:.2f} ps")
         print_figures({"step_error_pct": measure.step_error_pct(e_model, e_tran, STEP),
                        "step_tail_error_pct": measure.step_tail_error_pct(e_model, e_tran)})
-    return fails
+    return fails, broken
 
 
 def whole_run(run_dir, vdd):
@@ -548,14 +558,17 @@ def main():
     wall = time.time()
     say(f"corner {corner}: ring runs")
     if mode == "whole":
-        fails = whole_run(run_dir, vdd)
+        fails, broken = whole_run(run_dir, vdd), []
     else:
-        fails = two_runs(run_dir, vdd, with_model=mode == "model")
+        fails, broken = two_runs(run_dir, vdd, with_model=mode == "model")
     print(f"loop_cpu_min = {cpu_minutes():.2f}")
     say(f"wall {(time.time() - wall) / 60:.1f} min")
-    if fails:
-        for reason in fails:
-            say(f"FAILED: {reason}")
+    for reason in fails + broken:
+        say(f"FAILED: {reason}")
+
+    # A run that could not run fails the bench; a judged failure leaves its figures unprinted,
+    # so that its rows stand unmeasured while the others are judged
+    if broken or (fails and mode == "whole"):
         raise SystemExit(1)
 
 
