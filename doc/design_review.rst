@@ -342,3 +342,39 @@ figures are estimates, not simulated. OB1–OB3 are open and stand in ``signoff/
      - Budgets and block table restated; an enable.
      - Loop bench power.
      - no
+
+Review of the BRACKET changes
+-----------------------------
+
+The relock sweep on the fitted model changed BRACKET twice: it now waits 8 cycles before its
+windows at N = 4 and 5 (R2-3), and it steps band only when pre_v and the probe beyond it agree.
+Both changes had one reading by hand of the RTL diff, and no independent review. BR2's open case
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs yet
+   * - BR1
+     - At 100 MHz a 4-cycle settle read pre_hi 5–25 mV short at ss (the presets' time constant is
+       about 20 ns), so 500 MHz from 100 MHz stepped off band 0 on every pass.
+     - major
+     - 8 settle cycles at N = 4 and 5, 4 elsewhere.
+     - Model relock sweep at ss; logic bench.
+     - logic bench: yes; relock sweep: outside CI (ss 18 of 31 relocked)
+   * - BR2
+     - A line about twice as fast as the target reads slow at pre_hi (band 0 at ff), so BRACKET
+       stepped to a faster band. With the new rule, a line that runs twice the target at pre_v as
+       well still reads slow at both probes and steps the wrong way; SEARCH is expected never to
+       leave BRACKET in such a band, which no run has shown.
+     - major
+     - Step only when pre_v and the probe beyond it agree; take the half from pre_v.
+     - Model relock sweep at ff (41 of 41 relocked) and tt (35 of 35); a BRACKET start at twice the
+       target at pre_v is not run.
+     - logic bench: yes; relock sweep: outside CI
