@@ -209,14 +209,16 @@ Pump current
 
 The loop gain per reference cycle is g = 2·N·Kd·Icp/C with C = 6 pF. Kd grows across a band
 and from band to band, so the code comes from a table over N, the band and the half of the band
-that BRACKET found. Each entry puts g near 0.2 at the geometric mean of Kd over that half, and g
-stays within 0.1 to 0.4 at both ends of every half. The pump's unit current tracks the line's
-starve bias, so the table holds at every corner.
+that BRACKET found. Over a whole band Kd spans about 67:1, but within a half it spans at most
+2.7:1, and the gain per code step at most 2.5:1 across corners, so the half band is index enough.
 
-``model/ctrl_icp_table.py`` generates the table from the typical line fit in
-``model/params_tt.inc`` and the model's presets (0.85, 1.05 and 1.25 V), and
-``tests/test_logic_icp.py`` checks that the RTL holds it. When the fit changes, you regenerate the
-table and paste its case items into ``icp_table``.
+``model/ctrl_icp_table.py`` designs the table from the line, pump and presets fitted at tt, ss and
+ff by the model_bw bench (kept under ``model/fits``). Each cell takes the code that centres g in
+0.1 to 0.4 over every lock point that the logic reaches in that cell, in the whole mode table and
+at all three corners: 862 points, g from 0.119 to 0.337. ``tests/test_logic_icp.py`` checks that
+the RTL and the logic bench hold the generator's table and safe ranges. When a fit changes, you
+rerun model_bw at the three corners, regenerate the table and paste its case items into
+``icp_table`` and ``icp_safe``.
 
 .. list-table:: icp code by N, band and half (lower / upper)
    :header-rows: 1
@@ -228,44 +230,47 @@ table and paste its case items into ``icp_table``.
      - Band 3
      - Safe range
    * - 4
-     - 16 / 31
-     - 11 / 21
-     - 8 / 16
-     - 5 / 11
-     - 5 to 31
-   * - 5
-     - 13 / 26
+     - 10 / 15
      - 9 / 17
-     - 6 / 13
-     - 4 / 9
-     - 4 to 26
+     - 8 / 14
+     - 9 / 12
+     - 8 to 17
+   * - 5
+     - 8 / 18
+     - 7 / 13
+     - 6 / 12
+     - 7 / 9
+     - 6 to 18
    * - 8
-     - 8 / 16
      - 5 / 11
+     - 5 / 8
      - 4 / 8
-     - 3 / 5
-     - 3 to 16
+     - 5 / 6
+     - 4 to 11
    * - 10
-     - 6 / 13
      - 4 / 9
+     - 4 / 7
      - 3 / 6
-     - 2 / 4
-     - 2 to 13
+     - 4 / 5
+     - 3 to 9
    * - 16
-     - 4 / 8
-     - 3 / 5
-     - 2 / 4
-     - 1 / 3
-     - 1 to 8
-   * - 20
      - 3 / 6
-     - 2 / 4
-     - 2 / 3
-     - 1 / 2
-     - 1 to 6
+     - 3 / 5
+     - 3 / 5
+     - 3 / 3
+     - 3 to 6
+   * - 20
+     - 3 / 7
+     - 3 / 4
+     - 3 / 7
+     - 3 / 3
+     - 3 to 7
 
-The safe range for an N is the table's own range for it. The loop stays stable (g below 2) with
-any of those codes in any band, though the bandwidth limit holds only with the table's own entry.
+A cell that no lock point reaches (band 2's lower half and band 3 at N = 16, most of N = 20) holds
+the least code of its N. A cell that only a band override reaches holds g at most 0.4, inside its
+N's own codes. The safe range for an N is the table's own range for it. A band forced by override may
+lock where the table was not designed: there g ran from 0.075 to 0.60 at ff, so a user who forces
+a band should also set the pump code.
 
 Benches
 -------

@@ -74,5 +74,6 @@ search itself is not simulated here, so the restart assumes that it finds the ba
 uses, which holds the target nearest pre_v. A restart that goes back to PRESET again counts as no
 lock. `preset_returns` counts the starts sent to PRESET.
 
-The model does not yet close the logic around it, so the relock sweep and the cold start are not
-run by this bench.
+The relock sweep and the cold start close the RTL around the model through d_cosim
+(`tb/model_relock.py`, called by this bench after the jitter budget); `doc/logic.rst` gives their
+changes and results.
