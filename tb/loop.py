@@ -30,7 +30,10 @@ ICP_UNIT = 5e-6
 # The loop settles up to edge SETTLE, the held cycles end at edges SETTLE + 1 .. SETTLE + HELD,
 # and the reference is 100 ps late from edge SETTLE + HELD + 1 on, whose cycle is the imposed one.
 PUMP_EDGE = 3
-SETTLE = 5
+
+# The transistor loop rings about its start for six or seven cycles once the pump is on (at tt
+# the error alternated 49, 18, 34, 24, 28, 26 ps), so it gets nine before the held cycles
+SETTLE = 9
 HELD = 5
 RESPONSE = 7
 HOLD_TOL_PS = 5.0
