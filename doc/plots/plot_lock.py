@@ -14,8 +14,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 USAGE = """usage: plot_lock.py RUN_FOLDER CORNER "run label"
 
 RUN_FOLDER is a loop bench run's folder for one corner, holding settle_cycles.csv of the settling
-run, cycles.csv of the transistor run, or both; the label names the run that made the data.
-Writes doc/plots/lock_CORNER.png."""
+run, cycles.csv of the transistor run, or both, or a loop_whole run's folder with its
+whole_cycles.csv; the label names the run that made the data. Writes doc/plots/lock_CORNER.png,
+or doc/plots/lock_whole_CORNER.png for a loop_whole run."""
 
 N = 10
 SETTLING = ["cycle", "count", "ref_periods", "err_ps", "vctrl_v"]
@@ -65,7 +66,9 @@ def main():
             ("settle_cycles.csv", "settling run, fitted ring and divider, from pre_v",
              "reference cycle after release"),
             ("cycles.csv", "transistor run, started in lock, 100 ps step",
-             "reference edge ending the cycle")):
+             "reference edge ending the cycle"),
+            ("whole_cycles.csv", "whole transistor loop, from pre_v",
+             "reference cycle after release")):
         path = os.path.join(run, name)
         if os.path.exists(path):
             print(f"plot_lock: reading {path}")
@@ -81,7 +84,8 @@ def main():
     axes[1, 0].set_ylabel("vctrl (V)")
     fig.suptitle(f"REDMUL lock transient, {corner}, N = {N}, 500 MHz\n{label}", fontsize=9)
     fig.tight_layout()
-    out = os.path.join(HERE, f"lock_{corner}.png")
+    whole = os.path.exists(os.path.join(run, "whole_cycles.csv"))
+    out = os.path.join(HERE, f"lock_whole_{corner}.png" if whole else f"lock_{corner}.png")
     fig.savefig(out, dpi=90)
     print(f"plot_lock: wrote {out}")
 
