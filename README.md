@@ -31,10 +31,12 @@ Ports, levels and the timing of one reference cycle are in `doc/blocks.md`, the 
 
 Every figure below comes from transistor-level schematics (junction areas and estimated wire
 loads; no layout is drawn yet) or from the behavioural model fitted to them, as its Source column
-says. "CI run" is `signoff run signoff/redmul.toml` on commit 05de5b6, run by `.ci/run` in a fresh
-clone on 2026-12-20 (verdict SIGNOFF OPEN; an earlier run of 564bcd1 gave the same figures); other
-runs are named in the row. Rows not met stand in `signoff/pending` with
-their reasons, and the verdict is SIGNOFF OPEN while any does.
+says. "CI run" is `.ci/run` on commit 5284556 in a fresh clone with an empty HOME, on 2026-12-20:
+its verdict was SIGNOFF FAIL, because the loop bench's transistor runs at tt and ss had not settled
+within ±5 ps by their first held cycle, so their figures were withheld and those rows stood
+unmeasured. The bench now runs nine cycles before the held ones; "loop bench, transistor mode"
+names the runs of that later tree (`signoff sim` of `python3 tb/loop.py transistor`), which have
+not been through CI. Rows not met stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
@@ -42,58 +44,67 @@ their reasons, and the verdict is SIGNOFF OPEN while any does.
 | Highest frequency, fastest band (MHz) | ≥ 500, own ≥ 625 | 761.0–1018 | 637.7–832.4 | 899.2–1221 | as above |
 | Least band overlap (%) | ≥ 10 | 98.7–143.9 | 76.7–124.3 | 138.2–191.9 | as above |
 | vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 (own) | 54.5 | 55.6 | 53.4 | schematic, reg bench, CI run |
-| Transistor loop started in lock at 500 MHz, N = 10 | held within ±5 ps | 10 periods every cycle, held spread 4.9 ps | no start found | start's operating point failed | schematic, loop bench transistor run, CI run |
-| Period error of the replaced cycle (ps) | ≤ 40 (stretch 25) | 28.6 | — | — | as above |
-| Worst period deviation (ps) | ≤ 40 (own) | 28.6 | — | — | as above |
-| Output duty in the loop (%) | 47–53 (own) | 48.9–51.5 | — | — | as above |
-| Window margins: park, entry, hand-back (ps) | ≥ 150 (own) | 573, 530, 496 | — | — | as above |
-| Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.81 | — | — | as above |
-| 100 ps reference step | right sign | 128.8, −61.0, 13.6, −9.2 ps … | — | — | as above |
-| Lock from preset (reference cycles) | ≤ 50 | not measured | — | — | settling run outside CI, unfinished (signoff/pending) |
+| Lock from pre_v, settling run (reference cycles) | ≤ 50 | 17 | 45 | no lock in 60 | schematic with fitted ring and divider, loop bench settling run, CI run |
+| Lock from pre_v, every block as transistors (reference cycles) | ≤ 50 | 24 | — | — | schematic, `make loop` (bench loop_whole) at tt, 31.6 CPU-min of ngspice, tree of commit d62fc93 |
+| Transistor run held cycles: spread (ps) | ±5 | 1.37 | see `signoff/pending` | 4.35 | schematic, loop bench transistor mode (tt); CI run (ff) |
+| Period error of the replaced cycle (ps) | ≤ 40 (stretch 25) | 25.3 | see `signoff/pending` | 37.3 | as above |
+| Worst period deviation (ps) | ≤ 40 (own) | 25.3 | | 37.3 | as above |
+| Output duty in the loop (%) | 47–53 (own) | 48.7–50.2 | | 49.0–51.0 | as above |
+| Window margins, least of park, entry, hand-back (ps) | ≥ 150 (own) | 496 | | 658 | as above |
+| Count errors; step corrected the wrong way | 0; 0 (own) | 0; 0 | | 0; 0 | as above |
+| Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.80 | | 1.98 | as above |
+| Model against transistors, 100 ps step (% of step; tail %) | ≤ 20; ≤ 20 (own) | — | — | 26.0; 54.0 | model fitted at the corner against the transistor run, CI run |
 | Output duty, 10 mismatch samples (%) | 47–53 | 49.45–51.17 | 49.42–51.22 | 49.44–51.12 | schematic, duty bench, CI run |
-| Detector into pump: offset (ps), nominal; with mismatch | ±15 (own) | −12.0; −11.7 to +38.2 | −32.0; −45.0 to +41.0 | −11.5; −32.5 to +36.0 | schematic, pdcp bench, CI run (some samples gave no figure) |
-| Detector into pump: dead zone (ps) | ≤ 5 (own) | 0.3 | 2.2 | 0.0 | as above, nominal |
+| Detector into pump: offset (ps), nominal; with mismatch | ±15 (own) | −2.1; −44.0 to +41.2 | −20.1; −74.4 to +26.2 | −4.1; −40.3 to +26.7 | schematic, pdcp bench, CI run |
+| Detector into pump: dead zone (ps); gain (µA) | ≤ 5; ≥ 20 (own) | 0.0; 47.9 | 0.08; 50.5 | 1.19; 48.1 | as above, nominal |
 | Window bench: count errors, wrong-sign compares | 0, 0 (own) | 0, 0 (4 slow, 8 fast compares) | — | — | schematic, window bench, CI run |
-| Supply ripple, 20 mV at 5 MHz, N = 10 (ps p-p) | ≤ 12 | 7.0 | — | — | schematic, ripple bench at tt, outside CI, on the tree of commit ef56f14 (N = 20 not run) |
-| Integrated rms jitter, 10 kHz–25 MHz (ps) | ≤ 12 (stretch 9) | 2.42 | 2.29 | 2.35 | model estimate from simulated sensitivities and device noise, `model/noise.py` run alone at each corner on the tree of commit 0634ee3, g = 0.3 taken |
-| Loop bandwidth over fref, worst lock point; g range | ≤ 0.1; 0.1–0.4 (own) | 0.27; 0.11–0.75 | 0.12; 0.17–0.50 | 0.50; 0.08–0.98 | model fitted to the schematic, model_bw bench, CI run (icp table still from the seed line) |
-| False or harmonic locks, 88 starts in TRACK | 0 | 18 not locked (starts at 0 and 0.36 V) | — | — | model fitted to the schematic, model bench at tt, outside CI, commit d51f312 |
+| Loop bandwidth over fref, worst lock point; g range | ≤ 0.1; 0.1–0.4 (own) | 0.056; 0.125–0.294 | 0.060; 0.132–0.310 | 0.059; 0.168–0.308 | model fitted to the schematic, model_bw bench, CI run |
+| Supply ripple, 20 mV at 5 MHz (ps p-p at clk_out), N = 10; N = 20 | ≤ 12 | 9.0; 18.5 | — | — | schematic, ripple bench at tt, outside CI, tree of commit 905ba1d |
+| Integrated rms jitter, 10 kHz–25 MHz (ps) | ≤ 12 (stretch 9) | 2.39 | 2.26 | 1.29 | model estimate from simulated sensitivities and device noise, model bench outside CI, g from the fit and the seed icp table |
+| False or harmonic locks, 88 starts in TRACK | 0 | 0 | 0 | 0 | model fitted to the schematic, model bench's sweep outside CI (starts the logic sends to PRESET end as their mode's restart from pre_v) |
+| Model cost at N = 10 (CPU-s a reference cycle) | ≤ 0.1 | 0.065 | 0.080 | 0.072 | as above |
+| Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 110; 35 | 13 of 31 never relock | 121; 41 | RTL around the fitted model through d_cosim, relock sweep in scratch runs of the model bench, outside CI |
+| Cold start at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | datasheet | 1,100 | no lock | 1,129 | as above |
 | Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 135, 0; 0 | | | RTL, logic and logic_reset benches, CI run |
 
-The whole CI run took 2,706 s on 8 cores (45 minutes). Its
-longest benches were model_bw at ff (the fit of the line, window path and pump is single-threaded),
-the loop bench at tt (16.9 CPU-min, 19.8 min of wall time: ring runs, two open-loop runs and the
-17-cycle transistor run at a 10 ps step), the window bench (four 12-cycle transistor loops side by
-side) and the pdcp and duty benches (10 mismatch samples at each corner). Three benches run outside
-CI because they cost more than its budget, and their rows stand in `signoff/pending`: the loop
-bench's model side (`make loop-model`: the model's fit, the 60-cycle settling run, which passed 31
-CPU-min at tt without finishing, and the model's step), the model bench (`make model-bench`: fit,
-88-run false-lock sweep and jitter budget, about an hour of CPU a corner) and the ripple bench
-(`make ripple`, about 35 CPU-min a corner).
+The CI run's sign-off took 4,326 s for its rows (72 minutes on 8 cores), before the faults. The
+loop bench is its longest: 60.2, 59.4 and 70.1 CPU-min at tt, ss and ff (the 62-cycle settling run
+28–30, the transistor run 10, the fit, ring runs, open-loop runs and model step the rest), in two
+threads, 49 to 68 minutes of wall time a corner. The window bench (four 12-cycle transistor loops
+side by side, tt), the pdcp and duty benches (10 mismatch samples a corner) and model_bw (the
+line, window path and pump fits) follow. Three benches run outside CI because they cost more than
+its budget, and their rows stand in `signoff/pending`: the model bench (`make model-bench`: fit,
+88-run false-lock sweep, jitter budget and relock sweep, 27–36 CPU-min a corner before the relock
+sweep's 15–17), the ripple bench (`make ripple`, about 35 CPU-min a corner) and the whole
+transistor loop from pre_v (`make loop`). `make crossings` runs each block's shortest bench at
+the corners CI leaves out; its one run is in `doc/crossings.md`, failures too.
 
-Plots: `doc/plots/lock_tt.png` (the transistor run at tt: held cycles, then the 100 ps step;
-`doc/plots/plot_lock.py`), `doc/plots/tuning_tt_125C_1v71.png` (line bench at tt, 125 °C, 1.71 V;
-`doc/plots/plot_tuning.py`), both from the CI run, and `doc/plots/phase_noise_tt.png` (phase noise
-by source, a model estimate from simulated sensitivities and device noise; `doc/plots/plot_noise.py`).
+Plots: `doc/plots/lock_whole_tt.png` (the whole transistor loop from pre_v at tt, `make loop`),
+`doc/plots/lock_tt.png` (the loop bench's settling run and transistor run; `doc/plots/plot_lock.py`
+draws both), `doc/plots/tuning_tt_125C_1v71.png` (line bench at tt, 125 °C, 1.71 V;
+`doc/plots/plot_tuning.py`) and `doc/plots/phase_noise_tt.png` (phase noise by source, a model
+estimate from simulated sensitivities and device noise; `doc/plots/plot_noise.py`).
 
 Open rows and parts, each with its reason and best figure, are in `signoff/pending`. The review
-findings and the test or run that covers each are in `doc/design_review.rst`, and each design
-failure met on the way has a note under `doc/notes/`.
+findings and the test or run that covers each are in `doc/design_review.rst`, the attempts made at
+rows still unmet are under `doc/attempts/`, and each design failure met on the way has a note
+under `doc/notes/`.
 
 ## Use
 
 Two commands, from the repository's root on a machine with the SKY130 kit under `$PDK_ROOT`,
 ngspice, xschem, OpenVAF, Icarus Verilog and `signoff`:
 
-    make loop     # main job: the whole transistor loop at typical, from the preset to lock
-                  # (bench loop_whole, outside CI; over an hour of one core)
+    make loop     # main job: the whole transistor loop at typical, from pre_v to lock
+                  # (bench loop_whole, outside CI; about 34 CPU-min, 50 min of wall time)
     make test     # builds the netlists, models and Python environment, then runs the tests
 
 `signoff` is a tool this project needs: `signoff run signoff/redmul.toml` is the sign-off, run by
 `.ci/run` on every landing, and only its verdict SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN at best. While designing, run one bench at one corner
 with `signoff sim signoff/redmul.toml BENCH --corner tt -j 1 --out build/NAME`. Longer runs
-outside CI: `make loop-model`, `make model-bench`, `make ripple`, `make sweeps`.
+outside CI: `make loop-model` (the loop bench at tt), `make model-bench`, `make ripple`,
+`make sweeps`, `make crossings`.
 
 ## Layout of the repository
 
