@@ -78,15 +78,22 @@ def say(text):
 
 
 def nudged(start, vctrl0, *args):
-    """start(*args, vctrl0), and once more from OP_NUDGE higher if its operating point fails.
+    """start(*args, vctrl0), and again from OP_NUDGE higher, then OP_NUDGE lower, if its
+    operating point fails or ngspice reports an error.
 
     The operating point of the whole loop, ring running, converges or not by the start's
-    last digits; 0.1 mV moves the replaced period by about 3 ps, which the loop takes out."""
-    try:
-        return start(*args, vctrl0)
-    except mdll_deck.OpFailed as e:
-        say(f"{e}: starting again from {vctrl0 + OP_NUDGE:.5f} V")
-        return start(*args, vctrl0 + OP_NUDGE)
+    last digits, and at ss the operating point of an open-loop run met an overflow in a
+    resistor's body equation ("out of range for ^") from one start and not from another that
+    differed in its 15th digit; 0.1 mV moves the replaced period by about 3 ps, which the loop takes out."""
+    for dv in (OP_NUDGE, -2 * OP_NUDGE):
+        try:
+            return start(*args, vctrl0)
+        except SystemExit as e:
+            if not isinstance(e, mdll_deck.OpFailed) and "reported 'Error:'" not in str(e):
+                raise
+            say(f"{e}: starting again from {vctrl0 + dv:.5f} V")
+            vctrl0 += dv
+    return start(*args, vctrl0)
 
 
 def ring_points(run_dir, points, name):

@@ -86,12 +86,29 @@ def test_failed_operating_point_starts_once_more_higher():
     assert tried == [1.0, pytest.approx(1.0001)]
 
 
-def test_second_failed_operating_point_ends_the_bench():
+def test_third_failed_start_ends_the_bench():
+    tried = []
+
     def start(vctrl0):
+        tried.append(vctrl0)
         raise mdll_deck.OpFailed(f"operating point failed at {vctrl0}")
 
-    with pytest.raises(SystemExit, match="1.0001"):
+    with pytest.raises(SystemExit, match="0.9999"):
         loop.nudged(start, 1.0)
+    assert tried == [1.0, pytest.approx(1.0001), pytest.approx(0.9999)]
+
+
+def test_ngspice_error_is_retried_from_another_start():
+    tried = []
+
+    def start(vctrl0):
+        tried.append(vctrl0)
+        if len(tried) < 3:
+            raise SystemExit("ngspice reported 'Error:'; see run.log")
+        return vctrl0
+
+    assert loop.nudged(start, 1.0) == pytest.approx(0.9999)
+    assert tried == [1.0, pytest.approx(1.0001), pytest.approx(0.9999)]
 
 
 def test_other_failures_are_not_retried():
