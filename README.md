@@ -46,13 +46,13 @@ not been through CI. Rows not met stand in `signoff/pending` with their reasons.
 | vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 (own) | 54.5 | 55.6 | 53.4 | schematic, reg bench, CI run |
 | Lock from pre_v, settling run (reference cycles) | ≤ 50 | 17 | 45 | no lock in 60 | schematic with fitted ring and divider, loop bench settling run, CI run |
 | Lock from pre_v, every block as transistors (reference cycles) | ≤ 50 | 24 | — | — | schematic, `make loop` (bench loop_whole) at tt, 31.6 CPU-min of ngspice, tree of commit d62fc93 |
-| Transistor run held cycles: spread (ps) | ±5 | 1.37 | see `signoff/pending` | 4.35 | schematic, loop bench transistor mode (tt); CI run (ff) |
-| Period error of the replaced cycle (ps) | ≤ 40 (stretch 25) | 25.3 | see `signoff/pending` | 37.3 | as above |
-| Worst period deviation (ps) | ≤ 40 (own) | 25.3 | | 37.3 | as above |
-| Output duty in the loop (%) | 47–53 (own) | 48.7–50.2 | | 49.0–51.0 | as above |
-| Window margins, least of park, entry, hand-back (ps) | ≥ 150 (own) | 496 | | 658 | as above |
-| Count errors; step corrected the wrong way | 0; 0 (own) | 0; 0 | | 0; 0 | as above |
-| Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.80 | | 1.98 | as above |
+| Transistor run held cycles: spread (ps) | ±5 | 1.37 | 1.21 | 4.35 | schematic, loop bench transistor mode (tt, ss); CI run (ff) |
+| Period error of the replaced cycle (ps) | ≤ 40 (stretch 25) | 25.3 | 43.7 | 37.3 | as above |
+| Worst period deviation (ps) | ≤ 40 (own) | 25.3 | 43.7 | 37.3 | as above |
+| Output duty in the loop (%) | 47–53 (own) | 48.7–50.2 | 48.0–50.1 | 49.0–51.0 | as above |
+| Window margins, least of park, entry, hand-back (ps) | ≥ 150 (own) | 496 | 427 | 658 | as above |
+| Count errors; step corrected the wrong way | 0; 0 (own) | 0; 0 | 0; 0 | 0; 0 | as above |
+| Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.80 | 1.83 | 1.98 | as above |
 | Model against transistors, 100 ps step (% of step; tail %) | ≤ 20; ≤ 20 (own) | — | — | 26.0; 54.0 | model fitted at the corner against the transistor run, CI run |
 | Output duty, 10 mismatch samples (%) | 47–53 | 49.45–51.17 | 49.42–51.22 | 49.44–51.12 | schematic, duty bench, CI run |
 | Detector into pump: offset (ps), nominal; with mismatch | ±15 (own) | −2.1; −44.0 to +41.2 | −20.1; −74.4 to +26.2 | −4.1; −40.3 to +26.7 | schematic, pdcp bench, CI run |
