@@ -84,7 +84,8 @@ def nudged(start, vctrl0, *args):
     The operating point of the whole loop, ring running, converges or not by the start's
     last digits, and at ss the operating point of an open-loop run met an overflow in a
     resistor's body equation ("out of range for ^") from one start and not from another that
-    differed in its 15th digit; 0.1 mV moves the replaced period by about 3 ps, which the loop takes out."""
+    differed in its 15th digit. 0.1 mV moves the replaced period by about 3 ps, which the loop
+    takes out."""
     for dv in (OP_NUDGE, -2 * OP_NUDGE):
         try:
             return start(*args, vctrl0)
