@@ -314,7 +314,7 @@ def main():
 
     # relock sweep, drift and cold start with the logic in the loop
     import model_relock
-    failed_parts += model_relock.bench(work, f, workers)
+    failed_parts += model_relock.bench(work, f, workers, presets)
     print(f"bench_cpu_s = {cpu_s():.0f}")
     print(f"model: done in {time.time() - t0:.0f} s", flush=True)
     if failed_parts:

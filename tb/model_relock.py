@@ -565,11 +565,13 @@ def simulate(path, raw, tstop):
     return d, cpu
 
 
-def bench(work, f, workers):
+def bench(work, f, workers, presets=None):
     """Relock sweep and cold start of one corner's fit; prints the figures and returns the
-    reasons of any part that could not run."""
+    reasons of any part that could not run. presets are loopgain.fit_presets(work), taken here
+    when the caller has not."""
     params = fit.model_params(f)
-    presets = loopgain.fit_presets(work)
+    if presets is None:
+        presets = loopgain.fit_presets(work)
 
     # Set the model's preset switch from the transistors' preset steps, so that BRACKET's
     # probes see the filter settle as slowly as it does
