@@ -347,9 +347,12 @@ Review of the BRACKET changes
 -----------------------------
 
 The relock sweep on the fitted model changed BRACKET twice: it now waits 8 cycles before its
-windows at N = 4 and 5 (R2-3), and it steps band only when pre_v and the probe beyond it agree.
-Both changes had one reading by hand of the RTL diff, and no independent review. BR2's open case
-stands in ``signoff/pending``.
+windows at N = 4 and 5 (R2-3), and it stepped band only when pre_v and the probe beyond it
+agreed. Both changes had one reading by hand of the RTL diff. SEARCH and BRACKET were then read
+independently, band by band and probe by probe, for a line that is slow, right, fast, about twice
+or half the target, or dead. That reading found BR3 to BR6, and BR3 changed the band rule again.
+The band speeds below come from the line fits in ``model/fits`` (schematic, tt, ss and ff). What is
+still open stands in ``signoff/pending`` under review-BR2.
 
 .. list-table::
    :header-rows: 1
@@ -374,7 +377,57 @@ stands in ``signoff/pending``.
        well still reads slow at both probes and steps the wrong way; SEARCH is expected never to
        leave BRACKET in such a band, which no run has shown.
      - major
-     - Step only when pre_v and the probe beyond it agree; take the half from pre_v.
-     - Model relock sweep at ff (41 of 41 relocked) and tt (35 of 35); a BRACKET start at twice the
-       target at pre_v is not run.
-     - logic bench: yes; relock sweep: outside CI
+     - Step only when pre_v and the probe beyond it agree; take the half from pre_v. Replaced by
+       BR3's rule.
+     - Model relock sweep at ff (41 of 41 relocked) and tt (35 of 35); logic bench, BRACKET entered
+       at 1.9, 2.0 and 2.1 times the target at pre_v (``bracket_fast_*``).
+     - logic bench: yes; relock sweep: outside CI, not rerun on BR3's rule
+   * - BR3
+     - With BR2's rule, band 0 entered at 1.9 to 2.1 times the target at pre_v (1.35 to 1.5 at
+       pre_lo, after the reference fell while SEARCH handed over) and read slow at pre_v and
+       pre_hi stepped off band 0, set cal_fail and took a second pass. If the late ring parks on
+       its 2Nth fall, pre_hi reads fast instead, BRACKET kept band 0's upper half, and TRACK locked
+       at twice the target (564.7 MHz against 282.4 MHz).
+     - critical
+     - A fast reading is never false. It needs fb's compared rise inside the window before the
+       reference edge, and a slow line's window is shut when the harmonic detector samples it,
+       while a line past the late park can read slow. So a fast reading at
+       pre_lo steps the band slower whatever pre_v and pre_hi read, a step to a faster band needs
+       slow readings at all three presets, and the upper half needs slow at pre_lo and pre_v.
+     - Logic bench ``bracket_fast_*``: 1.9, 2.0 and 2.1 times the target at pre_v, read as it
+       is, with every compare above 450 MHz read slow, and with the park above 450 MHz on the
+       2Nth fall. The step and a lock on the fundamental within 150 cycles are checked.
+     - logic bench: yes, 24 of 24 new checks pass; the RTL of commit a2d0b22 fails 7 of them;
+       relock sweep: not rerun
+   * - BR4
+     - SEARCH never probes band 0. It takes band 0 whenever band 1 reads slow at pre_v, so
+       BRACKET's pre_v probe is band 0's first reading. After a right SEARCH the chosen band runs
+       at most 1.55 (tt), 1.54 (ss) or 1.58 (ff) times the target at pre_v, and bands 1 to 3 have
+       already read fast there. A line about twice the target at pre_v reaches BRACKET only when
+       the reference moves during calibration.
+     - minor
+     - None in the logic. BR3's rule handles the moved reference.
+     - Logic bench ``bracket_fast_*``, which move the reference as SEARCH hands over.
+     - logic bench: yes
+   * - BR5
+     - A band whose pre_lo is also past the late park reads slow at all three presets, as a
+       target above the band does, and BRACKET steps faster. The logic's three verdicts cannot tell
+       these apart.
+     - minor
+     - None in the logic. Band 0 runs 323, 237 and 465 MHz at pre_lo at tt, ss and ff, below its
+       717 MHz at pre_v at ff, which read right in every relock change at ff. Only band 0 at
+       pre_hi at ff (912 MHz in the fit, 927 MHz in the relock model) has read slow.
+     - Model relock sweep at ff; the window bench's fast start at band 0's top (tt).
+     - relock sweep at ff: yes, outside CI; no run at a crossing
+   * - BR6
+     - A line at about half the target parks to the following reference edge. slow_q then reads
+       0, 1, 0, 1, and lag_q stays low in the compared cycles because fb's rise comes first, so a
+       probe's vote sits exactly at its threshold of 2 of 4. The first event-level line read lag_q
+       high in every slow cycle and did not show this.
+     - minor
+     - None. Any four windows in a row hold two Detect readings, so the vote is exact. A
+       threshold of 3 would miss the harmonic. The event-level line now parks a slow ring to the
+       next edge in the BRACKET cases.
+     - Logic bench ``bracket_slow_*``: BRACKET entered at 0.53, 0.50 and 0.48 times the target at
+       pre_v, which must step faster and lock on the fundamental.
+     - logic bench: yes

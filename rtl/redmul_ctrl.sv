@@ -230,12 +230,13 @@ module redmul_ctrl #(
     assign slow_count = ones({slow_history[6:0], slow_r});
     assign loss       = slow_count >= 4'd2 || (far_r && far_run >= 3'd3) || ring_dead;
 
-    // Read pre_hi only when the line is slow at pre_v, and pre_lo only when it is fast there: a
-    // line about twice as fast as the target (band 0 at pre_hi at ff) can read slow
+    // Let a fast reading at pre_lo outrank slow ones at pre_v and pre_hi. A slow line always
+    // reads slow, since the harmonic detector sees its window shut, but a line past the late park
+    // can read slow too (band 0 at pre_hi at ff runs twice the target there and read slow).
     logic bracket_above, bracket_below;
 
-    assign bracket_above = slow_v && slow_vote;
-    assign bracket_below = !slow_v && !slow_lo;
+    assign bracket_above = slow_lo && slow_v && slow_vote;
+    assign bracket_below = !slow_lo;
 
     // Sequencer
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -349,7 +350,7 @@ module redmul_ctrl #(
                                     end
                                 end else begin
                                     // Outside after a step: keep the band, nearest half
-                                    half  <= slow_v;
+                                    half  <= slow_lo && slow_v;
                                     state <= RECENTER;
                                 end
                             end

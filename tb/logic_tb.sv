@@ -78,6 +78,19 @@ module logic_tb;
     logic slow_toggle = 1'b0;
     int  cycle = 0;
 
+    // Late park above late_mhz (off while negative)
+    // Kind 0 reads every compare as an UP, because the window opens too late for DN. Kind 1 lets
+    // the ring run on to the 2Nth fall before it parks, so the flags follow 2N periods.
+    real late_mhz = -1.0;
+    int  late_kind = 0;
+
+    // Slow ring parked to the next reference edge (off while 0)
+    // A ring slower than the target by more than half a period waits parked, with its window shut
+    // at the edges between, where the harmonic detector sets Detect. lag_q and far_q hold the
+    // last compare, as the detector's retimed flags do.
+    int  park_detail = 0;
+    int  since_injection = 0;
+
     function automatic real half_period(input int b, input real v);
         if (v <= V0 + 0.01) return 1.0e6;
         return fit_d0(b) + fit_k(b) / (v - V0);
@@ -88,32 +101,60 @@ module logic_tb;
         return V0 + fit_k(b) / (d - fit_d0(b));
     endfunction
 
+    function automatic bit late_at(input int b, input real v);
+        return late_mhz >= 0.0 && 1.0e3 / (2.0 * half_period(b, v)) > late_mhz;
+    endfunction
+
     // One reference cycle of the line: vctrl, then the detector's flags
     always @(posedge ref_clk) begin
-        real d, error, target_v;
-        int n;
+        real d, error, target_v, cycle_span;
+        int n, waits;
+        bit late;
         cycle <= cycle + 1;
         n = n_of(nsel);
         if (pin_v >= 0.0) vctrl = pin_v;
         else if (preset != 2'b00) vctrl = preset_v(preset) + 0.2 * (vctrl - preset_v(preset));
         else if (cp_en) begin
+            // Steer a late ring where its own flags lead: up, or to the 2N-period point
             target_v = lock_voltage(band, ref_period / (2.0 * n));
+            if (late_at(band, vctrl))
+                target_v = late_kind == 1 ? lock_voltage(band, ref_period / (4.0 * n)) : 1.55;
             if (target_v > 1.55) target_v = 1.55;
             if (target_v < 0.30) target_v = 0.30;
             vctrl = vctrl + 0.3 * (target_v - vctrl);
         end
         d = half_period(band, vctrl);
-        error = 2.0 * n * d - ref_period;
+        late = late_at(band, vctrl);
+        error = 2.0 * (late && late_kind == 1 ? 2 * n : n) * d - ref_period;
         #1;
         slow_toggle = !slow_toggle;
-        lag_q <= error > 0.0;
-        if (force_slow >= 0) begin
-            slow_q <= slow_pattern[pattern_index % 16];
-            pattern_index = pattern_index + 1;
+        if (park_detail != 0 && force_slow < 0 && force_far < 0 && !(late && late_kind == 0)) begin
+            // Count the edges to the park, then compare on the edge that finds the ring parked
+            cycle_span = error + ref_period;
+            waits = $rtoi($ceil((cycle_span - d) / ref_period));
+            if (waits < 1) waits = 1;
+            since_injection = since_injection + 1;
+            if (since_injection >= waits) begin
+                error = cycle_span - waits * ref_period;
+                lag_q <= error > 0.0;
+                far_q <= error > 0.1 || error < -0.1;
+                slow_q <= waits >= 2;
+                since_injection = 0;
+            end else begin
+                slow_q <= since_injection >= 2;
+            end
         end else begin
-            slow_q <= (error > d) && slow_toggle;
+            since_injection = 0;
+            lag_q <= (late && late_kind == 0) || error > 0.0;
+            if (force_slow >= 0) begin
+                slow_q <= slow_pattern[pattern_index % 16];
+                pattern_index = pattern_index + 1;
+            end else begin
+                slow_q <= !(late && late_kind == 0) && (error > d) && slow_toggle;
+            end
+            far_q <= force_far >= 0 ? force_far[0]
+                   : (late && late_kind == 0) || error > 0.1 || error < -0.1;
         end
-        far_q <= force_far >= 0 ? force_far[0] : (error > 0.1 || error < -0.1);
     end
 
     // Window around each reference edge
@@ -217,6 +258,58 @@ module logic_tb;
         check($sformatf("icp_N%0d_%0dMHz", n_of(code), int'(1.0e3 / period_ns)),
               icp == table_icp(code, band, expected_half(band, f)),
               $sformatf("icp=%0d band=%0d", icp, band));
+    endtask
+
+    // Move the reference as SEARCH hands over to BRACKET, so that the chosen band runs `ratio`
+    // times the new target at pre_v, then follow BRACKET's decision and the lock
+    task automatic bracket_entry(input string name, input int code, input real period_ns,
+                                 input real ratio, input real late, input int kind);
+        int entry, n, cycles, waited;
+        real f_v, f_lo, f_hi, d;
+        string expected, decided;
+        late_mhz = -1.0;
+        park_detail = 1;
+        ref_period = period_ns;
+        write_reg(2'd3, 8'h06);
+        write_reg(2'd0, code[7:0]);
+        cycles = 0;
+        while (dut.state != 3'd4 && cycles < 200) begin
+            run(1);
+            cycles++;
+        end
+
+        // Set the new reference and the line's late park
+        entry = band;
+        n = n_of(code);
+        f_lo = 1.0e3 / (2.0 * half_period(entry, preset_v(1)));
+        f_v = 1.0e3 / (2.0 * half_period(entry, preset_v(2)));
+        f_hi = 1.0e3 / (2.0 * half_period(entry, preset_v(3)));
+        ref_period = n * 1.0e3 * ratio / f_v;
+        late_mhz = late;
+        late_kind = kind;
+        expected = ratio * f_lo / f_v > 1.0 ? "slower" : ratio * f_hi / f_v < 1.0 ? "faster" : "kept";
+
+        // Wait for the step, the end-band failure or RECENTER
+        cycles = 0;
+        while (band == entry && !dut.cal_fail && dut.state != 3'd5 && cycles < 80) begin
+            run(1);
+            cycles++;
+        end
+        decided = band > entry ? "slower" : band < entry ? "faster" : dut.cal_fail ? "off_end" : "kept";
+        check($sformatf("bracket_%s_step", name), decided == expected,
+              $sformatf("band %0d: %s, %s expected; line %.2fx the target at pre_lo, %.2fx at pre_v, %.2fx at pre_hi",
+                        entry, decided, expected, ratio * f_lo / f_v, ratio, ratio * f_hi / f_v));
+
+        // Lock on the fundamental within the relock bound
+        wait_group(2'd3, 400, waited);
+        d = half_period(band, vctrl);
+        check($sformatf("bracket_%s_lock", name),
+              waited >= 0 && cycles + waited <= 150 && (2.0 * n * d - ref_period) < 0.02 * ref_period
+              && (2.0 * n * d - ref_period) > -0.02 * ref_period,
+              $sformatf("cycles=%0d band=%0d line %.1fMHz target %.1fMHz", waited < 0 ? -1 : cycles + waited,
+                        band, 1.0e3 / (2.0 * d), 1.0e3 * n / ref_period));
+        late_mhz = -1.0;
+        park_detail = 0;
     endtask
 
     // Watchdog
@@ -515,6 +608,25 @@ module logic_tb;
         check("band_override_no_search", band == 2'd1 && cal_len == 39,
               $sformatf("band=%0d cycles=%0d", band, cal_len));
         write_reg(2'd1, 8'h00);
+        wait_group(2'd3, 200, cycles);
+
+        // A line about twice the target at pre_v after a reference change, read as it is, with
+        // every compare above 450 MHz an UP, and with the park above 450 MHz on the 2Nth fall
+        $display("logic_tb: BRACKET entered with a line about twice or half the target");
+        bracket_entry("fast_1p9", 3, 20.0, 1.9, -1.0, 0);
+        bracket_entry("fast_2p0", 3, 20.0, 2.0, -1.0, 0);
+        bracket_entry("fast_2p1", 3, 20.0, 2.1, -1.0, 0);
+        bracket_entry("fast_1p9_up", 3, 20.0, 1.9, 450.0, 0);
+        bracket_entry("fast_2p0_up", 3, 20.0, 2.0, 450.0, 0);
+        bracket_entry("fast_2p1_up", 3, 20.0, 2.1, 450.0, 0);
+        bracket_entry("fast_1p9_2n", 3, 20.0, 1.9, 450.0, 1);
+        bracket_entry("fast_2p0_2n", 3, 20.0, 2.0, 450.0, 1);
+        bracket_entry("fast_2p1_2n", 3, 20.0, 2.1, 450.0, 1);
+        bracket_entry("slow_1p9", 3, 38.46, 1.0 / 1.9, -1.0, 0);
+        bracket_entry("slow_2p0", 3, 38.46, 0.5, -1.0, 0);
+        bracket_entry("slow_2p1", 3, 38.46, 1.0 / 2.1, -1.0, 0);
+        ref_period = 20.0;
+        write_reg(2'd0, 8'd3);
         wait_group(2'd3, 200, cycles);
 
         $display("logic_tb: en low resets");
