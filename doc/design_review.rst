@@ -416,7 +416,9 @@ still open stands in ``signoff/pending`` under review-BR2.
      - minor
      - None in the logic. Band 0 runs 323, 237 and 465 MHz at pre_lo at tt, ss and ff, below its
        717 MHz at pre_v at ff, which read right in every relock change at ff. Only band 0 at
-       pre_hi at ff (912 MHz in the fit, 927 MHz in the relock model) has read slow.
+       pre_hi at ff (912 MHz in the fit, 927 MHz in the relock model) has read slow. A window
+       open at both edges of ref_clk would show a line above twice the target at 50% duty, but a
+       ring stuck parked shows the same, so the logic does not use it.
      - Model relock sweep at ff; the window bench's fast start at band 0's top (tt).
      - relock sweep at ff: yes, outside CI; no run at a crossing
    * - BR6
