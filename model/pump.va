@@ -1,8 +1,9 @@
 // Charge pump and loop capacitor, behavioural
 //
-//   C dvctrl/dt = Iup s(up) hi(vctrl) - Idn s(dn) lo(vctrl) - ileak + s(preset) (pre_v - vctrl) / rpre
+//   C dvctrl/dt = Iup su hi(vctrl) - Idn sd lo(vctrl) - ileak + s(preset) (pre_v - vctrl) / rpre
 //
 //   Iup = sum of iu_k s(icp_k) fu(vctrl),  Idn = sum of id_k s(icp_k) fd(vctrl)
+//   su, sd  s(up) and s(dn) through a first-order lag tau, which keeps each pulse's area
 //   iu_k, id_k  the fitted currents of each bit at vref
 //   fu(v) = pos(1 + ua1 (v - vref) + ua2 (v - vref)^2 + ua3 (v - vref)^3)   and fd alike
 //   pos(q) = 0.5 (q + sqrt(q^2 + 1e-4))                          a smooth floor at zero
@@ -21,6 +22,7 @@ module redmul_pump(up, dn, preset, pre_v, icp0, icp1, icp2, icp3, icp4, vctrl, v
     input up, dn, preset, pre_v, icp0, icp1, icp2, icp3, icp4;
     inout vctrl, vss;
     electrical up, dn, preset, pre_v, icp0, icp1, icp2, icp3, icp4, vctrl, vss;
+    electrical su, sd;
 
     // fitted up and dn current of each bit (A)
     parameter real iu0 = 5e-6;
@@ -45,6 +47,8 @@ module redmul_pump(up, dn, preset, pre_v, icp0, icp1, icp2, icp3, icp4, vctrl, v
     parameter real da1   = 0;           // dn current's shape over vctrl
     parameter real da2   = 0;
     parameter real da3   = 0;
+    parameter real tau   = 5e-12;       // inputs' follower time constant (s)
+    parameter real cs    = 1e-15;       // capacitance that carries the followers (F)
     parameter real rpre  = 1e3;         // preset switch resistance (ohm)
     parameter real vdd   = 1.8;         // logic level of the inputs (V)
 
@@ -63,16 +67,22 @@ module redmul_pump(up, dn, preset, pre_v, icp0, icp1, icp2, icp3, icp4, vctrl, v
         b3 = `s(icp3);
         b4 = `s(icp4);
         iup = (iu0 * b0 + iu1 * b1 + iu2 * b2 + iu3 * b3 + iu4 * b4)
-            * fu * `s(up) * 0.5 * (1 - tanh((v - vhi) / vsat));
+            * fu * V(su, vss) * 0.5 * (1 - tanh((v - vhi) / vsat));
         idn = (id0 * b0 + id1 * b1 + id2 * b2 + id3 * b3 + id4 * b4)
-            * fd * `s(dn) * 0.5 * (1 + tanh((v - vlo) / vsat));
+            * fd * V(sd, vss) * 0.5 * (1 + tanh((v - vlo) / vsat));
 
         I(vctrl, vss) <+ c * ddt(v) - iup + idn + ileak;
 
-        // Hold the step short while a pump input is high. The current is taken at each step's
-        // end, so a 100 ps step across a pump edge gave up to 4 fC of false charge.
-        if (`s(up) > 0.01 || `s(dn) > 0.01)
+        // Follow each input through tau, and hold the step to 2 ps while either follower moves
+        // and to 10 ps while it is high. The current is taken at each step's end: a 100 ps step
+        // across a pump edge gave up to 4 fC of false charge, and 10 ps steps straight across
+        // the inputs' edges still scattered the error at ff over 40 ps.
+        I(su, vss) <+ cs * ddt(V(su, vss)) - cs * (`s(up) - V(su, vss)) / tau;
+        I(sd, vss) <+ cs * ddt(V(sd, vss)) - cs * (`s(dn) - V(sd, vss)) / tau;
+        if (V(su, vss) > 0.01 || V(sd, vss) > 0.01)
             $bound_step(10e-12);
+        if ((V(su, vss) > 0.01 && V(su, vss) < 0.99) || (V(sd, vss) > 0.01 && V(sd, vss) < 0.99))
+            $bound_step(2e-12);
         I(vctrl, vss) <+ -`s(preset) * (V(pre_v, vss) - v) / rpre;
     end
 endmodule

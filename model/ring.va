@@ -4,7 +4,7 @@
 // mux's logic s is high and is reset while it is low; yf the other way round. fb falls as yr
 // crosses half swing and rises as yf does, so every edge of s reaches fb exactly 0.5 / r later:
 //
-//   s = fb.en_fb + refd.en_ref          fb = not (s delayed by 0.5 / r)
+//   s = fb.(en_fb + en_ref.h) + refd.en_ref.!h          fb = not (s delayed by 0.5 / r)
 //   r = 0.5 / D on the ring's own path, 0.5 / (D + t_ref_a - t_fb_a) on the reference's
 //   ln D_b = sum c_k x^k,  x = (2 vctrl - lo_b - hi_b) / (hi_b - lo_b), in [-1, 1]
 //   and the polynomial's tangent beyond the fitted span
@@ -35,7 +35,7 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     output a, fb;
     inout vss;
     electrical vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss;
-    electrical yr, yf, o;
+    electrical yr, yf, o, h;
 
     // fitted ln D per band
     parameter real lo_0 = 0.65;
@@ -93,7 +93,7 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     parameter real cn = 1e-14;         // capacitance that carries the states (F)
 
     real vc, x0, x1, x2, x3, d0, d1, d2, d3, live, wb0, wb1, d, live_d;
-    real lf, lef, lr, ler, sa, hs, kr, kf, runr, runf, r, dyr, dyf, tr_, tf_;
+    real lf, lef, lr, ler, lh, hset, hclr, sa, hs, kr, kf, runr, runf, r, dyr, dyf, tr_, tf_;
 
     analog begin
         // fitted half period of each band at this vctrl
@@ -115,16 +115,25 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
                + wb1 * ((1 - wb0) * vdead_2 + wb0 * vdead_3);
         live = 0.5 * (1 + tanh((vc - live_d) / vstop));
 
-        // mux_in's logic: A = fb.en_fb + refd.en_ref
+        // mux_in's logic: A = fb.(en_fb + en_ref.h) + refd.en_ref.!h
         lf  = 1 - V(o, vss);
         lef = `sig(V(en_fb, vss) / vdd, w);
         lr  = `sig(V(refd, vss) / vdd, w);
         ler = `sig(V(en_ref, vss) / vdd, w);
-        sa  = 1 - (1 - lf * lef) * (1 - lr * ler);
+        lh  = V(h, vss);
+        sa  = 1 - (1 - lf * min(lef + ler * lh, 1)) * (1 - lr * ler * (1 - lh));
+
+        // hand-back latch h (mux_hb's rh low): set once A and fb are both high while en_ref is,
+        // held while A is high or fb low, cleared when en_ref falls. Without it the reference,
+        // still high, held A up to en_ref's fall, 0.5 ns past fb's fall at ss.
+        hset = ler * sa * lf;
+        hclr = 1 - ler * (1 - (1 - sa) * lf);
+        I(h, vss) <+ cn * ddt(V(h, vss)) - cn * ((1 - lh) * hset - lh * hclr
+                                               + 4 * lh * (1 - lh) * (lh - 0.5)) / tout;
 
         // two timers from mux_in's input to fb: yr times a rise of the input and yf a fall, each
         // from zero; longer by t_ref_a - t_fb_a on the reference's path
-        r = 0.5 * live / max(d + (t_ref_a - t_fb_a) * lr * ler, 1e-12);
+        r = 0.5 * live / max(d + (t_ref_a - t_fb_a) * lr * ler * (1 - lh), 1e-12);
         hs = `sig(sa, w);
 
         // a timer once started runs on until the latch has followed it, whatever the input does
@@ -154,6 +163,8 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
         if (dyf > 1e6 && tf_ > 0)
             $bound_step(max(tf_ - land, land));
         if (V(o, vss) > 0.01 && V(o, vss) < 0.99)
+            $bound_step(land);
+        if (lh > 0.01 && lh < 0.99)
             $bound_step(land);
 
         V(a, vss)  <+ vdd * sa;

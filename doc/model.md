@@ -18,8 +18,9 @@ is then run free at every fitted point and its polynomial corrected twice, so th
 meets the transistors' (within 0.2% in band 0 and 0.8% in bands 2 and 3 in the runs so far). Other
 codes of the pump are code 31's current scaled by code / 31. Each of the pump's currents is its
 value at pre_v times a cubic in vctrl fitted over the pump's whole span, and beyond the span's
-ends it fades out. The pump holds the time step to 10 ps while either input is high,
-so that no long step counts its current past an edge.
+ends it fades out. The pump's current follows each input through a 5 ps lag, and the pump holds
+the time step to 2 ps while a lag moves and to 10 ps while an input is high, so that each
+pulse delivers its own area whatever steps cross its edges.
 
 ## How the ring model works
 
@@ -27,7 +28,9 @@ The path from mux_in's input to fb is two timers and a latch. One timer runs whi
 is high and the other while it is low, each at the rate 0.5 / D, and the latch that drives fb
 flips as a timer crosses half swing. A timer once started runs on until the latch has followed it,
 as an edge already in the line reaches fb. The reference reaches mux_in through a digital delay of
-its own path's extra delay. The timers bound the time step so that each crossing is resolved, and
+its own path's extra delay. mux_in's hold latch is modelled too: once the injected edge and fb are
+both high, fb holds A and the reference is let go, so A falls with fb and the period after the
+injected edge is the ring's own. The timers bound the time step so that each crossing is resolved, and
 the ramps between take long steps. The latch flips in 5 ps, and the states sit on 10 fF so that
 the charge test does not cut the straight ramps into short steps. At a 100 ps maximum step a
 free-running ring keeps its period within 0.2% of a 5 ps run, and a loop run at N = 10 takes about
