@@ -52,9 +52,10 @@ loop: all
 loop-model: all
 	signoff sim signoff/redmul.toml loop --corner tt -j 2 --out build/loop_model
 
-# The model bench (fit, false-lock sweep, jitter budget) and the ripple bench at every corner.
+# The model bench (fit, false-lock sweep, jitter budget, relock sweep) and the ripple bench at
+# every corner.
 model-bench: all
-	signoff sim signoff/redmul.toml model_full -j 4 --out build/model_full
+	signoff sim signoff/redmul.toml model -j 4 --out build/model_bench
 
 ripple: all
 	signoff sim signoff/redmul.toml ripple_full -j 3 --out build/ripple_full
@@ -72,8 +73,8 @@ model-loop: osdi venv
 sweeps: all
 	@mkdir -p doc/sweeps
 	for c in tt ss ff; do \
-	  MODEL_GRID=full signoff sim signoff/redmul.toml model_full --corner $$c -j 1 --out build/sweeps/$$c; \
-	  cp build/sweeps/$$c/spec/model_full/$$c/command.log doc/sweeps/$$c.log || exit 1; \
+	  MODEL_GRID=full signoff sim signoff/redmul.toml model --corner $$c -j 1 --out build/sweeps/$$c; \
+	  cp build/sweeps/$$c/spec/model/$$c/command.log doc/sweeps/$$c.log || exit 1; \
 	done
 
 # Each block's shortest bench at the corners CI leaves out (slow and cold, fast and hot at low

@@ -92,7 +92,7 @@ a model estimate from simulated sensitivities and device noise. The limit is 12 
 | ss | 1.111 | 1.29 | 2.18 | 0.24 | 0.63 | 0.18 | 2.29 |
 | ff | 0.890 | 2.54 | 2.17 | 0.26 | 0.82 | 0.23 | 2.35 |
 
-The model bench (`tb/model.py`, bench model_full) runs the same budget in the band where the
+The model bench (`tb/model.py`, bench model) runs the same budget in the band where the
 loop locks at 500 MHz, with the loop gain of that lock point from the fitted line and pump and the
 logic's icp table. Its runs (`build/h-model/full/tt`, `ss`, `ff`) gave the figures below,
 again model estimates from simulated sensitivities and device noise on the schematic.
