@@ -622,6 +622,9 @@ module logic_tb;
         bracket_entry("fast_1p9_2n", 3, 20.0, 1.9, 450.0, 1);
         bracket_entry("fast_2p0_2n", 3, 20.0, 2.0, 450.0, 1);
         bracket_entry("fast_2p1_2n", 3, 20.0, 2.1, 450.0, 1);
+        // Band 0 right at pre_v and 1.68 times the target at pre_hi, read slow there
+        bracket_entry("hi_1p7_up", 3, 25.0, 536.5 / 400.0, 600.0, 0);
+        bracket_entry("hi_1p7_2n", 3, 25.0, 536.5 / 400.0, 600.0, 1);
         bracket_entry("slow_1p9", 3, 38.46, 1.0 / 1.9, -1.0, 0);
         bracket_entry("slow_2p0", 3, 38.46, 0.5, -1.0, 0);
         bracket_entry("slow_2p1", 3, 38.46, 1.0 / 2.1, -1.0, 0);
