@@ -379,8 +379,10 @@ still open stands in ``signoff/pending`` under review-BR2.
      - major
      - Step only when pre_v and the probe beyond it agree; take the half from pre_v. Replaced by
        BR3's rule.
-     - Model relock sweep at ff (41 of 41 relocked) and tt (35 of 35); logic bench, BRACKET entered
-       at 1.9, 2.0 and 2.1 times the target at pre_v (``bracket_fast_*``).
+     - Model relock sweep at ff (41 of 41 relocked) and tt (35 of 35); logic bench, band 0 at 1.68
+       times the target at pre_hi read slow there (``bracket_hi_*``, which the RTL of commit
+       c6722df fails), and BRACKET entered at 1.9, 2.0 and 2.1 times the target at pre_v
+       (``bracket_fast_*``).
      - logic bench: yes; relock sweep: outside CI, not rerun on BR3's rule
    * - BR3
      - With BR2's rule, band 0 entered at 1.9 to 2.1 times the target at pre_v (1.35 to 1.5 at
@@ -397,7 +399,7 @@ still open stands in ``signoff/pending`` under review-BR2.
      - Logic bench ``bracket_fast_*``: 1.9, 2.0 and 2.1 times the target at pre_v, read as it
        is, with every compare above 450 MHz read slow, and with the park above 450 MHz on the
        2Nth fall. The step and a lock on the fundamental within 150 cycles are checked.
-     - logic bench: yes, 24 of 24 new checks pass; the RTL of commit a2d0b22 fails 7 of them;
+     - logic bench: yes, 28 of 28 new checks pass; the RTL of commit a2d0b22 fails 7 of them;
        relock sweep: not rerun
    * - BR4
      - SEARCH never probes band 0. It takes band 0 whenever band 1 reads slow at pre_v, so
