@@ -118,15 +118,16 @@ A window reads slow when ``lag_q | slow_q`` is high. A step's verdict is slow wh
 its four windows read slow.
 
 SEARCH starts at band 2 (code 10). A slow verdict keeps the faster half of the bands, a fast one the slower
-half, and the second bit is found the same way. The result is the slowest band that is still fast at
+half, and the second bit is found the same way. The result is the slowest band that read fast at
 pre_v, so the target lies just below that band's pre_v frequency or in the next band's upper half.
+Band 0 is never probed: it is taken whenever band 1 reads slow.
 
-BRACKET places the target in the chosen band. The verdict at pre_v gives the half. A target in
-the upper half is above the band when the line is also slow at pre_hi, and one in the lower half
-is below it when the line is also fast at pre_lo. The third probe's verdict is not used, because a
-line about twice as fast as the target, as band 0 is at pre_hi at ff, can read slow. A
-target above or below the band moves the band one step to its faster or slower neighbour, and
-BRACKET runs once more there. If the second BRACKET also finds the target outside, the band is kept
+BRACKET places the target in the chosen band. A fast reading at pre_lo puts the target below the
+band, whatever pre_v and pre_hi read, because a fast reading cannot be false: a slow line always
+reads slow, but a line past the late park, such as band 0 at twice the target, can read slow too.
+The target is above the band only when all three presets read slow, and in the upper half when
+pre_lo and pre_v read slow. A target above or below the band moves the band one step to its
+faster or slower neighbour, and BRACKET runs once more there. If the second BRACKET also finds the target outside, the band is kept
 and the half nearest the target is taken, so TRACK decides. A step that would leave band 0 or
 band 3 sets cal_fail and ends the pass.
 
