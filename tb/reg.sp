@@ -14,6 +14,7 @@ reg bench: vreg against vctrl with the line's ring as load, the presets, PSRR fr
 * psrr_5mhz_db is the least rejection over the preset window (pre_lo to pre_hi, which holds every
 * lock point that the band search accepts) and at the 500 MHz lock point. psrr_top_db is at the
 * top of the span. psrr_reg_only_5mhz_db repeats the pre_v point with bias on a quiet supply.
+* vbn_psrr_5mhz_db is the starve bias's least rejection at the same four points.
 * Start-up: en rises at 100 ns (ring parked, vctrl held at pre_v's value); reg_start_us is the time
 * vreg takes to come within 10 mV of where it settles.
 * i_reg_ua: reg's own bias (its ibias diode and the floor sink), ring parked, no load.
@@ -198,6 +199,7 @@ end
 echo "vctrl_500_v = $&v500"
 set v500_s = "$&v500"
 let psmin = 1000
+let pnmin = 1000
 foreach pt $plo $pv $phi $v500_s
   setplot const
   let vq = $pt
@@ -222,12 +224,16 @@ foreach pt $plo $pv $phi $v500_s
   ac lin 1 5meg 5meg
   let ps = -db(v(vreg)/v(vdd))
   set ps_s = "$&ps"
-  let vrr = v(vreg)
-  echo "psrr at vctrl $pt : psrr_db $ps_s"
+  let pn = -db(v(vbn)/v(vdd))
+  set pn_s = "$&pn"
+  echo "psrr at vctrl $pt : psrr_db $ps_s vbn_psrr_db $pn_s"
   destroy all
   setplot const
   if $ps_s lt psmin
     let psmin = $ps_s
+  end
+  if $pn_s lt pnmin
+    let pnmin = $pn_s
   end
 end
 * the grid points inside the preset window count too
@@ -239,6 +245,7 @@ while k lt npt
   let k = k + 1
 end
 echo "psrr_5mhz_db = $&psmin"
+echo "vbn_psrr_5mhz_db = $&pnmin"
 
 * the same at pre_v with bias on a quiet supply: reg's own rejection, without the part of the
 * ripple that comes through ibias (the sink's current moves with vdd, opposite in sign, and
@@ -282,6 +289,13 @@ let vlo = vfin - 0.01
 meas tran t_reg when v(vreg)=vlo rise=last
 let reg_start_us = (t_reg - 100e-9)*1e6
 echo "reg_start_us = $&reg_start_us"
+
+* the starve bias's start: time for vbn to come within 1 mV of where it settles
+let vbfin = v(vbn)[length(v(vbn))-1]
+let vblo = vbfin - 1e-3
+meas tran t_vbn when v(vbn)=vblo rise=last
+let vbn_start_us = (t_vbn - 100e-9)*1e6
+echo "vbn_start_us = $&vbn_start_us"
 meas tran vreg_1us find v(vreg) at=1.1u
 meas tran vreg_2p6us find v(vreg) at=2.66u
 echo "vreg_at_1us_v = $&vreg_1us"

@@ -147,6 +147,11 @@ Cw_clkf   clkf   0 5f
 * start obuf's duty loops near their working point, as the duty bench does
 .ic v(xobuf.ve)=0.8 v(xobuff.ve)=0.8
 
+* Hold obuf's averaging node at mid-rail for the operating point. The kit's xhigh_po body
+* resistance falls through zero above about 200 V across it, so a node set only through one has a
+* false solution near 1e15 V, and a change elsewhere in the deck can lead the solver there.
+.ic v(xobuf.avg)=0.9 v(xobuff.avg)=0.9
+
 .option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .control
 set num_threads=1
