@@ -19,6 +19,9 @@ What it gave: the static error at N = 10 now reads +33 ps at tt, +59 ps at ss an
 against +25, +44 and +31 ps from the transistor loop bench (before: -7, +4 and -4 ps). In the
 bench at ss, 28 of the 29 counted changes relocked in 17 to 103 cycles, the cold start locked
 after 1,103 cycles, and 0 of 88 false-lock starts failed. The one miss is the drift from 1.71 V and
-125 C to 1.89 V and -40 C: there the transistor line runs 19.5% slower at the same vctrl, the
-500 MHz point (N = 5 from 100 MHz) lies beyond band 0's span, and the logic did not relock in 162
-cycles, so relock_cycles_max = 162 and relock_runs = 29.
+125 C to 1.89 V and -40 C, after which the logic did not relock in 162 cycles, so
+relock_cycles_max = 162 and relock_runs = 29. The transistor line runs 19.5% slower there at
+the same vctrl, and the bench applies that as a reference 19.5% faster on the corner's own model:
+597 MHz, above band 0's 569 MHz at the top of the span fitted at 1.71 V (1.46 V). At 1.89 V the
+span would reach 1.64 V, which the drift run does not model, so this miss may lie in the drift
+run rather than in the line.
