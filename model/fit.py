@@ -848,6 +848,7 @@ def model_params(f):
               "t_back_ref", "t_win_off", "t_up", "t_dn", "t_rst"):
         p[k] = w[k]
     p.update(pump_params(f["pump"], f["pump"]["pre_v"]))
+    p.update(park_params(f.get("park")))
     return p
 
 
@@ -883,3 +884,170 @@ def step_errors(work, f, n=10, fref=50e6, band=0, icp=9, step=100e-12, held=5, a
     if errs.size < after or not np.all(np.isfinite(errs)):
         raise FitFailed(f"the model run gave {errs.size} whole cycles after the step, not {after}")
     return [float(e) for e in errs]
+
+
+# Park memory: the whole IP with vctrl held near the 500 MHz point and the pump off, the reference
+# edges moved one at a time so that the ring waits parked for different times
+PARK_N = 10
+PARK_FREF = 50e6
+PARK_OFFSETS = (0, 0, 0, 60e-12, 0, 120e-12, 0, 220e-12, 0, 400e-12, 0, -90e-12, 0, -170e-12, 0)
+PARK_TMAX = 10e-12
+PARK_SPAN = (-300e-12, 450e-12)
+PARK_MERGE = 15e-12
+PARK_POINTS = 6
+PARK_NEXT = 4
+
+
+def park_reference(tref, vdd, offsets):
+    """PWL of a 50% reference whose k-th rising edge is moved by offsets[k], 200 ps edges."""
+    pts = [(0.0, 0.0)]
+    for k, off in enumerate(offsets):
+        tr = WINDOW_T0 + k * tref + off
+        pts += [(tr, 0.0), (tr + 200e-12, vdd), (tr + tref / 2, vdd), (tr + tref / 2 + 200e-12, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
+
+
+def park_deck(work, band, vctrl, n=PARK_N, fref=PARK_FREF, offsets=PARK_OFFSETS):
+    vdd = float(env("SIGNOFF_VDD"))
+    top = top_variant(work, "redmul_fit", WINDOW_DROP, WINDOW_PORTS)
+    ns = NSEL[n]
+    codes = {"band0": band & 1, "band1": band >> 1 & 1,
+             "nsel0": ns & 1, "nsel1": ns >> 1 & 1, "nsel2": ns >> 2 & 1}
+    codes.update({f"icp{k}": 0 for k in range(5)})
+    codes.update({"en": 1, "preset": 0, "cp_en": 0})
+    tref = 1 / fref
+    tstop = WINDOW_T0 + (len(offsets) - 0.5) * tref
+    lines = [f"* Park memory fit, band {band}, vctrl {vctrl:.4f} V"] + includes(top)
+    lines += [f"Vdd vdd 0 {vdd}", f"Vddl vddl 0 {vdd}"]
+    lines += code_sources(with_presets(work, codes), vdd)
+    lines += [f"Vvc vctrl_s 0 {vctrl:.4f}", "Rvc vctrl_s vctrl 10", "Cvc vctrl 0 1p"]
+    lines += [f"Vref ref_s 0 PWL({park_reference(tref, vdd, offsets)})", "Rref ref_s ref_in 50",
+              "Cpad ref_in 0 50f"]
+    lines.append(dut_line(work, "redmul_fit", WINDOW_PORTS))
+    lines += ["Xdrv clk_out 0 0 vddl vddl drv_out sky130_fd_sc_hd__clkbuf_16",
+              "Cdrv drv_out 0 1.03p", "Clogic ref_clk 0 20f",
+              "Cstat win 0 5f", "Cslow slow_q 0 5f", "Clag lag_q 0 5f", "Cfar far_q 0 5f"]
+    folder = os.path.join(work, "park")
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "park.sp")
+    wr = os.path.join(folder, "park.txt")
+    save = ["xdut.refd", "xdut.a", "xdut.fb", "xdut.en_ref", "xdut.osc", "xdut.vreg"]
+    lines += control(" ".join(f"v({s})" for s in save), wr, tstop, PARK_TMAX)
+    with open(deck, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return deck, wr, tstop
+
+
+def park_samples(d, vdd, t_fb_a, n=PARK_N):
+    """(L, dinj, dnext) of every reference edge that entered the ring, each in seconds, and
+    rise_frac, from one run's waveforms.
+
+    L runs from fb's fall before the entry to the injected rise of A, less t_fb_a (so that it
+    is the time the model's mux logic stays low); dinj is the injected edge's A-to-osc delay
+    less that of the ring's own rising edges late in the same cycle; dnext is how much longer
+    than those late periods the first PARK_NEXT periods after the entry run, in all. rise_frac
+    is fb's median high share of a period."""
+    t = d["time"]
+    half_reg = float(np.median(d["xdut.vreg"])) / 2
+    a_r = measure.edges(t, d["xdut.a"], half_reg, "rise")
+    fb_f = measure.edges(t, d["xdut.fb"], half_reg, "fall")
+    fb_r = measure.edges(t, d["xdut.fb"], half_reg, "rise")
+    osc_r = measure.edges(t, d["xdut.osc"], vdd / 2, "rise")
+    ref_r = measure.edges(t, d["xdut.refd"], vdd / 2, "rise")
+    entered = ref_r[measure.sample(t, d["xdut.en_ref"], ref_r) > vdd / 2]
+    samples = []
+    for r in entered:
+        a = a_r[a_r > r][:n]
+        before = fb_f[fb_f < r]
+        if a.size < n or before.size == 0 or osc_r[-1] <= a[-1]:
+            continue
+        o = osc_r[np.searchsorted(osc_r, a)]
+        delay = o - a
+        period = np.diff(o)
+        own = np.median(delay[n - 4:])
+        late = np.median(period[n - 5:n - 2])
+        samples.append((a[0] - before[-1] - t_fb_a, delay[0] - own,
+                        float(np.sum(period[:PARK_NEXT] - late))))
+    if len(samples) < 3:
+        raise FitFailed(f"the park run showed {len(samples)} whole entered cycles, not 3")
+    high = []
+    for r in fb_r:
+        f = fb_f[fb_f > r]
+        nxt = fb_r[fb_r > r]
+        if f.size and nxt.size and f[0] < nxt[0] and nxt[0] - r < 0.25 / PARK_FREF:
+            high.append((f[0] - r) / (nxt[0] - r))
+    if not high:
+        raise FitFailed("the park run showed no whole period of fb")
+    return samples, float(np.median(high))
+
+
+def park_table(samples, d0):
+    """PARK_POINTS table points (L / d0, dinj / d0, dnext / d0) from the samples: those within
+    PARK_SPAN of the median L, points closer than PARK_MERGE averaged, then the inner points
+    that the line through their neighbours misses least dropped one at a time."""
+    s = sorted(samples)
+    mid = float(np.median([x[0] for x in s]))
+    s = [x for x in s if PARK_SPAN[0] <= x[0] - mid <= PARK_SPAN[1]]
+    merged = []
+    for x in s:
+        if merged and x[0] - merged[-1][-1][0] < PARK_MERGE:
+            merged[-1].append(x)
+        else:
+            merged.append([x])
+    pts = [tuple(float(np.mean([y[i] for y in g])) for i in range(3)) for g in merged]
+    if len(pts) < 3:
+        raise FitFailed(f"the park run gave {len(pts)} distinct park times, not 3")
+    while len(pts) > PARK_POINTS:
+        miss = []
+        for k in range(1, len(pts) - 1):
+            (x0, *y0), (x1, *y1), (x2, *y2) = pts[k - 1], pts[k], pts[k + 1]
+            w = (x1 - x0) / (x2 - x0)
+            miss.append(max(abs(y1[j] - (y0[j] + w * (y2[j] - y0[j]))) for j in range(2)))
+        del pts[1 + int(np.argmin(miss))]
+    while len(pts) < PARK_POINTS:
+        last = pts[-1]
+        pts.append((last[0] + PARK_MERGE, last[1], last[2]))
+    return [(x / d0, i / d0, m / d0) for x, i, m in pts]
+
+
+def fit_park(work, f, band, n=PARK_N, fref=PARK_FREF, vctrl=None):
+    """Park memory and rise_frac of the ring near the n x fref point of band, from one
+    transistor run of the whole IP with vctrl held and the pump off.
+
+    vctrl should be where the whole IP's ring parks about as long as in lock: the free-running
+    ring of the line fit carries lighter loads and runs its 500 MHz point some 10 mV higher (tt),
+    where the whole ring would park 400 ps longer. Without it, the line fit's point is taken."""
+    d0 = 1 / (2 * n * fref)
+    if vctrl is None:
+        vctrl = vctrl_for(f["line"][band], d0)
+    if vctrl is None:
+        raise FitFailed(f"band {band} of the fit does not reach {n * fref / 1e6:g} MHz")
+    print(f"fit: park run in band {band} at vctrl {vctrl:.4f} V, {len(PARK_OFFSETS)} "
+          "reference edges", flush=True)
+    deck, wr, tstop = park_deck(work, band, vctrl, n, fref)
+    ngspice(deck, deck[:-3] + ".log")
+    d = measure.read_wrdata(wr)
+    if d["time"][-1] < tstop * 0.999:
+        raise FitFailed(f"the park run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
+    samples, rise = park_samples(d, float(env("SIGNOFF_VDD")), f["window"]["t_fb_a"], n)
+    for x, i, m in sorted(samples):
+        print(f"fit: park L {x * 1e12:7.1f} ps: injected edge {i * 1e12:+6.1f} ps, "
+              f"next periods {m * 1e12:+6.1f} ps", flush=True)
+    table = park_table(samples, d0)
+    print(f"fit: rise_frac {rise:.4f}; park table (L/D, dinj/D, dnext/D): "
+          + "; ".join(f"{x:.3f} {i:.4f} {m:.4f}" for x, i, m in table), flush=True)
+    return {"band": band, "vctrl": vctrl, "rise_frac": rise, "table": table,
+            "samples": samples}
+
+
+def park_params(park):
+    """The ring's rise_frac and park table from fit_park's result; with None, a ring of equal
+    transits and no park memory."""
+    p = {"rise_frac": 0.5}
+    for k in range(PARK_POINTS):
+        p[f"park_x{k}"], p[f"park_i{k}"], p[f"park_n{k}"] = float(k), 0.0, 0.0
+    if park is not None:
+        p["rise_frac"] = park["rise_frac"]
+        for k, (x, i, m) in enumerate(park["table"]):
+            p[f"park_x{k}"], p[f"park_i{k}"], p[f"park_n{k}"] = x, i, m
+    return p

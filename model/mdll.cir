@@ -36,7 +36,10 @@ a_prb [refd en_ref win slow_q far_q]
 + c3_2={c3_2} c4_2={c4_2} c5_2={c5_2} vdead_2={vdead_2}
 + lo_3={lo_3} hi_3={hi_3} c0_3={c0_3} c1_3={c1_3} c2_3={c2_3}
 + c3_3={c3_3} c4_3={c4_3} c5_3={c5_3} vdead_3={vdead_3}
-+ t_fb_a={t_fb_a} t_ref_a={t_fb_a} vdd={vdd}
++ t_fb_a={t_fb_a} t_ref_a={t_fb_a} vdd={vdd} rise_frac={rise_frac}
++ park_x0={park_x0} park_x1={park_x1} park_x2={park_x2} park_x3={park_x3} park_x4={park_x4} park_x5={park_x5}
++ park_i0={park_i0} park_i1={park_i1} park_i2={park_i2} park_i3={park_i3} park_i4={park_i4} park_i5={park_i5}
++ park_n0={park_n0} park_n1={park_n1} park_n2={park_n2} park_n3={park_n3} park_n4={park_n4} park_n5={park_n5}
 .model pump redmul_pump iu0={iu0} iu1={iu1} iu2={iu2} iu3={iu3} iu4={iu4}
 + id0={id0} id1={id1} id2={id2} id3={id3} id4={id4} ileak={ileak} c={c_loop}
 + vlo={cp_vlo} vhi={cp_vhi} rpre={cp_rpre} vdd={vdd} vref={cp_vref}

@@ -61,6 +61,9 @@ def level(name, node, bit, vdd):
 
 def deck(folder, params, n, band, icp, vctrl0, edges, tstop, tmax, extra=(), t_en=0.0):
     """Write the top deck of one run; returns its path and the wrdata file's."""
+    # Give a parameter set fitted before the park memory equal transits and none
+    import fit
+    params = {**fit.park_params(None), **params}
     vdd = params["vdd"]
     ns = NSEL[n]
     lines = [f"* MDLL model run: N = {n}, band {band}, icp {icp}, vctrl0 {vctrl0:.4f} V"]

@@ -1,16 +1,27 @@
 // Ring path on vreg, behavioural and fast
 //
 // mux_in's logic and two timers from its input to fb. Timer yr runs at the rate r while the
-// mux's logic s is high and is reset while it is low; yf the other way round. fb falls as yr
-// crosses half swing and rises as yf does, so every edge of s reaches fb exactly 0.5 / r later:
+// mux's logic s is high and is reset while it is low; yf the other way round at rf. fb falls as
+// yr crosses half swing and rises as yf does:
 //
 //   s = fb.(en_fb + en_ref.h) + refd.en_ref.!h          fb = not (s delayed by 0.5 / r)
-//   r = 0.5 / D on the ring's own path, 0.5 / (D + t_ref_a - t_fb_a) on the reference's
+//   rr = 0.5 / (2 k D) on the ring's own path, 0.5 / (2 k D + t_ref_a - t_fb_a + dinj(L))
+//        on the reference's
+//   rf = 0.5 / (2 (1 - k) D + dnext(L)) for the first fall after an entry, 0.5 / (2 (1 - k) D)
+//        otherwise
 //   ln D_b = sum c_k x^k,  x = (2 vctrl - lo_b - hi_b) / (hi_b - lo_b), in [-1, 1]
 //   and the polynomial's tangent beyond the fitted span
 //
 // D is the fitted half period of the free-running transistor ring in band b, so the ring's own
 // period is 2 D, and an injected edge reaches fb t_ref_a - t_fb_a later than a ring edge would.
+// k (rise_frac) is the share of the period from a rise of s to fb's fall: the line's rising and
+// falling transits differ, and the detector compares fb's rise, so k sets where the loop locks.
+// L is how long s stayed low before the reference entered. The transistor line's delay depends
+// on it (the edges still in the line and the floating nodes of the tap mux's idle tristates set
+// the load that the next edge meets), so the injected edge takes dinj(L) longer than a ring
+// edge and the edges after it dnext(L) longer in all, which the first fall carries. Both are
+// linear between six fitted points of L / D, in units of D, held at the end points beyond
+// them, and zero unless fitted.
 // Output a is the mux's logic s, which leads the transistor A by mux_in's own delay; the
 // divider adds it. Below vdead_b the transistor ring stopped, and so does this one; the fit's
 // sweep sets vdead_b far below its span where it saw no stop.
@@ -27,6 +38,13 @@
 `define poly(x, a0, a1, a2, a3, a4, a5) (a0 + (x) * (a1 + (x) * (a2 + (x) * (a3 + (x) * (a4 + (x) * a5)))))
 `define dpoly(x, a1, a2, a3, a4, a5) (a1 + (x) * (2 * a2 + (x) * (3 * a3 + (x) * (4 * a4 + (x) * 5 * a5))))
 `define xin(x) (min(max(x, -1), 1))
+// y at x, linear between six points in increasing x and held beyond the end points
+`define pwl6(x, x0, x1, x2, x3, x4, x5, y0, y1, y2, y3, y4, y5) ( \
+    (x) <= (x0) ? (y0) : (x) <= (x1) ? (y0) + ((y1) - (y0)) * ((x) - (x0)) / ((x1) - (x0)) : \
+    (x) <= (x2) ? (y1) + ((y2) - (y1)) * ((x) - (x1)) / ((x2) - (x1)) : \
+    (x) <= (x3) ? (y2) + ((y3) - (y2)) * ((x) - (x2)) / ((x3) - (x2)) : \
+    (x) <= (x4) ? (y3) + ((y4) - (y3)) * ((x) - (x3)) / ((x4) - (x3)) : \
+    (x) <= (x5) ? (y4) + ((y5) - (y4)) * ((x) - (x4)) / ((x5) - (x4)) : (y5))
 // ln D: the polynomial inside the fitted span, its tangent outside
 `define lnd(x, a0, a1, a2, a3, a4, a5) (`poly(`xin(x), a0, a1, a2, a3, a4, a5) + ((x) - `xin(x)) * `dpoly(`xin(x), a1, a2, a3, a4, a5))
 
@@ -35,7 +53,7 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     output a, fb;
     inout vss;
     electrical vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss;
-    electrical yr, yf, o, h;
+    electrical yr, yf, o, h, lp, ag;
 
     // fitted ln D per band
     parameter real lo_0 = 0.65;
@@ -79,6 +97,30 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     parameter real t_fb_a = 60e-12;
     parameter real t_ref_a = 60e-12;
 
+    // share of the period from a rise of s to fb's fall
+    parameter real rise_frac = 0.5;
+
+    // park memory: L / D at six points, the injected edge's extra delay and that of the edges
+    // after it, both in units of D
+    parameter real park_x0 = 0;
+    parameter real park_x1 = 1;
+    parameter real park_x2 = 2;
+    parameter real park_x3 = 3;
+    parameter real park_x4 = 4;
+    parameter real park_x5 = 5;
+    parameter real park_i0 = 0;
+    parameter real park_i1 = 0;
+    parameter real park_i2 = 0;
+    parameter real park_i3 = 0;
+    parameter real park_i4 = 0;
+    parameter real park_i5 = 0;
+    parameter real park_n0 = 0;
+    parameter real park_n1 = 0;
+    parameter real park_n2 = 0;
+    parameter real park_n3 = 0;
+    parameter real park_n4 = 0;
+    parameter real park_n5 = 0;
+
     parameter real vdd = 1.8;
     parameter real w = 0.02;           // input threshold width (fraction of swing)
     parameter real eps = 0.1;          // ramp knee (fraction of swing)
@@ -91,9 +133,11 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     // A small cn loosens the charge test on the states, whose ramps are straight lines, and
     // halves the steps an edge; a 1 ps flip with it let the latch bounce.
     parameter real cn = 1e-14;         // capacitance that carries the states (F)
+    parameter real tclear = 50e-12;    // the park and age timers fall to zero at 1 / tclear
 
     real vc, x0, x1, x2, x3, d0, d1, d2, d3, live, wb0, wb1, d, live_d;
-    real lf, lef, lr, ler, lh, hset, hclr, sa, hs, kr, kf, runr, runf, r, dyr, dyf, tr_, tf_;
+    real lf, lef, lr, ler, lh, hset, hclr, sa, hs, kr, kf, runr, runf, rr, rf, dyr, dyf, tr_, tf_;
+    real waiting, dns, fresh, held, xl, parked, dinj, dnext;
 
     analog begin
         // fitted half period of each band at this vctrl
@@ -131,10 +175,35 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
         I(h, vss) <+ cn * ddt(V(h, vss)) - cn * ((1 - lh) * hset - lh * hclr
                                                + 4 * lh * (1 - lh) * (lh - 0.5)) / tout;
 
-        // two timers from mux_in's input to fb: yr times a rise of the input and yf a fall, each
-        // from zero; longer by t_ref_a - t_fb_a on the reference's path
-        r = 0.5 * live / max(d + (t_ref_a - t_fb_a) * lr * ler * (1 - lh), 1e-12);
         hs = `sig(sa, w);
+
+        // park timer lp (ns): time since s last fell, held from the reference's entry through
+        // the first fall after it; the age ag (ns since the entry) ends the hold at 2.7 D,
+        // between that fall and the next
+        waiting = (1 - lef) * (1 - lr * ler);
+        dns = d * 1e9;
+        fresh = 0.5 * (1 - tanh((V(ag, vss) - 2.7 * dns) / (0.05 * dns)));
+        held = fresh * (1 - waiting);
+        I(lp, vss) <+ cn * ddt(V(lp, vss))
+                    - cn * (1 - held) * ((1 - hs) * 1e9 - hs * V(lp, vss) / tclear);
+        I(ag, vss) <+ cn * ddt(V(ag, vss))
+                    - cn * ((1 - waiting) * 1e9 * 0.5 * (1 - tanh((V(ag, vss) - 100) / 1))
+                            - waiting * V(ag, vss) / tclear);
+
+        // extra delays of the injected edge and of the first fall after it
+        xl = V(lp, vss) / dns;
+        parked = 0.5 * (1 + tanh((V(lp, vss) - 0.005) / 0.002));
+        dinj = d * `pwl6(xl, park_x0, park_x1, park_x2, park_x3, park_x4, park_x5,
+                          park_i0, park_i1, park_i2, park_i3, park_i4, park_i5);
+        dnext = d * parked * fresh * `pwl6(xl, park_x0, park_x1, park_x2, park_x3, park_x4,
+                                            park_x5, park_n0, park_n1, park_n2, park_n3,
+                                            park_n4, park_n5);
+
+        // two timers from mux_in's input to fb: yr times a rise of the input and yf a fall, each
+        // from zero; the rise is longer on the reference's path
+        rr = 0.5 * live / max(2 * rise_frac * d
+                              + ((t_ref_a - t_fb_a) * (1 - lh) + dinj) * lr * ler, 1e-12);
+        rf = 0.5 * live / max(2 * (1 - rise_frac) * d + dnext, 1e-12);
 
         // a timer once started runs on until the latch has followed it, whatever the input does
         // meanwhile, as an edge already in the line reaches fb; only then is it reset
@@ -142,9 +211,9 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
         kf = 0.5 * (1 + tanh((V(yf, vss) - 0.02) / 0.005)) * 0.5 * (1 + tanh((V(o, vss) - 0.05) / 0.01));
         runr = 1 - (1 - hs) * (1 - kr);
         runf = 1 - hs * (1 - kf);
-        dyr = r * runr * 0.5 * (1 - tanh((V(yr, vss) - ycap) / 0.05))
+        dyr = rr * runr * 0.5 * (1 - tanh((V(yr, vss) - ycap) / 0.05))
             - (1 - runr) * tanh(V(yr, vss) / 0.02) / treset;
-        dyf = r * runf * 0.5 * (1 - tanh((V(yf, vss) - ycap) / 0.05))
+        dyf = rf * runf * 0.5 * (1 - tanh((V(yf, vss) - ycap) / 0.05))
             - (1 - runf) * tanh(V(yf, vss) / 0.02) / treset;
         I(yr, vss) <+ cn * ddt(V(yr, vss)) - cn * dyr;
         I(yf, vss) <+ cn * ddt(V(yf, vss)) - cn * dyf;

@@ -40,9 +40,12 @@ HOLD_TOL_PS = 5.0
 LOCK_RUN = 10
 SIGN_MIN_PS = 15.0      # errors nearer the settled one than this are not judged for sign
 
-# Model's step: its start settles for MODEL_SETTLE cycles at a 50 ps maximum step
+# Model's step: its start settles for MODEL_SETTLE cycles at a 50 ps maximum step. Its
+# relative tolerance is tight, because at the default 1e-3 the model's still run scattered over
+# 6-9 ps from cycle to cycle
 MODEL_SETTLE = 25
 MODEL_TSTEP = 50e-12
+MODEL_OPTIONS = (".option reltol=1e-5",)
 
 # Settling runs: pre_v held for two reference cycles, then 60 cycles of the closed loop.
 PRESET_CYCLES = 2
@@ -381,10 +384,19 @@ def model_side(run_dir, ring):
         f = fit.fit_all(work, width=1)
     except fit.FitFailed as e:
         return [], [f"model fit: {e}"], None
+    try:
+        band, v500, pre_v, kd = ring.result()
+        icp, _ = icp_for(kd)
+
+        # Fit the park memory where the open-loop runs start, a little fast of the transistor
+        # ring's own 500 MHz point, so that the ring parks about as long as in lock
+        f["park"] = fit.fit_park(work, f, band, N, FREF, vctrl=v500 + OPEN_POINTS[0])
+    except fit.FitFailed as e:
+        return [], [f"model fit: {e}"], None
+    except SystemExit as e:
+        return [], [f"settling run: {e}"], None
     params = fit.write_params(f, os.path.join(work, "params.inc"))
     try:
-        band, _, pre_v, kd = ring.result()
-        icp, _ = icp_for(kd)
         fails = settle_run(run_dir, float(mdll_deck.env("SIGNOFF_VDD")), band, icp, params,
                            pre_v)
     except SystemExit as e:
@@ -413,7 +425,7 @@ def model_step(work, f, band, icp, step):
     step_at = MODEL_SETTLE + HELD
     run = mdll.run(os.path.join(work, f"step_{step * 1e12:.0f}ps"), fit.model_params(f), n=N,
                    fref=FREF, band=band, icp=icp, vctrl0=v0, cycles=step_at + RESPONSE + 1,
-                   step_at=step_at, step=step, tmax=MODEL_TSTEP)
+                   step_at=step_at, step=step, tmax=MODEL_TSTEP, extra=MODEL_OPTIONS)
     if run["cycles"] is None:
         raise fit.FitFailed(f"the model's step run gave no cycles: {run.get('error', '')}")
     try:
