@@ -721,6 +721,7 @@ def model_ring_deck(work, p, band, vctrls, name, tmax=50e-12):
     """Free-running behavioural ring at each vctrl; one wrdata file per point."""
     folder = os.path.join(os.path.abspath(work), "ring_model")
     os.makedirs(folder, exist_ok=True)
+    p = {**park_params(None), **p}
     vdd = p["vdd"]
     lines = [f"* Behavioural ring, band {band}"]
     lines += [f".param {k} = {v:.9g}" for k, v in sorted(p.items())]
