@@ -39,6 +39,12 @@ Cw_win win vss 2f $ wire estimate
 Cw_enwb enwb vss 1f $ wire estimate
 Cw_enw enw vss 3f $ wire estimate: five loads across the block
 
+* decap on vreg beside the replica paths
+* Keep vreg up under the injected edge with 3.9 pF here. The reference's replica and the mux's
+* reference gates switch only at that edge, and on the regulator's 2 pF alone vreg sagged about
+* 10 mV, so the line carried the edge 30 ps slower than its own ones (ss).
+XCV vreg vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44
+
 * detector: rr and rf clock the flops directly (equal loads: flop and one dinv each)
 XUP vdd vss rr rst upn pd_edgef          $ set by the reference
 XDN vdd vss rf rst dnn pd_edgef          $ set by fb
