@@ -56,7 +56,7 @@ SETTLING_CYCLES = 60
 RING_BANDS = (0, 1)
 RING_FINE = 0.015
 OPEN_POINTS = (0.002, 0.008)
-OPEN_CYCLES = 4
+OPEN_CYCLES = 6
 
 # A start whose operating point fails is taken once more this much higher
 OP_NUDGE = 0.1e-3
@@ -169,10 +169,24 @@ def cycles_of(d, vdd):
     return cyc, refs, end_edge, ref_r, entered
 
 
+def steady(whole):
+    """Which cycles to take from an open-loop run: whole ones (N periods in one reference
+    period) that follow two whole ones.
+
+    The cycle right after the first whole one still carries the start's disturbance: at tt one
+    such cycle read 74 ps off the steady ones, and the start it gave was 168 ps off."""
+    w = np.asarray(whole, dtype=bool)
+    if w.ndim != 1 or w.size == 0:
+        raise ValueError("steady: expected a non-empty row of cycles")
+    one = np.concatenate(([False], w[:-1]))
+    two = np.concatenate(([False, False], w[:-2]))[:w.size]
+    return w & one & two
+
+
 def open_loop(run_dir, band, vdd, vctrl0):
     """One whole-loop run with the pump off from vctrl0 (.ic while the ring is parked).
 
-    Returns vctrl, err and ring period of each cycle that follows a whole cycle, vctrl as its
+    Returns vctrl, err and ring period of each cycle that follows two whole cycles, vctrl as its
     mean over the cycle: vreg sags by tens of mV while the ring runs, and vctrl follows it
     through the regulator's gate by about a millivolt, so a cycle right after a park runs
     faster than the next. Also returns the mean of vctrl0 less those cycle means."""
@@ -187,13 +201,12 @@ def open_loop(run_dir, band, vdd, vctrl0):
     if d["time"][-1] < tstop * 0.999:
         raise SystemExit(f"loop: open-loop run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
     cyc, refs, end_edge, _, _ = cycles_of(d, vdd)
-    whole = (cyc["count"] == N) & (refs == 1)
-    ok = whole & np.concatenate(([False], whole[:-1]))
+    ok = steady((cyc["count"] == N) & (refs == 1))
     for k in range(cyc["count"].size):
         say(f"open loop from {vctrl0:.4f} V, cycle {k}: {cyc['count'][k]} periods in "
             f"{refs[k]} reference periods")
     if not ok.any():
-        raise SystemExit(f"loop: the open-loop run from {vctrl0:.4f} V had no two cycles of {N} "
+        raise SystemExit(f"loop: the open-loop run from {vctrl0:.4f} V had no three cycles of {N} "
                          "periods in one reference period running")
     tref = 1 / FREF
     v = np.array([measure.sample(d["time"], d["xdut.vctrl"],
