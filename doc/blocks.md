@@ -106,6 +106,9 @@ hand-back, after both.
 - en low holds both detector flops cleared, so up = dn = 0. up and dn each end in two inverters
   (dinv2, dinv4) into the pump's input, about 30 fF. A dummy NAND loads upq as the Detect steering
   loads dnq, so that up and dn rise alike.
+- A 3.9 pF MIM decap on vreg sits beside the replica paths. The reference's gates switch only at
+  the injected edge, and without it vreg sagged about 10 mV under that edge, which the line then
+  carried about 30 ps slower than its own edges (doc/notes/loop-period-error-split.md).
 
 ## Output buffer
 
