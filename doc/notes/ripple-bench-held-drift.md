@@ -13,4 +13,5 @@ cycle after the first injected edge. At tt, N = 10, the figure is then 7.0 ps at
 at osc and 4.1 ps over the ring's own periods (10 ps step, schematic).
 At N = 20 the divider first opens its window at 63 ns (tt), so the first entered edge is the one
 at 82 ns and the judged cycles start at 122 ns; the run was first cut at 285 ns and printed no
-figure for N = 20 (the bench's own check). It now runs to 325 ns; that run has not been made yet.
+figure for N = 20 (the bench's own check). It now runs to 325 ns, and at tt gave 18.5 ps at N = 20
+(doc/attempts/ripple_jitter-1.md).
