@@ -284,7 +284,10 @@ def run(path, log, vctrl0=None, tol=2e-3, transient_op=False):
     with vctrl0 given so does a vctrl at t = 0 more than tol (V) from it. A deck whose start
     needs no .ic (vctrl held at a preset) may pass transient_op and vctrl0, the preset: its
     transient operating point is then taken where it finished and held vctrl at vctrl0.
+    A log already there, a run that is being taken again, is kept as <log>.previous.
     """
+    if os.path.exists(log):
+        os.replace(log, log + ".previous")
     with open(log, "w") as f:
         proc = subprocess.Popen(["ngspice", "-b", path], stdout=f, stderr=subprocess.STDOUT,
                                 cwd=os.path.dirname(path))

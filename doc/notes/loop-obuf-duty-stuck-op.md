@@ -13,5 +13,5 @@ from which it did not return in 20 reference cycles, so it has a second resting 
 recovery far slower than the 100 ns that it takes from a park. The first run's own error is not
 known either, because the retry wrote its log over the first one's.
 
-Fix: not made. The buffer's duty loop needs a run started from each rail of its integrator, and
-the loop bench's retry should keep the failed run's log.
+Fix: not made in the buffer, whose duty loop needs a run started from each rail of its
+integrator. The loop bench now keeps a retried run's first log as ngspice.log.previous.
