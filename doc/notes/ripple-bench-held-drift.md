@@ -14,4 +14,5 @@ at osc and 4.1 ps over the ring's own periods (10 ps step, schematic).
 At N = 20 the divider first opens its window at 63 ns (tt), so the first entered edge is the one
 at 82 ns and the judged cycles start at 122 ns; the run was first cut at 285 ns and printed no
 figure for N = 20 (the bench's own check). It now runs to 325 ns, and at tt gave 18.5 ps at N = 20
-(doc/attempts/ripple_jitter-1.md).
+(doc/attempts/ripple_jitter-1.md). In that run and later ones the window first opened at 41 ns,
+so the judged cycles started at 82 ns.
