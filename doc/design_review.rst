@@ -266,7 +266,8 @@ Review of the output buffer's duty loop
 The output buffer became a duty-correction loop (a skew stage steered by an integrator of
 clk_out's average against vdd/2) after the osc level shifter alone left 43.8% at ff with mismatch.
 That change to the architecture had one independent reading, by hand calculation only; its
-figures are estimates, not simulated. OB1–OB3 are open and stand in ``signoff/pending``.
+figures are estimates, not simulated. The block benches in the next section have since measured
+OB2 to OB4. OB1–OB3 are open and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +297,8 @@ figures are estimates, not simulated. OB1–OB3 are open and stand in ``signoff/
        clamp the control voltage inside its span.
      - Duty bench started from both rails at every corner, at 500, 400 and 250 MHz, printing the
        settling time.
-     - no
+     - ``tb/obuf_start.sp`` at tt, ss and ff: yes, duty settles, restart duty unmet (see below);
+       hold not built
    * - OB3
      - At ff the skew stage's span is 47–63%, so 50% sits near the bottom and only 1.5–2.5 points
        of downward correction remain at 500 MHz.
@@ -304,13 +306,14 @@ figures are estimates, not simulated. OB1–OB3 are open and stand in ``signoff/
      - Size the skew devices so that 50% sits mid-span at every corner, or widen the integrator's
        swing.
      - Injected ±100 ps of skew at osc at every corner and crossing; 30 samples at ff.
-     - no
+     - ``tb/obuf_skew.sp`` at tt, ss and ff: yes, +100 ps at ff left at 51.6%; no crossing,
+       no 30 samples
    * - OB4
      - Stability shown only by a settled reading; the loop gain moves about 8:1 over corners.
      - minor
      - Show a step response.
      - A ±2% duty step at osc at each corner.
-     - no
+     - ``tb/obuf_step.sp`` at tt, ss and ff: yes, met
    * - OB5
      - At 250 MHz the sense ripple doubles and the duty span halves.
      - minor
@@ -342,6 +345,100 @@ figures are estimates, not simulated. OB1–OB3 are open and stand in ``signoff/
      - Budgets and block table restated; an enable.
      - Loop bench power.
      - no
+
+Runs of the duty loop alone
+---------------------------
+
+Three block benches run obuf at 500 MHz from osc through 2 kΩ into the line driver (clkbuf_16, 30 fF
+of wire, 1 pF), schematic, 5 ps steps, one run a corner (no mismatch, no crossings).
+``tb/obuf_start.sp`` starts the control voltage ve at vss and at vdd. A park leaves it at vdd.
+
+.. list-table:: Start from a rail at 500 MHz (settling at 400 and 250 MHz in the last column)
+   :header-rows: 1
+
+   * - Corner, start
+     - First period (%)
+     - Outside 47–53% (ns)
+     - Within 0.5 points (ns)
+     - Same, 400 / 250 MHz (ns)
+     - Settled duty (%), ve (V)
+   * - tt, vdd
+     - 69.3
+     - 69
+     - 137
+     - 147 / 178
+     - 50.10, 0.72
+   * - tt, vss
+     - 43.1
+     - 53
+     - 125
+     - 142 / 170
+     - 50.05, 0.72
+   * - ss, vdd
+     - 78.9
+     - 81
+     - 162
+     - 171 / 195
+     - 50.05, 0.79
+   * - ss, vss
+     - 36.7
+     - 88
+     - 164
+     - 176 / 207
+     - 50.00, 0.79
+   * - ff, vdd
+     - 63.1
+     - 57
+     - 115
+     - 124 / 162
+     - 50.10, 0.68
+   * - ff, vss
+     - 46.1
+     - 9
+     - 95
+     - 107 / 122
+     - 50.10, 0.68
+
+``tb/obuf_skew.sp`` moves osc's falling edge by ±100 ps. Two more copies at ±700 ps pin ve at the
+ends of its span, 0.21–0.22 V and 1.70–1.89 V. ``tb/obuf_step.sp`` steps osc's duty by 2 points
+three times (50 to 52, back to 50, then to 48%).
+
+.. list-table:: Skew and steps at 500 MHz
+   :header-rows: 1
+
+   * - Corner
+     - +100 ps: duty (%), ve (V), place in span
+     - −100 ps: duty (%), ve (V), place in span
+     - Steps: overshoot (% of step), settling to 0.2 points (ns), ve moved (mV)
+   * - tt
+     - 50.24, 0.47, 16%
+     - 50.10, 0.84, 40%
+     - ≤ 1.5, 40–47, 57–71
+   * - ss
+     - 49.98, 0.69, 32%
+     - 50.10, 0.86, 44%
+     - ≤ 4.6, 36–37, 31–35
+   * - ff
+     - 51.60, 0.27, 3%
+     - 50.10, 0.88, 40%
+     - ≤ 2.7, 44–50, 96–138
+
+The loop settles from either rail at every corner and rate, and every settled duty of the start runs
+lies within 0.4 points of 50%. OB2 stands. After a park clk_out runs 63–79% for its first periods
+and stays outside 47–53% for 57–81 ns at 500 MHz, which is up to half of TRACK's 160 ns at 100 MHz
+(``doc/notes/obuf-restart-duty.md``). The fix holds the integrator while the ring is parked, and
+needs a signal from the logic. It is a proposal and is not built.
+
+OB3 stands at ff. There, +100 ps of skew settles at 51.6% with ve 45 mV above the bottom of its
+span, so the downward correction ends near 68 ps (3.4 points). At tt and ss the same skew is
+corrected fully, with ve at 16% and 32% of its span. The duty row still holds. On the duty bench at
+ff (10 mismatch samples) osc ran 46.9–51.7%, which asks for at most about 35 ps of downward
+correction, and clk_out ran 49.4–51.1% (``doc/notes/obuf-ff-down-correction.md``). A skew stage
+moved down to centre 50% is a proposal, not built.
+
+OB4 is met. Every step settles with at most 4.6% overshoot and no ringing. The skew stage's gain at
+the working point moves 4.5:1 over corners (2 points for 31 mV at ss, 138 mV at ff), and the
+settling time moves only from 36 to 50 ns.
 
 Review of the BRACKET changes
 -----------------------------
