@@ -179,13 +179,15 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
 
         // park timer lp (ns): time since s last fell, held from the reference's entry through
         // the first fall after it; the age ag (ns since the entry) ends the hold at 2.7 D,
-        // between that fall and the next
+        // between that fall and the next. Both stop at 100 ns, so that a parked ring has a DC
+        // solution.
         waiting = (1 - lef) * (1 - lr * ler);
         dns = d * 1e9;
         fresh = 0.5 * (1 - tanh((V(ag, vss) - 2.7 * dns) / (0.05 * dns)));
         held = fresh * (1 - waiting);
         I(lp, vss) <+ cn * ddt(V(lp, vss))
-                    - cn * (1 - held) * ((1 - hs) * 1e9 - hs * V(lp, vss) / tclear);
+                    - cn * (1 - held) * ((1 - hs) * 1e9 * 0.5 * (1 - tanh((V(lp, vss) - 100) / 1))
+                                         - hs * V(lp, vss) / tclear);
         I(ag, vss) <+ cn * ddt(V(ag, vss))
                     - cn * ((1 - waiting) * 1e9 * 0.5 * (1 - tanh((V(ag, vss) - 100) / 1))
                             - waiting * V(ag, vss) / tclear);
