@@ -409,11 +409,15 @@ def model_side(run_dir, ring):
     except SystemExit as e:
         return [], [f"settling run: {e}"], None
     params = fit.write_params(f, os.path.join(work, "params.inc"))
+
+    # Withhold lock_cycles of a settling run that could not run, and go on to the model's step:
+    # its row then stands unmeasured, while the step and the transistor run are judged
     try:
         fails = settle_run(run_dir, float(mdll_deck.env("SIGNOFF_VDD")), band, icp, params,
                            pre_v)
     except SystemExit as e:
-        return [], [f"settling run: {e}"], None
+        say(f"settling run could not run, lock_cycles withheld: {e}")
+        fails = [f"settling run could not run: {e}"]
 
     # Take the model's response from its own settled error, as the transistors' is taken
     say("model step runs")
