@@ -306,8 +306,8 @@ OB2 to OB4. OB1–OB3 are open and stand in ``signoff/pending``.
      - Size the skew devices so that 50% sits mid-span at every corner, or widen the integrator's
        swing.
      - Injected ±100 ps of skew at osc at every corner and crossing; 30 samples at ff.
-     - ``tb/obuf_skew.sp`` at tt, ss and ff: yes, +100 ps at ff left at 51.6%; no crossing,
-       no 30 samples
+     - ``tb/obuf_skew.sp`` at tt, ss and ff: yes, +100 ps at ff left at 51.6%; at ff, 1.71 V,
+       125 °C and at ss, −40 °C: corrected; no 30 samples
    * - OB4
      - Stability shown only by a settled reading; the loop gain moves about 8:1 over corners.
      - minor
@@ -431,7 +431,10 @@ needs a signal from the logic. It is a proposal and is not built.
 
 OB3 stands at ff. There, +100 ps of skew settles at 51.6% with ve 45 mV above the bottom of its
 span, so the downward correction ends near 68 ps (3.4 points). At tt and ss the same skew is
-corrected fully, with ve at 16% and 32% of its span. The duty row still holds. On the duty bench at
+corrected fully, with ve at 16% and 32% of its span, and so it is at two crossings (ff at 1.71 V
+and 125 °C, 50.2% with ve at 18%; ss at −40 °C, 50.36% with ve at 12%). At ss and −40 °C the 85%
+osc copy stops clk_out altogether, so its correction figure there means nothing, though it still
+pins ve at the bottom of the span. The duty row still holds. On the duty bench at
 ff (10 mismatch samples) osc ran 46.9–51.7%, which asks for at most about 35 ps of downward
 correction, and clk_out ran 49.4–51.1% (``doc/notes/obuf-ff-down-correction.md``). A skew stage
 moved down to centre 50% is a proposal, not built.
