@@ -17,11 +17,13 @@ bench holds obuf's averaging node at 0.9 V for the operating point, which is com
 | ripple on one group of supplies at a time, N = 20 | scratch copy of ripple (iso.sp), committed bias | tt | build/h-ripple/iso |
 | reference delay on vreg, N = 20 | scratch copy (iso2.sp) | tt | build/h-ripple/iso2 |
 | vbn's rejection, committed bias | reg | tt | build/h-ripple/reg_tt |
+| the bench as committed, with the hold | ripple_full | tt | build/h-ripple/rip_tt |
 
 ## What it gave
 
 The filtered copy ran once the operating point was held: 8.9 ps at N = 10 and 17.7 ps at N = 20
-(16.7 ps at osc), against 9.0 and 18.5 ps with the committed bias (attempt 1). The reg bench
+(16.7 ps at osc). The committed bias on the same bench gave 9.2 and 19.1 ps (17.6 ps at osc),
+and 9.0 and 18.5 ps before the hold (attempt 1). The reg bench
 gives vbn 43.5 dB at 5 MHz on the committed bias, and the filter raised it to 67.9 dB in attempt 2.
 
 Taken apart at N = 20 on the committed bias, the ripple on the reference buffer and its delay

@@ -1,6 +1,6 @@
 # Ripple at N = 20: the reference path on vdd carries most of it
 
-What failed: the ripple bench at tt gave 18.5 ps peak to peak at clk_out at N = 20, against
+What failed: the ripple bench at tt gives 19.1 ps peak to peak at clk_out at N = 20, against
 12 ps. A low-pass on the starve bias vbn, which raised vbn's rejection at 5 MHz from 43.5 to
 67.9 dB, moved the figure only to 17.7 ps (attempt ripple_jitter-3).
 
