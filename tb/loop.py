@@ -32,8 +32,10 @@ ICP_UNIT = 5e-6
 PUMP_EDGE = 3
 
 # The transistor loop rings about its start for six or seven cycles once the pump is on (at tt
-# the error alternated 49, 18, 34, 24, 28, 26 ps), so it gets nine before the held cycles
-SETTLE = 9
+# the error alternated 49, 18, 34, 24, 28, 26 ps), then closes about a fifth of the rest of its
+# way to the settled error each cycle (at ss 44.1, 42.4, 41.2, 40.2, 39.5 ps over cycles 10 to
+# 14), so it gets sixteen before the held cycles
+SETTLE = 16
 HELD = 5
 RESPONSE = 7
 HOLD_TOL_PS = 5.0
