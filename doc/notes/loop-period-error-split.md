@@ -42,9 +42,13 @@ than on the ring's own edges (20-80 % in 209 ps against 195 ps). The first stage
 The held cycles had not stopped drifting. At ss the same deck run to 30 cycles settled at an
 error of 44.6 ps, a period error of 40.2 ps, against 43.7 ps on the bench's held cycles 10 to 14.
 The drift is toward a smaller error at every corner, so the bench's figure is the larger one.
+After its ringing the loop closes about a fifth of the rest of its way each cycle, and the bench
+now runs sixteen cycles before its held ones (at ss with the fix below, the held cycles then
+spread 0.46 ps instead of 2.6 ps).
 
 Fix: a 3.9 pF MIM decap on vreg inside the detector, beside its replica paths (ip/pd.spice). The
 loop bench in transistor mode then gave period errors of 21.3 ps at tt, 39.7 ps at ss and
-27.1 ps at ff (build/h-period/a2_*), and the pdcp bench's nominal offsets moved by under 1.4 ps.
+27.1 ps at ff (build/h-period/a2_*), and 13.7 ps at tt and 34.2 ps at ss with sixteen cycles
+before the held ones (a3_*). The pdcp bench's nominal offsets moved by under 1.4 ps.
 A's slower rise under the hold devices is not mended. The detector's copy of the reference path
 does not carry it, and a trim of the replica paths would show as offset at A on the pdcp bench.
