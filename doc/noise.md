@@ -103,6 +103,10 @@ again model estimates from simulated sensitivities and device noise on the schem
 | ss | 0 | 0.195 | 1.111 | 2.14 | 0.26 | 0.64 | 0.18 | 2.26 |
 | ff | 1 | 0.237 | 1.115 | 1.17 | 0.25 | 0.43 | 0.17 | 1.29 |
 
+After the model's ring took mux_in's hold latch, the bench under its CI name gave totals of
+2.38 ps at tt and 2.24 ps at ss (tree of commit bb3ec2c) and 1.28 ps at ff (tree of 5d55c01),
+with g = 0.135 at ss. It prints only the total, so the split above is from the earlier runs.
+
 The ring's own thermal noise dominates at every corner. Its period jitter is about 1.3-1.4 ps,
 and a free-running ring would show about -93.4 dBc/Hz at 1 MHz at tt (a figure of merit near
 155 dB at its 0.19 mW). The reference edge removes the ring's accumulated error every ten periods,
