@@ -12,5 +12,5 @@ The loop bench in transistor mode on a scratch copy equal to that tree at tt, ss
 
 ## What it gave
 
-period_dev_max_ps equalled the period error: 13.73 ps at tt and 34.18 ps at ss, with the held
-cycles settled within 0.75 ps.
+period_dev_max_ps equalled the period error: 13.73 ps at tt, 34.18 ps at ss and 24.35 ps at ff,
+with the held cycles settled within 0.75 ps.
