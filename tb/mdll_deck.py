@@ -248,6 +248,12 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     if vctrl0 is not None:
         lines.append(f".ic v({vctrl})={vctrl0}")
         lines.append(f".nodeset v({vctrl})={vctrl0}")
+
+    # Hold obuf's averaging node at mid-rail for the operating point. The kit's xhigh_po body
+    # resistance falls through zero above about 200 V across it, so a node set only through one
+    # has a false solution near 1e15 V (found by the ripple bench's trim; a retried start at ss
+    # that left clk_out at 80 % duty is likely the same)
+    lines.append(f".ic v(xdut.xobuf.avg)={vdd / 2:.4g}")
     lines.append(".option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15")
 
     # Use KLU: at ff the default solver's operating point failed from some starts (singular
