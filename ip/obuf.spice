@@ -30,7 +30,8 @@ XCH half vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 * duty is above 50%. L 1 um for offset and gain: 3 mV of offset is 0.2% of duty.
 * The skew stage is steep (up to 0.65 of duty a volt at ss), and a plain integrator rang for
 * 100 ns against the 5 ns sense pole: 0.5 pF behind 44 kOhm adds a zero, and 50 fF on ve
-* filters the 500 MHz ripple that the zero lets through. Settles within about 60 ns.
+* filters the 500 MHz ripple that the zero lets through. A 2-point duty step settles in 36-50 ns;
+* a start from a rail, as after a park, takes 115-160 ns at 500 MHz (tb/obuf_start.sp).
 XN1 d1 half tail vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0 m=1
 XN2 ve avg tail vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0 m=1
 XP1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)' nrd='0.29/2' nrs='0.29/2' sa=0 sb=0 sd=0 m=1

@@ -73,7 +73,7 @@ Cw_osc     osc     0 5f
 Cw_clk_out clk_out 0 5f
 Cw_pdr     pdr     0 1f
 
-* start obuf's duty loop near its working point: from a rail it takes about 100 ns longer
+* start obuf's duty loop near its working point: from a rail it takes 115-160 ns to settle
 .ic v(xobuf.ve)=0.8
 
 .option method=trap

@@ -11,6 +11,7 @@ a block reaches the model at the next run.
 |---|---|---|
 | Ring: D(vctrl) per band | `model/ring.va` | the IP without divider, filter, pump and buffer, free-running at vctrl from vdd - 0.25 V down in 0.1 V steps, until the half period passes 3 ns |
 | Window path delays | `model/divider.cir`, `model/detector.cir` | the whole IP with vctrl held, N = 10 from 50 MHz, the ring 20% fast: fb to A, refd to A, fb's Nth fall to the park, the window, en_ref's set and guard, both hand-back edges, UP and DN from their edges, the detector's reset |
+| Park memory and transit share | `model/ring.va` | the whole IP with vctrl held a little fast of the ring's 500 MHz point and the pump off, N = 10 from 50 MHz, the reference edges moved one at a time from −170 to +400 ps: the injected edge's extra delay and the next periods' against the time the ring stayed parked, as a six-point table, and rise_frac, fb's high share of a period (`fit.fit_park`, run by the loop bench only) |
 | Pump and capacitor | `model/pump.va` | bias, regulator, pump and filter with vctrl held: 1 ns pulse trains at code 31 over vctrl, the leakage, pre_v, and the capacitance on vctrl from an ac run |
 
 ln D is a polynomial in vctrl over the fitted span and its tangent outside it. The behavioural ring
