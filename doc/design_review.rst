@@ -75,7 +75,7 @@ listed in ``signoff/pending``.
      - The ripple bench runs the line in MDLL mode; PSRR of vreg ≥ 45 dB at 5 MHz from a cascoded
        follower (raised to 51 dB by R2-4).
      - Row ``ripple_jitter``; ``reg`` bench PSRR at 5 MHz.
-     - reg PSRR: yes. Ripple bench: no.
+     - reg PSRR: yes. Ripple bench: at tt, outside CI (row unmet).
    * - DR7
      - CI time: separate transistor runs for lock and the model comparison, trim searches and
        faults on long rows summed to 270–350 CPU-min.
@@ -131,7 +131,8 @@ listed in ``signoff/pending``.
      - Ripple bench injects every 20 cycles (25 MHz, N = 20) as well as every 10; vreg rejection
        target raised to ≥ 51 dB at 5 MHz.
      - Row ``ripple_jitter`` at N = 20; ``reg`` bench PSRR at 5 MHz.
-     - ripple bench at tt, N = 10 (7.0 ps), outside CI; N = 20: no
+     - ripple bench at tt, outside CI: 9.2 ps at N = 10 and 19.1 ps at N = 20, unmet; the
+       reference path on vdd carries 15.5 ps of it (doc/notes/ripple-reference-path.md)
    * - R2-5
      - The agreement figure barely sees loop gain: after a 100 ps step the first error is imposed
        in both runs, so g = 0.58 against 0.40 differs by only 18% of the step and passes, hiding a
