@@ -471,7 +471,8 @@ still open stands in ``signoff/pending`` under review-BR2.
      - major
      - 8 settle cycles at N = 4 and 5, 4 elsewhere.
      - Model relock sweep at ss; logic bench.
-     - logic bench: yes; relock sweep: outside CI (ss 18 of 31 relocked)
+     - logic bench: yes; relock sweep in CI (model bench, run of commit e5cbb75): at ss 30 of 31
+       changes relocked, the miss a supply and temperature drift
    * - BR2
      - A line about twice as fast as the target reads slow at pre_hi (band 0 at ff), so BRACKET
        stepped to a faster band. With the new rule, a line that runs twice the target at pre_v as
@@ -484,7 +485,8 @@ still open stands in ``signoff/pending`` under review-BR2.
        times the target at pre_hi read slow there (``bracket_hi_*``, which the RTL of commit
        c6722df fails), and BRACKET entered at 1.9, 2.0 and 2.1 times the target at pre_v
        (``bracket_fast_*``).
-     - logic bench: yes; relock sweep: outside CI, not rerun on BR3's rule
+     - logic bench: yes; relock sweep on BR3's rule in CI (model bench, run of commit e5cbb75):
+       35, 31 and 41 changes at tt, ss and ff, one miss at ss on a supply and temperature drift
    * - BR3
      - With BR2's rule, band 0 entered at 1.9 to 2.1 times the target at pre_v (1.35 to 1.5 at
        pre_lo, after the reference fell while SEARCH handed over) and read slow at pre_v and

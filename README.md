@@ -31,12 +31,9 @@ Ports, levels and the timing of one reference cycle are in `doc/blocks.md`, the 
 
 Every figure below comes from transistor-level schematics (junction areas and estimated wire
 loads; no layout is drawn yet) or from the behavioural model fitted to them, as its Source column
-says. "CI run" is `.ci/run` on commit 5284556 in a fresh clone with an empty HOME, on 2026-12-20:
-its verdict was SIGNOFF FAIL, because the loop bench's transistor runs at tt and ss had not settled
-within ±5 ps by their first held cycle, so their figures were withheld and those rows stood
-unmeasured. The bench now runs nine cycles before the held ones; "loop bench, transistor mode"
-names the runs of that later tree (`signoff sim` of `python3 tb/loop.py transistor`), which have
-not been through CI. Rows not met stand in `signoff/pending` with their reasons.
+says. "CI run" is `.ci/run` on commit e5cbb75 in a fresh clone with an empty HOME, on 2026-12-21:
+its sign-off passed 33 of its 43 rows and ended SIGNOFF OPEN, every failure on the pending list.
+Rows not met stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
@@ -44,40 +41,42 @@ not been through CI. Rows not met stand in `signoff/pending` with their reasons.
 | Highest frequency, fastest band (MHz) | ≥ 500, own ≥ 625 | 761.0–1018 | 637.7–832.4 | 899.2–1221 | as above |
 | Least band overlap (%) | ≥ 10 | 98.7–143.9 | 76.7–124.3 | 138.2–191.9 | as above |
 | vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 (own) | 54.5 | 55.6 | 53.4 | schematic, reg bench, CI run |
-| Lock from pre_v, settling run (reference cycles) | ≤ 50 | 17 | 45 | no lock in 60 | schematic with fitted ring and divider, loop bench settling run, CI run |
+| Lock from pre_v, settling run (reference cycles) | ≤ 50 | 22 | 42 | no run | schematic with fitted ring and divider, loop bench settling run, CI run (at ff its operating point fails) |
 | Lock from pre_v, every block as transistors (reference cycles) | ≤ 50 | 24 | — | — | schematic, `make loop` (bench loop_whole) at tt, 31.6 CPU-min of ngspice, tree of commit d62fc93 |
-| Transistor run held cycles: spread (ps) | ±5 | 1.37 | 1.21 | 4.35 | schematic, loop bench transistor mode (tt, ss); CI run (ff) |
-| Period error of the replaced cycle (ps) | ≤ 40 (stretch 25) | 25.3 | 43.7 | 37.3 | as above |
-| Worst period deviation (ps) | ≤ 40 (own) | 25.3 | 43.7 | 37.3 | as above |
-| Output duty in the loop (%) | 47–53 (own) | 48.7–50.2 | 48.0–50.1 | 49.0–51.0 | as above |
-| Window margins, least of park, entry, hand-back (ps) | ≥ 150 (own) | 496 | 427 | 658 | as above |
+| Transistor run held cycles: spread (ps) | ±5 | 0.33 | 0.22 | 0.13 | schematic, loop bench transistor run, CI run |
+| Period error of the replaced cycle (ps) | ≤ 40 (stretch 25) | 12.5 | 33.3 | 24.4 | as above |
+| Worst period deviation (ps) | ≤ 40 (own) | 12.5 | 33.3 | 24.4 | as above |
+| Output duty in the loop (%) | 47–53 (own) | 49.1–50.1 | 48.7–50.2 | 49.1–50.1 | as above |
+| Window margins, least of park, entry, hand-back (ps) | ≥ 150 (own) | 492 | 428 | 657 | as above |
 | Count errors; step corrected the wrong way | 0; 0 (own) | 0; 0 | 0; 0 | 0; 0 | as above |
 | Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.80 | 1.83 | 1.98 | as above |
-| Model against transistors, 100 ps step (% of step; tail %) | ≤ 20; ≤ 20 (own) | — | — | 26.0; 54.0 | model fitted at the corner against the transistor run, CI run |
+| Model against transistors, 100 ps step (% of step; tail %) | ≤ 20; ≤ 20 (own) | 11.7; 13.0 | 53.6; 71.4 | 13.8; 31.6 | model fitted at the corner against the transistor run, loop bench, CI run |
 | Output duty, 10 mismatch samples (%) | 47–53 | 49.45–51.17 | 49.42–51.22 | 49.44–51.12 | schematic, duty bench, CI run |
-| Detector into pump: offset (ps), nominal; with mismatch | ±15 (own) | −2.1; −44.0 to +41.2 | −20.1; −74.4 to +26.2 | −4.1; −40.3 to +26.7 | schematic, pdcp bench, CI run |
-| Detector into pump: dead zone (ps); gain (µA) | ≤ 5; ≥ 20 (own) | 0.0; 47.9 | 0.08; 50.5 | 1.19; 48.1 | as above, nominal |
-| Window bench: count errors, wrong-sign compares | 0, 0 (own) | 0, 0 (4 slow, 8 fast compares) | — | — | schematic, window bench, CI run |
-| Loop bandwidth over fref, worst lock point; g range | ≤ 0.1; 0.1–0.4 (own) | 0.056; 0.125–0.294 | 0.060; 0.132–0.310 | 0.059; 0.168–0.308 | model fitted to the schematic, model_bw bench, CI run |
-| Supply ripple, 20 mV at 5 MHz (ps p-p at clk_out), N = 10; N = 20 | ≤ 12 | 9.0; 18.5 | — | — | schematic, ripple bench at tt, outside CI, tree of commit 905ba1d |
-| Integrated rms jitter, 10 kHz–25 MHz (ps) | ≤ 12 (stretch 9) | 2.39 | 2.26 | 1.29 | model estimate from simulated sensitivities and device noise, model bench outside CI, g from the fit and the seed icp table |
-| False or harmonic locks, 88 starts in TRACK | 0 | 0 | 0 | 0 | model fitted to the schematic, model bench's sweep outside CI (starts the logic sends to PRESET end as their mode's restart from pre_v) |
-| Model cost at N = 10 (CPU-s a reference cycle) | ≤ 0.1 | 0.065 | 0.080 | 0.072 | as above |
-| Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 110; 35 | 13 of 31 never relock | 121; 41 | RTL around the fitted model through d_cosim, relock sweep in scratch runs of the model bench, outside CI |
-| Cold start at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | datasheet | 1,100 | no lock | 1,129 | as above |
-| Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 135, 0; 0 | | | RTL, logic and logic_reset benches, CI run |
+| Detector into pump: offset with mismatch (ps) | ±15 (own) | −79.7 to +41.2 | −122.1 to +32.9 | −62.7 to +25.1 | schematic, pdcp bench, 10 samples, CI run |
+| Detector into pump: dead zone (ps); gain (µA) | ≤ 5; ≥ 20 (own) | 0.45; 48.1 | 0.15; 50.9 | 0.0; 47.8 | as above, nominal |
+| Window bench: count errors, wrong-sign compares | 0, 0 (own) | 0, 0 (4 slow compares seen) | — | — | schematic, window bench, CI run |
+| Loop bandwidth over fref, worst lock point; g range | ≤ 0.1; 0.1–0.4 (own) | 0.056; 0.125–0.294 | 0.059; 0.131–0.309 | 0.059; 0.152–0.308 | model fitted to the schematic, model_bw bench, CI run |
+| Loop bandwidth over fref, every mode (model bench) | ≤ 0.1 | 0.056 | 0.059 | 0.059 | model fitted to the schematic, model bench, CI run |
+| Supply ripple, 20 mV at 5 MHz (ps p-p at clk_out), N = 10; N = 20 | ≤ 12 | 9.2; 19.1 | — | — | schematic, ripple bench at tt, outside CI, tree of commit 5d55c01 |
+| Integrated rms jitter, 10 kHz–25 MHz (ps) | ≤ 12 (stretch 9) | 2.38 | 2.24 | 1.28 | model estimate from simulated sensitivities and device noise, model bench, CI run |
+| False or harmonic locks, 88 starts in TRACK | 0 | 0 | 0 | 0 | model fitted to the schematic, model bench, CI run (starts the logic sends to PRESET end as their mode's restart from pre_v) |
+| Model cost at N = 10 (CPU-s a reference cycle) | ≤ 0.1 | 0.058 | 0.057 | 0.070 | as above |
+| Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 102; 35 | 162; 31 | 104; 41 | RTL around the fitted model through d_cosim, model bench, CI run |
+| Cold start at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | datasheet | 1,120 | 1,097 | 1,125 | as above |
+| Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 163, 0; 0 | | | RTL, logic and logic_reset benches, CI run |
 
-The CI run's sign-off took 4,326 s for its rows (72 minutes on 8 cores), before the faults. The
-loop bench is its longest: 60.2, 59.4 and 70.1 CPU-min at tt, ss and ff (the 62-cycle settling run
-28–30, the transistor run 10, the fit, ring runs, open-loop runs and model step the rest), in two
-threads, 49 to 68 minutes of wall time a corner. The window bench (four 12-cycle transistor loops
-side by side, tt), the pdcp and duty benches (10 mismatch samples a corner) and model_bw (the
-line, window path and pump fits) follow. Three benches run outside CI because they cost more than
-its budget, and their rows stand in `signoff/pending`: the model bench (`make model-bench`: fit,
-88-run false-lock sweep, jitter budget and relock sweep, 27–36 CPU-min a corner before the relock
-sweep's 15–17), the ripple bench (`make ripple`, about 35 CPU-min a corner) and the whole
-transistor loop from pre_v (`make loop`). `make crossings` runs each block's shortest bench at
-the corners CI leaves out; its one run is in `doc/crossings.md`, failures too.
+The CI run took 85 minutes on 8 cores, 74 of them for the sign-off's rows and 10 for
+the faults. The loop bench is its longest: 67.4, 61.7 and 50.1 CPU-min at tt, ss and ff (the block
+and park fits, the 62-cycle settling run, the 28-cycle transistor run and the model's step), in
+two threads, 43 to 69 minutes of wall time a corner. The model bench follows, at 45, 44 and 56
+CPU-min a corner in four worker folders (fit, 88-run false-lock sweep, jitter budget, relock
+sweep and cold start), then the window bench (four 12-cycle transistor loops side by side, tt),
+the pdcp and duty benches (10 mismatch samples a corner) and model_bw. Two runs stay outside CI
+because they cost more than its budget: the ripple bench (`make ripple`, about 25 CPU-min a
+corner, its row in `signoff/pending`) and the whole transistor loop from pre_v (`make loop`).
+`make crossings` runs each block's shortest bench at the corners CI leaves out; its one run is in
+`doc/crossings.md`, failures too. The output buffer's own benches (`tb/obuf_start.sp`,
+`tb/obuf_skew.sp`, `tb/obuf_step.sp`) and their figures are in `doc/design_review.rst`.
 
 Plots: `doc/plots/lock_whole_tt.png` (the whole transistor loop from pre_v at tt, `make loop`),
 `doc/plots/lock_tt.png` (the loop bench's settling run and transistor run; `doc/plots/plot_lock.py`
@@ -103,8 +102,8 @@ ngspice, xschem, OpenVAF, Icarus Verilog and `signoff`:
 `.ci/run` on every landing, and only its verdict SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN at best. While designing, run one bench at one corner
 with `signoff sim signoff/redmul.toml BENCH --corner tt -j 1 --out build/NAME`. Longer runs
-outside CI: `make loop-model` (the loop bench at tt), `make model-bench`, `make ripple`,
-`make sweeps`, `make crossings`.
+outside CI: `make loop-model` (the loop bench at tt), `make model-bench` (the model bench at every
+corner), `make ripple`, `make sweeps`, `make crossings`.
 
 ## Layout of the repository
 
