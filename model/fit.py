@@ -410,33 +410,42 @@ def window_band(line):
     return fallback[1:]
 
 
-def window_deck(work, band, vctrl, icp=8, fref=WINDOW_FREF):
+def held_deck(work, name, title, band, vctrl, n, icp, pump_on, reference, tstop, save, tmax):
+    """The whole IP with vctrl held through 10 ohm, the logic's codes as held levels, the
+    reference from the PWL text reference, and the line driver and logic loads; returns the
+    deck's and the waveforms' paths."""
     vdd = float(env("SIGNOFF_VDD"))
     top = top_variant(work, "redmul_fit", WINDOW_DROP, WINDOW_PORTS)
-    ns = NSEL[WINDOW_N]
+    ns = NSEL[n]
     codes = {"band0": band & 1, "band1": band >> 1 & 1,
              "nsel0": ns & 1, "nsel1": ns >> 1 & 1, "nsel2": ns >> 2 & 1}
     codes.update({f"icp{k}": icp >> k & 1 for k in range(5)})
-    codes.update({"en": 1, "preset": 0, "cp_en": 1})
-    tref = 1 / fref
-    tstop = WINDOW_T0 + WINDOW_CYCLES * tref
-    lines = [f"* Window path fit, band {band}, vctrl {vctrl:.4f} V"] + includes(top)
+    codes.update({"en": 1, "preset": 0, "cp_en": 1 if pump_on else 0})
+    lines = [f"* {title}, band {band}, vctrl {vctrl:.4f} V"] + includes(top)
     lines += [f"Vdd vdd 0 {vdd}", f"Vddl vddl 0 {vdd}"]
     lines += code_sources(with_presets(work, codes), vdd)
     lines += [f"Vvc vctrl_s 0 {vctrl:.4f}", "Rvc vctrl_s vctrl 10", "Cvc vctrl 0 1p"]
-    lines += [f"Vref ref_s 0 PWL({window_reference(tref, vdd)})", "Rref ref_s ref_in 50",
-              "Cpad ref_in 0 50f"]
+    lines += [f"Vref ref_s 0 PWL({reference})", "Rref ref_s ref_in 50", "Cpad ref_in 0 50f"]
     lines.append(dut_line(work, "redmul_fit", WINDOW_PORTS))
     lines += ["Xdrv clk_out 0 0 vddl vddl drv_out sky130_fd_sc_hd__clkbuf_16",
               "Cdrv drv_out 0 1.03p", "Clogic ref_clk 0 20f",
               "Cstat win 0 5f", "Cslow slow_q 0 5f", "Clag lag_q 0 5f", "Cfar far_q 0 5f"]
-    folder = os.path.join(work, "window")
+    folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, "window.sp")
-    wr = os.path.join(folder, "window.txt")
-    lines += control(" ".join(f"v({s})" for s in WINDOW_SAVE), wr, tstop, WINDOW_TMAX)
+    deck = os.path.join(folder, f"{name}.sp")
+    wr = os.path.join(folder, f"{name}.txt")
+    lines += control(" ".join(f"v({s})" for s in save), wr, tstop, tmax)
     with open(deck, "w") as f:
         f.write("\n".join(lines) + "\n")
+    return deck, wr
+
+
+def window_deck(work, band, vctrl, icp=8, fref=WINDOW_FREF):
+    tref = 1 / fref
+    tstop = WINDOW_T0 + WINDOW_CYCLES * tref
+    deck, wr = held_deck(work, "window", "Window path fit", band, vctrl, WINDOW_N, icp, True,
+                         window_reference(tref, float(env("SIGNOFF_VDD"))), tstop, WINDOW_SAVE,
+                         WINDOW_TMAX)
     return deck, wr, tstop
 
 
@@ -909,33 +918,12 @@ def park_reference(tref, vdd, offsets):
 
 
 def park_deck(work, band, vctrl, n=PARK_N, fref=PARK_FREF, offsets=PARK_OFFSETS):
-    vdd = float(env("SIGNOFF_VDD"))
-    top = top_variant(work, "redmul_fit", WINDOW_DROP, WINDOW_PORTS)
-    ns = NSEL[n]
-    codes = {"band0": band & 1, "band1": band >> 1 & 1,
-             "nsel0": ns & 1, "nsel1": ns >> 1 & 1, "nsel2": ns >> 2 & 1}
-    codes.update({f"icp{k}": 0 for k in range(5)})
-    codes.update({"en": 1, "preset": 0, "cp_en": 0})
     tref = 1 / fref
     tstop = WINDOW_T0 + (len(offsets) - 0.5) * tref
-    lines = [f"* Park memory fit, band {band}, vctrl {vctrl:.4f} V"] + includes(top)
-    lines += [f"Vdd vdd 0 {vdd}", f"Vddl vddl 0 {vdd}"]
-    lines += code_sources(with_presets(work, codes), vdd)
-    lines += [f"Vvc vctrl_s 0 {vctrl:.4f}", "Rvc vctrl_s vctrl 10", "Cvc vctrl 0 1p"]
-    lines += [f"Vref ref_s 0 PWL({park_reference(tref, vdd, offsets)})", "Rref ref_s ref_in 50",
-              "Cpad ref_in 0 50f"]
-    lines.append(dut_line(work, "redmul_fit", WINDOW_PORTS))
-    lines += ["Xdrv clk_out 0 0 vddl vddl drv_out sky130_fd_sc_hd__clkbuf_16",
-              "Cdrv drv_out 0 1.03p", "Clogic ref_clk 0 20f",
-              "Cstat win 0 5f", "Cslow slow_q 0 5f", "Clag lag_q 0 5f", "Cfar far_q 0 5f"]
-    folder = os.path.join(work, "park")
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, "park.sp")
-    wr = os.path.join(folder, "park.txt")
     save = ["xdut.refd", "xdut.a", "xdut.fb", "xdut.en_ref", "xdut.osc", "xdut.vreg"]
-    lines += control(" ".join(f"v({s})" for s in save), wr, tstop, PARK_TMAX)
-    with open(deck, "w") as f:
-        f.write("\n".join(lines) + "\n")
+    deck, wr = held_deck(work, "park", "Park memory fit", band, vctrl, n, 0, False,
+                         park_reference(tref, float(env("SIGNOFF_VDD")), offsets), tstop, save,
+                         PARK_TMAX)
     return deck, wr, tstop
 
 
