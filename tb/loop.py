@@ -409,7 +409,7 @@ def model_side(run_dir, ring):
     except fit.FitFailed as e:
         return [], [f"model fit: {e}"], None
     except SystemExit as e:
-        return [], [f"park fit: {e}"], None
+        return [], [f"ring runs or park fit: {e}"], None
     params = fit.write_params(f, os.path.join(work, "params.inc"))
 
     # Withhold lock_cycles of a settling run that could not run, and go on to the model's step:
