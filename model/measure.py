@@ -33,10 +33,16 @@ __all__ = [
     "lock_cycles",
     "period_error_ps",
     "held_periods",
+    "forwarded_edges",
+    "held_figures",
     "duty_pct",
     "period_duty_pct",
+    "duty_figures",
+    "mean_power_mw",
     "window_margins",
     "handoff_margins",
+    "margin_figures",
+    "cycle_count_errors",
     "compared_edges",
     "step_error_pct",
     "step_tail_error_pct",
@@ -409,6 +415,41 @@ def held_periods(osc_rise, inj_times):
     return {"periods": periods, "replaced": replaced, "mean": float(periods.mean())}
 
 
+def forwarded_edges(out_rise, osc_edges, delay_max):
+    """The output's rising edge that follows each of osc_edges within delay_max (s).
+
+    Maps edges of the ring's osc onto the forwarded clock behind the output buffer, whose
+    rising edge follows osc's rising edge by the buffer's delay. An osc edge with no output
+    rise within delay_max is refused.
+    """
+    out = _series("out_rise", out_rise, 1)
+    osc = _series("osc_edges", osc_edges, 1)
+    _increasing("out_rise", out)
+    _increasing("osc_edges", osc)
+    delay_max = _scalar("delay_max", delay_max)
+    if delay_max <= 0:
+        raise ValueError(f"delay_max must be positive, got {delay_max!r}")
+    j = np.searchsorted(out, osc, side="right")
+    late = (j >= out.size) | (out[np.clip(j, 0, out.size - 1)] - osc > delay_max)
+    if np.any(late):
+        k = int(np.flatnonzero(late)[0])
+        raise ValueError(f"no output rising edge within {delay_max * 1e12:.0f} ps after the osc "
+                         f"edge at {osc[k]:.6e} s")
+    return out[j]
+
+
+def held_figures(rise, inj_times):
+    """Period figures of the cycles bounded by inj_times on one clock (see held_periods).
+
+    Returns a dict: period_error_ps (worst |replaced - mean|), period_dev_max_ps (worst
+    |period - mean| over every period) and period_mean_ps.
+    """
+    h = held_periods(rise, inj_times)
+    return {"period_error_ps": period_error_ps(h["replaced"] - h["mean"]),
+            "period_dev_max_ps": period_error_ps(h["periods"] - h["mean"]),
+            "period_mean_ps": h["mean"] * 1e12}
+
+
 def duty_pct(t, v, thr, t0, t1):
     """Mean high time over mean period, in percent, over the whole periods in [t0, t1].
 
@@ -462,6 +503,40 @@ def period_duty_pct(t, v, thr, t0, t1):
     if k[-1] >= f.size or np.any(f[k] >= r[1:]):
         raise ValueError("a period without a falling edge: the waveform is garbled")
     return 100.0 * (f[k] - r[:-1]) / np.diff(r)
+
+
+def duty_figures(duty):
+    """The worst of each period's duty (percent): the one farthest from 50, and min and max.
+
+    Returns a dict: worst, min, max. Of two equally far from 50, the first is the worst.
+    """
+    d = _series("duty", duty, 1)
+    if np.any((d <= 0) | (d >= 100)):
+        raise ValueError("a duty cycle outside 0-100 %: not a clock's")
+    return {"worst": float(d[np.argmax(np.abs(d - 50))]), "min": float(d.min()),
+            "max": float(d.max())}
+
+
+def mean_power_mw(t, i_supply, vdd, t0, t1):
+    """Mean power drawn from a supply of vdd over [t0, t1], in mW.
+
+    i_supply is ngspice's current through the supply's source, which runs from its + node into
+    the source, so a supply that delivers power carries a negative current. A supply that
+    absorbs power on average is refused, as a current of the wrong sign.
+    """
+    vdd = _scalar("vdd", vdd)
+    t0 = _scalar("t0", t0)
+    t1 = _scalar("t1", t1)
+    if not t0 < t1:
+        raise ValueError(f"t0 ({t0:.6e} s) must come before t1 ({t1:.6e} s)")
+    if vdd <= 0:
+        raise ValueError(f"vdd must be positive, got {vdd!r}")
+    q = float(net_charge(t, i_supply, [t0, t1])[0])
+    p = -q / (t1 - t0) * vdd * 1e3
+    if p <= 0:
+        raise ValueError(f"the supply absorbed {-p:.3g} mW on average: a current of the wrong "
+                         "sign, or not the supply's")
+    return p
 
 
 def window_margins(ref_rise, en_ref_rise, win_fall, fb_fall):
@@ -584,6 +659,54 @@ def handoff_margins(ref_rise, en_fb_fall, en_fb_rise, en_ref_rise, en_ref_fall, 
         res[f"{key}_min"] = float(res[key].min())
     res["windows"] = int(res["ref"].size)
     return res
+
+
+def margin_figures(mg):
+    """The printed margins (ps) of a handoff_margins result, and the least of the three.
+
+    Returns a dict: margin_park_ps, margin_ref_ps, margin_handback_ps, margin_min_ps and
+    margin_windows.
+    """
+    if mg is None:
+        raise ValueError("margins are missing")
+    fig = {}
+    for key in ("park", "ref", "handback"):
+        fig[f"margin_{key}_ps"] = _scalar(f"{key}_min", mg.get(f"{key}_min")) * 1e12
+    windows = mg.get("windows")
+    if isinstance(windows, bool) or not isinstance(windows, (int, np.integer)) or windows < 1:
+        raise ValueError(f"margins of {windows!r} windows")
+    fig["margin_min_ps"] = min(fig["margin_park_ps"], fig["margin_ref_ps"],
+                               fig["margin_handback_ps"])
+    fig["margin_windows"] = int(windows)
+    return fig
+
+
+def cycle_count_errors(end_edge, counts, refs, wanted, n):
+    """Cycles that end at the wanted reference edges without exactly n periods in one reference
+    period; a wanted edge at which no cycle ends counts as one too.
+
+    end_edge, counts and refs hold, for each cycle, the index of the reference edge that ends it,
+    its output periods and its reference periods. Returns (errors, the wanted edges at which no
+    cycle ends, the cycle index of every other wanted edge).
+    """
+    end = _series("end_edge", end_edge, 1)
+    c = _series("counts", counts, 1)
+    r = _series("refs", refs, 1)
+    w = _series("wanted", wanted, 1)
+    if not (end.size == c.size == r.size):
+        raise ValueError(f"end_edge, counts and refs hold {end.size}, {c.size} and {r.size} cycles")
+    n = _positive_int("n", n)
+    index = {int(j): k for k, j in enumerate(end)}
+    errors, missing, found = 0, [], []
+    for j in w.astype(int):
+        k = index.get(int(j))
+        if k is None:
+            missing.append(int(j))
+            errors += 1
+            continue
+        found.append(k)
+        errors += int(c[k] != n or r[k] != 1)
+    return errors, missing, np.array(found, dtype=int)
 
 
 def compared_edges(win_rise, win_fall, ref_rise, fb_rise):

@@ -266,21 +266,13 @@ def judge(d, vdd, run_dir):
 
     # Count every cycle from the held ones on
     wanted = np.arange(SETTLE + 1, SETTLE + HELD + RESPONSE + 1)
-    index = {}
-    for k, j in enumerate(end_edge):
-        index[int(j)] = k
-    bad = 0
-    for j in wanted:
-        k = index.get(int(j))
-        if k is None or cyc["count"][k] != N or refs[k] != 1:
-            bad += 1
+    bad, missing, found = measure.cycle_count_errors(end_edge, cyc["count"], refs, wanted, N)
     fig["count_errors"] = bad
-    missing = [int(j) for j in wanted if int(j) not in index]
     if missing:
         fails.append(f"no cycle ends at reference edges {missing}")
         return fig, fails, None
-    held = np.array([index[int(j)] for j in wanted[:HELD]])
-    resp = np.array([index[int(j)] for j in wanted[HELD:]])
+    held = found[:HELD]
+    resp = found[HELD:]
 
     # Check that the held cycles have settled
     err_held = cyc["err"][held]
@@ -297,25 +289,28 @@ def judge(d, vdd, run_dir):
     except measure.NoLock as e:
         fails.append(f"held cycles not settled within {HOLD_TOL_PS:g} ps: {e}")
 
-    # Period figures over every period of the held cycles
+    # Period figures over every period of the held cycles, at clk_out (the forwarded clock,
+    # behind the output buffer's duty loop) and at osc
     osc_r = measure.edges(t, d["xdut.osc"], vdd / 2, "rise")
+    out_r = measure.edges(t, d["clk_out"], vdd / 2, "rise")
     inj = measure.injected_edges(osc_r, entered)
     span = inj[held[0]:held[-1] + 2]
-    h = measure.held_periods(osc_r, span)
-    fig["period_error_ps"] = measure.period_error_ps(h["replaced"] - h["mean"])
-    fig["period_dev_max_ps"] = measure.period_error_ps(h["periods"] - h["mean"])
-    fig["period_mean_ps"] = h["mean"] * 1e12
+    span_out = measure.forwarded_edges(out_r, span, 0.5 / (N * FREF))
+    for suffix, rise, edges_held in (("", out_r, span_out), ("_osc", osc_r, span)):
+        for name, value in measure.held_figures(rise, edges_held).items():
+            fig[name.replace("_ps", f"{suffix}_ps")] = value
 
-    # Duty of the output and power over the same span
-    duty = measure.period_duty_pct(t, d["clk_out"], vdd / 2, span[0], span[-1])
-    fig["loop_duty_pct"] = float(duty[np.argmax(np.abs(duty - 50))])
-    fig["loop_duty_min_pct"] = float(duty.min())
-    fig["loop_duty_max_pct"] = float(duty.max())
-    m = (t >= span[0]) & (t <= span[-1])
-    fig["power_mw"] = float(-np.trapezoid(d["i(vdd)"][m], t[m]) / (t[m][-1] - t[m][0])
-                            * vdd * 1e3)
+    # Duty at clk_out and at osc, and power, over the same span
+    for suffix, node in (("", "clk_out"), ("_osc", "xdut.osc")):
+        duty = measure.duty_figures(measure.period_duty_pct(t, d[node], vdd / 2, span[0],
+                                                            span[-1]))
+        fig[f"loop_duty{suffix}_pct"] = duty["worst"]
+        fig[f"loop_duty{suffix}_min_pct"] = duty["min"]
+        fig[f"loop_duty{suffix}_max_pct"] = duty["max"]
+    fig["power_mw"] = measure.mean_power_mw(t, d["i(vdd)"], vdd, span[0], span[-1])
 
     # Margins of every window from the held cycles on
+    m = (t >= span[0]) & (t <= span[-1])
     half_reg = float(np.median(d["xdut.vreg"][m])) / 2
     fb = d["xdut.fb"]
     en_fb = d["xdut.en_fb"]
@@ -338,12 +333,7 @@ def judge(d, vdd, run_dir):
                                  measure.edges(t, en_ref, vdd / 2, "rise"), ref_off,
                                  measure.edges(t, fb, half_reg, "rise"),
                                  measure.edges(t, fb, half_reg, "fall"))
-    fig["margin_park_ps"] = mg["park_min"] * 1e12
-    fig["margin_ref_ps"] = mg["ref_min"] * 1e12
-    fig["margin_handback_ps"] = mg["handback_min"] * 1e12
-    fig["margin_min_ps"] = min(fig["margin_park_ps"], fig["margin_ref_ps"],
-                               fig["margin_handback_ps"])
-    fig["margin_windows"] = mg["windows"]
+    fig.update(measure.margin_figures(mg))
 
     # Step response and its sign
     e_tran = cyc["err"][resp] - mean_held
