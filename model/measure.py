@@ -49,6 +49,8 @@ __all__ = [
     "wrong_sign_cycles",
     "net_charge",
     "net_charge_sign",
+    "window_judge",
+    "window_figures",
 ]
 
 
@@ -100,6 +102,12 @@ def _positive_int(name, x):
         raise ValueError(f"{name} must be a positive integer, got {x!r}")
     if not np.isfinite(x) or int(x) != x or x < 1:
         raise ValueError(f"{name} must be a positive integer, got {x!r}")
+    return int(x)
+
+
+def _count(name, x):
+    if isinstance(x, (bool, np.bool_)) or not isinstance(x, (int, np.integer)) or x < 0:
+        raise ValueError(f"{name} must be a count, got {x!r}")
     return int(x)
 
 
@@ -894,3 +902,39 @@ def window_judge(d, vdd, n, fref, t_on, fast=False, tol=0.01, t_count=0.0):
     counted = counts[inj[:-1] > t_count]
     return {"counts": counts, "counted": counted, "checked": checked, "wrong": wrong,
             "ratio": float(ratio)}
+
+
+def window_figures(results, n, fast="fast"):
+    """The window bench's figures from the window_judge result of each start (a dict by name).
+
+    Over every start but fast: count_errors (counted intervals without exactly n rises of A),
+    wrong_sign_cycles and slow_cycles (the slow intervals judged); for fast: count_errors_fast,
+    wrong_sign_fast and fast_cycles (the fast compares judged). Per start: a_count_min_<name>,
+    a_count_max_<name> and end_ratio_<name>. A start with no counted interval is refused.
+    """
+    n = _positive_int("n", n)
+    if not results or fast not in results or len(results) < 2:
+        raise ValueError(f"need the fast start '{fast}' and at least one slow start, got "
+                         f"{sorted(results or {})}")
+    fig = {}
+    slow = {"count_errors": 0, "wrong_sign_cycles": 0, "slow_cycles": 0}
+    for name, r in results.items():
+        counted = _series(f"{name}: counted", r.get("counted"), 1)
+        checked = _count(f"{name}: checked", r.get("checked"))
+        wrong = _count(f"{name}: wrong", r.get("wrong"))
+        if wrong > checked:
+            raise ValueError(f"{name}: {wrong} wrong of {checked} judged")
+        errors = int(np.count_nonzero(counted != n))
+        fig[f"a_count_min_{name}"] = int(counted.min())
+        fig[f"a_count_max_{name}"] = int(counted.max())
+        fig[f"end_ratio_{name}"] = _scalar(f"{name}: ratio", r.get("ratio"))
+        if name == fast:
+            fast_fig = {"count_errors_fast": errors, "wrong_sign_fast": wrong,
+                        "fast_cycles": checked}
+        else:
+            slow["count_errors"] += errors
+            slow["wrong_sign_cycles"] += wrong
+            slow["slow_cycles"] += checked
+    fig.update(slow)
+    fig.update(fast_fig)
+    return fig

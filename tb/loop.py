@@ -49,7 +49,8 @@ MODEL_SETTLE = 25
 MODEL_TSTEP = 50e-12
 MODEL_OPTIONS = (".option reltol=1e-5",)
 
-# Settling runs: pre_v held for two reference cycles, then 60 cycles of the closed loop.
+# Settling runs: pre_v held for two reference cycles, then up to 60 cycles of the closed loop;
+# the settling run ends once its lock has held LOCK_RUN cycles.
 PRESET_CYCLES = 2
 SETTLING_CYCLES = 60
 
@@ -301,9 +302,9 @@ def judge(d, vdd, run_dir):
             fig[name.replace("_ps", f"{suffix}_ps")] = value
 
     # Duty at clk_out and at osc, and power, over the same span
-    for suffix, node in (("", "clk_out"), ("_osc", "xdut.osc")):
-        duty = measure.duty_figures(measure.period_duty_pct(t, d[node], vdd / 2, span[0],
-                                                            span[-1]))
+    for suffix, node, edges_held in (("", "clk_out", span_out), ("_osc", "xdut.osc", span)):
+        duty = measure.duty_figures(measure.period_duty_pct(t, d[node], vdd / 2, edges_held[0],
+                                                            edges_held[-1]))
         fig[f"loop_duty{suffix}_pct"] = duty["worst"]
         fig[f"loop_duty{suffix}_min_pct"] = duty["min"]
         fig[f"loop_duty{suffix}_max_pct"] = duty["max"]
@@ -529,41 +530,72 @@ def whole_run(run_dir, vdd):
 
 
 def settle_run(run_dir, vdd, band, icp, params, pre_v):
-    """Behavioural ring and divider, every other block as transistors, from pre_v.
+    """Behavioural ring and divider, every other block as transistors, from pre_v, ended once
+    its lock has held LOCK_RUN cycles.
 
     The filter's preset holds vctrl at pre_v through the operating point, so a transient
     operating point (at ff the plain one failed) is taken if it held vctrl within 2 mV of the
     ring runs' pre_v."""
     tref = 1 / FREF
     t_release = mdll_deck.T0 + (PRESET_CYCLES - 0.25) * tref
-    say(f"settling run from pre_v: band {band}, icp {icp}, "
+    say(f"settling run from pre_v: band {band}, icp {icp}, up to "
         f"{PRESET_CYCLES + SETTLING_CYCLES} reference cycles")
     path, wr, tstop = mdll_deck.deck(run_dir, n=N, band=band, icp=icp, fref=FREF,
                                      cycles=PRESET_CYCLES + SETTLING_CYCLES,
                                      t_release=t_release, tstep_max=TSTEP, preset=True,
                                      title="loop bench, settling run", t_extra=4e-9,
-                                     name="settle", stand_in={"params": params})
-    text = mdll_deck.run(path, os.path.join(run_dir, "settle.log"), vctrl0=pre_v,
-                         transient_op=True)
+                                     name="settle", stand_in={"params": params}, stepped=True)
+
+    # Look for the lock once a cycle, from the first cycle by which it can have held its count
+    stops = settle_stops()
+    probe = ["osc", "en_ref", mdll_deck.mux_reference()]
+    text, reached = mdll_deck.run_stepped(path, os.path.join(run_dir, "settle.log"), stops,
+                                          probe, lambda d: settle_lock(d, vdd, t_release)
+                                          is not None, vctrl0=pre_v, transient_op=True)
     print(f"settling_run_cpu_min = {run_cpu_minutes(text):.2f}", flush=True)
     d = mdll_deck.read(wr)
-    if d["time"][-1] < tstop * 0.999:
-        raise SystemExit(f"loop: settling run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
+    if d["time"][-1] < min(reached, tstop) * 0.999:
+        raise SystemExit(f"loop: settling run ended at {d['time'][-1]:.4e} s of "
+                         f"{min(reached, tstop):.4e} s")
     return settle_figures(d, vdd, t_release, os.path.join(run_dir, "settle_cycles.csv"))
+
+
+def settle_stops():
+    """Times at which the settling run looks for its lock: 0.6 of a reference period after each
+    reference edge from the one that can end the LOCK_RUN-th cycle after the release on."""
+    tref = 1 / FREF
+    first = PRESET_CYCLES + LOCK_RUN
+    return [mdll_deck.T0 + (first + k + 0.6) * tref for k in range(SETTLING_CYCLES - LOCK_RUN)]
+
+
+def settle_cycles(d, vdd, t_release):
+    """The settling run's cycles after the release: their numbers from it, counts (0 where a
+    cycle spanned more than one reference period), errors (s), reference periods and starts."""
+    tref = 1 / FREF
+    cyc, refs, _, _, _ = cycles_of(d, vdd)
+    after = cyc["start"] > t_release
+    counts = np.where(refs == 1, cyc["count"], 0)[after]
+    number = np.floor((cyc["start"][after] - t_release) / tref + 0.5).astype(int)
+    return number, counts, cyc["err"][after], refs[after], cyc["start"][after]
+
+
+def settle_lock(d, vdd, t_release):
+    """Index among settle_cycles of the cycle the lock holds from, or None while it has not
+    held LOCK_RUN cycles."""
+    _, counts, errs, _, _ = settle_cycles(d, vdd, t_release)
+    try:
+        return measure.lock_cycles(counts, errs, N, tol_ps=HOLD_TOL_PS, min_run=LOCK_RUN)
+    except measure.NoLock:
+        return None
 
 
 def settle_figures(d, vdd, t_release, table):
     """lock_cycles of a settling run, counted from the release, and its cycles written to
     table; fails on no lock."""
-    tref = 1 / FREF
-    cyc, refs, end_edge, _, _ = cycles_of(d, vdd)
-    after = cyc["start"] > t_release
-    counts = np.where(refs == 1, cyc["count"], 0)[after]
-    errs = cyc["err"][after]
-    number = np.floor((cyc["start"][after] - t_release) / tref + 0.5).astype(int)
+    number, counts, errs, refs, starts = settle_cycles(d, vdd, t_release)
     with open(table, "w") as f:
         f.write("cycle,count,ref_periods,err_ps,vctrl_v\n")
-        for k, c, r, e, s in zip(number, counts, refs[after], errs, cyc["start"][after]):
+        for k, c, r, e, s in zip(number, counts, refs, errs, starts):
             f.write(f"{k},{c},{r},{e * 1e12:.2f},"
                     f"{np.interp(s, d['time'], d['xdut.vctrl']):.5f}\n")
             say(f"cycle {k}: {c} periods, err {e * 1e12:.1f} ps")
@@ -572,7 +604,7 @@ def settle_figures(d, vdd, t_release, table):
     except measure.NoLock as e:
         return [f"settling run: {e}"]
     h = measure.held_periods(measure.edges(d["time"], d["xdut.osc"], vdd / 2, "rise"),
-                             cyc["start"][after][k:])
+                             starts[k:])
     first = errs[np.isfinite(errs) & (counts == N)]
     print_figures({"settle_start_error_ps": float(first[0]) * 1e12,
                    "lock_cycles": int(number[k]),

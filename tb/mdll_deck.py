@@ -171,7 +171,7 @@ def logic_level(name, node, bit, vdd):
 
 def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=None, preset=True,
          step_at=None, step=0.0, title="MDLL loop", t_extra=0.0, name="loop", stand_in=None,
-         icp_at=None):
+         icp_at=None, stepped=False):
     """Write the deck into run_dir and return its path, the wrdata file's path and the stop time.
 
     The charge pump is enabled at t_release; with preset, vctrl is held at pre_v by the filter's
@@ -181,6 +181,8 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     last reference cycle; name sets the deck's and the waveforms' file names. stand_in, the
     corner's fitted parameter file of the model, replaces the ring and the divider by their
     behavioural models (see stand_in_lines). With icp_at, the icp code is 0 until then.
+    A stepped deck leaves its run to run_stepped: its control block stops after the save, and
+    the commands that end the run go to <deck>.end.
     """
     vdd = float(env("SIGNOFF_VDD"))
     header = env("SIGNOFF_HEADER")
@@ -272,11 +274,18 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
                  if not (x.count(".") > 1 and x.split(".")[1] in STAND_IN_DROP)]
     save = " ".join(f"v({x})" for x in names) + " i(vdd)"
     osdi = [f"pre_osdi {ROOT}/build/osdi/ring.osdi"] if stand_in else []
-    lines += [".control"] + osdi + ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "set numdgt=15", f"save {save}", "run", f"wrdata {wr} {save}", "let tend = time[length(time)-1]",
+    ending = [f"wrdata {wr} {save}", "let tend = time[length(time)-1]",
               "echo \"sim_end_s = $&tend\"", f"let vstart = v({vctrl})[0]",
-              "echo \"vctrl_t0_v = $&vstart\"", "quit", ".endc", ".end"]
+              "echo \"vctrl_t0_v = $&vstart\""]
+    lines += [".control"] + osdi + ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                                    "set numdgt=15", f"save {save}"]
     path = os.path.join(run_dir, f"{name}.sp")
+    if stepped:
+        with open(path + ".end", "w") as f:
+            f.write("\n".join(ending) + "\n")
+        lines += [".endc", ".end"]
+    else:
+        lines += ["run"] + ending + ["quit", ".endc", ".end"]
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
     return path, wr, tstop
@@ -298,14 +307,94 @@ def run(path, log, vctrl0=None, tol=2e-3, transient_op=False):
         proc = subprocess.Popen(["ngspice", "-b", path], stdout=f, stderr=subprocess.STDOUT,
                                 cwd=os.path.dirname(path))
         _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
+    return judge_log(path, log, os.waitstatus_to_exitcode(status), usage, vctrl0, tol,
+                     transient_op)
+
+
+def run_stepped(path, log, stops, probe, done, vctrl0=None, tol=2e-3, transient_op=False):
+    """Run a stepped deck (deck(..., stepped=True)) in ngspice's pipe mode, and end it early.
+
+    The run halts at each time of stops in turn (s, increasing), writes the vectors of probe
+    (names as in a save line) so far and hands them, read by measure.read_wrdata, to done; once
+    done returns True the run ends there, else it goes on to the next stop and at the last to
+    the deck's end. The deck's closing commands then write its waveforms, and the log is judged
+    as run's. Returns the log's text and the time the run reached (s).
+    """
+    stops = [float(x) for x in stops]
+    if any(b <= a for a, b in zip(stops, stops[1:])):
+        raise ValueError("the stops must increase")
+    ending = open(path + ".end").read().splitlines()
+    probe_file = os.path.join(os.path.dirname(path), "probe.txt")
+    if os.path.exists(log):
+        os.replace(log, log + ".previous")
+    with open(log, "w") as f:
+        proc = subprocess.Popen(["ngspice", "-p", path], stdin=subprocess.PIPE,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                bufsize=1, cwd=os.path.dirname(path))
+
+        def send(commands):
+            try:
+                proc.stdin.write("\n".join(commands + ["echo @@mark"]) + "\n")
+                proc.stdin.flush()
+            except BrokenPipeError:
+                return None
+            text = []
+            while True:
+                line = proc.stdout.readline()
+                if not line:
+                    return None
+                f.write(line)
+                if line.strip() == "@@mark":
+                    return "".join(text)
+                text.append(line)
+
+        reached = 0.0
+        started = False
+        for t_stop in stops:
+            if send([f"stop when time > {t_stop:.6e}", "resume" if started else "run",
+                     "delete all", "let tnow = time[length(time)-1]",
+                     "echo \"@@time $&tnow\""]) is None:
+                break
+            started = True
+            f.flush()
+            m = re.findall(r"^@@time (\S+)", open(log).read(), re.M)
+            reached = float(m[-1]) if m else 0.0
+            if reached < t_stop:
+                break
+            if send([f"wrdata {probe_file} " + " ".join(f"v({x})" for x in probe)]) is None:
+                break
+            if done(read(probe_file)):
+                print(f"{os.path.basename(path)}: ended at {reached * 1e9:.1f} ns", flush=True)
+                break
+        else:
+            send(["resume" if started else "run", "let tnow = time[length(time)-1]",
+                  "echo \"@@time $&tnow\""])
+        send(ending)
+        try:
+            proc.stdin.write("quit\n")
+            proc.stdin.close()
+        except BrokenPipeError:
+            pass
+        for line in proc.stdout:
+            f.write(line)
+        _, status, usage = os.wait4(proc.pid, 0)
+    text = judge_log(path, log, os.waitstatus_to_exitcode(status), usage, vctrl0, tol,
+                     transient_op)
+    m = re.findall(r"^@@time (\S+)", text, re.M)
+    if not m:
+        raise SystemExit(f"ngspice never reached its first stop; see {log}")
+    return text, float(m[-1])
+
+
+def judge_log(path, log, returncode, usage, vctrl0, tol, transient_op):
+    """The log of an ngspice run with its CPU time appended, or SystemExit on a failed run."""
     cpu = usage.ru_utime + usage.ru_stime
     with open(log, "a") as f:
         f.write(f"ngspice_cpu_s = {cpu:.1f}\n")
     print(f"{os.path.basename(path)}: ngspice took {cpu / 60:.2f} CPU-min", flush=True)
     text = open(log).read()
-    if proc.returncode != 0:
-        raise SystemExit(f"ngspice exited {proc.returncode}; see {log}")
+    if returncode != 0:
+        raise SystemExit(f"ngspice exited {returncode}; see {log}")
     if "Transient op started" in text:
         if not (transient_op and vctrl0 is not None
                 and "Transient op finished successfully" in text):

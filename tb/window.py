@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""window: the whole transistor loop started slow, near the 2x harmonic and at band 0's top.
-
-Run by signoff as a command bench with every leaf cell in `cell`. Four runs of the whole
-transistor MDLL (tb/mdll_deck.py), each in its own folder and on one ngspice thread, N = 10,
-12 reference cycles at a 10 ps step, the pump enabled a quarter cycle before the third reference
-edge (the divider's count has come into step by then, as after the search). vctrl starts by .ic
-and .nodeset on the filter with the preset switch open, so the loop starts in TRACK. The start
-voltages come from the transistor ring of the same corner (a short ring run at a few vctrl, in
-the same bench), for these ring frequencies:
-  slow3   band 0, N T = 1.03 Tref at 50 MHz
-  slow20  band 0, N T = 1.2 Tref at 50 MHz
-  harm2   band 1, N T = 2.03 Tref at 45 MHz
-  fast    band 0 at the top of its span, N T about 0.6 Tref at 50 MHz (the late-park case)
-A start whose vctrl at t = 0 is more than 10 mV off its start voltage fails the bench.
-Judged per interval between injected edges (measure.window_judge), leaving out the first, which
-opens on the power-up state:
-  - in the three slow starts A must rise exactly N times between injected edges;
-  - a compare after an interval in which the ring ran over 1% slow must move net charge UP;
-  - in the fast start, a compare after an interval over 1% fast must move net charge DN.
-Prints (schematic, transistor runs): count_errors, wrong_sign_cycles and slow_cycles over the
-slow starts; count_errors_fast, wrong_sign_fast and fast_cycles for the fast start; per start
-a_count_min_<case>, a_count_max_<case>, end_ratio_<case> (ring frequency over N fref at the
-end) and start_mhz_<case>, start_vctrl_<case>.
-Set WINDOW_JOBS to run fewer starts side by side (default 4).
-"""
+"""Window bench"""
 
 import os
 import sys
@@ -33,11 +9,13 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
-import numpy as np  # noqa: E402
-
 import mdll_deck  # noqa: E402
 import measure  # noqa: E402
 
+# Four starts of the whole transistor loop, N = 10, 12 reference cycles at a 10 ps step, the
+# pump enabled before the third reference edge: 3% and 20% slow, near the 2x harmonic, and at
+# band 0's top (the late-park case). A start whose vctrl at t = 0 is more than 10 mV off fails.
+# Set WINDOW_JOBS to run fewer starts side by side.
 N = 10
 CYCLES = 12
 PUMP_OFF_CYCLES = 2
@@ -169,25 +147,8 @@ def main():
         futures = {case: pool.submit(one, run_dir, case, *args, vdd)
                    for case, args in starts.items()}
     results = {case: fut.result() for case, fut in futures.items()}
-    slow = {"count_errors": 0, "checked": 0, "wrong": 0}
-    for case, r in results.items():
-        if r["counted"].size == 0:
-            raise SystemExit(f"{case}: no interval after the first to count")
-        print(f"a_count_min_{case} = {int(r['counted'].min())}")
-        print(f"a_count_max_{case} = {int(r['counted'].max())}")
-        print(f"end_ratio_{case} = {r['ratio']:.4f}")
-        if case != "fast":
-            slow["count_errors"] += int(np.count_nonzero(r["counted"] != N))
-            slow["checked"] += r["checked"]
-            slow["wrong"] += r["wrong"]
-    fast = results["fast"]
-    print(f"count_errors = {slow['count_errors']}")
-    print(f"wrong_sign_cycles = {slow['wrong']}")
-    print(f"slow_cycles = {slow['checked']}")
-    print(f"count_errors_fast = {int(np.count_nonzero(fast['counted'] != N))}")
-    print(f"wrong_sign_fast = {fast['wrong']}")
-    print(f"fast_cycles = {fast['checked']}")
-
+    for name, value in measure.window_figures(results, N).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 if __name__ == "__main__":
     main()

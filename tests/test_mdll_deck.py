@@ -193,3 +193,74 @@ def test_transient_op_unfinished_fails(tmp_path, monkeypatch):
                              "Note: Transient op started\nvctrl_t0_v = 1.0672\n")
     with pytest.raises(mdll_deck.OpFailed):
         mdll_deck.run(deck, log, vctrl0=1.0673, transient_op=True)
+
+
+# ---------------------------------------------------------------- a run ended at its lock
+
+RC_DECK = """* rc
+V1 in 0 PULSE(0 1 0 1n 1n 5n 10n)
+R1 in out 1k
+C1 out 0 1p
+.tran 10p 100n
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save v(out) v(in)
+.endc
+.end
+"""
+
+
+def rc_deck(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK)
+    (tmp_path / "rc.sp.end").write_text(
+        f"wrdata {tmp_path / 'full.txt'} v(out) v(in)\n"
+        "let tend = time[length(time)-1]\necho \"sim_end_s = $&tend\"\n")
+    return str(deck), str(tmp_path / "rc.log")
+
+
+def test_stepped_run_ends_where_done(tmp_path):
+    print("run_stepped: an RC deck stopped at 20 and 40 ns, done at the second stop")
+    deck, log = rc_deck(tmp_path)
+    seen = []
+
+    def done(d):
+        seen.append(d["time"][-1])
+        return len(seen) == 2
+
+    text, reached = mdll_deck.run_stepped(deck, log, [20e-9, 40e-9, 60e-9], ["out"], done)
+    assert reached == pytest.approx(40e-9, abs=0.1e-9)
+    np.testing.assert_allclose(seen, [20e-9, 40e-9], atol=0.1e-9)
+    d = mdll_deck.measure.read_wrdata(str(tmp_path / "full.txt"))
+    assert d["time"][-1] == pytest.approx(40e-9, abs=0.1e-9)
+    assert "ngspice_cpu_s" in text
+
+
+def test_stepped_run_never_done_runs_to_the_end(tmp_path):
+    print("run_stepped: never done, the RC deck runs to 100 ns as one run would")
+    deck, log = rc_deck(tmp_path)
+    _, reached = mdll_deck.run_stepped(deck, log, [20e-9, 40e-9], ["out"], lambda d: False)
+    assert reached == pytest.approx(100e-9, abs=1e-15)
+    stepped = mdll_deck.measure.read_wrdata(str(tmp_path / "full.txt"))
+    (tmp_path / "whole.sp").write_text(RC_DECK.replace(
+        "save v(out) v(in)", f"save v(out) v(in)\nrun\nwrdata {tmp_path / 'whole.txt'} v(out) "
+        "v(in)\nquit"))
+    mdll_deck.run(str(tmp_path / "whole.sp"), str(tmp_path / "whole.log"))
+    whole = mdll_deck.measure.read_wrdata(str(tmp_path / "whole.txt"))
+    np.testing.assert_allclose(stepped["out"][-1], whole["out"][-1], atol=1e-6)
+
+
+def test_stepped_run_refuses_stops_out_of_order(tmp_path):
+    deck, log = rc_deck(tmp_path)
+    with pytest.raises(ValueError, match="increase"):
+        mdll_deck.run_stepped(deck, log, [40e-9, 20e-9], ["out"], lambda d: False)
+
+
+def test_stepped_run_with_a_failing_deck_fails(tmp_path):
+    print("run_stepped: a deck that names an unknown model must fail")
+    deck, log = rc_deck(tmp_path)
+    (tmp_path / "rc.sp").write_text(RC_DECK.replace("C1 out 0 1p", "C1 out 0 nomodel"))
+    with pytest.raises(SystemExit):
+        mdll_deck.run_stepped(deck, log, [20e-9], ["out"], lambda d: False)

@@ -936,3 +936,151 @@ def test_net_charge_sign_refuses(bounds, kw, why):
     t, i = cp_current([(5 * NS, 200 * PS, 100 * UA)], 60 * NS)
     with pytest.raises(ValueError, match=why):
         m.net_charge_sign(t, i, bounds, **kw)
+
+
+# ---------------------------------------------------------------- forwarded_edges, held_figures
+
+def test_forwarded_edges_follow_osc():
+    print("forwarded_edges: clk_out 150 ps behind osc, stray edges between")
+    rise, inj = synthetic_ring([10] * 4, [0.0] * 4)
+    out = np.sort(np.concatenate((rise + 150 * PS, rise + 1.1 * NS)))
+    np.testing.assert_allclose(m.forwarded_edges(out, inj, 1 * NS), inj + 150 * PS, atol=1e-6 * PS)
+
+
+def test_forwarded_edges_refuses():
+    rise, inj = synthetic_ring([10] * 3, [0.0] * 3)
+    with pytest.raises(ValueError, match="no output rising edge within"):
+        m.forwarded_edges(rise + 1.2 * NS, inj, 1 * NS)
+    with pytest.raises(ValueError, match="no output rising edge within"):
+        m.forwarded_edges(rise[rise < inj[-1]], inj, 1 * NS)
+    with pytest.raises(ValueError, match="positive"):
+        m.forwarded_edges(rise, inj, 0.0)
+    with pytest.raises(ValueError, match="missing"):
+        m.forwarded_edges(None, inj, 1 * NS)
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        m.forwarded_edges(rise, inj[::-1], 1 * NS)
+
+
+def test_held_figures_known():
+    print("held_figures: replaced period 30 ps over the mean, one period 50 ps long")
+    rise, inj = synthetic_ring([10] * 6, [100 / 3 * PS] * 6)
+    f = m.held_figures(rise, inj)
+    assert f["period_error_ps"] == pytest.approx(30.0, abs=1e-6)
+    assert f["period_dev_max_ps"] == pytest.approx(30.0, abs=1e-6)
+    assert f["period_mean_ps"] == pytest.approx(2000 + 10 / 3, abs=1e-6)
+    rise = rise.copy()
+    i = int(np.searchsorted(rise, inj[2])) + 4
+    rise[i:] += 50 * PS
+    inj = np.where(inj > rise[i - 1], inj + 50 * PS, inj)
+    f = m.held_figures(rise, inj)
+    assert f["period_dev_max_ps"] == pytest.approx(50 + 1 - 10 / 3 - 50 / 60, abs=1e-6)
+    assert f["period_error_ps"] == pytest.approx(30.0 - 50 / 60, abs=1e-6)
+
+
+def test_held_figures_refuses():
+    rise, inj = synthetic_ring([10] * 3, [0.0] * 3)
+    with pytest.raises(ValueError, match="not one of"):
+        m.held_figures(rise, inj + 3 * PS)
+    with pytest.raises(ValueError, match="at least 2"):
+        m.held_figures(rise, inj[:1])
+
+
+# ---------------------------------------------------------------- duty_figures, mean_power_mw
+
+@pytest.mark.parametrize("duty, worst", [
+    ([49.0, 53.5, 47.0], 53.5),
+    ([53.5, 49.0, 47.0], 53.5),
+    ([47.0, 49.0, 53.5], 53.5),
+    ([52.0, 46.5, 50.5], 46.5),
+    ([46.5, 52.0], 46.5),
+])
+def test_duty_figures_farthest_from_50(duty, worst):
+    print(f"duty_figures: {duty} -> {worst}")
+    f = m.duty_figures(duty)
+    assert f["worst"] == worst
+    assert f["min"] == min(duty) and f["max"] == max(duty)
+
+
+@pytest.mark.parametrize("duty, why", [
+    ([], "at least 1"), (None, "missing"), ([50.0, np.nan], "non-finite"),
+    ([50.0, 120.0], "outside 0-100"), ([0.0, 50.0], "outside 0-100"),
+])
+def test_duty_figures_refuses(duty, why):
+    with pytest.raises(ValueError, match=why):
+        m.duty_figures(duty)
+
+
+def test_mean_power_mw_known():
+    print("mean_power_mw: 6 mA from 1.8 V, and a 20 mA pulse of 1 ns in 10 ns")
+    t = np.linspace(0, 20 * NS, 2001)
+    assert m.mean_power_mw(t, np.full(t.size, -6e-3), 1.8, 2 * NS, 12 * NS) == pytest.approx(
+        10.8, rel=1e-12)
+    i = np.where((t >= 5 * NS) & (t < 6 * NS), -26e-3, -6e-3)
+    assert m.mean_power_mw(t, i, 1.8, 2 * NS, 12 * NS) == pytest.approx(10.8 + 3.6, rel=1e-3)
+    assert m.mean_power_mw(t, i, 1.8, 7 * NS, 12 * NS) == pytest.approx(10.8, rel=1e-12)
+
+
+def test_mean_power_mw_refuses():
+    t = np.linspace(0, 20 * NS, 201)
+    i = np.full(t.size, -6e-3)
+    with pytest.raises(ValueError, match="wrong sign"):
+        m.mean_power_mw(t, -i, 1.8, 2 * NS, 12 * NS)
+    with pytest.raises(ValueError, match="must come before"):
+        m.mean_power_mw(t, i, 1.8, 12 * NS, 2 * NS)
+    with pytest.raises(ValueError, match="outside the data"):
+        m.mean_power_mw(t, i, 1.8, 2 * NS, 30 * NS)
+    with pytest.raises(ValueError, match="missing"):
+        m.mean_power_mw(t, None, 1.8, 2 * NS, 12 * NS)
+    with pytest.raises(ValueError, match="vdd"):
+        m.mean_power_mw(t, i, None, 2 * NS, 12 * NS)
+
+
+# ---------------------------------------------------------------- margin_figures
+
+@pytest.mark.parametrize("park, ref, handback, least", [
+    (400, 250, 300, 250), (250, 400, 300, 250), (300, 400, 250, 250), (-20, 400, 300, -20),
+])
+def test_margin_figures_least(park, ref, handback, least):
+    print(f"margin_figures: park {park}, ref {ref}, hand-back {handback} -> {least} ps")
+    f = m.margin_figures({"park_min": park * PS, "ref_min": ref * PS,
+                          "handback_min": handback * PS, "windows": 12})
+    assert f["margin_min_ps"] == pytest.approx(least, abs=1e-9)
+    assert f["margin_park_ps"] == pytest.approx(park, abs=1e-9)
+    assert f["margin_ref_ps"] == pytest.approx(ref, abs=1e-9)
+    assert f["margin_handback_ps"] == pytest.approx(handback, abs=1e-9)
+    assert f["margin_windows"] == 12
+
+
+@pytest.mark.parametrize("mg, why", [
+    (None, "missing"),
+    ({"park_min": 1e-10, "ref_min": 1e-10, "windows": 3}, "handback_min is missing"),
+    ({"park_min": 1e-10, "ref_min": np.nan, "handback_min": 1e-10, "windows": 3}, "not finite"),
+    ({"park_min": 1e-10, "ref_min": 1e-10, "handback_min": 1e-10, "windows": 0}, "0 windows"),
+])
+def test_margin_figures_refuses(mg, why):
+    with pytest.raises(ValueError, match=why):
+        m.margin_figures(mg)
+
+
+# ---------------------------------------------------------------- cycle_count_errors
+
+def test_cycle_count_errors_known():
+    print("cycle_count_errors: one short cycle, one of two reference periods, one missing")
+    end = [3, 4, 5, 6, 8]
+    counts = [10, 9, 10, 10, 10]
+    refs = [1, 1, 1, 2, 1]
+    errors, missing, found = m.cycle_count_errors(end, counts, refs, [3, 4, 5, 6, 7, 8], 10)
+    assert errors == 3
+    assert missing == [7]
+    assert found.tolist() == [0, 1, 2, 3, 4]
+    errors, missing, found = m.cycle_count_errors(end, counts, refs, [5, 8], 10)
+    assert (errors, missing, found.tolist()) == (0, [], [2, 4])
+
+
+def test_cycle_count_errors_refuses():
+    with pytest.raises(ValueError, match="cycles"):
+        m.cycle_count_errors([1, 2], [10], [1, 1], [1], 10)
+    with pytest.raises(ValueError, match="missing"):
+        m.cycle_count_errors([1, 2], [10, 10], None, [1], 10)
+    with pytest.raises(ValueError, match="positive integer"):
+        m.cycle_count_errors([1, 2], [10, 10], [1, 1], [1], 0)

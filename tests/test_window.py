@@ -121,3 +121,40 @@ def test_no_entry_fails():
     d["xdut.en_ref"][:] = 0.0
     with pytest.raises(ValueError, match="entered"):
         measure.window_judge(d, VDD, N, FREF, t_on=T0)
+
+
+def result(counted, checked, wrong, ratio=1.0):
+    return {"counted": np.array(counted), "checked": checked, "wrong": wrong, "ratio": ratio}
+
+
+def test_figures_add_the_slow_starts_and_keep_the_fast_apart():
+    print("window_figures: two slow starts with one count error and one wrong sign")
+    results = {"slow3": result([N, N, N], 4, 0, 0.99), "slow20": result([N, N + 1, N], 5, 1),
+               "fast": result([N, N - 1, N - 1], 3, 0, 1.2)}
+    f = measure.window_figures(results, N)
+    assert f["count_errors"] == 1
+    assert f["wrong_sign_cycles"] == 1
+    assert f["slow_cycles"] == 9
+    assert f["count_errors_fast"] == 2
+    assert f["wrong_sign_fast"] == 0
+    assert f["fast_cycles"] == 3
+    assert f["a_count_max_slow20"] == N + 1 and f["a_count_min_fast"] == N - 1
+    assert f["end_ratio_slow3"] == 0.99 and f["end_ratio_fast"] == 1.2
+
+
+def test_figures_of_a_fast_start_without_compares():
+    print("window_figures: a fast start that judged no compare prints fast_cycles 0")
+    f = measure.window_figures({"slow3": result([N, N], 3, 0), "fast": result([N], 0, 0)}, N)
+    assert f["fast_cycles"] == 0 and f["wrong_sign_fast"] == 0
+
+
+@pytest.mark.parametrize("results, why", [
+    ({"slow3": result([N], 3, 0)}, "fast start"),
+    ({"slow3": result([], 3, 0), "fast": result([N], 3, 0)}, "at least 1"),
+    ({"slow3": result([N], 3, 4), "fast": result([N], 3, 0)}, "4 wrong of 3"),
+    ({"slow3": result([N], -1, 0), "fast": result([N], 3, 0)}, "must be a count"),
+    ({"slow3": result([N], 3, 0, None), "fast": result([N], 3, 0)}, "ratio is missing"),
+])
+def test_figures_refuse(results, why):
+    with pytest.raises(ValueError, match=why):
+        measure.window_figures(results, N)
