@@ -535,23 +535,36 @@ def settle_run(run_dir, vdd, band, icp, params, pre_v):
 
     The filter's preset holds vctrl at pre_v through the operating point, so a transient
     operating point (at ff the plain one failed) is taken if it held vctrl within 2 mV of the
-    ring runs' pre_v."""
+    ring runs' pre_v. Where that fails too, the operating point is taken with the ring held
+    parked by sources, and the run starts from it."""
     tref = 1 / FREF
     t_release = mdll_deck.T0 + (PRESET_CYCLES - 0.25) * tref
     say(f"settling run from pre_v: band {band}, icp {icp}, up to "
         f"{PRESET_CYCLES + SETTLING_CYCLES} reference cycles")
-    path, wr, tstop = mdll_deck.deck(run_dir, n=N, band=band, icp=icp, fref=FREF,
-                                     cycles=PRESET_CYCLES + SETTLING_CYCLES,
-                                     t_release=t_release, tstep_max=TSTEP, preset=True,
-                                     title="loop bench, settling run", t_extra=4e-9,
-                                     name="settle", stand_in={"params": params}, stepped=True)
+    common = dict(n=N, band=band, icp=icp, fref=FREF, cycles=PRESET_CYCLES + SETTLING_CYCLES,
+                  t_release=t_release, tstep_max=TSTEP, preset=True,
+                  title="loop bench, settling run", t_extra=4e-9,
+                  stand_in={"params": params})
+    path, wr, tstop = mdll_deck.deck(run_dir, name="settle", stepped=True, **common)
 
     # Look for the lock once a cycle, from the first cycle by which it can have held its count
-    stops = settle_stops()
     probe = ["osc", "en_ref", mdll_deck.mux_reference()]
-    text, reached = mdll_deck.run_stepped(path, os.path.join(run_dir, "settle.log"), stops,
-                                          probe, lambda d: settle_lock(d, vdd, t_release)
-                                          is not None, vctrl0=pre_v, transient_op=True)
+    log = os.path.join(run_dir, "settle.log")
+    try:
+        text, reached = mdll_deck.run_stepped(path, log, settle_stops(), probe,
+                                              lambda d: settle_lock(d, vdd, t_release)
+                                              is not None, vctrl0=pre_v, transient_op=True)
+    except mdll_deck.OpFailed as e:
+        say(f"{e}: operating point taken with the ring held parked")
+        ic = os.path.join(run_dir, "settle_op.ic")
+        op_path, _, _ = mdll_deck.deck(run_dir, name="settle_op", op_file=ic, **common)
+        mdll_deck.run(op_path, os.path.join(run_dir, "settle_op.log"), vctrl0=pre_v,
+                      transient_op=True)
+        path, wr, tstop = mdll_deck.deck(run_dir, name="settle", stepped=True, ic_file=ic,
+                                         **common)
+        text, reached = mdll_deck.run_stepped(path, log, settle_stops(), probe,
+                                              lambda d: settle_lock(d, vdd, t_release)
+                                              is not None, vctrl0=pre_v)
     print(f"settling_run_cpu_min = {run_cpu_minutes(text):.2f}", flush=True)
     d = mdll_deck.read(wr)
     if d["time"][-1] < min(reached, tstop) * 0.999:

@@ -117,7 +117,7 @@ def stand_in_top(run_dir):
     return path, ports
 
 
-def stand_in_lines(ports, params, vdd):
+def stand_in_lines(ports, params, vdd, parked=False):
     """The model's behavioural ring (model/ring.va) and divider (model/divider.cir), with the
     corner's fitted parameters, around redmul_settle.
 
@@ -126,7 +126,10 @@ def stand_in_lines(ports, params, vdd):
 
     Keep the ring's reference analog: through the model's digital reference path (refd, an
     adc bridge, t_ref_a - t_fb_a) each injected edge moved by up to a 10 ps time step, and at ss
-    the settled cycles scattered over 13 ps, wider than the lock test's 10 ps window."""
+    the settled cycles scattered over 13 ps, wider than the lock test's 10 ps window.
+
+    A parked stand-in holds a low and fb high by sources in place of the ring, as the ring
+    stands while it is held parked, for an operating point without the ring's states."""
     ref = ports[-1]
     model = open(os.path.join(ROOT, "model", "mdll.cir")).read()
     card = model[model.index(".model ring"):model.index(".model pump")].strip()
@@ -134,7 +137,8 @@ def stand_in_lines(ports, params, vdd):
             f".include {ROOT}/model/divider.cir",
             "a_dig [refd nsel0 nsel1 nsel2] [refd_d nsel0_d nsel1_d nsel2_d] to_dig",
             "a_ena [en_ref_d en_fb_r] [en_ref en_fb] to_ana",
-            f"Nring vctrl band0 band1 {ref} en_ref en_fb a fb 0 ring",
+            (f"Nring vctrl band0 band1 {ref} en_ref en_fb a fb 0 ring" if not parked
+             else f"Va_parked a 0 0\nVfb_parked fb 0 {vdd}"),
             "a_ring [a fb] [ad fbd] to_dig",
             "Xdiv fbd ad refd_d nsel0_d nsel1_d nsel2_d en_fb_d en_ref_d win_d divider",
             "a_osc fbd osc_d osc_inv",
@@ -171,7 +175,7 @@ def logic_level(name, node, bit, vdd):
 
 def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=None, preset=True,
          step_at=None, step=0.0, title="MDLL loop", t_extra=0.0, name="loop", stand_in=None,
-         icp_at=None, stepped=False):
+         icp_at=None, stepped=False, op_file=None, ic_file=None):
     """Write the deck into run_dir and return its path, the wrdata file's path and the stop time.
 
     The charge pump is enabled at t_release; with preset, vctrl is held at pre_v by the filter's
@@ -182,7 +186,10 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     corner's fitted parameter file of the model, replaces the ring and the divider by their
     behavioural models (see stand_in_lines). With icp_at, the icp code is 0 until then.
     A stepped deck leaves its run to run_stepped: its control block stops after the save, and
-    the commands that end the run go to <deck>.end.
+    the commands that end the run go to <deck>.end. With op_file the deck takes the operating
+    point alone, of the stand-in with the ring held parked by sources, and writes its node
+    voltages there as .ic lines; with ic_file the transient starts from those (uic) and takes
+    no operating point of its own.
     """
     vdd = float(env("SIGNOFF_VDD"))
     header = env("SIGNOFF_HEADER")
@@ -201,7 +208,7 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     lines += [f".include {ROOT}/ip/{b}.spice" for b in upper]
     if stand_in:
         lines.append(f".include {top}")
-        lines += stand_in_lines(ports, stand_in["params"], vdd)
+        lines += stand_in_lines(ports, stand_in["params"], vdd, parked=op_file is not None)
     lines.append(".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
                  .replace("$PDK_ROOT", env("PDK_ROOT")))
     lines.append(f"Vdd vdd 0 {vdd}")
@@ -255,7 +262,10 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     # resistance falls through zero above about 200 V across it, so a node set only through one
     # has a false solution near 1e15 V (found by the ripple bench's trim; a retried start at ss
     # that left clk_out at 80 % duty is likely the same)
-    lines.append(f".ic v(xdut.xobuf.avg)={vdd / 2:.4g}")
+    if ic_file:
+        lines.append(f".include {ic_file}")
+    else:
+        lines.append(f".ic v(xdut.xobuf.avg)={vdd / 2:.4g}")
     lines.append(".option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15")
 
     # Use KLU: at ff the default solver's operating point failed from some starts (singular
@@ -265,7 +275,7 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
         # Tie every node to ground through 1 TOhm: the ring model's ramp states have no DC
         # path, and the operating point needs one
         lines.append(".option rshunt=1e12")
-    lines.append(f".tran 1p {tstop:.6e} 0 {tstep_max:.3e}")
+    lines.append(f".tran 1p {tstop:.6e} 0 {tstep_max:.3e}" + (" uic" if ic_file else ""))
     wr = os.path.join(run_dir, f"{name}.txt")
     names = saved()
     if stand_in:
@@ -280,7 +290,11 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     lines += [".control"] + osdi + ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                                     "set numdgt=15", f"save {save}"]
     path = os.path.join(run_dir, f"{name}.sp")
-    if stepped:
+    if op_file:
+        lines = [x for x in lines if not x.startswith(".tran ")]
+        lines += ["op", f"wrnodev {op_file}", f"let vstart = v({vctrl})",
+                  "echo \"vctrl_t0_v = $&vstart\"", "quit", ".endc", ".end"]
+    elif stepped:
         with open(path + ".end", "w") as f:
             f.write("\n".join(ending) + "\n")
         lines += [".endc", ".end"]
