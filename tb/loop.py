@@ -49,7 +49,8 @@ MODEL_SETTLE = 25
 MODEL_TSTEP = 50e-12
 MODEL_OPTIONS = (".option reltol=1e-5",)
 
-# Settling runs: pre_v held for two reference cycles, then 60 cycles of the closed loop.
+# Settling runs: pre_v held for two reference cycles, then up to 60 cycles of the closed loop;
+# the settling run ends once its lock has held LOCK_RUN cycles.
 PRESET_CYCLES = 2
 SETTLING_CYCLES = 60
 
@@ -266,21 +267,13 @@ def judge(d, vdd, run_dir):
 
     # Count every cycle from the held ones on
     wanted = np.arange(SETTLE + 1, SETTLE + HELD + RESPONSE + 1)
-    index = {}
-    for k, j in enumerate(end_edge):
-        index[int(j)] = k
-    bad = 0
-    for j in wanted:
-        k = index.get(int(j))
-        if k is None or cyc["count"][k] != N or refs[k] != 1:
-            bad += 1
+    bad, missing, found = measure.cycle_count_errors(end_edge, cyc["count"], refs, wanted, N)
     fig["count_errors"] = bad
-    missing = [int(j) for j in wanted if int(j) not in index]
     if missing:
         fails.append(f"no cycle ends at reference edges {missing}")
         return fig, fails, None
-    held = np.array([index[int(j)] for j in wanted[:HELD]])
-    resp = np.array([index[int(j)] for j in wanted[HELD:]])
+    held = found[:HELD]
+    resp = found[HELD:]
 
     # Check that the held cycles have settled
     err_held = cyc["err"][held]
@@ -297,25 +290,28 @@ def judge(d, vdd, run_dir):
     except measure.NoLock as e:
         fails.append(f"held cycles not settled within {HOLD_TOL_PS:g} ps: {e}")
 
-    # Period figures over every period of the held cycles
+    # Period figures over every period of the held cycles, at clk_out (the forwarded clock,
+    # behind the output buffer's duty loop) and at osc
     osc_r = measure.edges(t, d["xdut.osc"], vdd / 2, "rise")
+    out_r = measure.edges(t, d["clk_out"], vdd / 2, "rise")
     inj = measure.injected_edges(osc_r, entered)
     span = inj[held[0]:held[-1] + 2]
-    h = measure.held_periods(osc_r, span)
-    fig["period_error_ps"] = measure.period_error_ps(h["replaced"] - h["mean"])
-    fig["period_dev_max_ps"] = measure.period_error_ps(h["periods"] - h["mean"])
-    fig["period_mean_ps"] = h["mean"] * 1e12
+    span_out = measure.forwarded_edges(out_r, span, 0.5 / (N * FREF))
+    for suffix, rise, edges_held in (("", out_r, span_out), ("_osc", osc_r, span)):
+        for name, value in measure.held_figures(rise, edges_held).items():
+            fig[name.replace("_ps", f"{suffix}_ps")] = value
 
-    # Duty of the output and power over the same span
-    duty = measure.period_duty_pct(t, d["clk_out"], vdd / 2, span[0], span[-1])
-    fig["loop_duty_pct"] = float(duty[np.argmax(np.abs(duty - 50))])
-    fig["loop_duty_min_pct"] = float(duty.min())
-    fig["loop_duty_max_pct"] = float(duty.max())
-    m = (t >= span[0]) & (t <= span[-1])
-    fig["power_mw"] = float(-np.trapezoid(d["i(vdd)"][m], t[m]) / (t[m][-1] - t[m][0])
-                            * vdd * 1e3)
+    # Duty at clk_out and at osc, and power, over the same span
+    for suffix, node, edges_held in (("", "clk_out", span_out), ("_osc", "xdut.osc", span)):
+        duty = measure.duty_figures(measure.period_duty_pct(t, d[node], vdd / 2, edges_held[0],
+                                                            edges_held[-1]))
+        fig[f"loop_duty{suffix}_pct"] = duty["worst"]
+        fig[f"loop_duty{suffix}_min_pct"] = duty["min"]
+        fig[f"loop_duty{suffix}_max_pct"] = duty["max"]
+    fig["power_mw"] = measure.mean_power_mw(t, d["i(vdd)"], vdd, span[0], span[-1])
 
     # Margins of every window from the held cycles on
+    m = (t >= span[0]) & (t <= span[-1])
     half_reg = float(np.median(d["xdut.vreg"][m])) / 2
     fb = d["xdut.fb"]
     en_fb = d["xdut.en_fb"]
@@ -338,12 +334,7 @@ def judge(d, vdd, run_dir):
                                  measure.edges(t, en_ref, vdd / 2, "rise"), ref_off,
                                  measure.edges(t, fb, half_reg, "rise"),
                                  measure.edges(t, fb, half_reg, "fall"))
-    fig["margin_park_ps"] = mg["park_min"] * 1e12
-    fig["margin_ref_ps"] = mg["ref_min"] * 1e12
-    fig["margin_handback_ps"] = mg["handback_min"] * 1e12
-    fig["margin_min_ps"] = min(fig["margin_park_ps"], fig["margin_ref_ps"],
-                               fig["margin_handback_ps"])
-    fig["margin_windows"] = mg["windows"]
+    fig.update(measure.margin_figures(mg))
 
     # Step response and its sign
     e_tran = cyc["err"][resp] - mean_held
@@ -539,41 +530,85 @@ def whole_run(run_dir, vdd):
 
 
 def settle_run(run_dir, vdd, band, icp, params, pre_v):
-    """Behavioural ring and divider, every other block as transistors, from pre_v.
+    """Behavioural ring and divider, every other block as transistors, from pre_v, ended once
+    its lock has held LOCK_RUN cycles.
 
     The filter's preset holds vctrl at pre_v through the operating point, so a transient
     operating point (at ff the plain one failed) is taken if it held vctrl within 2 mV of the
-    ring runs' pre_v."""
+    ring runs' pre_v. Where that fails too, the operating point is taken with the ring held
+    parked by sources, and the run starts from it."""
     tref = 1 / FREF
     t_release = mdll_deck.T0 + (PRESET_CYCLES - 0.25) * tref
-    say(f"settling run from pre_v: band {band}, icp {icp}, "
+    say(f"settling run from pre_v: band {band}, icp {icp}, up to "
         f"{PRESET_CYCLES + SETTLING_CYCLES} reference cycles")
-    path, wr, tstop = mdll_deck.deck(run_dir, n=N, band=band, icp=icp, fref=FREF,
-                                     cycles=PRESET_CYCLES + SETTLING_CYCLES,
-                                     t_release=t_release, tstep_max=TSTEP, preset=True,
-                                     title="loop bench, settling run", t_extra=4e-9,
-                                     name="settle", stand_in={"params": params})
-    text = mdll_deck.run(path, os.path.join(run_dir, "settle.log"), vctrl0=pre_v,
-                         transient_op=True)
+    common = dict(n=N, band=band, icp=icp, fref=FREF, cycles=PRESET_CYCLES + SETTLING_CYCLES,
+                  t_release=t_release, tstep_max=TSTEP, preset=True,
+                  title="loop bench, settling run", t_extra=4e-9,
+                  stand_in={"params": params})
+    path, wr, tstop = mdll_deck.deck(run_dir, name="settle", stepped=True, **common)
+
+    # Look for the lock once a cycle, from the first cycle by which it can have held its count
+    probe = ["osc", "en_ref", mdll_deck.mux_reference()]
+    log = os.path.join(run_dir, "settle.log")
+    try:
+        text, reached = mdll_deck.run_stepped(path, log, settle_stops(), probe,
+                                              lambda d: settle_lock(d, vdd, t_release)
+                                              is not None, vctrl0=pre_v, transient_op=True)
+    except mdll_deck.OpFailed as e:
+        say(f"{e}: operating point taken with the ring held parked")
+        ic = os.path.join(run_dir, "settle_op.ic")
+        op_path, _, _ = mdll_deck.deck(run_dir, name="settle_op", op_file=ic, **common)
+        mdll_deck.run(op_path, os.path.join(run_dir, "settle_op.log"), vctrl0=pre_v,
+                      transient_op=True)
+        path, wr, tstop = mdll_deck.deck(run_dir, name="settle", stepped=True, ic_file=ic,
+                                         **common)
+        text, reached = mdll_deck.run_stepped(path, log, settle_stops(), probe,
+                                              lambda d: settle_lock(d, vdd, t_release)
+                                              is not None, vctrl0=pre_v)
     print(f"settling_run_cpu_min = {run_cpu_minutes(text):.2f}", flush=True)
     d = mdll_deck.read(wr)
-    if d["time"][-1] < tstop * 0.999:
-        raise SystemExit(f"loop: settling run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
+    if d["time"][-1] < min(reached, tstop) * 0.999:
+        raise SystemExit(f"loop: settling run ended at {d['time'][-1]:.4e} s of "
+                         f"{min(reached, tstop):.4e} s")
     return settle_figures(d, vdd, t_release, os.path.join(run_dir, "settle_cycles.csv"))
+
+
+def settle_stops():
+    """Times at which the settling run looks for its lock: 0.6 of a reference period after each
+    reference edge from the one that can end the LOCK_RUN-th cycle after the release on."""
+    tref = 1 / FREF
+    first = PRESET_CYCLES + LOCK_RUN
+    return [mdll_deck.T0 + (first + k + 0.6) * tref for k in range(SETTLING_CYCLES - LOCK_RUN)]
+
+
+def settle_cycles(d, vdd, t_release):
+    """The settling run's cycles after the release: their numbers from it, counts (0 where a
+    cycle spanned more than one reference period), errors (s), reference periods and starts."""
+    tref = 1 / FREF
+    cyc, refs, _, _, _ = cycles_of(d, vdd)
+    after = cyc["start"] > t_release
+    counts = np.where(refs == 1, cyc["count"], 0)[after]
+    number = np.floor((cyc["start"][after] - t_release) / tref + 0.5).astype(int)
+    return number, counts, cyc["err"][after], refs[after], cyc["start"][after]
+
+
+def settle_lock(d, vdd, t_release):
+    """Index among settle_cycles of the cycle the lock holds from, or None while it has not
+    held LOCK_RUN cycles."""
+    _, counts, errs, _, _ = settle_cycles(d, vdd, t_release)
+    try:
+        return measure.lock_cycles(counts, errs, N, tol_ps=HOLD_TOL_PS, min_run=LOCK_RUN)
+    except measure.NoLock:
+        return None
 
 
 def settle_figures(d, vdd, t_release, table):
     """lock_cycles of a settling run, counted from the release, and its cycles written to
     table; fails on no lock."""
-    tref = 1 / FREF
-    cyc, refs, end_edge, _, _ = cycles_of(d, vdd)
-    after = cyc["start"] > t_release
-    counts = np.where(refs == 1, cyc["count"], 0)[after]
-    errs = cyc["err"][after]
-    number = np.floor((cyc["start"][after] - t_release) / tref + 0.5).astype(int)
+    number, counts, errs, refs, starts = settle_cycles(d, vdd, t_release)
     with open(table, "w") as f:
         f.write("cycle,count,ref_periods,err_ps,vctrl_v\n")
-        for k, c, r, e, s in zip(number, counts, refs[after], errs, cyc["start"][after]):
+        for k, c, r, e, s in zip(number, counts, refs, errs, starts):
             f.write(f"{k},{c},{r},{e * 1e12:.2f},"
                     f"{np.interp(s, d['time'], d['xdut.vctrl']):.5f}\n")
             say(f"cycle {k}: {c} periods, err {e * 1e12:.1f} ps")
@@ -582,7 +617,7 @@ def settle_figures(d, vdd, t_release, table):
     except measure.NoLock as e:
         return [f"settling run: {e}"]
     h = measure.held_periods(measure.edges(d["time"], d["xdut.osc"], vdd / 2, "rise"),
-                             cyc["start"][after][k:])
+                             starts[k:])
     first = errs[np.isfinite(errs) & (counts == N)]
     print_figures({"settle_start_error_ps": float(first[0]) * 1e12,
                    "lock_cycles": int(number[k]),

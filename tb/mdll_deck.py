@@ -117,7 +117,7 @@ def stand_in_top(run_dir):
     return path, ports
 
 
-def stand_in_lines(ports, params, vdd):
+def stand_in_lines(ports, params, vdd, parked=False):
     """The model's behavioural ring (model/ring.va) and divider (model/divider.cir), with the
     corner's fitted parameters, around redmul_settle.
 
@@ -126,7 +126,10 @@ def stand_in_lines(ports, params, vdd):
 
     Keep the ring's reference analog: through the model's digital reference path (refd, an
     adc bridge, t_ref_a - t_fb_a) each injected edge moved by up to a 10 ps time step, and at ss
-    the settled cycles scattered over 13 ps, wider than the lock test's 10 ps window."""
+    the settled cycles scattered over 13 ps, wider than the lock test's 10 ps window.
+
+    A parked stand-in holds a low and fb high by sources in place of the ring, as the ring
+    stands while it is held parked, for an operating point without the ring's states."""
     ref = ports[-1]
     model = open(os.path.join(ROOT, "model", "mdll.cir")).read()
     card = model[model.index(".model ring"):model.index(".model pump")].strip()
@@ -134,7 +137,8 @@ def stand_in_lines(ports, params, vdd):
             f".include {ROOT}/model/divider.cir",
             "a_dig [refd nsel0 nsel1 nsel2] [refd_d nsel0_d nsel1_d nsel2_d] to_dig",
             "a_ena [en_ref_d en_fb_r] [en_ref en_fb] to_ana",
-            f"Nring vctrl band0 band1 {ref} en_ref en_fb a fb 0 ring",
+            (f"Nring vctrl band0 band1 {ref} en_ref en_fb a fb 0 ring" if not parked
+             else f"Va_parked a 0 0\nVfb_parked fb 0 {vdd}"),
             "a_ring [a fb] [ad fbd] to_dig",
             "Xdiv fbd ad refd_d nsel0_d nsel1_d nsel2_d en_fb_d en_ref_d win_d divider",
             "a_osc fbd osc_d osc_inv",
@@ -171,7 +175,7 @@ def logic_level(name, node, bit, vdd):
 
 def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=None, preset=True,
          step_at=None, step=0.0, title="MDLL loop", t_extra=0.0, name="loop", stand_in=None,
-         icp_at=None):
+         icp_at=None, stepped=False, op_file=None, ic_file=None):
     """Write the deck into run_dir and return its path, the wrdata file's path and the stop time.
 
     The charge pump is enabled at t_release; with preset, vctrl is held at pre_v by the filter's
@@ -181,6 +185,11 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     last reference cycle; name sets the deck's and the waveforms' file names. stand_in, the
     corner's fitted parameter file of the model, replaces the ring and the divider by their
     behavioural models (see stand_in_lines). With icp_at, the icp code is 0 until then.
+    A stepped deck leaves its run to run_stepped: its control block stops after the save, and
+    the commands that end the run go to <deck>.end. With op_file the deck takes the operating
+    point alone, of the stand-in with the ring held parked by sources, and writes its node
+    voltages there as .ic lines; with ic_file the transient starts from those (uic) and takes
+    no operating point of its own.
     """
     vdd = float(env("SIGNOFF_VDD"))
     header = env("SIGNOFF_HEADER")
@@ -199,7 +208,7 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     lines += [f".include {ROOT}/ip/{b}.spice" for b in upper]
     if stand_in:
         lines.append(f".include {top}")
-        lines += stand_in_lines(ports, stand_in["params"], vdd)
+        lines += stand_in_lines(ports, stand_in["params"], vdd, parked=op_file is not None)
     lines.append(".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
                  .replace("$PDK_ROOT", env("PDK_ROOT")))
     lines.append(f"Vdd vdd 0 {vdd}")
@@ -253,7 +262,10 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
     # resistance falls through zero above about 200 V across it, so a node set only through one
     # has a false solution near 1e15 V (found by the ripple bench's trim; a retried start at ss
     # that left clk_out at 80 % duty is likely the same)
-    lines.append(f".ic v(xdut.xobuf.avg)={vdd / 2:.4g}")
+    if ic_file:
+        lines.append(f".include {ic_file}")
+    else:
+        lines.append(f".ic v(xdut.xobuf.avg)={vdd / 2:.4g}")
     lines.append(".option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15")
 
     # Use KLU: at ff the default solver's operating point failed from some starts (singular
@@ -263,7 +275,7 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
         # Tie every node to ground through 1 TOhm: the ring model's ramp states have no DC
         # path, and the operating point needs one
         lines.append(".option rshunt=1e12")
-    lines.append(f".tran 1p {tstop:.6e} 0 {tstep_max:.3e}")
+    lines.append(f".tran 1p {tstop:.6e} 0 {tstep_max:.3e}" + (" uic" if ic_file else ""))
     wr = os.path.join(run_dir, f"{name}.txt")
     names = saved()
     if stand_in:
@@ -272,11 +284,22 @@ def deck(run_dir, *, n, band, icp, fref, cycles, t_release, tstep_max, vctrl0=No
                  if not (x.count(".") > 1 and x.split(".")[1] in STAND_IN_DROP)]
     save = " ".join(f"v({x})" for x in names) + " i(vdd)"
     osdi = [f"pre_osdi {ROOT}/build/osdi/ring.osdi"] if stand_in else []
-    lines += [".control"] + osdi + ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "set numdgt=15", f"save {save}", "run", f"wrdata {wr} {save}", "let tend = time[length(time)-1]",
+    ending = [f"wrdata {wr} {save}", "let tend = time[length(time)-1]",
               "echo \"sim_end_s = $&tend\"", f"let vstart = v({vctrl})[0]",
-              "echo \"vctrl_t0_v = $&vstart\"", "quit", ".endc", ".end"]
+              "echo \"vctrl_t0_v = $&vstart\""]
+    lines += [".control"] + osdi + ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                                    "set numdgt=15", f"save {save}"]
     path = os.path.join(run_dir, f"{name}.sp")
+    if op_file:
+        lines = [x for x in lines if not x.startswith(".tran ")]
+        lines += ["op", f"wrnodev {op_file}", f"let vstart = v({vctrl})",
+                  "echo \"vctrl_t0_v = $&vstart\"", "quit", ".endc", ".end"]
+    elif stepped:
+        with open(path + ".end", "w") as f:
+            f.write("\n".join(ending) + "\n")
+        lines += [".endc", ".end"]
+    else:
+        lines += ["run"] + ending + ["quit", ".endc", ".end"]
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
     return path, wr, tstop
@@ -298,14 +321,94 @@ def run(path, log, vctrl0=None, tol=2e-3, transient_op=False):
         proc = subprocess.Popen(["ngspice", "-b", path], stdout=f, stderr=subprocess.STDOUT,
                                 cwd=os.path.dirname(path))
         _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
+    return judge_log(path, log, os.waitstatus_to_exitcode(status), usage, vctrl0, tol,
+                     transient_op)
+
+
+def run_stepped(path, log, stops, probe, done, vctrl0=None, tol=2e-3, transient_op=False):
+    """Run a stepped deck (deck(..., stepped=True)) in ngspice's pipe mode, and end it early.
+
+    The run halts at each time of stops in turn (s, increasing), writes the vectors of probe
+    (names as in a save line) so far and hands them, read by measure.read_wrdata, to done; once
+    done returns True the run ends there, else it goes on to the next stop and at the last to
+    the deck's end. The deck's closing commands then write its waveforms, and the log is judged
+    as run's. Returns the log's text and the time the run reached (s).
+    """
+    stops = [float(x) for x in stops]
+    if any(b <= a for a, b in zip(stops, stops[1:])):
+        raise ValueError("the stops must increase")
+    ending = open(path + ".end").read().splitlines()
+    probe_file = os.path.join(os.path.dirname(path), "probe.txt")
+    if os.path.exists(log):
+        os.replace(log, log + ".previous")
+    with open(log, "w") as f:
+        proc = subprocess.Popen(["ngspice", "-p", path], stdin=subprocess.PIPE,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                bufsize=1, cwd=os.path.dirname(path))
+
+        def send(commands):
+            try:
+                proc.stdin.write("\n".join(commands + ["echo @@mark"]) + "\n")
+                proc.stdin.flush()
+            except BrokenPipeError:
+                return None
+            text = []
+            while True:
+                line = proc.stdout.readline()
+                if not line:
+                    return None
+                f.write(line)
+                if line.strip() == "@@mark":
+                    return "".join(text)
+                text.append(line)
+
+        reached = 0.0
+        started = False
+        for t_stop in stops:
+            if send([f"stop when time > {t_stop:.6e}", "resume" if started else "run",
+                     "delete all", "let tnow = time[length(time)-1]",
+                     "echo \"@@time $&tnow\""]) is None:
+                break
+            started = True
+            f.flush()
+            m = re.findall(r"^@@time (\S+)", open(log).read(), re.M)
+            reached = float(m[-1]) if m else 0.0
+            if reached < t_stop:
+                break
+            if send([f"wrdata {probe_file} " + " ".join(f"v({x})" for x in probe)]) is None:
+                break
+            if done(read(probe_file)):
+                print(f"{os.path.basename(path)}: ended at {reached * 1e9:.1f} ns", flush=True)
+                break
+        else:
+            send(["resume" if started else "run", "let tnow = time[length(time)-1]",
+                  "echo \"@@time $&tnow\""])
+        send(ending)
+        try:
+            proc.stdin.write("quit\n")
+            proc.stdin.close()
+        except BrokenPipeError:
+            pass
+        for line in proc.stdout:
+            f.write(line)
+        _, status, usage = os.wait4(proc.pid, 0)
+    text = judge_log(path, log, os.waitstatus_to_exitcode(status), usage, vctrl0, tol,
+                     transient_op)
+    m = re.findall(r"^@@time (\S+)", text, re.M)
+    if not m:
+        raise SystemExit(f"ngspice never reached its first stop; see {log}")
+    return text, float(m[-1])
+
+
+def judge_log(path, log, returncode, usage, vctrl0, tol, transient_op):
+    """The log of an ngspice run with its CPU time appended, or SystemExit on a failed run."""
     cpu = usage.ru_utime + usage.ru_stime
     with open(log, "a") as f:
         f.write(f"ngspice_cpu_s = {cpu:.1f}\n")
     print(f"{os.path.basename(path)}: ngspice took {cpu / 60:.2f} CPU-min", flush=True)
     text = open(log).read()
-    if proc.returncode != 0:
-        raise SystemExit(f"ngspice exited {proc.returncode}; see {log}")
+    if returncode != 0:
+        raise SystemExit(f"ngspice exited {returncode}; see {log}")
     if "Transient op started" in text:
         if not (transient_op and vctrl0 is not None
                 and "Transient op finished successfully" in text):
