@@ -9,7 +9,8 @@
 #     e = fit.step_errors(work, f, n=10, fref=50e6, band=0, icp=9, step=100e-12,
 #                         held=5, after=7)      # model run: err per cycle, seconds
 #
-# f["line"][band] holds d0, k, v0 of D = d0 + k / (vctrl - v0) and the points it was fitted to;
+# f["line"][band] holds lo, hi and coef of ln D over the live span, the points it was fitted to
+# and v_dead, the first vctrl below them where the level shifters lost fb's edges;
 # f["window"] the window-path delays (s); f["pump"] the pump's unit current, mismatch, leakage
 # and the loop capacitance. Every figure comes from simulations made in the same call.
 
@@ -33,9 +34,10 @@ UPPER = ["mux_in", "vcdl", "mux_tap", "inv", "divn", "pd", "refbuf", "obuf"]
 SAVE = ["xdut.refd", "xdut.a", "xdut.fb", "xdut.en_fb", "xdut.en_ref", "win", "xdut.up",
         "xdut.dn", "xdut.vreg"]
 
-# Ring sweep: vctrl from vdd - 0.25 V down in 0.1 V steps
+# Ring sweep: vctrl from vdd down in 0.1 V steps to the level shifters' floor, which is then
+# narrowed to FLOOR_STEP
 VCTRL_STEP = 0.1
-VCTRL_LOW = 0.6
+FLOOR_STEP = 0.025
 
 
 class FitFailed(RuntimeError):
@@ -192,11 +194,11 @@ def control(save, wrfile, tstop, tmax):
 # Free-running ring: the IP without divider, filter, pump and output buffer, en_fb high.
 RING_DROP = {"xdivn", "xlpf", "xcp", "xobuf", "xrefbuf"}
 RING_PORTS = ["vctrl", "en_fb", "en_ref", "refd", "up", "dn"]
-RING_SAVE = ["xdut.fb", "xdut.vreg"]
+RING_SHIFTED = ["xdut.fbv", "xdut.osc", "xdut.e1v"]
+RING_SAVE = ["xdut.fb", "xdut.vreg"] + RING_SHIFTED
 RING_SETTLE = 1e-9
 RING_PERIODS = 3
 RING_DEAD_AFTER = 60e-9
-RING_D_MAX = 3e-9
 
 
 def ring_deck(work, top, band, vctrl, tstop, tmax):
@@ -225,7 +227,15 @@ def ring_deck(work, top, band, vctrl, tstop, tmax):
 
 
 def ring_half_period(wr, tstop):
-    """D from the last RING_PERIODS periods of fb after RING_SETTLE; None for a dead ring."""
+    """(D, vreg) from the last RING_PERIODS periods of fb after RING_SETTLE; None for a dead
+    ring."""
+    d, vreg, _ = ring_reading(wr, tstop, shifted=False)
+    return d, vreg
+
+
+def ring_reading(wr, tstop, shifted=True):
+    """(D, vreg, lost) from the last RING_PERIODS periods of fb after RING_SETTLE. D is None for
+    a dead ring; lost names the level shifters' outputs that missed fb's edges there."""
     d = measure.read_wrdata(wr)
     t = d["time"]
     if t[-1] < tstop * 0.999:
@@ -234,92 +244,173 @@ def ring_half_period(wr, tstop):
     rise = measure.edges(t, d["xdut.fb"], vreg / 2, "rise")
     rise = rise[rise > RING_SETTLE]
     if rise.size < 3:
-        return None, vreg
+        return None, vreg, []
     last = rise[-(RING_PERIODS + 1):]
-    return float(np.mean(np.diff(last))) / 2, vreg
+    return float(np.mean(np.diff(last))) / 2, vreg, lost_edges(d, last) if shifted else []
+
+
+def lost_edges(d, fb_rise):
+    """The shifted outputs with fewer rising edges than fb between fb's first and last rise of
+    fb_rise; each must follow every period of the ring for the divider to count it."""
+    vdd = float(env("SIGNOFF_VDD"))
+    t = d["time"]
+    want = fb_rise.size - 1
+    lost = []
+    for name in RING_SHIFTED:
+        rise = measure.edges(t, d[name], vdd / 2, "rise")
+        seen = np.count_nonzero((rise > fb_rise[0]) & (rise <= fb_rise[-1]))
+        if seen < want:
+            lost.append(f"{name.split('.')[-1]} {seen} of {want}")
+    return lost
+
+
+def ring_point(work, top, band, vc, d_last):
+    """(D or None, vreg, lost) of the transistor ring at one vctrl. The run lasts long enough
+    for the settle and RING_PERIODS periods of a ring slower than d_last; a ring that shows
+    too few edges is run four times longer before it counts as dead."""
+    tstop = RING_SETTLE + 2 * d_last * 1.6 * (RING_PERIODS + 2) + 0.5e-9
+    while True:
+        tmax = min(max(d_last / 25, 10e-12), 50e-12)
+        deck, wr = ring_deck(work, top, band, vc, tstop, tmax)
+        ngspice(deck, deck[:-3] + ".log")
+        d, vreg, lost = ring_reading(wr, tstop)
+        if d is not None or tstop > RING_DEAD_AFTER:
+            return d, vreg, lost
+        tstop *= 4
 
 
 def sweep_band(work, top, band, vctrls):
-    """Ring half period at each vctrl from the top down; stops at the first dead ring."""
+    """Ring half period at each vctrl from the top down, to the first point where the ring
+    stops or a level shifter loses its edges; the floor between that point and the last live
+    one is then narrowed to FLOOR_STEP. Returns the live points and the floor's bounds."""
     points = []
     dead = None
     d_last = 0.3e-9
-    for vc in vctrls:
-        # run long enough for the settle and RING_PERIODS periods of a ring slower than the
-        # last; a ring that shows too few edges is run four times longer before it counts as dead
-        tstop = RING_SETTLE + 2 * d_last * 1.6 * (RING_PERIODS + 2) + 0.5e-9
-        while True:
-            tmax = min(max(d_last / 25, 10e-12), 50e-12)
-            deck, wr = ring_deck(work, top, band, vc, tstop, tmax)
-            ngspice(deck, deck[:-3] + ".log")
-            d, vreg = ring_half_period(wr, tstop)
-            if d is not None or tstop > RING_DEAD_AFTER:
-                break
-            tstop *= 4
+
+    def probe(vc):
+        d, vreg, lost = ring_point(work, top, band, vc, d_last)
         if d is None:
-            dead = vc
             print(f"fit: band {band} vctrl {vc:.3f} V: ring stopped (vreg {vreg:.3f} V)",
                   flush=True)
-            break
+            return None
+        if lost:
+            print(f"fit: band {band} vctrl {vc:.3f} V: D = {d * 1e12:.1f} ps but edges lost "
+                  f"({', '.join(lost)}; vreg {vreg:.3f} V)", flush=True)
+            return None
         print(f"fit: band {band} vctrl {vc:.3f} V: D = {d * 1e12:.1f} ps (vreg {vreg:.3f} V)",
               flush=True)
+        return d
+
+    for vc in vctrls:
+        d = probe(vc)
+        if d is None:
+            dead = vc
+            break
         points.append((vc, d))
         d_last = d
-        # below about 170 MHz the range needs no more points; the model extends the fit
-        if d > RING_D_MAX:
-            break
+
+    # narrow the floor: below it no fb edge reaches the divider
+    if dead is not None and points:
+        live = points[-1][0]
+        while live - dead > FLOOR_STEP * 1.001:
+            mid = round(0.5 * (live + dead), 4)
+            d = probe(mid)
+            if d is None:
+                dead = mid
+            else:
+                points.append((mid, d))
+                live, d_last = mid, d
     return points, dead
 
 
 POLY_DEGREE = 5
 
+# The regulator saturates near the top of vctrl, where D flattens. ln D is a polynomial in
+# u = vsat - wsat ln(1 + exp((vsat - vctrl) / wsat)), which follows vctrl below vsat and stops
+# above it; vsat and wsat are chosen per band from these grids to fit best.
+SAT_GRID = np.arange(1.0, 2.301, 0.025)
+SAT_WIDTHS = (0.02, 0.03, 0.05, 0.07, 0.1, 0.15, 0.2)
+
+
+def saturate(v, vsat, wsat):
+    """The soft minimum of v and vsat, over a knee of width wsat."""
+    z = (vsat - np.asarray(v, float)) / wsat
+    return vsat - wsat * (np.maximum(z, 0) + np.log1p(np.exp(-np.abs(z))))
+
+
+def _poly_in(u, d):
+    """(coef, residue %) of the best monotone polynomial of ln d in u's normalised span."""
+    lo, hi = float(u.min()), float(u.max())
+    x = (2 * u - lo - hi) / (hi - lo)
+    grid = np.linspace(-1, 1, 201)
+    # at least two points more than the polynomial's coefficients, so that it does not interpolate
+    for degree in range(min(POLY_DEGREE, u.size - 3), 0, -1):
+        c = np.polyfit(x, np.log(d), degree)
+        # keep D falling with vctrl over the whole span: a wiggle would flip Kd's sign
+        if np.all(np.polyval(np.polyder(c), grid) < 0):
+            return c, float(np.max(np.abs(np.exp(np.polyval(c, x)) / d - 1))) * 100
+    return None, np.inf
+
 
 def fit_log_poly(points):
-    """ln D as a polynomial in x = (2 vctrl - lo - hi) / (hi - lo) over the live points."""
+    """ln D as a polynomial in x = (2 u - ulo - uhi) / (uhi - ulo) over the live points, u the
+    saturated vctrl of the best knee on SAT_GRID and SAT_WIDTHS."""
     v = np.array([p[0] for p in points])
     d = np.array([p[1] for p in points])
     if v.size < 4:
         raise FitFailed(f"{v.size} live points are too few to fit D(vctrl)")
-    lo, hi = float(v.min()), float(v.max())
-    x = (2 * v - lo - hi) / (hi - lo)
-    grid = np.linspace(-1, 1, 201)
-    # at least two points more than the polynomial's coefficients, so that it does not interpolate
-    for degree in range(min(POLY_DEGREE, v.size - 3), 0, -1):
-        c = np.polyfit(x, np.log(d), degree)
-        # keep D falling with vctrl over the whole span: a wiggle would flip Kd's sign
-        if np.all(np.polyval(np.polyder(c), grid) < 0):
-            break
-    else:
+    best = None
+    for vsat in SAT_GRID:
+        for wsat in SAT_WIDTHS:
+            u = saturate(v, vsat, wsat)
+            c, err = _poly_in(u, d)
+            if c is not None and (best is None or err < best[0] - 1e-9):
+                best = (err, c, float(vsat), float(wsat), float(u.min()), float(u.max()))
+    if best is None:
         raise FitFailed("no polynomial fit of ln D keeps D falling with vctrl")
-    err = float(np.max(np.abs(np.exp(np.polyval(c, x)) / d - 1))) * 100
+    err, c, vsat, wsat, ulo, uhi = best
     coef = [float(a) for a in c[::-1]] + [0.0] * (POLY_DEGREE + 1 - len(c))
-    return {"lo": lo, "hi": hi, "coef": coef, "err_max_pct": err}
+    return {"lo": float(v.min()), "hi": float(v.max()), "ulo": ulo, "uhi": uhi, "vsat": vsat,
+            "wsat": wsat, "coef": coef, "err_max_pct": err}
 
 
 def fit_line(work, width=2, bands=BANDS):
-    """Free-running transistor ring at 0.1 V steps of vctrl in every band, fitted per band."""
+    """Free-running transistor ring at 0.1 V steps of vctrl from vdd down to the level
+    shifters' floor in every band, fitted per band."""
     vdd = float(env("SIGNOFF_VDD"))
     top = top_variant(work, "redmul_ring", RING_DROP, RING_PORTS)
-    top_v = vdd - 0.25
-    vctrls = [round(top_v - VCTRL_STEP * i, 3) for i in range(20)
-              if top_v - VCTRL_STEP * i >= VCTRL_LOW - 1e-9]
+    vctrls = [round(vdd - VCTRL_STEP * i, 3) for i in range(int(vdd / VCTRL_STEP) + 1)]
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=width) as pool:
         results = list(pool.map(lambda b: sweep_band(work, top, b, vctrls), bands))
     line = {}
     for band, (points, dead) in zip(bands, results):
+        points = sorted(points, reverse=True)
         f = fit_log_poly(points)
         f["points"] = points
         f["v_dead"] = dead
         line[band] = f
-        print(f"fit: band {band}: ln D polynomial over {f['lo']:.2f}-{f['hi']:.2f} V, "
-              f"worst residue {f['err_max_pct']:.2f} %", flush=True)
+        floor = f"floor {floor_of(f):.4f} V" if dead is not None else "no floor above 0 V"
+        print(f"fit: band {band}: ln D polynomial over {f['lo']:.3f}-{f['hi']:.3f} V, "
+              f"worst residue {f['err_max_pct']:.2f} %, {floor}", flush=True)
     return line
 
 
+def floor_of(line_band):
+    """vctrl of the level shifters' floor: halfway between the last live point and the first
+    where edges were lost; -1 V where the sweep reached 0 V without losing one."""
+    dead = line_band["v_dead"]
+    return 0.5 * (dead + line_band["lo"]) if dead is not None else -1.0
+
+
 def _x(line_band, vctrl):
-    lo, hi = line_band["lo"], line_band["hi"]
-    return (2 * vctrl - lo - hi) / (hi - lo), 2 / (hi - lo)
+    """(x, dx/dvctrl) of the fit's polynomial at vctrl. A band fitted without the knee has
+    u = vctrl over its span."""
+    lo, hi = line_band.get("ulo", line_band["lo"]), line_band.get("uhi", line_band["hi"])
+    vsat, wsat = line_band.get("vsat", 10.0), line_band.get("wsat", 0.1)
+    u = float(saturate(vctrl, vsat, wsat))
+    du = 1 / (1 + np.exp(np.clip((vctrl - vsat) / wsat, -700, 700)))
+    return (2 * u - lo - hi) / (hi - lo), 2 / (hi - lo) * float(du)
 
 
 def half_period(line_band, vctrl):
@@ -730,7 +821,7 @@ def model_ring_deck(work, p, band, vctrls, name, tmax=50e-12):
     """Free-running behavioural ring at each vctrl; one wrdata file per point."""
     folder = os.path.join(os.path.abspath(work), "ring_model")
     os.makedirs(folder, exist_ok=True)
-    p = {**park_params(None), **p}
+    p = {**park_params(None), **line_defaults(), **p}
     vdd = p["vdd"]
     lines = [f"* Behavioural ring, band {band}"]
     lines += [f".param {k} = {v:.9g}" for k, v in sorted(p.items())]
@@ -758,9 +849,18 @@ def model_ring_deck(work, p, band, vctrls, name, tmax=50e-12):
     return deck, files
 
 
+def line_defaults():
+    """Knee parameters of a parameter set fitted before the knee: none inside any vctrl."""
+    out = {}
+    for band in BANDS:
+        out[f"vsat_{band}"], out[f"wsat_{band}"] = 10.0, 0.1
+    return out
+
+
 def half_period_model_guess(p, band, vctrl):
     lo, hi = p[f"lo_{band}"], p[f"hi_{band}"]
-    x = min(max((2 * vctrl - lo - hi) / (hi - lo), -1), 1)
+    u = float(saturate(vctrl, p[f"vsat_{band}"], p[f"wsat_{band}"]))
+    x = min(max((2 * u - lo - hi) / (hi - lo), -1), 1)
     return float(np.exp(np.polyval([p[f"c{k}_{band}"] for k in range(POLY_DEGREE, -1, -1)], x)))
 
 
@@ -784,7 +884,7 @@ def calibrate_ring(work, f):
         lb = f["line"][band]
         v = np.array([q[0] for q in lb["points"]])
         target = np.array([q[1] for q in lb["points"]])
-        x = (2 * v - lb["lo"] - lb["hi"]) / (lb["hi"] - lb["lo"])
+        x = np.array([_x(lb, vc)[0] for vc in v])
         set_d = target.copy()
         for k in range(CAL_ROUNDS + 1):
             coef = np.polyfit(x, np.log(set_d), len(lb["coef"]) - 1)
@@ -847,12 +947,12 @@ def model_params(f):
     p = {"vdd": f["vdd"], "cp_rpre": 1e3, "t_far": 100e-12}
     for band in BANDS:
         lb = f["line"][band]
-        p[f"lo_{band}"], p[f"hi_{band}"] = lb["lo"], lb["hi"]
+        p[f"lo_{band}"], p[f"hi_{band}"] = lb.get("ulo", lb["lo"]), lb.get("uhi", lb["hi"])
+        p[f"vsat_{band}"], p[f"wsat_{band}"] = lb.get("vsat", 10.0), lb.get("wsat", 0.1)
         for k, c in enumerate(lb.get("model_coef", lb["coef"])):
             p[f"c{k}_{band}"] = c
-        # a stopped transistor ring stops the model halfway to the last live point
-        dead = lb["v_dead"]
-        p[f"vdead_{band}"] = 0.5 * (dead + lb["lo"]) if dead is not None else -1.0
+        # below the shifters' floor the divider sees no edge, so the model's ring stops there
+        p[f"vdead_{band}"] = floor_of(lb)
     w = f["window"]
     for k in ("t_fb_a", "t_ref_a", "t_park", "t_win", "t_enref", "t_guard", "t_back_fb",
               "t_back_ref", "t_win_off", "t_up", "t_dn", "t_rst"):

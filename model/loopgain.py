@@ -18,6 +18,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 import fit  # noqa: E402
+import numpy as np  # noqa: E402
 
 RTL = os.path.join(ROOT, "rtl", "redmul_ctrl.sv")
 N_OF_CODE = (4, 5, 8, 10, 16, 20)
@@ -61,6 +62,89 @@ def bandwidth_ratio(g):
     if c >= 1:
         return 0.0
     return math.acos(c) / (2 * math.pi)
+
+
+def step_bandwidth(response, step, points=2000):
+    """-3 dB bandwidth over fref from a loop's error after a reference phase step.
+
+    response[k] is the error (reference edge less the ring's Nth edge) of reference cycle k,
+    k = 0 the cycle that took the step, less the error held before it. The ring's cycle length
+    follows the reference's through H, and the error is what it has not yet followed, so H's
+    impulse response is h[0] = 1 - response[0] / step and h[k] = -response[k] / step after
+    it. The bandwidth is the lowest frequency at which |H| falls below 1 / sqrt 2, or 0.5 if it
+    never does below half the reference rate. The response must have settled by its end (within
+    5% of the step).
+    """
+    e = np.asarray(response, float)
+    if e.ndim != 1 or e.size < 4 or not np.all(np.isfinite(e)):
+        raise ValueError("the step response is empty, too short or not finite")
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError(f"step {step} is not a finite, nonzero time")
+    if abs(e[-1] / step) > 0.05:
+        raise ValueError(f"the step response ends {e[-1] / step * 100:.1f}% of the step away "
+                         "from settled")
+    h = -e / step
+    h[0] += 1
+    f = np.linspace(0, 0.5, points + 1)[1:]
+    gain = np.abs(np.exp(-2j * np.pi * np.outer(f, np.arange(e.size))) @ h)
+    edge = 1 / math.sqrt(2)
+    below = np.flatnonzero(gain < edge)
+    if not below.size:
+        return 0.5
+    k = int(below[0])
+    if k == 0:
+        return float(f[0])
+    a, b = gain[k - 1] - edge, gain[k] - edge
+    return float(f[k - 1] + (f[k] - f[k - 1]) * a / (a - b))
+
+
+def sampled_step(line_band, pump, n, fref, vctrl, code, step=20e-12, cycles=60):
+    """Errors of the sampled loop after a reference phase step at a lock point.
+
+    Cycle k's error x (s) is how much later the reference edge comes than the ring's Nth edge;
+    it charges the pump for |x|, dn for a late reference and up for an early one, at the
+    fitted currents of that vctrl, and the next cycle runs at the half period D of the new
+    vctrl. The step lengthens cycle 0's reference period once: x[0] = step, then
+    x[k] = Tref - 2 N D(v[k]), each less the lock's own.
+    """
+    c = float(pump["c"])
+    tref = 1 / fref
+    lock = tref - 2 * n * fit.half_period(line_band, vctrl)
+    v = vctrl
+    x = lock + step
+    out = []
+    for _ in range(cycles):
+        out.append(x - lock)
+        up, dn = fit.pump_current(pump, code, v)
+        v = v - dn * (x - lock) / c if x > lock else v + up * (lock - x) / c
+        x = tref - 2 * n * fit.half_period(line_band, v)
+    return np.array(out)
+
+
+def step_cycles(g, least=80, most=4000):
+    """Cycles for a phase step of a first-order loop of gain g to settle within 0.1%."""
+    if not (math.isfinite(g) and g > 0):
+        raise ValueError(f"loop gain {g} is not a positive number")
+    return int(min(most, max(least, math.ceil(7 / min(g, 1)))))
+
+
+def gain_range(points):
+    """(least, largest) loop gain g over the lock points."""
+    g = [float(p["g"]) for p in points]
+    if not g or not all(math.isfinite(x) and x > 0 for x in g):
+        raise ValueError("no lock point, or a loop gain that is not a positive number")
+    return min(g), max(g)
+
+
+def widest(points, key="bw"):
+    """(largest bandwidth over fref, its lock point) over the points."""
+    if not points:
+        raise ValueError("no lock point")
+    bw = [float(p[key]) for p in points]
+    if not all(math.isfinite(x) and 0 <= x <= 0.5 for x in bw):
+        raise ValueError("a bandwidth is not a number in 0-0.5")
+    k = int(np.argmax(bw))
+    return bw[k], points[k]
 
 
 def lock_points(line, pump, table, presets=None):

@@ -30,12 +30,16 @@ a_prb [refd en_ref win slow_q far_q]
 + fall_delay={max(t_ref_a - t_fb_a - 5p, 1p)} input_load=0)
 .model ring redmul_ring lo_0={lo_0} hi_0={hi_0} c0_0={c0_0} c1_0={c1_0} c2_0={c2_0}
 + c3_0={c3_0} c4_0={c4_0} c5_0={c5_0} vdead_0={vdead_0}
++ vsat_0={vsat_0} wsat_0={wsat_0}
 + lo_1={lo_1} hi_1={hi_1} c0_1={c0_1} c1_1={c1_1} c2_1={c2_1}
 + c3_1={c3_1} c4_1={c4_1} c5_1={c5_1} vdead_1={vdead_1}
++ vsat_1={vsat_1} wsat_1={wsat_1}
 + lo_2={lo_2} hi_2={hi_2} c0_2={c0_2} c1_2={c1_2} c2_2={c2_2}
 + c3_2={c3_2} c4_2={c4_2} c5_2={c5_2} vdead_2={vdead_2}
++ vsat_2={vsat_2} wsat_2={wsat_2}
 + lo_3={lo_3} hi_3={hi_3} c0_3={c0_3} c1_3={c1_3} c2_3={c2_3}
 + c3_3={c3_3} c4_3={c4_3} c5_3={c5_3} vdead_3={vdead_3}
++ vsat_3={vsat_3} wsat_3={wsat_3}
 + t_fb_a={t_fb_a} t_ref_a={t_fb_a} vdd={vdd} rise_frac={rise_frac}
 + park_x0={park_x0} park_x1={park_x1} park_x2={park_x2} park_x3={park_x3} park_x4={park_x4} park_x5={park_x5}
 + park_i0={park_i0} park_i1={park_i1} park_i2={park_i2} park_i3={park_i3} park_i4={park_i4} park_i5={park_i5}

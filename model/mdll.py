@@ -9,6 +9,7 @@
 #     r["cpu_s"]           ngspice's CPU time
 # params is fit.model_params(...) of one corner. The reference is 50% duty with 200 ps edges
 # unless `edges` gives its (rise, fall) times; step_at and step delay it from that cycle on.
+# In each of `pauses` ((start, end) times) the pump is off and vctrl is preset to pre_v.
 # The ring runs from t = 0; the detector is enabled at t_en (default: before the second
 # reference edge), so that the first window, whose phase the start sets, is not compared.
 
@@ -59,11 +60,28 @@ def level(name, node, bit, vdd):
     return f"V{name} {node} 0 {vdd if bit else 0}"
 
 
-def deck(folder, params, n, band, icp, vctrl0, edges, tstop, tmax, extra=(), t_en=0.0):
+def switched(t_on, pauses, vdd, during):
+    """PWL text of a level that is `during` (0 or 1) inside each pause and 1 - during outside
+    them from t_on on (0 before t_on)."""
+    outside = 0.0 if during else vdd
+    pts = [(0.0, 0.0), (t_on, 0.0), (t_on + 20e-12, outside)]
+    last = t_on + 20e-12
+    for a, b in pauses:
+        if not last < a < b:
+            raise ValueError(f"pause {a:.4e}-{b:.4e} s does not follow {last:.4e} s")
+        pts += [(a, outside), (a + 20e-12, vdd - outside), (b, vdd - outside),
+                (b + 20e-12, outside)]
+        last = b + 20e-12
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
+
+
+def deck(folder, params, n, band, icp, vctrl0, edges, tstop, tmax, extra=(), t_en=0.0,
+         pauses=()):
     """Write the top deck of one run; returns its path and the wrdata file's."""
-    # Give a parameter set fitted before the park memory equal transits and none
+    # Give a parameter set fitted before the park memory equal transits and none, and one
+    # fitted before the regulator's knee no knee
     import fit
-    params = {**fit.park_params(None), **params}
+    params = {**fit.park_params(None), **fit.line_defaults(), **params}
     vdd = params["vdd"]
     ns = NSEL[n]
     lines = [f"* MDLL model run: N = {n}, band {band}, icp {icp}, vctrl0 {vctrl0:.4f} V"]
@@ -72,12 +90,14 @@ def deck(folder, params, n, band, icp, vctrl0, edges, tstop, tmax, extra=(), t_e
         lines.append(f".include {HERE}/{f}")
     lines.append(f"Vref ref_src 0 PWL({pwl(edges, vdd)})")
     codes = {"band0": band & 1, "band1": band >> 1 & 1,
-             "nsel0": ns & 1, "nsel1": ns >> 1 & 1, "nsel2": ns >> 2 & 1, "pre_a": 0}
+             "nsel0": ns & 1, "nsel1": ns >> 1 & 1, "nsel2": ns >> 2 & 1}
     codes.update({f"icp{k}": icp >> k & 1 for k in range(5)})
     lines += [level(k, k, b, vdd) for k, b in codes.items()]
     lines.append(f"Vprev pre_v 0 {params['pre_v']:.6g}")
-    # the detector is enabled at t_en: the first window after the ring's release is not compared
-    lines.append(f"Ven_a en_a 0 PWL(0 0 {t_en:.6e} 0 {t_en + 20e-12:.6e} {vdd})")
+    # the detector is enabled at t_en: the first window after the ring's release is not compared;
+    # in each pause the pump is off and the preset switch holds vctrl at pre_v
+    lines.append(f"Ven_a en_a 0 PWL({switched(t_en, pauses, vdd, 0)})")
+    lines.append(f"Vpre_a pre_a 0 PWL({switched(t_en, pauses, vdd, 1)})")
     lines += list(extra)
     lines.append(f".ic v(vctrl) = {vctrl0:.6f}")
     lines.append(".option method=gear")
@@ -137,7 +157,7 @@ def cycles_of(d, vdd, n, after=0.0):
 
 
 def run(folder, params, n, fref, band, icp, vctrl0, cycles, step_at=None, step=0.0,
-        tmax=50e-12, duty=0.5, edges=None, extra=(), t_en=None):
+        tmax=50e-12, duty=0.5, edges=None, extra=(), t_en=None, pauses=()):
     """One model run; see the usage above."""
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
@@ -146,7 +166,7 @@ def run(folder, params, n, fref, band, icp, vctrl0, cycles, step_at=None, step=0
     tstop = edges[-1][0] + 0.5 / fref
     if t_en is None:
         t_en = T0 + 0.75 / fref
-    path, wr = deck(folder, params, n, band, icp, vctrl0, edges, tstop, tmax, extra, t_en)
+    path, wr = deck(folder, params, n, band, icp, vctrl0, edges, tstop, tmax, extra, t_en, pauses)
     d, cpu = simulate(path, wr, tstop)
     try:
         out = cycles_of(d, params["vdd"], n) or {"cycles": None}

@@ -19,10 +19,7 @@ F_REF = 50e6
 F_OUT = N * F_REF
 JITTER_BAND = (10e3, 25e6)
 
-# Loop: g is taken as 0.3 until the fitted model supplies it
-LOOP_GAIN = 0.3
-LOOP_CAP = 6.0e-12
-PUMP_UNIT = 5e-6
+# Pump on-time of a compare at lock
 PUMP_ON = 150e-12
 
 # Simulation settings
@@ -435,11 +432,13 @@ def gate_spectra(decks, run_dir, node, gates, points):
     return freq, white, flicker
 
 
-def budget(run_dir, g=LOOP_GAIN, n=N, band=BAND):
+def budget(run_dir, g, c_loop, icp_code, n=N, band=BAND):
     """Jitter budget of the MDLL output at 500 MHz from 50 MHz at this signoff corner.
 
     Call inside a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD set, the
-    leaf cells in the bench's `cell`): budget(os.environ["SIGNOFF_DIR"], g=loop_gain). It runs
+    leaf cells in the bench's `cell`): budget(os.environ["SIGNOFF_DIR"], g, c_loop, icp_code),
+    with the loop gain, the filter's capacitance (F) and the logic's pump code at the lock point
+    as the fitted model gives them. It runs
     its decks in run_dir/noise and returns a dict: jitter_rms_ps (the total), jitter_<source>_ps
     for each of SOURCES, and the sensitivities behind them. Every figure is a model estimate from
     simulated sensitivities and device noise. Raises BudgetError or noise_decks.DeckError when a
@@ -447,6 +446,10 @@ def budget(run_dir, g=LOOP_GAIN, n=N, band=BAND):
     import noise_decks as decks
 
     cpu0 = _cpu()
+    if not (np.isfinite(c_loop) and 1e-12 < c_loop < 100e-12):
+        raise BudgetError(f"loop capacitance {c_loop} F is not a fitted filter's")
+    if int(icp_code) != icp_code or not 1 <= icp_code <= 31:
+        raise BudgetError(f"icp code {icp_code} is not one of 1-31")
     work = os.path.abspath(os.path.join(run_dir, "noise"))
     os.makedirs(work, exist_ok=True)
     vdd = float(decks.env("SIGNOFF_VDD"))
@@ -493,7 +496,7 @@ def budget(run_dir, g=LOOP_GAIN, n=N, band=BAND):
     # supply and pump
     supply = read_spectrum(decks.supply_noise(work, "supply", vctrl, iload, NOISE_BAND))
     k_d = -k_ctrl / 2
-    code = int(np.clip(round(g * LOOP_CAP / (2 * n * k_d) / PUMP_UNIT), 1, 31))
+    code = int(icp_code)
     pump_file, pump_net = decks.pump_noise(work, "pump", vctrl, code, NOISE_BAND)
     pump = read_spectrum(pump_file)
     inputs = {
@@ -501,12 +504,14 @@ def budget(run_dir, g=LOOP_GAIN, n=N, band=BAND):
         "f_supply": supply["frequency"].tolist(), "s_supply": (supply["onoise_spectrum"] ** 2).tolist(),
         "k_vreg": k_vreg, "f_pump": pump["frequency"].tolist(),
         "s_pump": (pump["onoise_spectrum"] ** 2).tolist(), "k_d": k_d, "n": n, "period": period,
+        "c_loop": c_loop,
     }
     result = combine(g=g, **inputs)
     result.update({
         "inputs": inputs,
         "vctrl_500_v": vctrl, "vreg_500_v": vreg0, "band": band, "loop_gain": g,
         "kd_ns_per_v": k_d * 1e9, "dt_dvreg_ns_per_v": k_vreg * 1e9, "icp_code": code,
+        "c_loop_pf": c_loop * 1e12,
         "pump_net_ua": pump_net * 1e6, "kicks": len(found), "kick_residual_fs": residual * 1e15,
         "path": path, "isf": isf, "cpu_s": _cpu() - cpu0,
     })
@@ -515,7 +520,8 @@ def budget(run_dir, g=LOOP_GAIN, n=N, band=BAND):
     return result
 
 
-def combine(freq, sigma2, flicker_c2, f_supply, s_supply, k_vreg, f_pump, s_pump, k_d, g, n, period):
+def combine(freq, sigma2, flicker_c2, f_supply, s_supply, k_vreg, f_pump, s_pump, k_d, g, n, period,
+            c_loop):
     """Per-source and total jitter of the MDLL output from the simulated sensitivities."""
     f_out = 1 / period
     f_ref = f_out / n
@@ -523,7 +529,9 @@ def combine(freq, sigma2, flicker_c2, f_supply, s_supply, k_vreg, f_pump, s_pump
     flicker_c2 = _finite("flicker", flicker_c2, 2)
     pump_white = float(s_pump[-1])
     pump_flicker = np.maximum(np.asarray(s_pump) - pump_white, 0.0)
-    pump_scale = (2 * k_d / LOOP_CAP) ** 2
+    if not (np.isfinite(c_loop) and c_loop > 0):
+        raise BudgetError(f"loop capacitance {c_loop} F is not positive")
+    pump_scale = (2 * k_d / c_loop) ** 2
 
     def f_of(w, rate):
         return np.maximum(np.asarray(w) * rate / (2 * np.pi), freq[0])
@@ -580,18 +588,21 @@ def main():
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir:
         raise SystemExit("SIGNOFF_DIR is not set: run through a signoff command bench")
-    g = float(sys.argv[1]) if len(sys.argv) > 1 else LOOP_GAIN
-    band = int(sys.argv[2]) if len(sys.argv) > 2 else BAND
+    if len(sys.argv) != 5:
+        raise SystemExit("usage: noise.py G C_LOOP_PF ICP_CODE BAND (the lock point's loop gain, "
+                         "fitted filter capacitance and pump code)")
+    g, c_loop = float(sys.argv[1]), float(sys.argv[2]) * 1e-12
+    code, band = int(sys.argv[3]), int(sys.argv[4])
     start = time.time()
     try:
-        result = budget(run_dir, g=g, band=band)
+        result = budget(run_dir, g, c_loop, code, band=band)
     except Exception as e:  # every failure ends the bench without a figure
         raise SystemExit(f"noise: {type(e).__name__}: {e}")
     print(f"noise: model estimate from simulated sensitivities and device noise, "
           f"band {band}, g = {g:g}, {time.time() - start:.0f} s", flush=True)
     for key in ["jitter_rms_ps"] + [f"jitter_{s}_ps" for s in SOURCES] + [
             "period_jitter_fs", "ring_pn_1mhz_dbc", "vctrl_500_v", "kd_ns_per_v",
-            "dt_dvreg_ns_per_v", "icp_code", "kicks", "kick_residual_fs", "cpu_s"]:
+            "dt_dvreg_ns_per_v", "icp_code", "c_loop_pf", "kicks", "kick_residual_fs", "cpu_s"]:
         print(f"{key} = {result[key]:.4g}")
 
 

@@ -9,8 +9,11 @@
 //        on the reference's
 //   rf = 0.5 / (2 (1 - k) D + dnext(L)) for the first fall after an entry, 0.5 / (2 (1 - k) D)
 //        otherwise
-//   ln D_b = sum c_k x^k,  x = (2 vctrl - lo_b - hi_b) / (hi_b - lo_b), in [-1, 1]
-//   and the polynomial's tangent beyond the fitted span
+//   ln D_b = sum c_k x^k,  x = (2 u - lo_b - hi_b) / (hi_b - lo_b), in [-1, 1]
+//   and the polynomial's tangent beyond the fitted span, where
+//   u = vsat_b - wsat_b ln(1 + exp((vsat_b - vctrl) / wsat_b))
+// u follows vctrl and stops at vsat_b, as the ring stops speeding up once the regulator
+// saturates; lo_b and hi_b are u's span.
 //
 // D is the fitted half period of the free-running transistor ring in band b, so the ring's own
 // period is 2 D, and an injected edge reaches fb t_ref_a - t_fb_a later than a ring edge would.
@@ -45,6 +48,8 @@
     (x) <= (x3) ? (y2) + ((y3) - (y2)) * ((x) - (x2)) / ((x3) - (x2)) : \
     (x) <= (x4) ? (y3) + ((y4) - (y3)) * ((x) - (x3)) / ((x4) - (x3)) : \
     (x) <= (x5) ? (y4) + ((y5) - (y4)) * ((x) - (x4)) / ((x5) - (x4)) : (y5))
+// the soft minimum of v and vs over a knee of width ws
+`define usat(v, vs, ws) ((vs) - (ws) * (max(((vs) - (v)) / (ws), 0) + ln(1 + exp(-abs(((vs) - (v)) / (ws))))))
 // ln D: the polynomial inside the fitted span, its tangent outside
 `define lnd(x, a0, a1, a2, a3, a4, a5) (`poly(`xin(x), a0, a1, a2, a3, a4, a5) + ((x) - `xin(x)) * `dpoly(`xin(x), a1, a2, a3, a4, a5))
 
@@ -65,6 +70,8 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     parameter real c4_0 = 0;
     parameter real c5_0 = 0;
     parameter real vdead_0 = 0.55;
+    parameter real vsat_0 = 10;
+    parameter real wsat_0 = 0.1;
     parameter real lo_1 = 0.65;
     parameter real hi_1 = 1.55;
     parameter real c0_1 = -20.3;
@@ -74,6 +81,8 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     parameter real c4_1 = 0;
     parameter real c5_1 = 0;
     parameter real vdead_1 = 0.55;
+    parameter real vsat_1 = 10;
+    parameter real wsat_1 = 0.1;
     parameter real lo_2 = 0.65;
     parameter real hi_2 = 1.55;
     parameter real c0_2 = -20.0;
@@ -83,6 +92,8 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     parameter real c4_2 = 0;
     parameter real c5_2 = 0;
     parameter real vdead_2 = 0.55;
+    parameter real vsat_2 = 10;
+    parameter real wsat_2 = 0.1;
     parameter real lo_3 = 0.65;
     parameter real hi_3 = 1.55;
     parameter real c0_3 = -19.6;
@@ -92,6 +103,8 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     parameter real c4_3 = 0;
     parameter real c5_3 = 0;
     parameter real vdead_3 = 0.55;
+    parameter real vsat_3 = 10;
+    parameter real wsat_3 = 0.1;
 
     // mux_in delays: fb to A, refd to A
     parameter real t_fb_a = 60e-12;
@@ -142,10 +155,10 @@ module redmul_ring(vctrl, band0, band1, refd, en_ref, en_fb, a, fb, vss);
     analog begin
         // fitted half period of each band at this vctrl
         vc = V(vctrl, vss);
-        x0 = (2 * vc - lo_0 - hi_0) / (hi_0 - lo_0);
-        x1 = (2 * vc - lo_1 - hi_1) / (hi_1 - lo_1);
-        x2 = (2 * vc - lo_2 - hi_2) / (hi_2 - lo_2);
-        x3 = (2 * vc - lo_3 - hi_3) / (hi_3 - lo_3);
+        x0 = (2 * `usat(vc, vsat_0, wsat_0) - lo_0 - hi_0) / (hi_0 - lo_0);
+        x1 = (2 * `usat(vc, vsat_1, wsat_1) - lo_1 - hi_1) / (hi_1 - lo_1);
+        x2 = (2 * `usat(vc, vsat_2, wsat_2) - lo_2 - hi_2) / (hi_2 - lo_2);
+        x3 = (2 * `usat(vc, vsat_3, wsat_3) - lo_3 - hi_3) / (hi_3 - lo_3);
         d0 = exp(`lnd(x0, c0_0, c1_0, c2_0, c3_0, c4_0, c5_0));
         d1 = exp(`lnd(x1, c0_1, c1_1, c2_1, c3_1, c4_1, c5_1));
         d2 = exp(`lnd(x2, c0_2, c1_2, c2_2, c3_2, c4_2, c5_2));

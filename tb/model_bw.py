@@ -11,17 +11,29 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import fit  # noqa: E402
 import loopgain  # noqa: E402
 
+STEP = 20e-12
 
-def report(points, title):
-    """Print every lock point; returns the one with the widest bandwidth."""
+
+def report(points, title, line, pump, judged=True):
+    """Print every lock point with the bandwidth of its sampled loop's simulated phase step
+    and the first-order formula's. A point that is not judged (a band override) may have a
+    step that does not settle; it is printed as such."""
     print(f"{title}: N  fref_MHz  band  half  vctrl_V  kd_ns_per_V  icp_code  icp_uA  g"
-          "  bw_over_fref", flush=True)
+          "  bw_over_fref  formula", flush=True)
     for p in points:
-        p["bw"] = loopgain.bandwidth_ratio(p["g"])
+        try:
+            e = loopgain.sampled_step(line[p["band"]], pump, p["n"], p["fref"], p["vctrl"],
+                                      p["code"], step=STEP, cycles=loopgain.step_cycles(p["g"]))
+            p["bw"] = loopgain.step_bandwidth(e, STEP)
+            bw = f"{p['bw']:.4f}"
+        except ValueError as err:
+            if judged:
+                raise
+            bw = f"none ({err})"
+        p["bw_formula"] = loopgain.bandwidth_ratio(p["g"])
         print(f"  {p['n']:2d}  {p['fref'] / 1e6:7.2f}  {p['band']}  {p['half']}  "
               f"{p['vctrl']:.4f}  {p['kd'] * 1e9:6.3f}  {p['code']:2d}  {p['icp'] * 1e6:7.2f}  "
-              f"{p['g']:.3f}  {p['bw']:.4f}", flush=True)
-    return max(points, key=lambda p: p["bw"])
+              f"{p['g']:.3f}  {bw}  {p['bw_formula']:.4f}", flush=True)
 
 
 def main():
@@ -48,11 +60,13 @@ def main():
     override = [p for p in points if p["override"]]
     if not own:
         raise SystemExit("model_bw: the logic reaches no lock point in any band")
-    worst = report(own, "lock points")
+    report(own, "lock points", line, pump)
+    bw, worst = loopgain.widest(own)
+    formula, _ = loopgain.widest(own, "bw_formula")
     print(f"widest: N = {worst['n']}, {worst['fref'] / 1e6:g} MHz, band {worst['band']}",
           flush=True)
     if override:
-        report(override, "band override only, not judged")
+        report(override, "band override only, not judged", line, pump, judged=False)
     missing = loopgain.unreached(own)
     for n, fref in missing:
         print(f"model_bw: N = {n} at {fref / 1e6:g} MHz has no lock point the logic reaches",
@@ -60,13 +74,15 @@ def main():
 
     print(f"lock_points = {len(own)}")
     print(f"modes_unreached = {len(missing)}")
-    print(f"g_min = {min(p['g'] for p in own):.4f}")
-    print(f"g_max = {max(p['g'] for p in own):.4f}")
+    low, high = loopgain.gain_range(own)
+    print(f"g_min = {low:.4f}")
+    print(f"g_max = {high:.4f}")
     if override:
         print(f"override_g_min = {min(p['g'] for p in override):.4f}")
         print(f"override_g_max = {max(p['g'] for p in override):.4f}")
     print(f"c_loop_pf = {pump['c'] * 1e12:.4f}")
-    print(f"bandwidth_ratio_max = {worst['bw']:.4f}")
+    print(f"bandwidth_ratio_formula_max = {formula:.4f}")
+    print(f"bandwidth_ratio_max = {bw:.4f}")
 
 
 if __name__ == "__main__":

@@ -299,3 +299,97 @@ def test_ring_period_holds_at_the_sweep_step(tmp_path):
         print(f"vctrl {v:.2f} V: half period {c / PS:.2f} ps at 100 ps, {f / PS:.2f} ps at 5 ps")
     assert np.all(fine > 0.5 * NS)
     assert np.max(np.abs(coarse / fine - 1)) < 0.002
+
+
+# the line's span and the level shifters' floor
+
+def shifted_run(fb_periods, lost_from=None, vdd=1.8, period=2 * NS):
+    """Waveforms of a ring run: fb on vreg and its three shifted copies on vdd, each a square
+    wave of `period`; the shifted copies stop toggling from lost_from on."""
+    t = np.linspace(0, fb_periods * period, fb_periods * 400 + 1)
+    square = (np.floor(t / (period / 2)) % 2 == 1).astype(float)
+    shifted = square.copy()
+    if lost_from is not None:
+        shifted[t >= lost_from] = 0.0
+    d = {"time": t, "xdut.fb": square * 1.2}
+    for name in fit.RING_SHIFTED:
+        d[name] = shifted * vdd
+    return d
+
+
+def test_lost_edges_reads_a_shifter_that_stops(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    d = shifted_run(8)
+    rise = fit.measure.edges(d["time"], d["xdut.fb"], 0.6, "rise")
+    assert fit.lost_edges(d, rise[-4:]) == []
+    d = shifted_run(8, lost_from=11 * NS)
+    lost = fit.lost_edges(d, rise[-4:])
+    assert len(lost) == 3 and lost[0].startswith("fbv 0 of 3")
+
+
+def test_floor_is_halfway_to_the_first_dead_point():
+    assert fit.floor_of({"lo": 0.75, "v_dead": 0.725}) == pytest.approx(0.7375)
+    assert fit.floor_of({"lo": 0.05, "v_dead": None}) == -1.0
+
+
+def test_sweep_narrows_the_floor_to_its_step(monkeypatch):
+    print("a ring that loses its edges below 0.6625 V, swept from 1.0 V")
+    floor = 0.6625
+
+    def fake_point(work, top, band, vc, d_last):
+        if vc < floor:
+            return 1.5 * NS, 0.5, ["fbv 0 of 3"]
+        return 0.3 * NS / (vc - 0.4), 0.8, []
+
+    monkeypatch.setattr(fit, "ring_point", fake_point)
+    points, dead = fit.sweep_band("w", "top", 0, [1.0, 0.9, 0.8, 0.7, 0.6, 0.5])
+    live = [v for v, _ in points]
+    assert min(live) >= floor and dead < floor
+    assert min(live) - dead <= fit.FLOOR_STEP * 1.001
+    assert 0.5 not in live and dead > 0.6 - 1e-9
+    f = fit.fit_log_poly(points)
+    f["v_dead"] = dead
+    assert abs(fit.floor_of(f) - floor) <= fit.FLOOR_STEP / 2
+
+
+def test_sweep_of_a_ring_dead_at_the_top_has_no_point(monkeypatch):
+    monkeypatch.setattr(fit, "ring_point", lambda *a: (None, 0.3, []))
+    points, dead = fit.sweep_band("w", "top", 0, [1.8, 1.7])
+    assert points == [] and dead == 1.8
+    with pytest.raises(fit.FitFailed):
+        fit.fit_log_poly(points)
+
+
+# the regulator's knee
+
+def recorded_ring(band):
+    rows = [ln.split() for ln in (CASES / "ring_points_tt.txt").read_text().splitlines()
+            if ln and not ln.startswith("#")]
+    return [(float(v), float(d) * PS) for b, v, d in rows if int(b) == band]
+
+
+def test_saturate_follows_vctrl_below_the_knee_and_stops_above_it():
+    assert fit.saturate(0.8, 1.5, 0.05) == pytest.approx(0.8 - 0.05 * math.exp(-14), rel=1e-9)
+    assert fit.saturate(2.5, 1.5, 0.05) == pytest.approx(1.5 - 0.05 * math.exp(-20), rel=1e-9)
+    assert fit.saturate(1.5, 1.5, 0.05) == pytest.approx(1.5 - 0.05 * math.log(2))
+
+
+@pytest.mark.parametrize("band", [0, 1, 2, 3])
+def test_knee_fit_holds_the_recorded_ring_from_floor_to_vdd(band):
+    pts = recorded_ring(band)
+    lb = fit.fit_log_poly(pts)
+    print(f"band {band}: {len(pts)} points {lb['lo']:.3f}-{lb['hi']:.3f} V, knee "
+          f"{lb['vsat']:.3f} V wide {lb['wsat']:.2f}, residue {lb['err_max_pct']:.2f} %")
+    assert lb["hi"] == pytest.approx(1.8) and lb["lo"] < 0.7
+    assert lb["err_max_pct"] < 1.0
+    for v, d in pts:
+        assert fit.half_period(lb, v) == pytest.approx(d, rel=0.01)
+
+
+def test_kd_is_the_slope_of_the_knee_fit():
+    lb = fit.fit_log_poly(recorded_ring(2))
+    for v in (0.7, 1.0, 1.3, 1.6):
+        h = 1e-4
+        slope = (fit.half_period(lb, v - h) - fit.half_period(lb, v + h)) / (2 * h)
+        assert fit.kd(lb, v) == pytest.approx(slope, rel=1e-3)
+        assert fit.kd(lb, v) > 0

@@ -97,3 +97,116 @@ def test_lock_points_take_presets_by_name():
     assert {p["half"] for p in by_tuple} == {0, 1}
     for p in by_tuple:
         assert p["g"] == pytest.approx(p["code"] * p["unit"], rel=1e-9)
+
+
+# bandwidth from a simulated phase step
+
+def first_order(g, step=100e-12, count=80):
+    """The error of a first-order loop after a reference phase step: the step, then -g step
+    decaying by (1 - g) each cycle."""
+    return [step] + [-g * (1 - g) ** k * step for k in range(count - 1)]
+
+
+@pytest.mark.parametrize("g", [0.125, 0.3, 0.5])
+def test_step_bandwidth_of_a_first_order_loop_is_the_formula(g):
+    got = loopgain.step_bandwidth(first_order(g), 100e-12)
+    print(f"g = {g}: step {got:.5f}, formula {loopgain.bandwidth_ratio(g):.5f}")
+    assert got == pytest.approx(loopgain.bandwidth_ratio(g), rel=2e-3)
+
+
+def test_step_bandwidth_does_not_depend_on_the_step_sign():
+    e = [-x for x in first_order(0.3, step=-50e-12)]
+    assert loopgain.step_bandwidth([-x for x in e], -50e-12) == pytest.approx(
+        loopgain.bandwidth_ratio(0.3), rel=2e-3)
+
+
+def delayed_loop(g, step=100e-12, count=120):
+    """Error after a phase step of a loop that corrects a cycle late: u[k + 1] = u[k] +
+    g x[k - 1], x = w - u; it peaks where a first-order loop of the same g does not."""
+    u = [0.0] * (count + 1)
+    x = [0.0] * count
+    for k in range(count):
+        x[k] = (step if k == 0 else 0.0) - u[k]
+        u[k + 1] = u[k] + (g * x[k - 1] if k else 0.0)
+    return x
+
+
+def test_step_bandwidth_shows_the_peaking_of_a_late_correction():
+    import numpy as np
+    g = 0.4
+    f = np.linspace(1e-4, 0.5, 200001)
+    z = np.exp(2j * np.pi * f)
+    h = np.abs(g / (z * z - z + g))
+    known = f[np.flatnonzero(h < 1 / math.sqrt(2))[0]]
+    got = loopgain.step_bandwidth(delayed_loop(g), 100e-12)
+    print(f"late correction, g = {g}: step {got:.4f}, known {known:.4f}, peak {h.max():.2f}, "
+          f"first-order formula {loopgain.bandwidth_ratio(g):.4f}")
+    assert h.max() > 1.05
+    assert got == pytest.approx(known, rel=2e-3)
+    assert got > 1.5 * loopgain.bandwidth_ratio(g)
+
+
+def test_step_bandwidth_of_a_garbled_or_unsettled_response_fails():
+    with pytest.raises(ValueError):
+        loopgain.step_bandwidth([], 100e-12)
+    with pytest.raises(ValueError):
+        loopgain.step_bandwidth([100e-12, float("nan"), 0, 0, 0], 100e-12)
+    with pytest.raises(ValueError):
+        loopgain.step_bandwidth(first_order(0.3), 0.0)
+    with pytest.raises(ValueError):
+        loopgain.step_bandwidth([100e-12] + [-50e-12] * 9, 100e-12)
+
+
+def test_sampled_step_of_the_fitted_loop_meets_its_formula():
+    line, pump = line_of(), pump_of()
+    p = [q for q in loopgain.lock_points(line, pump, {(c, b, h): 9 for c in range(6)
+                                                      for b in range(4) for h in range(2)},
+                                         PRESETS) if q["n"] == 10 and q["fref"] == 50e6][0]
+    e = loopgain.sampled_step(line[p["band"]], pump, 10, 50e6, p["vctrl"], 9, step=5e-12,
+                              cycles=120)
+    assert e[0] == pytest.approx(5e-12)
+    assert e[1] == pytest.approx(-p["g"] * 5e-12, rel=0.02)
+    assert loopgain.step_bandwidth(e, 5e-12) == pytest.approx(
+        loopgain.bandwidth_ratio(p["g"]), rel=0.02)
+
+
+def test_sampled_step_charges_dn_for_a_late_reference_and_up_for_an_early_one():
+    line = line_of()
+    late = loopgain.sampled_step(line[0], pump_of(up=5e-6, dn=10e-6), 10, 50e6, 1.1, 9,
+                                 step=5e-12)
+    early = loopgain.sampled_step(line[0], pump_of(up=5e-6, dn=10e-6), 10, 50e6, 1.1, 9,
+                                  step=-5e-12)
+    # dn twice up: the late step is corrected twice as hard in its first cycle
+    assert late[1] / late[0] == pytest.approx(2 * early[1] / early[0], rel=0.02)
+    assert late[1] < 0 < early[1]
+
+
+# the printed gain range and widest point
+
+def test_gain_range_and_widest_in_both_orders():
+    pts = [{"g": 0.125, "bw": 0.02}, {"g": 0.31, "bw": 0.061}, {"g": 0.2, "bw": 0.03}]
+    for order in (pts, pts[::-1]):
+        assert loopgain.gain_range(order) == (0.125, 0.31)
+        bw, where = loopgain.widest(order)
+        assert bw == 0.061 and where["g"] == 0.31
+
+
+def test_gain_range_and_widest_of_garbled_points_fail():
+    with pytest.raises(ValueError):
+        loopgain.gain_range([])
+    with pytest.raises(ValueError):
+        loopgain.gain_range([{"g": float("nan")}])
+    with pytest.raises(ValueError):
+        loopgain.gain_range([{"g": -0.1}])
+    with pytest.raises(ValueError):
+        loopgain.widest([])
+    with pytest.raises(ValueError):
+        loopgain.widest([{"bw": float("inf")}])
+
+
+def test_step_cycles_grow_for_a_slow_loop_and_refuse_a_dead_one():
+    assert loopgain.step_cycles(0.3) == 80
+    assert loopgain.step_cycles(0.02) == 350
+    assert loopgain.step_cycles(1e-6) == 4000
+    with pytest.raises(ValueError):
+        loopgain.step_cycles(0.0)

@@ -100,3 +100,43 @@ def test_ring_period_after_the_injected_edge_is_the_rings_own(tmp_path):
     print(f"periods after the injected edge {np.round(after / PS, 1)} ps, others "
           f"{np.median(others) / PS:.1f} ps")
     assert np.max(np.abs(after / np.median(others) - 1)) < 0.01
+
+
+def pwl_points(text):
+    v = [float(x) for x in text.split()]
+    return list(zip(v[0::2], v[1::2]))
+
+
+def test_pauses_turn_the_pump_off_and_the_preset_on():
+    en = pwl_points(mdll.switched(1 * NS, ((5 * NS, 9 * NS),), VDD, 0))
+    pre = pwl_points(mdll.switched(1 * NS, ((5 * NS, 9 * NS),), VDD, 1))
+
+    def level(pts, t):
+        return float(np.interp(t, [p[0] for p in pts], [p[1] for p in pts]))
+
+    for t, want_en, want_pre in ((0.5 * NS, 0, 0), (3 * NS, VDD, 0), (7 * NS, 0, VDD),
+                                 (12 * NS, VDD, 0)):
+        assert level(en, t) == pytest.approx(want_en)
+        assert level(pre, t) == pytest.approx(want_pre)
+
+
+def test_a_pause_before_the_enable_or_out_of_order_fails():
+    with pytest.raises(ValueError):
+        mdll.switched(5 * NS, ((2 * NS, 9 * NS),), VDD, 0)
+    with pytest.raises(ValueError):
+        mdll.switched(1 * NS, ((5 * NS, 4 * NS),), VDD, 1)
+
+
+def test_a_dead_ring_start_comes_back_from_pre_v(tmp_path):
+    print("ring started 0.3 V below band 0's floor, preset to pre_v from 20 to 60 ns")
+    p = record_params()
+    p["vdead_0"] = 0.7
+    r = mdll.run(tmp_path / "dead", p, n=10, fref=50e6, band=0, icp=9, vctrl0=0.4, cycles=6,
+                 pauses=((20 * NS, 60 * NS),))
+    d = r["data"]
+    t = d["time"]
+    fall = measure.edges(t, d["fb_an"], VDD / 2, "fall")
+    assert not np.any(fall < 20 * NS)
+    assert np.count_nonzero(fall > 30 * NS) > 20
+    # 1 kohm on the loop capacitance: 6.5 time constants by 59 ns
+    assert float(np.interp(59 * NS, t, d["vctrl"])) == pytest.approx(p["pre_v"], abs=2e-3)

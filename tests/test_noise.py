@@ -258,3 +258,30 @@ def test_per_sample_variance():
     s = 4e-18
     assert noise.per_sample(s, 1e3, F_OUT) == pytest.approx(0.5 * F_OUT * s, rel=1e-6)
     assert noise.per_sample(s, F_OUT / 2, F_OUT) == pytest.approx(0.5 * F_OUT * s * (2 / np.pi) ** 2)
+
+
+# the loop's own filter and pump code
+
+def pump_only(c_loop):
+    tiny = [1e-40, 1e-40]
+    return noise.combine(freq=[1e3, 1e9], sigma2=1e-60, flicker_c2=tiny, f_supply=[1e3, 1e9],
+                         s_supply=tiny, k_vreg=1e-30, f_pump=[1e3, 1e9], s_pump=[1e-22, 1e-22],
+                         k_d=0.5e-9, g=0.3, n=10, period=2e-9, c_loop=c_loop)
+
+
+def test_pump_jitter_falls_with_the_fitted_capacitance():
+    small, large = pump_only(5.46e-12), pump_only(2 * 5.46e-12)
+    print(f"pump jitter {small['jitter_pump_ps']:.4g} ps at 5.46 pF, "
+          f"{large['jitter_pump_ps']:.4g} ps at 10.92 pF")
+    assert small["jitter_pump_ps"] > 0
+    assert large["jitter_pump_ps"] == pytest.approx(small["jitter_pump_ps"] / 2, rel=1e-6)
+    assert small["jitter_rms_ps"] == pytest.approx(small["jitter_pump_ps"], rel=1e-4)
+
+
+def test_budget_refuses_a_capacitance_or_code_that_is_not_fitted():
+    for c in (0.0, float("nan"), -6e-12):
+        with pytest.raises(noise.BudgetError):
+            pump_only(c)
+    for c, code in ((6e-12, 0), (6e-12, 32), (6e-12, 7.5), (0.5e-12, 9)):
+        with pytest.raises(noise.BudgetError):
+            noise.budget("unused", 0.3, c, code)

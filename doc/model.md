@@ -9,10 +9,17 @@ a block reaches the model at the next run.
 
 | Part | File | Fitted from (transistor runs in the same bench) |
 |---|---|---|
-| Ring: D(vctrl) per band | `model/ring.va` | the IP without divider, filter, pump and buffer, free-running at vctrl from vdd - 0.25 V down in 0.1 V steps, until the half period passes 3 ns |
+| Ring: D(vctrl) per band | `model/ring.va` | the IP without divider, filter, pump and buffer, free-running at vctrl from vdd down in 0.1 V steps to the level shifters' floor, which is then narrowed to 25 mV |
 | Window path delays | `model/divider.cir`, `model/detector.cir` | the whole IP with vctrl held, N = 10 from 50 MHz, the ring 20% fast: fb to A, refd to A, fb's Nth fall to the park, the window, en_ref's set and guard, both hand-back edges, UP and DN from their edges, the detector's reset |
 | Park memory and transit share | `model/ring.va` | the whole IP with vctrl held a little fast of the ring's 500 MHz point and the pump off, N = 10 from 50 MHz, the reference edges moved one at a time from −170 to +400 ps: the injected edge's extra delay and the next periods' against the time the ring stayed parked, as a six-point table, and rise_frac, fb's high share of a period (`fit.fit_park`, run by the loop bench only) |
 | Pump and capacitor | `model/pump.va` | bias, regulator, pump and filter with vctrl held: 1 ns pulse trains at code 31 over vctrl, the leakage, pre_v, and the capacitance on vctrl from an ac run |
+
+The line is fitted over every vctrl the loop can reach. A point counts as live when fb runs and
+each level shifter's output (fbv, osc, e1v) follows every one of its periods. Below the
+shifters' floor no fb edge reaches the divider, so the transistor loop sees no window and returns
+to PRESET, and the model's ring stops there (`vdead_b`, halfway between the last live point and
+the first where edges were lost). Note that the ring run loads the shifters with their wires only,
+without the divider's inputs.
 
 ln D is a polynomial in vctrl over the fitted span and its tangent outside it. The behavioural ring
 is then run free at every fitted point and its polynomial corrected twice, so that its own period
@@ -54,8 +61,29 @@ the run's CPU time. `fit.step_errors` runs a reference phase step from the model
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `model_bw` | line and pump fits; the logic's icp table at every lock point of the eleven range-edge modes, in every band that holds the target | bandwidth_ratio_max, g_min, g_max, modes_unreached |
-| `model` | the whole fit; the loop gain as above; the false-lock sweep started in TRACK from vctrl itself (every range-edge mode, six voltages over 0 to vdd and N·T = 2.00 and 3.00 Tref, 100 cycles a run) and one restart from pre_v for each mode; the jitter budget of `model/noise.py` with the loop gain of the 500 MHz lock point | bandwidth_ratio_max, lock_runs, false_locks, preset_returns, cpu_s_per_cycle, jitter_rms_ps, fit_cpu_s, sweep_cpu_s, bench_cpu_s |
+| `model_bw` | line and pump fits; the logic's icp table at every lock point of the eleven range-edge modes, in every band that holds the target; a 20 ps reference phase step of the sampled loop at each point | bandwidth_ratio_max, bandwidth_ratio_formula_max, g_min, g_max, modes_unreached |
+| `model` | the whole fit; the loop gain as above; a 100 ps reference phase step of the behavioural model at each lock point the logic reaches; the false-lock sweep started in TRACK from vctrl itself (every range-edge mode, six voltages over 0 to vdd and N·T = 2.00 and 3.00 Tref, 100 cycles a run, 160 for a dead ring) and one restart from pre_v for each mode; the jitter budget of `model/noise.py` with the loop gain, capacitance and pump code of the 500 MHz lock point | bandwidth_ratio_max, bandwidth_ratio_formula_max, g_min, g_max, lock_runs, false_locks, start_error_max_pct, dead_ring_starts, harmonic_starts_dead, preset_returns, mode_period_error_max_ps, cpu_s_per_cycle, jitter_rms_ps, fit_cpu_s, sweep_cpu_s, bench_cpu_s |
+
+## Bandwidth
+
+The loop's bandwidth is taken from a simulated reference phase step at each lock point. The
+step lengthens one reference period, so that cycle's error takes the whole step, and the loop then
+moves the ring's cycle length after it. The errors that follow, less the error held before the
+step, give the impulse response of the transfer H from the reference's period to the ring's
+cycle (h[0] = 1 − e[0]/step, h[k] = −e[k]/step), and `bandwidth_ratio_max` is the widest −3 dB
+frequency of |H| over the lock points, as a share of fref. A loop that corrects late or
+overshoots shows it there. The model bench steps the behavioural model by 100 ps after 45
+cycles at the lock point (its start vctrl set on the model's own ring, so that the start has
+settled), and model_bw steps the sampled loop of the fitted line and pump by 20 ps, with up and
+dn at their own fitted currents. Each bench prints the first-order value of the same points,
+0.115·fref at g = 0.5 from H = g / (z − 1 + g), as `bandwidth_ratio_formula_max`.
+
+## Replaced-period error over the mode table
+
+`mode_period_error_max_ps` is the worst |replaced period − mean of the others| over the last ten
+cycles of every locked sweep run and the five held cycles before each phase step, taken over the
+eleven range-edge modes in every band the logic locks in. It is a model estimate for the
+datasheet and has no row: the period error row is the transistor run's at 500 MHz.
 
 `make sweeps` runs the whole grid (also 2.03 and 3.03 Tref, 25 and 75% duty) at every corner and
 keeps each corner's log under `doc/sweeps/`.
@@ -71,10 +99,26 @@ declared after 64 cycles. It leaves LOCKED on two `slow_q` in eight cycles, four
 or a dead ring.
 
 A run counts as locked when the logic declares lock, holds it to the end, and the last ten cycles
-each hold N periods in one reference period with their errors within 40 ps of each other. A run
-that the logic sends to PRESET ends as its mode's restart does. The restart is a run from pre_v
-in the same band, since the logic searches the band again and re-enters TRACK from pre_v. The
-search itself is not simulated here, so the restart assumes that it finds the band that the sweep
+each hold N periods in one reference period with their errors within 40 ps of each other.
+
+The six voltages run from 0 V to vdd, so the lowest lie below the level shifters' floor. A start
+more than 30 mV below its band's floor is a dead ring: the logic sees no window change on two
+reference edges and goes to PRESET, and the run carries on for 160 cycles in all with the pump off
+and vctrl preset to pre_v for the 52 cycles of PRESET, SEARCH, BRACKET and PRESET, then TRACK again
+from pre_v in the same band. It must end locked.
+
+A harmonic start (N·T = 2.00 or 3.00 Tref) is made in the mode's own band where its live span holds
+that period, and otherwise in the next slower band that holds it above the floor. Its vctrl is
+set on the behavioural ring itself, by two short free-running runs, and every live start prints
+the N·T/Tref that its ring ran before the loop first moved vctrl.
+`start_error_max_pct` is the worst |reached / named − 1| over the harmonic starts, with row
+false_lock_starts at 2%. A harmonic that no band runs above its floor cannot arise in the
+transistors either; it is made as a dead-ring start just below the floor of the mode's band,
+left out of the start error and counted in `harmonic_starts_dead`.
+
+A live start that the logic sends to PRESET ends as its mode's restart does. The restart is a run
+from pre_v in the band the logic would lock in, since the logic searches the band again and
+re-enters TRACK from pre_v. The search itself is not simulated here, so the restart assumes that it finds the band that the sweep
 uses, which holds the target nearest pre_v. A restart that goes back to PRESET again counts as no
 lock. `preset_returns` counts the starts sent to PRESET.
 

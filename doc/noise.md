@@ -49,10 +49,13 @@ then integrated over the band.
 
 | Quantity | Value | Source |
 |---|---|---|
-| Loop gain g | the 500 MHz lock point's | in the model bench, from the fitted line and pump and the logic's icp table; 0.3 when the budget runs alone |
-| Loop capacitor | 6.0 pF | `ip/lpf.spice` |
+| Loop gain g | the 500 MHz lock point's | from the fitted line and pump and the logic's icp table |
+| Loop capacitance C | the corner's fitted value (5.46-6.91 pF over the corners) | the model fit's ac run on vctrl (`model/fit.py`) |
+| Pump code | the logic's code at that lock point | the icp table of `rtl/redmul_ctrl.sv` for N, band and half |
 | Pump on-time at lock | 150 ps | near the detector's minimum pulse |
-| Pump code | g·C/(2·N·Kd) in units of 5 µA | Kd from step 1 |
+
+The model bench passes g, C and the code of the lock point where the loop settles at 500 MHz
+from 50 MHz, so the pump's noise is that of the code the logic uses there.
 
 The bias block's noise on vbn into the stages' starve devices, the reference's path (refbuf and
 mux_in's reference gate), the detector's timing noise, and the output level shifter and buffer
@@ -63,15 +66,15 @@ are not in the budget.
 Inside a signoff command bench whose `cell` lists every leaf cell, call
 
     import noise
-    result = noise.budget(os.environ["SIGNOFF_DIR"], g=loop_gain)
+    result = noise.budget(os.environ["SIGNOFF_DIR"], g, c_loop, icp_code, band=band)
 
 `result["jitter_rms_ps"]` is the total, and `result["jitter_<source>_ps"]` gives each source:
 `ring_thermal`, `ring_flicker`, `supply` and `pump`. The decks and `budget.json` go in
 `noise/` under the run folder. To run the budget alone, give a scratch configuration that
 includes `signoff/redmul.limits.toml`, the library and cells of `signoff/redmul.toml`, and a
 bench with `command = "build/venv/bin/python3 model/noise.py"` and the loop bench's `cell` list.
-Then run `signoff sim CONFIG noise --corner tt -j 1 --out DIR`. Optional arguments set g and
-the band (`model/noise.py 0.3 1`). `noise.regain(result, g)` applies another loop gain to a
+Then run `signoff sim CONFIG noise --corner tt -j 1 --out DIR`. Its arguments give g, C in pF,
+the pump code and the band (`model/noise.py 0.19 6.16 10 0`), as the model bench prints them. `noise.regain(result, g)` applies another loop gain to a
 finished budget without simulating, with the pump's noise kept at the budget's own code.
 One corner costs about 4.5 to 5 CPU-minutes in band 0 (267 s at tt, 306 s at ss, 309 s at ff),
 most of it the kick transient.
