@@ -64,6 +64,9 @@ def bandwidth_ratio(g):
     return math.acos(c) / (2 * math.pi)
 
 
+SETTLED_TAIL = 5
+
+
 def step_bandwidth(response, step, points=2000):
     """-3 dB bandwidth over fref from a loop's error after a reference phase step.
 
@@ -71,22 +74,30 @@ def step_bandwidth(response, step, points=2000):
     k = 0 the cycle that took the step, less the error held before it. The ring's cycle length
     follows the reference's through H, and the error is what it has not yet followed, so H's
     impulse response is h[0] = 1 - response[0] / step and h[k] = -response[k] / step after
-    it. The bandwidth is the lowest frequency at which |H| falls below 1 / sqrt 2, or 0.5 if it
-    never does below half the reference rate. The response must have settled by its end (within
-    5% of the step).
+    it. |H| is taken relative to |H(0)|, which is 1 unless the loop corrects the two signs at
+    different rates (see paired_bandwidth). The bandwidth is the lowest frequency at which it
+    falls below 1 / sqrt 2, or 0.5 if it never does below half the reference rate. The response
+    must have settled by its end (its last SETTLED_TAIL cycles within 5% of the step on average).
     """
     e = np.asarray(response, float)
     if e.ndim != 1 or e.size < 4 or not np.all(np.isfinite(e)):
         raise ValueError("the step response is empty, too short or not finite")
     if not (math.isfinite(step) and step != 0):
         raise ValueError(f"step {step} is not a finite, nonzero time")
-    if abs(e[-1] / step) > 0.05:
-        raise ValueError(f"the step response ends {e[-1] / step * 100:.1f}% of the step away "
+    if not 0.8 < e[0] / step < 1.2:
+        raise ValueError(f"the stepped cycle holds {e[0] / step:.2f} of the step, not about all "
+                         "of it")
+    tail = float(np.mean(e[-SETTLED_TAIL:])) / step
+    if abs(tail) > 0.05:
+        raise ValueError(f"the step response ends {tail * 100:.1f}% of the step away "
                          "from settled")
     h = -e / step
     h[0] += 1
+    dc = float(np.sum(h))
+    if not 0.5 < dc < 2:
+        raise ValueError(f"the step response's DC gain is {dc:.3f}, not near 1")
     f = np.linspace(0, 0.5, points + 1)[1:]
-    gain = np.abs(np.exp(-2j * np.pi * np.outer(f, np.arange(e.size))) @ h)
+    gain = np.abs(np.exp(-2j * np.pi * np.outer(f, np.arange(e.size))) @ h) / dc
     edge = 1 / math.sqrt(2)
     below = np.flatnonzero(gain < edge)
     if not below.size:
@@ -96,6 +107,28 @@ def step_bandwidth(response, step, points=2000):
         return float(f[0])
     a, b = gain[k - 1] - edge, gain[k] - edge
     return float(f[k - 1] + (f[k] - f[k - 1]) * a / (a - b))
+
+
+def paired_bandwidth(late, early, step):
+    """-3 dB bandwidth over fref from the errors after a late and an early phase step of the
+    same size (step > 0) from the same start. The pump's up and dn currents differ, so a late
+    step is corrected by dn first and up after, and an early one the other way; half their
+    difference is the response of the loop at its mean gain, as noise about lock sees it, and
+    it is free of any drift that the two runs share."""
+    late, early = np.asarray(late, float), np.asarray(early, float)
+    if late.shape != early.shape:
+        raise ValueError(f"late and early responses of {late.size} and {early.size} cycles")
+    if not step > 0:
+        raise ValueError(f"step {step} is not a positive time")
+    return step_bandwidth(0.5 * (late - early), step)
+
+
+def sampled_bandwidth(line_band, pump, p, step=20e-12):
+    """paired_bandwidth of the sampled loop at lock point p (n, fref, vctrl, code, g)."""
+    cycles = step_cycles(p["g"])
+    late, early = (sampled_step(line_band, pump, p["n"], p["fref"], p["vctrl"], p["code"],
+                                step=s, cycles=cycles) for s in (step, -step))
+    return paired_bandwidth(late, early, step)
 
 
 def sampled_step(line_band, pump, n, fref, vctrl, code, step=20e-12, cycles=60):

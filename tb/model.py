@@ -433,25 +433,33 @@ def mode_period_error(entries):
 STEP_SETTLE = 40
 STEP_HELD = 5
 STEP_AFTER = 30
-STEP = 100e-12
+STEP = 200e-12
 STEP_TMAX = 50e-12
 
 
 def step_run(work, params, p):
-    """A reference phase step at one lock point of the behavioural model: STEP_SETTLE cycles
-    from the fitted lock vctrl, STEP_HELD held, then the reference STEP late for STEP_AFTER
-    cycles. Returns the bandwidth over fref and the held cycles' errors."""
+    """Reference phase steps at one lock point of the behavioural model, one STEP late and one
+    STEP early: STEP_SETTLE cycles from the lock vctrl of the model's own ring, STEP_HELD held,
+    then STEP_AFTER cycles from the step. Returns the bandwidth over fref and the held cycles'
+    errors of both runs (still settling: the model's static error creeps for tens of cycles,
+    which the two runs share)."""
     v0 = tune_vctrl(work, params, p["band"], 1 / (2 * p["n"] * p["fref"]), p["vctrl"], p["name"])
-    out = mdll.run(os.path.join(work, "step", p["name"]), params, n=p["n"], fref=p["fref"],
-                   band=p["band"], icp=p["code"], vctrl0=v0,
-                   cycles=STEP_SETTLE + STEP_HELD + STEP_AFTER + 1,
-                   step_at=STEP_SETTLE + STEP_HELD, step=STEP, tmax=STEP_TMAX)
-    if out["cycles"] is None:
-        raise ValueError(f"{p['name']}: the step run's cycles cannot be read "
-                         f"({out.get('error', 'too few entered edges')})")
-    held, after = step_cycles(out["cycles"], out["t_step"], p["fref"], STEP_HELD, STEP_AFTER)
-    bw = loopgain.step_bandwidth(after - np.mean(held), STEP)
-    return {"bw": bw, "held": float(np.mean(held)), "held_err": held, "cpu_s": out["cpu_s"]}
+    held, after, cpu = [], [], 0.0
+    for sign, tag in ((1, "late"), (-1, "early")):
+        out = mdll.run(os.path.join(work, "step", f"{p['name']}_{tag}"), params, n=p["n"],
+                       fref=p["fref"], band=p["band"], icp=p["code"], vctrl0=v0,
+                       cycles=STEP_SETTLE + STEP_HELD + STEP_AFTER + 1,
+                       step_at=STEP_SETTLE + STEP_HELD, step=sign * STEP, tmax=STEP_TMAX)
+        if out["cycles"] is None:
+            raise ValueError(f"{p['name']}: the {tag} step run's cycles cannot be read "
+                             f"({out.get('error', 'too few entered edges')})")
+        h, a = step_cycles(out["cycles"], out["t_step"], p["fref"], STEP_HELD, STEP_AFTER)
+        held.append(h)
+        after.append(a)
+        cpu += out["cpu_s"]
+    bw = loopgain.paired_bandwidth(after[0], after[1], STEP)
+    both = np.concatenate(held)
+    return {"bw": bw, "held": float(np.mean(both)), "held_err": both, "cpu_s": cpu}
 
 
 def step_cycles(cyc, t_step, fref, held, after):
@@ -501,9 +509,7 @@ def main():
     print(f"modes_unreached = {len(loopgain.unreached(points))}")
     print(f"bandwidth_ratio_formula_max = "
           f"{max(loopgain.bandwidth_ratio(p['g']) for p in points):.4f}", flush=True)
-    sampled = [loopgain.step_bandwidth(loopgain.sampled_step(
-        f["line"][p["band"]], f["pump"], p["n"], p["fref"], p["vctrl"], p["code"],
-        step=20e-12, cycles=loopgain.step_cycles(p["g"])), 20e-12) for p in points]
+    sampled = [loopgain.sampled_bandwidth(f["line"][p["band"]], f["pump"], p) for p in points]
     print(f"bandwidth_ratio_sampled_max = {max(sampled):.4f}", flush=True)
     print(f"ring_fit_err_max_pct = "
           f"{max(f['line'][b]['model_err_max_pct'] for b in fit.BANDS):.3f}", flush=True)
@@ -568,8 +574,6 @@ def main():
     # replaced-period error over the mode table's range edges, from the locked runs above
     entries = [(f"N = {r['n']} at {r['fref'] / 1e6:g} MHz", res["settled_err"])
                for r, res in zip(every, every_result) if res["settled_err"] is not None]
-    entries += [(f"N = {p['n']} at {p['fref'] / 1e6:g} MHz", res["held_err"])
-                for p, res in zip(points, step_results)]
     worst_err, worst_mode, per_mode = mode_period_error(entries)
     for label in sorted(per_mode, key=lambda x: -per_mode[x]):
         print(f"model: period error {label}: {per_mode[label] * 1e12:.1f} ps", flush=True)

@@ -15,16 +15,14 @@ STEP = 20e-12
 
 
 def report(points, title, line, pump, judged=True):
-    """Print every lock point with the bandwidth of its sampled loop's simulated phase step
-    and the first-order formula's. A point that is not judged (a band override) may have a
+    """Print every lock point with the bandwidth of its sampled loop's simulated phase steps,
+    late and early, and the first-order formula's. A point that is not judged (a band override) may have a
     step that does not settle; it is printed as such."""
     print(f"{title}: N  fref_MHz  band  half  vctrl_V  kd_ns_per_V  icp_code  icp_uA  g"
           "  bw_over_fref  formula", flush=True)
     for p in points:
         try:
-            e = loopgain.sampled_step(line[p["band"]], pump, p["n"], p["fref"], p["vctrl"],
-                                      p["code"], step=STEP, cycles=loopgain.step_cycles(p["g"]))
-            p["bw"] = loopgain.step_bandwidth(e, STEP)
+            p["bw"] = loopgain.sampled_bandwidth(line[p["band"]], pump, p, STEP)
             bw = f"{p['bw']:.4f}"
         except ValueError as err:
             if judged:

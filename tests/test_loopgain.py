@@ -210,3 +210,39 @@ def test_step_cycles_grow_for_a_slow_loop_and_refuse_a_dead_one():
     assert loopgain.step_cycles(1e-6) == 4000
     with pytest.raises(ValueError):
         loopgain.step_cycles(0.0)
+
+
+def asymmetric(g_first, g_after, step, count=120):
+    """Error after a phase step of a loop whose first correction has gain g_first and every
+    later one g_after (dn then up for a late step)."""
+    e = [step, -g_first * step]
+    for _ in range(count - 2):
+        e.append(e[-1] * (1 - g_after))
+    return e
+
+
+def test_paired_bandwidth_of_unequal_up_and_dn_is_the_mean_gains():
+    g_up, g_dn = 0.33, 0.22
+    late = asymmetric(g_dn, g_up, 100e-12)
+    early = asymmetric(g_up, g_dn, -100e-12)
+    got = loopgain.paired_bandwidth(late, early, 100e-12)
+    print(f"up {g_up}, dn {g_dn}: paired {got:.4f}, formula at the mean "
+          f"{loopgain.bandwidth_ratio(0.5 * (g_up + g_dn)):.4f}")
+    assert loopgain.bandwidth_ratio(g_dn) < got < loopgain.bandwidth_ratio(g_up)
+    assert got == pytest.approx(loopgain.bandwidth_ratio(0.5 * (g_up + g_dn)), rel=0.15)
+    # either step alone is read at its later gain, with the DC gain taken out
+    alone = loopgain.step_bandwidth(late, 100e-12)
+    assert alone == pytest.approx(loopgain.bandwidth_ratio(g_up), rel=0.15)
+    # equal gains give the first-order answer exactly, whichever step is passed first
+    same = loopgain.paired_bandwidth(first_order(0.3), [-x for x in first_order(0.3)], 100e-12)
+    assert same == pytest.approx(loopgain.bandwidth_ratio(0.3), rel=2e-3)
+
+
+def test_paired_bandwidth_of_mismatched_responses_fails():
+    with pytest.raises(ValueError):
+        loopgain.paired_bandwidth(first_order(0.3), first_order(0.3)[:-1], 100e-12)
+    with pytest.raises(ValueError):
+        loopgain.paired_bandwidth(first_order(0.3), first_order(0.3), -100e-12)
+    # the same response passed as both steps cancels the step itself
+    with pytest.raises(ValueError):
+        loopgain.paired_bandwidth(first_order(0.3), first_order(0.3), 100e-12)

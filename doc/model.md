@@ -61,28 +61,35 @@ the run's CPU time. `fit.step_errors` runs a reference phase step from the model
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `model_bw` | line and pump fits; the logic's icp table at every lock point of the eleven range-edge modes, in every band that holds the target; a 20 ps reference phase step of the sampled loop at each point | bandwidth_ratio_max, bandwidth_ratio_formula_max, g_min, g_max, modes_unreached |
-| `model` | the whole fit; the loop gain as above; a 100 ps reference phase step of the behavioural model at each lock point the logic reaches; the false-lock sweep started in TRACK from vctrl itself (every range-edge mode, six voltages over 0 to vdd and N·T = 2.00 and 3.00 Tref, 100 cycles a run, 160 for a dead ring) and one restart from pre_v for each mode; the jitter budget of `model/noise.py` with the loop gain, capacitance and pump code of the 500 MHz lock point | bandwidth_ratio_max, bandwidth_ratio_formula_max, g_min, g_max, lock_runs, false_locks, start_error_max_pct, dead_ring_starts, harmonic_starts_dead, preset_returns, mode_period_error_max_ps, cpu_s_per_cycle, jitter_rms_ps, fit_cpu_s, sweep_cpu_s, bench_cpu_s |
+| `model_bw` | line and pump fits; the logic's icp table at every lock point of the eleven range-edge modes, in every band that holds the target; late and early 20 ps reference phase steps of the sampled loop at each point | bandwidth_ratio_max, bandwidth_ratio_formula_max, g_min, g_max, modes_unreached |
+| `model` | the whole fit; the loop gain as above; late and early 200 ps reference phase steps of the behavioural model at each lock point the logic reaches; the false-lock sweep started in TRACK from vctrl itself (every range-edge mode, six voltages over 0 to vdd and N·T = 2.00 and 3.00 Tref, 100 cycles a run, 160 for a dead ring) and one restart from pre_v for each mode; the jitter budget of `model/noise.py` with the loop gain, capacitance and pump code of the 500 MHz lock point | bandwidth_ratio_max, bandwidth_ratio_formula_max, bandwidth_ratio_sampled_max, g_min, g_max, modes_unreached, lock_runs, false_locks, start_error_max_pct, dead_ring_starts, harmonic_starts_dead, preset_returns, mode_period_error_max_ps, cpu_s_per_cycle, jitter_rms_ps, fit_cpu_s, sweep_cpu_s, bench_cpu_s |
 
 ## Bandwidth
 
-The loop's bandwidth is taken from a simulated reference phase step at each lock point. The
-step lengthens one reference period, so that cycle's error takes the whole step, and the loop then
-moves the ring's cycle length after it. The errors that follow, less the error held before the
-step, give the impulse response of the transfer H from the reference's period to the ring's
-cycle (h[0] = 1 − e[0]/step, h[k] = −e[k]/step), and `bandwidth_ratio_max` is the widest −3 dB
-frequency of |H| over the lock points, as a share of fref. A loop that corrects late or
-overshoots shows it there. The model bench steps the behavioural model by 100 ps after 45
-cycles at the lock point (its start vctrl set on the model's own ring, so that the start has
-settled), and model_bw steps the sampled loop of the fitted line and pump by 20 ps, with up and
-dn at their own fitted currents. Each bench prints the first-order value of the same points,
-0.115·fref at g = 0.5 from H = g / (z − 1 + g), as `bandwidth_ratio_formula_max`.
+The loop's bandwidth is taken from simulated reference phase steps at each lock point. A step
+lengthens one reference period, so that cycle's error takes the whole step, and the loop then
+moves the ring's cycle length after it. The errors from that cycle on give the impulse response
+of the transfer H from the reference's period to the ring's cycle (h[0] = 1 − e[0]/step,
+h[k] = −e[k]/step), and `bandwidth_ratio_max` is the widest −3 dB frequency of |H|/|H(0)| over
+the lock points, as a share of fref. A loop that corrects late or overshoots shows it there.
+
+The pump's up and dn currents differ by up to 30%, so a late step is corrected by dn first and
+by up after it, and an early one the other way round. Each point therefore takes one late and one
+early step of the same size from the same start, and uses half their difference. That is the
+loop at its mean gain, as noise about lock sees it, and it cancels any drift the two runs share:
+the behavioural model's static error still creeps by about 1 ps a cycle 40 cycles after a start
+at the lock point, which a single step would read as an unsettled response. The model bench steps
+the behavioural model by ±200 ps after 45 cycles (its start vctrl set on the model's own ring)
+and reads 30 cycles; model_bw steps the sampled loop of the fitted line and pump by ±20 ps, with
+up and dn at their own fitted currents. Each bench prints the first-order value of the same
+points, 0.115·fref at g = 0.5 from H = g / (z − 1 + g), as `bandwidth_ratio_formula_max`, and
+the model bench prints the sampled loop's as `bandwidth_ratio_sampled_max`.
 
 ## Replaced-period error over the mode table
 
 `mode_period_error_max_ps` is the worst |replaced period − mean of the others| over the last ten
-cycles of every locked sweep run and the five held cycles before each phase step, taken over the
-eleven range-edge modes in every band the logic locks in. It is a model estimate for the
+cycles of every locked sweep run, taken over the eleven range-edge modes in every band the logic
+locks in. It is a model estimate for the
 datasheet and has no row: the period error row is the transistor run's at 500 MHz.
 
 `make sweeps` runs the whole grid (also 2.03 and 3.03 Tref, 25 and 75% duty) at every corner and
