@@ -108,7 +108,7 @@ Sequence
    * - TRACK
      - up to 64
      - 00
-     - Pump on, lock after 16 quiet cycles
+     - Pump on, lock after 16 quiet cycles, early exit from cycle 47
    * - LOCKED
      -
      - 00
@@ -132,14 +132,108 @@ and the half nearest the target is taken, so TRACK decides. A step that would le
 band 3 sets cal_fail and ends the pass.
 
 TRACK counts the cycles in which ``slow_q`` and ``far_q`` are both low. Sixteen in a row declare
-lock. A TRACK that has not locked after 64 cycles ends the pass.
+lock. A TRACK that has not locked after 64 cycles ends the pass. TRACK can also end early, when
+its band cannot reach the target, and then brackets the neighbouring band (see below).
 
-Relock after a loss of lock takes at most 8 + 8 + 12 + 24 + 8 + 64 = 124 cycles, or 148 with one
-step to a neighbour and its second BRACKET. At N = 4 and 5 BRACKET waits 8 cycles before each
-probe's windows, because their reference reaches 100 MHz and a preset step takes up to 127 ns to
-settle to 1 mV at ss. Their bounds are 136 cycles, or 172 with a step, and the step case stays
-within 150 only while TRACK locks within 42 cycles. A write to MODE or BAND after BIAS restarts the
-sequence at PRESET without a loss of lock.
+At N = 4 and 5 BRACKET waits 8 cycles before each probe's windows, because their reference
+reaches 100 MHz and a preset step takes up to 127 ns to settle to 1 mV at ss. A write to MODE or
+BAND after BIAS restarts the sequence at PRESET without a loss of lock.
+
+TRACK's early exit
+------------------
+
+A target can leave the band after BRACKET has judged it, when the reference or N changes while
+the pass runs. TRACK then pushes vctrl to the end of the band's span and waits there for its
+time-out, and a whole new pass follows. The early exit ends TRACK as soon as the band is known
+not to reach the target, and brackets the neighbouring band at once, without a new SEARCH.
+
+The logic sees only the detector's flags and the window, never vctrl, and no comparator tells it
+where vctrl lies against pre_lo and pre_hi. It places vctrl from the sign of the compares, from
+``far_q`` and from the time spent in TRACK:
+
+- TRACK always starts at pre_v, after BRACKET has placed the target between pre_lo and pre_hi.
+  The largest error that SEARCH and BRACKET leave at pre_v is up to 0.38 of the reference
+  period, for a target at one end of the bracket, and at most 13.9 ns in the mode table, at ss
+  with 252 MHz from 25.2 MHz (line fits of ``model/fits``).
+- With the target inside the band, the error shrinks by (1 - g) a cycle, so at g = 0.1, the
+  least gain the pump table allows, it falls below ``far_q``'s 100 ps within ln(139)/0.105 = 47
+  cycles.
+- While vctrl moves toward a target, it moves the same way every cycle. A target beyond
+  pre_hi + δ keeps the compares one way for longer than one at pre_hi + δ, and the loop carries
+  vctrl at least as far in the same time. So a ``far_q`` still set after 47 cycles, with every
+  compare pushing the same way, means the target lies beyond the bracket, and vctrl is beyond
+  pre_hi + δ or below pre_lo - δ and still pushed outward. δ is the distance that 100 ps of
+  error makes at the end of the bracket.
+
+The exit therefore fires in TRACK when 8 windows running each read far (``far_q``, or
+``slow_q``, which marks a line slower than the target by more than half its period) and all read
+the same way (slow is ``lag_q | slow_q``, as in SEARCH and BRACKET), and TRACK has run at least 47
+cycles. A lock near a span end keeps ``lag_q`` one way for ever, since a noiseless loop holds its
+static offset, but its ``far_q`` is low, so ``lag_q`` alone never fires the exit. A harmonic start
+reads slow and far while the loop climbs, but it climbs to the fundamental within the same
+time. The exit is off while the BAND override is on.
+
+On the exit the band steps one way: to the faster neighbour when the compares read slow, to the
+slower one when they read fast. BRACKET runs there with one step of its own allowed, then
+RECENTER and TRACK. The exit counts as a failed pass. If the pass before it had failed too, or if
+there is no neighbour (slow in band 0, fast in band 3), the sequencer sets cal_fail and returns to
+PRESET for a whole pass, as BRACKET does off an end band, so that two bands never hand the loop
+back and forth.
+
+Relock bound
+------------
+
+The bound is worked at g = 0.1 for N = 8 to 20, whose BRACKET takes 24 cycles. At N = 4 and 5 add
+12 cycles for each BRACKET. From pre_v, TRACK locks within 64 cycles at g = 0.1: 47 to clear
+``far_q`` from the largest error that BRACKET leaves, then 16 quiet ones.
+
+A change made in LOCKED costs the loss of lock (at most 8 cycles) and a whole pass: 8 + 8 + 12 +
+24 + 8 + 64 = 124, or 148 with one BRACKET step. A change that lands inside a pass costs the rest
+of that pass and, when the pass's decisions no longer fit the new target, the exit and the
+neighbour's BRACKET:
+
+.. list-table:: Cycles from a change to lock at g = 0.1, by where it lands
+   :header-rows: 1
+   :widths: 30 50 10
+
+   * - Change lands in
+     - What follows
+     - Cycles
+   * - PRESET, or SEARCH's first step
+     - SEARCH's second bit or BRACKET sees the new target; BRACKET's step moves one band; at most
+       8 + 12 + 48 + 8 + 64
+     - 140
+   * - BRACKET, before its last probe
+     - the later probes see the new target, or TRACK's exit catches a verdict they leave wrong:
+       at most 16 + 8 + 47 + 24 + 8 + TRACK
+     - 103 + TRACK
+   * - just after BRACKET (RECENTER, early TRACK)
+     - RECENTER (8), TRACK to the exit (47), the neighbour's BRACKET (24), RECENTER (8), TRACK
+     - 87 + TRACK
+   * - later in TRACK
+     - TRACK to the exit, 47 cycles after TRACK began at least, then as above
+     - 87 + TRACK
+
+The worst of these is a target raised past the end of the band's span, which the band can never
+reach (RV33). At every corner of the fits in ``model/fits`` the span's upper end lies within 20%
+of the faster neighbour's frequency at pre_v (at tt band 1 ends at 499 MHz and band 0 runs
+525 MHz at pre_v), so the neighbour's TRACK starts within 0.2 of a reference period of the target
+and locks within ln(0.2 x 40 ns / 100 ps)/0.105 + 16 = 58 cycles. A change just after BRACKET
+then costs at most 8 + 47 + 24 + 8 + 58 = 145 cycles. A target beyond the bracket that the band
+could still reach, slowly, also fires the exit once 47 cycles have passed, and the neighbour
+brackets it afresh. By the same arithmetic the case the review worked, N = 10 with the target
+raised 5% of pre_v-to-end past band 1's end, lands near band 0's pre_v frequency and locks about
+23 cycles into TRACK, 110 in all. Without the exit the same change costs 8 + 64 + 116 = 188 with
+the whole TRACK time-out and a new pass, and 212 with a step in it.
+
+Two cases stay above 150 in this arithmetic. A change during BRACKET's last probe whose verdict
+the probe cannot correct (the line read fast at pre_v on the old target) costs up to 8 + 87 + 58 =
+153. A change inside SEARCH's first step can leave the band two away from the new target:
+BRACKET's step moves one band nearer and the exit the last, 12 + 48 + 8 + 47 + 24 + 8 + 64 = 211
+at most. The second needs a target that the band after the step cannot reach anywhere in its
+span, which adjacent bands' spans, overlapping by more than the mode table's 2:1, do not give.
+The loops of the model run at g = 0.12 to 0.34, and the relock sweep lands changes in every state
+of a pass (below).
 
 Failed passes and cal_fail
 --------------------------
@@ -276,12 +370,21 @@ a band should also set the pump code.
 Benches
 -------
 
-``python3 tb/logic.py`` is the logic's bench (``logic`` in ``signoff/redmul.toml``). It first
-runs ``tb/logic_tb.sv`` in Icarus, around the RTL and an event-level line that follows the
-typical model's fit. Those checks cover the state timings, every mode at both ends of its
-reference range, the loss-of-lock patterns, the dead ring, TRACK's timeout, unreachable targets,
-a line pinned at either rail, the N and reference changed apart in both orders, and the register
-refusals. It then runs the RTL through d_cosim in ngspice around the loop model
+``python3 tb/logic.py`` is the logic's bench (``logic`` in ``signoff/redmul.toml``). Note that it
+does not run around the fitted model. Its line and loop are the seed model's, with hand-set
+typical parameters (``model/params_tt.inc``, ``model/line.va``, ``model/cpf.va``,
+``model/divn.cir``, ``model/pd.cir``), which were never fitted to the transistors, so its checks
+show the sequencer's decisions and not the loop's timing at any corner. The logic on the fitted
+model is the relock sweep's (below). The seed files stay for this bench alone.
+
+The bench first runs ``tb/logic_tb.sv`` in Icarus, around the RTL and an event-level line that
+follows the seed model's line. Those checks cover the state timings, every mode at both ends of
+its reference range, the loss-of-lock patterns, the dead ring, TRACK's timeout, unreachable
+targets, a line pinned at either rail, the N and reference changed apart in both orders, the
+register refusals, TRACK's early exit into either neighbour and off band 0, and locks where the
+exit must not fire: a lock at the span's end with the compares one way (RV32), locks from pre_v
+and from the 2x harmonic at g = 0.1, the 2x and 3x harmonics at the event line's usual rate, and
+a 60 ps static error. It then runs the RTL through d_cosim in ngspice around the seed loop
 (``tb/logic_loop.cir`` with ``tb/logic_loop.sv``) in four scenarios:
 
 - N = 10 at 50 MHz: cold start, the line pinned low (dead ring, cal_fail, retries), a dead ring
@@ -337,6 +440,19 @@ period before the reference edge at which the new reference period begins.
      - 0.95 times each band's frequency at pre_lo and 1.05 times its frequency at each preset,
        where that lies in 250 to 500 MHz, each from the highest reference that makes it, visited
        in both orders
+   * - ``write_gap_a``, ``write_gap_b``
+     - MODE written (N = 4 and 5 in turn), then the reference moved 0.5, 1, 1.5, 2, 3 and 4 µs
+       later, between 250 MHz (N = 4 at 62.5 MHz) and 500 MHz (N = 5 at 100 MHz), counted from the
+       reference change (6)
+   * - ``pass_a``, ``pass_b``
+     - MODE written (N = 8 and 10 in turn), then the reference moved 4, 14, 24, 32, 40, 46 and 58
+       cycles later, so that it lands in PRESET, SEARCH, each of BRACKET's probes, RECENTER just
+       after BRACKET, and TRACK, between 500 MHz (N = 10 at 50 MHz) and 250 MHz (N = 8 at
+       31.25 MHz), both ways at every point (14)
+   * - ``band_end``
+     - A target 0.98 times a band's frequency at pre_hi or 1.02 times it at pre_lo, then the
+       reference raised 4% or lowered 4% as RECENTER begins, at N = 8 to 20, where the mode table
+       makes both
    * - ``drift_hot_to_cold``, ``drift_cold_to_hot``
      - Calibration at one supply and temperature end, a drift to the other, then 162 cycles
    * - ``cold``
@@ -361,15 +477,21 @@ To run only some chains while you work on them, set ``MODEL_RELOCK`` to a list s
 ``tour_a,cold`` and run ``python3 tb/model_relock.py`` as a command bench with every leaf cell in
 its ``cell`` list. It fits the model itself.
 
-The bench prints ``relock_runs``, ``relock_missed``, ``relock_cycles_max``, ``drift_runs``,
-``drift_lock_losses``, ``cold_start_cycles`` and ``relock_cpu_s``, and one line for every change
-with its count, the cycle at which the logic's LOCKED rose, the band, the icp code, vctrl and the
-loop gain g there.
+The bench prints ``relock_runs``, ``relock_missed``, ``relock_cycles_max``, ``relock_exits``,
+``relock_exits_at_start``, ``drift_runs``, ``drift_lock_losses``, ``cold_start_cycles`` and
+``relock_cpu_s``, and one line for every change with its count, the cycle at which the logic's
+LOCKED rose, how often TRACK left early, the band, the icp code, vctrl and the loop gain g there.
+``relock_exits_at_start`` counts early exits in each chain's first lock from pre_v and in the
+cold start, where the exit must never fire; ``model/ctrl_cosim.sv`` reads the exit from inside
+the logic.
 
-The figures below come from the sweep run alone in scratch command benches, on models fitted at
-each corner in this tree. At tt the whole sweep ran on the logic of commit a2d0b22. At ss it ran
-on the logic of commit c6722df, and at ff the band-boundary chains ran on a2d0b22's logic and the
-rest on c6722df's. The model bench has not yet run the sweep itself.
+To rerun the sweep without refitting, set ``MODEL_FIT`` to a file name: the first run writes
+its fit there and later runs at the same corner read it.
+
+The figures below come from the sweep run alone in scratch command benches (one worker), on
+models fitted at each corner in this tree, with TRACK's early exit in the logic (run folders
+``build/h-logic/r6_tt``, ``r6_ss`` and ``r6_ff``). The model bench has not yet run this sweep
+under its own name.
 
 .. list-table::
    :header-rows: 1
@@ -380,48 +502,63 @@ rest on c6722df's. The model bench has not yet run the sweep itself.
      - ff
      - Limit
    * - relock_runs
-     - 35
-     - 31
-     - 41
+     - 58
+     - 53
+     - 65
      - at least 30
-   * - Changes relocked, and in how many cycles
-     - 35, in 0 to 110
-     - 18, in 63 to 86
-     - 41, in 0 to 121
+   * - relock_missed
+     - 0
+     - 1
+     - 0
      -
    * - relock_cycles_max
-     - 110
-     - 162 (13 misses)
-     - 121
+     - 136
+     - 162 (102 without the miss)
+     - 129
      - at most 150
+   * - relock_exits; relock_exits_at_start
+     - 5; 0
+     - 0; 0
+     - 4; 0
+     - at start 0
    * - drift_lock_losses
      - 0
-     - 0 (neither calibration locked)
+     - 1
      - 0
      -
    * - cold_start_cycles
-     - 1,100
-     - no lock
-     - 1,129
+     - 1,120
+     - 1,097
+     - 1,125
      - stretch
    * - relock_cpu_s
-     - 1,022
-     - 717
-     - 926 and 260
+     - 1,644
+     - 1,411
+     - 1,679
      -
 
-At ss the loop settles with a static error of about +137 ps, above far_q's 100 ps, so TRACK never
-counts a quiet cycle and the sequencer retries (``doc/notes/relock-ss-static-offset.md``). The
-sweep costs about 15 CPU-min a corner at the model's 50 ps step, more than the 10 it was meant to
-take, because each change needs 162 cycles and the range-edge tour alone holds three 25 MHz modes.
+The early exit fired only where a change left the band after its BRACKET: a reference change
+landing during BRACKET's pre_v or pre_hi probe, just after BRACKET or early in TRACK, from 312.5 or
+400 MHz to 500 MHz, and at tt a reference change 1 µs after a MODE write, from 400 to 250 MHz,
+which band 0 reaches only far below pre_lo (the exit took it to band 1). Those changes relocked
+in 82 to 136 cycles at tt and 102 to 129 at ff, the worst a change during BRACKET's pre_v probe.
+It never fired in a chain's first lock from pre_v or in the cold start. Changes landing in PRESET
+and SEARCH relocked in 52 to 91 cycles, since SEARCH's second bit or BRACKET saw the new target.
+
+At ss the one miss is the drift from 1.71 V and 125 C to 1.89 V and -40 C. The bench models the
+line's 19.5% slowdown there as a reference 19.5% faster on the model fitted at 1.71 V, and asks
+band 0 for 597 MHz, above the 581 MHz at the top of that span. The exit finds no faster band,
+and the sequencer retries for the rest of the segment. At 1.89 V the span reaches higher, which
+the drift run does not model (``doc/attempts/relock-6.md``). The sweep costs 24 to 28 CPU-min a
+corner at the model's 50 ps step, against about 15 before the changes inside a pass.
 
 Results
 -------
 
 These figures come from ``signoff sim signoff/redmul.toml logic --corner tt`` and the same for
-``logic_reset``, on commit 091e3be, and again with the same figures on the logic of commit c6722df
-(BRACKET's longer settle at N = 4 and 5). The loop scenarios ran on the seed model with its hand-set
-typical parameters (``model/params_tt.inc``), not on a model fitted to the transistors.
+``logic_reset``, on the logic with TRACK's early exit (run folder ``build/h-logic/logic6``). The
+loop scenarios ran on the seed model with its hand-set typical parameters
+(``model/params_tt.inc``), not on a model fitted to the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +569,7 @@ typical parameters (``model/params_tt.inc``), not on a model fitted to the trans
      - Limit
    * - logic
      - checks
-     - 135 (96 Icarus, 39 on the loop model)
+     - 182 (143 Icarus, 39 on the seed loop)
      - at least 40
    * - logic
      - failures
@@ -443,10 +580,12 @@ typical parameters (``model/params_tt.inc``), not on a model fitted to the trans
      - 0
      - at most 0
 
-On the loop model, cold start locked 103 to 112 cycles after ``en`` with BIAS at 16 cycles. After
-the second of the two changes, lock came back in 83 cycles with MODE written first and in 95 with
-the reference changed first, and 88 cycles after the reference was doubled. The bench took
-362 CPU-s, nearly all of it in the four ngspice runs.
+In the Icarus bench the early exit left TRACK after 47 cycles in both directions and the logic
+relocked in the neighbour 114 cycles after the reference change, with cal_fail clear. It never
+fired in the locks listed above. On the seed loop, cold start locked 112 to 124 cycles after
+``en`` with BIAS at 16 cycles. After the second of the two changes, lock came back in 83 cycles
+with MODE written first and in 95 with the reference changed first, and 97 cycles after the
+reference was doubled. The bench took 363 CPU-s, nearly all of it in the four ngspice runs.
 
-With the fault patch ``tests/faults/logic_slow_consecutive.patch`` applied, the bench found 5
-failures, all in the 1, 0, 1, 0 case and what follows it.
+With the fault patch ``tests/faults/logic_slow_consecutive.patch`` applied, the Icarus part found
+5 failures, all in the 1, 0, 1, 0 case and what follows it.

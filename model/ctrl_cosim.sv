@@ -5,11 +5,12 @@
 //       model/ctrl_cosim.sv rtl/redmul_ctrl.sv
 //   actrl [ref_clk en slow_q lag_q far_q win mode2 mode1 mode0]
 //   + [preset1 preset0 cp_en band1 band0 nsel2 nsel1 nsel0 icp4 icp3 icp2 icp1 icp0
-//   +  lock lol cal_fail state1 state0] ctrl
+//   +  lock lol cal_fail state1 state0 early_exit] ctrl
 //   .model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"]
 // A code on mode2..0 other than MODE's is written on the next reference edge (codes 6 and 7 are
 // not written). STATUS is read on every edge without a write, so cal_fail and state lag the
-// logic by one cycle. BIAS_CYCLES = 1024 is the product's value, for cold-start runs.
+// logic by one cycle. early_exit is high for the cycle after TRACK's early exit, read from inside
+// the logic for the benches' count. BIAS_CYCLES = 1024 is the product's value, for cold-start runs.
 // Give en a falling edge before its rise: Icarus resets the logic on that edge, and an en that is
 // low from the first time point leaves MODE and the other registers unknown.
 
@@ -44,7 +45,8 @@ module ctrl_cosim #(
     output wire lol,
     output reg  cal_fail,
     output reg  state1,
-    output reg  state0
+    output reg  state0,
+    output reg  early_exit
 );
 
     wire [2:0] mode = {mode2, mode1, mode0};
@@ -76,16 +78,20 @@ module ctrl_cosim #(
         .icp      (icp)
     );
 
-    // Read STATUS
+    // Read STATUS and mark an early exit of TRACK
     always @(posedge ref_clk or negedge en) begin
         if (!en) begin
-            cal_fail <= 1'b0;
-            state1   <= 1'b0;
-            state0   <= 1'b0;
-        end else if (!cfg_we) begin
-            cal_fail <= cfg_rdata[2];
-            state1   <= cfg_rdata[7];
-            state0   <= cfg_rdata[6];
+            cal_fail   <= 1'b0;
+            state1     <= 1'b0;
+            state0     <= 1'b0;
+            early_exit <= 1'b0;
+        end else begin
+            early_exit <= ctrl.state == 3'd6 && ctrl.track_exit && !ctrl.ring_dead;
+            if (!cfg_we) begin
+                cal_fail <= cfg_rdata[2];
+                state1   <= cfg_rdata[7];
+                state0   <= cfg_rdata[6];
+            end
         end
     end
 

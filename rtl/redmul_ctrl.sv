@@ -49,6 +49,9 @@ module redmul_ctrl #(
     localparam int unsigned WINDOWS        = 4;
     localparam int unsigned TRACK_CYCLES   = 64;
     localparam int unsigned LOCK_QUIET     = 16;
+    localparam int unsigned PUSH_WINDOWS   = 8;
+    // A target that BRACKET placed inside the band clears far_q by this cycle of TRACK at g = 0.1
+    localparam int unsigned TRACK_REACH    = 47;
 
     // Register addresses
     localparam logic [1:0] ADDR_MODE   = 2'd0;
@@ -190,6 +193,8 @@ module redmul_ctrl #(
     logic [4:0]  quiet;
     logic [6:0]  slow_history;
     logic [2:0]  far_run;
+    logic [2:0]  push_run;
+    logic        push_slow;
     logic [1:0]  failed_passes;
     logic [1:0]  band_q;
 
@@ -230,6 +235,18 @@ module redmul_ctrl #(
     assign slow_count = ones({slow_history[6:0], slow_r});
     assign loss       = slow_count >= 4'd2 || (far_r && far_run >= 3'd3) || ring_dead;
 
+    // Leave TRACK when the loop has pushed one way with far errors for PUSH_WINDOWS windows and
+    // for longer than any target inside the band needs: the band cannot reach the target
+    logic push_far, push_same, track_exit, exit_off_end;
+    logic [1:0] neighbour;
+
+    assign push_far     = far_r || slow_r;
+    assign push_same    = push_run != 3'd0 && sample == push_slow;
+    assign track_exit   = push_far && push_same && push_run == 3'(PUSH_WINDOWS - 1)
+                       && timer >= 11'(TRACK_REACH - 1) && !band_override_en;
+    assign exit_off_end = sample ? band_q == 2'd0 : band_q == 2'd3;
+    assign neighbour    = sample ? band_q - 2'd1 : band_q + 2'd1;
+
     // Let a fast reading at pre_lo outrank slow ones at pre_v and pre_hi. A slow line always
     // reads slow, since the harmonic detector sees its window shut, but a line past the late park
     // can read slow too (band 0 at pre_hi at ff runs twice the target there and read slow).
@@ -253,6 +270,8 @@ module redmul_ctrl #(
             quiet         <= 5'd0;
             slow_history  <= 7'd0;
             far_run       <= 3'd0;
+            push_run      <= 3'd0;
+            push_slow     <= 1'b0;
             failed_passes <= 2'd0;
             band_q        <= 2'd0;
             lol_sticky    <= 1'b0;
@@ -360,23 +379,39 @@ module redmul_ctrl #(
 
                 RECENTER: begin
                     if (timer == 11'(PRESET_CYCLES - 1)) begin
-                        timer <= '0;
-                        quiet <= 5'd0;
-                        state <= TRACK;
+                        timer    <= '0;
+                        quiet    <= 5'd0;
+                        push_run <= 3'd0;
+                        state    <= TRACK;
                     end
                 end
 
-                // Closed loop until 16 quiet cycles, or back to PRESET
+                // Closed loop until 16 quiet cycles, or on to the neighbour or back to PRESET
                 TRACK: begin
-                    quiet <= (slow_r || far_r) ? 5'd0 : quiet + 5'd1;
+                    quiet     <= (slow_r || far_r) ? 5'd0 : quiet + 5'd1;
+                    push_slow <= sample;
+                    if (!push_far)            push_run <= 3'd0;
+                    else if (!push_same)      push_run <= 3'd1;
+                    else if (push_run != 3'd7) push_run <= push_run + 3'd1;
+
                     if (!slow_r && !far_r && quiet == 5'(LOCK_QUIET - 1)) begin
                         state         <= LOCKED;
                         cal_fail      <= 1'b0;
                         failed_passes <= 2'd0;
                         slow_history  <= 7'd0;
                         far_run       <= 3'd0;
-                    end else if (ring_dead || timer == 11'(TRACK_CYCLES - 1)) begin
-                        if (failed_passes != 2'd0) cal_fail <= 1'b1;
+                    end else if (track_exit && !ring_dead && failed_passes == 2'd0
+                                 && !exit_off_end) begin
+                        // Bracket the neighbour the loop pushes toward, without a new SEARCH
+                        failed_passes <= 2'd1;
+                        band_q        <= neighbour;
+                        stepped       <= 1'b0;
+                        probe         <= 2'd0;
+                        votes         <= 3'd0;
+                        timer         <= '0;
+                        state         <= BRACKET;
+                    end else if (track_exit || ring_dead || timer == 11'(TRACK_CYCLES - 1)) begin
+                        if (failed_passes != 2'd0 || (track_exit && exit_off_end)) cal_fail <= 1'b1;
                         failed_passes <= failed_passes == 2'd3 ? 2'd3 : failed_passes + 2'd1;
                         timer         <= '0;
                         state         <= PRESET;

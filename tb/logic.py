@@ -39,9 +39,9 @@ def count(text, bench, log):
         return None
     for name, ok in results:
         print("  %-40s %s" % (name, "pass" if ok else "FAIL"))
-    failed = sum(1 for _, ok in results if not ok)
-    print("logic: %s: %d checks, %d failed" % (bench, len(results), failed), flush=True)
-    return len(results), failed
+    checks, failed = logic_checks.tally(results)
+    print("logic: %s: %d checks, %d failed" % (bench, checks, failed), flush=True)
+    return checks, failed
 
 
 def event_bench(folder):
@@ -88,10 +88,11 @@ def main():
     parts = [event_bench(folder)]
     for name, scenario, tstop in SCENARIOS:
         parts.append(loop_bench(folder, name, scenario, tstop))
-    if any(p is None for p in parts):
-        sys.exit("logic: a run did not finish, so its checks cannot be counted")
-    print("checks = %d" % sum(p[0] for p in parts))
-    print("failures = %d" % sum(p[1] for p in parts))
+    try:
+        lines = logic_checks.figures(parts)
+    except logic_checks.BenchIncomplete as reason:
+        sys.exit("logic: %s" % reason)
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -27,8 +27,33 @@ def parse(text, bench):
         raise BenchIncomplete("%s: no closing line, the run did not finish" % bench)
     if not results:
         raise BenchIncomplete("%s: no checks" % bench)
-    failed = sum(1 for _, ok in results if not ok)
+    failed = tally(results)[1]
     if done != (len(results), failed):
         raise BenchIncomplete("%s: closing line says %d checks, %d failures; %d and %d printed"
                               % (bench, done[0], done[1], len(results), failed))
     return results
+
+
+def tally(results):
+    """(checks, failures) of one bench's [(name, passed)]."""
+    return len(results), sum(1 for _, ok in results if not ok)
+
+
+def figures(parts):
+    """The bench's figure lines from each run's (checks, failures); a run that could not be
+    counted (None) or a garbled count voids them."""
+    if not parts:
+        raise BenchIncomplete("no runs")
+    checks = failures = 0
+    for k, part in enumerate(parts):
+        if part is None:
+            raise BenchIncomplete("run %d did not finish, so its checks cannot be counted" % k)
+        ran, failed = part
+        for value in (ran, failed):
+            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+                raise BenchIncomplete("run %d: %r is not a count" % (k, value))
+        if failed > ran or ran == 0:
+            raise BenchIncomplete("run %d: %d failures of %d checks" % (k, failed, ran))
+        checks += ran
+        failures += failed
+    return ["checks = %d" % checks, "failures = %d" % failures]

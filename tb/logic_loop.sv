@@ -32,7 +32,7 @@ module logic_loop #(
 
     reg        en;
     reg  [2:0] mode;
-    wire       lock, lol, cal_fail, state1, state0;
+    wire       lock, lol, cal_fail, state1, state0, early_exit;
     wire [1:0] state = {state1, state0};
 
     ctrl_cosim #(.BIAS_CYCLES(BIAS_CYCLES)) ctrl (
@@ -41,7 +41,8 @@ module logic_loop #(
         .preset1(preset1), .preset0(preset0), .cp_en(cp_en), .band1(band1), .band0(band0),
         .nsel2(nsel2), .nsel1(nsel1), .nsel0(nsel0),
         .icp4(icp4), .icp3(icp3), .icp2(icp2), .icp1(icp1), .icp0(icp0),
-        .lock(lock), .lol(lol), .cal_fail(cal_fail), .state1(state1), .state0(state0)
+        .lock(lock), .lol(lol), .cal_fail(cal_fail), .state1(state1), .state0(state0),
+        .early_exit(early_exit)
     );
 
     // Reference source, period changed on a rising edge

@@ -45,6 +45,8 @@ module logic_tb;
         endcase
     endfunction
 
+    logic [7:0] data;
+
     // Watchdog in reference cycles
     localparam int WATCHDOG = 40000;
 
@@ -73,6 +75,11 @@ module logic_tb;
     int  win_mode = 0;          // 0 live, 1 stuck low, 2 stuck high
     int  force_slow = -1;       // >= 0 drives slow_q from the pattern below
     int  force_far = -1;        // >= 0 drives far_q
+    int  force_lag = -1;        // 0 or 1 drives lag_q with the pump on, 2 toggles it
+    real track_rate = 0.3;      // share of the way to the lock point a TRACK cycle
+    real span_lo = 0.30;        // ends of the span in TRACK
+    real span_hi = 1.55;
+    real static_ns = 0.0;       // error the detector reads at the lock point
     logic [15:0] slow_pattern = 16'h0000;
     int  pattern_index = 0;
     logic slow_toggle = 1'b0;
@@ -119,13 +126,13 @@ module logic_tb;
             target_v = lock_voltage(band, ref_period / (2.0 * n));
             if (late_at(band, vctrl))
                 target_v = late_kind == 1 ? lock_voltage(band, ref_period / (4.0 * n)) : 1.55;
-            if (target_v > 1.55) target_v = 1.55;
-            if (target_v < 0.30) target_v = 0.30;
-            vctrl = vctrl + 0.3 * (target_v - vctrl);
+            if (target_v > span_hi) target_v = span_hi;
+            if (target_v < span_lo) target_v = span_lo;
+            vctrl = vctrl + track_rate * (target_v - vctrl);
         end
         d = half_period(band, vctrl);
         late = late_at(band, vctrl);
-        error = 2.0 * (late && late_kind == 1 ? 2 * n : n) * d - ref_period;
+        error = 2.0 * (late && late_kind == 1 ? 2 * n : n) * d - ref_period + static_ns;
         #1;
         slow_toggle = !slow_toggle;
         if (park_detail != 0 && force_slow < 0 && force_far < 0 && !(late && late_kind == 0)) begin
@@ -145,7 +152,8 @@ module logic_tb;
             end
         end else begin
             since_injection = 0;
-            lag_q <= (late && late_kind == 0) || error > 0.0;
+            lag_q <= force_lag >= 0 && cp_en ? (force_lag == 2 ? slow_toggle : force_lag[0])
+                   : (late && late_kind == 0) || error > 0.0;
             if (force_slow >= 0) begin
                 slow_q <= slow_pattern[pattern_index % 16];
                 pattern_index = pattern_index + 1;
@@ -312,6 +320,87 @@ module logic_tb;
         park_detail = 0;
     endtask
 
+    // Early exits of TRACK
+    int exits = 0;
+
+    always @(posedge ref_clk) if (dut.state == 3'd6 && dut.track_exit && !dut.ring_dead) exits++;
+
+    // Lock at period_a, move the reference to period_b as the pass's RECENTER begins, so that TRACK
+    // meets a target past its band's span, then follow the exit and the relock
+    task automatic exit_case(input string name, input int code, input real period_a,
+                             input real period_b, input int expect_band);
+        int cycles, changed, track_len, exits_before;
+        logic [2:0] next_state;
+        ref_period = period_a;
+        write_reg(2'd3, 8'h06);
+        write_reg(2'd0, code[7:0]);
+        wait_group(2'd3, 400, cycles);
+        write_reg(2'd0, code[7:0]);
+        cycles = 0;
+        while (dut.state != 3'd5 && cycles < 200) begin
+            run(1);
+            cycles++;
+        end
+        ref_period = period_b;
+        changed = cycle;
+        exits_before = exits;
+        while (dut.state != 3'd6 && cycle - changed < 20) run(1);
+        track_len = 0;
+        while (dut.state == 3'd6 && track_len < 100) begin
+            run(1);
+            track_len++;
+        end
+        next_state = dut.state;
+        check($sformatf("exit_%s_track_cycles", name),
+              track_len >= 47 && track_len <= 54 && exits == exits_before + 1,
+              $sformatf("cycles=%0d exits=%0d", track_len, exits - exits_before));
+        check($sformatf("exit_%s_neighbour_bracket", name),
+              next_state == 3'd4 && band == expect_band[1:0] && preset == 2'b01,
+              $sformatf("state=%0d band=%0d preset=%b", next_state, band, preset));
+        wait_group(2'd3, 200, cycles);
+        read_reg(2'd3, data);
+        check($sformatf("exit_%s_relock_within_150", name),
+              cycles > 0 && cycle - changed <= 150 && band == expect_band[1:0] && !data[2],
+              $sformatf("cycles=%0d band=%0d status=%h", cycle - changed, band, data));
+    endtask
+
+    // A lock that TRACK reaches after a start the sequencer hands it, with the early exit watched
+    task automatic no_exit_case(input string name, input int code, input real period_ns,
+                                input real start_v);
+        int cycles, exits_before, track_len, lag_flips;
+        logic last_lag;
+        ref_period = period_ns;
+        write_reg(2'd3, 8'h06);
+        write_reg(2'd0, code[7:0]);
+        exits_before = exits;
+        cycles = 0;
+        while (dut.state != 3'd6 && cycles < 200) begin
+            run(1);
+            cycles++;
+        end
+        if (start_v >= 0.0) begin
+            pin_v = start_v;
+            run(1);
+            pin_v = -1.0;
+        end
+        track_len = 0;
+        while (dut.state == 3'd6 && track_len < 100) begin
+            run(1);
+            track_len++;
+        end
+        check($sformatf("no_exit_%s_locks_in_track", name), lock && track_len < 64,
+              $sformatf("track cycles=%0d band=%0d vctrl=%.3f", track_len, band, vctrl));
+        lag_flips = 0;
+        last_lag = lag_q;
+        repeat (200) begin
+            run(1);
+            if (lag_q != last_lag) lag_flips++;
+            last_lag = lag_q;
+        end
+        check($sformatf("no_exit_%s_lock_holds", name), lock && exits == exits_before,
+              $sformatf("exits=%0d lag changes in 200 cycles=%0d", exits - exits_before, lag_flips));
+    endtask
+
     // Watchdog
     initial begin
         #(WATCHDOG * 40.0);
@@ -320,7 +409,6 @@ module logic_tb;
         $finish;
     end
 
-    logic [7:0] data;
     logic [1:0] seen [$];
     int cycles, start, bias_len, cal_len, i;
     bit ok;
@@ -464,7 +552,9 @@ module logic_tb;
         wait_group(2'd3, 200, cycles);
 
         $display("logic_tb: TRACK timeout and cal_fail");
+        // far_q stuck with the compares alternating: no one-way push, so only the time-out ends TRACK
         force_far = 1;
+        force_lag = 2;
         write_reg(2'd0, 8'd3);
         wait_group(2'd2, 200, cycles);
         cycles = 0;
@@ -482,6 +572,7 @@ module logic_tb;
         wait_group(2'd2, 200, cycles);
         check("cal_fail_retries", cycles > 0, $sformatf("cycles=%0d", cycles));
         force_far = -1;
+        force_lag = -1;
         wait_group(2'd3, 200, cycles);
         read_reg(2'd3, data);
         check("cal_fail_cleared_on_lock", cycles > 0 && !data[2], $sformatf("status=%h", data));
@@ -628,6 +719,65 @@ module logic_tb;
         bracket_entry("slow_1p9", 3, 38.46, 1.0 / 1.9, -1.0, 0);
         bracket_entry("slow_2p0", 3, 38.46, 0.5, -1.0, 0);
         bracket_entry("slow_2p1", 3, 38.46, 1.0 / 2.1, -1.0, 0);
+        ref_period = 20.0;
+        write_reg(2'd0, 8'd3);
+        wait_group(2'd3, 200, cycles);
+
+        // A reference moved as RECENTER begins, past the band's span: TRACK leaves at cycle 47 for
+        // the neighbour's BRACKET. 365 MHz is bracketed in band 1's upper half after a step from
+        // band 0; 480 MHz lies past band 1's top at 1.30 V (469 MHz). 300 MHz sits in band 1's lower
+        // half; 250 MHz lies below its bottom at 0.86 V (260 MHz).
+        $display("logic_tb: TRACK's early exit into the neighbour's BRACKET");
+        span_hi = 1.30;
+        exit_case("up", 3, 27.40, 20.83, 0);
+        span_hi = 1.55;
+        span_lo = 0.86;
+        exit_case("down", 3, 33.33, 40.0, 2);
+        span_lo = 0.30;
+
+        // Past band 0's top there is no neighbour: cal_fail and a new pass, as BRACKET does
+        span_hi = 1.05;
+        ref_period = 20.0;
+        write_reg(2'd3, 8'h06);
+        write_reg(2'd0, 8'd3);
+        cycles = 0;
+        while (dut.state != 3'd5 && cycles < 200) begin
+            run(1);
+            cycles++;
+        end
+        ref_period = 17.86;
+        start = exits;
+        while (dut.state != 3'd6 && cycles < 400) begin
+            run(1);
+            cycles++;
+        end
+        cal_len = 0;
+        while (dut.state == 3'd6 && cal_len < 100) begin
+            run(1);
+            cal_len++;
+        end
+        check("exit_off_band0_to_preset",
+              cal_len == 47 && exits == start + 1 && dut.state == 3'd2 && dut.cal_fail,
+              $sformatf("track cycles=%0d state=%0d cal_fail=%b", cal_len, dut.state, dut.cal_fail));
+        span_hi = 1.55;
+
+        // Locks where the exit must not fire: a target just above pre_lo that locks at the span's
+        // end with the compares one way (the line 60 ps fast at 0.862 V), a lock from pre_v at
+        // g = 0.1 at the bottom of band 0, starts on the 2x and 3x harmonics of 500 MHz, and a
+        // static error of 60 ps
+        $display("logic_tb: locks that the early exit leaves alone");
+        span_lo = 0.862;
+        no_exit_case("span_end", 3, 25.54, -1.0);
+        span_lo = 0.30;
+        track_rate = 0.1;
+        no_exit_case("pre_v_g0p1", 3, 25.60, -1.0);
+        no_exit_case("harmonic_2x_g0p1", 3, 20.0, 0.697);
+        track_rate = 0.3;
+        no_exit_case("harmonic_2x", 3, 20.0, 0.697);
+        no_exit_case("harmonic_3x", 3, 20.0, 0.610);
+        static_ns = 0.06;
+        no_exit_case("static_60ps", 3, 20.0, -1.0);
+        static_ns = 0.0;
         ref_period = 20.0;
         write_reg(2'd0, 8'd3);
         wait_group(2'd3, 200, cycles);

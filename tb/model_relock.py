@@ -2,6 +2,7 @@
 # Relock sweep and cold start on the fitted model
 
 import os
+import pickle
 import re
 import subprocess
 import sys
@@ -33,11 +34,26 @@ COLD_CYCLES = BIAS_PRODUCT + 200
 TMAX = 50e-12
 T0 = mdll.T0
 T_EN = 1e-9
-SAVE = ("refd_p", "fb_an", "en_ref_p", "vctrl", "lock_p", "code_p")
+SAVE = ("refd_p", "fb_an", "en_ref_p", "vctrl", "lock_p", "code_p", "exit_p")
 
 # The mode table's range-edge pairs, visited so that most changes jump between 250 and 500 MHz
 TOUR = [(10, 25e6), (5, 100e6), (4, 62.5e6), (20, 25e6), (8, 31.25e6), (16, 31.25e6),
         (5, 50e6), (8, 62.5e6), (4, 100e6), (10, 50e6), (16, 25e6), (10, 25e6)]
+
+
+# A MODE write followed by a reference change after each of these gaps (us)
+WRITE_GAPS = ((0.5, 1.5, 3.0), (1.0, 2.0, 4.0))
+WRITE_LOW, WRITE_HIGH = (4, 62.5e6), (5, 100e6)
+
+# Reference cycles from a MODE write at N = 8 or 10 into the pass it starts, by the state the
+# reference change lands in: PRESET 0-7, SEARCH 8-19, BRACKET 20-43 (pre_lo, pre_v, pre_hi),
+# RECENTER 44-51, TRACK from 52
+PASS_POINTS = (("PRESET", 4), ("SEARCH", 14), ("BRACKET at pre_lo", 24), ("BRACKET at pre_v", 32),
+               ("BRACKET at pre_hi", 40), ("RECENTER, just after BRACKET", 46), ("TRACK", 58))
+PASS_HIGH, PASS_LOW = (10, 50e6), (8, 31.25e6)
+
+# Targets near a band's ends and the small reference change made just after BRACKET
+BAND_END_STEPS = (("pre_hi", 0.98, 1.04), ("pre_lo", 1.02, 0.96))
 
 
 class RelockFailed(RuntimeError):
@@ -168,7 +184,7 @@ DRIFT_HOLD = SEGMENT
 DRIFT_ENDS = ((1.71, 125.0), (1.89, -40.0))
 
 
-def drift_chains(work, f, presets):
+def drift_chains(work, f, presets, workers=2):
     """Two chains that calibrate at one supply and temperature end and drift to the other.
 
     The ring's half period at the two ends, as a ratio to the corner's, is taken from the
@@ -186,7 +202,7 @@ def drift_chains(work, f, presets):
     ends = [("hot", v_hot, t_hot), ("cold", v_cold, t_cold), ("nominal", vdd, None)]
     temp0 = re.search(r"^\.temp\s+(\S+)", open(fit.env("SIGNOFF_HEADER")).read(), re.M)
     ends[2] = ("nominal", vdd, float(temp0.group(1)) if temp0 else 27.0)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=min(workers, 2)) as pool:
         d = list(pool.map(lambda c: ring_at(work, band, v0, target, c), ends))
     ratio = {ends[k][0]: d[k] / d[2] for k in range(2)}
     where = {name: f"{v:.3f} V and {temp:g} C" for name, v, temp in ends[:2]}
@@ -239,6 +255,88 @@ def step(label, n, fref, cycles=SEGMENT, counted=True, write=True, quiet=False):
             "write": write, "quiet": quiet}
 
 
+def after_write(label, first, second, cycles):
+    """A MODE write (first: N, reference) held for cycles, then the reference changed to
+    second's with no write; the relock is counted from the reference change."""
+    n, f_first = first
+    return [step(f"N = {n} written at {f_first / 1e6:g} MHz", n, f_first, cycles=cycles,
+                 counted=False),
+            step(f"{label}: reference to {second / 1e6:g} MHz", n, second, write=False)]
+
+
+def write_gap_chains():
+    """MODE written, then the reference moved after each gap, between 250 MHz (N = 4 at
+    62.5 MHz) and 500 MHz (N = 5 at 100 MHz) in both directions."""
+    out = {}
+    for k, gaps in enumerate(WRITE_GAPS):
+        here = WRITE_LOW if k == 0 else WRITE_HIGH
+        steps = [step("start", *here, cycles=START, counted=False)]
+        for gap in gaps:
+            there = WRITE_HIGH if here == WRITE_LOW else WRITE_LOW
+            cycles = max(1, int(round(gap * 1e-6 * here[1])))
+            steps += after_write(f"{gap:g} us after the write", (there[0], here[1]), there[1],
+                                 cycles)
+            here = there
+        out[f"write_gap_{'ab'[k]}"] = steps
+    return out
+
+
+def pass_chains():
+    """A MODE write that starts a pass, then a reference change landing in each state of it,
+    in both directions between 500 MHz (N = 10 at 50 MHz) and 250 MHz (N = 8 at 31.25 MHz)."""
+    out = {}
+    for k, origin in enumerate((PASS_HIGH, PASS_LOW)):
+        here = origin
+        steps = [step("start", *here, cycles=START, counted=False)]
+        for state, offset in PASS_POINTS:
+            there = PASS_LOW if here == PASS_HIGH else PASS_HIGH
+            steps += after_write(f"change in {state}, {offset} cycles after the write",
+                                 (there[0], here[1]), there[1], offset)
+            here = there
+        out[f"pass_{'ab'[k]}"] = steps
+    return out
+
+
+def band_end_targets(line, presets):
+    """(label, target, change, ratios): a target near a band's frequency at pre_hi or pre_lo,
+    a change of a few percent past it, and the ratios of 8 or more (whose BRACKET always takes
+    24 cycles) that make both."""
+    out = []
+    for band in fit.BANDS:
+        for key, near, change in BAND_END_STEPS:
+            target = near / (2 * fit.half_period(line[band], presets[key]))
+            ratios = []
+            for n in (8, 10, 16, 20):
+                lo, hi = fref_range(n)
+                if all(lo * (1 - 1e-9) <= f / n <= hi * (1 + 1e-9)
+                       for f in (target, target * change)):
+                    ratios.append(n)
+            if ratios:
+                out.append((f"band {band} {key} x{near:g}, then x{change:g}", target, change,
+                            ratios))
+    return out
+
+
+def band_end_chain(line, presets):
+    """The band-end targets in turn, each written at a ratio other than the last one's, so
+    that the write starts a pass, and its reference changed as RECENTER begins."""
+    picks = band_end_targets(line, presets)
+    if not picks:
+        return {}
+    start = mode_for(picks[0][1])
+    steps = [step("start", *start, cycles=START, counted=False)]
+    n = start[0]
+    for label, target, change, ratios in picks:
+        other = [r for r in ratios if r != n]
+        if not other:
+            continue
+        n = other[0]
+        steps += after_write(f"{label} ({target / 1e6:.1f} to {target * change / 1e6:.1f} MHz),"
+                             f" just after BRACKET", (n, target / n), target * change / n,
+                             PASS_POINTS[5][1])
+    return {"band_end": steps}
+
+
 def chains(line, presets):
     """Every relock chain: a start, then changes each held for its own number of cycles."""
     out = {}
@@ -283,6 +381,11 @@ def chains(line, presets):
             steps.append(step(f"{label}: {f / 1e6:.1f} MHz as N = {n} at {fr / 1e6:.3f} MHz",
                               n, fr))
         out[name] = steps
+
+    # register writes, then reference changes at several gaps and in each state of a pass
+    out.update(write_gap_chains())
+    out.update(pass_chains())
+    out.update(band_end_chain(line, presets))
     return out
 
 
@@ -357,11 +460,12 @@ def deck(folder, params, presets, steps, vvp, tmax=TMAX, extra=()):
     # logic
     lines += ["a_logic [refd en slow_q lag_q far_q win mode2 mode1 mode0]",
               "+ [preset1 preset0 cp_en band1_q band0_q nsel2_q nsel1_q nsel0_q",
-              "+  icp4_q icp3_q icp2_q icp1_q icp0_q lock lol cal_fail state1 state0] ctrl",
+              "+  icp4_q icp3_q icp2_q icp1_q icp0_q lock lol cal_fail state1 state0 early_exit] ctrl",
               f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
               "a_codes [band0_q band1_q nsel0_q nsel1_q nsel2_q icp0_q icp1_q icp2_q icp3_q icp4_q",
-              "+  cp_en preset1 preset0 lock]",
-              "+ [band0 band1 nsel0 nsel1 nsel2 icp0 icp1 icp2 icp3 icp4 en_a p1 p0 lock_p] to_ana"]
+              "+  cp_en preset1 preset0 lock early_exit]",
+              "+ [band0 band1 nsel0 nsel1 nsel2 icp0 icp1 icp2 icp3 icp4 en_a p1 p0 lock_p exit_p]",
+              "+ to_ana"]
 
     # preset select: 01 pre_lo, 10 pre_v, 11 pre_hi, 00 released
     h = vdd / 2
@@ -488,6 +592,7 @@ def judge(d, vdd, steps, starts, tstop):
     entered = ref_rise[measure.sample(t, d["en_ref_p"], ref_rise) >= h]
     lock_rise = measure.edges(t, d["lock_p"], h, "rise")
     lock_fall = measure.edges(t, d["lock_p"], h, "fall")
+    exit_rise = measure.edges(t, d["exit_p"], h, "rise")
     out = []
     since = T_EN
     for i, s in enumerate(steps):
@@ -501,11 +606,13 @@ def judge(d, vdd, steps, starts, tstop):
         rise = ref_rise[(ref_rise >= t0 - 1e-12) & (ref_rise < t1)]
         k_flag = int(np.searchsorted(rise, flag[0])) if flag.size else None
         falls = int(np.count_nonzero((lock_fall > since) & (lock_fall < t1)))
+        exits = int(np.count_nonzero((exit_rise > since) & (exit_rise < t1)))
         since = t1
         # read the codes half a reference period before the next change is written
         t_end = t1 - 0.5 / s["fref"]
         code = int(round(float(measure.sample(t, d["code_p"], [t_end])[0])))
         out.append({"cycles": k, "why": why, "lock_flag": k_flag, "lock_falls": falls,
+                    "exits": exits,
                     "vctrl_end": float(measure.sample(t, d["vctrl"], [t_end])[0]),
                     "band": code // 100, "icp": code % 100})
     return out
@@ -532,6 +639,8 @@ def run_chain(work, name, steps, params, presets, vvp, tmax=TMAX, extra=(), gain
         flag = f"LOCKED at {r['lock_flag']}" if r["lock_flag"] is not None else "no LOCKED"
         if r["lock_falls"]:
             flag += f", LOCKED fell {r['lock_falls']} times"
+        if r["exits"]:
+            flag += f", TRACK's early exit {r['exits']} times"
         where = f"band {r['band']}, icp {r['icp']}, vctrl {r['vctrl_end']:.3f} V"
         if gain is not None and r["icp"]:
             where += f", g {gain(s['n'], r['band'], r['icp'], r['vctrl_end']):.3f}"
@@ -565,6 +674,50 @@ def simulate(path, raw, tstop):
     return d, cpu
 
 
+def _whole(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+        raise ValueError(f"{what} is {value!r}, not a count")
+    return int(value)
+
+
+def sweep_figures(counted):
+    """relock_runs, relock_missed and relock_cycles_max of the counted changes, each
+    (chain, step, result). A change with no relock counts as its whole segment, which is longer
+    than the limit."""
+    if not counted:
+        raise ValueError("no counted change to judge")
+    worst = None
+    missed = 0
+    for name, s, r in counted:
+        segment = _whole(s.get("cycles"), f"{name}: {s.get('label')}: segment")
+        if segment == 0:
+            raise ValueError(f"{name}: {s.get('label')}: a segment of no cycles")
+        got = r.get("cycles") if isinstance(r, dict) else "no result"
+        if got is None:
+            missed += 1
+            got = segment
+        got = _whole(got, f"{name}: {s.get('label')}: relock")
+        if got > segment:
+            raise ValueError(f"{name}: {s.get('label')}: relock in {got} cycles of a "
+                             f"{segment}-cycle segment")
+        worst = got if worst is None else max(worst, got)
+    return {"relock_runs": len(counted), "relock_missed": missed, "relock_cycles_max": worst}
+
+
+def exit_figures(results):
+    """Early exits of TRACK over every judged step, each (chain, step, result, first), and
+    over each chain's first step, a lock from pre_v after BIAS, where the exit must never
+    fire."""
+    total = at_start = 0
+    for name, s, r, first in results:
+        n = _whole(r.get("exits") if isinstance(r, dict) else None,
+                   f"{name}: {s.get('label')}: early exits")
+        total += n
+        if first:
+            at_start += n
+    return {"relock_exits": total, "relock_exits_at_start": at_start}
+
+
 def bench(work, f, workers, presets=None):
     """Relock sweep and cold start of one corner's fit; prints the figures and returns the
     reasons of any part that could not run. presets are loopgain.fit_presets(work), taken here
@@ -587,7 +740,7 @@ def bench(work, f, workers, presets=None):
     failed = []
     if only is None or any(k.startswith("drift") for k in only):
         try:
-            plan.update(drift_chains(work, f, presets))
+            plan.update(drift_chains(work, f, presets, workers))
         except (RelockFailed, fit.FitFailed) as e:
             failed.append(f"drift: {e}")
     if only is not None:
@@ -617,12 +770,15 @@ def bench(work, f, workers, presets=None):
     failed += [f"relock {job[0]}: {r}" for job, r in zip(jobs, results)
                if isinstance(r, Exception)]
     counted = []
+    judged = []
     drift = []
     cold = None
     for (name, steps, _), r in zip(jobs, results):
         if isinstance(r, Exception):
             continue
         res, _ = r
+        judged += [(name, s, x, k == 0) for k, (s, x) in enumerate(zip(steps, res))
+                   if x is not None]
         if name == "cold":
             cold = res[0]
             continue
@@ -635,11 +791,11 @@ def bench(work, f, workers, presets=None):
         for name, s in missed:
             print(f"relock: {name}: {s['label']}: no relock within {s['cycles']} cycles",
                   flush=True)
-        worst = max((s["cycles"] if x["cycles"] is None else x["cycles"])
-                    for _, s, x in counted)
-        print(f"relock_runs = {len(counted)}")
-        print(f"relock_missed = {len(missed)}")
-        print(f"relock_cycles_max = {worst}")
+        for key, value in sweep_figures(counted).items():
+            print(f"{key} = {value}")
+    if judged:
+        for key, value in exit_figures(judged).items():
+            print(f"{key} = {value}")
     if drift:
         print(f"drift_runs = {len(drift)}")
         print(f"drift_lock_losses = {sum(x['lock_falls'] for x in drift)}")
@@ -652,13 +808,32 @@ def bench(work, f, workers, presets=None):
     return failed
 
 
+def corner_fit(work, corner, workers):
+    """This corner's fit. MODEL_FIT names a pickle of an earlier fit of the same tree: it is
+    read when it exists and written when it does not, to rerun the sweep without refitting."""
+    keep = os.environ.get("MODEL_FIT")
+    if keep and os.path.exists(keep):
+        with open(keep, "rb") as src:
+            f = pickle.load(src)
+        if f.get("corner") != corner:
+            raise RelockFailed(f"{keep} holds a fit at {f.get('corner')}, not at {corner}")
+        print(f"relock: corner {corner}: the fit of {keep}", flush=True)
+        return f
+    print(f"relock: corner {corner}: fitting the model to this corner's transistor blocks",
+          flush=True)
+    f = fit.fit_all(work, width=min(workers, 2))
+    if keep:
+        with open(keep, "wb") as out:
+            pickle.dump(f, out)
+    return f
+
+
 def main():
     work = fit.env("SIGNOFF_DIR")
     corner = fit.env("SIGNOFF_CORNER")
-    print(f"relock: corner {corner}: fitting the model to this corner's transistor blocks",
-          flush=True)
-    f = fit.fit_all(work)
-    failed = bench(work, f, int(os.environ.get("MODEL_WORKERS", 4)))
+    workers = int(os.environ.get("MODEL_WORKERS", 4))
+    f = corner_fit(work, corner, workers)
+    failed = bench(work, f, workers)
     if failed:
         raise SystemExit("relock: " + "; ".join(failed))
 

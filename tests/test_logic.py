@@ -38,3 +38,33 @@ def test_refuses_what_cannot_be_counted(name):
 def test_empty_output_is_refused():
     with pytest.raises(logic_checks.BenchIncomplete):
         logic_checks.parse("", "logic_tb")
+
+
+def run_count(name):
+    import logic
+    return logic.count(case(name), "logic_tb", "case " + name)
+
+
+def test_a_run_counts_its_failure():
+    assert run_count("logic_run_ok.txt") == (3, 1)
+
+
+def test_a_run_that_cannot_be_counted_gives_none():
+    assert run_count("logic_run_unfinished.txt") is None
+
+
+def test_figures_add_the_runs():
+    assert logic_checks.figures([(96, 0), (12, 1), (9, 0)]) == ["checks = 117",
+                                                                "failures = 1"]
+
+
+@pytest.mark.parametrize("parts", [[(40, 3), (10, 0)], [(10, 0), (40, 3)]])
+def test_figures_keep_a_failure_in_either_run(parts):
+    assert logic_checks.figures(parts) == ["checks = 50", "failures = 3"]
+
+
+@pytest.mark.parametrize("parts", [[], [(96, 0), None], [None, (9, 0)], [(9, -1)],
+                                   [(9, "0")], [(3, 4)], [(0, 0)], [(9, True)]])
+def test_figures_refuse_what_cannot_be_counted(parts):
+    with pytest.raises(logic_checks.BenchIncomplete):
+        logic_checks.figures(parts)

@@ -215,3 +215,83 @@ def test_mode_nodes_change_before_the_step():
     assert pwl[2] == "PWL(0.000000000e+00 0)"
     t = [float(x) for x in pwl[1][4:-1].split()[::2]]
     assert t[1] == pytest.approx(starts[1] - 0.25 / 100e6)
+
+
+def counted(*cycles, segment=162):
+    """Counted changes whose relock took each of cycles (None: no relock)."""
+    return [("chain", mr.step(f"change {k}", 10, 50e6, cycles=segment), {"cycles": c})
+            for k, c in enumerate(cycles)]
+
+
+def test_sweep_figures_of_a_known_sweep():
+    got = mr.sweep_figures(counted(87, 141, 64))
+    assert got == {"relock_runs": 3, "relock_missed": 0, "relock_cycles_max": 141}
+
+
+@pytest.mark.parametrize("order", [(30, 120), (120, 30)])
+def test_sweep_figures_take_the_worst_in_either_order(order):
+    assert mr.sweep_figures(counted(*order))["relock_cycles_max"] == 120
+
+
+def test_a_change_with_no_relock_counts_its_whole_segment():
+    got = mr.sweep_figures(counted(40, None, 90))
+    assert got == {"relock_runs": 3, "relock_missed": 1, "relock_cycles_max": 162}
+
+
+@pytest.mark.parametrize("bad", [[], counted(-3), counted(12.5), counted("88"), counted(200),
+                                 [("chain", mr.step("x", 10, 50e6), "no result")],
+                                 [("chain", mr.step("x", 10, 50e6, cycles=0), {"cycles": None})]])
+def test_sweep_figures_refuse_garbled_results(bad):
+    with pytest.raises(ValueError):
+        mr.sweep_figures(bad)
+
+
+def judged(*exits):
+    """Judged steps, the first of them a chain's start, with early exits each."""
+    return [("chain", mr.step("start" if k == 0 else f"change {k}", 10, 50e6),
+             {"exits": n}, k == 0) for k, n in enumerate(exits)]
+
+
+def test_exit_figures_count_exits_and_those_at_the_start():
+    assert mr.exit_figures(judged(0, 1, 2)) == {"relock_exits": 3, "relock_exits_at_start": 0}
+    assert mr.exit_figures(judged(1, 0, 0)) == {"relock_exits": 1, "relock_exits_at_start": 1}
+
+
+@pytest.mark.parametrize("bad", [None, -1, 0.5, "1"])
+def test_exit_figures_refuse_garbled_counts(bad):
+    with pytest.raises(ValueError):
+        mr.exit_figures(judged(0, bad))
+
+
+def test_pass_chains_land_a_change_in_each_state():
+    for name, steps in mr.pass_chains().items():
+        firsts = [s for s in steps[1:] if not s["counted"]]
+        assert [s["cycles"] for s in firsts] == [p[1] for p in mr.PASS_POINTS]
+        # every first step writes a new N, every counted one moves only the reference
+        n = steps[0]["n"]
+        for s in steps[1:]:
+            if s["counted"]:
+                assert not s["write"] and s["n"] == n
+            else:
+                assert s["write"] and s["n"] != n
+            n = s["n"]
+
+
+def test_write_gaps_in_reference_cycles():
+    steps = mr.write_gap_chains()["write_gap_a"]
+    gaps = [s["cycles"] / s["fref"] for s in steps[1:] if not s["counted"]]
+    assert gaps == [pytest.approx(g * 1e-6, rel=0.02) for g in mr.WRITE_GAPS[0]]
+    assert sum(s["counted"] for s in steps) == len(mr.WRITE_GAPS[0])
+
+
+def test_band_end_targets_start_near_a_preset_and_change_past_it():
+    # D = 1 ns at every vctrl in band 0 (500 MHz), 2 ns in the others (250 MHz)
+    flat = {"lo": 0.6, "hi": 1.6, "coef": [np.log(1.25e-9)] + [0.0] * 5}
+    slow = {"lo": 0.6, "hi": 1.6, "coef": [np.log(2.5e-9)] + [0.0] * 5}
+    line = {0: flat, 1: slow, 2: slow, 3: slow}
+    presets = {"pre_lo": 0.8, "pre_v": 1.0, "pre_hi": 1.2}
+    got = {label: (target, change) for label, target, change, _ in
+           mr.band_end_targets(line, presets)}
+    assert got["band 0 pre_hi x0.98, then x1.04"] == (pytest.approx(392e6), 1.04)
+    assert got["band 0 pre_lo x1.02, then x0.96"] == (pytest.approx(408e6), 0.96)
+    assert "band 1 pre_lo x1.02, then x0.96" not in got
