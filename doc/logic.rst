@@ -381,10 +381,10 @@ The bench first runs ``tb/logic_tb.sv`` in Icarus, around the RTL and an event-l
 follows the seed model's line. Those checks cover the state timings, every mode at both ends of
 its reference range, the loss-of-lock patterns, the dead ring, TRACK's timeout, unreachable
 targets, a line pinned at either rail, the N and reference changed apart in both orders, the
-register refusals, TRACK's early exit into either neighbour and off band 0, and locks where the
-exit must not fire: a lock at the span's end with the compares one way (RV32), locks from pre_v
-and from the 2x harmonic at g = 0.1, the 2x and 3x harmonics at the event line's usual rate, and
-a 60 ps static error. It then runs the RTL through d_cosim in ngspice around the seed loop
+register refusals, TRACK's early exit into either neighbour, off band 0 and a second exit in a
+row (both back to PRESET with cal_fail), and locks where the exit must not fire: a lock at the
+span's end with the compares one way (RV32), locks from pre_v and from the 2x harmonic at
+g = 0.1, the 2x and 3x harmonics at the event line's usual rate, and a 60 ps static error. It then runs the RTL through d_cosim in ngspice around the seed loop
 (``tb/logic_loop.cir`` with ``tb/logic_loop.sv``) in four scenarios:
 
 - N = 10 at 50 MHz: cold start, the line pinned low (dead ring, cal_fail, retries), a dead ring
@@ -556,7 +556,7 @@ Results
 -------
 
 These figures come from ``signoff sim signoff/redmul.toml logic --corner tt`` and the same for
-``logic_reset``, on the logic with TRACK's early exit (run folder ``build/h-logic/logic6``). The
+``logic_reset``, on the logic with TRACK's early exit (run folders ``build/h-logic/logic7`` and ``reset6``). The
 loop scenarios ran on the seed model with its hand-set typical parameters
 (``model/params_tt.inc``), not on a model fitted to the transistors.
 
@@ -569,7 +569,7 @@ loop scenarios ran on the seed model with its hand-set typical parameters
      - Limit
    * - logic
      - checks
-     - 182 (143 Icarus, 39 on the seed loop)
+     - 183 (144 Icarus, 39 on the seed loop)
      - at least 40
    * - logic
      - failures
@@ -585,7 +585,8 @@ relocked in the neighbour 114 cycles after the reference change, with cal_fail c
 fired in the locks listed above. On the seed loop, cold start locked 112 to 124 cycles after
 ``en`` with BIAS at 16 cycles. After the second of the two changes, lock came back in 83 cycles
 with MODE written first and in 95 with the reference changed first, and 97 cycles after the
-reference was doubled. The bench took 363 CPU-s, nearly all of it in the four ngspice runs.
+reference was doubled. The bench took 347 CPU-s, nearly all of it in the four ngspice runs.
 
-With the fault patch ``tests/faults/logic_slow_consecutive.patch`` applied, the Icarus part found
-5 failures, all in the 1, 0, 1, 0 case and what follows it.
+With the fault patch ``tests/faults/logic_slow_consecutive.patch`` applied to a copy of the tree
+before the second-exit check was added, the bench printed ``failures = 5``, all in the 1, 0, 1, 0
+case and what follows it.

@@ -761,6 +761,30 @@ module logic_tb;
               $sformatf("track cycles=%0d state=%0d cal_fail=%b", cal_len, dut.state, dut.cal_fail));
         span_hi = 1.55;
 
+        // A second exit in a row returns to PRESET: 240 MHz lies below bands 1 and 2 at 1.0 V
+        ref_period = 33.33;
+        write_reg(2'd3, 8'h06);
+        write_reg(2'd0, 8'd3);
+        cycles = 0;
+        while (dut.state != 3'd5 && cycles < 200) begin
+            run(1);
+            cycles++;
+        end
+        ref_period = 41.67;
+        span_lo = 1.0;
+        start = exits;
+        cal_len = 0;
+        while (exits < start + 2 && cal_len < 300) begin
+            run(1);
+            cal_len++;
+        end
+        run(1);
+        check("second_exit_to_preset",
+              exits == start + 2 && band == 2'd2 && dut.state == 3'd2 && dut.cal_fail,
+              $sformatf("exits=%0d band=%0d state=%0d cal_fail=%b cycles=%0d", exits - start,
+                        band, dut.state, dut.cal_fail, cal_len));
+        span_lo = 0.30;
+
         // Locks where the exit must not fire: a target just above pre_lo that locks at the span's
         // end with the compares one way (the line 60 ps fast at 0.862 V), a lock from pre_v at
         // g = 0.1 at the bottom of band 0, starts on the 2x and 3x harmonics of 500 MHz, and a

@@ -63,7 +63,7 @@ Rows not met stand in `signoff/pending` with their reasons.
 | Model cost at N = 10 (CPU-s a reference cycle) | ≤ 0.1 | 0.058 | 0.057 | 0.070 | as above |
 | Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 136; 58 | 162; 53 | 129; 65 | RTL with TRACK's early exit around the fitted model through d_cosim, the model bench's relock sweep run alone (writes then reference changes, changes inside a pass; at ss the miss is the cold drift, 102 without it) |
 | Cold start at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | datasheet | 1,120 | 1,097 | 1,125 | as above |
-| Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 182, 0; 0 | | | RTL, logic and logic_reset benches on the logic with TRACK's early exit; the logic bench's loop runs on the seed model with hand-set parameters, never fitted to the transistors |
+| Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 183, 0; 0 | | | RTL, logic and logic_reset benches on the logic with TRACK's early exit; the logic bench's loop runs on the seed model with hand-set parameters, never fitted to the transistors |
 
 The CI run took 85 minutes on 8 cores, 74 of them for the sign-off's rows and 10 for
 the faults. The loop bench is its longest: 67.4, 61.7 and 50.1 CPU-min at tt, ss and ff (the block

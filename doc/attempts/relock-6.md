@@ -13,7 +13,7 @@ the cold start, where the exit must never fire.
 
 What was run: the sweep alone in a scratch command bench at each corner, on a model fitted in
 the same tree (one worker; build/h-logic/r6_tt, r6_ss, r6_ff, fits build/h-logic/fit_*.pkl),
-and the logic and logic_reset benches (build/h-logic/logic6, reset6).
+and the logic and logic_reset benches (build/h-logic/logic7, reset6).
 
 What it gave:
 
@@ -34,4 +34,4 @@ the doublings and the band-boundary chains are as before (at most 102 cycles at 
 change but one relocked in at most 102 cycles; the miss is the drift from 1.71 V and 125 C to
 1.89 V and -40 C, as in attempt 5: the bench asks band 0 for 597 MHz on the span fitted at
 1.71 V, which tops out at 581 MHz in this fit, so the exit finds no faster neighbour and the sequencer retries.
-The logic bench gave 182 checks and 0 failures, logic_reset 0 unknown outputs.
+The logic bench gave 183 checks and 0 failures, logic_reset 0 unknown outputs.
