@@ -556,8 +556,8 @@ Results
 -------
 
 These figures come from ``signoff sim signoff/redmul.toml logic --corner tt`` and the same for
-``logic_reset``, on the logic with TRACK's early exit (run folders ``build/h-logic/logic7`` and ``reset6``). The
-loop scenarios ran on the seed model with its hand-set typical parameters
+``logic_reset``, on the logic with TRACK's early exit (run folders ``build/h-logic/logic7`` and
+``reset6``). The loop scenarios ran on the seed model with its hand-set typical parameters
 (``model/params_tt.inc``), not on a model fitted to the transistors.
 
 .. list-table::
