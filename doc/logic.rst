@@ -384,8 +384,9 @@ targets, a line pinned at either rail, the N and reference changed apart in both
 register refusals, TRACK's early exit into either neighbour, off band 0 and a second exit in a
 row (both back to PRESET with cal_fail), and locks where the exit must not fire: a lock at the
 span's end with the compares one way (RV32), locks from pre_v and from the 2x harmonic at
-g = 0.1, the 2x and 3x harmonics at the event line's usual rate, and a 60 ps static error. It then runs the RTL through d_cosim in ngspice around the seed loop
-(``tb/logic_loop.cir`` with ``tb/logic_loop.sv``) in four scenarios:
+g = 0.1, the 2x and 3x harmonics at the event line's usual rate, and a 60 ps static error. It
+then runs the RTL through d_cosim in ngspice around the seed loop (``tb/logic_loop.cir`` with
+``tb/logic_loop.sv``) in four scenarios:
 
 - N = 10 at 50 MHz: cold start, the line pinned low (dead ring, cal_fail, retries), a dead ring
   met in TRACK, the line pinned high (BRACKET steps to band 2, TRACK fails, cal_fail on the

@@ -460,7 +460,8 @@ def deck(folder, params, presets, steps, vvp, tmax=TMAX, extra=()):
     # logic
     lines += ["a_logic [refd en slow_q lag_q far_q win mode2 mode1 mode0]",
               "+ [preset1 preset0 cp_en band1_q band0_q nsel2_q nsel1_q nsel0_q",
-              "+  icp4_q icp3_q icp2_q icp1_q icp0_q lock lol cal_fail state1 state0 early_exit] ctrl",
+              "+  icp4_q icp3_q icp2_q icp1_q icp0_q lock lol cal_fail state1 state0",
+              "+  early_exit] ctrl",
               f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
               "a_codes [band0_q band1_q nsel0_q nsel1_q nsel2_q icp0_q icp1_q icp2_q icp3_q icp4_q",
               "+  cp_en preset1 preset0 lock early_exit]",
