@@ -412,14 +412,26 @@ def model_side(run_dir, ring):
         say(f"settling run could not run, lock_cycles withheld: {e}")
         fails = [f"settling run could not run: {e}"]
 
-    # Take the model's response from its own settled error, as the transistors' is taken
+    # Take the model's response against its own still run, cycle by cycle
     say("model step runs")
     try:
         stepped = model_step(work, f, band, icp, STEP)
         still = model_step(work, f, band, icp, 0.0)
     except fit.FitFailed as e:
         return fails, [f"model step: {e}"], None
-    return fails, [], stepped - float(np.mean(still))
+    return fails, [], model_response(stepped, still)
+
+
+def model_response(stepped, still):
+    """The model's step response (s): each cycle of the stepped run less the same cycle of the
+    still run. Both start alike and run alike up to the step, so a still run that has not
+    settled leaves its drift out of the response."""
+    stepped = measure._series("stepped", stepped, RESPONSE)
+    still = measure._series("still", still, RESPONSE)
+    if stepped.size != still.size:
+        raise ValueError(f"the stepped run has {stepped.size} cycles and the still run "
+                         f"{still.size}")
+    return stepped - still
 
 
 def model_step(work, f, band, icp, step):

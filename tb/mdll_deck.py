@@ -329,7 +329,7 @@ def run_stepped(path, log, stops, probe, done, vctrl0=None, tol=2e-3, transient_
     """Run a stepped deck (deck(..., stepped=True)) in ngspice's pipe mode, and end it early.
 
     The run halts at each time of stops in turn (s, increasing), writes the vectors of probe
-    (names as in a save line) so far and hands them, read by measure.read_wrdata, to done; once
+    (names as in a save line) so far and hands them, as read() reads them, to done; once
     done returns True the run ends there, else it goes on to the next stop and at the last to
     the deck's end. The deck's closing commands then write its waveforms, and the log is judged
     as run's. Returns the log's text and the time the run reached (s).
@@ -373,7 +373,9 @@ def run_stepped(path, log, stops, probe, done, vctrl0=None, tol=2e-3, transient_
             f.flush()
             m = re.findall(r"^@@time (\S+)", open(log).read(), re.M)
             reached = float(m[-1]) if m else 0.0
-            if reached < t_stop:
+
+            # echo prints the time to six digits, so a stop just reached may read a hair short
+            if reached < t_stop * (1 - 1e-5):
                 break
             if send([f"wrdata {probe_file} " + " ".join(f"v({x})" for x in probe)]) is None:
                 break

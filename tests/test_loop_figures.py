@@ -316,3 +316,23 @@ def test_crossing_500(freqs, want):
     print(f"crossing_500: {freqs}")
     got = loop.crossing_500([0.9, 0.95, 1.0], freqs)
     assert got == want if want is None else got == pytest.approx(want, abs=1e-12)
+
+
+# ---------------------------------------------------------------- model response
+
+def test_model_response_takes_out_the_still_runs_drift():
+    print("model_response: a still run drifting 1.5 ps a cycle leaves the step alone")
+    drift = (90 - 1.5 * np.arange(loop.RESPONSE)) * PS
+    step = RESPONSE_ERR
+    np.testing.assert_allclose(loop.model_response(drift + step, drift), step, atol=1e-6 * PS)
+
+
+@pytest.mark.parametrize("stepped, still", [
+    (np.zeros(loop.RESPONSE), np.zeros(loop.RESPONSE - 1)),
+    (np.zeros(loop.RESPONSE + 1), np.zeros(loop.RESPONSE)),
+    (np.full(loop.RESPONSE, np.nan), np.zeros(loop.RESPONSE)),
+    (None, np.zeros(loop.RESPONSE)),
+])
+def test_model_response_refuses(stepped, still):
+    with pytest.raises(ValueError):
+        loop.model_response(stepped, still)

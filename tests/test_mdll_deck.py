@@ -264,3 +264,33 @@ def test_stepped_run_with_a_failing_deck_fails(tmp_path):
     (tmp_path / "rc.sp").write_text(RC_DECK.replace("C1 out 0 1p", "C1 out 0 nomodel"))
     with pytest.raises(SystemExit):
         mdll_deck.run_stepped(deck, log, [20e-9], ["out"], lambda d: False)
+
+
+FAKE_PIPE = r'''#!/usr/bin/env python3
+import sys
+for line in sys.stdin:
+    line = line.strip()
+    if line.startswith("echo") and "@@time" in line:
+        print("@@time 3.34E-07")
+    elif line == "echo @@mark":
+        print("@@mark")
+    elif line.startswith("wrdata"):
+        open(line.split()[1], "w").write("time v(out)\n0 0\n3.34e-07 1\n")
+    elif line == "quit":
+        break
+    sys.stdout.flush()
+'''
+
+
+def test_stepped_run_takes_a_stop_printed_short(tmp_path, monkeypatch):
+    print("run_stepped: a stop at 334 ns that ngspice's echo prints as 3.34E-07 is reached")
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(FAKE_PIPE)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    deck, log = rc_deck(tmp_path)
+    seen = []
+    _, reached = mdll_deck.run_stepped(deck, log, [2e-9 + 16.6 * 20e-9], ["out"],
+                                       lambda d: seen.append(d["time"][-1]) or True)
+    assert seen == [3.34e-7] and reached == 3.34e-7
