@@ -13,5 +13,10 @@ regenerative term or every step bound removed, with the timers capped, leaking o
 rshunt (30 ns runs of the ff settling deck, build/h-vreg/optest). At tt the plain operating point
 converges with the new ring.
 
-Fix: none yet. Until the new states reach a DC solution under the transient operating point,
-the settling run at ff cannot run and lock_all_corners stays unmet there.
+Fix: the loop bench works around it. When the settling run's operating point fails, the
+operating point is taken of the same deck with the model ring replaced by sources (a low, fb
+high, as the ring stands while held parked), which converges by gmin stepping. The run then
+starts from those node voltages (wrnodev, then uic), and the ring's states start from zero while
+it is held parked. At ff the run then locked at cycle 19 (scratch bench on the loop bench's code,
+build/h-loop/ms2_ff, doc/attempts/lock_all_corners-3.md). The model ring's states still have no
+DC solution that the transient operating point reaches.
