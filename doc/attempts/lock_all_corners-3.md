@@ -19,6 +19,7 @@ run also ends once its lock has held its count (RV31).
 | 12-cycle settling run on the stored tt fit (model/params_fit_tt.inc, neutral park table) | scratch bench optest (build/h-loop/optest.py) | ff | build/h-loop/op_ff |
 | settling run on the corner's own fit, tree of commit 942894b | scratch bench mside | ff | build/h-loop/ms_ff |
 | the same, tree of commit 16497d6 | scratch bench mside on the stored fit of ms_ff | ff | build/h-loop/ms2_ff |
+| the same at ss | scratch bench mside on the stored fit of ms_ss | ss | build/h-loop/ms2_ss |
 
 ## What it gave
 
@@ -37,4 +38,6 @@ Every cycle held 10 periods. The lock held from cycle 19, so lock_cycles is 19 a
 row's 50. The run ended at 634 ns, after ten held cycles, and took 12.0 CPU-min (the time
 table gives a whole settling run 10). The first nanoseconds after the uic start take short
 steps (30 ns took 0.6 CPU-min in a batch copy of op_ff's deck). lock_all_corners is met at ff on this run. It is a scratch bench on the
-committed loop bench code, and the loop bench itself has not yet run at ff on this tree.
+committed loop bench code, and the loop bench itself has not yet run at ff on this tree. At ss
+the same code took the plain operating point, locked at cycle 39 and ended at 1,034 ns
+(14.5 CPU-min). The CI run of e5cbb75 gave 42 there, over its whole 60 cycles, and 22 at tt.
