@@ -109,18 +109,20 @@ def step_bandwidth(response, step, points=2000):
     return float(f[k - 1] + (f[k] - f[k - 1]) * a / (a - b))
 
 
-def paired_bandwidth(late, early, step):
+def paired_bandwidth(late, early, step, step_early=None):
     """-3 dB bandwidth over fref from the errors after a late and an early phase step of the
     same size (step > 0) from the same start. The pump's up and dn currents differ, so a late
     step is corrected by dn first and up after, and an early one the other way; half their
     difference is the response of the loop at its mean gain, as noise about lock sees it, and
-    it is free of any drift that the two runs share."""
+    it is free of any drift that the two runs share. An early step of another size
+    (step_early > 0) is scaled to the late one's."""
     late, early = np.asarray(late, float), np.asarray(early, float)
+    step_early = step if step_early is None else step_early
     if late.shape != early.shape:
         raise ValueError(f"late and early responses of {late.size} and {early.size} cycles")
-    if not step > 0:
-        raise ValueError(f"step {step} is not a positive time")
-    return step_bandwidth(0.5 * (late - early), step)
+    if not (step > 0 and step_early > 0):
+        raise ValueError(f"steps {step} and {step_early} are not positive times")
+    return step_bandwidth(0.5 * (late - early * step / step_early), step)
 
 
 def sampled_bandwidth(line_band, pump, p, step=20e-12):

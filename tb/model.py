@@ -435,6 +435,7 @@ STEP_HELD = 5
 STEP_AFTER = 30
 STEP = 200e-12
 STEP_TMAX = 50e-12
+EARLY_TRIES = 3
 
 
 def step_run(work, params, p):
@@ -444,33 +445,58 @@ def step_run(work, params, p):
     errors of both runs (still settling: the model's static error creeps for tens of cycles,
     which the two runs share)."""
     v0 = tune_vctrl(work, params, p["band"], 1 / (2 * p["n"] * p["fref"]), p["vctrl"], p["name"])
-    held, after, cpu = [], [], 0.0
-    for sign, tag in ((1, "late"), (-1, "early")):
+    cpu = 0.0
+
+    def one(step, tag):
+        nonlocal cpu
         out = mdll.run(os.path.join(work, "step", f"{p['name']}_{tag}"), params, n=p["n"],
                        fref=p["fref"], band=p["band"], icp=p["code"], vctrl0=v0,
                        cycles=STEP_SETTLE + STEP_HELD + STEP_AFTER + 1,
-                       step_at=STEP_SETTLE + STEP_HELD, step=sign * STEP, tmax=STEP_TMAX)
+                       step_at=STEP_SETTLE + STEP_HELD, step=step, tmax=STEP_TMAX)
+        cpu += out["cpu_s"]
         if out["cycles"] is None:
             raise ValueError(f"{p['name']}: the {tag} step run's cycles cannot be read "
                              f"({out.get('error', 'too few entered edges')})")
-        h, a = step_cycles(out["cycles"], out["t_step"], p["fref"], STEP_HELD, STEP_AFTER)
-        held.append(h)
-        after.append(a)
-        cpu += out["cpu_s"]
-    bw = loopgain.paired_bandwidth(after[0], after[1], STEP)
-    both = np.concatenate(held)
-    return {"bw": bw, "held": float(np.mean(both)), "held_err": both, "cpu_s": cpu}
+        return step_cycles(out["cycles"], out["t_step"], p["fref"], STEP_HELD, STEP_AFTER,
+                           out["refs"], p["n"])
+
+    for k in range(EARLY_TRIES):
+        size = STEP / 2 ** k
+        try:
+            held_late, late = one(size, f"late{k}")
+            held_early, early = one(-size, f"early{k}")
+        except PassedEdge as e:
+            # an early reference edge can come before en_ref is set, where the lock leaves
+            # less than the step between the park and the edge; both steps are halved, so that
+            # their shared drift still cancels
+            if k == EARLY_TRIES - 1:
+                raise ValueError(f"{p['name']}, steps of {size * 1e12:.0f} ps: {e}")
+            print(f"model: step {p['name']}: {e} at {size * 1e12:.0f} ps; halved", flush=True)
+            continue
+        bw = loopgain.paired_bandwidth(late, early, size)
+        both = np.concatenate((held_late, held_early))
+        return {"bw": bw, "held": float(np.mean(both)), "held_err": both, "cpu_s": cpu,
+                "step_ps": size * 1e12}
 
 
-def step_cycles(cyc, t_step, fref, held, after):
+class PassedEdge(ValueError):
+    """A reference edge passed the ring in a step run's window."""
+
+
+def step_cycles(cyc, t_step, fref, held, after, refs=None, n=None):
     """(held errors, errors from the stepped cycle on) of a step run. The stepped cycle is the
-    one whose replaced period ends on the first late reference edge."""
+    one whose replaced period ends on the first moved reference edge. With refs and n, every
+    cycle read must span one reference period and hold n periods (PassedEdge otherwise)."""
     start = np.asarray(cyc["start"])
     err = np.asarray(cyc["err"])
     first = int(np.searchsorted(start, t_step - 1.5 / fref))
     if first < held or first + after > err.size:
         raise ValueError(f"the step run holds {first} cycles before the step and "
                          f"{err.size - first} from it, not {held} and {after}")
+    if refs is not None:
+        window = slice(first - held, first + after)
+        if np.any(np.asarray(refs)[window] != 1) or np.any(np.asarray(cyc["count"])[window] != n):
+            raise PassedEdge("a reference edge passed the ring")
     before, response = err[first - held:first], err[first:first + after]
     if not (np.all(np.isfinite(before)) and np.all(np.isfinite(response))):
         raise ValueError("the step run has cycles of one period around the step")
@@ -565,7 +591,8 @@ def main():
         p["bw"] = res["bw"]
         print(f"model: step N = {p['n']} at {p['fref'] / 1e6:g} MHz, band {p['band']}, icp "
               f"{p['code']}: g {p['g']:.3f}, bandwidth over fref {res['bw']:.4f} (formula "
-              f"{loopgain.bandwidth_ratio(p['g']):.4f}), held error {res['held'] * 1e12:+.1f} ps",
+              f"{loopgain.bandwidth_ratio(p['g']):.4f}, steps of {res['step_ps']:.0f} ps), "
+              f"held error {res['held'] * 1e12:+.1f} ps",
               flush=True)
     bw, where = loopgain.widest(points)
     print(f"model: widest N = {where['n']}, {where['fref'] / 1e6:g} MHz, band {where['band']}")

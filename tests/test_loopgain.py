@@ -246,3 +246,13 @@ def test_paired_bandwidth_of_mismatched_responses_fails():
     # the same response passed as both steps cancels the step itself
     with pytest.raises(ValueError):
         loopgain.paired_bandwidth(first_order(0.3), first_order(0.3), 100e-12)
+
+
+def test_paired_bandwidth_scales_an_early_step_of_another_size():
+    late = first_order(0.3, step=200e-12)
+    early = [-x for x in first_order(0.3, step=50e-12)]
+    got = loopgain.paired_bandwidth(late, early, 200e-12, 50e-12)
+    assert got == pytest.approx(loopgain.bandwidth_ratio(0.3), rel=2e-3)
+    # read as equal steps, the smaller early one no longer carries the step
+    with pytest.raises(ValueError):
+        loopgain.paired_bandwidth(late, [-x for x in first_order(0.3, step=20e-12)], 200e-12)

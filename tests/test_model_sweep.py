@@ -353,3 +353,18 @@ def test_step_cycles_take_the_stepped_cycle_first():
     err[14] = np.nan
     with pytest.raises(ValueError):
         bench.step_cycles({"start": start, "err": err}, t_step, fref, 5, 4)
+
+
+def test_step_cycles_refuse_a_window_where_an_edge_passed():
+    fref = 50e6
+    start = 2e-9 + np.arange(20) / fref + 0.4e-9
+    cyc = {"start": start, "err": np.zeros(20), "count": np.full(20, 10)}
+    t_step = 2e-9 + 13 / fref
+    refs = np.ones(20, int)
+    bench.step_cycles(cyc, t_step, fref, 5, 4, refs, 10)
+    refs[12] = 2
+    with pytest.raises(bench.PassedEdge):
+        bench.step_cycles(cyc, t_step, fref, 5, 4, refs, 10)
+    cyc["count"][14] = 9
+    with pytest.raises(bench.PassedEdge):
+        bench.step_cycles(cyc, t_step, fref, 5, 4, np.ones(20, int), 10)

@@ -80,7 +80,9 @@ loop at its mean gain, as noise about lock sees it, and it cancels any drift the
 the behavioural model's static error still creeps by about 1 ps a cycle 40 cycles after a start
 at the lock point, which a single step would read as an unsettled response. The model bench steps
 the behavioural model by ±200 ps after 45 cycles (its start vctrl set on the model's own ring)
-and reads 30 cycles; model_bw steps the sampled loop of the fitted line and pump by ±20 ps, with
+and reads 30 cycles. Where the lock leaves less than the step between the park and the reference
+edge, an early edge comes before en_ref is set and passes the ring (at ss, N = 5 from 100 MHz in
+band 0, at 200 ps); both steps are then halved, down to 50 ps; model_bw steps the sampled loop of the fitted line and pump by ±20 ps, with
 up and dn at their own fitted currents. Each bench prints the first-order value of the same
 points, 0.115·fref at g = 0.5 from H = g / (z − 1 + g), as `bandwidth_ratio_formula_max`, and
 the model bench prints the sampled loop's as `bandwidth_ratio_sampled_max`.
