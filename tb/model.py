@@ -323,7 +323,7 @@ def run_one(work, params, r):
           f"{r['vctrl0']:.3f} V, {start_text}: {verdict}, vctrl {vend:.3f} V, "
           f"{out['cpu_s']:.1f} CPU-s", flush=True)
     return {"state": state, "verdict": verdict, "locked": locked, "cpu_s": out["cpu_s"],
-            "cycles": cycles, "reached": reached, "settled_err": settled_errors(out, own)}
+            "cycles": cycles, "reached": reached, "settled_err": settled_errors(out, locked)}
 
 
 def ending(r, samples, start, own):
@@ -357,9 +357,12 @@ def ending(r, samples, start, own):
     return state, verdict, state == "LOCKED" and own == "lock"
 
 
-def settled_errors(out, own):
-    """The replaced-period errors (s) of a locked run's last SETTLED cycles; None otherwise."""
-    if own != "lock":
+def settled_errors(out, locked):
+    """The replaced-period errors (s) of the last SETTLED cycles of a run that the logic holds
+    in lock to its end; None otherwise. A run railed at its band's end also holds N periods
+    with a steady error (about -340 ps at tt in band 1 against a 500 MHz target), but the logic
+    sends it to PRESET."""
+    if not locked:
         return None
     return out["cycles"]["err"][-SETTLED:].copy()
 

@@ -368,3 +368,10 @@ def test_step_cycles_refuse_a_window_where_an_edge_passed():
     cyc["count"][14] = 9
     with pytest.raises(bench.PassedEdge):
         bench.step_cycles(cyc, t_step, fref, 5, 4, np.ones(20, int), 10)
+
+
+def test_settled_errors_only_from_a_run_the_logic_holds_in_lock():
+    out = cycles([10] * 12, [1] * 12, [-352] * 12)
+    assert bench.settled_errors(out, False) is None
+    got = bench.settled_errors(out, True)
+    assert got.size == bench.SETTLED and np.allclose(got, -352 * PS)
