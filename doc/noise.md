@@ -109,6 +109,9 @@ again model estimates from simulated sensitivities and device noise on the schem
 After the model's ring took mux_in's hold latch, the bench under its CI name gave totals of
 2.38 ps at tt and 2.24 ps at ss (tree of commit bb3ec2c) and 1.28 ps at ff (tree of 5d55c01),
 with g = 0.135 at ss. It prints only the total, so the split above is from the earlier runs.
+With the fitted capacitance and the logic's code in place of 6 pF and g·C/(2·N·Kd), the model
+bench at tt (`build/h-model/model_tt`, code of commit 7bec6d5) took band 0, g = 0.125, code 4
+and 6.164 pF, and gave 2.37 ps. ss and ff were not run with this change.
 
 The ring's own thermal noise dominates at every corner. Its period jitter is about 1.3-1.4 ps,
 and a free-running ring would show about -93.4 dBc/Hz at 1 MHz at tt (a figure of merit near
