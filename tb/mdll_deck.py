@@ -340,8 +340,9 @@ def ring_deck(run_dir, points, *, tstop=30e-9, tstep_max=10e-12, name="ring"):
     """Write a deck of the free-running transistor ring at each (band, vctrl) of points.
 
     The ring is the IP's own (reg, mux_in, vcdl, mux_tap, inv) with the loads the IP puts on it
-    (level shifters, the detector's replica gate, the divider's inputs), on the real bias, and
-    vctrl is held through 1 kOhm onto 4 pF. Each point writes T and vreg to its own file.
+    (level shifters, the detector's replica gate and its 3.9 pF decap on vreg, the divider's
+    inputs), on the real bias, and vctrl is held through 1 kOhm onto 4 pF. Each point writes T
+    and vreg to its own file.
     Returns the deck's path and the list of (band, vctrl, wrdata path). The deck also prints
     pre_v_v, the bias's preset voltage.
     """
@@ -368,6 +369,7 @@ def ring_deck(run_dir, points, *, tstop=30e-9, tstep_max=10e-12, name="ring"):
               "Xls_e1  vdd vreg 0 e1 e1b e1v ls",
               "Xls_fb  vdd vreg 0 fb T fbv ls",
               "Xpdrep  vreg 0 fb vreg pdr nand2l",
+              "XCpd    vreg 0 sky130_fd_pr__cap_mim_m3_1 W=44 L=44",
               "Cosc osc 0 10f", "Ce1v e1v 0 3f", "Cfbv fbv 0 3f",
               "Cw_A A 0 1f", "Cw_T T 0 2f", "Cw_Tb Tb 0 2f", "Cw_fb fb 0 3f", "Cw_e1b e1b 0 1f",
               ".option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15",

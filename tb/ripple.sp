@@ -1,16 +1,15 @@
 * Supply ripple to period jitter at 500 MHz
 
 * Two circuits share the deck and never run together: params pm and pf power one or the other.
-* The MDLL is the IP's line and divider path: bias, regulator, reference buffer and its delay into
-* the input mux, band 0 of the line, tap mux, inverter, the three level shifters, divn and obuf,
-* with the detector's input gates as its load. The pump is off: vctrl is held on the loop filter's
-* 6 pF, set through 10 GOhm (60 ms) from the bench. The reference is 50 MHz with N = 10 or 25 MHz
-* with N = 20, so the divider parks the ring and the reference replaces every Nth edge, as in
-* lock. The free ring is the same line with en_fb held high and the divider's inputs as
-* capacitors, with vctrl through 1 kOhm onto a 4 pF stand-in; a secant search on it finds the
-* 500 MHz vctrl, at which the MDLL is held. Both drive the line driver (clkbuf_16 on a supply of
+* The MDLL is the IP's line and divider path: bias, regulator, reference buffer, the reference delay
+* on its quiet rail into the input mux, band 0 of the line, tap mux, inverter, the three level
+* shifters, divn and obuf, with the detector's input gates and its decap on vreg as its load. The
+* pump is off: vctrl is held on the loop filter's 6 pF, set through 10 GOhm (60 ms) from the bench.
+* The free ring is the same line with en_fb held high and the divider's inputs as capacitors, with
+* vctrl through 1 kOhm onto a 4 pF stand-in. Both drive the line driver (clkbuf_16 on a supply of
 * its own, 1 pF and 30 fF on its output). The ripple, 20 mV peak at 5 MHz, rides on the powered
-* circuit's vdd from tr0.
+* circuit's vdd from tr0. As it stands the deck trims the free ring to 500 MHz; tb/ripple.py runs
+* it so and then runs the MDLL from the trimmed vctrl (params pm, pf, amp, tref and n0-n2).
 
 .include ip/mux_in.spice
 .include ip/vcdl.spice
@@ -53,11 +52,16 @@ XCL   0 vctrl sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 m=4
 Vhold vhs 0 {vc}
 Rhold vhs vctrl 10G
 
-* reference, and its delay into the mux
+* reference, and its delay into the mux on the quiet rail, as in redmul_ana
 Xrefbuf vddm 0 ref_in ref_clk refd refbuf
-Xrm0    vddm 0 refd refmb dinvd
-Xrm1    vddm 0 refmb refm dinv2
+Xrm0    vrq 0 ref_in refmb dinvd
+Xrm1    vrq 0 refmb refm dinv2
 Clogic  ref_clk 0 20f
+XRrq  vddm rqg 0 sky130_fd_pr__res_high_po_0p35 L=430
+XCrqg rqg 0 sky130_fd_pr__cap_mim_m3_1 W=27 L=27
+XMrq  vddm rqg vrq 0 sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.8 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
+XMrs  vrq vbn 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad='0.5*0.29' as='0.5*0.29' pd='2*(0.5+0.29)' ps='2*(0.5+0.29)' nrd='0.29/0.5' nrs='0.29/0.5' sa=0 sb=0 sd=0 mult=1 m=1
+XCrq  vrq 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * the ring
 Xmuxin  vreg 0 refm fb en_ref en_fb A mux_in
@@ -75,8 +79,9 @@ Xobuf   vddm 0 osc clkm obuf
 Xdrvm   clkm 0 0 vddl vddl drvm sky130_fd_sc_hd__clkbuf_16
 Cdrvm   drvm 0 1.03p
 
-* the detector's input gates
+* the detector's input gates and its decap on vreg
 Xpdr vreg 0 refm vreg vreg pdrn nand3l
+XCpd vreg 0 sky130_fd_pr__cap_mim_m3_1 W=44 L=44
 Xpdf vreg 0 fb vreg 0 0 pdfn muxfb
 Xpdw vreg 0 win vreg vreg pdwn nand3l
 Cpdrn pdrn 0 2f
@@ -85,6 +90,7 @@ Cpdwn pdwn 0 2f
 
 * wire estimates, as in redmul_ana
 Cw_refd   refd   0 4f
+Cw_refin  ref_in 0 2f
 Cw_refmb  refmb  0 1f
 Cw_refm   refm   0 5f
 Cw_fb     fb     0 3f
@@ -101,6 +107,8 @@ Cw_vbn    vbn    0 10f
 Cw_ib     ibias  0 3f
 Cw_vcas   vcas   0 3f
 Cw_clkm   clkm   0 5f
+Cw_vrq    vrq    0 2f
+Cw_rqg    rqg    0 1f
 
 * ---- free ring: the same path with en_fb high and the reference low
 Venf  ensf 0 {pf*vdd}
@@ -131,6 +139,7 @@ Xobuff vddf 0 oscf clkf obuf
 Xdrvf  clkf 0 0 vddl vddl drvf sky130_fd_sc_hd__clkbuf_16
 Cdrvf  drvf 0 1.03p
 Xpdff  vregf 0 fbf vregf 0 0 pdffn muxfb
+XCpdf  vregf 0 sky130_fd_pr__cap_mim_m3_1 W=44 L=44
 Cpdffn pdffn 0 2f
 Ce1vf  e1vf 0 14f $ divn's clock inputs
 Cfbvf  fbvf 0 3f  $ divn's hand-back gate
@@ -228,179 +237,6 @@ if $done eq 0
   quit 1
 end
 echo "vctrl_500_v = $vlock"
-alterparam vc = $vlock
-
-* ---- MDLL at N = 10 (50 MHz) and N = 20 (25 MHz), each run twice: without ripple, then with it
-* from the start. Reference edges come at tk = 2 ns + k tref. The judged cycles start one cycle
-* after the first that entered the ring and span one ripple period: ten cycles at N = 10, five at
-* N = 20. The first rise of clk_out after a reference edge is the injected one. Each period with
-* ripple is taken against the same period without it, so the static pattern (the replaced
-* period's own error, vctrl's slow drift on the held filter) drops out and what is left is the
-* ripple's. The free-running figure is that spread over the ring's own periods alone (every
-* period but the replaced one).
-setplot const
-let worst = 0
-let fworst = 0
-set ok = 1
-alterparam pm = 1
-alterparam pf = 0
-alterparam tr0 = 0
-foreach nn 10 20
-  if $nn eq 10
-    alterparam tref = 20n
-    alterparam n0 = 1
-    alterparam n1 = 1
-    alterparam n2 = 0
-    set m = 10
-    let trf = 20n
-    let kmax = 3
-  else
-    alterparam tref = 40n
-    alterparam n0 = 1
-    alterparam n1 = 0
-    alterparam n2 = 1
-    set m = 5
-    let trf = 40n
-    let kmax = 3
-  end
-  let x = 2n + (kmax + $m)*trf + 3n
-  set tstop_s = "$&x"
-  set trf_s = "$&trf"
-  set kmax_s = "$&kmax"
-  let np = $nn*$m
-  let pclean = vector(np)
-  let oclean = vector(np)
-  foreach ripple 0 1
-    let x = 0.02*$ripple
-    set amp_s = "$&x"
-    alterparam amp = $amp_s
-    reset
-    tran 10p $tstop_s 0 10p
-    set runplot = $curplot
-    echo "N $nn ripple $ripple run done"
-    let trf = $trf_s
-    let kmax = $kmax_s
-    let vhd = $vdd0/2
-
-    * vctrl held: its start and its drift over the run
-    let vcst = v(vctrl)[0]
-    let vcdr = 1e3*(v(vctrl)[length(time)-1] - vcst)
-    echo "vctrl_drift_n{$nn}_r{$ripple}_mv = $&vcdr"
-    if abs(vcst - $vlock) gt 0.005
-      echo "vctrl did not start at the held value"
-      set ok = 0
-    end
-
-    * the window opens (en_ref) before the first reference edge that enters; the judged cycles
-    * start one cycle after that edge, once vreg has recovered from the long first park
-    meas tran tent when v(en_ref)=vhd rise=1
-    let ks = floor((tent - 2n)/trf) + 2
-    if ks gt kmax
-      echo "the first entry came too late for the run"
-      set ok = 0
-      let ks = kmax
-    end
-    let tks = 2n + ks*trf
-    set tks_s = "$&tks"
-    echo "first entry window at $&tent s, judged cycles from $&tks s"
-
-    * every period at clk_out over the judged cycles; each cycle must hold exactly N
-    let prw = vector(np)
-    meas tran r0 when v(clkm)=vhd rise=1 td=$tks_s
-    let ta = r0
-    let k = 1
-    let cnt = 0
-    while k le np
-      let tq = ta + 0.1n
-      meas tran rk when v(clkm)=vhd rise=1 td=$&tq
-      let km = k - 1
-      let prw[$&km] = rk - ta
-      let ta = rk
-      let pos = k - $nn*floor(k/$nn)
-      if pos eq 0
-        let cnt = cnt + 1
-        let tnext = tks + cnt*trf
-        if (rk lt tnext) or (rk - prw[$&km] gt tnext)
-          echo "cycle $&cnt: the injected edge is not the first after its reference edge"
-          set ok = 0
-        end
-      end
-      let k = k + 1
-    end
-
-    * the same periods at osc, before obuf
-    let pro = vector(np)
-    meas tran q0 when v(osc)=vhd rise=1 td=$tks_s
-    let ta = q0
-    let k = 1
-    while k le np
-      let tq = ta + 0.1n
-      meas tran qk when v(osc)=vhd rise=1 td=$&tq
-      let km = k - 1
-      let pro[$&km] = qk - ta
-      let ta = qk
-      let k = k + 1
-    end
-    if $ripple eq 0
-      let x = 1e12*mean(prw)
-      echo "period_mean_n{$nn}_ps = $&x"
-      let x = 1e12*(vecmax(prw) - vecmin(prw))
-      echo "static_pp_n{$nn}_ps = $&x"
-    end
-
-    * keep the clean periods in the const plot, or take the ripple's against them
-    let k = 0
-    while k lt np
-      let x = prw[$&k]
-      let y = pro[$&k]
-      set xs = "$&x"
-      set ys = "$&y"
-      set kk = "$&k"
-      setplot const
-      if $ripple eq 0
-        let pclean[$kk] = $xs
-        let oclean[$kk] = $ys
-      else
-        let pclean[$kk] = $xs - pclean[$kk]
-        let oclean[$kk] = $ys - oclean[$kk]
-      end
-      setplot $runplot
-      let k = k + 1
-    end
-    destroy all
-    setplot const
-  end
-
-  * what the ripple added: the spread of the differences, all periods and the ring's own
-  let own = vector(np)*0
-  let k = 0
-  while k lt np
-    let pos = k - $nn*floor(k/$nn)
-    if pos lt $nn - 1
-      let own[$&k] = pclean[$&k]
-    end
-    let k = k + 1
-  end
-  let ppj = 1e12*(vecmax(pclean) - vecmin(pclean))
-  let ppf = 1e12*(vecmax(own) - vecmin(own))
-  let ppo = 1e12*(vecmax(oclean) - vecmin(oclean))
-  echo "added_pp_n{$nn}_ps = $&ppj"
-  echo "free_pp_n{$nn}_ps = $&ppf"
-  echo "added_pp_osc_n{$nn}_ps = $&ppo"
-  if ppj gt worst
-    let worst = ppj
-  end
-  if ppf gt fworst
-    let fworst = ppf
-  end
-end
-
-* report: the worse of N = 10 and 20, and the free ring beside it
-echo "free_running_pp_ps = $&fworst"
-if $ok
-  echo "period_jitter_pp_ps = $&worst"
-else
-  echo "a check of the MDLL runs failed: period_jitter_pp_ps is not given"
-end
+quit
 .endc
 .end
