@@ -20,7 +20,7 @@ Xrefbuf vdd vss ref_in ref_clk refd refbuf
 Xrm0    vdd vss refd refmb dinvd
 Xrm1    vdd vss refmb refm dinv2
 Xmuxin  vreg vss refm fb en_ref en_fb A mux_in
-Xline   vreg vss vbn A e1 tap1 tap3 tap5 tap9 vcdl
+Xline   vreg vss vbn A e1 tap1 tap3 tap5 tap9 band0 band1 vcdl
 Xmuxtap vreg vss tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap
 Xinv    vreg vss T fb inv
 

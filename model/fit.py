@@ -906,6 +906,10 @@ PARK_SPAN = (-300e-12, 450e-12)
 PARK_MERGE = 15e-12
 PARK_POINTS = 6
 PARK_NEXT = 4
+PARK_DELAY_AT = 400e-12
+PARK_DELAY_REACH = 150e-12
+PARK_DELAY_OFFSETS = (0, 0, 0, 0, 550e-12, 0)
+PARK_ENTRY_WITHIN = 1.5e-9
 
 
 def park_reference(tref, vdd, offsets):
@@ -1022,11 +1026,113 @@ def fit_park(work, f, band, n=PARK_N, fref=PARK_FREF, vctrl=None):
     for x, i, m in sorted(samples):
         print(f"fit: park L {x * 1e12:7.1f} ps: injected edge {i * 1e12:+6.1f} ps, "
               f"next periods {m * 1e12:+6.1f} ps", flush=True)
+
+    # Leave out the entries after a missed reference edge: they parked a whole reference period,
+    # which a ring in lock never does, and where they outnumber the rest their median would
+    # carry the table's span away from every other sample
+    samples = [x for x in samples if x[0] < 0.5 / fref]
     table = park_table(samples, d0)
     print(f"fit: rise_frac {rise:.4f}; park table (L/D, dinj/D, dnext/D): "
           + "; ".join(f"{x:.3f} {i:.4f} {m:.4f}" for x, i, m in table), flush=True)
+
+    # Read what a park of PARK_DELAY_AT beyond the ring's own L adds to the injected edge, from
+    # this run's entries and a short run whose one late edge parks the ring past it; a failed run
+    # leaves the figure out, not the fit
+    try:
+        vdd = float(env("SIGNOFF_VDD"))
+        own = own_low_time(d, vdd, f["window"]["t_fb_a"])
+        parks = [(x - own, i, 0.0) for x, i in entry_delays(d, vdd, f["window"]["t_fb_a"], n)
+                 if x < 0.5 / fref]
+        tref = 1 / fref
+        reference = park_reference(tref, vdd, PARK_DELAY_OFFSETS)
+        deck, wr = held_deck(work, "park_delay", "Park delay run", band, vctrl, n, 0, False,
+                             reference, WINDOW_T0 + (len(PARK_DELAY_OFFSETS) - 0.5) * tref,
+                             ["xdut.refd", "xdut.a", "xdut.fb", "xdut.en_ref", "xdut.osc",
+                              "xdut.vreg"], PARK_TMAX)
+        ngspice(deck, deck[:-3] + ".log")
+        d2 = measure.read_wrdata(wr)
+        more = entry_delays(d2, vdd, f["window"]["t_fb_a"], n)
+        own2 = own_low_time(d2, vdd, f["window"]["t_fb_a"])
+        parks += [(x - own2, i, 0.0) for x, i in more if x < 0.5 / fref]
+        for x, i, _ in sorted(parks):
+            print(f"fit: park {x * 1e12:7.1f} ps beyond the own L: injected edge "
+                  f"{i * 1e12:+6.1f} ps", flush=True)
+        delay = park_delay(parks, 0.0)
+        print(f"fit: own L {own * 1e12:.1f} ps; a park of {PARK_DELAY_AT * 1e12:.0f} ps beyond "
+              f"it delays the injected edge {delay * 1e12:+.2f} ps more than none", flush=True)
+    except (FitFailed, OSError, ValueError) as e:
+        print(f"fit: no park delay: {e}", flush=True)
+        delay = None
     return {"band": band, "vctrl": vctrl, "rise_frac": rise, "table": table,
-            "samples": samples}
+            "samples": samples, "delay": delay}
+
+
+def entry_delays(d, vdd, t_fb_a, n=PARK_N):
+    """(L, dinj) of every reference edge that raised A, as park_samples reads them, in seconds.
+
+    An entry is a reference edge followed within PARK_ENTRY_WITHIN by a rise of A while en_ref is
+    high. en_ref is read at A's rise, not at the edge: after a short park it sets between refd's
+    edge and refm's, and the edge still enters."""
+    t = d["time"]
+    half_reg = float(np.median(d["xdut.vreg"])) / 2
+    a_r = measure.edges(t, d["xdut.a"], half_reg, "rise")
+    fb_f = measure.edges(t, d["xdut.fb"], half_reg, "fall")
+    osc_r = measure.edges(t, d["xdut.osc"], vdd / 2, "rise")
+    ref_r = measure.edges(t, d["xdut.refd"], vdd / 2, "rise")
+    out = []
+    for r in ref_r:
+        a = a_r[a_r > r][:n]
+        before = fb_f[fb_f < r]
+        if (a.size < n or before.size == 0 or a[0] - r > PARK_ENTRY_WITHIN
+                or osc_r.size == 0 or osc_r[-1] <= a[-1]
+                or measure.sample(t, d["xdut.en_ref"], a[:1])[0] < vdd / 2):
+            continue
+        delay = osc_r[np.searchsorted(osc_r, a)] - a
+        out.append((float(a[0] - before[-1] - t_fb_a),
+                    float(delay[0] - np.median(delay[n - 4:]))))
+    return out
+
+
+def own_low_time(d, vdd, t_fb_a):
+    """The ring's own L (s): fb's fall to A's next rise, less t_fb_a, the median over A's rises
+    after the first reference edge, less those within PARK_ENTRY_WITHIN of the reference edge
+    before them."""
+    t = d["time"]
+    half_reg = float(np.median(d["xdut.vreg"])) / 2
+    a_r = measure.edges(t, d["xdut.a"], half_reg, "rise")
+    fb_f = measure.edges(t, d["xdut.fb"], half_reg, "fall")
+    ref_r = measure.edges(t, d["xdut.refd"], vdd / 2, "rise")
+    if ref_r.size == 0:
+        raise FitFailed("the park run showed no reference edge")
+    lows = []
+    for a in a_r[a_r > ref_r[0]]:
+        last = ref_r[ref_r < a][-1]
+        before = fb_f[fb_f < a]
+        if a - last > PARK_ENTRY_WITHIN and before.size:
+            lows.append(a - before[-1] - t_fb_a)
+    if len(lows) < 3:
+        raise FitFailed(f"the park run showed {len(lows)} of the ring's own rises of A, not 3")
+    return float(np.median(lows))
+
+
+def park_delay(samples, own, park=PARK_DELAY_AT, reach=PARK_DELAY_REACH):
+    """The injected edge's extra delay (s) after a park `park` beyond the ring's own L, over an
+    entry with none: dinj at own + park less dinj at own. Each is linear between the samples on
+    either side of it, or on the line through the two outermost samples if it lies at most reach
+    beyond them; raises if a park lies farther out or fewer than two samples are given."""
+    pts = sorted((x[0] - own, x[1]) for x in samples)
+    if len(pts) < 2:
+        raise FitFailed(f"the park run gave {len(pts)} samples for the park delay, not 2")
+
+    def at(p):
+        if p < pts[0][0] - reach or p > pts[-1][0] + reach:
+            raise FitFailed(f"the park run's parks ({pts[0][0] * 1e12:.0f} to "
+                            f"{pts[-1][0] * 1e12:.0f} ps) do not reach {p * 1e12:.0f} ps")
+        k = min(max(int(np.searchsorted([q[0] for q in pts], p)), 1), len(pts) - 1)
+        (x0, y0), (x1, y1) = pts[k - 1], pts[k]
+        return y0 if x1 == x0 else y0 + (y1 - y0) * (p - x0) / (x1 - x0)
+
+    return float(at(park) - at(0.0))
 
 
 def park_params(park):

@@ -43,7 +43,7 @@ Rb1 band1 0 1k
 
 * the ring
 Xmuxin  vreg 0 refd fb en_ref en_fb A mux_in
-Xline   vreg 0 vbn A e1 tap1 tap3 tap5 tap9 vcdl
+Xline   vreg 0 vbn A e1 tap1 tap3 tap5 tap9 band0 band1 vcdl
 Xmuxtap vreg 0 tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap
 Xinv    vreg 0 T fb inv
 

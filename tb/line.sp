@@ -20,7 +20,14 @@ line bench: the free-running ring of the IP on its regulator, bias and loop filt
 * 500 MHz if the band reaches it over the span, else at the middle of the span; a chord over one
 * 0.1 V step), vctrl_500_bK_v (the vctrl at which band K runs at 500 MHz, linear between grid
 * points, for each band that reaches it inside the span), pre_lo_v, pre_v_v, pre_hi_v and
-* f_bK_pre_lo_mhz, f_bK_pre_v_mhz, f_bK_pre_hi_mhz.
+* f_bK_pre_lo_mhz, f_bK_pre_v_mhz, f_bK_pre_hi_mhz, and preset_cover_mhz: the least of the room of
+* band 3's f(pre_lo) below 250 MHz, of band 0's f(pre_hi) above 500 MHz and of each pair of
+* neighbours' overlap (f_b(K+1)_pre_hi - f_bK_pre_lo); it is negative when the bands' intervals
+* [f(pre_lo), f(pre_hi)] leave a gap in 250-500 MHz.
+* Last, the band steps the logic makes with the ring running (10, 01, 00, 01, 10, 11, 10, every 50 ns,
+* vctrl at pre_v): band_change_restart_ns is the longest time from a change to the rising edge of T
+* from which every period of its 50 ns lies within 5% of the new band's own (the mean of its last
+* three). A change that leaves fewer than five rising edges reads 1000 ns.
 * Band K: band1 band0 = K, ports tap1, tap3, tap5, tap9 = 1, 3, 5, 9 stages (ip/vcdl.spice).
 
 .include ip/mux_in.spice
@@ -29,7 +36,7 @@ line bench: the free-running ring of the IP on its regulator, bias and loop filt
 .include ip/inv.spice
 .include ip/lpf.spice
 
-.param vc=1.2 bs0=0 bs1=0 enfb=0 vrf=1.0 rc=1k p0=0 p1=0
+.param vc=1.2 bs0=0 bs1=0 enfb=0 vrf=1.0 rc=1k p0=0 p1=0 bc=0
 
 Vdd vdd 0 {vdd}
 * bias on, as in the IP
@@ -55,13 +62,16 @@ Rfb enfbs en_fb 1k
 Rer en_ref 0 1k
 Rrd refd 0 1k
 Vb0 b0s 0 {bs0*vdd}
-Rb0 b0s band0 1k
+Vb0c b0c b0s pwl(0 0 50n 0 50.05n {bc*vdd} 100n {bc*vdd} 100.05n 0 150n 0 150.05n {bc*vdd}
++ 200n {bc*vdd} 200.05n 0 250n 0 250.05n {bc*vdd} 300n {bc*vdd} 300.05n 0)
+Rb0 b0c band0 1k
 Vb1 b1s 0 {bs1*vdd}
-Rb1 b1s band1 1k
+Vb1c b1c b1s pwl(0 {bc*vdd} 50n {bc*vdd} 50.05n 0 200n 0 200.05n {bc*vdd})
+Rb1 b1c band1 1k
 
 * the ring
 Xmuxin  vreg 0 refd fb en_ref en_fb A mux_in
-Xline   vreg 0 vbn A e1 tap1 tap3 tap5 tap9 vcdl
+Xline   vreg 0 vbn A e1 tap1 tap3 tap5 tap9 band0 band1 vcdl
 Xmuxtap vreg 0 tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap
 Xinv    vreg 0 T fb inv
 Xls_osc vdd vreg 0 T Tb osc ls
@@ -241,6 +251,9 @@ end
 * ---- the presets: bench resistor open, the filter's select on pre_lo (01), pre_v (10), pre_hi (11);
 * 20 ns at 20 ps in band 0, 13 ns and 20 ps more for each slower band
 alterparam rc=1e12
+setplot const
+let fpl = 0*vector(4)
+let fph = 0*vector(4)
 foreach b 0 1 2 3
   let x = $b - 2*floor($b/2)
   alterparam bs0 = $&x
@@ -289,19 +302,110 @@ foreach b 0 1 2 3
     end
     echo "preset band $b pre_$pn vctrl $vc_s vreg $vr_s f_mhz $fi_s"
     echo "f_b{$b}_pre_{$pn}_mhz = $fi_s"
+    setplot const
+    if $k = 1
+      let fpl[$b] = $fi_s
+    end
+    if $k = 3
+      let fph[$b] = $fi_s
+    end
     if $fi_s = 0
       echo "stopped ring: band $b at pre_$pn"
       set dead = 1
     end
   end
 end
-alterparam rc=1k
-alterparam p0=0
-alterparam p1=0
 if $dead = 1
   echo "line bench failed: the ring stopped at a preset"
   quit 1
 end
+
+* ---- preset cover: band 3 must reach 250 MHz at pre_lo, band 0 500 MHz at pre_hi, and each band's
+* f(pre_hi) must reach its faster neighbour's f(pre_lo)
+setplot const
+let pc = 250 - fpl[3]
+echo "preset_room_low_mhz = $&pc"
+let x = fph[0] - 500
+echo "preset_room_high_mhz = $&x"
+if x lt pc
+  let pc = x
+end
+foreach b 0 1 2
+  let bp = $b + 1
+  let x = fph[$&bp] - fpl[$b]
+  echo "preset_overlap_b{$b}_mhz = $&x"
+  if x lt pc
+    let pc = x
+  end
+end
+echo "preset_cover_mhz = $&pc"
+
+* ---- band changes with the ring running, vctrl at pre_v: bands 10, 01, 00, 01, 10, 11, 10 for 50 ns each
+alterparam p0 = 0
+alterparam p1 = 1
+alterparam bs0 = 0
+alterparam bs1 = 0
+alterparam bc = 1
+reset
+tran 10p 350n
+let vh = v(vreg)[length(v(vreg))-1]/2
+let n = length(time)
+let nm = n - 1
+let nm2 = n - 2
+let hi = v(t) gt vh
+let r = hi[1,$&nm] * (1 - hi[0,$&nm2])
+let tt1 = time[1,$&nm]
+let worst = 0
+foreach c 1 2 3 4 5 6
+  * collect the rising edges of T in the change's 50 ns
+  let tc = 50n*$c
+  let te = tc + 50n
+  let tk = 0*vector(100)
+  let m = 0
+  let x = tc
+  let more = 1
+  while more
+    let sel = r*(tt1 gt x)*(tt1 le te)
+    let more = 0
+    if vecmax(sel) gt 0
+      let x = vecmin(tt1*sel + 1*(1 - sel))
+      let tk[$&m] = x
+      let m = m + 1
+      let more = m lt 100
+    end
+  end
+
+  * restart: the edge after the last period more than 5% off the last three periods' mean
+  let rs = 1000
+  let fn = 0
+  if m ge 5
+    let m1 = m - 1
+    let m4 = m - 4
+    let pn = (tk[$&m1] - tk[$&m4])/3
+    let fn = 1/pn/1e6
+    let first = 0
+    let j = 0
+    while j lt m1
+      let jp = j + 1
+      let p = tk[$&jp] - tk[$&j]
+      if abs(p - pn) gt 0.05*pn
+        let first = jp
+      end
+      let j = jp
+    end
+    let rs = (tk[$&first] - tc)/1n
+  end
+  echo "band change $c: $&m rising edges, new f_mhz $&fn, restart_ns $&rs"
+  if rs gt worst
+    let worst = rs
+  end
+end
+echo "band_change_restart_ns = $&worst"
+destroy all
+alterparam bc = 0
+alterparam rc=1k
+alterparam p0=0
+alterparam p1=0
 
 * ---- the working span: vctrl_lo = the highest vctrl at which some band's vreg falls to the floor
 setplot const

@@ -406,6 +406,8 @@ def model_side(run_dir, ring):
         # Fit the park memory where the open-loop runs start, a little fast of the transistor
         # ring's own 500 MHz point, so that the ring parks about as long as in lock
         f["park"] = fit.fit_park(work, f, band, N, FREF, vctrl=v500 + OPEN_POINTS[0])
+        if f["park"]["delay"] is not None:
+            print_figures({"park_delay_ps": f["park"]["delay"] * 1e12})
     except fit.FitFailed as e:
         return [], [f"model fit: {e}"], None
     except SystemExit as e:

@@ -360,7 +360,7 @@ def ring_deck(run_dir, points, *, tstop=30e-9, tstep_max=10e-12, name="ring"):
               f"Vb0 b0s 0 {{bs0*{vdd}}}", "Rb0 b0s band0 1k",
               f"Vb1 b1s 0 {{bs1*{vdd}}}", "Rb1 b1s band1 1k",
               "Xmuxin  vreg 0 refd fb en_ref en_fb A mux_in",
-              "Xline   vreg 0 vbn A e1 tap1 tap3 tap5 tap9 vcdl",
+              "Xline   vreg 0 vbn A e1 tap1 tap3 tap5 tap9 band0 band1 vcdl",
               "Xmuxtap vreg 0 tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap",
               "Xinv    vreg 0 T fb inv",
               "Xls_osc vdd vreg 0 T Tb osc ls",

@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Ring blocks flattened one level, so that every leaf gate's output is a top-level node
 RING_BLOCKS = [
     ("mux_in", "muxin", "vreg 0 refd fb en_ref en_fb a"),
-    ("vcdl", "line", "vreg 0 vbn a e1 tap1 tap3 tap5 tap9"),
+    ("vcdl", "line", "vreg 0 vbn a e1 tap1 tap3 tap5 tap9 band0 band1"),
     ("mux_tap", "muxtap", "vreg 0 tap1 tap3 tap5 tap9 band0 band1 t tb"),
     ("inv", "inv", "vreg 0 t fb"),
 ]

@@ -57,7 +57,7 @@ Rb0 b0s band0 1k
 Vb1 b1s 0 {vdd*bsel}
 Rb1 b1s band1 1k
 Xmuxin vregl 0 refd fb en_ref en_fb A mux_in
-Xline vregl 0 vbn A e1 tap1 tap3 tap5 tap9 vcdl
+Xline vregl 0 vbn A e1 tap1 tap3 tap5 tap9 band0 band1 vcdl
 Xmuxtap vregl 0 tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap
 Xinv vregl 0 T fb inv
 Xlso vddl vregl 0 T Tb osc ls

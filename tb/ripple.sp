@@ -61,7 +61,7 @@ Clogic  ref_clk 0 20f
 
 * the ring
 Xmuxin  vreg 0 refm fb en_ref en_fb A mux_in
-Xline   vreg 0 vbn A e1 tap1 tap3 tap5 tap9 vcdl
+Xline   vreg 0 vbn A e1 tap1 tap3 tap5 tap9 band0 band1 vcdl
 Xmuxtap vreg 0 tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap
 Xinv    vreg 0 T fb inv
 
@@ -120,7 +120,7 @@ Rrdf  refdf 0 1k
 Rb0f  band0f 0 1k
 Rb1f  band1f 0 1k
 Xmuxf  vregf 0 refdf fbf en_reff en_fbf Af mux_in
-Xlinef vregf 0 vbnf Af e1f tap1f tap3f tap5f tap9f vcdl
+Xlinef vregf 0 vbnf Af e1f tap1f tap3f tap5f tap9f band0f band1f vcdl
 Xtapf  vregf 0 tap1f tap3f tap5f tap9f band0f band1f Tf Tbf mux_tap
 Xinvf  vregf 0 Tf fbf inv
 Xe1bf  vregf 0 e1f e1bf invl

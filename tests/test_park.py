@@ -129,3 +129,88 @@ def test_table_keeps_the_kink_and_drops_points_on_a_line():
     assert len(table) == fit.PARK_POINTS
     assert (1.14, 0.09, 0.01) in [tuple(round(v, 4) for v in p) for p in table]
     assert table[0][0] == pytest.approx(0.9) and table[-1][0] == pytest.approx(1.38)
+
+
+def test_own_low_time_skips_the_injected_rises():
+    print("three entries after parks of 1.3, 1.5 and 1.7 ns; the ring's own L is 1.2 ns")
+    d = waves([1300 * PS, 1500 * PS, 1700 * PS], [10 * PS, 30 * PS, 50 * PS], [0.0] * 3)
+    assert fit.own_low_time(d, VDD, T_FB_A) == pytest.approx(1200 * PS, abs=2 * PS)
+
+
+def test_own_low_time_of_a_run_without_a_reference_fails():
+    print("refd never rises")
+    d = waves([1300 * PS] * 3, [10 * PS] * 3, [0.0] * 3)
+    d["xdut.refd"] = np.zeros_like(d["time"])
+    with pytest.raises(fit.FitFailed, match="no reference edge"):
+        fit.own_low_time(d, VDD, T_FB_A)
+
+
+def test_entry_delays_read_the_park_and_the_injected_delay():
+    print("three entries after parks of 350, 450 and 550 ps, the last out of order")
+    d = waves([350 * PS, 550 * PS, 450 * PS], [30 * PS, 60 * PS, 50 * PS], [0.0] * 3)
+    got = sorted(fit.entry_delays(d, VDD, T_FB_A))
+    assert len(got) == 3
+    for (L, i), L0, i0 in zip(got, [350 * PS, 450 * PS, 550 * PS], [30 * PS, 50 * PS, 60 * PS]):
+        assert L == pytest.approx(L0, abs=2 * PS)
+        assert i == pytest.approx(i0, abs=2 * PS)
+
+
+def test_entry_delays_keep_an_entry_whose_en_ref_sets_after_the_edge():
+    print("en_ref rises 0.3 ns after refd's edge: park_samples drops it, entry_delays keeps it")
+    d = waves([350 * PS, 450 * PS, 550 * PS, 650 * PS], [30 * PS] * 4, [0.0] * 4)
+    t = d["time"]
+    ref = fit.measure.edges(t, d["xdut.refd"], VDD / 2, "rise")
+    late = (t > ref[1] - 2 * NS) & (t < ref[1] + 0.3 * NS)
+    d["xdut.en_ref"] = np.where(late, 0.0, d["xdut.en_ref"])
+    kept = sorted(round(L / PS) for L, _, _ in fit.park_samples(d, VDD, T_FB_A)[0])
+    assert kept == [350, 550, 650]
+    assert sorted(round(L / PS) for L, _ in fit.entry_delays(d, VDD, T_FB_A)) == \
+        [350, 450, 550, 650]
+
+
+def test_entry_delays_skip_an_edge_with_en_ref_low():
+    print("en_ref never high: no entry")
+    d = waves([350 * PS] * 3, [30 * PS] * 3, [0.0] * 3)
+    d["xdut.en_ref"] = np.zeros_like(d["time"])
+    assert fit.entry_delays(d, VDD, T_FB_A) == []
+
+
+def test_park_delay_reads_400_ps_beyond_the_own_edge():
+    print("dinj 10, 30, 50 ps after parks of -100, 300, 500 ps: 40 less 15 ps")
+    own = 1200 * PS
+    s = [(own - 100 * PS, 10 * PS, 0.0), (own + 300 * PS, 30 * PS, 0.0),
+         (own + 500 * PS, 50 * PS, 0.0)]
+    assert fit.park_delay(s, own) == pytest.approx(25 * PS, abs=0.01 * PS)
+    assert fit.park_delay(s[::-1], own) == pytest.approx(25 * PS, abs=0.01 * PS)
+
+
+def test_park_delay_from_a_run():
+    print("the same from waveforms, the samples out of order")
+    d = waves([1500 * PS, 1700 * PS, 1100 * PS], [30 * PS, 50 * PS, 10 * PS], [0.0] * 3)
+    samples, _ = fit.park_samples(d, VDD, T_FB_A)
+    own = fit.own_low_time(d, VDD, T_FB_A)
+    assert fit.park_delay(samples, own) == pytest.approx(25 * PS, abs=2 * PS)
+
+
+def test_park_delay_falling_with_the_park_keeps_its_sign():
+    print("dinj 50 ps at a -200 ps park, 30 ps at 200 ps, -10 ps at 600 ps: -30 ps")
+    s = [(600 * PS, -10 * PS, 0.0), (-200 * PS, 50 * PS, 0.0), (200 * PS, 30 * PS, 0.0)]
+    assert fit.park_delay(s, 0.0) == pytest.approx(-30 * PS, abs=0.01 * PS)
+
+
+def test_park_delay_reaches_a_little_beyond_the_samples():
+    print("parks of 100, 200 and 300 ps: 0 and 400 ps on the lines through the end pairs")
+    s = [(300 * PS, 14 * PS, 0.0), (100 * PS, 18 * PS, 0.0), (200 * PS, 16 * PS, 0.0)]
+    assert fit.park_delay(s, 0.0) == pytest.approx(-8 * PS, abs=0.01 * PS)
+
+
+def test_park_delay_outside_the_parks_fails():
+    print("parks of 200 to 300 ps, of -100 to 200 ps, one sample and none")
+    with pytest.raises(fit.FitFailed, match="do not reach 0 ps"):
+        fit.park_delay([(200 * PS, 10 * PS, 0.0), (300 * PS, 30 * PS, 0.0)], 0.0)
+    with pytest.raises(fit.FitFailed, match="do not reach 400 ps"):
+        fit.park_delay([(-100 * PS, 10 * PS, 0.0), (200 * PS, 30 * PS, 0.0)], 0.0)
+    with pytest.raises(fit.FitFailed, match="not 2"):
+        fit.park_delay([(0.0, 10 * PS, 0.0)], 0.0)
+    with pytest.raises(fit.FitFailed, match="not 2"):
+        fit.park_delay([], 0.0)

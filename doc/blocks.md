@@ -30,7 +30,7 @@ from vreg into vdd always go through an `ls`, fed true and complement.
 |---|---|
 | refbuf | vdd vss ref_in ref_clk refd |
 | mux_in | vreg vss refd fb en_ref en_fb A (refd is refm in the top) |
-| vcdl | vreg vss vbn A e1 tap1 tap3 tap5 tap9 |
+| vcdl | vreg vss vbn A e1 tap1 tap3 tap5 tap9 band0 band1 |
 | mux_tap | vreg vss tap1 tap3 tap5 tap9 band0 band1 T Tb |
 | inv | vreg vss T fb |
 | ls | vdd vreg vss in inb out |
@@ -55,6 +55,15 @@ nand2ls, has both inputs alike, so A rises alike from either). A → vcdl (1, 3,
 count of inversions, period 2D. T has the polarity of A. e1 is the first stage's output (inverted
 A). osc = ls(T, Tb); e1v = ls(e1, ē1); fbv = ls(fb, T). refm is refd through a dinvd and a dinv2 in
 the analog top (about 0.35 ns at tt): mux_in and pd take refm, divn takes refd.
+
+The line stops behind the selected tap. vcdl decodes band0 and band1 (static, vdd levels into vreg
+gates) and holds low the first stage after each tap that is not in use (s2 in band 00, s4 in 00 and
+01, s6 in all but 11), so every stage behind the selected tap stands still and every idle mux input
+behind it sits high. The idle tristates then hold their inner nodes at fixed levels or on T, which
+is low through the park, and the injected edge meets the same mux whatever the park's length. Taps
+ahead of the selected one (tap1 in every band but 00, tap3 in bands 10 and 11) keep switching with
+the ring, in step with A. After a band change with the ring running, the ring runs at the new
+band's period within 5 ns (line bench).
 
 divn, in vdd, clocked by fb's falls (its e1v and osc ports are kept but not used):
 
