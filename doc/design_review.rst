@@ -6,6 +6,7 @@ plan, and worked by reading, hand calculation and small event models; no circuit
 them. DR1–DR9 are the first review's findings, R2-1 … R2-5 the second's. RV1–RV10 come from the
 review of the first transistor loop, which read its netlists, notes and sign-off figures and reran
 the loop, pump and detector benches; RV11–RV15 from one reading of the plan as revised after it.
+RV16–RV36, from the review of the corners and one reading after it, have a section of their own.
 Every fix keeps every limit as the specification states it. "Runs yet" says whether the covering
 test or run exists in this repository now and what it gave; a test that does not run yet is
 listed in ``signoff/pending``.
@@ -261,6 +262,192 @@ listed in ``signoff/pending``.
      - Logic bench; model false-lock sweep from vctrl = 0.
      - logic bench: yes; model sweep from 0 V: not with the logic yet
 
+Review of the corners
+---------------------
+
+RV16–RV31 come from a review held once the loop first held lock at three corners. It reran the
+whole transistor loop from pre_v at tt, ran the pdcp bench at tt with 10 samples and at ss −40 °C,
+probed the pump, the reference path and the line in small decks, drove the fitted model and the
+RTL through relock, harmonic-start and cold-start cases, and audited the benches' figures with
+mutations. RV32–RV36 come from one reading of the plan as revised after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs yet
+   * - RV16
+     - The replaced period was read at osc, while the forwarded clock is clk_out, behind the
+       output buffer's duty loop, which moves edges after a replaced cycle.
+     - major
+     - The transistor run prints period error, period deviation and duty at clk_out, and the
+       same at osc under other names.
+     - ``loop`` bench rows ``period_error``, ``period_deviation``, ``loop_duty`` at clk_out.
+     - yes: transistor-mode runs, clk_out 13.2, 36.2, 24.3 ps against osc 13.4, 34.2, 24.5 ps at tt, ss, ff; CI run below
+   * - RV17
+     - ``bandwidth_ratio_max`` came from a first-order formula of the fitted gain, which cannot
+       show the peaking that the model has at ss.
+     - major
+     - −3 dB bandwidth from each lock point's simulated phase step; the formula beside it.
+     - ``model_bw`` and ``model`` benches, rows ``loop_bandwidth``, ``loop_bandwidth_short``.
+     - yes: model bench at tt 0.0505 (formula 0.0558); model_bw 0.0555 at ss, 0.0519 at ff
+   * - RV18
+     - Power halved, the worst duty taken as the best, the least margin as the greatest, false
+       locks, window count errors or logic failures forced to 0, the worst relock taken as the
+       least, a restart ending on a harmonic counted as locked: every test still passed.
+     - critical
+     - Every printed figure is assembled by a function with a known-answer test, unequal values
+       in both orders where it picks a worst, and a garbled input that fails.
+     - pytest, each mutation tried on a scratch copy.
+     - yes: every mutation listed fails a pytest test on a scratch copy (not committed)
+   * - RV19
+     - The logic bench's loop uses hand-set parameters marked not fitted, and its checks stood in
+       the README without that caveat.
+     - minor
+     - Run the bench around the fitted model, or say plainly that it does not; retire the seed
+       model's files once nothing uses them.
+     - ``logic`` bench; README and ``doc/logic.rst``.
+     - said plainly in the README and doc/logic.rst; the bench still runs on the seed model (pending)
+   * - RV20
+     - With no fast compare at all, ``window_fast_sign`` = 0 passes.
+     - minor
+     - Own row ``window_fast_seen`` ≥ 3.
+     - ``window`` bench.
+     - yes: fast start alone at tt, 8 compares, 0 of the wrong sign
+   * - RV21
+     - pdcp held vctrl at a voltage chosen from vdd alone (1.00 V at ff, where 500 MHz lies at
+       0.88 V).
+     - major
+     - A short ring run in the bench finds the corner's 500 MHz point.
+     - ``pdcp`` bench.
+     - no: a pdcp bench with ring runs gave 0.981, 1.099 and 0.882 V but costs too much for CI (pending)
+   * - RV22
+     - The noise budget took a 6 pF filter and a 5 µA unit as constants, against 5.46–6.91 pF
+       fitted and the logic's icp table.
+     - minor
+     - Fitted filter capacitance and the logic's icp code.
+     - ``model`` bench, row ``jitter_rms``.
+     - yes: tt, 6.164 pF, code 4, 2.37 ps (model estimate)
+   * - RV23
+     - N written, then the reference moved 1–2 µs later: the pass bracketed the old target, TRACK
+       in a band that cannot reach the new one ends only by its 64-cycle time-out, 174–236
+       cycles in all.
+     - critical
+     - TRACK exits early on far_q in 8 windows running with vctrl beyond pre_hi + δ or below
+       pre_lo − δ and still pushed outward; the bound worked for a change at any point of a pass.
+     - Relock sweep with writes then reference changes at 0.5–4 µs, changes in each state of a
+       pass; ``doc/logic.rst``.
+     - yes: relock sweep alone, 136, 162 and 129 cycles at tt, ss and ff; the 162 is the cold drift (pending)
+   * - RV24
+     - The sweep's start voltage was clamped to the fitted span: at tt the 2.00 and 3.00·Tref
+       starts of the band-2 modes ran at 1.75·Tref, and false_locks = 0 was met on starts never
+       made.
+     - critical
+     - The line fitted over every vctrl the loop can reach; each start prints the N·T/Tref it
+       reached; an own row holds every start within 2%.
+     - ``model`` bench, own row ``false_lock_starts``.
+     - yes at tt: 0.061% (model bench); ss and ff in CI
+   * - RV25
+     - The fitted model settles at +39 to +46 ps of replaced-period error at ss, 37 MHz × 8, and
+       34–38 ps at tt near 435 MHz × 5, while the row is held at 500 MHz and N = 10 alone.
+     - major
+     - The model bench prints the worst replaced-period error over the mode table (model
+       estimate); RV26–RV29 reduce it.
+     - ``model`` bench, ``mode_period_error_max_ps``.
+     - yes at tt: 35.8 ps at N = 5 from 100 MHz (model estimate)
+   * - RV26
+     - pdcp at tt, 10 samples: −79.7 to +41.2 ps. The pump's steering pair has about 70 mV of
+       overdrive, and its switch node (about 60 fF) jumps by the pair's Vgs mismatch at each
+       switch-over.
+     - critical
+     - Pair and replica in nfet_01v8_lvt, a cascode between the sink array and the switch node,
+       replica sinks sized for matching, detector replica paths larger or swapped.
+     - ``pdcp`` bench, row ``detector_offset`` (10 samples a corner).
+     - no: a pump with the fix gave the pump's part -1.9 to +3.0 ps in 5 tt samples but has not run in the loop (attempt 4, not in the tree)
+   * - RV27
+     - The idle buffer cannot sink the source current in DN-only time: 5 ps of history-dependent
+       offset.
+     - major
+     - A push-pull idle buffer that sources and sinks the full current; pdcp runs windows in
+       sequence.
+     - ``pdcp`` bench.
+     - no: push-pull buffer in attempt 4, not in the tree
+   * - RV28
+     - ref_in to refm moves −0.228 ps per mV of vdd, 72% of it in the delay cells: about 11 of
+       the 15.5 ps that the reference path adds at N = 20.
+     - major
+     - The reference delay on a quiet rail or on vreg; the ripple bench in CI at three corners
+       under its row's name.
+     - ``ripple`` bench, row ``ripple_jitter``; ``loop`` bench window margins.
+     - yes: 8.60, 63.3 and 4.50 ps at tt, ss and ff (ss unmet, pending); margins 492, 438, 678 ps
+   * - RV29
+     - The injected edge is late by 9.4, 27.8 and 47.2 ps after parks of 100 ps, 400 ps and 4 ns:
+       the stages behind the selected tap keep switching and meet the tap mux's idle tristates in
+       park-dependent states.
+     - critical
+     - The stages behind the selected tap are gated off by band, so the line stops there.
+     - ``loop`` bench park fit, own row ``park_memory`` (5 ps after a 400 ps park); ``line``
+       bench rows.
+     - yes: park memory -7.5, -0.1 and -8.7 ps at tt, ss and ff from the park-fit decks (was +25.3 at ss); the rest is vreg rising while the ring is parked (pending)
+   * - RV30
+     - pdcp at ss, −40 °C, 1.71 V, nominal: +45.4 ps, and the offset row never ran at −40 °C.
+     - major
+     - The detector rows at both temperature and supply ends; the pd and reg benches start inside
+       their corner's span.
+     - ``pdcp`` bench, own row ``detector_offset_ends``.
+     - no: +8.2 ps at ss, -40 C, 1.71 V with the attempt-4 pump, not in the tree; row detector_offset_ends not written
+   * - RV31
+     - CI took 72–85 minutes on 8 cores before the ripple bench, the extracted line and the flow.
+     - major
+     - The settling run ends once its lock has held its count; each bench's CPU time in the
+       README; CI at most 90 minutes.
+     - CI log; README time table.
+     - partly: the settling run ends at its lock (cycle 28 at ff, 48 at ss); CI total in the README
+   * - RV32
+     - A lock near a span end keeps lag_q one way (a noiseless run's static offset), so an exit on
+       8 one-way windows fires before TRACK's 16 lock cycles; at ff a band's 250 MHz may lie
+       below pre_lo.
+     - critical
+     - The exit needs far_q in every counted window and vctrl beyond the presets, pushed outward;
+       the line bench prints each band at pre_lo and pre_hi, own row ``preset_cover``.
+     - ``line`` bench; logic bench; relock sweep.
+     - yes: Icarus case at a span end, 0 exits in 200 cycles; no early exit at the start of any relock run; ss -40 C only on the event line; preset_cover 21.0-62.6 MHz at ss and ff
+   * - RV33
+     - A small reference rise just after BRACKET takes the target past the band's end: 153
+       cycles with a whole new pass, 212 if only the time-out ends TRACK.
+     - critical
+     - From the early exit, bracket the neighbouring band at once; the bound worked at g = 0.1.
+     - Relock sweep; ``doc/logic.rst``.
+     - yes: changes just after BRACKET relocked in 121 and 92 cycles at tt, 113 at ff
+   * - RV34
+     - A 3.00·Tref start below the level shifters' floor counts edges that the transistors never
+       make.
+     - major
+     - The floor fitted as lost edges; such starts made in the slower band where the ring is
+       live; dead-ring starts run 160 cycles and end locked.
+     - ``model`` bench.
+     - yes at tt: 3.00 Tref starts of the band-0 modes made in band 1; 22 dead-ring starts, all locked
+   * - RV35
+     - With the unit tracking the starve bias, code 31 reaches about 228 µA, over the idle
+       buffer's sink.
+     - major
+     - Buffer, pair, cascode and arrays sized for 250 µA; pdcp runs the top code at both ends of
+       the span.
+     - ``cp`` and ``pdcp`` benches.
+     - no: attempt-4 pump sized for 250 uA; code 31 at the ends missed (pending)
+   * - RV36
+     - With the new runs CI would take 69–96 minutes on 8 perfectly packed cores.
+     - major
+     - Time table rebuilt from measured times; CI prints its total; the detector's extra
+       conditions nominal only.
+     - CI log; README.
+     - CI total in the README
+
 Review of the output buffer's duty loop
 ---------------------------------------
 
@@ -268,7 +455,7 @@ The output buffer became a duty-correction loop (a skew stage steered by an inte
 clk_out's average against vdd/2) after the osc level shifter alone left 43.8% at ff with mismatch.
 That change to the architecture had one independent reading, by hand calculation only; its
 figures are estimates, not simulated. The block benches in the next section have since measured
-OB2 to OB4. OB1–OB3 are open and stand in ``signoff/pending``.
+OB2 to OB4, and the loop bench OB1. OB2 and OB3 are open and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +475,8 @@ OB2 to OB4. OB1–OB3 are open and stand in ``signoff/pending``.
      - Correct only the edge the link does not use, or narrow the loop to about a tenth of the
        lowest reference.
      - Loop bench period figures at clk_out as well as osc, with the duty loop settled.
-     - no
+     - yes: the replaced period at clk_out less that at osc, −0.15, +2.0 and −0.19 ps at tt, ss
+       and ff (transistor-mode runs, schematic); period error met at clk_out at every corner
    * - OB2
      - Each park holds clk_out low and drives the control voltage to a rail; the first cycles
        after a restart run an estimated 75–85% duty at ss, and settling (about 100 ns) is only 1.6
