@@ -53,8 +53,11 @@ A = fb·(en_fb + A·en_ref) + refm·en_ref·rh (mux_in, two gates deep on either
 nand2ls, has both inputs alike, so A rises alike from either). A → vcdl (1, 3,
 5 or 9 inverting stages) → tap → mux_tap (one inverting tristate level) → T → inv → fb → A: an odd
 count of inversions, period 2D. T has the polarity of A. e1 is the first stage's output (inverted
-A). osc = ls(T, Tb); e1v = ls(e1, ē1); fbv = ls(fb, T). refm is refd through a dinvd and a dinv2 in
-the analog top (about 0.35 ns at tt): mux_in and pd take refm, divn takes refd.
+A). osc = ls(T, Tb); e1v = ls(e1, ē1); fbv = ls(fb, T). refm is ref_in through a dinvd and a dinv2
+in the analog top, beside refbuf, on the quiet rail vrq (324 ps from ref_in at tt, about 0.26 ns
+after refd): mux_in and pd take refm, divn takes refd. vrq comes from a native follower whose gate
+is vdd low-passed at 270 kHz, so the reference edge does not move with supply ripple
+(doc/notes/ripple-reference-quiet-rail.md).
 
 The line stops behind the selected tap. vcdl decodes band0 and band1 (static, vdd levels into vreg
 gates) and holds low the first stage after each tap that is not in use (s2 in band 00, s4 in 00 and
@@ -76,7 +79,7 @@ divn, in vdd, clocked by fb's falls (its e1v and osc ports are kept but not used
    en_fb = !armed falls about 0.37 ns after fb (tt) and parks A low. It also holds the counter at 4
    until the next fall, so the injected edge counts as the first. `win` = armed.
 3. en_ref is a latch set while parked and while refd has been low for two dinvd (about 0.6 ns), so
-   that a reference edge seen low here reaches the mux, as refm, at least 0.35 ns later: it enters
+   that a reference edge seen low here reaches the mux, as refm, about 0.26 ns later: it enters
    whole, or the ring stays parked to the next reference edge.
 4. The injected edge's fall samples a count of 4, no match: armed falls, en_fb rises, and en_ref
    falls one gate later.

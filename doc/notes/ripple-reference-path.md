@@ -14,8 +14,8 @@ between two reference edges 40 ns apart, a fifth of the ripple period, and the l
 at 5 MHz. These runs held vctrl at the free ring's 500 MHz point, where the ring in MDLL mode
 runs 1.7% fast and parks about 0.3 ns each cycle at N = 10.
 
-Fix: not made. The reference delay and the reference buffer need a quiet supply, for example the
-delay on vreg, which rejects vdd by 54 dB or more, since it drives mux_in and the detector's
-replica, both on vreg. A first scratch run with dinvd and dinv2 on vreg, at the free ring's point,
-entered a different edge with ripple than without (a period moved by 792 ps), so it gave no
-figure. That run must be repeated at the MDLL's lock point, with the window bench's margins.
+Fix: the reference delay takes ref_in and sits on a quiet rail of its own, vrq, from a native
+follower whose gate is vdd low-passed at 270 kHz (doc/notes/ripple-reference-quiet-rail.md). The
+ripple bench then gave 8.60 ps at tt and 4.50 ps at ff (ss unmet, signoff/pending). A first
+scratch run with the delay on vreg had entered a different edge with ripple than without (a
+period moved by 792 ps), so that choice was left.
