@@ -221,6 +221,14 @@ module logic_tb;
         #0.5;
     endtask
 
+    // Run until the sequencer reaches a state, adding to cycles, at most up to limit
+    task automatic run_until(input logic [2:0] state, input int limit, inout int cycles);
+        while (dut.state != state && cycles < limit) begin
+            run(1);
+            cycles++;
+        end
+    endtask
+
     // Target of a mode in MHz and the band spans that hold it
     function automatic real target_mhz();
         return 1.0e3 * n_of(nsel) / ref_period;
@@ -281,10 +289,7 @@ module logic_tb;
         write_reg(2'd3, 8'h06);
         write_reg(2'd0, code[7:0]);
         cycles = 0;
-        while (dut.state != 3'd4 && cycles < 200) begin
-            run(1);
-            cycles++;
-        end
+        run_until(3'd4, 200, cycles);
 
         // Set the new reference and the line's late park
         entry = band;
@@ -337,10 +342,7 @@ module logic_tb;
         wait_group(2'd3, 400, cycles);
         write_reg(2'd0, code[7:0]);
         cycles = 0;
-        while (dut.state != 3'd5 && cycles < 200) begin
-            run(1);
-            cycles++;
-        end
+        run_until(3'd5, 200, cycles);
         ref_period = period_b;
         changed = cycle;
         exits_before = exits;
@@ -374,10 +376,7 @@ module logic_tb;
         write_reg(2'd0, code[7:0]);
         exits_before = exits;
         cycles = 0;
-        while (dut.state != 3'd6 && cycles < 200) begin
-            run(1);
-            cycles++;
-        end
+        run_until(3'd6, 200, cycles);
         if (start_v >= 0.0) begin
             pin_v = start_v;
             run(1);
@@ -741,16 +740,10 @@ module logic_tb;
         write_reg(2'd3, 8'h06);
         write_reg(2'd0, 8'd3);
         cycles = 0;
-        while (dut.state != 3'd5 && cycles < 200) begin
-            run(1);
-            cycles++;
-        end
+        run_until(3'd5, 200, cycles);
         ref_period = 17.86;
         start = exits;
-        while (dut.state != 3'd6 && cycles < 400) begin
-            run(1);
-            cycles++;
-        end
+        run_until(3'd6, 400, cycles);
         cal_len = 0;
         while (dut.state == 3'd6 && cal_len < 100) begin
             run(1);
@@ -766,10 +759,7 @@ module logic_tb;
         write_reg(2'd3, 8'h06);
         write_reg(2'd0, 8'd3);
         cycles = 0;
-        while (dut.state != 3'd5 && cycles < 200) begin
-            run(1);
-            cycles++;
-        end
+        run_until(3'd5, 200, cycles);
         ref_period = 41.67;
         span_lo = 1.0;
         start = exits;

@@ -11,11 +11,13 @@ to sit on a harmonic.
 ## Block diagram
 
 ```
- ref_in ─▶[refbuf]─ ref_clk ──────────────────────────────────────────────▶[logic: rtl/redmul_ctrl.sv]
-              │ refd ─▶ refm (delay)                                          sequencer, band search,
-              ├───────────▶[mux_in: three states, hand-back on vreg]─A─┐      lock/LOL, registers
-              │        en_ref, en_fb ▲            ▲ fb                  ▼        │ preset[1:0] band nsel
-              │                      │            │         [vcdl: starved stages]─taps─▶[mux_tap]─T─▶[inv]─ fb
+ ref_in ─┬─▶[refbuf]─ ref_clk ─────────────────────────────────────────────▶[logic: rtl/redmul_ctrl.sv]
+         │       └─ refd ─▶ divn                                              sequencer, band search,
+         └─▶[delay on vrq]                                                    lock/LOL, registers
+              │ refm (quiet rail)                                               │ preset[1:0] band nsel
+              ├───────────▶[mux_in: three states, hand-back on vreg]─A─┐
+              │        en_ref, en_fb ▲            ▲ fb                  ▼
+              │                      │            │    [vcdl: stops behind its tap]─taps─▶[mux_tap]─T─▶[inv]─ fb
               │    [divn: TSPC ÷N on fb's falls, park flop]◀─ fbv (ls)            │ T, Tb
               ▼                      │ win                          [ls]─ osc ─▶[obuf: duty loop]─▶ clk_out
           [pd: matched replica paths, PFD, HLD, steering, retiming]─ slow_q, lag_q, far_q ─▶ logic
