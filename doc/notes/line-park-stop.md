@@ -46,3 +46,8 @@ en_ref at refd's edge, drops such entries (at ss two of three in the short run).
 leaves out entries after a missed reference edge: at ss, with the line stopped, the ring parks
 about 300 ps less at the fit's vctrl, three of six entries missed an edge, and their 20 ns parks
 carried the median, and with it the table's span, away from every other sample.
+
+With the line stopped, the whole transistor loop from pre_v at tt (make loop, tree of f7b9bd4,
+schematic) locked at cycle 17 and settled at 17.4 ps of replaced-period error, with no sign of the
+ringing that the earlier line's park memory gave it (lock at cycle 24 after six or seven ringing
+cycles, doc/notes/loop-held-cycles-ringing.md).
