@@ -58,7 +58,7 @@ model-bench: all
 	signoff sim signoff/redmul.toml model -j 4 --out build/model_bench
 
 ripple: all
-	signoff sim signoff/redmul.toml ripple -j 1 --out build/ripple
+	signoff sim signoff/redmul.toml ripple_full -j 1 --out build/ripple
 
 # The whole sign-off, as CI runs it.
 signoff: all

@@ -387,7 +387,8 @@ def model_side(run_dir, ring):
     os.makedirs(work, exist_ok=True)
     say("model fit at this corner (model/fit.py)")
     try:
-        f = fit.fit_all(work, width=1)
+        # Sweep the four bands side by side: the fit is the bench's longest step
+        f = fit.fit_all(work, width=4)
     except fit.FitFailed as e:
         return [], [f"model fit: {e}"], None
     try:

@@ -33,49 +33,49 @@ Ports, levels and the timing of one reference cycle are in `doc/blocks.md`, the 
 
 Every figure below comes from transistor-level schematics (junction areas and estimated wire
 loads; no layout is drawn yet) or from the behavioural model fitted to them, as its Source column
-says. "CI run" is `.ci/run` on commit e5cbb75 in a fresh clone with an empty HOME, on 2026-12-21:
-its sign-off passed 33 of its 43 rows and ended SIGNOFF OPEN, every failure on the pending list.
-Rows not met stand in `signoff/pending` with their reasons.
+says. "CI run" is `.ci/run` on commit acb3e6e in a fresh clone with an empty HOME, on 2026-12-21,
+with the line stopped behind its tap, the reference delay on its quiet rail and TRACK's early exit;
+"earlier CI run" is the one on commit e5cbb75. Rows not met stand in `signoff/pending` with their
+reasons.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency, slowest band (MHz) | ≤ 250 | 90.0–102.6 | 85.3–92.7 | 89.5–104.1 | schematic, line bench, CI run, −40/125 °C × 1.71/1.89 V |
-| Highest frequency, fastest band (MHz) | ≥ 500, own ≥ 625 | 761.0–1018 | 637.7–832.4 | 899.2–1221 | as above |
-| Least band overlap (%) | ≥ 10 | 98.7–143.9 | 76.7–124.3 | 138.2–191.9 | as above |
-| vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 (own) | 54.5 | 55.6 | 53.4 | schematic, reg bench, CI run |
-| Lock from pre_v, settling run (reference cycles) | ≤ 50 | 22 | 42 | no run | schematic with fitted ring and divider, loop bench settling run, CI run (at ff its operating point fails) |
-| Lock from pre_v, every block as transistors (reference cycles) | ≤ 50 | 24 | — | — | schematic, `make loop` (bench loop_whole) at tt, 31.6 CPU-min of ngspice, tree of commit d62fc93 |
-| Transistor run held cycles: spread (ps) | ±5 | 0.33 | 0.22 | 0.13 | schematic, loop bench transistor run, CI run |
-| Period error of the replaced cycle (ps) | ≤ 40 (stretch 25) | 12.5 | 33.3 | 24.4 | as above |
-| Worst period deviation (ps) | ≤ 40 (own) | 12.5 | 33.3 | 24.4 | as above |
-| Output duty in the loop (%) | 47–53 (own) | 49.1–50.1 | 48.7–50.2 | 49.1–50.1 | as above |
-| Window margins, least of park, entry, hand-back (ps) | ≥ 150 (own) | 492 | 428 | 657 | as above |
+| Lowest frequency, slowest band (MHz) | ≤ 250 | 83.1–94.7 | 78.8–85.1 | 83.4–96.6 | schematic, line bench, CI run, −40/125 °C × 1.71/1.89 V |
+| Highest frequency, fastest band (MHz) | ≥ 500, own ≥ 625 | 747.1–980.4 | 626.4–801.3 | 887.4–1177 | as above |
+| Least band overlap (%) | ≥ 10 | 95.4–140.8 | 77.1–124.0 | 130.4–183.0 | as above |
+| Preset intervals' least cover or overlap (MHz) | ≥ 0 (own) | 35.6–57.4 | 29.1–62.6 | 21.0–48.5 | as above |
+| Ring running again after a band change (ns) | ≤ 20 (own) | 3.3–4.7 | 3.2–4.3 | 1.8–3.5 | as above |
+| vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 (own) | 54.7–57.7 over the three corners | | | schematic, reg bench, CI run |
+| Lock from pre_v, every block as transistors (reference cycles) | ≤ 50 | 17 | — | — | schematic, `make loop` (bench loop_whole) at tt, 32.1 CPU-min of ngspice, tree of f7b9bd4 |
+| Period error of the replaced cycle at clk_out (ps) | ≤ 40 (stretch 25) | 13.5 | 28.8 | 19.7 | schematic, loop bench transistor run, CI run |
+| Same at osc (ps) | | 13.7 | 26.7 | 19.8 | as above |
+| Worst period deviation at clk_out (ps) | ≤ 40 (own) | 13.5 | 28.8 | 19.7 | as above |
+| Output duty in the loop at clk_out (%) | 47–53 (own) | 49.0 | 48.8 | 49.1 | as above, farthest from 50% |
+| Window margins, least of park, entry, hand-back (ps) | ≥ 150 (own) | 551 | 425 | 643 | as above |
 | Count errors; step corrected the wrong way | 0; 0 (own) | 0; 0 | 0; 0 | 0; 0 | as above |
-| Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.80 | 1.83 | 1.98 | as above |
-| Model against transistors, 100 ps step (% of step; tail %) | ≤ 20; ≤ 20 (own) | 11.7; 13.0 | 53.6; 71.4 | 13.8; 31.6 | model fitted at the corner against the transistor run, loop bench, CI run |
-| Output duty, 10 mismatch samples (%) | 47–53 | 49.45–51.17 | 49.42–51.22 | 49.44–51.12 | schematic, duty bench, CI run |
-| Detector into pump: offset with mismatch (ps) | ±15 (own) | −79.7 to +41.2 | −122.1 to +32.9 | −62.7 to +25.1 | schematic, pdcp bench, 10 samples, CI run |
-| Detector into pump: dead zone (ps); gain (µA) | ≤ 5; ≥ 20 (own) | 0.45; 48.1 | 0.15; 50.9 | 0.0; 47.8 | as above, nominal |
-| Window bench: count errors, wrong-sign compares | 0, 0 (own) | 0, 0 (4 slow compares seen) | — | — | schematic, window bench, CI run |
-| Loop bandwidth over fref, worst lock point; g range | ≤ 0.1; 0.1–0.4 (own) | 0.056; 0.125–0.294 | 0.059; 0.131–0.309 | 0.059; 0.152–0.308 | model fitted to the schematic, model_bw bench, CI run |
-| Loop bandwidth over fref, every mode (model bench) | ≤ 0.1 | 0.056 | 0.059 | 0.059 | model fitted to the schematic, model bench, CI run |
-| Supply ripple, 20 mV at 5 MHz (ps p-p at clk_out), N = 10; N = 20 | ≤ 12 | 9.2; 19.1 | — | — | schematic, ripple bench at tt, outside CI, tree of commit 5d55c01 |
-| Integrated rms jitter, 10 kHz–25 MHz (ps) | ≤ 12 (stretch 9) | 2.38 | 2.24 | 1.28 | model estimate from simulated sensitivities and device noise, model bench, CI run |
-| False or harmonic locks, 88 starts in TRACK | 0 | 0 | 0 | 0 | model fitted to the schematic, model bench, CI run (starts the logic sends to PRESET end as their mode's restart from pre_v) |
-| Model cost at N = 10 (CPU-s a reference cycle) | ≤ 0.1 | 0.058 | 0.057 | 0.070 | as above |
-| Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 136; 58 | 162; 53 | 129; 65 | RTL with TRACK's early exit around the fitted model through d_cosim, the model bench's relock sweep run alone (writes then reference changes, changes inside a pass; at ss the miss is the cold drift, 102 without it) |
+| Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.65 | 1.67 | 1.84 | as above |
+| Injected edge's extra delay after a 400 ps park (ps) | ±5 (own) | −7.9 | −3.7 | — | schematic, loop bench park fit, CI run |
+| Output duty, 10 mismatch samples (%) | 47–53 | 49.50–50.48 | 49.45–50.54 | 49.56–50.43 | schematic, duty bench, CI run |
+| Detector into pump: offset with mismatch (ps) | ±15 (own) | −79.7 to +41.2 | −122.1 to +32.9 | −62.7 to +25.1 | schematic, pdcp bench, 10 samples, earlier CI run (pump and detector unchanged) |
+| Window bench: count errors, wrong-sign compares; fast compares seen | 0, 0; ≥ 3 (own) | 3, 0; 8 | — | — | schematic, window bench, CI run (the count errors are the start near 2×) |
+| Loop bandwidth over fref from phase steps, every mode | ≤ 0.1 | 0.053 | 0.053 | 0.057 | model fitted to the schematic, model bench, CI run |
+| Loop gain g over every lock point | 0.1–0.4 (own) | 0.112–0.298 | 0.115–0.278 | 0.158–0.277 | as above |
+| Supply ripple, 20 mV at 5 MHz (ps p-p at clk_out), worse of N = 10 and 20 | ≤ 12 | 4.64 | no figure | 4.98 | schematic, ripple bench, CI run (now outside CI, `make ripple`) |
+| Integrated rms jitter, 10 kHz–25 MHz (ps) | ≤ 12 (stretch 9) | 1.57 | 1.43 | — | model estimate from simulated sensitivities and device noise, model bench, CI run |
+| False or harmonic locks, 88 starts in TRACK; worst start off its intended N·T/Tref (%) | 0; ≤ 2 (own) | 0; 0.10 | 0; 0.21 | 0; 0.10 | model fitted to the schematic, model bench, CI run |
+| Worst replaced-period error over the mode table (ps) | datasheet | 44.1 | 66.5 | 21.4 | model estimate, model bench, CI run |
+| Model cost at N = 10 (CPU-s a reference cycle) | ≤ 0.1 | 0.091 | 0.070 | 0.085 | model bench, CI run |
+| Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 136; 58 | 162; 53 | 129; 65 | RTL with TRACK's early exit around the fitted model through d_cosim, the model bench's relock sweep run alone (at ss the miss is the cold drift, 102 without it) |
 | Cold start at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | datasheet | 1,120 | 1,097 | 1,125 | as above |
-| Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 183, 0; 0 | | | RTL, logic and logic_reset benches on the logic with TRACK's early exit; the logic bench's loop runs on the seed model with hand-set parameters, never fitted to the transistors |
+| Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 183, 0; 0 | | | RTL, logic and logic_reset benches, CI run; the logic bench's loop runs on the seed model with hand-set parameters, never fitted to the transistors |
 
-The CI run took 85 minutes on 8 cores, 74 of them for the sign-off's rows and 10 for
-the faults. The loop bench is its longest: 67.4, 61.7 and 50.1 CPU-min at tt, ss and ff (the block
-and park fits, the 62-cycle settling run, the 28-cycle transistor run and the model's step), in
-two threads, 43 to 69 minutes of wall time a corner. The model bench follows, at 45, 44 and 56
-CPU-min a corner in four worker folders (fit, 88-run false-lock sweep, jitter budget, relock
-sweep and cold start), then the window bench (four 12-cycle transistor loops side by side, tt),
-the pdcp and duty benches (10 mismatch samples a corner) and model_bw. Two runs stay outside CI
-because they cost more than its budget: the ripple bench (`make ripple`, about 25 CPU-min a
-corner, its row in `signoff/pending`) and the whole transistor loop from pre_v (`make loop`).
+The CI run took about 130 minutes on 8 cores with the ripple bench in, well over the 90-minute
+aim, so the ripple bench runs outside CI again (`make ripple`). Its longest bench was the loop
+bench, whose model fit (every band swept from vdd down to the level shifters' floor) took 69
+minutes of wall time at ff in one thread; the fit now sweeps its four bands side by side. Per
+bench, in CPU-minutes a corner: the loop bench's transistor run 14–16 and its settling run about
+14, the model bench's fit 24–37, false-lock sweep 15 and relock sweep 24–28, the ripple bench
+34–36. The whole transistor loop from pre_v (`make loop`) also runs outside CI.
 `make crossings` runs each block's shortest bench at the corners CI leaves out; its one run is in
 `doc/crossings.md`, failures too. The output buffer's own benches (`tb/obuf_start.sp`,
 `tb/obuf_skew.sp`, `tb/obuf_step.sp`) and their figures are in `doc/design_review.rst`.
