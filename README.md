@@ -46,6 +46,7 @@ reasons.
 | Preset intervals' least cover or overlap (MHz) | ≥ 0 (own) | 35.6–57.4 | 29.1–62.6 | 21.0–48.5 | as above |
 | Ring running again after a band change (ns) | ≤ 20 (own) | 3.3–4.7 | 3.2–4.3 | 1.8–3.5 | as above |
 | vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 (own) | 54.7–57.7 over the three corners | | | schematic, reg bench, CI run |
+| Lock from pre_v, settling run (reference cycles) | ≤ 50 | 24 | 17 | — | schematic with fitted ring and divider, loop bench settling run, CI run (ff did not finish there) |
 | Lock from pre_v, every block as transistors (reference cycles) | ≤ 50 | 17 | — | — | schematic, `make loop` (bench loop_whole) at tt, 32.1 CPU-min of ngspice, tree of f7b9bd4 |
 | Period error of the replaced cycle at clk_out (ps) | ≤ 40 (stretch 25) | 13.5 | 28.8 | 19.7 | schematic, loop bench transistor run, CI run |
 | Same at osc (ps) | | 13.7 | 26.7 | 19.8 | as above |
@@ -55,6 +56,7 @@ reasons.
 | Count errors; step corrected the wrong way | 0; 0 (own) | 0; 0 | 0; 0 | 0; 0 | as above |
 | Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.65 | 1.67 | 1.84 | as above |
 | Injected edge's extra delay after a 400 ps park (ps) | ±5 (own) | −7.9 | −3.7 | — | schematic, loop bench park fit, CI run |
+| Model against transistors, 100 ps step (% of step; tail %) | ≤ 20; ≤ 20 (own) | 2.4; 9.9 | 8.8; 38.9 | — | model fitted at the corner against the transistor run, loop bench, CI run |
 | Output duty, 10 mismatch samples (%) | 47–53 | 49.50–50.48 | 49.45–50.54 | 49.56–50.43 | schematic, duty bench, CI run |
 | Detector into pump: offset with mismatch (ps) | ±15 (own) | −79.7 to +41.2 | −122.1 to +32.9 | −62.7 to +25.1 | schematic, pdcp bench, 10 samples, earlier CI run (pump and detector unchanged) |
 | Window bench: count errors, wrong-sign compares; fast compares seen | 0, 0; ≥ 3 (own) | 3, 0; 8 | — | — | schematic, window bench, CI run (the count errors are the start near 2×) |
@@ -65,8 +67,8 @@ reasons.
 | False or harmonic locks, 88 starts in TRACK; worst start off its intended N·T/Tref (%) | 0; ≤ 2 (own) | 0; 0.10 | 0; 0.21 | 0; 0.10 | model fitted to the schematic, model bench, CI run |
 | Worst replaced-period error over the mode table (ps) | datasheet | 44.1 | 66.5 | 21.4 | model estimate, model bench, CI run |
 | Model cost at N = 10 (CPU-s a reference cycle) | ≤ 0.1 | 0.091 | 0.070 | 0.085 | model bench, CI run |
-| Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 136; 58 | 162; 53 | 129; 65 | RTL with TRACK's early exit around the fitted model through d_cosim, the model bench's relock sweep run alone (at ss the miss is the cold drift, 102 without it) |
-| Cold start at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | datasheet | 1,120 | 1,097 | 1,125 | as above |
+| Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 143; 56 | 162; 54 | 129; 63 | RTL with TRACK's early exit around the fitted model through d_cosim, model bench, CI run (at ss the miss is the cold drift) |
+| Cold start at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | datasheet | 1,125 | 1,097 | 1,126 | as above |
 | Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 183, 0; 0 | | | RTL, logic and logic_reset benches, CI run; the logic bench's loop runs on the seed model with hand-set parameters, never fitted to the transistors |
 
 The CI run took about 130 minutes on 8 cores with the ripple bench in, well over the 90-minute
