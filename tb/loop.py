@@ -411,9 +411,9 @@ def model_side(run_dir, ring):
     try:
         fails = settle_run(run_dir, float(mdll_deck.env("SIGNOFF_VDD")), band, icp, params,
                            pre_v)
-    except SystemExit as e:
-        say(f"settling run could not run, lock_cycles withheld: {e}")
-        fails = [f"settling run could not run: {e}"]
+    except (SystemExit, ValueError) as e:
+        say(f"settling run could not run or be split into cycles, lock_cycles withheld: {e}")
+        fails = [f"settling run could not run or be split into cycles: {e}"]
 
     # Take the model's response against its own still run, cycle by cycle
     say("model step runs")
@@ -610,7 +610,11 @@ def settle_cycles(d, vdd, t_release):
 def settle_lock(d, vdd, t_release):
     """Index among settle_cycles of the cycle the lock holds from, or None while it has not
     held LOCK_RUN cycles."""
-    _, counts, errs, _, _ = settle_cycles(d, vdd, t_release)
+    # Take a probe with too few injected edges to split into cycles as not yet locked
+    try:
+        _, counts, errs, _, _ = settle_cycles(d, vdd, t_release)
+    except ValueError:
+        return None
     try:
         return measure.lock_cycles(counts, errs, N, tol_ps=HOLD_TOL_PS, min_run=LOCK_RUN)
     except measure.NoLock:

@@ -281,6 +281,16 @@ def test_settling_run_garbled_fails(tmp_path):
         loop.settle_figures(d, VDD, T_RELEASE, str(tmp_path / "c.csv"))
 
 
+def test_settling_probe_before_two_injected_edges(tmp_path):
+    print("settle_lock: a probe that holds one injected edge is not locked yet; the figures fail")
+    d, _ = run(errs=SETTLING)
+    keep = d["time"] < T_REF0 + 0.5 * TREF
+    short = {name: values[keep] for name, values in d.items()}
+    assert loop.settle_lock(short, VDD, T_RELEASE) is None
+    with pytest.raises(ValueError):
+        loop.settle_figures(short, VDD, T_RELEASE, str(tmp_path / "c.csv"))
+
+
 def test_settling_stops_from_the_first_possible_lock():
     print("settle_stops: once a cycle from the LOCK_RUN-th after the release")
     stops = loop.settle_stops()

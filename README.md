@@ -46,7 +46,7 @@ reasons.
 | Preset intervals' least cover or overlap (MHz) | ≥ 0 (own) | 35.6–57.4 | 29.1–62.6 | 21.0–48.5 | as above |
 | Ring running again after a band change (ns) | ≤ 20 (own) | 3.3–4.7 | 3.2–4.3 | 1.8–3.5 | as above |
 | vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 (own) | 54.7–57.7 over the three corners | | | schematic, reg bench, CI run |
-| Lock from pre_v, settling run (reference cycles) | ≤ 50 | 24 | 17 | — | schematic with fitted ring and divider, loop bench settling run, CI run (ff did not finish there) |
+| Lock from pre_v, settling run (reference cycles) | ≤ 50 | 24 | 17 | no lock seen | schematic with fitted ring and divider, loop bench settling run, CI run (at ff the fitted divider's en_ref came after the reference edge; pending) |
 | Lock from pre_v, every block as transistors (reference cycles) | ≤ 50 | 17 | — | — | schematic, `make loop` (bench loop_whole) at tt, 32.1 CPU-min of ngspice, tree of f7b9bd4 |
 | Period error of the replaced cycle at clk_out (ps) | ≤ 40 (stretch 25) | 13.5 | 28.8 | 19.7 | schematic, loop bench transistor run, CI run |
 | Same at osc (ps) | | 13.7 | 26.7 | 19.8 | as above |
