@@ -288,14 +288,14 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
      - The transistor run prints period error, period deviation and duty at clk_out, and the
        same at osc under other names.
      - ``loop`` bench rows ``period_error``, ``period_deviation``, ``loop_duty`` at clk_out.
-     - yes: transistor-mode runs, clk_out 13.2, 36.2, 24.3 ps against osc 13.4, 34.2, 24.5 ps at tt, ss, ff; CI run below
+     - yes: CI run of acb3e6e, clk_out 13.5, 28.8, 19.7 ps against osc 13.7, 26.7, 19.8 ps at tt, ss, ff
    * - RV17
      - ``bandwidth_ratio_max`` came from a first-order formula of the fitted gain, which cannot
        show the peaking that the model has at ss.
      - major
      - −3 dB bandwidth from each lock point's simulated phase step; the formula beside it.
      - ``model_bw`` and ``model`` benches, rows ``loop_bandwidth``, ``loop_bandwidth_short``.
-     - yes: model bench at tt 0.0505 (formula 0.0558); model_bw 0.0555 at ss, 0.0519 at ff
+     - yes: model bench 0.053, 0.053 and 0.057 at tt, ss and ff (formula 0.057, 0.052, 0.052), CI run of acb3e6e
    * - RV18
      - Power halved, the worst duty taken as the best, the least margin as the greatest, false
        locks, window count errors or logic failures forced to 0, the worst relock taken as the
@@ -342,7 +342,7 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
        pre_lo − δ and still pushed outward; the bound worked for a change at any point of a pass.
      - Relock sweep with writes then reference changes at 0.5–4 µs, changes in each state of a
        pass; ``doc/logic.rst``.
-     - yes: relock sweep alone, 136, 162 and 129 cycles at tt, ss and ff; the 162 is the cold drift (pending)
+     - yes: 143, 162 and 129 cycles at tt, ss and ff in the model bench, CI run of acb3e6e; the 162 is the cold drift (pending)
    * - RV24
      - The sweep's start voltage was clamped to the fitted span: at tt the 2.00 and 3.00·Tref
        starts of the band-2 modes ran at 1.75·Tref, and false_locks = 0 was met on starts never
@@ -351,7 +351,7 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
      - The line fitted over every vctrl the loop can reach; each start prints the N·T/Tref it
        reached; an own row holds every start within 2%.
      - ``model`` bench, own row ``false_lock_starts``.
-     - yes at tt: 0.061% (model bench); ss and ff in CI
+     - yes: 0.10, 0.21 and 0.10% at tt, ss and ff (model bench, CI run of acb3e6e)
    * - RV25
      - The fitted model settles at +39 to +46 ps of replaced-period error at ss, 37 MHz × 8, and
        34–38 ps at tt near 435 MHz × 5, while the row is held at 500 MHz and N = 10 alone.
@@ -359,7 +359,7 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
      - The model bench prints the worst replaced-period error over the mode table (model
        estimate); RV26–RV29 reduce it.
      - ``model`` bench, ``mode_period_error_max_ps``.
-     - yes at tt: 35.8 ps at N = 5 from 100 MHz (model estimate)
+     - yes: 44.1, 66.5 and 21.4 ps at tt, ss and ff (model estimate, CI run of acb3e6e)
    * - RV26
      - pdcp at tt, 10 samples: −79.7 to +41.2 ps. The pump's steering pair has about 70 mV of
        overdrive, and its switch node (about 60 fF) jumps by the pair's Vgs mismatch at each
@@ -384,7 +384,7 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
      - The reference delay on a quiet rail or on vreg; the ripple bench in CI at three corners
        under its row's name.
      - ``ripple`` bench, row ``ripple_jitter``; ``loop`` bench window margins.
-     - yes: 8.60, 63.3 and 4.50 ps at tt, ss and ff (ss unmet, pending); margins 492, 438, 678 ps
+     - yes: 4.64 and 4.98 ps at tt and ff in CI's run of acb3e6e, no figure at ss (pending); margins 551, 425, 643 ps
    * - RV29
      - The injected edge is late by 9.4, 27.8 and 47.2 ps after parks of 100 ps, 400 ps and 4 ns:
        the stages behind the selected tap keep switching and meet the tap mux's idle tristates in
@@ -393,7 +393,7 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
      - The stages behind the selected tap are gated off by band, so the line stops there.
      - ``loop`` bench park fit, own row ``park_memory`` (5 ps after a 400 ps park); ``line``
        bench rows.
-     - yes: park memory -7.5, -0.1 and -8.7 ps at tt, ss and ff from the park-fit decks (was +25.3 at ss); the rest is vreg rising while the ring is parked (pending)
+     - yes: park memory −7.9, −3.7 and −9.3 ps at tt, ss and ff from the loop bench's park fit in CI (was +25.3 at ss); the rest is vreg rising while the ring is parked (pending)
    * - RV30
      - pdcp at ss, −40 °C, 1.71 V, nominal: +45.4 ps, and the offset row never ran at −40 °C.
      - major
@@ -407,7 +407,7 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
      - The settling run ends once its lock has held its count; each bench's CPU time in the
        README; CI at most 90 minutes.
      - CI log; README time table.
-     - partly: the settling run ends at its lock (cycle 28 at ff, 48 at ss); CI total in the README
+     - partly: the settling run ends at its lock; CI printed its total, about 130 minutes with the ripple bench in, so that bench is outside CI again (pending)
    * - RV32
      - A lock near a span end keeps lag_q one way (a noiseless run's static offset), so an exit on
        8 one-way windows fires before TRACK's 16 lock cycles; at ff a band's 250 MHz may lie
