@@ -57,7 +57,7 @@ reasons.
 | Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.65 | 1.67 | 1.84 | as above |
 | Injected edge's extra delay after a 400 ps park (ps) | ±5 (own) | −7.9 | −3.7 | — | schematic, loop bench park fit, CI run |
 | Model against transistors, 100 ps step (% of step; tail %) | ≤ 20; ≤ 20 (own) | 2.4; 9.9 | 8.8; 38.9 | — | model fitted at the corner against the transistor run, loop bench, CI run |
-| Output duty, 10 mismatch samples (%) | 47–53 | 49.50–50.48 | 49.45–50.54 | 49.56–50.43 | schematic, duty bench, CI run |
+| Output duty, 10 mismatch samples (%) | 47–53 | 49.50–50.48 | 49.45–50.54 | 49.56–50.43 (9 samples; sample 7 stopped on a time step, pending) | schematic, duty bench, CI run |
 | Detector into pump: offset with mismatch (ps) | ±15 (own) | −79.7 to +41.2 | −122.1 to +32.9 | −62.7 to +25.1 | schematic, pdcp bench, 10 samples, earlier CI run (pump and detector unchanged) |
 | Window bench: count errors, wrong-sign compares; fast compares seen | 0, 0; ≥ 3 (own) | 3, 0; 8 | — | — | schematic, window bench, CI run (the count errors are the start near 2×) |
 | Loop bandwidth over fref from phase steps, every mode | ≤ 0.1 | 0.053 | 0.053 | 0.057 | model fitted to the schematic, model bench, CI run |
