@@ -1,0 +1,63 @@
+# Layout of the delay line
+
+The ring's analog path is drawn as one block, `line`: the input multiplexer (mux_in), the
+starved line (vcdl), the tap multiplexer (mux_tap) and the feedback inverter (inv). It is drawn by
+`layout/line.tcl`, a Magic script run by `make layout`, which writes `build/layout/line.gds` and the
+capacitance-only extraction `build/layout/line.spice`. Nothing under `build/` is committed.
+
+## Floorplan
+
+The block is a single row. A vreg rail runs along the top edge and a vss rail along the bottom
+edge, both in metal1 over their taps, so every device in the block sits between one shared rail
+pair. The PMOS devices stand in one band under vreg, inside one n-well tied to vreg along its
+whole length. The NMOS devices stand in one band over vss, on substrate tied to vss along its whole
+length. A wiring channel of metal2 tracks runs between the two bands.
+
+Devices are placed in the order of the signal path, left to right:
+
+| x order | contents |
+|---|---|
+| left end | mux_tap (select decode, four tristate inverters onto T, Tb inverter) and inv |
+| next | mux_in (muxfb, nand3l, nand2ls, mux_hb) |
+| then | the line's stages s1, s1b and the stop decode, then s2 to s9 with their dummy loads |
+| right end | s9, which drives tap9 |
+
+Both multiplexers stand together at the left end, beside the first stages. The loop of the fastest
+band (A, s1b, tap1, T, fb) is then a few micrometres long, so the wiring that the extraction adds
+falls mostly on the slower bands, where a few femtofarads cost the least. tap3, tap5 and tap9 run
+back to mux_tap on their own tracks. tap9 is the longest wire of the block, and it is in the
+slowest band.
+
+## Compared paths
+
+fb and refd each enter one first gate of mux_in (muxfb and nand3l), whose outputs nf and nr meet
+in nand2ls. The two first gates are placed side by side, and nf and nr are drawn on tracks of the
+same length to the output NAND, so that the injected edge and the ring's own edge see the same
+wiring into A. fb itself is drawn short, from inv to muxfb and to the block's fb pin. refd has its
+own pin beside fb's.
+
+## Wiring
+
+Every device has its own columns. The terminals of a PMOS reach down to the channel in metal1.
+The terminals of an NMOS reach up to it in metal3, so that PMOS and NMOS may share x without their
+wires meeting. Each net other than vreg and vss has one metal2 track in the channel, and tracks of
+nets that do not overlap in x share a row. Sources on vreg and vss go straight up or down to their
+rail in metal1. Wide devices are folded into fingers of equal width, and the fingers' gates are
+joined by a poly bar on the channel side.
+
+| layer | use |
+|---|---|
+| poly, li1 | gates and their bar, contacts |
+| metal1 | rails, PMOS terminals |
+| metal2 | channel tracks |
+| metal3 | NMOS terminals |
+
+The ports are labelled on metal in the top cell: vreg and vss on their rails, and refd, fb, en_ref,
+en_fb, vbn, band0, band1, A, e1, T and Tb on their tracks.
+
+## Checks
+
+Magic's DRC with the kit's full deck must report no error. netgen compares the extraction with
+the schematic netlist of the same block (the four blocks' SPICE without their estimated wire
+loads) with the kit's setup. The extracted netlist is simulated by `signoff/line.toml` on the
+line's fastest band at the top of vctrl.
