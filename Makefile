@@ -7,7 +7,7 @@ NET      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VA       := $(wildcard model/*.va)
 OSDI     := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
-.PHONY: all netlist osdi venv test loop signoff model-loop sweeps crossings plots clean
+.PHONY: all netlist osdi venv layout test loop signoff model-loop sweeps crossings plots clean
 
 # A virtual environment inside the clone for the Python that the tests and benches import; it
 # sees the system's site packages, so a package already there is not fetched again.
@@ -15,7 +15,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: netlist osdi venv
+all: netlist osdi venv layout
 
 venv: $(VENV)/.done
 
@@ -32,6 +32,27 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The drawn line: Magic writes GDS and extractions under build/layout, and the block's schematic
+# for LVS is its four blocks and their leaves without the estimated wire loads.
+LEAVES_LINE := stg stge dmyl invl invsl nand2l nand2ls nand3l muxfb mux_hb tinvl
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/line.gds build/layout/line_schematic.spice
+
+build/layout/line.gds: layout/line.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/line.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep '^line:' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no GDS"; exit 1; }
+
+build/layout/line_schematic.spice: ip/line.spice ip/mux_in.spice ip/vcdl.spice ip/mux_tap.spice ip/inv.spice \
+		$(patsubst %,build/xschem/%.spice,$(LEAVES_LINE))
+	@mkdir -p build/layout
+	{ cat $(filter ip/%,$^); for f in $(filter build/%,$^); do \
+	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$f; done; } \
+	  | grep -v '^Cw_' > $@
 
 osdi: $(OSDI)
 

@@ -32,8 +32,9 @@ Ports, levels and the timing of one reference cycle are in `doc/blocks.md`, the 
 ## Results
 
 Every figure below comes from transistor-level schematics (junction areas and estimated wire
-loads; no layout is drawn yet) or from the behavioural model fitted to them, as its Source column
-says. "CI run" is `.ci/run` on commit acb3e6e in a fresh clone with an empty HOME, on 2026-12-21,
+loads) or from the behavioural model fitted to them, as its Source column says. The line is drawn
+(`doc/layout.md`), but the benches below still simulate its schematic; the drawn block is judged
+alone by `signoff/line.toml`. "CI run" is `.ci/run` on commit acb3e6e in a fresh clone with an empty HOME, on 2026-12-21,
 with the line stopped behind its tap, the reference delay on its quiet rail and TRACK's early exit;
 "earlier CI run" is the one on commit e5cbb75. Rows not met stand in `signoff/pending` with their
 reasons.
@@ -42,6 +43,7 @@ reasons.
 |---|---|---|---|---|---|
 | Lowest frequency, slowest band (MHz) | ≤ 250 | 83.1–94.7 | 78.8–85.1 | 83.4–96.6 | schematic, line bench, CI run, −40/125 °C × 1.71/1.89 V |
 | Highest frequency, fastest band (MHz) | ≥ 500, own ≥ 625 | 747.1–980.4 | 626.4–801.3 | 887.4–1177 | as above |
+| Drawn line alone, fastest band at the top of vctrl (MHz) | ≥ 500 (own, line.toml) | 471.3 | 347.6 | 657.9 | extracted layout (capacitance only), line_alone bench, `signoff run signoff/line.toml` on this tree; 0.51 of the same block's bare schematic |
 | Least band overlap (%) | ≥ 10 | 95.4–140.8 | 77.1–124.0 | 130.4–183.0 | as above |
 | Preset intervals' least cover or overlap (MHz) | ≥ 0 (own) | 35.6–57.4 | 29.1–62.6 | 21.0–48.5 | as above |
 | Ring running again after a band change (ns) | ≤ 20 (own) | 3.3–4.7 | 3.2–4.3 | 1.8–3.5 | as above |
@@ -114,5 +116,5 @@ corner), `make ripple`, `make sweeps`, `make crossings`.
 `ip/` blocks (hand-written SPICE) · `xschem/` leaf cells · `rtl/` control logic · `tb/` benches ·
 `model/` behavioural model, fit, noise budget and measurement code · `signoff/` configuration,
 locked limits, pending list · `doc/` blocks, logic, model, noise, review table, failure notes,
-plots · `tests/` pytest tests, cases and fault patches · `layout/`, `flow/` not built yet (see
-`signoff/pending`).
+plots · `tests/` pytest tests, cases and fault patches · `layout/` the line's Magic script
+(`make layout`) · `flow/` not built yet (see `signoff/pending`).

@@ -31,10 +31,11 @@ slowest band.
 ## Compared paths
 
 fb and refd each enter one first gate of mux_in (muxfb and nand3l), whose outputs nf and nr meet
-in nand2ls. The two first gates are placed side by side, and nf and nr are drawn on tracks of the
-same length to the output NAND, so that the injected edge and the ring's own edge see the same
-wiring into A. fb itself is drawn short, from inv to muxfb and to the block's fb pin. refd has its
-own pin beside fb's.
+in nand2ls. The two first gates are placed side by side, just right of inv, so fb runs from inv to
+muxfb over a few micrometres before it goes on to mux_hb. The script does not force nf and nr to
+equal lengths: they come out as tracks of 21 and 15 um with seven terminals each, and the delay
+difference that this leaves between the injected edge and the ring's own edge has not been
+measured on the extracted block yet.
 
 ## Wiring
 
@@ -57,7 +58,28 @@ en_fb, vbn, band0, band1, A, e1, T and Tb on their tracks.
 
 ## Checks
 
-Magic's DRC with the kit's full deck must report no error. netgen compares the extraction with
-the schematic netlist of the same block (the four blocks' SPICE without their estimated wire
-loads) with the kit's setup. The extracted netlist is simulated by `signoff/line.toml` on the
-line's fastest band at the top of vctrl.
+Magic's DRC with the kit's full deck must report no error, and `make layout` prints the count.
+`signoff run signoff/line.toml` runs the kit's DRC decks, netgen's LVS against the schematic
+netlist of the same block (`ip/line.spice` over the four blocks and their leaves, without the
+estimated wire loads, built as `build/layout/line_schematic.spice`), the capacitance extraction,
+and the row `drawn_range_high` on the extracted block. The fault `line_tap3_from_s2` wires the
+band-01 tristate to s2 in place of tap3, and LVS must fail on it.
+
+## Results
+
+From `signoff run signoff/line.toml` on this layout (verdict OPEN, 21 s of wall time and about
+0.6 CPU-min in all):
+
+| check | result |
+|---|---|
+| DRC, Magic full deck and the kit's KLayout deck | no error |
+| LVS, netgen | match, 144 devices after merging, 81 nets |
+| area of the bounding box | 4,747 um^2 (250.6 x 18.65 um of row, target 2,500) |
+| fault line_tap3_from_s2 | LVS fails, as it must |
+
+The drawn line is slow. In the `line_alone` bench (the block alone, vreg held at the top of
+vctrl's span, band 00) it runs at 471.3, 347.6 and 657.9 MHz at tt, ss and ff, extracted, against
+930.6, 682.9 and 1285.3 MHz for the bare schematic of the same block: 0.51 of the schematic at
+every corner, under the 500 MHz of range_high at tt and ss. The cause and the fix it needs are in
+`doc/notes/line-layout-speed.md`. `doc/plots/line_layout.png` shows the row
+(`doc/plots/plot_layout.py`, from the GDS).
