@@ -87,7 +87,8 @@ set ports {vreg vss vbn refd fb en_ref en_fb band0 band1 A e1 T Tb}
 
 # Rules used below, in um
 set wmax(p) 3.0
-set wmax(n) 5.0
+set wmax(n) 4.0
+set wmax(s) 10.0
 set track 0.30
 set pitch 0.44
 
@@ -103,26 +104,29 @@ foreach {inst cell nets} $row {
   foreach p $pins($cell) n $nets { set map($p) $n }
   set part(p) {}
   set part(n) {}
+  set part(s) {}
   foreach {dev type w l d g s} $leaf($cell) {
     foreach v {d g s} {
       set net [set $v]
       set $v [expr {[info exists map($net)] ? $map($net) : "$inst.$net"}]
     }
-    lappend part([string index $type 0]) [list $inst.$dev $type $w $l $d $g $s]
+    set band [expr {$dev eq "MS" ? "s" : [string index $type 0]}]
+    lappend part($band) [list $inst.$dev $type $w $l $d $g $s]
+    if {$dev eq "MS"} { lappend starved $d }
   }
-  lappend insts $part(p) $part(n)
+  lappend insts $part(p) $part(n) $part(s)
   array unset map
 }
 
 # Place a device: fingers, contact columns and gate contact along x. Each terminal that is not on
 # the band's own rail is a stub for the channel.
 proc place {item band x} {
-  global wmax stubs devs
+  global wmax stubs devs starved link
   lassign $item name type w l d g s
   set nf [expr {int(ceil(double($w) / $wmax($band) - 1e-9))}]
   set wf [snapu [expr {double($w) / $nf}]]
-  set step [expr {$band eq "n" ? max($l + 0.28, 0.65) : max($l + 0.28, 0.40)}]
-  set gap [expr {$band eq "n" ? 0.63 : 0.47}]
+  set step [expr {$band eq "p" ? max($l + 0.28, 0.40) : max($l + 0.28, 0.65)}]
+  set gap [expr {$band eq "p" ? 0.47 : 0.63}]
   set cx [expr {$x + 0.145}]
   set regions {}
   for {set k 0} {$k <= $nf} {incr k} {
@@ -130,19 +134,30 @@ proc place {item band x} {
   }
   set gx [snapu [expr {[lindex $regions end-1] + $gap}]]
   lappend devs($band) [list $name $type $wf $l $nf $step $regions $g $gx]
-  foreach {rx net} $regions { lappend stubs($net) $rx }
+  if {$band eq "s"} {
+    foreach {rx net} $regions { if {$net ne "vss"} { lappend link($net) [list s $rx] } }
+    return [expr {$gx + $gap - 0.145}]
+  }
+  foreach {rx net} $regions {
+    if {$net in $starved} { lappend link($net) [list n $rx $wf] } else { lappend stubs($net) $rx }
+  }
   lappend stubs($g) $gx
   return [expr {$gx + $gap - 0.145}]
 }
 
-# Place both bands along the row, each in row order
-set xp 0.6
-set xn 0.6
-foreach {plist nlist} $insts {
+# Place the row: each instance's PMOS and NMOS start at the same x. The starve devices (MS) stand
+# in their own band under the vss rail, each at or after its stage.
+set x 0.6
+set xs 0.6
+foreach {plist nlist slist} $insts {
+  set xp $x
+  set xn $x
   foreach item $plist { set xp [place $item p $xp] }
   foreach item $nlist { set xn [place $item n $xn] }
+  foreach item $slist { set xs [place $item s [expr {max($xs, $x)}]] }
+  set x [expr {max($xp, $xn)}]
 }
-set width [expr {max($xp, $xn) + 0.6}]
+set width [expr {max($x, $xs) + 0.6}]
 unset stubs(vreg) stubs(vss)
 
 # Pack the channel: nets whose spans do not overlap share a track
@@ -165,6 +180,8 @@ puts "line: [array size trk] nets on $ntracks tracks, row [format %.2f $width] u
 
 # Heights: vss rail at 0, NMOS band, channel, PMOS band, vreg rail on top
 set ynb 0.85
+set yst -0.37
+set vbnstrap [list [expr {$yst - $wmax(s) - 1.1}] [expr {$yst - $wmax(s) - 0.8}]]
 set chbot [expr {$ynb + $wmax(n) + 1.0}]
 set chtop [expr {$chbot + $ntracks * $pitch}]
 set ypt [snapu [expr {$chtop + 0.45 + $wmax(p) + 0.46}]]
@@ -193,19 +210,23 @@ foreach net [array names trk] {
 
 # Draw one device: diffusion, gates, poly bar on the channel side and the gate's contact
 proc device {band dev} {
-  global ypt ynb height trk
+  global ypt ynb yst height trk starved wmax
   lassign $dev name type wf l nf step regions g gx
   set fet [dict get {pl pfetlvt nl nfetlvt n nfet} $type]
   set diff [expr {$band eq "p" ? "pdiff" : "ndiff"}]
   set dc [expr {$band eq "p" ? "pdc" : "ndc"}]
   if {$band eq "p"} {
-    set yt $ypt; set yb [expr {$ypt - $wf}]
+    set yb [expr {$ypt - $wmax(p)}]; set yt [expr {$yb + $wf}]
     set bar [list [expr {$yb - 0.46}] [expr {$yb - 0.13}]]
     set pe [expr {$yt + 0.13}]
-  } else {
-    set yb $ynb; set yt [expr {$ynb + $wf}]
+  } elseif {$band eq "n"} {
+    set yt [expr {$ynb + $wmax(n)}]; set yb [expr {$yt - $wf}]
     set bar [list [expr {$yt + 0.13}] [expr {$yt + 0.46}]]
     set pe [expr {$yb - 0.13}]
+  } else {
+    set yt $yst; set yb [expr {$yst - $wf}]
+    set bar [list [expr {$yb - 0.46}] [expr {$yb - 0.13}]]
+    set pe [expr {$yt + 0.13}]
   }
   set x0 [expr {[lindex $regions 0] - 0.145}]
   set x1 [expr {[lindex $regions end-1] + 0.145}]
@@ -236,13 +257,17 @@ proc device {band dev} {
     R m1 [expr {$rx - 0.115}] $yb [expr {$rx + 0.115}] $yt
     if {$net eq "vreg"} {
       R m1 [expr {$rx - 0.115}] $yt [expr {$rx + 0.115}] [expr {$height - 0.2}]
+    } elseif {$net eq "vss" && $band eq "s"} {
+      R m1 [expr {$rx - 0.115}] $yt [expr {$rx + 0.115}] 0.2
     } elseif {$net eq "vss"} {
       R m1 [expr {$rx - 0.115}] 0.2 [expr {$rx + 0.115}] $yb
+    } elseif {$band eq "s" || $net in $starved} {
+      continue
     } elseif {$band eq "p"} {
       stub p $net $rx $yb
     } else {
       set yv [expr {$yt + 0.6}]
-      R m1 [expr {$rx - 0.115}] $yt [expr {$rx + 0.115}] $yv
+      R m1 [expr {$rx - 0.07}] $yt [expr {$rx + 0.07}] $yv
       stub n $net $rx $yv
     }
   }
@@ -250,10 +275,14 @@ proc device {band dev} {
 
 # A terminal's wire to its track: metal1 down from a PMOS, metal3 up from an NMOS
 proc stub {band net x y} {
-  global trk
+  global trk vbnstrap
+  if {$band eq "s"} {
+    R m1 [expr {$x - 0.13}] [lindex $vbnstrap 0] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    return
+  }
   set yt [ytrack [lindex $trk($net) 0]]
   if {$band eq "p"} {
-    R m1 [expr {$x - 0.115}] [expr {$yt - 0.16}] [expr {$x + 0.115}] $y
+    R m1 [expr {$x - 0.07}] [expr {$yt - 0.16}] [expr {$x + 0.07}] $y
     R m1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
     R via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
   } else {
@@ -261,12 +290,49 @@ proc stub {band net x y} {
     R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     R m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
     R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    R m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$yt + 0.165}]
+    R m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    R m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yt
+    R m3 [expr {$x - 0.165}] [expr {$yt - 0.165}] [expr {$x + 0.165}] [expr {$yt + 0.165}]
     R via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
   }
 }
 
-foreach band {p n} { foreach dev $devs($band) { device $band $dev } }
+foreach band {p n s} { foreach dev $devs($band) { device $band $dev } }
+
+# Starve links: each MS drain joins its stage's MN source over a metal2 strap in the starve band
+# and a metal3 riser through the vss rail. Straps that overlap in x take different heights.
+set levels {}
+foreach net [lsort [array names link]] {
+  set xs [lmap p $link($net) {lindex $p 1}]
+  set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
+  set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
+  set j 0
+  while {$j < [llength $levels] && [lindex $levels $j] + 0.3 > $lo} { incr j }
+  if {$j == [llength $levels]} { lappend levels $hi } else { lset levels $j $hi }
+  set y [snapu [expr {$yst - $wmax(s) + 0.4 + $j * $pitch}]]
+  R m2 [expr {$lo + 0.215}] [expr {$y - 0.15}] [expr {$hi - 0.215}] [expr {$y + 0.15}]
+  foreach p $link($net) {
+    lassign $p band x wf
+    if {$band eq "s"} {
+      R m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+      R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    } else {
+      set yn [expr {$ynb + $wmax(n) - $wf + 0.3}]
+      R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+      R m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$yn + 0.165}]
+      R via2 [expr {$x - 0.14}] [expr {$yn - 0.14}] [expr {$x + 0.14}] [expr {$yn + 0.14}]
+      R m2 [expr {$x - 0.185}] [expr {$yn - 0.14}] [expr {$x + 0.185}] [expr {$yn + 0.14}]
+      R via1 [expr {$x - 0.13}] [expr {$yn - 0.13}] [expr {$x + 0.13}] [expr {$yn + 0.13}]
+      R m1 [expr {$x - 0.13}] [expr {$yn - 0.16}] [expr {$x + 0.13}] [expr {$yn + 0.16}]
+    }
+  }
+}
+if {[llength $levels] * $pitch > $wmax(s) - 0.5} { error "line: starve straps do not fit their band" }
+
+# vbn strap under the starve band
+set gxs [lmap d $devs(s) {lindex $d end}]
+R m1 [expr {[tcl::mathfunc::min {*}$gxs] - 0.13}] [lindex $vbnstrap 0] \
+  [expr {[tcl::mathfunc::max {*}$gxs] + 0.13}] [lindex $vbnstrap 1]
 
 # Ports, labelled on their rail or track
 set index 0
@@ -276,6 +342,10 @@ foreach net $ports {
     set b [list 0.2 [expr {$height - 0.4}] 0.5 [expr {$height - 0.1}]]; set layer metal1
   } elseif {$net eq "vss"} {
     set b {0.2 0.1 0.5 0.4}; set layer metal1
+  } elseif {$net eq "vbn"} {
+    set x0 [lindex [lindex $devs(s) 0] end]
+    set b [list [expr {$x0 - 0.1}] [lindex $vbnstrap 0] [expr {$x0 + 0.1}] [lindex $vbnstrap 1]]
+    set layer metal1
   } else {
     lassign $trk($net) t lo hi
     set y [ytrack $t]
@@ -296,7 +366,8 @@ set errors [drc list count total]
 if {$errors eq ""} { set errors 0 }
 puts "line: DRC errors $errors"
 foreach {why boxes} [drc listall why] { puts "line: DRC $why ([llength $boxes])" }
-puts [format "line: area %.1f um^2 (%.2f x %.2f um)" [expr {$width * $height}] $width $height]
+set bottom [lindex $vbnstrap 0]
+puts [format "line: area %.1f um^2 (%.2f x %.2f um)" [expr {$width * ($height - $bottom)}] $width [expr {$height - $bottom}]]
 save line
 gds write line.gds
 extract all

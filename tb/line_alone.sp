@@ -8,7 +8,7 @@ drawn line bench, block alone: the ring's fastest band at the top of vctrl
 * Band 00, en_fb rises at 0.5 ns, en_ref and refd low. f_top_mhz comes from the rising crossings
 * of T at vreg/2 after 3 ns; fewer than three is a stopped ring and the bench exits with an error.
 
-.param vreg_top=1.36
+.param vreg_top=1.362
 Vreg vreg 0 {vreg_top}
 Vdd vdd 0 {vdd}
 Ib vdd vbn 10u

@@ -7,19 +7,29 @@ capacitance-only extraction `build/layout/line.spice`. Nothing under `build/` is
 
 ## Floorplan
 
-The block is a single row. A vreg rail runs along the top edge and a vss rail along the bottom
-edge, both in metal1 over their taps, so every device in the block sits between one shared rail
-pair. The PMOS devices stand in one band under vreg, inside one n-well tied to vreg along its
-whole length. The NMOS devices stand in one band over vss, on substrate tied to vss along its whole
-length. A wiring channel of metal2 tracks runs between the two bands.
+The block is a single row. A vreg rail runs along the top edge and a vss rail across the row below
+the NMOS band, both in metal1 over their taps, so every device in the block sits on one shared
+rail pair. The PMOS devices stand in one band under vreg, inside one n-well tied to vreg along its
+whole length. The NMOS devices stand in one band over vss, on substrate tied to vss along its
+whole length. A wiring channel of metal2 tracks runs between the two bands. The PMOS diffusions
+are aligned on their channel side and the NMOS diffusions on theirs, so a narrow device's
+terminals are as close to the channel as a wide one's, and only the sources reach the rails over
+the rest of the band.
 
-Devices are placed in the order of the signal path, left to right:
+The starve devices (MS, 40/1 in each stage) stand in a third band on the far side of the vss
+rail, one under each stage, folded into four fingers of 10 um. Each drain reaches its stage's
+NMOS source over a short metal2 strap and a metal3 riser through the rail, and their gates share
+a metal1 strap that is the vbn pin. Without this band they made the NMOS band twice as long as
+the PMOS band, and every stage's output crossed one.
+
+Devices are placed in the order of the signal path, left to right, and each instance's PMOS and
+NMOS start at the same x:
 
 | x order | contents |
 |---|---|
 | left end | mux_tap (select decode, four tristate inverters onto T, Tb inverter) and inv |
 | next | mux_in (muxfb, nand3l, nand2ls, mux_hb) |
-| then | the line's stages s1, s1b and the stop decode, then s2 to s9 with their dummy loads |
+| then | the line's stages s1b, s1 and the stop decode, then s2 to s9 with their dummy loads |
 | right end | s9, which drives tap9 |
 
 Both multiplexers stand together at the left end, beside the first stages. The loop of the fastest
@@ -41,20 +51,21 @@ measured on the extracted block yet.
 
 Every device has its own columns. The terminals of a PMOS reach down to the channel in metal1.
 The terminals of an NMOS reach up to it in metal3, so that PMOS and NMOS may share x without their
-wires meeting. Each net other than vreg and vss has one metal2 track in the channel, and tracks of
-nets that do not overlap in x share a row. Sources on vreg and vss go straight up or down to their
-rail in metal1. Wide devices are folded into fingers of equal width, and the fingers' gates are
-joined by a poly bar on the channel side.
+wires meeting. Each net other than vreg, vss, vbn and the starve drains has one metal2 track in
+the channel, and tracks of nets that do not overlap in x share a row. Sources on vreg and vss go
+straight up or down to their rail in metal1. Wide devices are folded into fingers of equal width
+(at most 3 um for PMOS and 4 um for NMOS), and the fingers' gates are joined by a poly bar on the
+channel side.
 
 | layer | use |
 |---|---|
 | poly, li1 | gates and their bar, contacts |
-| metal1 | rails, PMOS terminals |
-| metal2 | channel tracks |
-| metal3 | NMOS terminals |
+| metal1 | rails, PMOS terminals, vbn strap |
+| metal2 | channel tracks, starve straps |
+| metal3 | NMOS terminals, starve risers |
 
-The ports are labelled on metal in the top cell: vreg and vss on their rails, and refd, fb, en_ref,
-en_fb, vbn, band0, band1, A, e1, T and Tb on their tracks.
+The ports are labelled on metal in the top cell: vreg and vss on their rails, vbn on its strap,
+and refd, fb, en_ref, en_fb, band0, band1, A, e1, T and Tb on their tracks.
 
 ## Checks
 
@@ -67,19 +78,26 @@ band-01 tristate to s2 in place of tap3, and LVS must fail on it.
 
 ## Results
 
-From `signoff run signoff/line.toml` on this layout (verdict OPEN, 21 s of wall time and about
-0.6 CPU-min in all):
+From `signoff run signoff/line.toml` on this layout (verdict OPEN, 23 s of wall time and about
+0.5 CPU-min in all):
 
 | check | result |
 |---|---|
 | DRC, Magic full deck and the kit's KLayout deck | no error |
 | LVS, netgen | match, 144 devices after merging, 81 nets |
-| area of the bounding box | 4,747 um^2 (250.6 x 18.65 um of row, target 2,500) |
+| area of the bounding box | 4,962 um^2 (171.8 x 28.7 um, target 2,500) |
+| wiring capacitance, extracted | 654 fF in all |
 | fault line_tap3_from_s2 | LVS fails, as it must |
 
-The drawn line is slow. In the `line_alone` bench (the block alone, vreg held at the top of
-vctrl's span, band 00) it runs at 471.3, 347.6 and 657.9 MHz at tt, ss and ff, extracted, against
-930.6, 682.9 and 1285.3 MHz for the bare schematic of the same block: 0.51 of the schematic at
-every corner, under the 500 MHz of range_high at tt and ss. The cause and the fix it needs are in
+| corner | band 00 at the top of vctrl, extracted (MHz) | bare schematic (MHz) | ratio |
+|---|---|---|---|
+| tt | 522.6 | 931.4 | 0.561 |
+| ss | 385.0 | 684.3 | 0.563 |
+| ff | 730.6 | 1286.5 | 0.568 |
+
+The figures come from the `line_alone` bench (the block alone, vreg held at the top of vctrl's
+span, band 00), extracted with capacitance only, and from the same bench on the block's netlist
+without its wire estimates (`signoff sim signoff/line.toml line_alone --schematic`). The drawn line
+misses the 500 MHz of range_high at ss. The cause and the fix it needs are in
 `doc/notes/line-layout-speed.md`. `doc/plots/line_layout.png` shows the row
 (`doc/plots/plot_layout.py`, from the GDS).

@@ -1,32 +1,44 @@
-# Drawn line: half the speed of its schematic
+# Drawn line: little more than half the speed of its schematic
 
 What failed: the drawn line (layout/line.tcl, extracted with capacitance only) does not reach
-500 MHz at tt and ss. On its own, with vreg held at what the schematic regulator gives at the top
-of vctrl and band 00 selected (line_alone bench, signoff/line.toml), it ran as follows.
+500 MHz at ss. On its own, with vreg held at what the schematic regulator gives at the top of
+vctrl and band 00 selected (line_alone bench, `signoff run signoff/line.toml`), it ran as follows.
 
 | corner | drawn and extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 471.3 | 930.6 | 0.506 |
-| ss | 347.6 | 682.9 | 0.509 |
-| ff | 657.9 | 1285.3 | 0.512 |
+| tt | 522.6 | 931.4 | 0.561 |
+| ss | 385.0 | 684.3 | 0.563 |
+| ff | 730.6 | 1286.5 | 0.568 |
 
 The bare schematic is the same block's netlist without its estimated wire loads (`signoff sim
-... --schematic`). On the schematic regulator, bias and filter (line_top bench) the drawn line gave
-465.1 MHz at tt against 919.1 MHz for the bare schematic.
+signoff/line.toml line_alone --schematic`). On the schematic regulator, bias and filter (line_top
+bench) the drawn line gave 516.8, 379.9 and 722.7 MHz against 919.1, 673.1 and 1271.6 MHz.
 
 Cause: the row gives every device its own diffusion and takes every terminal that is not on a rail
-to a metal2 track in the channel between the PMOS and NMOS bands (16 tracks, 7 um high). Each
-ring node therefore carries a track of 15 to 45 um and 4 to 14 vertical wires of several
-micrometres, about 30 fF of wiring on A, T and fb (33, 36 and 28 fF in the extraction) against the
-2 fF that each schematic node carries as its estimate. The stage's own load is about 30 to 45 fF,
-so the wiring nearly doubles each delay. Two changes to the script were tried at tt and did not
-move the figure: starting each instance's PMOS and NMOS at the same x (461.7 MHz, shorter tracks
-but a longer row) and leaving empty tracks beside every ring net (464.7 MHz, with 29 tracks).
+to a metal2 track in the channel between the PMOS and NMOS bands (15 tracks, 6.6 um high). A ring
+node has 4 to 14 such terminals, each a vertical wire of several micrometres beside its
+neighbours' wires, and a track of 15 to 45 um, so it carries tens of femtofarads of wiring (33, 36
+and 28 fF on A, T and fb in the first version) against the 2 fF of the schematic's estimate, on a
+stage load of 30 to 45 fF.
+
+Tried, at tt in the line_alone bench unless named:
+
+| change | band 00 (MHz) |
+|---|---|
+| first row: both bands packed apart, starve devices in the NMOS band | 471.3 |
+| each instance's PMOS and NMOS started at the same x (line_top bench) | 461.7 |
+| empty tracks beside every ring net, 29 tracks (line_top bench) | 464.7 |
+| fingers of 1.5 and 2.5 um in place of 3 and 5 | 411.1 |
+| starve devices in a band of their own under the vss rail | 481.7 |
+| diffusions aligned on the channel side of each band | 514.8 |
+| terminal wires at minimum width | 521.7 |
+
+The vertical wires set the figure: shorter ones helped, and shorter tracks or wider track spacing
+did not.
 
 Fix, not done: the ring's gates must be drawn as cells whose PMOS and NMOS drains meet inside the
-cell over a short strap, with shared diffusion in series stacks and folded devices, so that only
-the nets between cells reach the channel. The starve devices (MS, 40/1 in each stage) make the
-NMOS band twice as long as the PMOS band, and should move to a band of their own beside the vss
-rail, so that each stage's output crosses one stage and not a starve device too. A faster drawn
-line also needs the schematic's margin: range_high_margin holds the schematic at 625 MHz so that
-0.8 of it still makes 500 MHz, and this layout gives 0.51.
+cell over a short strap, with shared diffusion in series stacks and a shared gate for each
+complementary pair, so that only the nets between cells reach a channel. The static nets (band,
+select and stop decode, en_ref, en_fb) could also leave the channel for one of their own. A faster
+drawn line also needs the schematic's margin: range_high_margin holds the schematic at 625 MHz so
+that 0.8 of it still makes 500 MHz, and this layout gives 0.56.
