@@ -184,7 +184,8 @@ set yst -0.37
 set vbnstrap [list [expr {$yst - $wmax(s) - 1.1}] [expr {$yst - $wmax(s) - 0.8}]]
 set chbot [expr {$ynb + $wmax(n) + 1.0}]
 set chtop [expr {$chbot + $ntracks * $pitch}]
-set ypt [snapu [expr {$chtop + 0.45 + $wmax(p) + 0.46}]]
+set ypt [snapu [expr {$chtop + 0.05}]]
+if {$ypt - $wmax(p) - 0.46 < $chbot + 0.5} { error "line: the PMOS band reaches the NMOS band" }
 set height [snapu [expr {$ypt + 0.85}]]
 proc ytrack {t} { global chtop pitch; snapu [expr {$chtop - 0.2 - $t * $pitch}] }
 
@@ -264,7 +265,7 @@ proc device {band dev} {
     } elseif {$band eq "s" || $net in $starved} {
       continue
     } elseif {$band eq "p"} {
-      stub p $net $rx $yb
+      stub p $net $rx $yb $yt
     } else {
       set yv [expr {$yt + 0.6}]
       R m1 [expr {$rx - 0.07}] $yt [expr {$rx + 0.07}] $yv
@@ -274,7 +275,7 @@ proc device {band dev} {
 }
 
 # A terminal's wire to its track: metal1 down from a PMOS, metal3 up from an NMOS
-proc stub {band net x y} {
+proc stub {band net x y {ytop {}}} {
   global trk vbnstrap
   if {$band eq "s"} {
     R m1 [expr {$x - 0.13}] [lindex $vbnstrap 0] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -282,7 +283,10 @@ proc stub {band net x y} {
   }
   set yt [ytrack [lindex $trk($net) 0]]
   if {$band eq "p"} {
-    R m1 [expr {$x - 0.07}] [expr {$yt - 0.16}] [expr {$x + 0.07}] $y
+    # from the column's nearer end; a short stub takes the pad's width, to leave no notch
+    if {$ytop ne "" && $yt > $y} { set y [expr {min($yt, $ytop)}] }
+    set half [expr {abs($yt - $y) < 0.6 ? 0.13 : 0.07}]
+    R m1 [expr {$x - $half}] [expr {min($yt - 0.16, $y)}] [expr {$x + $half}] [expr {max($yt + 0.16, $y)}]
     R m1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
     R via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
   } else {

@@ -11,10 +11,11 @@ The block is a single row. A vreg rail runs along the top edge and a vss rail ac
 the NMOS band, both in metal1 over their taps, so every device in the block sits on one shared
 rail pair. The PMOS devices stand in one band under vreg, inside one n-well tied to vreg along its
 whole length. The NMOS devices stand in one band over vss, on substrate tied to vss along its
-whole length. A wiring channel of metal2 tracks runs between the two bands. The PMOS diffusions
-are aligned on their channel side and the NMOS diffusions on theirs, so a narrow device's
-terminals are as close to the channel as a wide one's, and only the sources reach the rails over
-the rest of the band.
+whole length. A wiring channel of metal2 tracks runs between the two bands, and its upper tracks
+run over the PMOS band itself, where a PMOS terminal meets its track with a via on its own contact
+column. The PMOS diffusions are aligned on their channel side and the NMOS diffusions on theirs,
+so a narrow device's terminals are as close to the channel as a wide one's, and only the sources
+reach the rails over the rest of the band.
 
 The starve devices (MS, 40/1 in each stage) stand in a third band on the far side of the vss
 rail, one under each stage, folded into four fingers of 10 um. Each drain reaches its stage's
@@ -78,22 +79,22 @@ band-01 tristate to s2 in place of tap3, and LVS must fail on it.
 
 ## Results
 
-From `signoff run signoff/line.toml` on this layout (verdict OPEN, 23 s of wall time and about
+From `signoff run signoff/line.toml` on this layout (verdict OPEN, 21 s of wall time and about
 0.5 CPU-min in all):
 
 | check | result |
 |---|---|
 | DRC, Magic full deck and the kit's KLayout deck | no error |
 | LVS, netgen | match, 144 devices after merging, 81 nets |
-| area of the bounding box | 4,962 um^2 (171.8 x 28.7 um, target 2,500) |
+| area of the bounding box | 4,299 um^2 (171.8 x 24.8 um of drawn shapes, target 2,500) |
 | wiring capacitance, extracted | 654 fF in all |
 | fault line_tap3_from_s2 | LVS fails, as it must |
 
 | corner | band 00 at the top of vctrl, extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 522.6 | 931.4 | 0.561 |
-| ss | 385.0 | 684.3 | 0.563 |
-| ff | 730.6 | 1286.5 | 0.568 |
+| tt | 536.7 | 931.4 | 0.576 |
+| ss | 395.3 | 684.3 | 0.578 |
+| ff | 749.1 | 1286.5 | 0.582 |
 
 The figures come from the `line_alone` bench (the block alone, vreg held at the top of vctrl's
 span, band 00), extracted with capacitance only, and from the same bench on the block's netlist

@@ -6,16 +6,17 @@ vctrl and band 00 selected (line_alone bench, `signoff run signoff/line.toml`), 
 
 | corner | drawn and extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 522.6 | 931.4 | 0.561 |
-| ss | 385.0 | 684.3 | 0.563 |
-| ff | 730.6 | 1286.5 | 0.568 |
+| tt | 536.7 | 931.4 | 0.576 |
+| ss | 395.3 | 684.3 | 0.578 |
+| ff | 749.1 | 1286.5 | 0.582 |
 
 The bare schematic is the same block's netlist without its estimated wire loads (`signoff sim
 signoff/line.toml line_alone --schematic`). On the schematic regulator, bias and filter (line_top
-bench) the drawn line gave 516.8, 379.9 and 722.7 MHz against 919.1, 673.1 and 1271.6 MHz.
+bench) the drawn line gave 530.0, 389.9 and 740.7 MHz against 919.1, 673.1 and 1271.6 MHz.
 
 Cause: the row gives every device its own diffusion and takes every terminal that is not on a rail
-to a metal2 track in the channel between the PMOS and NMOS bands (15 tracks, 6.6 um high). A ring
+to a metal2 track in the channel between the PMOS and NMOS bands (15 tracks, 6.6 um high, the
+upper half over the PMOS band). A ring
 node has 4 to 14 such terminals, each a vertical wire of several micrometres beside its
 neighbours' wires, and a track of 15 to 45 um, so it carries tens of femtofarads of wiring (33, 36
 and 28 fF on A, T and fb in the first version) against the 2 fF of the schematic's estimate, on a
@@ -32,6 +33,8 @@ Tried, at tt in the line_alone bench unless named:
 | starve devices in a band of their own under the vss rail | 481.7 |
 | diffusions aligned on the channel side of each band | 514.8 |
 | terminal wires at minimum width | 521.7 |
+| upper tracks over the PMOS band | 536.7 |
+| tracks of 0.28 um at a pitch of 0.42 um (DRC errors in the starve straps, not kept) | 539.1 |
 
 The vertical wires set the figure: shorter ones helped, and shorter tracks or wider track spacing
 did not.
@@ -41,4 +44,4 @@ cell over a short strap, with shared diffusion in series stacks and a shared gat
 complementary pair, so that only the nets between cells reach a channel. The static nets (band,
 select and stop decode, en_ref, en_fb) could also leave the channel for one of their own. A faster
 drawn line also needs the schematic's margin: range_high_margin holds the schematic at 625 MHz so
-that 0.8 of it still makes 500 MHz, and this layout gives 0.56.
+that 0.8 of it still makes 500 MHz, and this layout gives 0.58.
