@@ -88,7 +88,7 @@ set ports {vreg vss vbn refd fb en_ref en_fb band0 band1 A e1 T Tb}
 # Rules used below, in um
 set wmax(p) 3.0
 set wmax(n) 4.0
-set wmax(s) 10.0
+set wmax(s) 4.0
 set track 0.30
 set pitch 0.44
 
@@ -146,17 +146,24 @@ proc place {item band x} {
 }
 
 # Place the row: each instance's PMOS and NMOS start at the same x. The starve devices (MS) stand
-# in their own band under the vss rail, each at or after its stage.
+# in their own band under the vss rail, packed against the row's right end, where the stages are.
 set x 0.6
-set xs 0.6
+set starve {}
 foreach {plist nlist slist} $insts {
   set xp $x
   set xn $x
   foreach item $plist { set xp [place $item p $xp] }
   foreach item $nlist { set xn [place $item n $xn] }
-  foreach item $slist { set xs [place $item s [expr {max($xs, $x)}]] }
+  lappend starve {*}$slist
   set x [expr {max($xp, $xn)}]
 }
+set length 0.0
+foreach item $starve {
+  set nf [expr {int(ceil(double([lindex $item 2]) / $wmax(s) - 1e-9))}]
+  set length [expr {$length + $nf * ([lindex $item 3] + 0.28) + 1.26}]
+}
+set xs [expr {max(0.6, $x - $length)}]
+foreach item $starve { set xs [place $item s $xs] }
 set width [expr {max($x, $xs) + 0.6}]
 unset stubs(vreg) stubs(vss)
 
@@ -181,7 +188,7 @@ puts "line: [array size trk] nets on $ntracks tracks, row [format %.2f $width] u
 # Heights: vss rail at 0, NMOS band, channel, PMOS band, vreg rail on top
 set ynb 0.85
 set yst -0.37
-set vbnstrap [list [expr {$yst - $wmax(s) - 1.1}] [expr {$yst - $wmax(s) - 0.8}]]
+set vbnstrap [list [expr {$yst - $wmax(s) - 0.46}] [expr {$yst - $wmax(s) - 0.14}]]
 set chbot [expr {$ynb + $wmax(n) + 1.0}]
 set chtop [expr {$chbot + $ntracks * $pitch}]
 set ypt [snapu [expr {$chtop + 0.05}]]
@@ -359,6 +366,14 @@ foreach net $ports {
   box {*}[lmap v $b {format %.3fum $v}]
   label $net c $layer
   port make $index
+}
+
+# Label the ring's inner nets too, so that benches can probe them in the extraction
+foreach net {nf nr rh tap1 tap3 tap5 tap9} {
+  lassign $trk($net) t lo hi
+  set y [ytrack $t]
+  box {*}[lmap v [list [expr {$lo + 0.05}] [expr {$y - 0.1}] [expr {$lo + 0.25}] [expr {$y + 0.1}]] {format %.3fum $v}]
+  label $net c metal2
 }
 
 # Check, then write GDS and the extractions

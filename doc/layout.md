@@ -18,10 +18,10 @@ so a narrow device's terminals are as close to the channel as a wide one's, and 
 reach the rails over the rest of the band.
 
 The starve devices (MS, 40/1 in each stage) stand in a third band on the far side of the vss
-rail, one under each stage, folded into four fingers of 10 um. Each drain reaches its stage's
-NMOS source over a short metal2 strap and a metal3 riser through the rail, and their gates share
-a metal1 strap that is the vbn pin. Without this band they made the NMOS band twice as long as
-the PMOS band, and every stage's output crossed one.
+rail, folded into ten fingers of 4 um and packed against the row's right end, under the stages.
+Each drain reaches its stage's NMOS source over a metal2 strap in that band and a metal3 riser
+through the rail, and their gates share a metal1 strap that is the vbn pin. Without this band
+they made the NMOS band twice as long as the PMOS band, and every stage's output crossed one.
 
 Devices are placed in the order of the signal path, left to right, and each instance's PMOS and
 NMOS start at the same x:
@@ -44,9 +44,11 @@ slowest band.
 fb and refd each enter one first gate of mux_in (muxfb and nand3l), whose outputs nf and nr meet
 in nand2ls. The two first gates are placed side by side, just right of inv, so fb runs from inv to
 muxfb over a few micrometres before it goes on to mux_hb. The script does not force nf and nr to
-equal lengths: they come out as tracks of 21 and 15 um with seven terminals each, and the delay
+equal wiring: the extraction gives them 13.0 and 11.5 fF (refd's own pin 2.2 fF), and the delay
 difference that this leaves between the injected edge and the ring's own edge has not been
-measured on the extracted block yet.
+measured on the extracted block yet. nf, nr, rh and the four taps are labelled in the layout, so
+the extraction keeps their schematic names (xmuxin_nf, xmuxin_nr, xmuxin_rh, tap1 to tap9) for the
+loop bench's probes.
 
 ## Wiring
 
@@ -86,13 +88,13 @@ From `signoff run signoff/line.toml` on this layout (verdict OPEN, 21 s of wall 
 |---|---|
 | DRC, Magic full deck and the kit's KLayout deck | no error |
 | LVS, netgen | match, 144 devices after merging, 81 nets |
-| area of the bounding box | 4,299 um^2 (171.8 x 24.8 um of drawn shapes, target 2,500) |
-| wiring capacitance, extracted | 654 fF in all |
+| area of the bounding box | 2,862 um^2 (155.5 x 18.2 um of drawn shapes, target 2,500) |
+| wiring capacitance, extracted | 724 fF in all |
 | fault line_tap3_from_s2 | LVS fails, as it must |
 
 | corner | band 00 at the top of vctrl, extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 536.7 | 931.4 | 0.576 |
+| tt | 536.2 | 931.4 | 0.576 |
 | ss | 395.3 | 684.3 | 0.578 |
 | ff | 749.1 | 1286.5 | 0.582 |
 

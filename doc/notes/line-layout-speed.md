@@ -6,21 +6,21 @@ vctrl and band 00 selected (line_alone bench, `signoff run signoff/line.toml`), 
 
 | corner | drawn and extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 536.7 | 931.4 | 0.576 |
+| tt | 536.2 | 931.4 | 0.576 |
 | ss | 395.3 | 684.3 | 0.578 |
 | ff | 749.1 | 1286.5 | 0.582 |
 
 The bare schematic is the same block's netlist without its estimated wire loads (`signoff sim
 signoff/line.toml line_alone --schematic`). On the schematic regulator, bias and filter (line_top
-bench) the drawn line gave 530.0, 389.9 and 740.7 MHz against 919.1, 673.1 and 1271.6 MHz.
+bench) the drawn line gave 529.6, 389.5 and 740.1 MHz against 919.1, 673.1 and 1271.6 MHz.
 
 Cause: the row gives every device its own diffusion and takes every terminal that is not on a rail
 to a metal2 track in the channel between the PMOS and NMOS bands (15 tracks, 6.6 um high, the
 upper half over the PMOS band). A ring
 node has 4 to 14 such terminals, each a vertical wire of several micrometres beside its
 neighbours' wires, and a track of 15 to 45 um, so it carries tens of femtofarads of wiring (33, 36
-and 28 fF on A, T and fb in the first version) against the 2 fF of the schematic's estimate, on a
-stage load of 30 to 45 fF.
+and 28 fF on A, T and fb in the first version, 22, 22 and 21 fF now) against the 2 fF of the
+schematic's estimate, on a stage load of 30 to 45 fF.
 
 Tried, at tt in the line_alone bench unless named:
 
@@ -34,6 +34,8 @@ Tried, at tt in the line_alone bench unless named:
 | diffusions aligned on the channel side of each band | 514.8 |
 | terminal wires at minimum width | 521.7 |
 | upper tracks over the PMOS band | 536.7 |
+| starve band shortened to fingers of 4 um and packed under the stages (area 4,299 to 2,862 um^2) | 536.2 |
+| NMOS fingers of 3 um in place of 4 (area 2,740 um^2, not kept) | 525.9 |
 | tracks of 0.28 um at a pitch of 0.42 um (DRC errors in the starve straps, not kept) | 539.1 |
 
 The vertical wires set the figure: shorter ones helped, and shorter tracks or wider track spacing
