@@ -33,11 +33,11 @@ NMOS start at the same x:
 | then | the line's stages s1b, s1 and the stop decode, then s2 to s9 with their dummy loads |
 | right end | s9, which drives tap9 |
 
-Both multiplexers stand together at the left end, beside the first stages. The loop of the fastest
-band (A, s1b, tap1, T, fb) is then a few micrometres long, so the wiring that the extraction adds
-falls mostly on the slower bands, where a few femtofarads cost the least. tap3, tap5 and tap9 run
-back to mux_tap on their own tracks. tap9 is the longest wire of the block, and it is in the
-slowest band.
+Both multiplexers stand together at the left end, beside the first stages, so the loop of the
+fastest band (A, s1b, tap1, T, fb) stays within the left 50 um of the row and is the shortest of
+the four. tap3, tap5 and tap9 run back to mux_tap on their own tracks, so the longer wires fall on
+the slower bands, where they cost the least. tap9 is the longest wire of the block, and it is in
+the slowest band.
 
 ## Compared paths
 
@@ -52,9 +52,9 @@ loop bench's probes.
 
 ## Wiring
 
-Every device has its own columns. The terminals of a PMOS reach down to the channel in metal1.
-The terminals of an NMOS reach up to it in metal3, so that PMOS and NMOS may share x without their
-wires meeting. Each net other than vreg, vss, vbn and the starve drains has one metal2 track in
+Every device has its own columns. A PMOS terminal reaches its track in metal1 along its own
+column, up or down. An NMOS terminal reaches up to its track in metal3, so that PMOS and NMOS may
+share x without their wires meeting. Each net other than vreg, vss, vbn and the starve drains has one metal2 track in
 the channel, and tracks of nets that do not overlap in x share a row. Sources on vreg and vss go
 straight up or down to their rail in metal1. Wide devices are folded into fingers of equal width
 (at most 3 um for PMOS and 4 um for NMOS), and the fingers' gates are joined by a poly bar on the
