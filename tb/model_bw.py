@@ -38,7 +38,8 @@ def main():
     work = fit.env("SIGNOFF_DIR")
     print(f"model_bw: corner {fit.env('SIGNOFF_CORNER')}, transistor line and pump fits",
           flush=True)
-    line = fit.fit_line(work, int(os.environ.get("MODEL_WORKERS", 2)))
+    # Sweep the four bands side by side: this bench runs last in CI, beside few others
+    line = fit.fit_line(work, int(os.environ.get("MODEL_WORKERS", 4)))
     pump = fit.fit_pump(work)
     presets = loopgain.fit_presets(work)
 
