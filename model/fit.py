@@ -15,6 +15,7 @@
 # and the loop capacitance. Every figure comes from simulations made in the same call.
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -849,6 +850,18 @@ def model_ring_deck(work, p, band, vctrls, name, tmax=50e-12):
     return deck, files
 
 
+def band_defaults():
+    """{name: value} of every band parameter as ring.va declares it."""
+    text = open(os.path.join(HERE, "ring.va")).read()
+    found = re.findall(r"parameter\s+real\s+(\w+_[0-3])\s*=\s*([-+0-9.eE]+)\s*;", text)
+    out = {name: float(value) for name, value in found}
+    for band in BANDS:
+        for key in ("lo", "hi", "vdead", "vsat", "wsat") + tuple(f"c{k}" for k in range(6)):
+            if f"{key}_{band}" not in out:
+                raise FitFailed(f"ring.va declares no {key}_{band}")
+    return out
+
+
 def line_defaults():
     """Knee parameters of a parameter set fitted before the knee: none inside any vctrl."""
     out = {}
@@ -880,7 +893,7 @@ def model_half_periods(work, p, band, vctrls, name, tmax=50e-12):
 def calibrate_ring(work, f):
     """Correct the behavioural ring's ln D so that its own half period meets the transistors'
     at every fitted point; the ramps and the mux delay make it differ by a few percent."""
-    for band in BANDS:
+    for band in sorted(f["line"]):
         lb = f["line"][band]
         v = np.array([q[0] for q in lb["points"]])
         target = np.array([q[1] for q in lb["points"]])
@@ -898,10 +911,11 @@ def calibrate_ring(work, f):
         lb["model_err_max_pct"] = float(np.max(np.abs(err)) * 100)
 
 
-def fit_all(work, width=2):
-    """Line, window path and pump of this corner, from transistor runs made here."""
+def fit_all(work, width=2, bands=BANDS):
+    """Line (the bands given), window path and pump of this corner, from transistor runs made
+    here."""
     t0 = time.time()
-    line = fit_line(work, width)
+    line = fit_line(work, width, bands)
     window = fit_window(work, line)
     pump = fit_pump(work)
     f = {"corner": env("SIGNOFF_CORNER"), "vdd": float(env("SIGNOFF_VDD")),
@@ -945,7 +959,9 @@ def pump_params(pump, vctrl):
 def model_params(f):
     """{name: value} of every .param the behavioural model reads, from one corner's fit."""
     p = {"vdd": f["vdd"], "cp_rpre": 1e3, "t_far": 100e-12}
-    for band in BANDS:
+    # a band left out of the fit keeps the model's own defaults
+    p.update(band_defaults())
+    for band in sorted(f["line"]):
         lb = f["line"][band]
         p[f"lo_{band}"], p[f"hi_{band}"] = lb.get("ulo", lb["lo"]), lb.get("uhi", lb["hi"])
         p[f"vsat_{band}"], p[f"wsat_{band}"] = lb.get("vsat", 10.0), lb.get("wsat", 0.1)

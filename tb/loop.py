@@ -385,14 +385,19 @@ def model_side(run_dir, ring):
 
     work = os.path.join(run_dir, "fit")
     os.makedirs(work, exist_ok=True)
-    say("model fit at this corner (model/fit.py)")
     try:
-        # Sweep the four bands side by side: the fit is the bench's longest step
-        f = fit.fit_all(work, width=4)
+        band, v500, pre_v, kd = ring.result()
+    except SystemExit as e:
+        return [], [f"ring runs: {e}"], None
+
+    # Fit the lock band alone: the settling run and the model's step never leave it, and the
+    # other three bands would cost three times its sweep
+    say(f"model fit at this corner, band {band} (model/fit.py)")
+    try:
+        f = fit.fit_all(work, width=1, bands=(band,))
     except fit.FitFailed as e:
         return [], [f"model fit: {e}"], None
     try:
-        band, v500, pre_v, kd = ring.result()
         icp, _ = icp_for(kd)
 
         # Fit the park memory where the open-loop runs start, a little fast of the transistor
@@ -403,7 +408,7 @@ def model_side(run_dir, ring):
     except fit.FitFailed as e:
         return [], [f"model fit: {e}"], None
     except SystemExit as e:
-        return [], [f"ring runs or park fit: {e}"], None
+        return [], [f"park fit: {e}"], None
     params = fit.write_params(f, os.path.join(work, "params.inc"))
 
     # Withhold lock_cycles of a settling run that could not run, and go on to the model's step:

@@ -393,3 +393,37 @@ def test_kd_is_the_slope_of_the_knee_fit():
         slope = (fit.half_period(lb, v - h) - fit.half_period(lb, v + h)) / (2 * h)
         assert fit.kd(lb, v) == pytest.approx(slope, rel=1e-3)
         assert fit.kd(lb, v) > 0
+
+
+# parameters of a fit with one band
+
+def test_band_defaults_are_ring_va_declarations():
+    p = fit.band_defaults()
+    assert len(p) == 44
+    assert p["c0_0"] == pytest.approx(-20.7)
+    assert p["c0_3"] == pytest.approx(-19.6)
+    assert p["vdead_2"] == pytest.approx(0.55)
+
+
+def test_band_defaults_without_a_declaration_fail(tmp_path, monkeypatch):
+    text = (Path(fit.HERE) / "ring.va").read_text().replace("parameter real hi_2", "real hi_2")
+    (tmp_path / "ring.va").write_text(text)
+    monkeypatch.setattr(fit, "HERE", str(tmp_path))
+    with pytest.raises(fit.FitFailed):
+        fit.band_defaults()
+
+
+def test_a_band_left_out_of_the_fit_keeps_the_defaults():
+    print("band 1 fitted alone: its parameters come from the fit, band 0's from ring.va")
+    lb = fit.fit_log_poly(hyperbola_points())
+    lb["v_dead"] = 0.6
+    window = {k: 1e-10 * (i + 1) for i, k in enumerate(
+        ("t_fb_a", "t_ref_a", "t_park", "t_win", "t_enref", "t_guard", "t_back_fb",
+         "t_back_ref", "t_win_off", "t_up", "t_dn", "t_rst"))}
+    f = {"vdd": 1.8, "line": {1: lb}, "window": window, "pump": pump_of()}
+    p = fit.model_params(f)
+    assert p["c0_1"] == pytest.approx(lb["coef"][0])
+    assert p["lo_1"] == pytest.approx(lb["ulo"])
+    assert p["c0_0"] == pytest.approx(-20.7)
+    assert p["c0_2"] == pytest.approx(-20.0)
+    assert p["t_guard"] == pytest.approx(6e-10)
