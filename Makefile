@@ -7,7 +7,7 @@ NET      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 VA       := $(wildcard model/*.va)
 OSDI     := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
-.PHONY: all netlist osdi venv test loop signoff model-loop sweeps crossings plots clean
+.PHONY: all netlist osdi venv test loop signoff model-loop sweeps crossings plots flow clean
 
 # A virtual environment inside the clone for the Python that the tests and benches import; it
 # sees the system's site packages, so a package already there is not fetched again.
@@ -59,6 +59,11 @@ model-bench: all
 
 ripple: all
 	signoff sim signoff/redmul.toml ripple_full -j 1 --out build/ripple
+
+# The control logic through the stock OpenROAD flow to a routed layout, with its slack at the
+# slow and fast corners (the flow's own `make lvs` fails with this install and is not run).
+flow:
+	signoff sim signoff/redmul.toml logic_flow --out build/flow
 
 # The whole sign-off, as CI runs it.
 signoff: all

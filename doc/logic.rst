@@ -591,3 +591,61 @@ reference was doubled. The bench took 347 CPU-s, nearly all of it in the four ng
 With the fault patch ``tests/faults/logic_slow_consecutive.patch`` applied to a copy of the tree
 before the second-exit check was added, the bench printed ``failures = 5``, all in the 1, 0, 1, 0
 case and what follows it.
+
+Layout flow
+-----------
+
+``python3 tb/logic_flow.py`` (``logic_flow`` in ``signoff/redmul.toml``, or ``make flow``) takes
+``rtl/redmul_ctrl.sv`` through the stock OpenROAD-flow-scripts at ``$FLOW_HOME`` on sky130hd, from
+synthesis to the final report (``flow/config.mk`` and ``flow/redmul_ctrl.sdc``). The flow works in
+``orfs/`` under the bench's run folder, and nothing from ``$FLOW_HOME`` is kept in the repository.
+The stock ``make lvs`` fails with this install, so the bench stops at ``make finish`` and LVS is
+not run. The flow uses at most two threads.
+
+The flow repairs and times two corners, the kit's ``ss_100C_1v60`` Liberty (slow) and
+``ff_n40C_1v95`` (fast). The kit has no Liberty at 125 C, so the slow corner is taken at 100 C with
+its supply below 1.71 V. The constraints are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - ``ref_clk``
+     - 10 ns (100 MHz, the top of the reference range), 0.1 ns uncertainty
+   * - Derate
+     - 5%, early and late, on every cell and net delay
+   * - ``cfg_we``, ``cfg_addr``, ``cfg_wdata``, ``slow_q``, ``lag_q``, ``far_q``
+     - input delay 3.0 ns max, 0.3 ns min, driven by an ``inv_2``
+   * - Every output
+     - output delay 3.0 ns max, 0 min, 10 fF load
+   * - ``win``
+     - asynchronous, 2.0 ns at most to the synchronisers' first stages, no hold check
+   * - ``en``
+     - false path: it clears the reset synchroniser at once, and its release is retimed there
+
+After extraction, ``flow/corners.tcl`` writes the worst setup and hold slack at each corner, the
+antenna violations and the unrouted nets to ``6_corners.rpt``, and the constraints as the timer
+holds them to ``6_corners.sdc``. The bench then prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``setup_slack_ns``
+     - least setup slack over both corners (the slow one binds)
+   * - ``hold_slack_ns``
+     - least hold slack over both corners (the fast one binds)
+   * - ``derate_pct``
+     - least derate over cell and net delays, data and clock paths, early and late
+   * - ``violations``
+     - routing DRC left in ``5_route_drc.rpt``, plus antenna nets, plus unrouted nets
+
+A failed flow, a missing or unreadable report, or a slack with no constrained path stops the bench
+with an error. In one run (``signoff sim signoff/redmul.toml logic_flow``, run folder
+``build/h-flow/run1``) the flow routed the logic with no violation. It gave a setup
+slack of 0.911 ns at slow and 1.796 ns at fast, and a hold slack of 0.299 ns at slow and 0.071 ns
+at fast, so the bench printed 0.911 ns, 0.071 ns, 5% and 0 violations. The worst setup path is the
+register read, ``cfg_addr`` to ``cfg_rdata``, which is combinational between the two 3 ns port
+budgets. The run took 4.2 CPU-minutes and 4.2 minutes of wall time.

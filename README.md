@@ -70,6 +70,7 @@ reasons.
 | Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 143; 56 | 162; 54 | 129; 63 | RTL with TRACK's early exit around the fitted model through d_cosim, model bench, CI run (at ss the miss is the cold drift) |
 | Cold start at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | datasheet | 1,125 | 1,097 | 1,126 | as above |
 | Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 183, 0; 0 | | | RTL, logic and logic_reset benches, CI run; the logic bench's loop runs on the seed model with hand-set parameters, never fitted to the transistors |
+| Logic through the OpenROAD flow: setup slack, hold slack (ns); derate (%); routing DRC, antenna and unrouted nets | ≥ 0, ≥ 0; ≥ 5; 0 | 0.911 (slow), 0.071 (fast); 5; 0 | | | routed logic on sky130hd, extracted, ss_100C_1v60 and ff_n40C_1v95 Liberty, logic_flow bench in one `signoff sim` run before CI, 4.2 CPU-min and 4.2 min of wall time |
 
 The CI run took about 130 minutes on 8 cores with the ripple bench in, well over the 90-minute
 aim, so the ripple bench runs outside CI again (`make ripple`). Its longest bench was the loop
@@ -96,7 +97,7 @@ under `doc/notes/`.
 ## Use
 
 Two commands, from the repository's root on a machine with the SKY130 kit under `$PDK_ROOT`,
-ngspice, xschem, OpenVAF, Icarus Verilog and `signoff`:
+ngspice, xschem, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts at `$FLOW_HOME` and `signoff`:
 
     make loop     # main job: the whole transistor loop at typical, from pre_v to lock
                   # (bench loop_whole, outside CI; about 34 CPU-min, 50 min of wall time)
@@ -107,12 +108,13 @@ ngspice, xschem, OpenVAF, Icarus Verilog and `signoff`:
 `signoff/pending` the verdict is SIGNOFF OPEN at best. While designing, run one bench at one corner
 with `signoff sim signoff/redmul.toml BENCH --corner tt -j 1 --out build/NAME`. Longer runs
 outside CI: `make loop-model` (the loop bench at tt), `make model-bench` (the model bench at every
-corner), `make ripple`, `make sweeps`, `make crossings`.
+corner), `make ripple`, `make sweeps`, `make crossings`. `make flow` runs the logic's OpenROAD flow
+alone, as CI's bench logic_flow does.
 
 ## Layout of the repository
 
 `ip/` blocks (hand-written SPICE) · `xschem/` leaf cells · `rtl/` control logic · `tb/` benches ·
 `model/` behavioural model, fit, noise budget and measurement code · `signoff/` configuration,
 locked limits, pending list · `doc/` blocks, logic, model, noise, review table, failure notes,
-plots · `tests/` pytest tests, cases and fault patches · `layout/`, `flow/` not built yet (see
-`signoff/pending`).
+plots · `tests/` pytest tests, cases and fault patches · `flow/` the logic's OpenROAD flow ·
+`layout/` not built yet (see `signoff/pending`).
