@@ -726,3 +726,96 @@ still open stands in ``signoff/pending`` under review-BR2.
      - Logic bench ``bracket_slow_*``: BRACKET entered at 0.53, 0.50 and 0.48 times the target at
        pre_v, which must step faster and lock on the fundamental.
      - logic bench: yes
+
+Review of the line's layout plan
+--------------------------------
+
+The first drawn line (a single row, every terminal on a shared metal2 channel) ran at 0.51–0.58 of
+its bare schematic. One independent reading of its plan, ``doc/layout.md``, and of the committed
+script followed, by reading and hand calculation only, with no simulation. Its figures for wire
+lengths come from the script's placement rules; the extracted loads it quotes come from
+``doc/notes/line-layout-speed.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs yet
+   * - LY1
+     - The fastest band's loop is long: A, tap1, T, fb and nf carry 185 µm of channel track and
+       47 risers (A 33 fF, T 36 fF, fb 28 fF extracted against 2 fF estimates), so band 00 reaches
+       536, 395 and 749 MHz at tt, ss and ff, 0.58 of the schematic.
+     - critical
+     - Cell-style layout: each gate's drains joined inside its cell, only nets between cells on
+       the channel, the ring's loop drawn as one cluster, nand3l and mux_hb off the loop path.
+     - ``signoff/line.toml`` row ``drawn_range_high``.
+     - LY_RUN1
+   * - LY2
+     - 0.48 µm rails fed at one end droop 3–15 mV with the ring's current, and the droop goes
+       while the ring is parked, which adds park memory.
+     - major
+     - Wide rails with straps, vreg fed at the fast loop's end, at most 1 mV of static drop.
+     - Hand calculation; the park fit on the extracted line.
+     - LY_RUN2
+   * - LY3
+     - Slower bands carry longer stage and tap wires than band 00, so they lose a larger share of
+       their speed, which endangers preset_cover (21 MHz of room at ff).
+     - major
+     - Fold the line so the taps return short; every band's drawn-to-schematic ratio within a
+       few percent.
+     - The line bench on the extracted line.
+     - LY_RUN3
+   * - LY4
+     - 4,747 µm² as first drawn, against 2,500.
+     - major
+     - Two rows mirrored about a shared vss rail, a band for the starve devices, series stacks on
+       shared diffusion.
+     - Area printed by ``make layout``.
+     - LY_RUN4
+   * - LY5
+     - nf and nr are matched by length, not by load (13.0 and 11.5 fF extracted), about 2–4 ps of
+       static error against a 5 ps budget.
+     - minor
+     - muxfb, nand3l and nand2ls drawn as one mirrored cell with equal local straps.
+     - Extracted fb-to-A against refm-to-A.
+     - LY_RUN5
+   * - LY6
+     - NMOS terminals in metal3 through via stacks add load, let the two bands drift apart and
+       block metal3 for straps, decap and pins.
+     - minor
+     - Drains joined in li1 or metal1 in each cell; metal3 for rail straps and pins only.
+     - As LY1.
+     - LY_RUN6
+   * - LY7
+     - vbn runs 150 µm in metal2 beside switching tracks (154 fF of coupling), so line activity
+       reaches the starve mirrors, the pump's unit and the reference's quiet rail.
+     - minor
+     - vbn in its own shielded band along the starve gates, at most 1 fF from any switching net.
+     - Extraction.
+     - LY_RUN7
+   * - LY8
+     - The drawn block is judged only in band 00 at the top of vctrl, where the regulator rejects
+       33–38 dB, not at a lock point; overlap, preset_cover and park memory are not run on it.
+     - major
+     - Judge it at pre_hi and run the line bench's rows on the extraction.
+     - ``signoff/line.toml``; the line bench on the extracted line.
+     - LY_RUN8
+   * - LY9
+     - Tracks on the idle tristates' inner nodes and the gated stages' pm load T and feed park
+       memory; Tb's track shifts osc's duty.
+     - minor
+     - Inner nodes as shared diffusion with no contact or track; Tb under 2 fF.
+     - As LY1; the duty bench on the extracted line.
+     - LY_RUN9
+   * - LY10
+     - Ties, antenna and fill: gate-only inputs may need antenna diodes at the top level, and fill
+       beside A, T and fb is not extracted.
+     - minor
+     - Antenna check at the top level; fill blocked over the ring.
+     - None yet.
+     - no
