@@ -39,6 +39,8 @@ with the line stopped behind its tap, the reference delay on its quiet rail and 
 "earlier CI run" is the one on commit e5cbb75. Rows not met stand in `signoff/pending` with their
 reasons.
 
+The datasheet for integrating the IP (pins, modes, register map, start-up timing and these figures by corner) is `doc/datasheet.md`.
+
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Lowest frequency, slowest band (MHz) | ≤ 250 | 83.1–94.7 | 78.8–85.1 | 83.4–96.6 | schematic, line bench, CI run, −40/125 °C × 1.71/1.89 V |
