@@ -193,8 +193,8 @@ while lock is high.
 
 The model bench takes lock as the first of ten cycles in a row that each hold N output periods in
 one reference period, with errors within 5 ps of their mean, and the loop bench as the first cycle
-from which every later cycle does so. The lock pin, which waits for 16 quiet cycles of TRACK, rises
-later.
+from which every later cycle does so. The lock pin follows its own rule, 16 cycles of TRACK with
+slow_q and far_q low, and its time has not been tabulated against these counts.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
