@@ -1,96 +1,99 @@
 # Delay line layout
 #
-# One row: vreg rail and n-taps on top, PMOS band, channel of metal2 tracks, NMOS band, vss rail and
-# p-taps at the bottom (doc/layout.md). Run by `make layout` in build/layout.
+# One row of gate cells on a shared vreg/vss rail pair: vreg rail and n-taps on top, PMOS band,
+# channel, NMOS band, vss rail and p-taps, starve band under it (doc/layout.md). Run by
+# `make layout` in build/layout.
 
 drc style drc(full)
 drc off
 snap internal
 cellname rename (UNNAMED) line
 
-# Leaf cells: device, type, width, length, drain, gate, source (the xschem leaves' own names)
-array set leaf {
-  stg {MP pl 2.5 0.35 out in vp  MN nl 1 0.15 out in ns  MS n 40 1 ns vbn vss}
-  stge {MPE pl 10 0.35 pm off vp  MP pl 2.5 0.35 out in pm  MN nl 1 0.15 out in ns
-        MS n 40 1 ns vbn vss  MH n 0.42 0.15 out off vss}
-  dmyl {MP pl 4 0.35 vp a vp  MN nl 2.5 0.15 vss a vss}
-  invl {M1 pl 2.5 0.35 y a vp  M2 nl 1.5 0.15 y a vss}
-  invsl {M1 pl 1.3 0.35 y a vp  M2 nl 2.2 0.15 y a vss}
-  nand2l {M1 pl 3 0.35 y a vp  M2 pl 3 0.35 y b vp  M3 nl 2 0.15 y a n1  M4 nl 2 0.15 n1 b vss}
-  nand2ls {M1 pl 3 0.35 y a vp  M2 pl 3 0.35 y b vp  M3 nl 1 0.15 y a n1  M4 nl 1 0.15 n1 b vss
-           M5 nl 1 0.15 y b n2  M6 nl 1 0.15 n2 a vss}
-  nand3l {M1 pl 3 0.35 y a vp  M2 pl 3 0.35 y b vp  M3 pl 3 0.35 y c vp
-          M4 nl 4 0.15 y a n1  M5 nl 4 0.15 n1 b n2  M6 nl 4 0.15 n2 c vss}
-  muxfb {M1 pl 3 0.35 y fb vp  M2 pl 1 0.35 p1 en_fb vp  M3 pl 0.6 0.35 y a p1
-         M4 pl 0.6 0.35 y en_ref p1  M5 nl 2 0.15 y fb n1  M6 nl 2 0.15 n1 en_fb vss
-         M7 nl 1.5 0.15 n1 a n2  M8 nl 1.5 0.15 n2 en_ref vss}
-  mux_hb {MNA nl 1.5 0.15 rh a n2  MNF nl 1.5 0.15 n2 fb n1  MNH1 nl 0.5 0.15 n2 h n1
-          MNH2 nl 0.5 0.15 rh h n3  MNB nl 0.5 0.15 n3 fbb n1  MNE nl 3 0.15 n1 en_ref vss
-          MPE pl 0.6 0.35 rh en_ref vp  MPA pl 0.6 0.35 p1 a vp  MPF pl 0.6 0.35 p2 fb vp
-          MPH1 pl 0.6 0.35 p1 h p2  MPH2 pl 0.6 0.35 rh h p1  MPB pl 0.6 0.35 rh fbb p1
-          MHP pl 0.6 0.35 h rh vp  MHN nl 0.42 0.15 h rh vss  MBP pl 0.6 0.35 fbb fb vp
-          MBN nl 0.42 0.15 fbb fb vss}
-  tinvl {MPE pl 24 0.35 pe enb vp  MPA pl 4 0.35 y a pe  MNA nl 2.5 0.15 y a ne
-         MNE nl 8 0.15 ne en vss}
+# Cells in row order, each a PMOS and an NMOS token list on shared columns. The lists alternate
+# diffusion (net, or . for none) and gate (net/width, net/width/n for a plain nfet, or . for none).
+# A gate column whose PMOS and NMOS gates are one net is one poly line through the channel, and a
+# diffusion column with one net in both bands is one strap, so each cell joins its own drains.
+proc inv {a y wp wn} { list "vreg $a/$wp $y" "vss $a/$wn $y" }
+proc nand2 {a b y tag} { list "vreg $a/3 $y $b/3 vreg" "$y $a/2 $tag.n1 $b/2 vss" }
+proc stg {in out tag} { list "vreg $in/2.5 $out" "$tag.ns $in/1 $out" }
+proc stge {in off out tag} {
+  list "$out $in/2.5 $tag.pm $off/2.5 vreg $off/2.5 $tag.pm $off/2.5 vreg $off/2.5 $tag.pm" \
+       "$out $in/1 $tag.ns . . . vss $off/0.42/n $out . ."
 }
-array set pins {
-  stg {vp vss vbn in out}  stge {vp vss vbn in off out}  dmyl {vp vss a}  invl {vp vss a y}
-  invsl {vp vss a y}  nand2l {vp vss a b y}  nand2ls {vp vss a b y}  nand3l {vp vss a b c y}
-  muxfb {vp vss fb en_fb a en_ref y}  mux_hb {vp vss a fb en_ref rh}  tinvl {vp vss a en enb y}
+proc dmyl {a} { list "vreg $a/2 vreg $a/2 vreg" "vss $a/1.25 vss $a/1.25 vss" }
+
+# Tristate quad: the four output pairs side by side on T, enable devices outboard
+set taps {tap1 tap3 tap5 tap9}
+proc mpe {k} { string trim [string repeat "pe$k seb$k/4 vreg seb$k/4 " 3] }
+proc quad {} {
+  global taps
+  lassign $taps t0 t1 t2 t3
+  set p "[mpe 2] pe2 . [mpe 3] pe3 $t3/4 T $t2/4 pe2 . pe1 $t1/4 T $t0/4 pe0 [string range [mpe 0] 4 end] pe0 . [mpe 1] pe1"
+  set n "[string repeat ". " 16]ne2 se2/4 vss se2/4 ne2 . ne3 se3/4 vss se3/4 ne3 $t3/2.5 T $t2/2.5 ne2 . ne1 $t1/2.5 T $t0/2.5 ne0 se0/4 vss se0/4 ne0 . ne1 se1/4 vss se1/4 ne1"
+  set pad [expr {[llength $p] - [llength $n]}]
+  append n [string repeat " ." $pad]
+  list $p $n
 }
 
-# Instances in row order: mux_tap, inv, mux_in, vcdl (ip/*.spice, nets of the block)
-set row {
-  mt.b0n invl {vreg vss band0 mb0n}
-  mt.b1n invl {vreg vss band1 mb1n}
-  mt.sb0 nand2l {vreg vss mb0n mb1n seb0}
-  mt.sb1 nand2l {vreg vss band0 mb1n seb1}
-  mt.sb2 nand2l {vreg vss mb0n band1 seb2}
-  mt.sb3 nand2l {vreg vss band0 band1 seb3}
-  mt.se0 invl {vreg vss seb0 se0}
-  mt.se1 invl {vreg vss seb1 se1}
-  mt.se2 invl {vreg vss seb2 se2}
-  mt.se3 invl {vreg vss seb3 se3}
-  mt.m3 tinvl {vreg vss tap9 se3 seb3 T}
-  mt.m2 tinvl {vreg vss tap5 se2 seb2 T}
-  mt.m1 tinvl {vreg vss tap3 se1 seb1 T}
-  mt.m0 tinvl {vreg vss tap1 se0 seb0 T}
-  mt.c invsl {vreg vss T Tb}
-  inv.i0 invl {vreg vss T fb}
-  inv.i1 invl {vreg vss T fb}
-  mi.nf muxfb {vreg vss fb en_fb A en_ref nf}
-  mi.nr nand3l {vreg vss refd en_ref rh nr}
-  mi.o nand2ls {vreg vss nf nr A}
-  mi.hb mux_hb {vreg vss A fb en_ref rh}
-  l.s1b stg {vreg vss vbn A tap1}
-  l.s1 stg {vreg vss vbn A e1}
-  l.b0n invl {vreg vss band0 lb0n}
-  l.b1n invl {vreg vss band1 off4}
-  l.n00 nand2l {vreg vss lb0n off4 n00}
-  l.o2 invl {vreg vss n00 off2}
-  l.o6 nand2l {vreg vss band0 band1 off6}
-  l.s2 stge {vreg vss vbn e1 off2 s2}
-  l.d2 dmyl {vreg vss s2}
-  l.s3 stg {vreg vss vbn s2 tap3}
-  l.s4 stge {vreg vss vbn tap3 off4 s4}
-  l.d4 dmyl {vreg vss s4}
-  l.s5 stg {vreg vss vbn s4 tap5}
-  l.s6 stge {vreg vss vbn tap5 off6 s6}
-  l.d6 dmyl {vreg vss s6}
-  l.s7 stg {vreg vss vbn s6 s7}
-  l.d7 dmyl {vreg vss s7}
-  l.s8 stg {vreg vss vbn s7 s8}
-  l.d8 dmyl {vreg vss s8}
-  l.s9 stg {vreg vss vbn s8 tap9}
-}
+set row [list \
+  mt.b0n [inv band0 mb0n 2.5 1.5] \
+  mt.b1n [inv band1 mb1n 2.5 1.5] \
+  mt.sb0 [nand2 mb0n mb1n seb0 sb0] \
+  mt.sb1 [nand2 band0 mb1n seb1 sb1] \
+  mt.sb2 [nand2 mb0n band1 seb2 sb2] \
+  mt.sb3 [nand2 band0 band1 seb3 sb3] \
+  mt.se0 [inv seb0 se0 2.5 1.5] \
+  mt.se1 [inv seb1 se1 2.5 1.5] \
+  mt.se2 [inv seb2 se2 2.5 1.5] \
+  mt.se3 [inv seb3 se3 2.5 1.5] \
+  l.b0n [inv band0 lb0n 2.5 1.5] \
+  l.b1n [inv band1 off4 2.5 1.5] \
+  l.n00 [nand2 lb0n off4 n00 n00] \
+  l.o2 [inv n00 off2 2.5 1.5] \
+  l.o6 [nand2 band0 band1 off6 o6] \
+  mt.q [quad] \
+  mt.c [inv T Tb 1.3 2.2] \
+  inv {"vreg T/2.5 fb T/2.5 vreg" "vss T/1.5 fb T/1.5 vss"} \
+  mi.nf {"nf fb/3 vreg en_fb/1 nf.p1 en_ref/0.6 nf A/0.6 nf.p1"
+         "nf fb/2 nf.n1 en_fb/2 vss en_ref/1.5 nf.n2 A/1.5 nf.n1"} \
+  mi.o {"vreg nr/1.5 A nf/1.5 vreg nr/1.5 A nf/1.5 vreg"
+        "vss nr/1 o.n1 nf/1 A nr/1 o.n2 nf/1 vss"} \
+  l.s1b [stg A tap1 s1b] \
+  l.s1 [stg A e1 s1] \
+  mi.nr {"vreg refd/3 nr en_ref/3 vreg rh/3 nr" "nr refd/4 nr.n1 en_ref/4 nr.n2 rh/4 vss"} \
+  mi.hh [inv rh hb.h 0.6 0.42] \
+  mi.hf [inv fb hb.fbb 0.6 0.42] \
+  mi.hp {"vreg en_ref/0.6 rh hb.h/0.6 hb.p1 A/0.6 vreg fb/0.6 hb.p2 hb.h/0.6 hb.p1 hb.fbb/0.6 rh"
+         ". . . . . . . . . . . . ."} \
+  mi.hn {". . . . . . . . . . . . ."
+         "hb.n2 A/1.5 rh hb.h/0.5 hb.n3 hb.fbb/0.5 hb.n1 fb/1.5 hb.n2 hb.h/0.5 hb.n1 en_ref/3 vss"} \
+  l.s2 [stge e1 off2 s2 s2] \
+  l.d2 [dmyl s2] \
+  l.s3 [stg s2 tap3 s3] \
+  l.s4 [stge tap3 off4 s4 s4] \
+  l.d4 [dmyl s4] \
+  l.s5 [stg s4 tap5 s5] \
+  l.s6 [stge tap5 off6 s6 s6] \
+  l.d6 [dmyl s6] \
+  l.s7 [stg s6 s7 s7] \
+  l.d7 [dmyl s7] \
+  l.s8 [stg s7 s8 s8] \
+  l.d8 [dmyl s8] \
+  l.s9 [stg s8 tap9 s9] \
+]
 set ports {vreg vss vbn refd fb en_ref en_fb band0 band1 A e1 T Tb}
+set starved {s1b.ns s1.ns s2.ns s3.ns s4.ns s5.ns s6.ns s7.ns s8.ns s9.ns}
 
 # Rules used below, in um
-set wmax(p) 3.0
+set wmax(p) 4.0
 set wmax(n) 4.0
 set wmax(s) 4.0
+set gcol 0.35
+set dcol 0.33
+set djog 0.45
 set track 0.30
-set pitch 0.44
+set pitch 0.50
+set margin 0.55
 
 proc R {layer x1 y1 x2 y2} {
   box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -98,116 +101,157 @@ proc R {layer x1 y1 x2 y2} {
 }
 proc snapu {v} { expr {round($v * 200.0) / 200.0} }
 
-# Flatten the row: each instance's PMOS and NMOS with the block's net names
-set insts {}
-foreach {inst cell nets} $row {
-  foreach p $pins($cell) n $nets { set map($p) $n }
-  set part(p) {}
-  set part(n) {}
-  set part(s) {}
-  foreach {dev type w l d g s} $leaf($cell) {
-    foreach v {d g s} {
-      set net [set $v]
-      set $v [expr {[info exists map($net)] ? $map($net) : "$inst.$net"}]
-    }
-    set band [expr {$dev eq "MS" ? "s" : [string index $type 0]}]
-    lappend part($band) [list $inst.$dev $type $w $l $d $g $s]
-    if {$dev eq "MS"} { lappend starved $d }
-  }
-  lappend insts $part(p) $part(n) $part(s)
-  array unset map
+# Parse a gate token: net, width, device
+proc gate {tok band} {
+  if {$tok eq "."} { return {} }
+  set f [split $tok /]
+  set type [expr {[llength $f] > 2 ? [lindex $f 2] : ($band eq "p" ? "pl" : "nl")}]
+  list [lindex $f 0] [lindex $f 1] $type
 }
+proc glen {type} { dict get {pl 0.35 nl 0.15 n 0.15} $type }
 
-# Place a device: fingers, contact columns and gate contact along x. Each terminal that is not on
-# the band's own rail is a stub for the channel.
-proc place {item band x} {
-  global wmax stubs devs starved link
-  lassign $item name type w l d g s
-  set nf [expr {int(ceil(double($w) / $wmax($band) - 1e-9))}]
-  set wf [snapu [expr {double($w) / $nf}]]
-  set step [expr {$band eq "p" ? max($l + 0.28, 0.40) : max($l + 0.28, 0.65)}]
-  set gap [expr {$band eq "p" ? 0.47 : 0.63}]
-  set cx [expr {$x + 0.145}]
-  set regions {}
-  for {set k 0} {$k <= $nf} {incr k} {
-    lappend regions [snapu [expr {$cx + $k * $step}]] [expr {$k % 2 ? $d : $s}]
-  }
-  set gx [snapu [expr {[lindex $regions end-1] + $gap}]]
-  lappend devs($band) [list $name $type $wf $l $nf $step $regions $g $gx]
-  if {$band eq "s"} {
-    foreach {rx net} $regions { if {$net ne "vss"} { lappend link($net) [list s $rx] } }
-    return [expr {$gx + $gap - 0.145}]
-  }
-  foreach {rx net} $regions {
-    if {$net in $starved} { lappend link($net) [list n $rx $wf] } else { lappend stubs($net) $rx }
-  }
-  lappend stubs($g) $gx
-  return [expr {$gx + $gap - 0.145}]
-}
-
-# Place the row: each instance's PMOS and NMOS start at the same x. The starve devices (MS) stand
-# in their own band under the vss rail, packed against the row's right end, where the stages are.
+# Columns of the whole row: x of each column's centre, with a blank gate column between cells
+set cols {}
 set x 0.6
-set starve {}
-foreach {plist nlist slist} $insts {
-  set xp $x
-  set xn $x
-  foreach item $plist { set xp [place $item p $xp] }
-  foreach item $nlist { set xn [place $item n $xn] }
-  lappend starve {*}$slist
-  set x [expr {max($xp, $xn)}]
+foreach {inst pair} $row {
+  lassign $pair ptoks ntoks
+  if {[llength $ptoks] != [llength $ntoks]} { error "line: $inst has unequal token lists" }
+  if {[llength $cols]} { lappend cols [list g [expr {$x + $gcol / 2}] {} {}]; set x [expr {$x + $gcol}] }
+  foreach pt $ptoks nt $ntoks k [lsearch -all $ptoks *] {
+    if {$k % 2 == 0} {
+      lappend cols [list d 0 $pt $nt]
+    } else {
+      lappend cols [list g [expr {$x + $gcol / 2}] [gate $pt p] [gate $nt n]]
+      set x [expr {$x + $gcol}]
+    }
+    if {$k % 2 == 0} {
+      # a diffusion column is wider where the gates beside it differ in width (a jog)
+      set w $dcol
+      foreach band {p n} tl [list $ptoks $ntoks] {
+        set l [expr {$k > 0 ? [lindex [gate [lindex $tl [expr {$k - 1}]] $band] 1] : ""}]
+        set r [expr {$k < [llength $tl] - 1 ? [lindex [gate [lindex $tl [expr {$k + 1}]] $band] 1] : ""}]
+        if {$l ne "" && $r ne "" && $l != $r} { set w $djog }
+      }
+      lset cols end 1 [list [expr {$x + $w / 2}] $w]
+      set x [expr {$x + $w}]
+    }
+  }
 }
-set length 0.0
-foreach item $starve {
-  set nf [expr {int(ceil(double([lindex $item 2]) / $wmax(s) - 1e-9))}]
-  set length [expr {$length + $nf * ([lindex $item 3] + 0.28) + 1.26}]
-}
-set xs [expr {max(0.6, $x - $length)}]
-foreach item $starve { set xs [place $item s $xs] }
-set width [expr {max($x, $xs) + 0.6}]
-unset stubs(vreg) stubs(vss)
+set width [expr {$x + 0.6}]
 
-# Pack the channel: nets whose spans do not overlap share a track
+# Starve fingers: as many as the row's length holds (the band is laid out further down)
+set nstage [llength $starved]
+set nfs 10
+while {$nstage * ($nfs * 1.33 + 0.89) + 1.2 > $width && $nfs > 4} { incr nfs -1 }
+set width [expr {max($width, $nstage * ($nfs * 1.33 + 0.89) + 1.2)}]
+
+# Net use: count diffusion regions and gates of each net
+foreach c $cols {
+  lassign $c kind pos p n
+  if {$kind eq "d"} {
+    foreach net [list $p $n] { if {$net ne "."} { incr use($net) } }
+  } else {
+    foreach g [list $p $n] { if {$g ne ""} { incr use([lindex $g 0]) 2 } }
+  }
+}
+foreach net $ports { incr use($net) 2 }
+foreach net {nf nr rh tap1 tap3 tap5 tap9} { incr use($net) 2 }
+
+# Pins: where each signal net meets the channel, from above (p), below (n) or through (b).
+# A diffusion used once, between two gates, is an inner node of a stack: no contact, no pin.
+proc rail {net} { expr {$net in {vreg vss}} }
+set ncol [llength $cols]
+for {set i 0} {$i < $ncol} {incr i} {
+  lassign [lindex $cols $i] kind pos p n
+  set xc [lindex $pos 0]
+  if {$kind eq "g"} {
+    set pn [lindex $p 0]; set nn [lindex $n 0]
+    if {$pn ne "" && $pn eq $nn} {
+      lappend pins($pn) [list $xc b g]
+    } else {
+      if {$pn ne ""} { lappend pins($pn) [list $xc p g] }
+      if {$nn ne ""} { lappend pins($nn) [list $xc n g] }
+      if {$pn ne "" && $nn ne ""} { lappend below($nn) [list $pn 2] }
+    }
+    continue
+  }
+  set want {}
+  foreach band {p n} net [list $p $n] {
+    set contact 0
+    if {$net ne "." && ![rail $net]} {
+      set inner [expr {$use($net) == 1 && $i > 0 && $i < $ncol - 1
+        && [lindex [lindex $cols [expr {$i - 1}]] [expr {$band eq "p" ? 2 : 3}]] ne ""
+        && [lindex [lindex $cols [expr {$i + 1}]] [expr {$band eq "p" ? 2 : 3}]] ne ""}]
+      if {!$inner} { set contact 1 }
+    }
+    dict set want $band $contact
+  }
+  set cp [dict get $want p]; set cn [dict get $want n]
+  if {$cn && $n in $starved} { set cn 0 }
+  if {$cp && $cn && $p eq $n} {
+    lappend pins($p) [list $xc b d]
+  } else {
+    if {$cp} { lappend pins($p) [list $xc p d] }
+    if {$cn} { lappend pins($n) [list $xc n d] }
+    if {$cp && $cn} { lappend below($n) [list $p 1] }
+  }
+}
+
+# Tracks: a left-edge packing in which a net whose pin rises from below at a column where another
+# net's pin comes down from above takes a lower track than that net
 set spans {}
-foreach net [array names stubs] {
-  set lo [expr {[tcl::mathfunc::min {*}$stubs($net)] - 0.2}]
-  set hi [expr {max([tcl::mathfunc::max {*}$stubs($net)] + 0.2, $lo + 0.6)}]
+foreach net [array names pins] {
+  set xs [lmap q $pins($net) {lindex $q 0}]
+  set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+  set hi [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $lo + 0.6)}]
   lappend spans [list $net $lo $hi]
 }
-set ends {}
-foreach span [lsort -real -index 1 $spans] {
-  lassign $span net lo hi
-  set t 0
-  while {$t < [llength $ends] && [lindex $ends $t] + 0.3 > $lo} { incr t }
-  if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
-  set trk($net) [list $t $lo $hi]
+set spans [lsort -real -index 1 $spans]
+set left [llength $spans]
+set t 0
+while {$left > 0} {
+  set end -1e9
+  foreach span $spans {
+    lassign $span net lo hi
+    if {[info exists trk($net)] || $lo < $end + 0.3} { continue }
+    set ok 1
+    if {[info exists below($net)]} {
+      foreach b $below($net) {
+        lassign $b up gap
+        if {![info exists trk($up)] || [lindex $trk($up) 0] + $gap > $t} { set ok 0; break }
+      }
+    }
+    if {!$ok} { continue }
+    set trk($net) [list $t $lo $hi]
+    set end $hi
+    incr left -1
+  }
+  incr t
+  if {$t > 80} { error "line: the channel's order constraints form a cycle" }
 }
-set ntracks [llength $ends]
+set ntracks $t
 puts "line: [array size trk] nets on $ntracks tracks, row [format %.2f $width] um long"
 
 # Heights: vss rail at 0, NMOS band, channel, PMOS band, vreg rail on top
-set ynb 0.85
-set yst -0.37
-set vbnstrap [list [expr {$yst - $wmax(s) - 0.46}] [expr {$yst - $wmax(s) - 0.14}]]
-set chbot [expr {$ynb + $wmax(n) + 1.0}]
-set chtop [expr {$chbot + $ntracks * $pitch}]
-set ypt [snapu [expr {$chtop + 0.05}]]
-if {$ypt - $wmax(p) - 0.46 < $chbot + 0.5} { error "line: the PMOS band reaches the NMOS band" }
-set height [snapu [expr {$ypt + 0.85}]]
-proc ytrack {t} { global chtop pitch; snapu [expr {$chtop - 0.2 - $t * $pitch}] }
+set rail 0.9
+set ynb [expr {$rail + 0.45}]
+set ynt [expr {$ynb + $wmax(n)}]
+set ypb [snapu [expr {$ynt + 2 * $margin + ($ntracks - 1) * $pitch}]]
+set height [snapu [expr {$ypb + $wmax(p) + 0.45 + $rail}]]
+proc ytrack {t} { global ypb margin pitch; snapu [expr {$ypb - $margin - $t * $pitch}] }
 
-# Rails and taps
-R m1 0 0 $width 0.48
-R psd 0.1 0.035 [expr {$width - 0.1}] 0.445
-R psc 0.3 0.155 [expr {$width - 0.3}] 0.325
-R mcon 0.3 0.155 [expr {$width - 0.3}] 0.325
-R li 0.3 0.075 [expr {$width - 0.3}] 0.405
-R m1 0 [expr {$height - 0.48}] $width $height
-R nsd 0.3 [expr {$height - 0.445}] [expr {$width - 0.3}] [expr {$height - 0.035}]
-R nsc 0.45 [expr {$height - 0.325}] [expr {$width - 0.45}] [expr {$height - 0.155}]
-R mcon 0.45 [expr {$height - 0.325}] [expr {$width - 0.45}] [expr {$height - 0.155}]
-R li 0.45 [expr {$height - 0.405}] [expr {$width - 0.45}] [expr {$height - 0.075}]
-R nwell 0 [expr {$ypt - $wmax(p) - 0.6}] $width [expr {$height + 0.2}]
+# Rails and taps, the rails 0.9 um of metal1
+R m1 0 0 $width $rail
+R psd 0.1 0.2 [expr {$width - 0.1}] 0.7
+R psc 0.3 0.365 [expr {$width - 0.3}] 0.535
+R mcon 0.3 0.365 [expr {$width - 0.3}] 0.535
+R li 0.3 0.285 [expr {$width - 0.3}] 0.615
+R m1 0 [expr {$height - $rail}] $width $height
+R nsd 0.3 [expr {$height - 0.7}] [expr {$width - 0.3}] [expr {$height - 0.2}]
+R nsc 0.45 [expr {$height - 0.535}] [expr {$width - 0.45}] [expr {$height - 0.365}]
+R mcon 0.45 [expr {$height - 0.535}] [expr {$width - 0.45}] [expr {$height - 0.365}]
+R li 0.45 [expr {$height - 0.615}] [expr {$width - 0.45}] [expr {$height - 0.285}]
+R nwell 0 [expr {$ypb - 0.4}] $width [expr {$height + 0.2}]
 
 # Channel tracks
 foreach net [array names trk] {
@@ -216,145 +260,212 @@ foreach net [array names trk] {
   R m2 $lo [expr {$y - $track / 2}] $hi [expr {$y + $track / 2}]
 }
 
-# Draw one device: diffusion, gates, poly bar on the channel side and the gate's contact
-proc device {band dev} {
-  global ypt ynb yst height trk starved wmax
-  lassign $dev name type wf l nf step regions g gx
-  set fet [dict get {pl pfetlvt nl nfetlvt n nfet} $type]
-  set diff [expr {$band eq "p" ? "pdiff" : "ndiff"}]
-  set dc [expr {$band eq "p" ? "pdc" : "ndc"}]
-  if {$band eq "p"} {
-    set yb [expr {$ypt - $wmax(p)}]; set yt [expr {$yb + $wf}]
-    set bar [list [expr {$yb - 0.46}] [expr {$yb - 0.13}]]
-    set pe [expr {$yt + 0.13}]
-  } elseif {$band eq "n"} {
-    set yt [expr {$ynb + $wmax(n)}]; set yb [expr {$yt - $wf}]
-    set bar [list [expr {$yt + 0.13}] [expr {$yt + 0.46}]]
-    set pe [expr {$yb - 0.13}]
-  } else {
-    set yt $yst; set yb [expr {$yst - $wf}]
-    set bar [list [expr {$yb - 0.46}] [expr {$yb - 0.13}]]
-    set pe [expr {$yt + 0.13}]
-  }
-  set x0 [expr {[lindex $regions 0] - 0.145}]
-  set x1 [expr {[lindex $regions end-1] + 0.145}]
-  R $diff $x0 $yb $x1 $yt
+# A via stack from li1 up to a net's track at x
+proc tap {net x} {
+  global trk
+  set y [ytrack [lindex $trk($net) 0]]
+  R mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+  R m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+  R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+  return $y
+}
 
-  # gates and bar
-  for {set k 1} {$k <= $nf} {incr k} {
-    set xc [expr {([lindex $regions [expr {2 * $k - 2}]] + [lindex $regions [expr {2 * $k}]]) / 2.0}]
-    set gl [snapu [expr {$xc - $l / 2.0}]]
-    set gr [snapu [expr {$gl + $l}]]
-    R poly $gl [expr {min($pe, [lindex $bar 0])}] $gr [expr {max($pe, [lindex $bar 1])}]
-    R $fet $gl $yb $gr $yt
-    if {$k == 1} { set barl $gl }
+# Band extents: PMOS diffusions start at the channel edge and grow up, NMOS ones grow down
+proc dspan {band w} {
+  global ypb ynt
+  if {$band eq "p"} { list $ypb [expr {$ypb + $w}] } else { list [expr {$ynt - $w}] $ynt }
+}
+
+# Gates: poly over each band's diffusion, to a pad on the net's track or through to the other band
+for {set i 0} {$i < $ncol} {incr i} {
+  lassign [lindex $cols $i] kind pos p n
+  if {$kind ne "g"} { continue }
+  set xc $pos
+  set pads {}
+  foreach band {p n} g [list $p $n] {
+    if {$g eq ""} { continue }
+    lassign $g net w type
+    set l [glen $type]
+    lassign [dspan $band $w] yb yt
+    set y [ytrack [lindex $trk($net) 0]]
+    set x1 [snapu [expr {$xc - $l / 2}]]
+    set x2 [snapu [expr {$x1 + $l}]]
+    if {$band eq "p"} {
+      R poly $x1 [expr {$y - 0.1}] $x2 [expr {$yt + 0.13}]
+    } else {
+      R poly $x1 [expr {$yb - 0.13}] $x2 [expr {$y + 0.1}]
+    }
+    set fet [dict get {pl pfetlvt nl nfetlvt n nfet} $type]
+    set diff [expr {$band eq "p" ? "pdiff" : "ndiff"}]
+    R $diff $x1 $yb $x2 $yt
+    R $fet $x1 $yb $x2 $yt
+    if {$net ni $pads} { lappend pads $net }
   }
-  R poly $barl [lindex $bar 0] [expr {$gx + 0.135}] [lindex $bar 1]
+  foreach net $pads {
+    set y [ytrack [lindex $trk($net) 0]]
+    R poly [expr {$xc - 0.135}] [expr {$y - 0.165}] [expr {$xc + 0.135}] [expr {$y + 0.165}]
+    R pc [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
+    R li [expr {$xc - 0.085}] [expr {$y - 0.165}] [expr {$xc + 0.085}] [expr {$y + 0.165}]
+    tap $net $xc
+  }
+}
+
+# Diffusion columns: the region between the gates beside it, a jog where their widths differ,
+# a contact where the net leaves the region, and li1 to its rail, its track or the other band
+for {set i 0} {$i < $ncol} {incr i} {
+  lassign [lindex $cols $i] kind pos p n
+  if {$kind ne "d"} { continue }
+  lassign $pos xc w
+  set xl [expr {$xc - $w / 2}]
+  set xr [expr {$xc + $w / 2}]
+  set cx {}
+  foreach band {p n} net [list $p $n] idx {2 3} {
+    if {$net eq "."} { continue }
+    set gl [expr {$i > 0 ? [lindex [lindex $cols [expr {$i - 1}]] $idx] : ""}]
+    set gr [expr {$i < $ncol - 1 ? [lindex [lindex $cols [expr {$i + 1}]] $idx] : ""}]
+    set x1 [expr {$gl eq "" ? $xl : $xc - $w / 2 - ($gcol - [glen [lindex $gl 2]]) / 2}]
+    set x2 [expr {$gr eq "" ? $xr : $xc + $w / 2 + ($gcol - [glen [lindex $gr 2]]) / 2}]
+    set x1 [snapu $x1]; set x2 [snapu $x2]
+    set wl [expr {$gl eq "" ? 0 : [lindex $gl 1]}]
+    set wr [expr {$gr eq "" ? 0 : [lindex $gr 1]}]
+    set diff [expr {$band eq "p" ? "pdiff" : "ndiff"}]
+    set narrow [expr {$wl && $wr ? min($wl, $wr) : max($wl, $wr)}]
+    set wide [expr {max($wl, $wr)}]
+    lassign [dspan $band $narrow] yb yt
+    R $diff $x1 $yb $x2 $yt
+    set c1 $x1; set c2 $x2
+    if {$wide > $narrow} {
+      # the wide part keeps clear of the narrow gate's end cap
+      if {$wl < $wr} { set c1 [expr {$x1 + 0.075}] } else { set c2 [expr {$x2 - 0.075}] }
+      lassign [dspan $band $wide] yb yt
+      R $diff $c1 $yb $c2 $yt
+    }
+    # contact or not
+    set contact [expr {[rail $net] || $net in $starved}]
+    if {!$contact && [info exists pins($net)]} {
+      foreach q $pins($net) {
+        lassign $q qx qside qkind
+        if {$qkind eq "d" && abs($qx - $xc) < 1e-6 && ($qside eq "b" || $qside eq $band)} { set contact 1 }
+      }
+    }
+    if {!$contact} { continue }
+    set rx $xc
+    set dc [expr {$band eq "p" ? "pdc" : "ndc"}]
+    R $dc [expr {$rx - 0.085}] [expr {$yb + 0.06}] [expr {$rx + 0.085}] [expr {$yt - 0.06}]
+    R li [expr {$rx - 0.085}] [expr {$yb - 0.02}] [expr {$rx + 0.085}] [expr {$yt + 0.02}]
+    dict set cx $band [list $rx $yb $yt $net]
+  }
+
+  # li1 from each contact
+  foreach band {p n} {
+    if {![dict exists $cx $band]} { continue }
+    lassign [dict get $cx $band] rx yb yt net
+    if {$net eq "vreg"} {
+      R li [expr {$rx - 0.085}] $yt [expr {$rx + 0.085}] [expr {$height - 0.45}]
+    } elseif {$net eq "vss"} {
+      R li [expr {$rx - 0.085}] 0.45 [expr {$rx + 0.085}] $yb
+    } elseif {$net in $starved} {
+      set yv [expr {$yb + 0.3}]
+      R mcon [expr {$rx - 0.085}] [expr {$yv - 0.085}] [expr {$rx + 0.085}] [expr {$yv + 0.085}]
+      R m1 [expr {$rx - 0.13}] [expr {$yv - 0.16}] [expr {$rx + 0.13}] [expr {$yv + 0.16}]
+      R via1 [expr {$rx - 0.13}] [expr {$yv - 0.13}] [expr {$rx + 0.13}] [expr {$yv + 0.13}]
+      R m2 [expr {$rx - 0.185}] [expr {$yv - 0.14}] [expr {$rx + 0.185}] [expr {$yv + 0.14}]
+      R via2 [expr {$rx - 0.14}] [expr {$yv - 0.14}] [expr {$rx + 0.14}] [expr {$yv + 0.14}]
+      lappend link($net) [list n $rx $yv]
+    } else {
+      set y [tap $net $rx]
+      if {$band eq "p"} {
+        set other [expr {[dict exists $cx n] && [lindex [dict get $cx n] 3] eq $net}]
+        set ylo [expr {$other ? [lindex [dict get $cx n] 2] : $y - 0.165}]
+        R li [expr {$rx - 0.085}] $ylo [expr {$rx + 0.085}] $yb
+      } else {
+        set other [expr {[dict exists $cx p] && [lindex [dict get $cx p] 3] eq $net}]
+        if {!$other} { R li [expr {$rx - 0.085}] $yt [expr {$rx + 0.085}] [expr {$y + 0.165}] }
+      }
+    }
+  }
+}
+
+# Starve band under the vss rail: each stage's starve device (40/1) folded into fingers as tall as
+# the band, its drains joined by a metal2 strap and a metal3 riser to the stage, its gates on one
+# poly bar over the vbn strap. Fingers are as few as keep the band within the row.
+set wf [snapu [expr {40.0 / $nfs}]]
+set yst -0.45
+set ysb [expr {$yst - $wf}]
+set bar [list [expr {$ysb - 0.46}] [expr {$ysb - 0.13}]]
+set vbnstrap [list [expr {[lindex $bar 0] - 0.5}] [expr {[lindex $bar 0] - 0.18}]]
+set xs [expr {max(0.6, $width - 0.6 - $nstage * ($nfs * 1.33 + 0.89) + 0.6)}]
+set gxs {}
+foreach net $starved {
+  set regions {}
+  for {set k 0} {$k <= $nfs} {incr k} {
+    lappend regions [snapu [expr {$xs + 0.145 + $k * 1.33}]] [expr {$k % 2 ? $net : "vss"}]
+  }
+  R ndiff $xs $ysb [expr {[lindex $regions end-1] + 0.145}] $yst
+  for {set k 1} {$k <= $nfs} {incr k} {
+    set gl [snapu [expr {[lindex $regions [expr {2 * $k - 2}]] + 0.165}]]
+    R poly $gl [lindex $bar 0] [expr {$gl + 1.0}] [expr {$yst + 0.13}]
+    R nfet $gl $ysb [expr {$gl + 1.0}] $yst
+  }
+  R poly [expr {[lindex $regions 0] + 0.165}] [lindex $bar 0] [expr {[lindex $regions end-1] - 0.165}] [lindex $bar 1]
+  set gx [snapu [expr {[lindex $regions 2] + 0.665}]]
+  lappend gxs $gx
   set yg [expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}]
   R pc [expr {$gx - 0.085}] [expr {$yg - 0.085}] [expr {$gx + 0.085}] [expr {$yg + 0.085}]
   R li [expr {$gx - 0.085}] [expr {$yg - 0.165}] [expr {$gx + 0.085}] [expr {$yg + 0.165}]
   R mcon [expr {$gx - 0.085}] [expr {$yg - 0.085}] [expr {$gx + 0.085}] [expr {$yg + 0.085}]
-  R m1 [expr {$gx - 0.13}] [expr {$yg - 0.16}] [expr {$gx + 0.13}] [expr {$yg + 0.16}]
-  stub $band $g $gx $yg
-
-  # contact columns
+  R m1 [expr {$gx - 0.13}] [lindex $vbnstrap 0] [expr {$gx + 0.13}] [expr {$yg + 0.16}]
   foreach {rx net} $regions {
-    R $dc [expr {$rx - 0.085}] [expr {$yb + 0.06}] [expr {$rx + 0.085}] [expr {$yt - 0.06}]
-    R li [expr {$rx - 0.085}] [expr {$yb - 0.02}] [expr {$rx + 0.085}] [expr {$yt + 0.02}]
-    R mcon [expr {$rx - 0.085}] [expr {$yb + 0.06}] [expr {$rx + 0.085}] [expr {$yt - 0.06}]
-    R m1 [expr {$rx - 0.115}] $yb [expr {$rx + 0.115}] $yt
-    if {$net eq "vreg"} {
-      R m1 [expr {$rx - 0.115}] $yt [expr {$rx + 0.115}] [expr {$height - 0.2}]
-    } elseif {$net eq "vss" && $band eq "s"} {
-      R m1 [expr {$rx - 0.115}] $yt [expr {$rx + 0.115}] 0.2
-    } elseif {$net eq "vss"} {
-      R m1 [expr {$rx - 0.115}] 0.2 [expr {$rx + 0.115}] $yb
-    } elseif {$band eq "s" || $net in $starved} {
-      continue
-    } elseif {$band eq "p"} {
-      stub p $net $rx $yb $yt
+    R ndc [expr {$rx - 0.085}] [expr {$ysb + 0.06}] [expr {$rx + 0.085}] [expr {$yst - 0.06}]
+    R li [expr {$rx - 0.085}] [expr {$ysb - 0.02}] [expr {$rx + 0.085}] [expr {$yst + 0.02}]
+    if {$net eq "vss"} {
+      R li [expr {$rx - 0.085}] $yst [expr {$rx + 0.085}] 0.45
     } else {
-      set yv [expr {$yt + 0.6}]
-      R m1 [expr {$rx - 0.07}] $yt [expr {$rx + 0.07}] $yv
-      stub n $net $rx $yv
+      R mcon [expr {$rx - 0.085}] [expr {$ysb + 0.06}] [expr {$rx + 0.085}] [expr {$yst - 0.06}]
+      R m1 [expr {$rx - 0.115}] $ysb [expr {$rx + 0.115}] $yst
+      lappend link($net) [list s $rx]
     }
   }
+  set xs [expr {[lindex $regions end-1] + 0.145 + 0.6}]
 }
-
-# A terminal's wire to its track: metal1 down from a PMOS, metal3 up from an NMOS
-proc stub {band net x y {ytop {}}} {
-  global trk vbnstrap
-  if {$band eq "s"} {
-    R m1 [expr {$x - 0.13}] [lindex $vbnstrap 0] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    return
-  }
-  set yt [ytrack [lindex $trk($net) 0]]
-  if {$band eq "p"} {
-    # from the column's nearer end; a short stub takes the pad's width, to leave no notch
-    if {$ytop ne "" && $yt > $y} { set y [expr {min($yt, $ytop)}] }
-    set half [expr {abs($yt - $y) < 0.6 ? 0.13 : 0.07}]
-    R m1 [expr {$x - $half}] [expr {min($yt - 0.16, $y)}] [expr {$x + $half}] [expr {max($yt + 0.16, $y)}]
-    R m1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
-    R via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
-  } else {
-    R m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    R m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    R m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    R m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yt
-    R m3 [expr {$x - 0.165}] [expr {$yt - 0.165}] [expr {$x + 0.165}] [expr {$yt + 0.165}]
-    R via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
-  }
-}
-
-foreach band {p n s} { foreach dev $devs($band) { device $band $dev } }
-
-# Starve links: each MS drain joins its stage's MN source over a metal2 strap in the starve band
-# and a metal3 riser through the vss rail. Straps that overlap in x take different heights.
-set levels {}
-foreach net [lsort [array names link]] {
-  set xs [lmap p $link($net) {lindex $p 1}]
-  set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
-  set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
-  set j 0
-  while {$j < [llength $levels] && [lindex $levels $j] + 0.3 > $lo} { incr j }
-  if {$j == [llength $levels]} { lappend levels $hi } else { lset levels $j $hi }
-  set y [snapu [expr {$yst - $wmax(s) + 0.4 + $j * $pitch}]]
-  R m2 [expr {$lo + 0.215}] [expr {$y - 0.15}] [expr {$hi - 0.215}] [expr {$y + 0.15}]
-  foreach p $link($net) {
-    lassign $p band x wf
-    if {$band eq "s"} {
-      R m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-      R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    } else {
-      set yn [expr {$ynb + $wmax(n) - $wf + 0.3}]
-      R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-      R m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$yn + 0.165}]
-      R via2 [expr {$x - 0.14}] [expr {$yn - 0.14}] [expr {$x + 0.14}] [expr {$yn + 0.14}]
-      R m2 [expr {$x - 0.185}] [expr {$yn - 0.14}] [expr {$x + 0.185}] [expr {$yn + 0.14}]
-      R via1 [expr {$x - 0.13}] [expr {$yn - 0.13}] [expr {$x + 0.13}] [expr {$yn + 0.13}]
-      R m1 [expr {$x - 0.13}] [expr {$yn - 0.16}] [expr {$x + 0.13}] [expr {$yn + 0.16}]
-    }
-  }
-}
-if {[llength $levels] * $pitch > $wmax(s) - 0.5} { error "line: starve straps do not fit their band" }
-
-# vbn strap under the starve band
-set gxs [lmap d $devs(s) {lindex $d end}]
 R m1 [expr {[tcl::mathfunc::min {*}$gxs] - 0.13}] [lindex $vbnstrap 0] \
   [expr {[tcl::mathfunc::max {*}$gxs] + 0.13}] [lindex $vbnstrap 1]
 
-# Ports, labelled on their rail or track
+# Starve links: straps that overlap in x take different heights in the band
+set levels {}
+foreach net $starved {
+  set xl [lmap q $link($net) {lindex $q 1}]
+  set lo [expr {[tcl::mathfunc::min {*}$xl] - 0.4}]
+  set hi [expr {[tcl::mathfunc::max {*}$xl] + 0.4}]
+  set j 0
+  while {$j < [llength $levels] && [lindex $levels $j] + 0.3 > $lo} { incr j }
+  if {$j == [llength $levels]} { lappend levels $hi } else { lset levels $j $hi }
+  set y [snapu [expr {$yst - 0.4 - $j * 0.44}]]
+  if {$y < $ysb + 0.3} { error "line: starve straps do not fit their band" }
+  R m2 [expr {$lo + 0.215}] [expr {$y - 0.15}] [expr {$hi - 0.215}] [expr {$y + 0.15}]
+  foreach q $link($net) {
+    lassign $q kind x yv
+    if {$kind eq "s"} {
+      R m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+      R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    } else {
+      R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+      R m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$yv + 0.165}]
+    }
+  }
+}
+
+# Ports, labelled on their rail or track; vreg at the fast loop's end of its rail
+set xq [lindex [lindex $pins(T) 0] 0]
 set index 0
 foreach net $ports {
   incr index
   if {$net eq "vreg"} {
-    set b [list 0.2 [expr {$height - 0.4}] 0.5 [expr {$height - 0.1}]]; set layer metal1
+    set b [list $xq [expr {$height - 0.6}] [expr {$xq + 0.3}] [expr {$height - 0.3}]]; set layer metal1
   } elseif {$net eq "vss"} {
-    set b {0.2 0.1 0.5 0.4}; set layer metal1
+    set b [list $xq 0.3 [expr {$xq + 0.3}] 0.6]; set layer metal1
   } elseif {$net eq "vbn"} {
-    set x0 [lindex [lindex $devs(s) 0] end]
+    set x0 [lindex $gxs 0]
     set b [list [expr {$x0 - 0.1}] [lindex $vbnstrap 0] [expr {$x0 + 0.1}] [lindex $vbnstrap 1]]
     set layer metal1
   } else {
@@ -394,4 +505,17 @@ ext2spice lvs
 ext2spice -o line_lvs.spice
 ext2spice cthresh 0
 ext2spice -o line.spice
+
+# Print the loop nodes' extracted capacitance, every capacitor on the node counted whole
+set loop {A tap1 T fb nf nr}
+foreach net $loop { set cap($net) 0.0 }
+set f [open line.spice]
+while {[gets $f l] >= 0} {
+  if {![string match C* $l]} { continue }
+  lassign $l name a b v
+  set v [string map {f e-15 a e-18 p e-12} $v]
+  foreach net [list $a $b] { if {$net in $loop} { set cap($net) [expr {$cap($net) + $v}] } }
+}
+close $f
+puts "line: extracted C [join [lmap net $loop {format "%s %.1f" $net [expr {$cap($net) * 1e15}]}] {, }] fF"
 quit -noprompt
