@@ -28,10 +28,17 @@ proc mpe {k} { string trim [string repeat "pe$k seb$k/4 vreg seb$k/4 " 3] }
 proc quad {} {
   global taps
   lassign $taps t0 t1 t2 t3
-  set p "[mpe 2] pe2 . [mpe 3] pe3 $t3/4 T $t2/4 pe2 . pe1 $t1/4 T $t0/4 pe0 [string range [mpe 0] 4 end] pe0 . [mpe 1] pe1"
-  set n "[string repeat ". " 16]ne2 se2/4 vss se2/4 ne2 . ne3 se3/4 vss se3/4 ne3 $t3/2.5 T $t2/2.5 ne2 . ne1 $t1/2.5 T $t0/2.5 ne0 se0/4 vss se0/4 ne0 . ne1 se1/4 vss se1/4 ne1"
-  set pad [expr {[llength $p] - [llength $n]}]
-  append n [string repeat " ." $pad]
+  set p {}
+  set n {}
+  foreach k {1 0 2 3} {
+    lappend p {*}[mpe $k] pe$k
+    set base [expr {[llength $p] - 13}]
+    while {[llength $n] < $base + ($k == 3 ? 8 : 4)} { lappend n . }
+    lappend n ne$k se$k/4 vss se$k/4 ne$k
+    if {$k != 3} { lappend p .; while {[llength $n] < [llength $p]} { lappend n . } }
+  }
+  lappend p $t3/4 T $t2/4 pe2 . pe1 $t1/4 T $t0/4 pe0
+  lappend n $t3/2.5 T $t2/2.5 ne2 . ne1 $t1/2.5 T $t0/2.5 ne0
   list $p $n
 }
 
@@ -46,11 +53,6 @@ set row [list \
   mt.se1 [inv seb1 se1 2.5 1.5] \
   mt.se2 [inv seb2 se2 2.5 1.5] \
   mt.se3 [inv seb3 se3 2.5 1.5] \
-  l.b0n [inv band0 lb0n 2.5 1.5] \
-  l.b1n [inv band1 off4 2.5 1.5] \
-  l.n00 [nand2 lb0n off4 n00 n00] \
-  l.o2 [inv n00 off2 2.5 1.5] \
-  l.o6 [nand2 band0 band1 off6 o6] \
   mt.q [quad] \
   mt.c [inv T Tb 1.3 2.2] \
   inv {"vreg T/2.5 fb T/2.5 vreg" "vss T/1.5 fb T/1.5 vss"} \
@@ -63,10 +65,13 @@ set row [list \
   mi.nr {"vreg refd/3 nr en_ref/3 vreg rh/3 nr" "nr refd/4 nr.n1 en_ref/4 nr.n2 rh/4 vss"} \
   mi.hh [inv rh hb.h 0.6 0.42] \
   mi.hf [inv fb hb.fbb 0.6 0.42] \
-  mi.hp {"vreg en_ref/0.6 rh hb.h/0.6 hb.p1 A/0.6 vreg fb/0.6 hb.p2 hb.h/0.6 hb.p1 hb.fbb/0.6 rh"
-         ". . . . . . . . . . . . ."} \
-  mi.hn {". . . . . . . . . . . . ."
-         "hb.n2 A/1.5 rh hb.h/0.5 hb.n3 hb.fbb/0.5 hb.n1 fb/1.5 hb.n2 hb.h/0.5 hb.n1 en_ref/3 vss"} \
+  mi.hb {"vreg en_ref/0.6 rh hb.h/0.6 hb.p1 A/0.6 vreg fb/0.6 hb.p2 hb.h/0.6 hb.p1 hb.fbb/0.6 rh . . . . . ."
+         ". . . . . . hb.n2 A/1.5 rh hb.h/0.5 hb.n3 hb.fbb/0.5 hb.n1 fb/1.5 hb.n2 hb.h/0.5 hb.n1 en_ref/3 vss"} \
+  l.b0n [inv band0 lb0n 2.5 1.5] \
+  l.b1n [inv band1 off4 2.5 1.5] \
+  l.n00 [nand2 lb0n off4 n00 n00] \
+  l.o2 [inv n00 off2 2.5 1.5] \
+  l.o6 [nand2 band0 band1 off6 o6] \
   l.s2 [stge e1 off2 s2 s2] \
   l.d2 [dmyl s2] \
   l.s3 [stg s2 tap3 s3] \
@@ -92,7 +97,7 @@ set gcol 0.35
 set dcol 0.33
 set djog 0.45
 set track 0.30
-set pitch 0.50
+set pitch 0.46
 set margin 0.55
 
 proc R {layer x1 y1 x2 y2} {
@@ -193,7 +198,7 @@ for {set i 0} {$i < $ncol} {incr i} {
   } else {
     if {$cp} { lappend pins($p) [list $xc p d] }
     if {$cn} { lappend pins($n) [list $xc n d] }
-    if {$cp && $cn} { lappend below($n) [list $p 1] }
+    if {$cp && $cn} { lappend below($n) [list $p 2] }
   }
 }
 
