@@ -96,7 +96,7 @@ set wmax(s) 4.0
 set gcol 0.35
 set dcol 0.33
 set djog 0.45
-set track 0.30
+set track 0.14
 set pitch 0.46
 set margin 0.55
 
@@ -272,6 +272,7 @@ proc tap {net x} {
   R mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
   R m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
   R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+  R m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
   return $y
 }
 
@@ -476,7 +477,7 @@ foreach net $ports {
   } else {
     lassign $trk($net) t lo hi
     set y [ytrack $t]
-    set b [list [expr {$lo + 0.05}] [expr {$y - 0.1}] [expr {$lo + 0.25}] [expr {$y + 0.1}]]
+    set b [list [expr {$lo + 0.05}] [expr {$y - 0.05}] [expr {$lo + 0.25}] [expr {$y + 0.05}]]
     set layer metal2
   }
   box {*}[lmap v $b {format %.3fum $v}]
@@ -488,7 +489,7 @@ foreach net $ports {
 foreach net {nf nr rh tap1 tap3 tap5 tap9} {
   lassign $trk($net) t lo hi
   set y [ytrack $t]
-  box {*}[lmap v [list [expr {$lo + 0.05}] [expr {$y - 0.1}] [expr {$lo + 0.25}] [expr {$y + 0.1}]] {format %.3fum $v}]
+  box {*}[lmap v [list [expr {$lo + 0.05}] [expr {$y - 0.05}] [expr {$lo + 0.25}] [expr {$y + 0.05}]] {format %.3fum $v}]
   label $net c metal2
 }
 
