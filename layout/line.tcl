@@ -150,6 +150,30 @@ set nfs 10
 while {$nstage * ($nfs * 1.33 + 0.89) + 1.2 > $width && $nfs > 4} { incr nfs -1 }
 set width [expr {max($width, $nstage * ($nfs * 1.33 + 0.89) + 1.2)}]
 
+# Static select nets that run far (band0, band1) keep a channel track only near their gates; the
+# pieces are joined over the PMOS band, so the track does not pass the ring's cells
+set static {band0 band1}
+foreach net $static {
+  set xs {}
+  foreach c $cols {
+    lassign $c kind pos p n
+    if {$kind eq "g" && ([lindex $p 0] eq $net || [lindex $n 0] eq $net)} { lappend xs $pos }
+  }
+  set group 0
+  set last [lindex $xs 0]
+  set jump($net) {}
+  for {set i 0} {$i < [llength $cols]} {incr i} {
+    lassign [lindex $cols $i] kind pos p n
+    if {$kind ne "g"} { continue }
+    if {[lindex $p 0] ne $net && [lindex $n 0] ne $net} { continue }
+    if {$pos - $last > 6.0} { lappend jump($net) [list $net.$group [expr {$last + 0.6}]]; incr group }
+    set last $pos
+    if {[lindex $p 0] eq $net} { lset cols $i 2 0 $net.$group }
+    if {[lindex $n 0] eq $net} { lset cols $i 3 0 $net.$group }
+  }
+  lappend jump($net) [list $net.$group [expr {$last + 0.6}]]
+}
+
 # Net use: count diffusion regions and gates of each net
 foreach c $cols {
   lassign $c kind pos p n
@@ -201,6 +225,8 @@ for {set i 0} {$i < $ncol} {incr i} {
     if {$cp && $cn} { lappend below($n) [list $p 2] }
   }
 }
+
+foreach net $static { foreach j $jump($net) { lappend pins([lindex $j 0]) [list [lindex $j 1] j j] } }
 
 # Tracks: a left-edge packing in which a net whose pin rises from below at a column where another
 # net's pin comes down from above takes a lower track than that net
@@ -263,6 +289,25 @@ foreach net [array names trk] {
   lassign $trk($net) t lo hi
   set y [ytrack $t]
   R m2 $lo [expr {$y - $track / 2}] $hi [expr {$y + $track / 2}]
+}
+
+# Static nets' pieces: a metal3 riser from each piece's track to a metal2 line over the PMOS band
+set index 0
+foreach net $static {
+  set yl [snapu [expr {$ypb + 1.0 + $index * 0.6}]]
+  incr index
+  set xj [lmap j $jump($net) {lindex $j 1}]
+  foreach j $jump($net) {
+    lassign $j sub x
+    set y [ytrack [lindex $trk($sub) 0]]
+    foreach yv [list $y $yl] {
+      R m2 [expr {$x - 0.185}] [expr {$yv - 0.14}] [expr {$x + 0.185}] [expr {$yv + 0.14}]
+      R via2 [expr {$x - 0.14}] [expr {$yv - 0.14}] [expr {$x + 0.14}] [expr {$yv + 0.14}]
+    }
+    R m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$yl + 0.165}]
+  }
+  R m2 [expr {[tcl::mathfunc::min {*}$xj] - 0.185}] [expr {$yl - 0.15}] \
+    [expr {[tcl::mathfunc::max {*}$xj] + 0.185}] [expr {$yl + 0.15}]
 }
 
 # A via stack from li1 up to a net's track at x
@@ -475,7 +520,8 @@ foreach net $ports {
     set b [list [expr {$x0 - 0.1}] [lindex $vbnstrap 0] [expr {$x0 + 0.1}] [lindex $vbnstrap 1]]
     set layer metal1
   } else {
-    lassign $trk($net) t lo hi
+    set piece [expr {$net in $static ? [lindex [lindex $jump($net) 0] 0] : $net}]
+    lassign $trk($piece) t lo hi
     set y [ytrack $t]
     set b [list [expr {$lo + 0.05}] [expr {$y - 0.05}] [expr {$lo + 0.25}] [expr {$y + 0.05}]]
     set layer metal2
