@@ -98,7 +98,7 @@ set dcol 0.33
 set djog 0.45
 set track 0.14
 set pitch 0.46
-set margin 0.55
+set margin 0.40
 
 proc R {layer x1 y1 x2 y2} {
   box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -265,10 +265,10 @@ puts "line: [array size trk] nets on $ntracks tracks, row [format %.2f $width] u
 
 # Heights: vss rail at 0, NMOS band, channel, PMOS band, vreg rail on top
 set rail 0.9
-set ynb [expr {$rail + 0.45}]
+set ynb [expr {$rail + 0.25}]
 set ynt [expr {$ynb + $wmax(n)}]
 set ypb [snapu [expr {$ynt + 2 * $margin + ($ntracks - 1) * $pitch}]]
-set height [snapu [expr {$ypb + $wmax(p) + 0.45 + $rail}]]
+set height [snapu [expr {$ypb + $wmax(p) + 0.25 + $rail}]]
 proc ytrack {t} { global ypb margin pitch; snapu [expr {$ypb - $margin - $t * $pitch}] }
 
 # Rails and taps, the rails 0.9 um of metal1
@@ -282,7 +282,7 @@ R nsd 0.3 [expr {$height - 0.7}] [expr {$width - 0.3}] [expr {$height - 0.2}]
 R nsc 0.45 [expr {$height - 0.535}] [expr {$width - 0.45}] [expr {$height - 0.365}]
 R mcon 0.45 [expr {$height - 0.535}] [expr {$width - 0.45}] [expr {$height - 0.365}]
 R li 0.45 [expr {$height - 0.615}] [expr {$width - 0.45}] [expr {$height - 0.285}]
-R nwell 0 [expr {$ypb - 0.4}] $width [expr {$height + 0.2}]
+R nwell 0 [expr {$ypb - 0.4}] $width $height
 
 # Channel tracks
 foreach net [array names trk] {
@@ -441,10 +441,10 @@ for {set i 0} {$i < $ncol} {incr i} {
 # the band, its drains joined by a metal2 strap and a metal3 riser to the stage, its gates on one
 # poly bar over the vbn strap. Fingers are as few as keep the band within the row.
 set wf [snapu [expr {40.0 / $nfs}]]
-set yst -0.45
+set yst -0.25
 set ysb [expr {$yst - $wf}]
-set bar [list [expr {$ysb - 0.46}] [expr {$ysb - 0.13}]]
-set vbnstrap [list [expr {[lindex $bar 0] - 0.5}] [expr {[lindex $bar 0] - 0.18}]]
+set bar [list [expr {$ysb - 0.5}] [expr {$ysb - 0.17}]]
+set vbnstrap $bar
 set xs [expr {max(0.6, $width - 0.6 - $nstage * ($nfs * 1.33 + 0.89) + 0.6)}]
 set gxs {}
 foreach net $starved {
@@ -465,7 +465,6 @@ foreach net $starved {
   R pc [expr {$gx - 0.085}] [expr {$yg - 0.085}] [expr {$gx + 0.085}] [expr {$yg + 0.085}]
   R li [expr {$gx - 0.085}] [expr {$yg - 0.165}] [expr {$gx + 0.085}] [expr {$yg + 0.165}]
   R mcon [expr {$gx - 0.085}] [expr {$yg - 0.085}] [expr {$gx + 0.085}] [expr {$yg + 0.085}]
-  R m1 [expr {$gx - 0.13}] [lindex $vbnstrap 0] [expr {$gx + 0.13}] [expr {$yg + 0.16}]
   foreach {rx net} $regions {
     R ndc [expr {$rx - 0.085}] [expr {$ysb + 0.06}] [expr {$rx + 0.085}] [expr {$yst - 0.06}]
     R li [expr {$rx - 0.085}] [expr {$ysb - 0.02}] [expr {$rx + 0.085}] [expr {$yst + 0.02}]
