@@ -16,11 +16,12 @@ cellname rename (UNNAMED) line
 proc inv {a y wp wn} { list "vreg $a/$wp $y" "vss $a/$wn $y" }
 proc nand2 {a b y tag} { list "vreg $a/3 $y $b/3 vreg" "$y $a/2 $tag.n1 $b/2 vss" }
 proc stg {in out tag} { list "vreg $in/2.5 $out" "$tag.ns $in/1 $out" }
+proc stgr {in out tag} { list "$out $in/2.5 vreg" "$out $in/1 $tag.ns" }
 proc stge {in off out tag} {
   list "$out $in/2.5 $tag.pm $off/2.5 vreg $off/2.5 $tag.pm $off/2.5 vreg $off/2.5 $tag.pm" \
        "$out $in/1 $tag.ns . . . vss $off/0.42/n $out . ."
 }
-proc dmyl {a} { list "vreg $a/2 vreg $a/2 vreg" "vss $a/1.25 vss $a/1.25 vss" }
+proc dmyl {a} { list "vreg $a/4 vreg" "vss $a/2.5 vss" }
 
 # Tristate quad: the four output pairs side by side on T, enable devices outboard
 set taps {tap1 tap3 tap5 tap9}
@@ -67,26 +68,28 @@ set row [list \
   mi.hf [inv fb hb.fbb 0.6 0.42] \
   mi.hb {"vreg en_ref/0.6 rh hb.h/0.6 hb.p1 A/0.6 vreg fb/0.6 hb.p2 hb.h/0.6 hb.p1 hb.fbb/0.6 rh . . . . . ."
          ". . . . . . hb.n2 A/1.5 rh hb.h/0.5 hb.n3 hb.fbb/0.5 hb.n1 fb/1.5 hb.n2 hb.h/0.5 hb.n1 en_ref/3 vss"} \
+  l.s2 [stge e1 off2 s2 s2] \
+  l.d2 [dmyl s2] \
+  l.s9 [stgr s8 tap9 s9] \
+  l.s3 [stg s2 tap3 s3] \
+  l.s8 [stgr s7 s8 s8] \
+  l.d8 [dmyl s8] \
+  l.s4 [stge tap3 off4 s4 s4] \
+  l.d4 [dmyl s4] \
+  l.s7 [stgr s6 s7 s7] \
+  l.d7 [dmyl s7] \
+  l.s5 [stg s4 tap5 s5] \
+  l.s6 [stge tap5 off6 s6 s6] \
+  l.d6 [dmyl s6] \
   l.b0n [inv band0 lb0n 2.5 1.5] \
   l.b1n [inv band1 off4 2.5 1.5] \
   l.n00 [nand2 lb0n off4 n00 n00] \
   l.o2 [inv n00 off2 2.5 1.5] \
   l.o6 [nand2 band0 band1 off6 o6] \
-  l.s2 [stge e1 off2 s2 s2] \
-  l.d2 [dmyl s2] \
-  l.s3 [stg s2 tap3 s3] \
-  l.s4 [stge tap3 off4 s4 s4] \
-  l.d4 [dmyl s4] \
-  l.s5 [stg s4 tap5 s5] \
-  l.s6 [stge tap5 off6 s6 s6] \
-  l.d6 [dmyl s6] \
-  l.s7 [stg s6 s7 s7] \
-  l.d7 [dmyl s7] \
-  l.s8 [stg s7 s8 s8] \
-  l.d8 [dmyl s8] \
-  l.s9 [stg s8 tap9 s9] \
 ]
 set ports {vreg vss vbn refd fb en_ref en_fb band0 band1 A e1 T Tb}
+# Inner nets of a cell with more than one contact, joined in metal1 beside the diffusions
+set locals {hb.p1 hb.n1 hb.n2 nf.p1 nf.n1 s2.pm s4.pm s6.pm}
 set starved {s1b.ns s1.ns s2.ns s3.ns s4.ns s5.ns s6.ns s7.ns s8.ns s9.ns}
 
 # Rules used below, in um
@@ -217,6 +220,8 @@ for {set i 0} {$i < $ncol} {incr i} {
   }
   set cp [dict get $want p]; set cn [dict get $want n]
   if {$cn && $n in $starved} { set cn 0 }
+  if {$cp && $p in $locals} { set cp 0; lappend loc($p) [list $xc p] }
+  if {$cn && $n in $locals} { set cn 0; lappend loc($n) [list $xc n] }
   if {$cp && $cn && $p eq $n} {
     lappend pins($p) [list $xc b d]
   } else {
@@ -361,6 +366,24 @@ for {set i 0} {$i < $ncol} {incr i} {
   }
 }
 
+# Local straps: metal1 rows on the rail side of each band, packed left to right
+foreach band {p n} {
+  set ends {}
+  foreach net [lsort [array names loc]] {
+    set xs [lmap q $loc($net) {lindex $q 0}]
+    if {[lindex [lindex $loc($net) 0] 1] ne $band} { continue }
+    set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    set k 0
+    while {$k < [llength $ends] && [lindex $ends $k] + 0.3 > $lo} { incr k }
+    if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
+    set y [expr {$band eq "p" ? $ypb + $wmax(p) - 0.3 - $k * 0.46 : $ynt - $wmax(n) + 0.3 + $k * 0.46}]
+    set y [snapu $y]
+    set loclevel($net) [list $y $lo $hi]
+    R m1 $lo [expr {$y - 0.115}] $hi [expr {$y + 0.115}]
+  }
+}
+
 # Diffusion columns: the region between the gates beside it, a jog where their widths differ,
 # a contact where the net leaves the region, and li1 to its rail, its track or the other band
 for {set i 0} {$i < $ncol} {incr i} {
@@ -392,7 +415,7 @@ for {set i 0} {$i < $ncol} {incr i} {
       R $diff $c1 $yb $c2 $yt
     }
     # contact or not
-    set contact [expr {[rail $net] || $net in $starved}]
+    set contact [expr {[rail $net] || $net in $starved || ($net in $locals && $use($net) > 1)}]
     if {!$contact && [info exists pins($net)]} {
       foreach q $pins($net) {
         lassign $q qx qside qkind
@@ -415,6 +438,14 @@ for {set i 0} {$i < $ncol} {incr i} {
       R li [expr {$rx - 0.085}] $yt [expr {$rx + 0.085}] [expr {$height - 0.45}]
     } elseif {$net eq "vss"} {
       R li [expr {$rx - 0.085}] 0.45 [expr {$rx + 0.085}] $yb
+    } elseif {$net in $locals} {
+      set yl [lindex $loclevel($net) 0]
+      if {$band eq "p"} {
+        R li [expr {$rx - 0.085}] $yt [expr {$rx + 0.085}] [expr {$yl + 0.165}]
+      } else {
+        R li [expr {$rx - 0.085}] [expr {$yl - 0.165}] [expr {$rx + 0.085}] $yb
+      }
+      R mcon [expr {$rx - 0.085}] [expr {$yl - 0.085}] [expr {$rx + 0.085}] [expr {$yl + 0.085}]
     } elseif {$net in $starved} {
       set yv [expr {$yb + 0.3}]
       R mcon [expr {$rx - 0.085}] [expr {$yv - 0.085}] [expr {$rx + 0.085}] [expr {$yv + 0.085}]
@@ -531,7 +562,7 @@ foreach net $ports {
 }
 
 # Label the ring's inner nets too, so that benches can probe them in the extraction
-foreach net {nf nr rh tap1 tap3 tap5 tap9} {
+foreach net {nf nr rh tap1 tap3 tap5 tap9 s2 s4 s6 s7 s8} {
   lassign $trk($net) t lo hi
   set y [ytrack $t]
   box {*}[lmap v [list [expr {$lo + 0.05}] [expr {$y - 0.05}] [expr {$lo + 0.25}] [expr {$y + 0.05}]] {format %.3fum $v}]

@@ -5,7 +5,8 @@ drawn line bench, block alone: the ring's fastest band at the top of vctrl
 * NMOS diode of the bias block's size (2/1) on 10 uA. The block's outputs carry the gates that the
 * IP hangs on them: the osc and fb level shifters' inputs (lvt 2/0.15) on T, Tb and fb, the pd's
 * replica NAND input on fb, and the e1 inverter and e1 level shifter on e1.
-* Band 00, en_fb rises at 0.5 ns, en_ref and refd low. f_top_mhz comes from the rising crossings
+* Band 00 unless the parameter band (0 to 3, band1 band0 as a binary number) says otherwise, en_fb
+* rises at 0.5 ns, en_ref and refd low. f_top_mhz comes from the rising crossings
 * of T at vreg/2 after 3 ns; fewer than three is a stopped ring and the bench exits with an error.
 
 .param vreg_top=1.362
@@ -18,8 +19,11 @@ Vfb enfbs 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Rfb enfbs en_fb 1k
 Rer en_ref 0 1k
 Rrd refd 0 1k
-Rb0 band0 0 1k
-Rb1 band1 0 1k
+.param band=0
+Vb0 b0s 0 {vdd * (band - 2 * floor(band / 2))}
+Vb1 b1s 0 {vdd * floor(band / 2)}
+Rb0 b0s band0 1k
+Rb1 b1s band1 1k
 
 Xline vreg 0 vbn refd fb en_ref en_fb band0 band1 A e1 T Tb line
 
