@@ -536,6 +536,25 @@ foreach net $starved {
   }
 }
 
+# Rail straps: a metal4 plate over each band, tied to its metal1 rail every 5 um, so no ring gate
+# sits more than a fraction of an ohm from the feed. The channel stays clear of them.
+set risers {}
+foreach net $starved { foreach q $link($net) { if {[lindex $q 0] eq "n"} { lappend risers [lindex $q 1] } } }
+foreach {yr clear} [list [expr {$height - $rail / 2}] {} [expr {$rail / 2}] $risers] {
+  for {set x 1.0} {$x < $width - 0.8} {set x [expr {$x + 5.0}]} {
+    set free 1
+    foreach r $clear { if {abs($r - $x) < 1.0} { set free 0 } }
+    if {!$free} { set x [expr {$x - 4.0}]; continue }
+    R via1 [expr {$x - 0.13}] [expr {$yr - 0.13}] [expr {$x + 0.13}] [expr {$yr + 0.13}]
+    R m2 [expr {$x - 0.2}] [expr {$yr - 0.2}] [expr {$x + 0.2}] [expr {$yr + 0.2}]
+    R via2 [expr {$x - 0.14}] [expr {$yr - 0.14}] [expr {$x + 0.14}] [expr {$yr + 0.14}]
+    R m3 [expr {$x - 0.25}] [expr {$yr - 0.25}] [expr {$x + 0.25}] [expr {$yr + 0.25}]
+    R via3 [expr {$x - 0.16}] [expr {$yr - 0.16}] [expr {$x + 0.16}] [expr {$yr + 0.16}]
+  }
+}
+R m4 0 $ypb $width $height
+R m4 0 [lindex $vbnstrap 0] $width $ynt
+
 # Ports, labelled on their rail or track; vreg at the fast loop's end of its rail
 set xq [lindex [lindex $pins(T) 0] 0]
 set index 0
