@@ -502,8 +502,6 @@ foreach net $starved {
     if {$net eq "vss"} {
       R li [expr {$rx - 0.085}] $yst [expr {$rx + 0.085}] 0.45
     } else {
-      R mcon [expr {$rx - 0.085}] [expr {$ysb + 0.06}] [expr {$rx + 0.085}] [expr {$yst - 0.06}]
-      R m1 [expr {$rx - 0.115}] $ysb [expr {$rx + 0.115}] $yst
       lappend link($net) [list s $rx]
     }
   }
@@ -527,6 +525,9 @@ foreach net $starved {
   foreach q $link($net) {
     lassign $q kind x yv
     if {$kind eq "s"} {
+      # the drain's metal1 stops at its strap, away from the vbn bar
+      R mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$yst - 0.06}]
+      R m1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] $yst
       R m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
       R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     } else {
