@@ -3,72 +3,144 @@
 The ring's analog path is drawn as one block, `line`: the input multiplexer (mux_in), the
 starved line (vcdl), the tap multiplexer (mux_tap) and the feedback inverter (inv). It is drawn by
 `layout/line.tcl`, a Magic script run by `make layout`, which writes `build/layout/line.gds` and the
-capacitance-only extraction `build/layout/line.spice`. Nothing under `build/` is committed.
+capacitance-only extraction `build/layout/line.spice`, and prints the DRC count, the area and the
+extracted wiring capacitance of the loop nodes A, tap1, T, fb, nf and nr. Nothing under `build/`
+is committed.
 
 ## Floorplan
 
-The block is a single row. A vreg rail runs along the top edge and a vss rail across the row below
-the NMOS band, both in metal1 over their taps, so every device in the block sits on one shared
-rail pair. The PMOS devices stand in one band under vreg, inside one n-well tied to vreg along its
-whole length. The NMOS devices stand in one band over vss, on substrate tied to vss along its
-whole length. A wiring channel of metal2 tracks runs between the two bands, and its upper tracks
-run over the PMOS band itself, where a PMOS terminal meets its track with a via on its own contact
-column. The PMOS diffusions are aligned on their channel side and the NMOS diffusions on theirs,
-so a narrow device's terminals are as close to the channel as a wide one's, and only the sources
-reach the rails over the rest of the band.
+The block is one row of gate cells on a shared rail pair, with the starve devices in a band of
+their own under the vss rail. From the bottom up:
 
-The starve devices (MS, 40/1 in each stage) stand in a third band on the far side of the vss
-rail, folded into ten fingers of 4 um and packed against the row's right end, under the stages.
-Each drain reaches its stage's NMOS source over a metal2 strap in that band and a metal3 riser
-through the rail, and their gates share a metal1 strap that is the vbn pin. Without this band
-they made the NMOS band twice as long as the PMOS band, and every stage's output crossed one.
+| band | height (um) | contents |
+|---|---|---|
+| vbn | 0.33 | the starve gates' poly bar under a metal1 strap, the vbn pin |
+| starve | 6.67 | the ten starve devices (MS, 40/1), six fingers of 6.67 um each |
+| vss rail | 0.90 | metal1 over a continuous p-tap |
+| NMOS | 4.00 | NMOS diffusions, aligned on the channel side |
+| channel | 4.94 | ten metal2 tracks at a pitch of 0.46 um |
+| PMOS | 4.00 | PMOS diffusions, aligned on the channel side, in one n-well |
+| vreg rail | 0.90 | metal1 over a continuous n-tap |
 
-Devices are placed in the order of the signal path, left to right, and each instance's PMOS and
-NMOS start at the same x:
+The row is 99.6 um long, so the block is 99.6 x 22.7 um (2,260 um^2, target 2,500).
 
-| x order | contents |
+Cells are placed along the row in this order, so that the fastest band's loop (T, fb, nf, A, tap1)
+lies within 30 um and the line folds back on itself:
+
+| x (um) | cells |
 |---|---|
-| left end | mux_tap (select decode, four tristate inverters onto T, Tb inverter) and inv |
-| next | mux_in (muxfb, nand3l, nand2ls, mux_hb) |
-| then | the line's stages s1b, s1 and the stop decode, then s2 to s9 with their dummy loads |
-| right end | s9, which drives tap9 |
+| 0-17 | tap select decode (band inverters, four NAND2, four inverters) |
+| 17-39 | tristate quad: the four enable pairs (MPE 24 um, MNE 8 um) on the left, the four output pairs on the right |
+| 39-43 | Tb inverter (invsl), the feedback inverter (two invl as two fingers on one fb drain) |
+| 43-55 | mux_hb's fbb and h inverters, mux_hb, nand3l |
+| 55-62 | muxfb, nand2ls |
+| 62-65 | s1b, s1 |
+| 65-91 | s2, d2, s9, s3, s8, d8, s4, d4, s7, d7, s5, s6, d6 |
+| 91-99 | stop decode |
 
-Both multiplexers stand together at the left end, beside the first stages, so the loop of the
-fastest band (A, s1b, tap1, T, fb) stays within the left 50 um of the row and is the shortest of
-the four. tap3, tap5 and tap9 run back to mux_tap on their own tracks, so the longer wires fall on
-the slower bands, where they cost the least. tap9 is the longest wire of the block, and it is in
-the slowest band.
+The stages after s1 are folded: s2 to s5 run to the right on every other slot and s6 to s9 come
+back in the slots between, so that tap9 leaves from beside s2 and every stage drives a neighbour
+two slots away. The two output pairs of the quad each share one T drain (tap9 and tap5 devices,
+tap3 and tap1 devices), so T is one 6 um track with five pins. mux_hb and nand3l stand between the
+feedback inverter and muxfb, off the path from T to A.
 
-## Compared paths
+## Cells
 
-fb and refd each enter one first gate of mux_in (muxfb and nand3l), whose outputs nf and nr meet
-in nand2ls. The two first gates are placed side by side, just right of inv, so fb runs from inv to
-muxfb over a few micrometres before it goes on to mux_hb. The script does not force nf and nr to
-equal wiring: the extraction gives them 13.0 and 11.5 fF (refd's own pin 2.2 fF), and the delay
-difference that this leaves between the injected edge and the ring's own edge has not been
-measured on the extracted block yet. nf, nr, rh and the four taps are labelled in the layout, so
-the extraction keeps their schematic names (xmuxin_nf, xmuxin_nr, xmuxin_rh, tap1 to tap9) for the
-loop bench's probes.
+Each cell is written as two token lists on shared columns, one for the PMOS band and one for the
+NMOS band, alternating diffusion columns (a net) and gate columns (a net and a width). The script
+draws from these lists:
 
-## Wiring
+- a gate column with the same net in both bands is one poly line through the channel, with one
+  contact on the net's track;
+- a diffusion column with the same signal net in both bands is one li1 strap through the channel,
+  so each gate's PMOS and NMOS drains meet inside its cell;
+- a diffusion used once, between two gates, is a series node: it gets no contact and no wire
+  (the NAND stacks' inner nodes, muxfb's n2, mux_hb's n3 and p2);
+- an inner node with more than one contact (mux_hb's p1, n1 and n2, muxfb's p1 and n1, the gated
+  stages' pm) is joined in metal1 beside its diffusions, on the rail side of the band, and never
+  reaches the channel;
+- a diffusion between gates of unequal width is a jog, 0.45 um wide, whose wider part keeps
+  0.075 um off the narrower gate's end cap.
 
-Every device has its own columns. A PMOS terminal reaches its track in metal1 along its own
-column, up or down. An NMOS terminal reaches up to its track in metal3, so that PMOS and NMOS may
-share x without their wires meeting. Each net other than vreg, vss, vbn and the starve drains has one metal2 track in
-the channel, and tracks of nets that do not overlap in x share a row. Sources on vreg and vss go
-straight up or down to their rail in metal1. Wide devices are folded into fingers of equal width
-(at most 3 um for PMOS and 4 um for NMOS), and the fingers' gates are joined by a poly bar on the
-channel side.
+The tristates' pe and ne nodes and the enable devices' drains still need a contact on every finger
+(MPE is 24 um, six fingers of 4 um), so they keep local tracks over the quad, 2 to 21 um long.
+
+## Channel
+
+Every net that leaves a cell has one metal2 track, 0.14 um wide with a pad at each via, and nets
+that do not overlap in x share a track row. Where a net comes down from the PMOS band and another
+net rises from the NMOS band in the same column, the rising net takes a lower track (two rows
+lower at a gate, one at a diffusion), so the poly and li1 of the two never meet. The static
+selects band0 and band1, which feed both decoders at the two ends of the row, keep a track only
+beside their gates; their pieces are joined by a metal2 line over the PMOS band through metal3
+risers, so they do not pass the ring's cells.
 
 | layer | use |
 |---|---|
-| poly, li1 | gates and their bar, contacts |
-| metal1 | rails, PMOS terminals, vbn strap |
-| metal2 | channel tracks, starve straps |
-| metal3 | NMOS terminals, starve risers |
+| poly | gates, through the channel where both bands share the net |
+| li1 | contacts, drain straps, pins from a diffusion to its track, sources to the taps |
+| metal1 | rails, via pads, inner-node straps beside the diffusions, vbn strap |
+| metal2 | channel tracks, band0 and band1 over the PMOS band, starve straps |
+| metal3 | band0 and band1 risers, starve risers through the vss rail, rail ties |
+| metal4 | one plate over each band, tied to its rail |
 
-The ports are labelled on metal in the top cell: vreg and vss on their rails, vbn on its strap,
-and refd, fb, en_ref, en_fb, band0, band1, A, e1, T and Tb on their tracks.
+The ports are labelled on metal in the top cell: vreg and vss on their rails at the quad's end of
+the loop, vbn on its strap, and refd, fb, en_ref, en_fb, band0, band1, A, e1, T and Tb on their
+tracks. nf, nr, rh, the four taps and s2, s4, s6, s7 and s8 are labelled too, so the extraction
+keeps their schematic names for the benches' probes.
+
+## Starve band and vbn
+
+Each stage's starve device is folded into six fingers of 6.67 um, as many as the row's length
+holds. Its drains are joined by a metal2 strap in the band and a metal3 riser through the vss rail
+to the stage's NMOS source; straps that overlap in x take different heights. The gates share a
+poly bar along the band's bottom edge with the metal1 vbn strap over it. No signal track comes
+near vbn: the channel is on the far side of the NMOS band, and the vss plate covers the band from
+above. A drain's metal1 stops at its strap, so the largest coupling from a switching net to vbn
+is that of a stage's own starve drain contacts beside its gate fingers (at most 2.8 fF, from one
+stage's source node). vbn carries 64 fF of wiring in all, 42 fF of it to vss.
+
+## Rails
+
+The rails are metal1, 0.9 um wide, with a metal4 plate over each band (5.2 um over the PMOS band
+and vreg rail, 12.6 um over the NMOS, vss rail, starve and vbn bands) tied to its rail every 5 um by a stacked
+via. The vreg and vss pins sit at the quad, the loop's end of the row. A resistor ladder of these
+(metal1 0.125 ohm/sq, metal4 0.047 ohm/sq, 11.3 ohm a via stack) gives 2.3 ohm from the pin to
+the farthest gate of the fastest loop (s1, about 28 um away) against 4.2 ohm on metal1 alone, and
+a static drop of 0.26 mV with 0.25 mA drawn evenly by the cells from the quad to s2 (hand
+calculation, budget 1 mV). No decap is drawn on vreg in the block.
+
+## Compared paths
+
+fb enters muxfb and refd enters nand3l, and their outputs nf and nr meet in nand2ls. nand3l stands
+left of muxfb, so nr runs over muxfb to nand2ls. The extraction gives nf 5.0 fF and nr 5.9 fF of
+wiring. The delay difference that this leaves between the injected edge and the ring's own edge
+has not been measured on the extracted block.
+
+## Wiring budget
+
+Wiring capacitance of each ring node in the extraction (capacitance only, every capacitor on the
+node counted whole, `make layout`), against the 2 fF that the schematic estimates for most of them:
+
+| node | loop of band | wiring (fF) | track length (um) |
+|---|---|---|---|
+| A | every band | 8.7 | 17.4 |
+| T | every band | 7.2 | 6.2 |
+| fb | every band | 7.1 | 14.8 |
+| nf | every band | 5.0 | 6.4 |
+| tap1 | 00 | 6.0 | 25.3 |
+| e1 | 01, 10, 11 | 2.4 | 1.4 |
+| s2 | 01, 10, 11 | 5.0 | 7.5 |
+| tap3 | 01, 10, 11 | 9.4 | 39.2 |
+| s4 | 10, 11 | 5.0 | 8.9 |
+| tap5 | 10, 11 | 9.6 | 50.1 |
+| s6, s7, s8 | 11 | 4.8, 4.9, 3.8 | 8.6, 9.9, 4.5 |
+| tap9 | 11 | 8.1 | 35.5 |
+| nr | reference path | 5.9 | 8.5 |
+
+The block's wiring is 413 fF in all. The taps return to the quad over the loop's cells, so tap3,
+tap5 and tap9 are the largest nodes. They cost the slower bands about 2 points of the ratio
+against band 00.
 
 ## Checks
 
@@ -76,31 +148,52 @@ Magic's DRC with the kit's full deck must report no error, and `make layout` pri
 `signoff run signoff/line.toml` runs the kit's DRC decks, netgen's LVS against the schematic
 netlist of the same block (`ip/line.spice` over the four blocks and their leaves, without the
 estimated wire loads, built as `build/layout/line_schematic.spice`), the capacitance extraction,
-and the row `drawn_range_high` on the extracted block. The fault `line_tap3_from_s2` wires the
-band-01 tristate to s2 in place of tap3, and LVS must fail on it.
+and the rows `drawn_range_high` and `drawn_pre_hi` on the extracted block. The fault
+`line_tap3_from_s2` wires the band-01 tristate to s2 in place of tap3, and LVS must fail on it.
 
 ## Results
 
-From `signoff run signoff/line.toml` on this layout (verdict OPEN, 21 s of wall time and about
+From `signoff run signoff/line.toml` on this layout (verdict OPEN on drawn_pre_hi, about
 0.5 CPU-min in all):
 
 | check | result |
 |---|---|
 | DRC, Magic full deck and the kit's KLayout deck | no error |
-| LVS, netgen | match, 144 devices after merging, 81 nets |
-| area of the bounding box | 2,862 um^2 (155.5 x 18.2 um of drawn shapes, target 2,500) |
-| wiring capacitance, extracted | 724 fF in all |
+| LVS, netgen | match |
+| area of the bounding box | 2,260 um^2 (99.6 x 22.7 um, target 2,500) |
+| wiring capacitance, extracted | 413 fF in all |
 | fault line_tap3_from_s2 | LVS fails, as it must |
 
-| corner | band 00 at the top of vctrl, extracted (MHz) | bare schematic (MHz) | ratio |
-|---|---|---|---|
-| tt | 536.2 | 931.4 | 0.576 |
-| ss | 395.3 | 684.3 | 0.578 |
-| ff | 749.1 | 1286.5 | 0.582 |
+Fastest band at the top of vctrl (line_alone bench, the block alone on the vreg that the schematic
+regulator gives there), extracted with capacitance only, against the same bench on the block's
+netlist without its wire estimates (`signoff sim signoff/line.toml line_alone --schematic`):
 
-The figures come from the `line_alone` bench (the block alone, vreg held at the top of vctrl's
-span, band 00), extracted with capacitance only, and from the same bench on the block's netlist
-without its wire estimates (`signoff sim signoff/line.toml line_alone --schematic`). The drawn line
-misses the 500 MHz of range_high at ss. The cause and the fix it needs are in
-`doc/notes/line-layout-speed.md`. `doc/plots/line_layout.png` shows the row
+| corner | extracted (MHz) | bare schematic (MHz) | ratio |
+|---|---|---|---|
+| tt | 767.8 | 931.4 | 0.824 |
+| ss | 561.8 | 684.3 | 0.821 |
+| ff | 1071.4 | 1286.5 | 0.833 |
+
+Every band at the top of vctrl, extracted over bare schematic (`--at band=0,1,2,3`):
+
+| corner | band 00 | band 01 | band 10 | band 11 |
+|---|---|---|---|---|
+| tt | 0.824 | 0.827 (503.5 MHz) | 0.809 (376.4) | 0.806 (256.1) |
+| ss | 0.821 | 0.824 (369.5) | 0.807 (276.6) | 0.802 (188.2) |
+| ff | 0.833 | 0.836 (697.9) | 0.820 (521.3) | 0.817 (353.8) |
+
+The bare schematic's band 11 at ss (234.5 MHz) comes from the same deck run for 30 ns, because its
+first edge after 3 ns came at 6.8 ns and the 15 ns run counted too few edges.
+
+Fastest band with vctrl on the bias block's pre_hi (line_pre_hi bench, schematic regulator, bias
+and filter around the drawn line), row `drawn_pre_hi`:
+
+| corner | extracted (MHz) | bare schematic (MHz) | ratio |
+|---|---|---|---|
+| tt | 607.9 | 747.0 | 0.814 |
+| ss | 464.3 | 568.8 | 0.816 |
+| ff | 794.4 | 971.7 | 0.817 |
+
+The drawn line misses 500 MHz at pre_hi at ss. The cause, the fix and what is left are in
+`doc/notes/line-layout-speed.md`. `doc/plots/line_layout.png` shows the block
 (`doc/plots/plot_layout.py`, from the GDS).

@@ -1,49 +1,47 @@
 # Drawn line: little more than half the speed of its schematic
 
-What failed: the drawn line (layout/line.tcl, extracted with capacitance only) does not reach
-500 MHz at ss. On its own, with vreg held at what the schematic regulator gives at the top of
-vctrl and band 00 selected (line_alone bench, `signoff run signoff/line.toml`), it ran as follows.
+What failed: the first drawn line (one device per diffusion, every terminal on a shared metal2
+channel) did not reach 500 MHz at ss. On its own, with vreg held at what the schematic regulator
+gives at the top of vctrl and band 00 selected (line_alone bench, `signoff run
+signoff/line.toml`), it ran at 536.2, 395.3 and 749.1 MHz at tt, ss and ff, 0.58 of the same
+block's bare schematic (931.4, 684.3 and 1286.5 MHz, `signoff sim signoff/line.toml line_alone
+--schematic`), and its area was 2,862 um^2 against 2,500.
 
-| corner | drawn and extracted (MHz) | bare schematic (MHz) | ratio |
-|---|---|---|---|
-| tt | 536.2 | 931.4 | 0.576 |
-| ss | 395.3 | 684.3 | 0.578 |
-| ff | 749.1 | 1286.5 | 0.582 |
+Cause: that row gave every device its own diffusion and took every terminal that was not on a rail
+to a metal2 track in the channel (15 tracks, 6.6 um high), the NMOS ones up through metal3 via
+stacks. A ring node had 4 to 14 such terminals, each a vertical wire of several micrometres beside
+its neighbours' wires, and a track of 15 to 45 um, so A, T and fb carried 21 to 22 fF of wiring
+against the schematic's 2 fF estimate, on a stage load of 30 to 45 fF. Shorter vertical wires
+helped and wider track spacing did not, so the count and length of the terminals set the speed.
 
-The bare schematic is the same block's netlist without its estimated wire loads (`signoff sim
-signoff/line.toml line_alone --schematic`). On the schematic regulator, bias and filter (line_top
-bench) the drawn line gave 529.6, 389.5 and 740.1 MHz against 919.1, 673.1 and 1271.6 MHz.
+Fix: the row is now drawn as gate cells (`doc/layout.md`). Each cell joins its PMOS and NMOS drains
+in one li1 strap, shares one poly line between a PMOS and an NMOS gate of the same net, and leaves
+the inner nodes of its stacks uncontacted. Only the nets between cells reach the channel. The
+steps, each checked DRC clean and LVS-matched in `signoff run signoff/line.toml`, band 00 at the
+top of vctrl, extracted:
 
-Cause: the row gives every device its own diffusion and takes every terminal that is not on a rail
-to a metal2 track in the channel between the PMOS and NMOS bands (15 tracks, 6.6 um high, the
-upper half over the PMOS band). A ring
-node has 4 to 14 such terminals, each a vertical wire of several micrometres beside its
-neighbours' wires, and a track of 15 to 45 um, so it carries tens of femtofarads of wiring (33, 36
-and 28 fF on A, T and fb in the first version, 22, 22 and 21 fF now) against the 2 fF of the
-schematic's estimate, on a stage load of 30 to 45 fF.
+| change | tt (MHz) | ss (MHz) | ff (MHz) | ratio at ss | area (um^2) |
+|---|---|---|---|---|---|
+| first row, one device per diffusion | 536.2 | 395.3 | 749.1 | 0.578 | 2,862 |
+| gate cells, tristate output pairs side by side on T, nand3l and mux_hb off the path from T to A | 704.9 | 517.7 | 983.9 | 0.757 | 2,802 |
+| enable devices left of the output pairs, mux_hb's halves overlapped, channel pitch 0.46 um | 731.3 | 536.2 | 1020.4 | 0.784 | 2,685 |
+| tracks 0.14 um wide with pads at the vias | 748.4 | 547.9 | 1044.6 | 0.801 | 2,685 |
+| band0 and band1 over the PMOS band, 12 tracks in place of 14 | 763.4 | 558.7 | 1065.9 | 0.816 | 2,590 |
+| clearances cut to the rules, vbn strap over its gate bar | 766.3 | 561.3 | 1070.5 | 0.820 | 2,432 |
+| inner nets joined beside their diffusions, dummies as one finger, line folded, 10 tracks | 779.0 | 570.3 | 1087.9 | 0.833 | 2,260 |
+| metal4 plates over both bands tied to the rails | 774.4 | 567.1 | 1082.1 | 0.829 | 2,260 |
+| mux_hb and nand3l between inv and muxfb | 767.8 | 561.8 | 1071.4 | 0.821 | 2,260 |
 
-Tried, at tt in the line_alone bench unless named:
+The last step gives up about 1% of band 00 for the slower bands (e1 meets s2 directly, fb and nr
+run shorter), which brings every band to 0.80 to 0.84 of its bare schematic at every corner. The
+loop nodes now carry A 8.7, tap1 6.0, T 7.2, fb 7.1, nf 5.0 and nr 5.9 fF of wiring, which
+`make layout` prints.
 
-| change | band 00 (MHz) |
-|---|---|
-| first row: both bands packed apart, starve devices in the NMOS band | 471.3 |
-| each instance's PMOS and NMOS started at the same x (line_top bench) | 461.7 |
-| empty tracks beside every ring net, 29 tracks (line_top bench) | 464.7 |
-| fingers of 1.5 and 2.5 um in place of 3 and 5 | 411.1 |
-| starve devices in a band of their own under the vss rail | 481.7 |
-| diffusions aligned on the channel side of each band | 514.8 |
-| terminal wires at minimum width | 521.7 |
-| upper tracks over the PMOS band | 536.7 |
-| starve band shortened to fingers of 4 um and packed under the stages (area 4,299 to 2,862 um^2) | 536.2 |
-| NMOS fingers of 3 um in place of 4 (area 2,740 um^2, not kept) | 525.9 |
-| tracks of 0.28 um at a pitch of 0.42 um (DRC errors in the starve straps, not kept) | 539.1 |
-
-The vertical wires set the figure: shorter ones helped, and shorter tracks or wider track spacing
-did not.
-
-Fix, not done: the ring's gates must be drawn as cells whose PMOS and NMOS drains meet inside the
-cell over a short strap, with shared diffusion in series stacks and a shared gate for each
-complementary pair, so that only the nets between cells reach a channel. The static nets (band,
-select and stop decode, en_ref, en_fb) could also leave the channel for one of their own. A faster
-drawn line also needs the schematic's margin: range_high_margin holds the schematic at 625 MHz so
-that 0.8 of it still makes 500 MHz, and this layout gives 0.58.
+What is left: with vctrl on the bias block's pre_hi instead of the top of vctrl (line_pre_hi
+bench, row drawn_pre_hi), the drawn line gives 607.9, 464.3 and 794.4 MHz, 0.81 to 0.82 of the
+bare schematic's 747.0, 568.8 and 971.7 MHz. At ss the bare schematic is only 14% above 500 MHz
+there, and the drawn line needs 0.88 of it. Closing that needs either a faster schematic at pre_hi
+(a higher pre_hi, or more margin in range_high_margin, which holds the schematic at 625 MHz at the
+top of vctrl only) or a drawn line closer to 0.9, which this single row does not reach: the taps
+return to the quad over the loop's cells (tap3, tap5 and tap9 carry 8 to 10 fF each), and A and fb
+each still reach mux_hb.
