@@ -346,10 +346,17 @@ for {set i 0} {$i < $ncol} {incr i} {
     set y [ytrack [lindex $trk($net) 0]]
     set x1 [snapu [expr {$xc - $l / 2}]]
     set x2 [snapu [expr {$x1 + $l}]]
+    # the gate at its length over the diffusion, at the least width through the channel
+    set n1 [snapu [expr {$xc - 0.075}]]
+    set n2 [expr {$n1 + 0.15}]
     if {$band eq "p"} {
-      R poly $x1 [expr {$y - 0.1}] $x2 [expr {$yt + 0.13}]
+      set ye [expr {$yb - 0.13 - ($y + 0.165) < 0.25 ? $y - 0.1 : $yb - 0.13}]
+      R poly $x1 $ye $x2 [expr {$yt + 0.13}]
+      R poly $n1 [expr {$y - 0.1}] $n2 $yb
     } else {
-      R poly $x1 [expr {$yb - 0.13}] $x2 [expr {$y + 0.1}]
+      set ye [expr {($y - 0.165) - ($yt + 0.13) < 0.25 ? $y + 0.1 : $yt + 0.13}]
+      R poly $x1 [expr {$yb - 0.13}] $x2 $ye
+      R poly $n1 $yt $n2 [expr {$y + 0.1}]
     }
     set fet [dict get {pl pfetlvt nl nfetlvt n nfet} $type]
     set diff [expr {$band eq "p" ? "pdiff" : "ndiff"}]
