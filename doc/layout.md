@@ -32,8 +32,8 @@ lies within 30 um and the line folds back on itself:
 | 0-17 | tap select decode (band inverters, four NAND2, four inverters) |
 | 17-39 | tristate quad: the four enable pairs (MPE 24 um, MNE 8 um) on the left, the four output pairs on the right |
 | 39-43 | Tb inverter (invsl), the feedback inverter (two invl as two fingers on one fb drain) |
-| 43-55 | mux_hb's fbb and h inverters, mux_hb, nand3l |
-| 55-62 | muxfb, nand2ls |
+| 43-53 | mux_hb's fbb and h inverters, mux_hb |
+| 53-62 | muxfb, nand2ls, nand3l |
 | 62-65 | s1b, s1 |
 | 65-91 | s2, d2, s9, s3, s8, d8, s4, d4, s7, d7, s5, s6, d6 |
 | 91-99 | stop decode |
@@ -41,8 +41,9 @@ lies within 30 um and the line folds back on itself:
 The stages after s1 are folded: s2 to s5 run to the right on every other slot and s6 to s9 come
 back in the slots between, so that tap9 leaves from beside s2 and every stage drives a neighbour
 two slots away. The two output pairs of the quad each share one T drain (tap9 and tap5 devices,
-tap3 and tap1 devices), so T is one 6 um track with five pins. mux_hb and nand3l stand between the
-feedback inverter and muxfb, off the path from T to A.
+tap3 and tap1 devices), so T is one 6 um track with five pins. mux_hb stands between the feedback
+inverter and muxfb, and nand3l beside nand2ls on the far side from muxfb, both off the path from T
+to A.
 
 ## Cells
 
@@ -51,7 +52,7 @@ NMOS band, alternating diffusion columns (a net) and gate columns (a net and a w
 draws from these lists:
 
 - a gate column with the same net in both bands is one poly line through the channel, with one
-  contact on the net's track;
+  contact on the net's track; the poly narrows to 0.15 um once it leaves the diffusion;
 - a diffusion column with the same signal net in both bands is one li1 strap through the channel,
   so each gate's PMOS and NMOS drains meet inside its cell;
 - a diffusion used once, between two gates, is a series node: it gets no contact and no wire
@@ -112,10 +113,22 @@ calculation, budget 1 mV). No decap is drawn on vreg in the block.
 
 ## Compared paths
 
-fb enters muxfb and refd enters nand3l, and their outputs nf and nr meet in nand2ls. nand3l stands
-left of muxfb, so nr runs over muxfb to nand2ls. The extraction gives nf 5.0 fF and nr 5.9 fF of
-wiring. The delay difference that this leaves between the injected edge and the ring's own edge
-has not been measured on the extracted block.
+fb enters muxfb and refd enters nand3l, and their outputs nf and nr meet in nand2ls from either
+side, so each runs to a neighbour: the extraction gives nf 4.7 fF and nr 5.1 fF of wiring. The
+line_paths bench (no row) measures the delay from fb's rise to A's and from refd's rise to A's, the
+first in the free-running ring and the second as the reference edge is injected into the parked
+ring. Its refd is an ideal edge, so only the change between the schematic and the drawn block
+means anything:
+
+| corner | fb to A minus refd to A, extracted (ps) | bare schematic (ps) | added by the layout (ps) |
+|---|---|---|---|
+| tt | 67.4 | 54.2 | 13.2 |
+| ss | 101.2 | 81.5 | 19.7 |
+| ff | 43.4 | 35.4 | 8.1 |
+
+Most of it is fb's own edge, slowed by its 6.4 fF of wiring and the loads outside the block, which
+the reference edge does not see. It is well above the 1 ps that a matched pair of paths would
+leave, and it has not been traced to the detector's replica paths, which see the same fb.
 
 ## Wiring budget
 
@@ -124,21 +137,22 @@ node counted whole, `make layout`), against the 2 fF that the schematic estimate
 
 | node | loop of band | wiring (fF) | track length (um) |
 |---|---|---|---|
-| A | every band | 8.7 | 17.4 |
-| T | every band | 7.2 | 6.2 |
-| fb | every band | 7.1 | 14.8 |
-| nf | every band | 5.0 | 6.4 |
+| A | every band | 8.1 | 17.4 |
+| T | every band | 7.1 | 6.2 |
+| fb | every band | 6.4 | 12.1 |
+| nf | every band | 4.7 | 6.4 |
 | tap1 | 00 | 6.0 | 25.3 |
 | e1 | 01, 10, 11 | 2.4 | 1.4 |
 | s2 | 01, 10, 11 | 5.0 | 7.5 |
-| tap3 | 01, 10, 11 | 9.4 | 39.2 |
+| tap3 | 01, 10, 11 | 9.2 | 39.2 |
 | s4 | 10, 11 | 5.0 | 8.9 |
-| tap5 | 10, 11 | 9.6 | 50.1 |
-| s6, s7, s8 | 11 | 4.8, 4.9, 3.8 | 8.6, 9.9, 4.5 |
-| tap9 | 11 | 8.1 | 35.5 |
-| nr | reference path | 5.9 | 8.5 |
+| tap5 | 10, 11 | 9.4 | 50.1 |
+| s6, s7, s8 | 11 | 4.7, 4.8, 3.8 | 8.6, 9.9, 4.5 |
+| tap9 | 11 | 8.2 | 35.5 |
+| nr | reference path | 5.1 | 5.5 |
+| Tb | osc shifter only | 1.2 | 0.6 |
 
-The block's wiring is 413 fF in all. The taps return to the quad over the loop's cells, so tap3,
+The block's wiring is 411 fF in all. The taps return to the quad over the loop's cells, so tap3,
 tap5 and tap9 are the largest nodes. They cost the slower bands about 2 points of the ratio
 against band 00.
 
@@ -148,7 +162,8 @@ Magic's DRC with the kit's full deck must report no error, and `make layout` pri
 `signoff run signoff/line.toml` runs the kit's DRC decks, netgen's LVS against the schematic
 netlist of the same block (`ip/line.spice` over the four blocks and their leaves, without the
 estimated wire loads, built as `build/layout/line_schematic.spice`), the capacitance extraction,
-and the rows `drawn_range_high` and `drawn_pre_hi` on the extracted block. The fault
+and the rows `drawn_range_high` and `drawn_pre_hi` on the extracted block. The benches line_top and
+line_paths have no rows and are run by hand. The fault
 `line_tap3_from_s2` wires the band-01 tristate to s2 in place of tap3, and LVS must fail on it.
 
 ## Results
@@ -161,7 +176,7 @@ From `signoff run signoff/line.toml` on this layout (verdict OPEN on drawn_pre_h
 | DRC, Magic full deck and the kit's KLayout deck | no error |
 | LVS, netgen | match |
 | area of the bounding box | 2,260 um^2 (99.6 x 22.7 um, target 2,500) |
-| wiring capacitance, extracted | 413 fF in all |
+| wiring capacitance, extracted | 411 fF in all |
 | fault line_tap3_from_s2 | LVS fails, as it must |
 
 Fastest band at the top of vctrl (line_alone bench, the block alone on the vreg that the schematic
@@ -170,17 +185,17 @@ netlist without its wire estimates (`signoff sim signoff/line.toml line_alone --
 
 | corner | extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 767.8 | 931.4 | 0.824 |
-| ss | 561.8 | 684.3 | 0.821 |
-| ff | 1071.4 | 1286.5 | 0.833 |
+| tt | 775.9 | 931.4 | 0.833 |
+| ss | 568.7 | 684.3 | 0.831 |
+| ff | 1084.0 | 1286.5 | 0.843 |
 
 Every band at the top of vctrl, extracted over bare schematic (`--at band=0,1,2,3`):
 
 | corner | band 00 | band 01 | band 10 | band 11 |
 |---|---|---|---|---|
-| tt | 0.824 | 0.827 (503.5 MHz) | 0.809 (376.4) | 0.806 (256.1) |
-| ss | 0.821 | 0.824 (369.5) | 0.807 (276.6) | 0.802 (188.2) |
-| ff | 0.833 | 0.836 (697.9) | 0.820 (521.3) | 0.817 (353.8) |
+| tt | 0.833 | 0.834 (508.1 MHz) | 0.817 (379.9) | 0.811 (257.7) |
+| ss | 0.831 | 0.831 (372.7) | 0.815 (279.3) | 0.808 (189.6) |
+| ff | 0.843 | 0.844 (704.9) | 0.827 (525.9) | 0.822 (355.9) |
 
 The bare schematic's band 11 at ss (234.5 MHz) comes from the same deck run for 30 ns, because its
 first edge after 3 ns came at 6.8 ns and the 15 ns run counted too few edges.
@@ -190,9 +205,9 @@ and filter around the drawn line), row `drawn_pre_hi`:
 
 | corner | extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 607.9 | 747.0 | 0.814 |
-| ss | 464.3 | 568.8 | 0.816 |
-| ff | 794.4 | 971.7 | 0.817 |
+| tt | 615.4 | 747.0 | 0.824 |
+| ss | 469.5 | 568.8 | 0.825 |
+| ff | 804.3 | 971.7 | 0.828 |
 
 The drawn line misses 500 MHz at pre_hi at ss. The cause, the fix and what is left are in
 `doc/notes/line-layout-speed.md`. `doc/plots/line_layout.png` shows the block
