@@ -59,8 +59,8 @@ set row [list \
   inv {"vreg T/2.5 fb T/2.5 vreg" "vss T/1.5 fb T/1.5 vss"} \
   mi.hf [inv fb hb.fbb 0.6 0.42] \
   mi.hh [inv rh hb.h 0.6 0.42] \
-  mi.hb {"vreg en_ref/0.6 rh hb.h/0.6 hb.p1 A/0.6 vreg fb/0.6 hb.p2 hb.h/0.6 hb.p1 hb.fbb/0.6 rh . . . . . ."
-         ". . . . . . hb.n2 A/1.5 rh hb.h/0.5 hb.n3 hb.fbb/0.5 hb.n1 fb/1.5 hb.n2 hb.h/0.5 hb.n1 en_ref/3 vss"} \
+  mi.hb {". . . . . . rh hb.fbb/0.6 hb.p1 hb.h/0.6 hb.p2 fb/0.6 vreg A/0.6 hb.p1 hb.h/0.6 rh en_ref/0.6 vreg"
+         "vss en_ref/3 hb.n1 hb.h/0.5 hb.n2 fb/1.5 hb.n1 hb.fbb/0.5 hb.n3 hb.h/0.5 rh A/1.5 hb.n2 . . . . . ."} \
   mi.nf {"nf fb/3 vreg en_fb/1 nf.p1 en_ref/0.6 nf A/0.6 nf.p1"
          "nf fb/2 nf.n1 en_fb/2 vss en_ref/1.5 nf.n2 A/1.5 nf.n1"} \
   mi.o {"vreg nr/1.5 A nf/1.5 vreg nr/1.5 A nf/1.5 vreg"
@@ -101,7 +101,7 @@ set dcol 0.33
 set djog 0.45
 set track 0.14
 set pitch 0.46
-set margin 0.40
+set margin 0.36
 
 proc R {layer x1 y1 x2 y2} {
   box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
