@@ -18,11 +18,11 @@ their own under the vss rail. From the bottom up:
 | starve | 6.67 | the ten starve devices (MS, 40/1), six fingers of 6.67 um each |
 | vss rail | 0.90 | metal1 over a continuous p-tap |
 | NMOS | 4.00 | NMOS diffusions, aligned on the channel side |
-| channel | 4.94 | ten metal2 tracks at a pitch of 0.46 um |
+| channel | 4.86 | ten metal2 tracks at a pitch of 0.46 um |
 | PMOS | 4.00 | PMOS diffusions, aligned on the channel side, in one n-well |
 | vreg rail | 0.90 | metal1 over a continuous n-tap |
 
-The row is 99.6 um long, so the block is 99.6 x 22.7 um (2,260 um^2, target 2,500).
+With the clearances between the bands, the block is 99.6 x 22.6 um (2,252 um^2, target 2,500).
 
 Cells are placed along the row in this order, so that the fastest band's loop (T, fb, nf, A, tap1)
 lies within 30 um and the line folds back on itself:
@@ -42,8 +42,8 @@ The stages after s1 are folded: s2 to s5 run to the right on every other slot an
 back in the slots between, so that tap9 leaves from beside s2 and every stage drives a neighbour
 two slots away. The two output pairs of the quad each share one T drain (tap9 and tap5 devices,
 tap3 and tap1 devices), so T is one 6 um track with five pins. mux_hb stands between the feedback
-inverter and muxfb, and nand3l beside nand2ls on the far side from muxfb, both off the path from T
-to A.
+inverter and muxfb, mirrored so that its A gates face nand2ls, and nand3l stands beside nand2ls on
+the far side from muxfb, both off the path from T to A.
 
 ## Cells
 
@@ -122,11 +122,11 @@ means anything:
 
 | corner | fb to A minus refd to A, extracted (ps) | bare schematic (ps) | added by the layout (ps) |
 |---|---|---|---|
-| tt | 67.4 | 54.2 | 13.2 |
-| ss | 101.2 | 81.5 | 19.7 |
-| ff | 43.4 | 35.4 | 8.1 |
+| tt | 67.3 | 54.2 | 13.1 |
+| ss | 100.9 | 81.5 | 19.4 |
+| ff | 43.4 | 35.4 | 8.0 |
 
-Most of it is fb's own edge, slowed by its 6.4 fF of wiring and the loads outside the block, which
+Most of it is fb's own edge, slowed by its 6.3 fF of wiring and the loads outside the block, which
 the reference edge does not see. It is well above the 1 ps that a matched pair of paths would
 leave, and it has not been traced to the detector's replica paths, which see the same fb.
 
@@ -137,22 +137,22 @@ node counted whole, `make layout`), against the 2 fF that the schematic estimate
 
 | node | loop of band | wiring (fF) | track length (um) |
 |---|---|---|---|
-| A | every band | 8.1 | 17.4 |
-| T | every band | 7.1 | 6.2 |
-| fb | every band | 6.4 | 12.1 |
+| A | every band | 7.7 | 14.9 |
+| T | every band | 7.0 | 6.2 |
+| fb | every band | 6.3 | 12.1 |
 | nf | every band | 4.7 | 6.4 |
 | tap1 | 00 | 6.0 | 25.3 |
-| e1 | 01, 10, 11 | 2.4 | 1.4 |
-| s2 | 01, 10, 11 | 5.0 | 7.5 |
+| e1 | 01, 10, 11 | 2.3 | 1.4 |
+| s2 | 01, 10, 11 | 4.9 | 7.5 |
 | tap3 | 01, 10, 11 | 9.2 | 39.2 |
 | s4 | 10, 11 | 5.0 | 8.9 |
 | tap5 | 10, 11 | 9.4 | 50.1 |
-| s6, s7, s8 | 11 | 4.7, 4.8, 3.8 | 8.6, 9.9, 4.5 |
+| s6, s7, s8 | 11 | 4.6, 4.8, 3.7 | 8.6, 9.9, 4.5 |
 | tap9 | 11 | 8.2 | 35.5 |
 | nr | reference path | 5.1 | 5.5 |
 | Tb | osc shifter only | 1.2 | 0.6 |
 
-The block's wiring is 411 fF in all. The taps return to the quad over the loop's cells, so tap3,
+The block's wiring is 410 fF in all. The taps return to the quad over the loop's cells, so tap3,
 tap5 and tap9 are the largest nodes. They cost the slower bands about 2 points of the ratio
 against band 00.
 
@@ -175,8 +175,8 @@ From `signoff run signoff/line.toml` on this layout (verdict OPEN on drawn_pre_h
 |---|---|
 | DRC, Magic full deck and the kit's KLayout deck | no error |
 | LVS, netgen | match |
-| area of the bounding box | 2,260 um^2 (99.6 x 22.7 um, target 2,500) |
-| wiring capacitance, extracted | 411 fF in all |
+| area of the bounding box | 2,252 um^2 (99.6 x 22.6 um, target 2,500) |
+| wiring capacitance, extracted | 410 fF in all |
 | fault line_tap3_from_s2 | LVS fails, as it must |
 
 Fastest band at the top of vctrl (line_alone bench, the block alone on the vreg that the schematic
@@ -185,17 +185,17 @@ netlist without its wire estimates (`signoff sim signoff/line.toml line_alone --
 
 | corner | extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 775.9 | 931.4 | 0.833 |
-| ss | 568.7 | 684.3 | 0.831 |
-| ff | 1084.0 | 1286.5 | 0.843 |
+| tt | 779.0 | 931.4 | 0.836 |
+| ss | 570.9 | 684.3 | 0.834 |
+| ff | 1087.9 | 1286.5 | 0.846 |
 
 Every band at the top of vctrl, extracted over bare schematic (`--at band=0,1,2,3`):
 
 | corner | band 00 | band 01 | band 10 | band 11 |
 |---|---|---|---|---|
-| tt | 0.833 | 0.834 (508.1 MHz) | 0.817 (379.9) | 0.811 (257.7) |
-| ss | 0.831 | 0.831 (372.7) | 0.815 (279.3) | 0.808 (189.6) |
-| ff | 0.843 | 0.844 (704.9) | 0.827 (525.9) | 0.822 (355.9) |
+| tt | 0.836 | 0.837 (509.7 MHz) | 0.819 (381.0) | 0.813 (258.4) |
+| ss | 0.834 | 0.834 (374.1) | 0.816 (279.7) | 0.809 (189.8) |
+| ff | 0.846 | 0.847 (707.1) | 0.830 (527.2) | 0.823 (356.3) |
 
 The bare schematic's band 11 at ss (234.5 MHz) comes from the same deck run for 30 ns, because its
 first edge after 3 ns came at 6.8 ns and the 15 ns run counted too few edges.
@@ -205,9 +205,9 @@ and filter around the drawn line), row `drawn_pre_hi`:
 
 | corner | extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 615.4 | 747.0 | 0.824 |
-| ss | 469.5 | 568.8 | 0.825 |
-| ff | 804.3 | 971.7 | 0.828 |
+| tt | 617.9 | 747.0 | 0.827 |
+| ss | 471.3 | 568.8 | 0.828 |
+| ff | 807.2 | 971.7 | 0.831 |
 
 The drawn line misses 500 MHz at pre_hi at ss. The cause, the fix and what is left are in
 `doc/notes/line-layout-speed.md`. `doc/plots/line_layout.png` shows the block

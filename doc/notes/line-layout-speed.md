@@ -33,14 +33,15 @@ top of vctrl, extracted:
 | mux_hb and nand3l between inv and muxfb | 767.8 | 561.8 | 1071.4 | 0.821 | 2,260 |
 | gate poly at 0.15 um through the channel | 774.4 | 568.2 | 1081.1 | 0.830 | 2,260 |
 | nand3l beside nand2ls on the far side from muxfb | 775.9 | 568.7 | 1084.0 | 0.831 | 2,260 |
+| channel margins 0.36 um, mux_hb mirrored | 779.0 | 570.9 | 1087.9 | 0.834 | 2,252 |
 
 Moving mux_hb next to the feedback inverter gave up about 1% of band 00 for the slower bands (e1
-meets s2 directly, fb runs shorter). Every band now runs at 0.81 to 0.84 of its bare schematic at
-every corner. The loop nodes carry A 8.1, tap1 6.0, T 7.1, fb 6.4, nf 4.7 and nr 5.1 fF of
+meets s2 directly, fb runs shorter). Every band now runs at 0.81 to 0.85 of its bare schematic at
+every corner. The loop nodes carry A 7.7, tap1 6.0, T 7.0, fb 6.3, nf 4.7 and nr 5.1 fF of
 wiring, which `make layout` prints.
 
 What is left: with vctrl on the bias block's pre_hi instead of the top of vctrl (line_pre_hi
-bench, row drawn_pre_hi), the drawn line gives 615.4, 469.5 and 804.3 MHz, 0.82 to 0.83 of the
+bench, row drawn_pre_hi), the drawn line gives 617.9, 471.3 and 807.2 MHz, 0.83 of the
 bare schematic's 747.0, 568.8 and 971.7 MHz. At ss the bare schematic is only 14% above 500 MHz
 there, and the drawn line would need 0.88 of it. Closing that needs either a faster schematic at pre_hi
 (a higher pre_hi, or more margin in range_high_margin, which holds the schematic at 625 MHz at the
