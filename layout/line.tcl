@@ -57,6 +57,7 @@ set row [list \
   mt.q [quad] \
   mt.c [inv T Tb 1.3 2.2] \
   inv {"vreg T/2.5 fb T/2.5 vreg" "vss T/1.5 fb T/1.5 vss"} \
+  l.s1b [stg A tap1 s1b] \
   mi.hf [inv fb hb.fbb 0.6 0.42] \
   mi.hh [inv rh hb.h 0.6 0.42] \
   mi.hb {". . . . . . rh hb.fbb/0.6 hb.p1 hb.h/0.6 hb.p2 fb/0.6 vreg A/0.6 hb.p1 hb.h/0.6 rh en_ref/0.6 vreg"
@@ -66,7 +67,6 @@ set row [list \
   mi.o {"vreg nr/1.5 A nf/1.5 vreg nr/1.5 A nf/1.5 vreg"
         "vss nr/1 o.n1 nf/1 A nr/1 o.n2 nf/1 vss"} \
   mi.nr {"vreg refd/3 nr en_ref/3 vreg rh/3 nr" "nr refd/4 nr.n1 en_ref/4 nr.n2 rh/4 vss"} \
-  l.s1b [stg A tap1 s1b] \
   l.s1 [stg A e1 s1] \
   l.s2 [stge e1 off2 s2 s2] \
   l.d2 [dmyl s2] \
