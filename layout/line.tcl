@@ -64,7 +64,7 @@ set row [list \
          "vss en_ref/3 hb.n1 hb.h/0.5 hb.n2 fb/1.5 hb.n1 hb.fbb/0.5 hb.n3 hb.h/0.5 rh A/1.5 hb.n2 . . . . . ."} \
   mi.nf {"nf fb/3 vreg en_fb/1 nf.p1 en_ref/0.6 nf A/0.6 nf.p1"
          "nf fb/2 nf.n1 en_fb/2 vss en_ref/1.5 nf.n2 A/1.5 nf.n1"} \
-  mi.o {"vreg nr/1.5 A nf/1.5 vreg nr/1.5 A nf/1.5 vreg"
+  mi.o {". . vreg nf/3 A nr/3 vreg . ."
         "vss nr/1 o.n1 nf/1 A nr/1 o.n2 nf/1 vss"} \
   mi.nr {"vreg refd/3 nr en_ref/3 vreg rh/3 nr" "nr refd/4 nr.n1 en_ref/4 nr.n2 rh/4 vss"} \
   l.s1 [stg A e1 s1] \
