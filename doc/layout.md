@@ -25,25 +25,26 @@ their own under the vss rail. From the bottom up:
 With the clearances between the bands, the block is 99.6 x 22.6 um (2,252 um^2, target 2,500).
 
 Cells are placed along the row in this order, so that the fastest band's loop (T, fb, nf, A, tap1)
-lies within 30 um and the line folds back on itself:
+lies within 25 um and the line folds back on itself:
 
 | x (um) | cells |
 |---|---|
 | 0-17 | tap select decode (band inverters, four NAND2, four inverters) |
 | 17-39 | tristate quad: the four enable pairs (MPE 24 um, MNE 8 um) on the left, the four output pairs on the right |
-| 39-43 | Tb inverter (invsl), the feedback inverter (two invl as two fingers on one fb drain) |
-| 43-53 | mux_hb's fbb and h inverters, mux_hb |
-| 53-62 | muxfb, nand2ls, nand3l |
-| 62-65 | s1b, s1 |
-| 65-91 | s2, d2, s9, s3, s8, d8, s4, d4, s7, d7, s5, s6, d6 |
+| 39-44 | Tb inverter (invsl), the feedback inverter (two invl as two fingers on one fb drain), s1b |
+| 44-54 | mux_hb's fbb and h inverters, mux_hb |
+| 54-64 | muxfb, nand2ls, nand3l |
+| 64-91 | s1, s2, d2, s9, s3, s8, d8, s4, d4, s7, d7, s5, s6, d6 |
 | 91-99 | stop decode |
 
 The stages after s1 are folded: s2 to s5 run to the right on every other slot and s6 to s9 come
 back in the slots between, so that tap9 leaves from beside s2 and every stage drives a neighbour
 two slots away. The two output pairs of the quad each share one T drain (tap9 and tap5 devices,
-tap3 and tap1 devices), so T is one 6 um track with five pins. mux_hb stands between the feedback
-inverter and muxfb, mirrored so that its A gates face nand2ls, and nand3l stands beside nand2ls on
-the far side from muxfb, both off the path from T to A.
+tap3 and tap1 devices), so T is one 6 um track with five pins. s1b stands beside the feedback
+inverter, so tap1 returns to its tristate over 6 um, and A runs back to it from nand2ls. mux_hb
+stands between s1b and muxfb, mirrored so that its A gates face nand2ls, and nand3l stands beside
+nand2ls on the far side from muxfb, both off the path from T to A. nand2ls has its two PMOS on one
+A drain over the shared A drain of its two NMOS stacks, so A leaves the cell on one strap.
 
 ## Cells
 
@@ -98,8 +99,8 @@ to the stage's NMOS source; straps that overlap in x take different heights. The
 poly bar along the band's bottom edge with the metal1 vbn strap over it. No signal track comes
 near vbn: the channel is on the far side of the NMOS band, and the vss plate covers the band from
 above. A drain's metal1 stops at its strap, so the largest coupling from a switching net to vbn
-is that of a stage's own starve drain contacts beside its gate fingers (at most 2.8 fF, from one
-stage's source node). vbn carries 64 fF of wiring in all, 42 fF of it to vss.
+is that of a stage's own starve drain contacts beside its gate fingers (at most 2.7 fF, from one
+stage's source node). vbn carries 63 fF of wiring in all, 42 fF of it to vss.
 
 ## Rails
 
@@ -114,7 +115,7 @@ calculation, budget 1 mV). No decap is drawn on vreg in the block.
 ## Compared paths
 
 fb enters muxfb and refd enters nand3l, and their outputs nf and nr meet in nand2ls from either
-side, so each runs to a neighbour: the extraction gives nf 4.7 fF and nr 5.1 fF of wiring. The
+side, so each runs to a neighbour: the extraction gives nf 4.2 fF and nr 4.8 fF of wiring. The
 line_paths bench (no row) measures the delay from fb's rise to A's and from refd's rise to A's, the
 first in the free-running ring and the second as the reference edge is injected into the parked
 ring. Its refd is an ideal edge, so only the change between the schematic and the drawn block
@@ -122,11 +123,11 @@ means anything:
 
 | corner | fb to A minus refd to A, extracted (ps) | bare schematic (ps) | added by the layout (ps) |
 |---|---|---|---|
-| tt | 67.3 | 54.2 | 13.1 |
-| ss | 100.9 | 81.5 | 19.4 |
-| ff | 43.4 | 35.4 | 8.0 |
+| tt | 65.2 | 54.2 | 11.0 |
+| ss | 98.1 | 81.5 | 16.6 |
+| ff | 41.9 | 35.4 | 6.5 |
 
-Most of it is fb's own edge, slowed by its 6.3 fF of wiring and the loads outside the block, which
+Most of it is fb's own edge, slowed by its 6.7 fF of wiring and the loads outside the block, which
 the reference edge does not see. It is well above the 1 ps that a matched pair of paths would
 leave, and it has not been traced to the detector's replica paths, which see the same fb.
 
@@ -137,24 +138,25 @@ node counted whole, `make layout`), against the 2 fF that the schematic estimate
 
 | node | loop of band | wiring (fF) | track length (um) |
 |---|---|---|---|
-| A | every band | 7.7 | 14.9 |
+| A | every band | 8.6 | 21.5 |
 | T | every band | 7.0 | 6.2 |
-| fb | every band | 6.3 | 12.1 |
-| nf | every band | 4.7 | 6.4 |
-| tap1 | 00 | 6.0 | 25.3 |
+| fb | every band | 6.7 | 13.5 |
+| nf | every band | 4.2 | 6.4 |
+| tap1 | 00 | 3.1 | 5.5 |
 | e1 | 01, 10, 11 | 2.3 | 1.4 |
 | s2 | 01, 10, 11 | 4.9 | 7.5 |
-| tap3 | 01, 10, 11 | 9.2 | 39.2 |
+| tap3 | 01, 10, 11 | 9.5 | 39.2 |
 | s4 | 10, 11 | 5.0 | 8.9 |
 | tap5 | 10, 11 | 9.4 | 50.1 |
 | s6, s7, s8 | 11 | 4.6, 4.8, 3.7 | 8.6, 9.9, 4.5 |
-| tap9 | 11 | 8.2 | 35.5 |
-| nr | reference path | 5.1 | 5.5 |
+| tap9 | 11 | 8.0 | 35.5 |
+| nr | reference path | 4.8 | 5.5 |
 | Tb | osc shifter only | 1.2 | 0.6 |
 
-The block's wiring is 410 fF in all. The taps return to the quad over the loop's cells, so tap3,
-tap5 and tap9 are the largest nodes. They cost the slower bands about 2 points of the ratio
-against band 00.
+The block's wiring is 405 fF in all. The taps return to the quad over the loop's cells, so tap3,
+tap5 and tap9 are the largest nodes, and the slower bands run 3 to 5 points of the ratio below
+band 00. Running the taps as lines over the PMOS band instead, like band0 and band1, was tried
+and gave them 11 to 15 fF, so they stay in the channel.
 
 ## Checks
 
@@ -176,7 +178,7 @@ From `signoff run signoff/line.toml` on this layout (verdict OPEN on drawn_pre_h
 | DRC, Magic full deck and the kit's KLayout deck | no error |
 | LVS, netgen | match |
 | area of the bounding box | 2,252 um^2 (99.6 x 22.6 um, target 2,500) |
-| wiring capacitance, extracted | 410 fF in all |
+| wiring capacitance, extracted | 405 fF in all |
 | fault line_tap3_from_s2 | LVS fails, as it must |
 
 Fastest band at the top of vctrl (line_alone bench, the block alone on the vreg that the schematic
@@ -185,17 +187,17 @@ netlist without its wire estimates (`signoff sim signoff/line.toml line_alone --
 
 | corner | extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 779.0 | 931.4 | 0.836 |
-| ss | 570.9 | 684.3 | 0.834 |
-| ff | 1087.9 | 1286.5 | 0.846 |
+| tt | 800.7 | 931.4 | 0.860 |
+| ss | 585.4 | 684.3 | 0.855 |
+| ff | 1119.4 | 1286.5 | 0.870 |
 
 Every band at the top of vctrl, extracted over bare schematic (`--at band=0,1,2,3`):
 
 | corner | band 00 | band 01 | band 10 | band 11 |
 |---|---|---|---|---|
-| tt | 0.836 | 0.837 (509.7 MHz) | 0.819 (381.0) | 0.813 (258.4) |
-| ss | 0.834 | 0.834 (374.1) | 0.816 (279.7) | 0.809 (189.8) |
-| ff | 0.846 | 0.847 (707.1) | 0.830 (527.2) | 0.823 (356.3) |
+| tt | 0.860 | 0.833 (507.6 MHz) | 0.817 (379.9) | 0.812 (258.1) |
+| ss | 0.855 | 0.830 (372.2) | 0.814 (278.9) | 0.808 (189.6) |
+| ff | 0.870 | 0.843 (704.2) | 0.827 (525.4) | 0.822 (355.9) |
 
 The bare schematic's band 11 at ss (234.5 MHz) comes from the same deck run for 30 ns, because its
 first edge after 3 ns came at 6.8 ns and the 15 ns run counted too few edges.
@@ -205,9 +207,9 @@ and filter around the drawn line), row `drawn_pre_hi`:
 
 | corner | extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 617.9 | 747.0 | 0.827 |
-| ss | 471.3 | 568.8 | 0.828 |
-| ff | 807.2 | 971.7 | 0.831 |
+| tt | 634.2 | 747.0 | 0.849 |
+| ss | 483.1 | 568.8 | 0.849 |
+| ff | 830.3 | 971.7 | 0.854 |
 
 The drawn line misses 500 MHz at pre_hi at ss. The cause, the fix and what is left are in
 `doc/notes/line-layout-speed.md`. `doc/plots/line_layout.png` shows the block
