@@ -89,7 +89,7 @@ set row [list \
 ]
 set ports {vreg vss vbn refd fb en_ref en_fb band0 band1 A e1 T Tb}
 # Inner nets of a cell with more than one contact, joined in metal1 beside the diffusions
-set locals {hb.p1 hb.n1 hb.n2 nf.p1 nf.n1 s2.pm s4.pm s6.pm}
+set locals {hb.p1 hb.n1 hb.n2 nf.p1 nf.n1 s2.pm s4.pm s6.pm pe0 pe1 pe2 pe3 ne0 ne1 ne2 ne3}
 set starved {s1b.ns s1.ns s2.ns s3.ns s4.ns s5.ns s6.ns s7.ns s8.ns s9.ns}
 
 # Rules used below, in um
