@@ -18,11 +18,11 @@ their own under the vss rail. From the bottom up:
 | starve | 6.67 | the ten starve devices (MS, 40/1), six fingers of 6.67 um each |
 | vss rail | 0.90 | metal1 over a continuous p-tap |
 | NMOS | 4.00 | NMOS diffusions, aligned on the channel side |
-| channel | 4.86 | ten metal2 tracks at a pitch of 0.46 um |
+| channel | 4.40 | nine metal2 tracks at a pitch of 0.46 um |
 | PMOS | 4.00 | PMOS diffusions, aligned on the channel side, in one n-well |
 | vreg rail | 0.90 | metal1 over a continuous n-tap |
 
-With the clearances between the bands, the block is 99.6 x 22.6 um (2,252 um^2, target 2,500).
+With the clearances between the bands, the block is 99.6 x 22.1 um (2,206 um^2, target 2,500).
 
 Cells are placed along the row in this order, so that the fastest band's loop (T, fb, nf, A, tap1)
 lies within 25 um and the line folds back on itself:
@@ -59,13 +59,13 @@ draws from these lists:
 - a diffusion used once, between two gates, is a series node: it gets no contact and no wire
   (the NAND stacks' inner nodes, muxfb's n2, mux_hb's n3 and p2);
 - an inner node with more than one contact (mux_hb's p1, n1 and n2, muxfb's p1 and n1, the gated
-  stages' pm) is joined in metal1 beside its diffusions, on the rail side of the band, and never
-  reaches the channel;
+  stages' pm, the tristates' pe and ne) is joined by a metal1 strap across its own contact columns,
+  on the rail side of the band, and never reaches the channel;
 - a diffusion between gates of unequal width is a jog, 0.45 um wide, whose wider part keeps
   0.075 um off the narrower gate's end cap.
 
-The tristates' pe and ne nodes and the enable devices' drains still need a contact on every finger
-(MPE is 24 um, six fingers of 4 um), so they keep local tracks over the quad, 2 to 21 um long.
+The tristates' pe and ne nodes need a contact on every finger of their enable device (MPE is
+24 um, six fingers of 4 um), and their straps run up to 21 um over the quad.
 
 ## Channel
 
@@ -115,7 +115,7 @@ calculation, budget 1 mV). No decap is drawn on vreg in the block.
 ## Compared paths
 
 fb enters muxfb and refd enters nand3l, and their outputs nf and nr meet in nand2ls from either
-side, so each runs to a neighbour: the extraction gives nf 4.2 fF and nr 4.8 fF of wiring. The
+side, so each runs to a neighbour: the extraction gives nf 4.2 fF and nr 4.4 fF of wiring. The
 line_paths bench (no row) measures the delay from fb's rise to A's and from refd's rise to A's, the
 first in the free-running ring and the second as the reference edge is injected into the parked
 ring. Its refd is an ideal edge, so only the change between the schematic and the drawn block
@@ -123,11 +123,11 @@ means anything:
 
 | corner | fb to A minus refd to A, extracted (ps) | bare schematic (ps) | added by the layout (ps) |
 |---|---|---|---|
-| tt | 65.2 | 54.2 | 11.0 |
-| ss | 98.1 | 81.5 | 16.6 |
-| ff | 41.9 | 35.4 | 6.5 |
+| tt | 63.7 | 54.2 | 9.5 |
+| ss | 96.2 | 81.5 | 14.7 |
+| ff | 40.9 | 35.4 | 5.5 |
 
-Most of it is fb's own edge, slowed by its 6.7 fF of wiring and the loads outside the block, which
+Most of it is fb's own edge, slowed by its 6.3 fF of wiring and the loads outside the block, which
 the reference edge does not see. It is well above the 1 ps that a matched pair of paths would
 leave, and it has not been traced to the detector's replica paths, which see the same fb.
 
@@ -138,23 +138,23 @@ node counted whole, `make layout`), against the 2 fF that the schematic estimate
 
 | node | loop of band | wiring (fF) | track length (um) |
 |---|---|---|---|
-| A | every band | 8.6 | 21.5 |
-| T | every band | 7.0 | 6.2 |
-| fb | every band | 6.7 | 13.5 |
+| A | every band | 8.1 | 21.5 |
+| T | every band | 6.7 | 6.2 |
+| fb | every band | 6.3 | 13.5 |
 | nf | every band | 4.2 | 6.4 |
-| tap1 | 00 | 3.1 | 5.5 |
+| tap1 | 00 | 3.0 | 5.5 |
 | e1 | 01, 10, 11 | 2.3 | 1.4 |
-| s2 | 01, 10, 11 | 4.9 | 7.5 |
-| tap3 | 01, 10, 11 | 9.5 | 39.2 |
+| s2 | 01, 10, 11 | 4.7 | 7.5 |
+| tap3 | 01, 10, 11 | 9.8 | 39.2 |
 | s4 | 10, 11 | 5.0 | 8.9 |
-| tap5 | 10, 11 | 9.4 | 50.1 |
-| s6, s7, s8 | 11 | 4.6, 4.8, 3.7 | 8.6, 9.9, 4.5 |
-| tap9 | 11 | 8.0 | 35.5 |
-| nr | reference path | 4.8 | 5.5 |
-| Tb | osc shifter only | 1.2 | 0.6 |
+| tap5 | 10, 11 | 11.3 | 50.1 |
+| s6, s7, s8 | 11 | 4.7, 4.4, 3.7 | 8.6, 9.9, 4.5 |
+| tap9 | 11 | 6.8 | 35.5 |
+| nr | reference path | 4.4 | 5.5 |
+| Tb | osc shifter only | 1.1 | 0.6 |
 
-The block's wiring is 405 fF in all. The taps return to the quad over the loop's cells, so tap3,
-tap5 and tap9 are the largest nodes, and the slower bands run 3 to 5 points of the ratio below
+The block's wiring is 399 fF in all. The taps return to the quad over the loop's cells, so tap3,
+tap5 and tap9 are the largest nodes, and the slower bands run 3 to 6 points of the ratio below
 band 00. Running the taps as lines over the PMOS band instead, like band0 and band1, was tried
 and gave them 11 to 15 fF, so they stay in the channel.
 
@@ -177,8 +177,8 @@ From `signoff run signoff/line.toml` on this layout (verdict OPEN on drawn_pre_h
 |---|---|
 | DRC, Magic full deck and the kit's KLayout deck | no error |
 | LVS, netgen | match |
-| area of the bounding box | 2,252 um^2 (99.6 x 22.6 um, target 2,500) |
-| wiring capacitance, extracted | 405 fF in all |
+| area of the bounding box | 2,206 um^2 (99.6 x 22.1 um, target 2,500) |
+| wiring capacitance, extracted | 399 fF in all |
 | fault line_tap3_from_s2 | LVS fails, as it must |
 
 Fastest band at the top of vctrl (line_alone bench, the block alone on the vreg that the schematic
@@ -187,17 +187,17 @@ netlist without its wire estimates (`signoff sim signoff/line.toml line_alone --
 
 | corner | extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 800.7 | 931.4 | 0.860 |
-| ss | 585.4 | 684.3 | 0.855 |
-| ff | 1119.4 | 1286.5 | 0.870 |
+| tt | 810.8 | 931.4 | 0.871 |
+| ss | 592.3 | 684.3 | 0.866 |
+| ff | 1133.1 | 1286.5 | 0.881 |
 
 Every band at the top of vctrl, extracted over bare schematic (`--at band=0,1,2,3`):
 
 | corner | band 00 | band 01 | band 10 | band 11 |
 |---|---|---|---|---|
-| tt | 0.860 | 0.833 (507.6 MHz) | 0.817 (379.9) | 0.812 (258.1) |
-| ss | 0.855 | 0.830 (372.2) | 0.814 (278.9) | 0.808 (189.6) |
-| ff | 0.870 | 0.843 (704.2) | 0.827 (525.4) | 0.822 (355.9) |
+| tt | 0.871 | 0.837 (509.7 MHz) | 0.808 (375.9) | 0.810 (257.4) |
+| ss | 0.866 | 0.834 (374.1) | 0.805 (275.9) | 0.807 (189.2) |
+| ff | 0.881 | 0.847 (707.1) | 0.818 (519.9) | 0.820 (355.0) |
 
 The bare schematic's band 11 at ss (234.5 MHz) comes from the same deck run for 30 ns, because its
 first edge after 3 ns came at 6.8 ns and the 15 ns run counted too few edges.
@@ -207,9 +207,9 @@ and filter around the drawn line), row `drawn_pre_hi`:
 
 | corner | extracted (MHz) | bare schematic (MHz) | ratio |
 |---|---|---|---|
-| tt | 634.2 | 747.0 | 0.849 |
-| ss | 483.1 | 568.8 | 0.849 |
-| ff | 830.3 | 971.7 | 0.854 |
+| tt | 641.7 | 747.0 | 0.859 |
+| ss | 488.8 | 568.8 | 0.859 |
+| ff | 841.1 | 971.7 | 0.866 |
 
 The drawn line misses 500 MHz at pre_hi at ss. The cause, the fix and what is left are in
 `doc/notes/line-layout-speed.md`. `doc/plots/line_layout.png` shows the block

@@ -36,21 +36,22 @@ top of vctrl, extracted:
 | channel margins 0.36 um, mux_hb mirrored | 779.0 | 570.9 | 1087.9 | 0.834 | 2,252 |
 | s1b beside the feedback inverter (tap1 6.0 to 3.1 fF, A 7.7 to 9.0 fF) | 795.1 | 582.5 | 1111.1 | 0.851 | 2,252 |
 | nand2ls with one A drain for its PMOS and its NMOS stacks | 800.7 | 585.4 | 1119.4 | 0.855 | 2,252 |
+| the tristates' pe and ne in metal1 beside their diffusions, 9 tracks | 810.8 | 592.3 | 1133.1 | 0.866 | 2,206 |
 
 Moving mux_hb next to the feedback inverter gave up about 1% of band 00 for the slower bands (e1
 meets s2 directly, fb runs shorter), and moving s1b beside the inverter then gained 2% in band 00
-alone. Band 00 now runs at 0.86 to 0.87 of its bare schematic and the slower bands at 0.81 to 0.84.
-The loop nodes carry A 8.6, tap1 3.1, T 7.0, fb 6.7, nf 4.2 and nr 4.8 fF of wiring, which
+alone. Band 00 now runs at 0.87 to 0.88 of its bare schematic and the slower bands at 0.81 to 0.85.
+The loop nodes carry A 8.1, tap1 3.0, T 6.7, fb 6.3, nf 4.2 and nr 4.4 fF of wiring, which
 `make layout` prints. Without any wiring, the drawn devices alone (the extraction's own junction
 areas) run band 00 at 724.0 MHz at ss, faster than the bare schematic's 684.3, so the whole
 remaining loss is wiring.
 
 What is left: with vctrl on the bias block's pre_hi instead of the top of vctrl (line_pre_hi
-bench, row drawn_pre_hi), the drawn line gives 634.2, 483.1 and 830.3 MHz, 0.85 of the
+bench, row drawn_pre_hi), the drawn line gives 641.7, 488.8 and 841.1 MHz, 0.86 to 0.87 of the
 bare schematic's 747.0, 568.8 and 971.7 MHz. At ss the bare schematic is only 14% above 500 MHz
 there, and the drawn line would need 0.88 of it. Closing that needs either a faster schematic at pre_hi
 (a higher pre_hi, or more margin in range_high_margin, which holds the schematic at 625 MHz at the
-top of vctrl only) or a drawn line closer to 0.9, which this single row does not reach: A and fb
-each still reach mux_hb (8.6 and 6.7 fF), and the taps return to the quad over the loop's cells
-(tap3, tap5 and tap9 carry 8 to 10 fF each), which also leaves the slower bands 3 to 5 points
-below band 00. A second row folded back under the first would bring the taps and mux_hb closer.
+top of vctrl only) or a drawn line at 0.88, which this single row does not reach: A and fb
+each still reach mux_hb (8.1 and 6.3 fF), and the taps return to the quad over the loop's cells
+(tap3, tap5 and tap9 carry 7 to 11 fF each), which also leaves the slower bands 3 to 6 points
+below band 00, so the drawn bands overlap less than the schematic's. A second row folded back under the first would bring the taps and mux_hb closer.
