@@ -71,8 +71,8 @@ The tristates' pe and ne nodes need a contact on every finger of their enable de
 
 Every net that leaves a cell has one metal2 track, 0.14 um wide with a pad at each via, and nets
 that do not overlap in x share a track row. Where a net comes down from the PMOS band and another
-net rises from the NMOS band in the same column, the rising net takes a lower track (two rows
-lower at a gate, one at a diffusion), so the poly and li1 of the two never meet. The static
+net rises from the NMOS band in the same column, the rising net takes a track at least two rows
+lower, so the poly and li1 of the two never meet. The static
 selects band0 and band1, which feed both decoders at the two ends of the row, keep a track only
 beside their gates; their pieces are joined by a metal2 line over the PMOS band through metal3
 risers, so they do not pass the ring's cells.
@@ -127,9 +127,10 @@ means anything:
 | ss | 96.2 | 81.5 | 14.7 |
 | ff | 40.9 | 35.4 | 5.5 |
 
-Most of it is fb's own edge, slowed by its 6.3 fF of wiring and the loads outside the block, which
-the reference edge does not see. It is well above the 1 ps that a matched pair of paths would
-leave, and it has not been traced to the detector's replica paths, which see the same fb.
+The fb path grows by 31.6 ps at tt and the reference path by 22.1 ps: fb itself carries 6.3 fF of
+wiring besides the loads outside the block, and the reference path starts from an ideal edge. The
+difference is well above the 1 ps that a matched pair of paths would leave, and it has not been
+traced to the detector's replica paths, which see the same fb.
 
 ## Wiring budget
 
