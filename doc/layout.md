@@ -128,7 +128,7 @@ means anything:
 | ff | 40.9 | 35.4 | 5.5 |
 
 The fb path grows by 31.6 ps at tt and the reference path by 22.1 ps: fb itself carries 6.3 fF of
-wiring besides the loads outside the block, and the reference path starts from an ideal edge. The
+wiring, which slows the edge that starts the fb path, while refd is an ideal edge in both runs. The
 difference is well above the 1 ps that a matched pair of paths would leave, and it has not been
 traced to the detector's replica paths, which see the same fb.
 
