@@ -43,7 +43,7 @@ reasons.
 |---|---|---|---|---|---|
 | Lowest frequency, slowest band (MHz) | ≤ 250 | 83.1–94.7 | 78.8–85.1 | 83.4–96.6 | schematic, line bench, CI run, −40/125 °C × 1.71/1.89 V |
 | Highest frequency, fastest band (MHz) | ≥ 500, own ≥ 625 | 747.1–980.4 | 626.4–801.3 | 887.4–1177 | as above |
-| Drawn line alone, fastest band at the top of vctrl (MHz) | ≥ 500 (own, line.toml) | 810.8 | 592.3 | 1133.1 | extracted layout (capacitance only), line_alone bench, `signoff run signoff/line.toml` on this tree; 0.87 to 0.88 of the same block's bare schematic, the slower bands 0.81 to 0.85 |
+| Drawn line alone, fastest band at the top of vctrl (MHz) | ≥ 500 (own, line.toml) | 810.8 | 592.3 | 1133.1 | extracted layout (capacitance only), line_alone bench, `signoff run signoff/line.toml` on this tree; 0.87 to 0.88 of the same block's bare schematic, the slower bands 0.80 to 0.85 |
 | Drawn line, fastest band at pre_hi (MHz) | ≥ 500 (own, line.toml) | 641.7 | 488.8 | 841.1 | extracted line on the schematic regulator, bias and filter, line_pre_hi bench, as above; 0.86 to 0.87 of the bare schematic (pending at ss) |
 | Least band overlap (%) | ≥ 10 | 95.4–140.8 | 77.1–124.0 | 130.4–183.0 | as above |
 | Preset intervals' least cover or overlap (MHz) | ≥ 0 (own) | 35.6–57.4 | 29.1–62.6 | 21.0–48.5 | as above |

@@ -40,7 +40,7 @@ top of vctrl, extracted:
 
 Moving mux_hb next to the feedback inverter gave up about 1% of band 00 for the slower bands (e1
 meets s2 directly, fb runs shorter), and moving s1b beside the inverter then gained 2% in band 00
-alone. Band 00 now runs at 0.87 to 0.88 of its bare schematic and the slower bands at 0.81 to 0.85.
+alone. Band 00 now runs at 0.87 to 0.88 of its bare schematic and the slower bands at 0.80 to 0.85.
 The loop nodes carry A 8.1, tap1 3.0, T 6.7, fb 6.3, nf 4.2 and nr 4.4 fF of wiring, which
 `make layout` prints. Without any wiring, the drawn devices alone (the extraction's own junction
 areas) run band 00 at 724.0 MHz at ss, faster than the bare schematic's 684.3, so the whole
