@@ -754,14 +754,14 @@ lengths come from the script's placement rules; the extracted loads it quotes co
      - Cell-style layout: each gate's drains joined inside its cell, only nets between cells on
        the channel, the ring's loop drawn as one cluster, nand3l and mux_hb off the loop path.
      - ``signoff/line.toml`` row ``drawn_range_high``.
-     - LY_RUN1
+     - yes: gate cells, loop nodes A 8.1, tap1 3.0, T 6.7, fb 6.3, nf 4.2, nr 4.4 fF (``make layout``); band 00 at 0.871, 0.866 and 0.881 of the bare schematic at tt, ss and ff (810.8, 592.3, 1133.1 MHz), ``signoff run signoff/line.toml``; A still above 4–7 fF
    * - LY2
      - 0.48 µm rails fed at one end droop 3–15 mV with the ring's current, and the droop goes
        while the ring is parked, which adds park memory.
      - major
      - Wide rails with straps, vreg fed at the fast loop's end, at most 1 mV of static drop.
      - Hand calculation; the park fit on the extracted line.
-     - LY_RUN2
+     - hand calculation only: 0.9 µm rails with metal4 plates tied every 5 µm, feed at the tristate quad, 2.3 Ω to s1 and 0.26 mV of drop; no local decap drawn; the park fit is not run on the extraction
    * - LY3
      - Slower bands carry longer stage and tap wires than band 00, so they lose a larger share of
        their speed, which endangers preset_cover (21 MHz of room at ff).
@@ -769,49 +769,49 @@ lengths come from the script's placement rules; the extracted loads it quotes co
      - Fold the line so the taps return short; every band's drawn-to-schematic ratio within a
        few percent.
      - The line bench on the extracted line.
-     - LY_RUN3
+     - no: folded, but bands 01, 10 and 11 run at 0.834–0.847, 0.805–0.818 and 0.807–0.820 against 0.866–0.881 for band 00 (``line_alone`` bench by band); the line bench is not run on the extraction
    * - LY4
      - 4,747 µm² as first drawn, against 2,500.
      - major
      - Two rows mirrored about a shared vss rail, a band for the starve devices, series stacks on
        shared diffusion.
      - Area printed by ``make layout``.
-     - LY_RUN4
+     - yes: 2,206 µm² in one row (99.6 × 22.1 µm), not two rows
    * - LY5
      - nf and nr are matched by length, not by load (13.0 and 11.5 fF extracted), about 2–4 ps of
        static error against a 5 ps budget.
      - minor
      - muxfb, nand3l and nand2ls drawn as one mirrored cell with equal local straps.
      - Extracted fb-to-A against refm-to-A.
-     - LY_RUN5
+     - no: nf and nr within 0.2 fF, but the layout adds 9.5, 14.7 and 5.5 ps to fb-to-A less refd-to-A at tt, ss and ff (``line_paths`` bench), mostly on the fb path; not traced
    * - LY6
      - NMOS terminals in metal3 through via stacks add load, let the two bands drift apart and
        block metal3 for straps, decap and pins.
      - minor
      - Drains joined in li1 or metal1 in each cell; metal3 for rail straps and pins only.
      - As LY1.
-     - LY_RUN6
+     - yes: li1 straps, metal2 tracks, metal3 for risers and rail ties only; DRC and LVS pass
    * - LY7
      - vbn runs 150 µm in metal2 beside switching tracks (154 fF of coupling), so line activity
        reaches the starve mirrors, the pump's unit and the reference's quiet rail.
      - minor
      - vbn in its own shielded band along the starve gates, at most 1 fF from any switching net.
      - Extraction.
-     - LY_RUN7
+     - partly: vbn in metal1 under the vss plate with no signal track beside it; the largest coupling from a switching net is 2.7 fF
    * - LY8
      - The drawn block is judged only in band 00 at the top of vctrl, where the regulator rejects
        33–38 dB, not at a lock point; overlap, preset_cover and park memory are not run on it.
      - major
      - Judge it at pre_hi and run the line bench's rows on the extraction.
      - ``signoff/line.toml``; the line bench on the extracted line.
-     - LY_RUN8
+     - partly: own row ``drawn_pre_hi`` added, 641.7, 488.8 and 841.1 MHz at tt, ss and ff (``line_pre_hi`` bench), not met at ss (pending); the line bench's rows are not run on the extraction
    * - LY9
      - Tracks on the idle tristates' inner nodes and the gated stages' pm load T and feed park
        memory; Tb's track shifts osc's duty.
      - minor
      - Inner nodes as shared diffusion with no contact or track; Tb under 2 fF.
      - As LY1; the duty bench on the extracted line.
-     - LY_RUN9
+     - yes: pe, ne and pm joined in metal1 beside their diffusions with no track; Tb 1.1 fF
    * - LY10
      - Ties, antenna and fill: gate-only inputs may need antenna diodes at the top level, and fill
        beside A, T and fb is not extracted.
