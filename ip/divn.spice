@@ -6,10 +6,11 @@
 * the (N-1)th period and armed itself is the park: en_fb = !armed. The injected edge's fall samples
 * match(L) = 0 and hands back (en_fb high, then en_ref low). e1v and osc are not used.
 *
-* en_ref sets only while parked and while refd has been low for two dinvd (about 0.6 ns at tt).
-* The ring's mux and the detector take the reference through a further dinvd and dinv (refm, in the
-* analog top), so the reference edge that this latch has seen low reaches the mux at least that
-* much later: it enters whole, or waits a reference cycle.
+* en_ref sets only while parked and while refd has been low for four dinvd (the latch's guard,
+* 1.5 ns at tt). The ring's mux and the detector take the reference through a dinvd and dinv on
+* the quiet rail (refm, in the analog top), whose fall comes 0.8-1.3 ns after refd's, so the guard
+* outlasts it: a reference that the latch has seen low is low at the mux too, and its next edge
+* enters whole, or waits a reference cycle.
 .subckt divn vdd vss osc e1v fbv refd nsel0 nsel1 nsel2 en_fb en_ref win
 
 * clock on fb's fall
@@ -45,10 +46,12 @@ Xab   vdd vss armedb armed dinv2              $ armed drives the counter's five 
 Xpf   vdd vss armedq en_fb dinv2              $ en_fb = !armed from the flop's stage 3, off the counter's reset load
 Xwo   vdd vss en_fb win dinv2                 $ win to pd and the logic
 
-* reference latch with its guard: set while parked and refd low for two dinvd, held through the edge
+* reference latch with its guard: set while parked and refd low for four dinvd, held through the edge
 Xgd1  vdd vss refd rg1 dinvd
-Xgd2  vdd vss rg1 refdl dinvd
-Xgok  vdd vss refd refdl refok dnor2          $ refok: refd low now and two dinvd ago
+Xgd2  vdd vss rg1 rg2 dinvd
+Xgd3  vdd vss rg2 rg3 dinvd                   $ four, not two: refm's fall lags refd's by up to 1.3 ns
+Xgd4  vdd vss rg3 refdl dinvd
+Xgok  vdd vss refd refdl refok dnor2          $ refok: refd low now and four dinvd ago
 Xer   vdd vss en_fb wr en_ref dnor2x2
 Xwr   vdd vss refok en_ref wr dnor2
 
@@ -83,6 +86,8 @@ Cw_win   win   vss 2f   $ wire estimate (inside the block)
 Cw_wr    wr    vss 1f   $ wire estimate
 Cw_armq  armedq vss 1f  $ wire estimate
 Cw_rg1   rg1   vss 1f   $ wire estimate
+Cw_rg2   rg2   vss 1f   $ wire estimate
+Cw_rg3   rg3   vss 1f   $ wire estimate
 Cw_refdl refdl vss 1f   $ wire estimate
 Cw_refok refok vss 1f   $ wire estimate
 .ends divn

@@ -78,9 +78,11 @@ divn, in vdd, clocked by fb's falls (its e1v and osc ports are kept but not used
 2. The park flop (`armed`, a TSPC flop on fb's fall, input the match) rises on the Nth fall:
    en_fb = !armed falls about 0.37 ns after fb (tt) and parks A low. It also holds the counter at 4
    until the next fall, so the injected edge counts as the first. `win` = armed.
-3. en_ref is a latch set while parked and while refd has been low for two dinvd (about 0.6 ns), so
-   that a reference edge seen low here reaches the mux, as refm, about 0.26 ns later: it enters
-   whole, or the ring stays parked to the next reference edge.
+3. en_ref is a latch set while parked and while refd has been low for four dinvd (about 1.5 ns).
+   refm falls 0.8–1.3 ns after refd, so by then it is low at the mux as well. The next edge reaches
+   the mux, as refm, about 0.3 ns after refd's: it enters whole, or the ring stays parked to the
+   next reference edge. With two dinvd the latch set while refm was still high, and a ring parked
+   in the reference's high phase took the rest of that phase as an injected edge.
 4. The injected edge's fall samples a count of 4, no match: armed falls, en_fb rises, and en_ref
    falls one gate later.
 
