@@ -19,6 +19,10 @@
 Vaskew askew 0 {askew}
 Raskew askew 0 1k
 
+* the kit's mismatch switch, read by the sweep: a mismatch sample is judged on its offset alone
+Vmismatch mismatch 0 {MC_MM_SWITCH}
+Rmismatch mismatch 0 1k
+
 * icp code 9 (43 uA at tt): the N = 10, 500 MHz setting
 .param c0 = 1
 .param c1 = 0
@@ -118,7 +122,7 @@ Vi3 icp3 0 {c3*vdd}
 Vi4 icp4 0 {c4*vdd}
 Xcp vdd 0 up dn icp0 icp1 icp2 icp3 icp4 vbp vbn vctrl cp
 
-.option method=trap
+.option method=trap klu
 
 .control
 set noaskquit
@@ -131,17 +135,26 @@ echo "vbn_v = $&v(vbn)"
 set vdds = "$&v(vdd)"
 set vregs = "$&v(vreg)"
 set askews = "$&v(askew)"
+set mismatchs = "$&v(mismatch)"
+
+* save only what the windows measure
+save v(ar) v(af) v(up) v(dn) i(vhold)
 
 * keep the bench's vectors in the const plot, which every later plot sees
 setplot const
 let vddv = $vdds
 let vregv = $vregs
 let askewv = $askews
+let mismatch = $mismatchs
 
 * find the A-path skew and a first estimate of the crossing with three windows, then sweep the
-* error at A through the crossing. A mismatch sample can put the crossing beyond the sweep, so a
-* third pass extends it on the side short of windows, and a fourth sweeps finely about the crossing
-* the third pass brackets.
+* error at A through the crossing in the same transient: fine steps within 18 ps of the estimate,
+* with windows 28 ps below it and 64 ps either side for the gain. A mismatch sample is judged on
+* its offset alone, so its sweep leaves out the windows at 64 ps. Each window's charge depends on
+* the windows before it (doc/notes/pdcp-window-history.md), so the fine windows come after at
+* least four others, in small steps. A mismatch sample can put the crossing beyond the sweep, so a
+* third pass extends it on the side short of windows, and a fourth sweeps finely about the
+* crossing that the third pass brackets or that the sweep finds far from its nearest windows.
 let tref = 12n
 let t0 = 3n
 let dhalf = 1n
@@ -165,16 +178,43 @@ let eedge = 0
 let qedge = 0
 let found = 0
 let crossing = 0
+let near = 0
+let nearup = 0
+let neardn = 0
+let dnfar = 0
+let upfar = 0
+let sweepe = vector(16)
+let sweepq = vector(16)
+let skewfix = 0
+let skew = 0
+let nsw = 0
+let kfirst = 1
 let pass = 0
 while pass < passes
   if pass = 0
     let targets = vector(3)
     compose targets values 0 0 (-40)
+    if mismatch > 0
+      let sweep = vector(9)
+      compose sweep values (-28) (-18) (-11) (-6) (-2) 2 6 11 18
+    else
+      let sweep = vector(11)
+      compose sweep values (-64) (-28) (-18) (-11) (-6) (-2) 2 6 11 18 64
+    end
+    let nsweep = length(sweep)
+    let tpause = t0 + 2 * tref + 5.6n
+    let tstop = t0 + (nsweep + 2) * tref + 6n
   end
   if pass = 1
-    let targets = vector(15)
-    compose targets values 0 (-64) (-44) (-28) (-18) (-11) (-6) (-2) 2 6 11 18 28 44 64
-    let targets = targets + centre
+    let targets = vector(nsweep + 3)
+    let targets[0] = 0
+    let targets[1] = 0
+    let targets[2] = -40
+    let k = 0
+    while k < nsweep
+      let targets[k + 3] = sweep[k] + centre + skewfix
+      let k = k + 1
+    end
   end
   if pass = 2
     let targets = vector(7)
@@ -187,6 +227,10 @@ while pass < passes
     let targets = targets + crossing
   end
   let nw = length(targets)
+  let tend = t0 + nw * tref
+  if pass = 0
+    let tend = tpause
+  end
 
   * build the reference: rising edges at t0 + k tref, 200 ps edges, high for 2.5 ns
   let pr = vector(8 * nw + 2)
@@ -205,7 +249,7 @@ while pass < passes
     let n = n + 8
     let k = k + 1
   end
-  let pr[n] = t0 + nw * tref
+  let pr[n] = tend
   let pr[n + 1] = 0
   alter @vref[pwl] = pr
 
@@ -237,7 +281,7 @@ while pass < passes
     end
     let k = k + 1
   end
-  let pf[n] = t0 + nw * tref
+  let pf[n] = tend
   let pf[n + 1] = vddv
   let pfu = vector(n + 2)
   let i = 0
@@ -268,25 +312,38 @@ while pass < passes
     let n = n + 8
     let k = k + 1
   end
-  let pw[n] = t0 + nw * tref
+  let pw[n] = tend
   let pw[n + 1] = 0
   alter @vwin[pwl] = pw
 
-  * run the windows in one transient
-  let tstop = t0 + (nw - 1) * tref + 6n
+  * run the windows in one transient. The first two passes share one: it stops after the first
+  * three windows, whose sources end there, and resumes with the sweep added to them.
   echo "pass $&pass: $&nw windows"
-  tran 1p $&tstop 0 10p
+  if pass = 0
+    stop when time > $&tpause
+    tran 1p $&tstop 0 10p
+  end
+  if pass = 1
+    delete all
+    resume
+  end
+  if pass > 1
+    let tstop = t0 + (nw - 1) * tref + 6n
+    tran 1p $&tstop 0 10p
+  end
 
   * measure each window: the error at A and the net charge into vctrl over one reference period.
   * Start and end the period while fb, the reference and the window are all still: equal windows
   * whose span ended while the next window's fb toggled read up to 2.5 fC apart.
   let vq = vregv / 2
+  let kfirst = 1
   if pass = 1
     shell rm -f pdcp_points.txt
     let nup = 0
     let ndn = 0
+    let kfirst = 3
   end
-  let k = 1
+  let k = kfirst
   while k < nw
     let tk = t0 + k * tref
     let ta = tk - 6.5n
@@ -313,6 +370,10 @@ while pass < passes
     let wup = aup / vddv * 1e12
     let wdn = adn / vddv * 1e12
     echo "window $&k error_ps $&e charge_fc $&q up_ps $&wup dn_ps $&wdn"
+    if pass = 1
+      let sweepe[k - 2] = e
+      let sweepq[k - 2] = q
+    end
     if pass > 0
       echo "$&e $&q" >> pdcp_points.txt
       if q > qside
@@ -321,7 +382,7 @@ while pass < passes
       if q < 0 - qside
         let ndn = ndn + 1
       end
-      if k = 1
+      if k = kfirst
         let qfirst = q
         let efirst = e
       end
@@ -353,52 +414,20 @@ while pass < passes
 
   * take the skew out, and centre the sweep on the crossing the first windows point to
   if pass = 0
-    let shift = shift - e0
+    let skewfix = 0 - e0
     let centre = 0
     if q0 > q1
       let centre = e0 - q0 * (e1 - e0) / (q1 - q0)
     end
-    if centre > 80
-      let centre = 80
+    if centre > 200
+      let centre = 200
     end
-    if centre < -80
-      let centre = -80
+    if centre < -200
+      let centre = -200
     end
-    echo "skew_ps = $&shift"
+    let skew = shift + skewfix
+    echo "skew_ps = $&skew"
     echo "sweep_centre_ps = $&centre"
-  end
-
-  * extend the sweep towards the side that lacks two windows of net charge
-  if pass = 1
-    let rising = 1
-    if qlast < qfirst
-      let rising = -1
-    end
-    if nup < 2
-      let extend = rising
-    end
-    if ndn < 2
-      let extend = 0 - rising
-    end
-    if nup < 2
-      if ndn < 2
-        let extend = 0
-      end
-    end
-    if extend <> 0
-      let passes = 3
-      echo "pass 1 found $&nup windows of net UP and $&ndn of net DN"
-    end
-    if extend > 0
-      echo "sweeping on above the crossing estimate"
-      let eedge = elast
-      let qedge = qlast
-    end
-    if extend < 0
-      echo "sweeping on below the crossing estimate"
-      let eedge = efirst
-      let qedge = qfirst
-    end
   end
 
   * sweep finely about the crossing that the third pass bracketed
@@ -408,6 +437,96 @@ while pass < passes
       echo "crossing_estimate_ps = $&crossing"
     end
   end
+
+  * find the sweep's crossing and the second-nearest window of net charge on each side of it, and
+  * sweep finely about it when either lies more than 25 ps away; with no crossing in the sweep,
+  * extend the sweep towards the side that lacks two windows of net charge
+  if pass = 1
+    let shift = shift + skewfix
+    let nsw = nsweep + 1
+    let rising = 1
+    if qlast < qfirst
+      let rising = -1
+    end
+    let found = 0
+    let k = 2
+    while k < nsw
+      if found = 0
+        if rising * sweepq[k] > 0
+          if rising * sweepq[k - 1] <= 0
+            let crossing = sweepe[k - 1] - sweepq[k - 1] * (sweepe[k] - sweepe[k - 1]) / (sweepq[k] - sweepq[k - 1])
+            let found = 1
+          end
+        end
+      end
+      let k = k + 1
+    end
+    if found = 1
+      let nearup = 0
+      let neardn = 0
+      let dnfar = crossing - 1000
+      let upfar = crossing + 1000
+      let k = 1
+      while k < nsw
+        if rising * sweepq[k] < 0 - qside
+          if sweepe[k] < crossing
+            if neardn > 0
+              let dnfar = near
+            end
+            let near = sweepe[k]
+            let neardn = neardn + 1
+          end
+        end
+        if rising * sweepq[k] > qside
+          if sweepe[k] > crossing
+            if nearup = 1
+              let upfar = sweepe[k]
+            end
+            let nearup = nearup + 1
+          end
+        end
+        let k = k + 1
+      end
+      echo "pass 1 crossing at $&crossing ps"
+      if crossing - dnfar > 25
+        let passes = 4
+      end
+      if upfar - crossing > 25
+        let passes = 4
+      end
+      if passes = 4
+        echo "the sweep's windows lie far from the crossing: sweeping finely about it"
+        let pass = 2
+      end
+    else
+      if nup < 2
+        let extend = rising
+      end
+      if ndn < 2
+        let extend = 0 - rising
+      end
+      if nup < 2
+        if ndn < 2
+          let extend = 0
+        end
+      end
+      if extend <> 0
+        let passes = 3
+        echo "pass 1 found $&nup windows of net UP and $&ndn of net DN"
+      end
+      if extend > 0
+        echo "sweeping on above the crossing estimate"
+        let eedge = elast
+        let qedge = qlast
+      end
+      if extend < 0
+        echo "sweeping on below the crossing estimate"
+        let eedge = efirst
+        let qedge = qfirst
+      end
+    end
+  end
+
   let pass = pass + 1
 end
 .endc
