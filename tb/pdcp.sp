@@ -150,11 +150,13 @@ let mismatch = $mismatchs
 * find the A-path skew and a first estimate of the crossing with three windows, then sweep the
 * error at A through the crossing in the same transient: fine steps within 18 ps of the estimate,
 * with windows 28 ps below it and 64 ps either side for the gain. A mismatch sample is judged on
-* its offset alone, so its sweep leaves out the windows at 64 ps. Each window's charge depends on
-* the windows before it (doc/notes/pdcp-window-history.md), so the fine windows come after at
-* least four others, in small steps. A mismatch sample can put the crossing beyond the sweep, so a
-* third pass extends it on the side short of windows, and a fourth sweeps finely about the
-* crossing that the third pass brackets or that the sweep finds far from its nearest windows.
+* its offset alone, so its sweep leaves those out and takes one 28 ps above the estimate instead,
+* since the estimate mostly falls 1-10 ps short of the crossing. Each window's charge depends on
+* the windows before it (doc/notes/pdcp-window-history.md), so the windows 2 and 6 ps from the
+* estimate come after at least five others, in small steps. A mismatch sample can put the
+* crossing beyond the sweep, so a third pass extends it on the side short of windows, and a fourth
+* sweeps finely about the crossing that the third pass brackets or that the sweep finds far from
+* its nearest windows.
 let tref = 12n
 let t0 = 3n
 let dhalf = 1n
@@ -196,7 +198,7 @@ while pass < passes
     compose targets values 0 0 (-40)
     if mismatch > 0
       let sweep = vector(9)
-      compose sweep values (-28) (-18) (-11) (-6) (-2) 2 6 11 18
+      compose sweep values (-18) (-11) (-6) (-2) 2 6 11 18 28
     else
       let sweep = vector(11)
       compose sweep values (-64) (-28) (-18) (-11) (-6) (-2) 2 6 11 18 64

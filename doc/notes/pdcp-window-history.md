@@ -16,12 +16,12 @@ settles over two or three windows (25-35 ns) after a large change of pulse width
 
 Fix: the sweep runs in the first pass's transient, after its three windows (the transient stops
 after them, the sweep is appended to the sources, and it resumes). Its fine windows, 2-18 ps
-either side of the estimate in steps of 4-7 ps, come after a window 28 ps below the estimate, and
-in a nominal run after one 64 ps below it as well, as in the full sweep. The first windows after
-the operating point read high in the same way: a tt mismatch sample (sample 3) whose sweep started
-right after its own warm-up window read its second to fourth windows with half the slope of the
-later ones, and its offset came out 1.4 ps off. The windows 2 and 6 ps either side of the estimate
-now come no earlier than the seventh window.
+either side of the estimate in steps of 4-7 ps, come in a nominal run after windows 64 and 28 ps
+below the estimate, as in the full sweep, and in a mismatch sample right after the first pass.
+The first windows after the operating point read high in the same way: a tt mismatch sample
+(sample 3) whose sweep started right after its own warm-up window rose between its second and
+fourth windows at about 60% of the later windows' slope, and its offset came out 1.4 ps off. The
+windows 2 and 6 ps either side of the estimate now come no earlier than the sixth window.
 
 The same runs show that the charges need the bench's 10 ps step limit. With 15 ps the sweep's
 charges at ff moved by up to 0.28 fC and one pair of windows turned non-monotonic (a 16 ps dead
