@@ -76,6 +76,11 @@ Cw_pdr     pdr     0 1f
 * start obuf's duty loop near its working point: from a rail it takes 115-160 ns to settle
 .ic v(xobuf.ve)=0.8
 
+* Hold obuf's averaging node at 0 V, its value with the ring parked, for the operating point. It is
+* set in DC only through xhigh_po, whose body resistance falls through zero above about 200 V, so
+* the solver can find a false solution near 1e15 V (doc/notes/duty-op-false-solution.md).
+.ic v(xobuf.avg)=0
+
 .option method=trap
 .control
 set num_threads=1
@@ -99,16 +104,21 @@ foreach i 0 1 2 3 4 5 6 7
     set vci = "$&x"
     alterparam vc = $vci
     reset
-    tran 10p 18n 0 10p
+    tran 20p 18n 0 20p
 
-    * count the rising crossings of T after 12 ns
+    * count the rising crossings of T after 8 ns, each interpolated between time points
     let vh = v(vreg)[length(v(vreg))-1]/2
     let n = length(time)
     let nm = n - 1
     let nm2 = n - 2
     let hi = v(t) gt vh
-    let rr = hi[1,$&nm] * (1 - hi[0,$&nm2]) * (time[1,$&nm] gt 8n)
+    let r = hi[1,$&nm] * (1 - hi[0,$&nm2])
+    let rr = r * (time[1,$&nm] gt 8n)
     let tt1 = time[1,$&nm]
+    let tt0 = time[0,$&nm2]
+    let v1 = v(t)[1,$&nm]
+    let v0 = v(t)[0,$&nm2]
+    let tt1 = tt1 - r*(v1 - vh)*(tt1 - tt0)/(r*(v1 - v0) + 1 - r)
     let nr = mean(rr)*nm
     let fi = 0
     if nr ge 3
@@ -160,13 +170,13 @@ if $done eq 0
 end
 echo "vctrl_v = $vlock"
 
-* Run 124 ns at the trimmed vctrl for obuf's duty loop to settle from ve = 0.8 V, then take the
-* duty cycle over 5 periods from 90 ns and again from 106 ns. A 10 ps step holds the crossings,
-* which meas interpolates, within about 1 ps. Each measure must succeed, and the two windows must
-* agree within 0.3% (settled), or duty_pct is not given.
+* Run 120 ns at the trimmed vctrl for obuf's duty loop to settle from ve = 0.8 V, then take the
+* duty cycle over 5 periods from 90 ns and again from 106 ns. meas interpolates each crossing, and
+* a 20 ps step gave the duty within 0.01 points of a 10 ps one. Each measure must succeed, and the
+* two windows must agree within 0.3% (settled), or duty_pct is not given.
 alterparam vc = $vlock
 reset
-tran 10p 124n 0 10p
+tran 20p 120n 0 20p
 let vh = v(vreg)[length(v(vreg))-1]/2
 let vhd = $vdd0/2
 let dfirst = -1
@@ -207,7 +217,7 @@ foreach w 90n 106n
   end
   echo "window $w f_mhz $&fo duty ring $&dct osc $&dco clk_out $&dcc driver $&dcd"
 end
-meas tran vef find v(xobuf.ve) at=123n
+meas tran vef find v(xobuf.ve) at=119n
 echo "f_mhz = $&fo"
 echo "duty_ring_pct = $&dct"
 echo "duty_osc_pct = $&dco"
