@@ -36,7 +36,7 @@ line bench: the free-running ring of the IP on its regulator, bias and loop filt
 .include ip/inv.spice
 .include ip/lpf.spice
 
-.param vc=1.2 bs0=0 bs1=0 enfb=0 vrf=1.0 rc=1k p0=0 p1=0 bc=0
+.param vc=1.2 bs0=0 bs1=0 enfb=0 vrf=1.0 rc=1k p0=0 p1=0 bc=0 fdel=0.5n
 
 Vdd vdd 0 {vdd}
 * bias on, as in the IP
@@ -92,8 +92,8 @@ Cw_e1b  e1b  0 1f $ wire estimate
 
 * floor test: one ls on its own supply vrf
 Vrf vrf 0 {vrf}
-Vfi fis 0 pulse(0 {vrf} 0.5n 50p 50p 0.95n 2n)
-Vfib fibs 0 pulse({vrf} 0 0.5n 50p 50p 0.95n 2n)
+Vfi fis 0 pulse(0 {vrf} {fdel} 50p 50p 0.95n 2n)
+Vfib fibs 0 pulse({vrf} 0 {fdel} 50p 50p 0.95n 2n)
 Rfi fis fin 1k
 Rfib fibs finb 1k
 Xlsf vdd vrf 0 fin finb fout ls
@@ -165,9 +165,10 @@ echo "vreg_floor_v = $vfloor"
 
 * ---- ring sweeps: vctrl = vhi - 0.1 i per band, from the top down to 0.3 V or until vreg is
 * below the span (that point is kept for the interpolation). f from the rising crossings of T (vreg/2)
-* after 3 ns (the first to the last over their count). Each run's length and largest time step
-* follow the period found at the point before: 3 ns and six periods (at most 100 ns), 50 steps a
-* period (20-200 ps); the first point of a band runs 40 ns at 20 ps.
+* after 3 ns (the first to the last over their count, each crossing interpolated between time
+* points). Each run's length and largest time step follow the period found at the point before:
+* 3 ns and four periods (at most 100 ns), 50 steps a period (10-200 ps); the first point of a band
+* runs 20 ns at 20 ps.
 setplot const
 let vcg = 0*vector(14)
 let fg = 0*vector(56)
@@ -175,6 +176,10 @@ let vrg = 0*vector(56)
 let nb = 0*vector(4)
 alterparam enfb=1
 alterparam vrf=1.0
+
+* Park the floor test's pulse for the sweeps and the band changes: its 50 ps edges, every
+* nanosecond, cut the time step without touching the ring.
+alterparam fdel=1
 set dead = 0
 foreach b 0 1 2 3
   let x = $b - 2*floor($b/2)
@@ -182,48 +187,66 @@ foreach b 0 1 2 3
   let x = floor($b/2)
   alterparam bs1 = $&x
   set go = 1
-  set tstop = 40n
+  set tstop = 20n
   set tstep = 20p
   foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13
     if $go
       let x = $vhi - 0.1*$i
       set vci = "$&x"
       alterparam vc = $vci
-      reset
-      tran $tstep $tstop
-      let vh = v(vreg)[length(v(vreg))-1]/2
-      let n = length(time)
-      let nm = n - 1
-      let nm2 = n - 2
-      let hi = v(t) gt vh
-      let r = hi[1,$&nm] * (1 - hi[0,$&nm2])
-      let tt1 = time[1,$&nm]
-      let rr = r * (tt1 gt 3n)
-      let nr = mean(rr)*nm
-      let tend = time[$&nm]
-      let fi = 0
-      let t0 = tend/2
-      if nr ge 3
-        let t0 = vecmin(tt1*rr + 1*(1 - rr))
-        let tp = (vecmax(tt1*rr) - t0)/(nr - 1)
-        let fi = 1/tp/1e6
-        let x = 3n + 6*tp*1.2
-        if x gt 100n
-          let x = 100n
+      set again = 1
+      foreach try 1 2
+        if $again = 1
+          reset
+          tran $tstep $tstop
+          let vh = v(vreg)[length(v(vreg))-1]/2
+          let n = length(time)
+          let nm = n - 1
+          let nm2 = n - 2
+          let hi = v(t) gt vh
+          let r = hi[1,$&nm] * (1 - hi[0,$&nm2])
+          let tt1 = time[1,$&nm]
+          let tt0 = time[0,$&nm2]
+          let v1 = v(t)[1,$&nm]
+          let v0 = v(t)[0,$&nm2]
+          let tt1 = tt1 - r*(v1 - vh)*(tt1 - tt0)/(r*(v1 - v0) + 1 - r)
+          let rr = r * (tt1 gt 3n)
+          let nr = mean(rr)*nm
+          let tend = time[$&nm]
+          let fi = 0
+          let t0 = tend/2
+          if nr ge 3
+            let t0 = vecmin(tt1*rr + 1*(1 - rr))
+            let tp = (vecmax(tt1*rr) - t0)/(nr - 1)
+            let fi = 1/tp/1e6
+            let x = 3n + 4*tp*1.2
+            if x gt 100n
+              let x = 100n
+            end
+            set tstop = "$&x"
+            let x = tp/50
+            if x gt 200p
+              let x = 200p
+            end
+            if x lt 10p
+              let x = 10p
+            end
+            set tstep = "$&x"
+          end
+          meas tran vrm avg v(vreg) from=$&t0 to=$&tend
+          set fi_s = "$&fi"
+          set vr_s = "$&vrm"
+
+          * A ring slower than this window allows for runs once more, for 100 ns, before it
+          * counts as stopped.
+          set again = 0
+          if ($fi_s = 0) and ($try = 1)
+            set again = 1
+            set tstop = 100n
+            destroy all
+          end
         end
-        set tstop = "$&x"
-        let x = tp/50
-        if x gt 200p
-          let x = 200p
-        end
-        if x lt 10p
-          let x = 10p
-        end
-        set tstep = "$&x"
       end
-      meas tran vrm avg v(vreg) from=$&t0 to=$&tend
-      set fi_s = "$&fi"
-      set vr_s = "$&vrm"
       destroy all
       setplot const
       let k = 14*$b + $i
@@ -251,6 +274,10 @@ end
 * ---- the presets: bench resistor open, the filter's select on pre_lo (01), pre_v (10), pre_hi (11);
 * 20 ns at 20 ps in band 0, 13 ns and 20 ps more for each slower band
 alterparam rc=1e12
+
+* Run the floor test's pulse again here. Its edges keep these runs' time steps short, and without
+* them the slower bands' preset frequencies came up to 0.6% lower (ff, 125 C, 1.71 V).
+alterparam fdel=0.5n
 setplot const
 let fpl = 0*vector(4)
 let fph = 0*vector(4)
@@ -277,6 +304,10 @@ foreach b 0 1 2 3
     let hi = v(t) gt vh
     let r = hi[1,$&nm] * (1 - hi[0,$&nm2])
     let tt1 = time[1,$&nm]
+    let tt0 = time[0,$&nm2]
+    let v1 = v(t)[1,$&nm]
+    let v0 = v(t)[0,$&nm2]
+    let tt1 = tt1 - r*(v1 - vh)*(tt1 - tt0)/(r*(v1 - v0) + 1 - r)
     let rr = r * (tt1 gt 3n)
     let nr = mean(rr)*nm
     let fi = 0
@@ -346,8 +377,11 @@ alterparam p1 = 1
 alterparam bs0 = 0
 alterparam bs1 = 0
 alterparam bc = 1
+alterparam fdel=1
 reset
-tran 10p 350n
+
+* Step at most 15 ps: at 20 ps ngspice stopped on a band step's breakpoint (time step too small).
+tran 15p 350n
 let vh = v(vreg)[length(v(vreg))-1]/2
 let n = length(time)
 let nm = n - 1
@@ -355,6 +389,10 @@ let nm2 = n - 2
 let hi = v(t) gt vh
 let r = hi[1,$&nm] * (1 - hi[0,$&nm2])
 let tt1 = time[1,$&nm]
+let tt0 = time[0,$&nm2]
+let v1 = v(t)[1,$&nm]
+let v0 = v(t)[0,$&nm2]
+let tt1 = tt1 - r*(v1 - vh)*(tt1 - tt0)/(r*(v1 - v0) + 1 - r)
 let worst = 0
 foreach c 1 2 3 4 5 6
   * collect the rising edges of T in the change's 50 ns
