@@ -19,3 +19,8 @@ mid-rail instead. In the duty bench that start moved the reading at 106 ns by 0.
 at 0 V, tt sample 1 gave 50.2009 % as before, and ff sample 7 ran through with every trim step
 converged (49.884 %, trimmed to 499.4 MHz). No element is added to the circuit, and the `.ic`
 acts only on the operating point.
+
+With the hold and the bench's shorter runs (doc/notes/line-duty-bench-cost.md), all 30 samples
+ran (schematic, `signoff sim` with 10 samples a corner): 49.486-50.481 % at tt, 49.443-50.562 %
+at ss and 49.562-50.435 % at ff, against 49.50-50.48, 49.45-50.54 and 49.56-50.43 % (ff without
+sample 7) in the CI run of acb3e6e.
