@@ -102,14 +102,16 @@ under `doc/notes/`.
 ## Use
 
 Two commands, from the repository's root on a machine with the SKY130 kit under `$PDK_ROOT`,
-ngspice, xschem, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts at `$FLOW_HOME` and `signoff`:
+ngspice, xschem, OpenVAF, Icarus Verilog, Magic, Netgen, OpenROAD with Yosys,
+OpenROAD-flow-scripts at `$FLOW_HOME` and `signoff`:
 
     make loop     # main job: the whole transistor loop at typical, from pre_v to lock
                   # (bench loop_whole, outside CI; about 34 CPU-min, 50 min of wall time)
     make test     # builds the netlists, models and Python environment, then runs the tests
 
-`signoff` is a tool this project needs: `signoff run signoff/redmul.toml` is the sign-off, run by
-`.ci/run` on every landing, and only its verdict SIGNOFF PASS is signed off. While rows stand in
+`signoff` is a tool this project needs: `signoff run signoff/redmul.toml` is the sign-off, and
+`signoff run signoff/line.toml` the drawn line's (DRC, LVS, its extraction's rows and its layout
+fault). `.ci/run` runs both on every landing, and only the verdict SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN at best. While designing, run one bench at one corner
 with `signoff sim signoff/redmul.toml BENCH --corner tt -j 1 --out build/NAME`. Longer runs
 outside CI: `make loop-model` (the loop bench at tt), `make model-bench` (the model bench at every
