@@ -516,6 +516,9 @@ def cpu_s():
 def main():
     work = fit.env("SIGNOFF_DIR")
     corner = fit.env("SIGNOFF_CORNER")
+    # Run below the loop bench: its runs follow one another, while this bench's side-by-side
+    # runs can fill whatever cores it leaves
+    os.nice(5)
     t0 = time.time()
     print(f"model: corner {corner}: fitting the model to this corner's transistor blocks",
           flush=True)

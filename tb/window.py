@@ -130,6 +130,9 @@ def one(run_dir, case, band, icp, fref, vctrl0, vdd):
 
 
 def main():
+    # Run below the loop bench: its runs follow one another, while this bench's side-by-side
+    # runs can fill whatever cores it leaves
+    os.nice(5)
     corner = mdll_deck.env("SIGNOFF_CORNER")
     run_dir = mdll_deck.env("SIGNOFF_DIR")
     vdd = float(mdll_deck.env("SIGNOFF_VDD"))
