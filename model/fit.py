@@ -12,7 +12,9 @@
 # f["line"][band] holds lo, hi and coef of ln D over the live span, the points it was fitted to
 # and v_dead, the first vctrl below them where the level shifters lost fb's edges;
 # f["window"] the window-path delays (s); f["pump"] the pump's unit current, mismatch, leakage
-# and the loop capacitance. Every figure comes from simulations made in the same call.
+# and the loop capacitance. Every figure comes from transistor runs of this tree at this corner:
+# a run whose deck and inputs equal one that another bench has finished is copied from the run
+# store (model/runstore.py), and the bench's log says so.
 
 import os
 import re
@@ -52,9 +54,16 @@ def env(name):
     return value
 
 
-def ngspice(deck, log):
-    """Run one deck; a failed run, an ngspice error or a cut-short transient raises."""
+def ngspice(deck, log, shared=False):
+    """Run one deck; a failed run, an ngspice error or a cut-short transient raises. A shared
+    deck (one that another bench of the same sign-off run may make too) lives one folder below
+    the fit's work folder, and an identical finished run is copied from the run store."""
     deck = os.path.abspath(deck)
+    if shared:
+        import runstore
+        roots = [os.path.dirname(os.path.dirname(deck)), os.environ.get("SIGNOFF_DIR"), ROOT]
+        return runstore.run(deck, log, lambda: ngspice(deck, log), roots,
+                            say=lambda text: print(text, flush=True))
     with open(log, "w") as out:
         rc = subprocess.call(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT,
                              cwd=os.path.dirname(deck))
@@ -273,7 +282,7 @@ def ring_point(work, top, band, vc, d_last):
     while True:
         tmax = min(max(d_last / 25, 10e-12), 50e-12)
         deck, wr = ring_deck(work, top, band, vc, tstop, tmax)
-        ngspice(deck, deck[:-3] + ".log")
+        ngspice(deck, deck[:-3] + ".log", shared=True)
         d, vreg, lost = ring_reading(wr, tstop)
         if d is not None or tstop > RING_DEAD_AFTER:
             return d, vreg, lost
@@ -663,7 +672,7 @@ def fit_window(work, line):
     print(f"fit: window run in band {band} at vctrl {vctrl:.4f} V from {fref / 1e6:g} MHz, "
           f"ring {(1 - WINDOW_FAST) * 100:.0f}% fast", flush=True)
     deck, wr, tstop = window_deck(work, band, vctrl, fref=fref)
-    ngspice(deck, deck[:-3] + ".log")
+    ngspice(deck, deck[:-3] + ".log", shared=True)
     w = window_delays(measure.read_wrdata(wr), float(env("SIGNOFF_VDD")), tstop, fref=fref)
     w["band"], w["vctrl"], w["fref"] = band, vctrl, fref
     return w
@@ -752,7 +761,7 @@ def fit_pump(work):
     deck = os.path.join(folder, "pump.sp")
     with open(deck, "w") as f:
         f.write("\n".join(lines) + "\n")
-    ngspice(deck, deck[:-3] + ".log")
+    ngspice(deck, deck[:-3] + ".log", shared=True)
     d = measure.read_wrdata(wr)
     if d["time"][-1] < tstop * 0.999:
         raise FitFailed(f"the pump run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
@@ -879,7 +888,7 @@ def half_period_model_guess(p, band, vctrl):
 
 def model_half_periods(work, p, band, vctrls, name, tmax=50e-12):
     deck, files = model_ring_deck(work, p, band, vctrls, name, tmax)
-    ngspice(deck, deck[:-3] + ".log")
+    ngspice(deck, deck[:-3] + ".log", shared=True)
     out = []
     for path, tstop in files:
         d = measure.read_wrdata(path)
@@ -1119,25 +1128,58 @@ def park_table(samples, d0):
     return [(x / d0, i / d0, m / d0) for x, i, m in pts]
 
 
-def fit_park(work, f, band, n=PARK_N, fref=PARK_FREF, vctrl=None):
+def park_runs(work, band, vctrl, n=PARK_N, fref=PARK_FREF):
+    """The park fit's two transistor runs of the whole IP, side by side: the park run's
+    waveforms, and the park delay run's or the reason it failed. Neither needs the block fits,
+    so a bench may make them beside the fit."""
+    from concurrent.futures import ThreadPoolExecutor
+    tref = 1 / fref
+    print(f"fit: park run in band {band} at vctrl {vctrl:.4f} V, {len(PARK_OFFSETS)} "
+          "reference edges", flush=True)
+    deck, wr, tstop = park_deck(work, band, vctrl, n, fref)
+    reference = park_reference(tref, float(env("SIGNOFF_VDD")), PARK_DELAY_OFFSETS)
+    deck2, wr2 = held_deck(work, "park_delay", "Park delay run", band, vctrl, n, 0, False,
+                           reference, WINDOW_T0 + (len(PARK_DELAY_OFFSETS) - 0.5) * tref,
+                           ["xdut.refd", "xdut.a", "xdut.fb", "xdut.en_ref", "xdut.osc",
+                            "xdut.vreg"], PARK_TMAX)
+
+    def delay_run():
+        try:
+            ngspice(deck2, deck2[:-3] + ".log")
+            return measure.read_wrdata(wr2)
+        except (FitFailed, OSError, ValueError) as e:
+            return e
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        second = pool.submit(delay_run)
+        ngspice(deck, deck[:-3] + ".log")
+        d = measure.read_wrdata(wr)
+        d2 = second.result()
+    if d["time"][-1] < tstop * 0.999:
+        raise FitFailed(f"the park run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
+    return {"band": band, "vctrl": vctrl, "n": n, "fref": fref, "park": d, "delay": d2}
+
+
+def fit_park(work, f, band, n=PARK_N, fref=PARK_FREF, vctrl=None, runs=None):
     """Park memory and rise_frac of the ring near the n x fref point of band, from one
-    transistor run of the whole IP with vctrl held and the pump off.
+    transistor run of the whole IP with vctrl held and the pump off (park_runs, made here
+    unless runs holds them).
 
     vctrl should be where the whole IP's ring parks about as long as in lock: the free-running
     ring of the line fit carries lighter loads and runs its 500 MHz point some 10 mV higher (tt),
     where the whole ring would park 400 ps longer. Without it, the line fit's point is taken."""
     d0 = 1 / (2 * n * fref)
-    if vctrl is None:
-        vctrl = vctrl_for(f["line"][band], d0)
-    if vctrl is None:
-        raise FitFailed(f"band {band} of the fit does not reach {n * fref / 1e6:g} MHz")
-    print(f"fit: park run in band {band} at vctrl {vctrl:.4f} V, {len(PARK_OFFSETS)} "
-          "reference edges", flush=True)
-    deck, wr, tstop = park_deck(work, band, vctrl, n, fref)
-    ngspice(deck, deck[:-3] + ".log")
-    d = measure.read_wrdata(wr)
-    if d["time"][-1] < tstop * 0.999:
-        raise FitFailed(f"the park run ended at {d['time'][-1]:.4e} s of {tstop:.4e} s")
+    if runs is None:
+        if vctrl is None:
+            vctrl = vctrl_for(f["line"][band], d0)
+        if vctrl is None:
+            raise FitFailed(f"band {band} of the fit does not reach {n * fref / 1e6:g} MHz")
+        runs = park_runs(work, band, vctrl, n, fref)
+    if (runs["band"], runs["n"], runs["fref"]) != (band, n, fref) or \
+            (vctrl is not None and runs["vctrl"] != vctrl):
+        raise FitFailed(f"the park runs were made in band {runs['band']} at "
+                        f"{runs['vctrl']:.4f} V, not where this fit asks")
+    vctrl = runs["vctrl"]
+    d = runs["park"]
     samples, rise = park_samples(d, float(env("SIGNOFF_VDD")), f["window"]["t_fb_a"], n)
     for x, i, m in sorted(samples):
         print(f"fit: park L {x * 1e12:7.1f} ps: injected edge {i * 1e12:+6.1f} ps, "
@@ -1159,14 +1201,9 @@ def fit_park(work, f, band, n=PARK_N, fref=PARK_FREF, vctrl=None):
         own = own_low_time(d, vdd, f["window"]["t_fb_a"])
         parks = [(x - own, i, 0.0) for x, i in entry_delays(d, vdd, f["window"]["t_fb_a"], n)
                  if x < 0.5 / fref]
-        tref = 1 / fref
-        reference = park_reference(tref, vdd, PARK_DELAY_OFFSETS)
-        deck, wr = held_deck(work, "park_delay", "Park delay run", band, vctrl, n, 0, False,
-                             reference, WINDOW_T0 + (len(PARK_DELAY_OFFSETS) - 0.5) * tref,
-                             ["xdut.refd", "xdut.a", "xdut.fb", "xdut.en_ref", "xdut.osc",
-                              "xdut.vreg"], PARK_TMAX)
-        ngspice(deck, deck[:-3] + ".log")
-        d2 = measure.read_wrdata(wr)
+        d2 = runs["delay"]
+        if isinstance(d2, Exception):
+            raise d2
         more = entry_delays(d2, vdd, f["window"]["t_fb_a"], n)
         own2 = own_low_time(d2, vdd, f["window"]["t_fb_a"])
         parks += [(x - own2, i, 0.0) for x, i in more if x < 0.5 / fref]

@@ -291,7 +291,7 @@ def fit_presets(work):
     deck = os.path.join(folder, "presets.sp")
     with open(deck, "w") as f:
         f.write("\n".join(lines) + "\n")
-    text = fit.ngspice(deck, deck[:-3] + ".log")
+    text = fit.ngspice(deck, deck[:-3] + ".log", shared=True)
     found = dict(re.findall(r"^preset (pre_\w+) = ([-+0-9.eE]+)\s*$", text, re.M))
     missing = [name for name in PRESETS if name not in found]
     if missing:

@@ -392,17 +392,24 @@ def model_side(run_dir, ring):
 
     # Fit the lock band alone: the settling run and the model's step never leave it, and the
     # other three bands would cost three times its sweep
+    # Fit the park memory where the open-loop runs start, a little fast of the transistor
+    # ring's own 500 MHz point, so that the ring parks about as long as in lock; its two runs
+    # need no block fit, so they go beside it
     say(f"model fit at this corner, band {band} (model/fit.py)")
-    try:
-        f = fit.fit_all(work, width=1, bands=(band,))
-    except fit.FitFailed as e:
-        return [], [f"model fit: {e}"], None
+    v_park = v500 + OPEN_POINTS[0]
+    with ThreadPoolExecutor(1) as side:
+        park = side.submit(fit.park_runs, work, band, v_park, N, FREF)
+        try:
+            f = fit.fit_all(work, width=1, bands=(band,))
+        except fit.FitFailed as e:
+            return [], [f"model fit: {e}"], None
+        try:
+            runs = park.result()
+        except (fit.FitFailed, SystemExit) as e:
+            return [], [f"park fit: {e}"], None
     try:
         icp, _ = icp_for(kd)
-
-        # Fit the park memory where the open-loop runs start, a little fast of the transistor
-        # ring's own 500 MHz point, so that the ring parks about as long as in lock
-        f["park"] = fit.fit_park(work, f, band, N, FREF, vctrl=v500 + OPEN_POINTS[0])
+        f["park"] = fit.fit_park(work, f, band, N, FREF, vctrl=v_park, runs=runs)
         if f["park"]["delay"] is not None:
             print_figures({"park_delay_ps": f["park"]["delay"] * 1e12})
     except fit.FitFailed as e:

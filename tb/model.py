@@ -506,6 +506,18 @@ def step_cycles(cyc, t_step, fref, held, after, refs=None, n=None):
     return before, response
 
 
+def jitter_budget(work, f, p500):
+    """rms jitter (ps) of the noise budget at the 500 MHz lock point p500 (model estimate from
+    simulated sensitivities and device noise)."""
+    print(f"model: jitter budget in band {p500['band']} with g = {p500['g']:.3f}, icp code "
+          f"{p500['code']}, C = {f['pump']['c'] * 1e12:.3f} pF (model estimate from "
+          f"simulated sensitivities and device noise)", flush=True)
+    import noise
+    result = noise.budget(work, g=p500["g"], n=10, band=p500["band"], c_loop=f["pump"]["c"],
+                          icp_code=p500["code"])
+    return result["jitter_rms_ps"]
+
+
 def cpu_s():
     """CPU seconds of this process and every simulation it has run."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -513,12 +525,24 @@ def cpu_s():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def whole_lines():
+    """Make print from any thread write whole lines: the jitter budget and the relock sweep
+    print beside the false-lock sweep, and a figure's line must not be split."""
+    import builtins
+    import threading
+    lock = threading.Lock()
+    plain = builtins.print
+
+    def locked(*args, **kwargs):
+        with lock:
+            plain(*args, **kwargs)
+    builtins.print = locked
+
+
 def main():
+    whole_lines()
     work = fit.env("SIGNOFF_DIR")
     corner = fit.env("SIGNOFF_CORNER")
-    # Run below the loop bench: its runs follow one another, while this bench's side-by-side
-    # runs can fill whatever cores it leaves
-    os.nice(5)
     t0 = time.time()
     print(f"model: corner {corner}: fitting the model to this corner's transistor blocks",
           flush=True)
@@ -526,6 +550,10 @@ def main():
     f = fit.fit_all(work, width=workers)
     fit.write_params(f, os.path.join(work, "params.inc"))
     print(f"fit_cpu_s = {cpu_s():.0f}", flush=True)
+    # The fit's runs are shared with the loop bench through the run store, so they ran at its
+    # priority; the model's runs go below the loop bench, whose runs follow one another, and
+    # fill whatever cores it leaves
+    os.nice(5)
     params = fit.model_params(f)
     table = loopgain.icp_table()
 
@@ -563,6 +591,16 @@ def main():
           f"pre_v for each mode, and a phase step at each of {len(steps)} lock points, "
           f"{workers} at a time", flush=True)
     every = runs + [restarts[k] for k in keys]
+
+    # The jitter budget's transistor runs and the relock sweep with the RTL go beside the sweep:
+    # they need only the fit and the lock points
+    main = [p for p in points if p["n"] == 10 and p["fref"] == 50e6]
+    pick = track_band(f["line"], f["pump"], 10, 50e6)
+    at = [p for p in main if pick is not None and p["band"] == pick[0]]
+    import model_relock
+    side = ThreadPoolExecutor(max_workers=2)
+    budget_job = side.submit(jitter_budget, work, f, at[0]) if at else None
+    relock_job = side.submit(model_relock.bench, work, f, workers, presets)
 
     def job(item):
         kind, r = item
@@ -614,28 +652,18 @@ def main():
     print(f"mode_period_error_max_ps = {worst_err * 1e12:.2f}", flush=True)
 
     # jitter budget at 500 MHz from 50 MHz, with this corner's loop gain there
-    main = [p for p in points if p["n"] == 10 and p["fref"] == 50e6]
-    pick = track_band(f["line"], f["pump"], 10, 50e6)
     failed_parts = []
-    at = [p for p in main if pick is not None and p["band"] == pick[0]]
-    if not at:
+    if budget_job is None:
         failed_parts.append("no lock point at 500 MHz from 50 MHz for the jitter budget")
     else:
-        p500 = at[0]
-        print(f"model: jitter budget in band {p500['band']} with g = {p500['g']:.3f}, icp code "
-              f"{p500['code']}, C = {f['pump']['c'] * 1e12:.3f} pF (model estimate from "
-              f"simulated sensitivities and device noise)", flush=True)
         try:
-            import noise
-            result = noise.budget(work, g=p500["g"], n=10, band=p500["band"],
-                                  c_loop=f["pump"]["c"], icp_code=p500["code"])
-            print(f"jitter_rms_ps = {result['jitter_rms_ps']:.3f}")
+            print(f"jitter_rms_ps = {budget_job.result():.3f}")
         except Exception as e:  # the budget's own failures end the bench after the other figures
             failed_parts.append(f"jitter budget: {type(e).__name__}: {e}")
 
     # relock sweep, drift and cold start with the logic in the loop
-    import model_relock
-    failed_parts += model_relock.bench(work, f, workers, presets)
+    failed_parts += relock_job.result()
+    side.shutdown()
     print(f"bench_cpu_s = {cpu_s():.0f}")
     print(f"model: done in {time.time() - t0:.0f} s", flush=True)
     if failed_parts:

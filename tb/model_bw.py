@@ -36,9 +36,6 @@ def report(points, title, line, pump, judged=True):
 
 def main():
     work = fit.env("SIGNOFF_DIR")
-    # Run below the loop bench: its runs follow one another, while this bench's side-by-side
-    # runs can fill whatever cores it leaves
-    os.nice(5)
     print(f"model_bw: corner {fit.env('SIGNOFF_CORNER')}, transistor line and pump fits",
           flush=True)
     # Sweep the four bands side by side: this bench runs last in CI, beside few others

@@ -747,8 +747,9 @@ def bench(work, f, workers, presets=None):
     if only is not None:
         plan = {k: v for k, v in plan.items() if k in only}
     jobs = [(name, steps, vvp_short) for name, steps in plan.items()]
+    # the cold start is the longest chain: it goes first, so that it does not end the sweep alone
     if only is None or "cold" in only:
-        jobs.append(("cold", [step(f"cold start, N = {COLD_N} at {COLD_FREF / 1e6:g} MHz",
+        jobs.insert(0, ("cold", [step(f"cold start, N = {COLD_N} at {COLD_FREF / 1e6:g} MHz",
                                    COLD_N, COLD_FREF, cycles=COLD_CYCLES, counted=False)],
                      vvp_cold))
     print(f"relock: {len(jobs)} chains, "

@@ -3,7 +3,11 @@
 The behavioural model is the MDLL loop in ngspice with the ring and the pump in Verilog-A and the
 divider and detector in XSPICE logic. Its parameters are not set by hand. Every bench that uses it
 first simulates the transistor blocks at its own corner and fits the model to them, so a change in
-a block reaches the model at the next run.
+a block reaches the model at the next run. The loop, model and model_bw benches make many of the
+same fit runs at a corner; a fit run whose deck and inputs equal a finished one is copied from
+the run store (`model/runstore.py`, `build/run_store`), keyed by the deck and the content of every
+file that it reads, and the bench's log names the folder of the run it copied
+(doc/notes/ci-fit-runs-repeated.md).
 
 ## What is fitted
 
