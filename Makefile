@@ -79,7 +79,7 @@ model-bench: all
 	signoff sim signoff/redmul.toml model -j 4 --out build/model_bench
 
 ripple: all
-	signoff sim signoff/redmul.toml ripple_full -j 1 --out build/ripple
+	signoff sim signoff/redmul.toml ripple -j 1 --out build/ripple
 
 # The control logic through the stock OpenROAD flow to a routed layout, with its slack at the
 # slow and fast corners (the flow's own `make lvs` fails with this install and is not run).
