@@ -76,7 +76,8 @@ listed in ``signoff/pending``.
      - The ripple bench runs the line in MDLL mode; PSRR of vreg ≥ 45 dB at 5 MHz from a cascoded
        follower (raised to 51 dB by R2-4).
      - Row ``ripple_jitter``; ``reg`` bench PSRR at 5 MHz.
-     - reg PSRR: yes. Ripple bench: at tt, outside CI (row unmet).
+     - reg PSRR: yes. Ripple bench in CI (CI run of fc2b334): 4.66 ps at tt and 5.03 ps at ff at
+       clk_out; no figure at ss, where its judge stopped in a start-up cycle (row pending).
    * - DR7
      - CI time: separate transistor runs for lock and the model comparison, trim searches and
        faults on long rows summed to 270–350 CPU-min.
@@ -84,7 +85,8 @@ listed in ``signoff/pending``.
      - One ``loop`` command bench a corner; duty trimmed by alterparam in one run; faults aimed at
        short benches; a CI time table.
      - CI log's per-bench times, recorded in the README.
-     - partly (loop bench yes; duty, faults no)
+     - yes: CI's run of fc2b334 took 64 min 28 s with the ripple bench in; the per-bench times
+       are in the README
    * - DR8
      - The icp override accepted code 0 (open loop) and codes giving g > 2 at N = 20.
      - minor
@@ -410,7 +412,7 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
      - The settling run ends once its lock has held its count; each bench's CPU time in the
        README; CI at most 90 minutes.
      - CI log; README time table.
-     - partly: the settling run ends at its lock; CI printed its total, about 130 minutes with the ripple bench in, so that bench is outside CI again (pending)
+     - yes: the settling run ends at its lock; the fit runs are shared between the loop, model and model_bw benches (doc/notes/ci-fit-runs-repeated.md); CI printed 64 min 28 s with the ripple bench in (CI run of fc2b334), each bench's time in the README
    * - RV32
      - A lock near a span end keeps lag_q one way (a noiseless run's static offset), so an exit on
        8 one-way windows fires before TRACK's 16 lock cycles; at ff a band's 250 MHz may lie
@@ -449,7 +451,8 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
      - Time table rebuilt from measured times; CI prints its total; the detector's extra
        conditions nominal only.
      - CI log; README.
-     - CI total in the README
+     - yes: time table in the README from CI's run of fc2b334 (64 min 28 s in all); the detector's
+       extra conditions are not built (pending pump-detector-repairs)
 
 Review of the output buffer's duty loop
 ---------------------------------------

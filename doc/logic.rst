@@ -489,10 +489,10 @@ the logic.
 To rerun the sweep without refitting, set ``MODEL_FIT`` to a file name: the first run writes
 its fit there and later runs at the same corner read it.
 
-The figures below come from the sweep run alone in scratch command benches (one worker), on
-models fitted at each corner in this tree, with TRACK's early exit in the logic (run folders
-``build/h-logic/r6_tt``, ``r6_ss`` and ``r6_ff``). The model bench has not yet run this sweep
-under its own name.
+The figures below come from the model bench in CI's run of fc2b334, on models fitted at each
+corner to the schematic, with TRACK's early exit in the logic. CI's run of 285a90f gave the same.
+The paragraphs after the table describe earlier scratch runs of the sweep alone (run folders
+``build/h-logic/r6_tt``, ``r6_ss`` and ``r6_ff``), whose worst counts were 136, 162 and 129.
 
 .. list-table::
    :header-rows: 1
@@ -503,9 +503,9 @@ under its own name.
      - ff
      - Limit
    * - relock_runs
-     - 58
-     - 53
-     - 65
+     - 56
+     - 54
+     - 63
      - at least 30
    * - relock_missed
      - 0
@@ -513,14 +513,14 @@ under its own name.
      - 0
      -
    * - relock_cycles_max
-     - 136
-     - 162 (102 without the miss)
+     - 142
+     - 162
      - 129
      - at most 150
    * - relock_exits; relock_exits_at_start
      - 5; 0
      - 0; 0
-     - 4; 0
+     - 5; 0
      - at start 0
    * - drift_lock_losses
      - 0
@@ -528,14 +528,14 @@ under its own name.
      - 0
      -
    * - cold_start_cycles
-     - 1,120
-     - 1,097
      - 1,125
+     - 1,097
+     - 1,128
      - stretch
    * - relock_cpu_s
-     - 1,644
-     - 1,411
-     - 1,679
+     - 1,231
+     - 1,140
+     - 1,305
      -
 
 The early exit fired only where a change left the band after its BRACKET: a reference change
@@ -550,8 +550,9 @@ At ss the one miss is the drift from 1.71 V and 125 C to 1.89 V and -40 C. The b
 line's 19.5% slowdown there as a reference 19.5% faster on the model fitted at 1.71 V, and asks
 band 0 for 597 MHz, above the 581 MHz at the top of that span. The exit finds no faster band,
 and the sequencer retries for the rest of the segment. At 1.89 V the span reaches higher, which
-the drift run does not model (``doc/attempts/relock-6.md``). The sweep costs 24 to 28 CPU-min a
-corner at the model's 50 ps step, against about 15 before the changes inside a pass.
+the drift run does not model (``doc/attempts/relock-6.md``). The sweep cost 24 to 28 CPU-min a
+corner at the model's 50 ps step in those runs (about 15 before the changes inside a pass), and
+19 to 22 CPU-min in CI's run of fc2b334 beside the other benches.
 
 Results
 -------

@@ -34,65 +34,81 @@ Ports, levels and the timing of one reference cycle are in `doc/blocks.md`, the 
 Every figure below comes from transistor-level schematics (junction areas and estimated wire
 loads) or from the behavioural model fitted to them, as its Source column says. The line is drawn
 (`doc/layout.md`), but the benches below still simulate its schematic; the drawn block is judged
-alone by `signoff/line.toml`. "CI run" is `.ci/run` on commit acb3e6e in a fresh clone with an empty HOME, on 2026-12-21,
-with the line stopped behind its tap, the reference delay on its quiet rail and TRACK's early exit;
-"earlier CI run" is the one on commit e5cbb75. Rows not met stand in `signoff/pending` with their
-reasons.
+alone by `signoff/line.toml`. "CI run" is `.ci/run` on commit fc2b334 in a fresh clone with an
+empty HOME, on 2026-12-21; CI's run of 285a90f, the same circuits without the ripple bench, gave
+the same figures (the model's CPU time a cycle aside). Rows not met stand in `signoff/pending` with their reasons.
 
 The datasheet for integrating the IP (pins, modes, register map, start-up timing and these figures by corner) is `doc/datasheet.md`.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency, slowest band (MHz) | ≤ 250 | 83.1–94.7 | 78.8–85.1 | 83.4–96.6 | schematic, line bench, CI run, −40/125 °C × 1.71/1.89 V |
-| Highest frequency, fastest band (MHz) | ≥ 500, own ≥ 625 | 747.1–980.4 | 626.4–801.3 | 887.4–1177 | as above |
-| Drawn line alone, fastest band at the top of vctrl (MHz) | ≥ 500 (own, line.toml) | 810.8 | 592.3 | 1133.1 | extracted layout (capacitance only), line_alone bench, `signoff run signoff/line.toml` on this tree; 0.87 to 0.88 of the same block's bare schematic, the slower bands 0.80 to 0.85 |
-| Drawn line, fastest band at pre_hi (MHz) | ≥ 500 (own, line.toml) | 641.7 | 488.8 | 841.1 | extracted line on the schematic regulator, bias and filter, line_pre_hi bench, as above; 0.86 to 0.87 of the bare schematic (pending at ss) |
-| Least band overlap (%) | ≥ 10 | 95.4–140.8 | 77.1–124.0 | 130.4–183.0 | as above |
-| Preset intervals' least cover or overlap (MHz) | ≥ 0 (own) | 35.6–57.4 | 29.1–62.6 | 21.0–48.5 | as above |
-| Ring running again after a band change (ns) | ≤ 20 (own) | 3.3–4.7 | 3.2–4.3 | 1.8–3.5 | as above |
-| vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 (own) | 54.7–57.7 over the three corners | | | schematic, reg bench, CI run |
-| Lock from pre_v, settling run (reference cycles) | ≤ 50 | 24 | 17 | no lock seen | schematic with fitted ring and divider, loop bench settling run, CI run (at ff the fitted divider's en_ref came after the reference edge; pending) |
-| Lock from pre_v, every block as transistors (reference cycles) | ≤ 50 | 17 | — | — | schematic, `make loop` (bench loop_whole) at tt, 32.1 CPU-min of ngspice, tree of f7b9bd4 |
-| Period error of the replaced cycle at clk_out (ps) | ≤ 40 (stretch 25) | 13.5 | 28.8 | 19.7 | schematic, loop bench transistor run, CI run |
-| Same at osc (ps) | | 13.7 | 26.7 | 19.8 | as above |
-| Worst period deviation at clk_out (ps) | ≤ 40 (own) | 13.5 | 28.8 | 19.7 | as above |
+| Lowest frequency, slowest band (MHz) | ≤ 250 | 83.1–94.6 | 78.7–85.1 | 83.2–96.3 | schematic, line bench, CI run, −40/125 °C × 1.71/1.89 V |
+| Highest frequency, fastest band (MHz) | ≥ 500, own ≥ 625 | 747.2–980.1 | 626.5–801.2 | 887.1–1176.9 | as above |
+| Drawn line alone, fastest band at the top of vctrl (MHz) | ≥ 500 (own, line.toml) | 810.8 | 592.3 | 1133.1 | extracted layout (capacitance only), line_alone bench, CI run (`signoff/line.toml`); 0.87 to 0.88 of the same block's bare schematic, the slower bands 0.80 to 0.85 |
+| Drawn line, fastest band at pre_hi (MHz) | ≥ 500 (own, line.toml) | 641.7 | 488.8 | 841.1 | extracted line on the schematic regulator, bias and filter, line_pre_hi bench, CI run; 0.86 to 0.87 of the bare schematic (pending at ss) |
+| Least band overlap (%) | ≥ 10 | 95.8–140.4 | 76.7–124.1 | 130.8–183.2 | schematic, line bench, CI run, −40/125 °C × 1.71/1.89 V |
+| Preset intervals' least cover or overlap (MHz) | ≥ 0 (own) | 35.8–57.7 | 28.9–62.8 | 21.4–48.8 | as above |
+| Ring running again after a band change (ns) | ≤ 20 (own) | 3.3–4.8 | 3.3–4.3 | 2.1–3.5 | as above |
+| vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 (own) | 56.8 | 57.7 | 54.7 | schematic, reg bench, CI run |
+| Lock from pre_v, settling run (reference cycles) | ≤ 50 | 19 | 17 | 19 | schematic with fitted ring and divider, every other block as transistors, loop bench settling run, CI run |
+| Lock from pre_v, every block as transistors (reference cycles) | ≤ 50 | 17 | — | — | schematic, `make loop` (bench loop_whole) at tt, 33.1 CPU-min of ngspice, fresh clone of 4743e3b (the circuits of this tree) |
+| Period error of the replaced cycle at clk_out (ps) | ≤ 40 (stretch 25) | 13.5 | 28.9 | 19.7 | schematic, loop bench transistor run, CI run |
+| Same at osc (ps) | | 13.7 | 26.8 | 19.8 | as above |
+| Worst period deviation at clk_out (ps) | ≤ 40 (own) | 13.5 | 28.9 | 19.7 | as above |
 | Output duty in the loop at clk_out (%) | 47–53 (own) | 49.0 | 48.8 | 49.1 | as above, farthest from 50% |
 | Window margins, least of park, entry, hand-back (ps) | ≥ 150 (own) | 551 | 425 | 643 | as above |
 | Count errors; step corrected the wrong way | 0; 0 (own) | 0; 0 | 0; 0 | 0; 0 | as above |
-| Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.65 | 1.67 | 1.84 | as above |
-| Injected edge's extra delay after a 400 ps park (ps) | ±5 (own) | −7.9 | −3.7 | — | schematic, loop bench park fit, CI run |
-| Model against transistors, 100 ps step (% of step; tail %) | ≤ 20; ≤ 20 (own) | 2.4; 9.9 | 8.8; 38.9 | — | model fitted at the corner against the transistor run, loop bench, CI run |
-| Output duty, 10 mismatch samples (%) | 47–53 | 49.50–50.48 | 49.45–50.54 | 49.56–50.43 (9 samples; sample 7 stopped on a time step, pending) | schematic, duty bench, CI run |
-| Detector into pump: offset with mismatch (ps) | ±15 (own) | −79.7 to +41.2 | −122.1 to +32.9 | −62.7 to +25.1 | schematic, pdcp bench, 10 samples, earlier CI run (pump and detector unchanged) |
-| Window bench: count errors, wrong-sign compares; fast compares seen | 0, 0; ≥ 3 (own) | 3, 0; 8 | — | — | schematic, window bench, CI run (the count errors are the start near 2×) |
-| Loop bandwidth over fref from phase steps, every mode | ≤ 0.1 | 0.053 | 0.053 | 0.057 | model fitted to the schematic, model bench, CI run |
+| Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.65 | 1.68 | 1.84 | as above |
+| Injected edge's extra delay after a 400 ps park (ps) | ±5 (own) | −7.9 | −2.9 | −9.3 | schematic, loop bench park fit, CI run (tt and ff pending) |
+| Model against transistors, 100 ps step (% of step; tail %) | ≤ 20; ≤ 20 (own) | 2.6; 11.1 | 8.6; 38.0 | 3.4; 11.8 | model fitted at the corner against the transistor run, loop bench, CI run (the tail at ss pending) |
+| Output duty, 10 mismatch samples (%) | 47–53 | 49.49–50.48 | 49.44–50.56 | 49.56–50.43 | schematic, duty bench, CI run |
+| Detector into pump: offset with mismatch (ps) | ±15 (own) | −78.5 to +41.0 | −107.7 to +34.1 | −61.3 to +27.1 | schematic, pdcp bench, 10 samples, CI run (pending) |
+| Window bench: count errors, wrong-sign compares; slow and fast compares seen | 0, 0; ≥ 3, ≥ 3 (own) | 0, 0; 6, 8 | — | — | schematic, window bench, CI run |
+| Loop bandwidth over fref from phase steps, every mode | ≤ 0.1 | 0.059 | 0.050 | 0.058 | model fitted to the schematic, model bench, CI run |
 | Loop gain g over every lock point | 0.1–0.4 (own) | 0.112–0.298 | 0.115–0.278 | 0.158–0.277 | as above |
-| Supply ripple, 20 mV at 5 MHz (ps p-p at clk_out), worse of N = 10 and 20 | ≤ 12 | 4.64 | no figure | 4.98 | schematic, ripple bench, CI run (now outside CI, `make ripple`) |
-| Integrated rms jitter, 10 kHz–25 MHz (ps) | ≤ 12 (stretch 9) | 1.57 | 1.43 | — | model estimate from simulated sensitivities and device noise, model bench, CI run |
+| Supply ripple, 20 mV at 5 MHz (ps p-p at clk_out), worse of N = 10 and 20 | ≤ 12 | 4.66 | no figure | 5.03 | schematic, ripple bench, CI run (N = 20 the worse; at ss the bench's judge stopped in a start-up cycle, pending) |
+| Integrated rms jitter, 10 kHz–25 MHz (ps) | ≤ 12 (stretch 9) | 1.57 | 1.43 | 1.16 | model estimate from simulated sensitivities and device noise, model bench, CI run |
 | False or harmonic locks, 88 starts in TRACK; worst start off its intended N·T/Tref (%) | 0; ≤ 2 (own) | 0; 0.10 | 0; 0.21 | 0; 0.10 | model fitted to the schematic, model bench, CI run |
-| Worst replaced-period error over the mode table (ps) | datasheet | 44.1 | 66.5 | 21.4 | model estimate, model bench, CI run |
-| Model cost at N = 10 (CPU-s a reference cycle) | ≤ 0.1 | 0.091 | 0.070 | 0.085 | model bench, CI run |
-| Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 143; 56 | 162; 54 | 129; 63 | RTL with TRACK's early exit around the fitted model through d_cosim, model bench, CI run (at ss the miss is the cold drift) |
-| Cold start at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | datasheet | 1,125 | 1,097 | 1,126 | as above |
+| Worst replaced-period error over the mode table (ps) | datasheet | 43.7 | 67.2 | 21.2 | model estimate, model bench, CI run |
+| Model cost at N = 10 (CPU-s a reference cycle) | ≤ 0.1 | 0.064 | 0.064 | 0.062 | model bench, CI run |
+| Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 142; 56 | 162; 54 | 129; 63 | RTL with TRACK's early exit around the fitted model through d_cosim, model bench, CI run (at ss the miss is the cold drift; pending) |
+| Cold start at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | datasheet | 1,125 | 1,097 | 1,128 | as above |
 | Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 183, 0; 0 | | | RTL, logic and logic_reset benches, CI run; the logic bench's loop runs on the seed model with hand-set parameters, never fitted to the transistors |
-| Logic through the OpenROAD flow: setup slack, hold slack (ns); derate (%); routing DRC, antenna and unrouted nets | ≥ 0, ≥ 0; ≥ 5; 0 | 0.911 (slow), 0.071 (fast); 5; 0 | | | routed logic on sky130hd, extracted, ss_100C_1v60 and ff_n40C_1v95 Liberty, logic_flow bench in one `signoff sim` run before CI, 4.2 CPU-min and 4.2 min of wall time |
+| Logic through the OpenROAD flow: setup slack, hold slack (ns); derate (%); routing DRC, antenna and unrouted nets | ≥ 0, ≥ 0; ≥ 5; 0 | 0.911 (slow), 0.071 (fast); 5; 0 | | | routed logic on sky130hd, extracted, ss_100C_1v60 and ff_n40C_1v95 Liberty, logic_flow bench, CI run |
 
-The CI run took about 130 minutes on 8 cores with the ripple bench in, well over the 90-minute
-aim, so the ripple bench runs outside CI again (`make ripple`). Its longest bench was the loop
-bench, whose model fit (every band swept from vdd down to the level shifters' floor) took 69
-minutes of wall time at ff in one thread; the fit now sweeps its four bands side by side. Per
-bench, in CPU-minutes a corner: the loop bench's transistor run 14–16 and its settling run about
-14, the model bench's fit 24–37, false-lock sweep 15 and relock sweep 24–28, the ripple bench
-34–36. The whole transistor loop from pre_v (`make loop`) also runs outside CI.
-`make crossings` runs each block's shortest bench at the corners CI leaves out; its one run is in
-`doc/crossings.md`, failures too. The output buffer's own benches (`tb/obuf_start.sp`,
-`tb/obuf_skew.sp`, `tb/obuf_step.sp`) and their figures are in `doc/design_review.rst`.
+CI's run of fc2b334 took 64 min 28 s on 8 cores with the ripple bench in (the sign-off's spec
+checks 55 min, its faults 8.4 min), within the 90-minute aim; CI's run of 285a90f, without the
+ripple bench, took 59 min 50 s. Before the fit runs were shared (doc/notes/ci-fit-runs-repeated.md)
+CI's run of acb3e6e needed 107 minutes for its spec checks alone, and the run of 1137dd9 with the
+ripple bench did not finish in 120. Per bench in CI's run of fc2b334, beside the other benches on
+the same cores (CPU time where the bench prints it; the deck benches print none, so their runs'
+wall times are summed):
+
+| Bench | Runs | CPU-min a corner (tt, ss, ff) | Wall time (min) |
+|---|---|---|---|
+| loop | 3 corners | 37.0, 34.2, 42.9 | 35.5, 33.2, 42.3 |
+| model | 3 corners | 49.7, 49.7, 57.9 | 41.7, 41.6, 44.2 |
+| model_bw | 3 corners | copies the model and loop benches' fit runs | under 0.1 each |
+| ripple | 3 corners | 20.3, 19.5 (ngspice), 19.1 | 17.8, 17.6, 15.1 |
+| window | tt | 13.8 (ngspice) | 17.1 |
+| pdcp | 33 runs | not printed | 37.8 summed, 10.6 from first start to last end |
+| line | 12 runs | not printed | 38.6 summed, 7.5 |
+| duty | 30 runs | not printed | 25.1 summed, 8.8 |
+| reg | 3 runs | not printed | 8.1 summed, 7.0 |
+| logic, logic_flow, logic_reset | 1 each | not printed | 8.0, 6.5, under 0.1 |
+| faults (model_bw with the pump doubled, pdcp with up and dn swapped, logic) | 3 | not printed | 8.4 in all |
+
+The whole transistor loop from pre_v (`make loop`) runs outside CI. `make crossings` runs each
+block's shortest bench at the corners CI leaves out; its one run is in `doc/crossings.md`,
+failures too. The output buffer's own benches (`tb/obuf_start.sp`, `tb/obuf_skew.sp`,
+`tb/obuf_step.sp`) and their figures are in `doc/design_review.rst`.
 
 Plots: `doc/plots/lock_whole_tt.png` (the whole transistor loop from pre_v at tt, `make loop`),
 `doc/plots/lock_tt.png` (the loop bench's settling run and transistor run; `doc/plots/plot_lock.py`
 draws both), `doc/plots/tuning_tt_125C_1v71.png` (line bench at tt, 125 °C, 1.71 V;
 `doc/plots/plot_tuning.py`) and `doc/plots/phase_noise_tt.png` (phase noise by source, a model
-estimate from simulated sensitivities and device noise; `doc/plots/plot_noise.py`).
+estimate from simulated sensitivities and device noise; `doc/plots/plot_noise.py`) and
+`doc/plots/line_layout.png` (the drawn line, from its GDS; `doc/plots/plot_layout.py`).
 
 Open rows and parts, each with its reason and best figure, are in `signoff/pending`. The review
 findings and the test or run that covers each are in `doc/design_review.rst`, the attempts made at
@@ -114,8 +130,9 @@ OpenROAD-flow-scripts at `$FLOW_HOME` and `signoff`:
 fault). `.ci/run` runs both on every landing, and only the verdict SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN at best. While designing, run one bench at one corner
 with `signoff sim signoff/redmul.toml BENCH --corner tt -j 1 --out build/NAME`. Longer runs
-outside CI: `make loop-model` (the loop bench at tt), `make model-bench` (the model bench at every
-corner), `make ripple`, `make sweeps`, `make crossings`. `make flow` runs the logic's OpenROAD flow
+outside CI or beside it: `make loop-model` (the loop bench at tt), `make model-bench` (the model
+bench at every corner), `make ripple` (the ripple bench alone at every corner), `make sweeps`,
+`make crossings`. `make flow` runs the logic's OpenROAD flow
 alone, as CI's bench logic_flow does.
 
 ## Layout of the repository

@@ -198,11 +198,11 @@ slow_q and far_q low, and its time has not been tabulated against these counts.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Cold start, en to lock at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | none | 1,125 | 1,097 | 1,126 | RTL through d_cosim around the model fitted to the schematic, model bench, CI run of acb3e6e; the CI run of 1137dd9 gave 1,097 to 1,126 |
-| Relock after a change within the mode table, worst (cycles) | ≤ 150 | 143 | 162, not met | 129 | as above; the CI run of 1137dd9 gave 129 to 162 |
-| Changes tried | ≥ 30 | 56 | 54 | 63 | as above, CI run of acb3e6e |
-| Lock from pre_v in TRACK, settling run (cycles) | ≤ 50 | 24 | 17 | no lock seen, not met | schematic with the ring and divider fitted and every other block as transistors, loop bench, CI run of acb3e6e |
-| Lock from pre_v, whole transistor loop (cycles) | none | 17 | not run | not run | schematic, `make loop` (bench loop_whole), tree of f7b9bd4 |
+| Cold start, en to lock at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | none | 1,125 | 1,097 | 1,128 | RTL through d_cosim around the model fitted to the schematic, model bench, CI run of fc2b334 |
+| Relock after a change within the mode table, worst (cycles) | ≤ 150 | 142 | 162, not met | 129 | as above |
+| Changes tried | ≥ 30 | 56 | 54 | 63 | as above |
+| Lock from pre_v in TRACK, settling run (cycles) | ≤ 50 | 19 | 17 | 19 | schematic with the ring and divider fitted and every other block as transistors, loop bench, CI run of fc2b334 |
+| Lock from pre_v, whole transistor loop (cycles) | none | 17 | not run | not run | schematic, `make loop` (bench loop_whole) on a fresh clone of 4743e3b, the circuits of this tree |
 
 The relock sweep changes N and the reference together between the eleven range-edge modes, doubles
 the reference with no register write, moves targets to every band boundary and to the ends of a
@@ -215,27 +215,27 @@ that band 0 is asked for 597 MHz, above the top of its fitted span.
 
 The figures below are from transistor-level schematics with junction areas and estimated wire loads,
 or from the behavioural model fitted to them at the same corner, as each row says. None is from an
-extracted layout: the line is drawn, but the loop's benches still simulate its schematic. In the CI
-run of 1137dd9, 36 of the 48 rows that sign-off judged were met at every corner they are held at.
-That run prints only the rows it does not meet, so the figures of met rows come from the CI run of
-acb3e6e, which has the same circuits.
+extracted layout: the line is drawn, but the loop's benches still simulate its schematic. In the
+CI run of fc2b334, 43 of the 48 rows that sign-off judged were met at every corner they are held at; the five
+others stand in `signoff/pending`. CI's run of 285a90f, the same circuits without the ripple bench,
+gave the same figures, the model's CPU time a cycle aside.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency of the slowest band (MHz) | ≤ 250 | 83.1 to 94.7 | 78.8 to 85.1 | 83.4 to 96.6 | schematic, line bench at −40 and 125 °C and 1.71 and 1.89 V, CI run of acb3e6e |
-| Highest frequency of the fastest band (MHz) | ≥ 500, own row ≥ 625 | 747.1 to 980.4 | 626.4 to 801.3 | 887.4 to 1,177 | as above |
-| Least overlap of adjacent bands (%) | ≥ 10 | 95.4 to 140.8 | 77.1 to 124.0 | 130.4 to 183.0 | as above |
-| Period error of the replaced cycle at clk_out, 500 MHz, N = 10 (ps) | ≤ 40, stretch 25 | 13.5 | 28.8 | 19.7 | schematic line (not extracted), loop bench transistor run, CI run of acb3e6e; the CI run of 1137dd9 gave 13.5 to 28.8 |
-| Worst replaced-period error over the mode table (ps) | none | 44.1 | 66.5 | 21.4 | model estimate, model bench, CI run of acb3e6e |
-| Duty cycle at clk_out, 500 MHz, 10 mismatch samples (%) | 47 to 53 | 49.50 to 50.48 | 49.45 to 50.54 | 49.56 to 50.43, 9 samples | schematic, duty bench, CI run of acb3e6e; sample 7 at ff gave no figure there and in the CI run of 1137dd9 |
-| Integrated rms jitter, 10 kHz to 25 MHz, 500 MHz from 50 MHz (ps) | ≤ 12, stretch 9 | 1.57 | 1.43 | not printed | model estimate from simulated sensitivities and device noise, model bench, CI run of acb3e6e; the CI run of 1137dd9 gave 1.16 to 1.57 over the three corners |
-| Harmonic or false locks in 88 starts | 0 | 0 | 0 | 0 | model fitted to the schematic, model bench, CI run of acb3e6e |
-| Loop bandwidth over the reference frequency, every mode | ≤ 0.1 | 0.053 | 0.053 | 0.057 | as above |
-| Period jitter added at clk_out by 20 mV of supply ripple at 5 MHz, worse of N = 10 and 20 (ps p-p) | ≤ 12 | 4.64 | no figure, not met | 4.98 | schematic, ripple bench, CI run of acb3e6e |
-| Model against transistors, 100 ps phase step (% of the step) | ≤ 20 | 2.4 | 8.8 | met, not printed | loop bench, model fitted at the corner against the transistor run, CI run of acb3e6e; ff from the CI run of 1137dd9 |
+| Lowest frequency of the slowest band (MHz) | ≤ 250 | 83.1 to 94.6 | 78.7 to 85.1 | 83.2 to 96.3 | schematic, line bench at −40 and 125 °C and 1.71 and 1.89 V, CI run of fc2b334 |
+| Highest frequency of the fastest band (MHz) | ≥ 500, own row ≥ 625 | 747.2 to 980.1 | 626.5 to 801.2 | 887.1 to 1,176.9 | as above |
+| Least overlap of adjacent bands (%) | ≥ 10 | 95.8 to 140.4 | 76.7 to 124.1 | 130.8 to 183.2 | as above |
+| Period error of the replaced cycle at clk_out, 500 MHz, N = 10 (ps) | ≤ 40, stretch 25 | 13.5 | 28.9 | 19.7 | schematic line (not extracted), loop bench transistor run, CI run of fc2b334 |
+| Worst replaced-period error over the mode table (ps) | none | 43.7 | 67.2 | 21.2 | model estimate, model bench, CI run of fc2b334 |
+| Duty cycle at clk_out, 500 MHz, 10 mismatch samples (%) | 47 to 53 | 49.49 to 50.48 | 49.44 to 50.56 | 49.56 to 50.43 | schematic, duty bench, CI run of fc2b334 |
+| Integrated rms jitter, 10 kHz to 25 MHz, 500 MHz from 50 MHz (ps) | ≤ 12, stretch 9 | 1.57 | 1.43 | 1.16 | model estimate from simulated sensitivities and device noise, model bench, CI run of fc2b334 |
+| Harmonic or false locks in 88 starts | 0 | 0 | 0 | 0 | model fitted to the schematic, model bench, CI run of fc2b334 |
+| Loop bandwidth over the reference frequency, every mode | ≤ 0.1 | 0.059 | 0.050 | 0.058 | as above |
+| Period jitter added at clk_out by 20 mV of supply ripple at 5 MHz, worse of N = 10 and 20 (ps p-p) | ≤ 12 | 4.66 | no figure, not met | 5.03 | schematic, ripple bench, CI run of fc2b334 (N = 20 the worse) |
+| Model against transistors, 100 ps phase step (% of the step) | ≤ 20 | 2.6 | 8.6 | 3.4 | loop bench, model fitted at the corner against the transistor run, CI run of fc2b334 |
 
 The period error row holds at 500 MHz with N = 10. In other modes it has been estimated only on the
-model, whose worst replaced period is 44.1 ps at tt and 66.5 ps at ss. The jitter figure excludes
+model, whose worst replaced period is 43.7 ps at tt and 67.2 ps at ss. The jitter figure excludes
 the reference's own jitter. Its budget holds the ring's thermal and flicker noise, the regulator's
 noise on vreg and the pump's noise, and leaves out the bias noise on the starve gates, the reference
 path, the detector's timing noise and the output level shifter and buffer (`doc/noise.md`). Relock,
@@ -246,22 +246,20 @@ the following.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Preset intervals' least cover or overlap (MHz) | ≥ 0 | 35.6 to 57.4 | 29.1 to 62.6 | 21.0 to 48.5 | schematic, line bench at −40 and 125 °C and 1.71 and 1.89 V, CI run of acb3e6e |
-| Ring running again after a band change (ns) | ≤ 20 | 3.3 to 4.7 | 3.2 to 4.3 | 1.8 to 3.5 | as above |
-| vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 | 54.7 to 57.7 over the three corners | | | schematic, reg bench, CI run of acb3e6e |
-| Worst period deviation at clk_out (ps) | ≤ 40 | 13.5 | 28.8 | 19.7 | schematic, loop bench transistor run, CI run of acb3e6e |
+| Preset intervals' least cover or overlap (MHz) | ≥ 0 | 35.8 to 57.7 | 28.9 to 62.8 | 21.4 to 48.8 | schematic, line bench at −40 and 125 °C and 1.71 and 1.89 V, CI run of fc2b334 |
+| Ring running again after a band change (ns) | ≤ 20 | 3.3 to 4.8 | 3.3 to 4.3 | 2.1 to 3.5 | as above |
+| vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 | 56.8 | 57.7 | 54.7 | schematic, reg bench, CI run of fc2b334 |
+| Worst period deviation at clk_out (ps) | ≤ 40 | 13.5 | 28.9 | 19.7 | schematic, loop bench transistor run, CI run of fc2b334 |
 | Duty at clk_out in the loop, farthest from 50% (%) | 47 to 53 | 49.0 | 48.8 | 49.1 | as above |
 | Window margins, least of park, entry and hand-back (ps) | ≥ 150 | 551 | 425 | 643 | as above |
 | Count errors; steps corrected the wrong way | 0; 0 | 0; 0 | 0; 0 | 0; 0 | as above |
-| Injected edge's extra delay after a 400 ps longer park (ps) | −5 to 5 | −7.9, not met | −3.7 | −9.3, not met | schematic, loop bench park fit; tt and ss from the CI run of acb3e6e, ff from the CI run of 1137dd9 |
-| Model against transistors after the first cycle (% of the peak error) | ≤ 20 | 9.9 | 38.9, not met | met, not printed | loop bench, CI run of acb3e6e; ff from the CI run of 1137dd9 |
-| Detector into pump, offset with mismatch, 10 samples (ps) | −15 to 15 | −79.7 to +41.2 | −122.1 to +32.9 | −62.7 to +25.1 | schematic, pdcp bench, CI run of e5cbb75; the CI run of 1137dd9 gave −122.09 to +41.18 over the three corners |
-| Detector dead zone (ps); detector gain (µA) | ≤ 5; ≥ 20 | met | met | met | pdcp bench, CI run of 1137dd9, figures not printed |
-| Window bench at tt: count errors; wrong-sign compares; fast compares seen | 0; 0; ≥ 3 | 3, not met; 0; 8 | not run | not run | schematic, window bench, CI run of acb3e6e |
-| Loop gain g over every lock point | 0.1 to 0.4 | 0.112 to 0.298 | 0.115 to 0.278 | 0.158 to 0.277 | model fitted to the schematic, model bench, CI run of acb3e6e; the model_bw rows met in the CI run of 1137dd9 |
-| Worst start off its intended N·T/Tref in the false-lock sweep (%) | ≤ 2 | 0.10 | 0.21 | 0.10 | model bench, CI run of acb3e6e |
-
-The window bench's three count errors all came from its start near twice the target.
+| Injected edge's extra delay after a 400 ps longer park (ps) | −5 to 5 | −7.9, not met | −2.9 | −9.3, not met | schematic, loop bench park fit, CI run of fc2b334 |
+| Model against transistors after the first cycle (% of the peak error) | ≤ 20 | 11.1 | 38.0, not met | 11.8 | loop bench, CI run of fc2b334 |
+| Detector into pump, offset with mismatch, 10 samples (ps) | −15 to 15 | −78.5 to +41.0 | −107.7 to +34.1 | −61.3 to +27.1 | schematic, pdcp bench, CI run of fc2b334 |
+| Detector dead zone (ps); detector gain (µA) | ≤ 5; ≥ 20 | 0.35; 47.6 | 0.01; 48.9 | 0.00; 47.4 | pdcp bench, CI run of fc2b334 |
+| Window bench at tt: count errors; wrong-sign compares; slow and fast compares seen | 0; 0; ≥ 3, ≥ 3 | 0; 0; 6, 8 | not run | not run | schematic, window bench, CI run of fc2b334 |
+| Loop gain g over every lock point | 0.1 to 0.4 | 0.112 to 0.298 | 0.115 to 0.278 | 0.158 to 0.277 | model fitted to the schematic, model_bw bench, CI run of fc2b334 |
+| Worst start off its intended N·T/Tref in the false-lock sweep (%) | ≤ 2 | 0.10 | 0.21 | 0.10 | model bench, CI run of fc2b334 |
 
 ### Crossed corners
 
@@ -285,7 +283,7 @@ crossings. Its nominal offset there ran from −26.1 ps (ff, 125 °C) to +45.2 p
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Supply power of redmul_ana at 500 MHz, N = 10, in lock (mW) | ≤ 14 at tt | 1.65 | 1.67 | 1.84 | schematic, loop bench transistor run, CI run of acb3e6e |
+| Supply power of redmul_ana at 500 MHz, N = 10, in lock (mW) | ≤ 14 at tt | 1.65 | 1.68 | 1.84 | schematic, loop bench transistor run, CI run of fc2b334 |
 
 The figure covers every analog block, the output buffer included. It excludes the line driver, which
 the bench runs on a supply of its own, and the logic, which is not in the transistor deck. The
@@ -293,23 +291,24 @@ logic's power and the power with en low have not been measured.
 
 ## Area
 
-Only the delay line is drawn: mux_in, vcdl, mux_tap and inv in one row, by the Magic script
-`layout/line.tcl` (`doc/layout.md`). Its bounding box is 2,862 µm² (155.5 by 18.2 µm). It has no DRC
-error in Magic's full deck or the kit's KLayout deck, and netgen matches it to its schematic (144
-devices, 81 nets), from `signoff run signoff/line.toml` on this tree. The other analog blocks are
-not drawn and the routed logic's area is not reported, so no area is given for the whole IP.
+Only the delay line is drawn: mux_in, vcdl, mux_tap and inv in one row of gate cells, by the Magic
+script `layout/line.tcl` (`doc/layout.md`). Its bounding box is 2,206 µm² (99.6 by 22.1 µm). It has
+no DRC error in Magic's full deck or the kit's KLayout deck, and netgen matches it to its schematic,
+in `signoff run signoff/line.toml` in the CI run of fc2b334. The other analog blocks are not drawn
+and the routed logic's area is not reported, so no area is given for the whole IP.
 
 The drawn line, extracted with capacitance only and run alone with band 00 at the top of vctrl,
-reaches 536.2 MHz at tt, 395.3 MHz at ss and 749.1 MHz at ff, 0.58 of its own schematic. It does not
-yet reach 500 MHz at ss.
+reaches 810.8 MHz at tt, 592.3 MHz at ss and 1,133.1 MHz at ff, 0.87 to 0.88 of its own bare
+schematic. With vctrl on the bias block's pre_hi it runs 641.7, 488.8 and 841.1 MHz, under 500 MHz
+at ss (its own row, pending).
 
 ## Logic
 
 | Figure | Limit | Value | Source, run |
 |---|---|---|---|
-| Logic bench checks; failures | ≥ 40; 0 | 183; 0 | RTL, logic bench, CI run of acb3e6e |
-| Outputs unknown after reset | 0 | 0 | RTL in Icarus, logic_reset bench, CI run of acb3e6e |
-| Setup slack at the slow corner (ns) | ≥ 0 | 0.911 | routed and extracted logic, logic_flow bench on this tree |
+| Logic bench checks; failures | ≥ 40; 0 | 183; 0 | RTL, logic bench, CI run of fc2b334 |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus, logic_reset bench, CI run of fc2b334 |
+| Setup slack at the slow corner (ns) | ≥ 0 | 0.911 | routed and extracted logic, logic_flow bench, CI run of fc2b334 |
 | Hold slack at the fast corner (ns) | ≥ 0 | 0.071 | as above |
 | Timing derate (%) | ≥ 5 | 5 | as above |
 | Routing DRC, antenna and unrouted-net violations | 0 | 0 | as above |
@@ -319,8 +318,7 @@ transistors, so its checks show the sequencer's decisions and not the loop's tim
 bench takes `rtl/redmul_ctrl.sv` through the stock OpenROAD flow on sky130hd (`flow/`), routes it,
 and times it with the kit's `ss_100C_1v60` Liberty (slow) and `ff_n40C_1v95` Liberty (fast), with
 ref_clk at 10 ns and a 5% derate on every cell and net delay. The worst setup path is the register
-read, cfg_addr to cfg_rdata, between the two 3 ns port budgets. The flow bench has run on this tree
-only, not yet in a CI run.
+read, cfg_addr to cfg_rdata, between the two 3 ns port budgets.
 
 ## Plots
 
@@ -328,14 +326,14 @@ only, not yet in a CI run.
   against vctrl at tt, 125 °C and 1.71 V (schematic, line bench, CI run of 564bcd1, before the
   line was made to stop behind its tap).
 - [`plots/lock_whole_tt.png`](plots/lock_whole_tt.png): the whole transistor loop at tt locking
-  from pre_v at 500 MHz with N = 10 (schematic, `make loop`, tree of f7b9bd4).
+  from pre_v at 500 MHz with N = 10 (schematic, `make loop` on a fresh clone of 4743e3b).
 - [`plots/lock_tt.png`](plots/lock_tt.png): the loop bench's settling run from pre_v and its
-  transistor run's response to a 100 ps reference step at tt (schematic, settling run of commit
-  216d7bf and transistor run of commit 504abb3, both before the line stopped behind its tap).
+  transistor run's response to a 100 ps reference step at tt (schematic, loop bench on the tree of
+  d7b4130, the circuits of this tree).
 - [`plots/phase_noise_tt.png`](plots/phase_noise_tt.png): phase noise at 500 MHz from 50 MHz by
   source, a model estimate from simulated sensitivities and device noise (noise bench at tt, run
   build/h-noise/tt7, g = 0.3, schematic). Its total of 2.42 ps is from that earlier budget and
-  not from the CI run of acb3e6e.
+  not from the CI run of fc2b334 (1.57 ps at tt).
 - [`plots/line_layout.png`](plots/line_layout.png): the drawn delay line, from its GDS.
 
 ## Not characterised
@@ -346,17 +344,14 @@ figures that no row holds yet.
 
 | Row or part | Status and best figure | Run |
 |---|---|---|
-| Relock within 150 cycles | Not met at ss: 162 cycles on the drift from 1.71 V and 125 °C to 1.89 V and −40 °C. Met at tt (143) and ff (129) | model bench, CI runs of acb3e6e and 1137dd9 |
-| Lock within 50 cycles at every corner | Not met at ff: no lock seen in the settling run, and no lock figure printed there in the CI run of 1137dd9. Met at tt (24) and ss (17) | loop bench, CI run of acb3e6e |
-| Supply ripple jitter | Not measured at ss (the bench's judge stopped in a start-up cycle), and the bench now runs outside CI. 4.64 ps at tt and 4.98 ps at ff | ripple bench, CI run of acb3e6e |
-| Duty cycle with mismatch | Not measured at ff sample 7 (ngspice stopped on a time step). The other 29 samples lie in 49.45 to 50.54% | duty bench, CI runs of acb3e6e and 1137dd9 |
-| Drawn line in the loop, period error with the line extracted | Not done. The loop, window, duty, ripple and line benches simulate the schematic line. The drawn line alone reaches 536.2, 395.3 and 749.1 MHz at tt, ss and ff, under 500 MHz at ss (its own row, not met) | line_alone bench, `signoff run signoff/line.toml` on this tree |
-| Period error stretch (25 ps) | Missed at ss: 28.8 ps. A stretch row gates nothing | loop bench, CI run of acb3e6e |
-| Detector offset with mismatch (±15 ps) | Not met: −122.1 to +41.2 ps over the three corners, 19 of 30 samples outside. The repaired pump is not in the tree | pdcp bench, CI runs of e5cbb75 and 1137dd9 |
+| Relock within 150 cycles | Not met at ss: 162 cycles on the drift from 1.71 V and 125 °C to 1.89 V and −40 °C. Met at tt (142) and ff (129) | model bench, CI run of fc2b334 |
+| Supply ripple jitter | Not measured at ss: the bench's judge stopped in the N = 10 run with ripple, whose second judged cycle did not hold clk_out's 20th edge as the first after the reference edge at 102 ns. 4.66 ps at tt and 5.03 ps at ff | ripple bench, CI run of fc2b334 |
+| Drawn line in the loop, period error with the line extracted | Not done. The loop, window, duty, ripple and line benches simulate the schematic line. The drawn line alone reaches 810.8, 592.3 and 1,133.1 MHz at tt, ss and ff at the top of vctrl; at pre_hi 488.8 MHz at ss, under 500 (its own row, not met) | line_alone and line_pre_hi benches, `signoff run signoff/line.toml`, CI run of fc2b334 |
+| Period error stretch (25 ps) | Missed at ss: 28.9 ps. A stretch row gates nothing | loop bench, CI run of fc2b334 |
+| Detector offset with mismatch (±15 ps) | Not met: −107.7 to +41.0 ps over the three corners, 19 of 30 samples outside. The repaired pump is not in the tree | pdcp bench, CI run of fc2b334 |
 | Detector offset at the temperature and supply ends | Row not written | none |
-| Park memory (±5 ps) | Not met at tt (−7.9 ps) and ff (−9.3 ps), met at ss (−3.7 ps). vreg rises while the ring stays parked longer, so the injected edge comes early | loop bench park fit, CI runs of acb3e6e and 1137dd9 |
-| Model agreement after the first cycle (20%) | Not met at ss: 38.9%. 9.9% at tt | loop bench, CI runs of acb3e6e and 1137dd9 |
-| Window bench count errors | Not met at tt: 3, all in the start near twice the target | window bench, CI run of acb3e6e |
+| Park memory (±5 ps) | Not met at tt (−7.9 ps) and ff (−9.3 ps), met at ss (−2.9 ps). vreg rises while the ring stays parked longer, so the injected edge comes early | loop bench park fit, CI run of fc2b334 |
+| Model agreement after the first cycle (20%) | Not met at ss: 38.0%. 11.1% at tt, 11.8% at ff | loop bench, CI run of fc2b334 |
 | Crossed corners | 12 of 46 runs failed: the reg bench gave no figure at ss −40 °C and at ff 125 °C 1.71 V, and 50.1 dB at ss with passives low. pd and cp stopped at ss −40 °C and cp at ff with passives high. The obuf bench lacked its block's include at every crossing | `make crossings`, tree of 3b6df2a |
 | clk_out duty after a restart | After a park the first periods run 69% (tt), 79% (ss) and 63% (ff) and stay outside 47 to 53% for 69, 81 and 57 ns. The fix needs a signal from the logic and is not built | obuf_start bench, schematic |
 | Duty correction range at ff | +100 ps of skew at osc settles at 51.6% | obuf_skew bench, schematic |

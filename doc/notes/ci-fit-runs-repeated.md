@@ -23,3 +23,8 @@ model bench lowers its priority only after its fit, whose runs the loop bench ma
 **Check.** `tests/test_runstore.py`: the same deck in two folders has one key; an input's content
 and the deck's values change it and a comment does not; the second run copies the first, a failed
 run keeps nothing, and a missing input or an output outside the run folders fails.
+
+**Result.** Alone at tt (`signoff sim`, the three benches side by side): the loop bench took 29
+CPU-min and 14 min of wall time against 52 and 33, the model bench 38 and 12.6 against 77 and
+21.6, model_bw 4.3 and 3.7 against 14.8 and 4.9, with every figure the same. CI's run of 285a90f
+took 59 min 50 s in all, and CI's run of fc2b334, with the ripple bench back in CI, 64 min 28 s.
