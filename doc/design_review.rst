@@ -77,7 +77,7 @@ listed in ``signoff/pending``.
        follower (raised to 51 dB by R2-4).
      - Row ``ripple_jitter``; ``reg`` bench PSRR at 5 MHz.
      - reg PSRR: yes. Ripple bench in CI (CI run of fc2b334): 4.66 ps at tt and 5.03 ps at ff at
-       clk_out; no figure at ss, where its judge stopped in a start-up cycle (row pending).
+       clk_out; at ss 31.1 ps with the judge mended (signoff sim), not met (row pending).
    * - DR7
      - CI time: separate transistor runs for lock and the model comparison, trim searches and
        faults on long rows summed to 270–350 CPU-min.

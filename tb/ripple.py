@@ -92,9 +92,13 @@ def judged_periods(d, half, n, tref, cycles, t0=T0, first_max=FIRST_MAX):
 
     d holds the run's waveforms (time, clkm, osc, en_ref); half is the threshold (vdd/2). The
     judged cycles start at the reference edge one cycle after the first window (en_ref's first
-    rise) and run for `cycles` reference cycles of N periods each. Fails if the window opens too
-    late, if the run is too short, or if a cycle's Nth edge is not the first output edge after
-    its reference edge (the injected one). Returns (clk_out periods, osc periods, start), s."""
+    rise) and run for `cycles` reference cycles of N periods each, from the injected edge of that
+    reference edge. An injected edge is found by its latency from its reference edge, taken at the
+    first reference edge after the window opened, where the ring has waited parked: the first
+    output edge after it is the injected one. Fails if the window opens too late, if the run is
+    too short, or if a cycle's Nth edge after the first judged one lies more than an eighth of a
+    period from its injected edge's time (an edge missed or added, or an injection missed).
+    Returns (clk_out periods, osc periods, start), s."""
     missing = [k for k in ("time", "clkm", "osc", "en_ref") if k not in d]
     if missing:
         raise ValueError(f"the run's waveforms lack {', '.join(missing)}")
@@ -110,22 +114,33 @@ def judged_periods(d, half, n, tref, cycles, t0=T0, first_max=FIRST_MAX):
         raise ValueError(f"the first window opened at {opened[0]:.4e} s, too late to judge "
                          f"from reference edge {first_max}")
     start = t0 + first * tref
+    entered = start - tref          # the first reference edge after the window opened
+    period = tref / n
     count = n * cycles
     out = []
-    for name in ("clkm", "osc"):
+    for name, label in (("clkm", "clk_out"), ("osc", "osc")):
         rise = measure.edges(t, d[name], half, "rise")
-        rise = rise[rise > start]
+        after = rise[rise > entered]
+        if after.size == 0:
+            raise ValueError(f"{label}: no rising edge after the reference edge at "
+                             f"{entered:.4e} s")
+        latency = after[0] - entered
+        if latency >= 0.5 * tref:
+            raise ValueError(f"{label}: the first edge after the reference edge at "
+                             f"{entered:.4e} s came {latency * 1e9:.2f} ns later, over half a "
+                             "reference period")
+        rise = rise[rise > start + latency - 0.5 * period]
         if rise.size < count + 1:
-            raise ValueError(f"{name}: {rise.size} rising edges after {start:.4e} s, "
+            raise ValueError(f"{label}: {rise.size} rising edges after {start:.4e} s, "
                              f"the judged cycles need {count + 1}")
+        for k in range(cycles + 1):
+            due = start + k * tref + latency
+            if abs(rise[k * n] - due) > period / 8:
+                raise ValueError(f"cycle {k}: {label}'s edge {k * n} lies "
+                                 f"{(rise[k * n] - due) * 1e12:+.1f} ps from its injected "
+                                 f"edge's time {due:.4e} s (reference edge plus "
+                                 f"{latency * 1e9:.3f} ns)")
         out.append(np.diff(rise[:count + 1]))
-        if name != "clkm":
-            continue
-        for k in range(1, cycles + 1):
-            edge = start + k * tref
-            if not rise[k * n - 1] <= edge < rise[k * n]:
-                raise ValueError(f"cycle {k}: clk_out's edge {k * n} is not the first after the "
-                                 f"reference edge at {edge:.4e} s")
     return out[0], out[1], start
 
 

@@ -127,7 +127,41 @@ def test_missed_injection_fails():
     rises = clean_rises()
     first = np.flatnonzero(rises > 18e-9)[0]
     rises[first + N] -= 0.5e-9          # the injected edge comes before its reference edge
-    with pytest.raises(ValueError, match="not the first"):
+    with pytest.raises(ValueError, match="from its injected edge's time"):
+        judged(run(rises))
+
+
+def late_rises(cycles=6, latency=2.3e-9, own=1.9e-9, last=16e-12):
+    """The ring parked until the reference edge at 10 ns, then a latency of 2.3 ns from each
+    reference edge to its injected edge at the output, longer than the gap from the ring's own
+    last edge: that edge reaches the output 16 ps after the next reference edge's time, as the
+    ring at ss did in CI's run of fc2b334 (doc/notes/ripple-judge-latency-ss.md)."""
+    out = []
+    for j in range(cycles):
+        ref = T0 + (j + 1) * TREF
+        out += [ref + latency + k * own for k in range(N - 1)] + [ref + TREF + last]
+    return np.array(out)
+
+
+def test_ring_edge_after_the_reference_time_is_judged():
+    clk, osc, start = judged(run(late_rises()))
+    assert start == pytest.approx(18e-9)
+    # each cycle: own periods of 1.9, 1.9 and 1.916 ns, then the replaced one of 2.3 - 0.016 ns
+    want = np.tile([1.9e-9, 1.9e-9, 1.916e-9, 2.284e-9], CYCLES)
+    assert clk == pytest.approx(want, abs=1e-14)
+    assert osc == pytest.approx(want, abs=1e-14)
+
+
+def test_missing_ring_edge_fails():
+    rises = late_rises()
+    rises = np.delete(rises, np.flatnonzero(rises > 30e-9)[0])   # a ring edge in cycle 2
+    with pytest.raises(ValueError, match="cycle 2: clk_out's edge 8"):
+        judged(run(rises))
+
+
+def test_extra_edge_fails():
+    rises = np.sort(np.append(late_rises(), 29.3e-9))            # between two ring edges
+    with pytest.raises(ValueError, match="cycle 2: clk_out's edge 8"):
         judged(run(rises))
 
 

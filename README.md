@@ -66,7 +66,7 @@ The datasheet for integrating the IP (pins, modes, register map, start-up timing
 | Window bench: count errors, wrong-sign compares; slow and fast compares seen | 0, 0; ≥ 3, ≥ 3 (own) | 0, 0; 6, 8 | — | — | schematic, window bench, CI run |
 | Loop bandwidth over fref from phase steps, every mode | ≤ 0.1 | 0.059 | 0.050 | 0.058 | model fitted to the schematic, model bench, CI run |
 | Loop gain g over every lock point | 0.1–0.4 (own) | 0.112–0.298 | 0.115–0.278 | 0.158–0.277 | as above |
-| Supply ripple, 20 mV at 5 MHz (ps p-p at clk_out), worse of N = 10 and 20 | ≤ 12 | 4.66 | no figure | 5.03 | schematic, ripple bench, CI run (N = 20 the worse; at ss the bench's judge stopped in a start-up cycle, pending) |
+| Supply ripple, 20 mV at 5 MHz (ps p-p at clk_out), worse of N = 10 and 20 | ≤ 12 | 4.66 | 31.1 | 5.03 | schematic, ripple bench, CI run at tt and ff (N = 20 the worse); at ss `signoff sim` on this tree after the judge was mended (doc/notes/ripple-judge-latency-ss.md), not met, pending |
 | Integrated rms jitter, 10 kHz–25 MHz (ps) | ≤ 12 (stretch 9) | 1.57 | 1.43 | 1.16 | model estimate from simulated sensitivities and device noise, model bench, CI run |
 | False or harmonic locks, 88 starts in TRACK; worst start off its intended N·T/Tref (%) | 0; ≤ 2 (own) | 0; 0.10 | 0; 0.21 | 0; 0.10 | model fitted to the schematic, model bench, CI run |
 | Worst replaced-period error over the mode table (ps) | datasheet | 43.7 | 67.2 | 21.2 | model estimate, model bench, CI run |

@@ -231,7 +231,7 @@ gave the same figures, the model's CPU time a cycle aside.
 | Integrated rms jitter, 10 kHz to 25 MHz, 500 MHz from 50 MHz (ps) | ≤ 12, stretch 9 | 1.57 | 1.43 | 1.16 | model estimate from simulated sensitivities and device noise, model bench, CI run of fc2b334 |
 | Harmonic or false locks in 88 starts | 0 | 0 | 0 | 0 | model fitted to the schematic, model bench, CI run of fc2b334 |
 | Loop bandwidth over the reference frequency, every mode | ≤ 0.1 | 0.059 | 0.050 | 0.058 | as above |
-| Period jitter added at clk_out by 20 mV of supply ripple at 5 MHz, worse of N = 10 and 20 (ps p-p) | ≤ 12 | 4.66 | no figure, not met | 5.03 | schematic, ripple bench, CI run of fc2b334 (N = 20 the worse) |
+| Period jitter added at clk_out by 20 mV of supply ripple at 5 MHz, worse of N = 10 and 20 (ps p-p) | ≤ 12 | 4.66 | 31.1, not met | 5.03 | schematic, ripple bench, CI run of fc2b334 at tt and ff (N = 20 the worse); ss from `signoff sim` on this tree after its judge was mended |
 | Model against transistors, 100 ps phase step (% of the step) | ≤ 20 | 2.6 | 8.6 | 3.4 | loop bench, model fitted at the corner against the transistor run, CI run of fc2b334 |
 
 The period error row holds at 500 MHz with N = 10. In other modes it has been estimated only on the
@@ -345,7 +345,7 @@ figures that no row holds yet.
 | Row or part | Status and best figure | Run |
 |---|---|---|
 | Relock within 150 cycles | Not met at ss: 162 cycles on the drift from 1.71 V and 125 °C to 1.89 V and −40 °C. Met at tt (142) and ff (129) | model bench, CI run of fc2b334 |
-| Supply ripple jitter | Not measured at ss: the bench's judge stopped in the N = 10 run with ripple, whose second judged cycle did not hold clk_out's 20th edge as the first after the reference edge at 102 ns. 4.66 ps at tt and 5.03 ps at ff | ripple bench, CI run of fc2b334 |
+| Supply ripple jitter | Not met at ss: 31.1 ps at N = 20 (4.94 ps at N = 10). About half of it arises after osc, in the output path on vdd. 4.66 ps at tt and 5.03 ps at ff | ripple bench, CI run of fc2b334 (tt, ff) and `signoff sim` at ss on this tree |
 | Drawn line in the loop, period error with the line extracted | Not done. The loop, window, duty, ripple and line benches simulate the schematic line. The drawn line alone reaches 810.8, 592.3 and 1,133.1 MHz at tt, ss and ff at the top of vctrl; at pre_hi 488.8 MHz at ss, under 500 (its own row, not met) | line_alone and line_pre_hi benches, `signoff run signoff/line.toml`, CI run of fc2b334 |
 | Period error stretch (25 ps) | Missed at ss: 28.9 ps. A stretch row gates nothing | loop bench, CI run of fc2b334 |
 | Detector offset with mismatch (±15 ps) | Not met: −107.7 to +41.0 ps over the three corners, 19 of 30 samples outside. The repaired pump is not in the tree | pdcp bench, CI run of fc2b334 |

@@ -19,7 +19,18 @@ so cycle 2 stops the bench although no edge is missing.
 reference edge times at the input. The periods it would judge (N·cycles from the first clk_out
 edge after the start) are the right ones in this run.
 
-**Not mended yet.** A check against the first cycle's own latency (edge k·N within part of a
-period of the first judged edge plus k reference periods) passes this run but is looser than
-the present one on the test case `test_missed_injection_fails` (an injected edge 0.5 ns early),
-so the rule needs its own test cases before it replaces the present one.
+**Fix.** `judged_periods` takes each output's latency at the first reference edge after the
+window opened, where the ring has waited parked, so that the first output edge after it is the
+injected one. The judged edges start at the output edge nearest the start's reference edge plus
+that latency, and each cycle's Nth edge must lie within an eighth of a period of its reference
+edge plus the same latency; an edge missed or added moves it by a whole period, and an injected
+edge 0.5 ns early (`test_missed_injection_fails`) still fails. The check now holds osc as well as
+clk_out. `tests/test_ripple.py` gains a run whose ring edge reaches the output 16 ps after the
+reference edge's time (judged, with its periods known), and runs with an edge missing or added
+(both fail).
+
+**Result.** On the waveforms of that CI run's twelve ripple runs, the mended judge gives tt and
+ff exactly as that run printed (4.655 and 5.028 ps at N = 20), and at ss 31.1 ps at N = 20 and
+4.94 ps at N = 10 against the row's 12 ps: the row is not met at ss. There the added peak to peak
+is 29.2 ps over the ring's own periods alone at clk_out, and 15.9 ps over every period at osc, so
+about half of it arises after osc, in the output path on vdd; not traced further.
