@@ -51,7 +51,7 @@ The datasheet for integrating the IP (pins, modes, register map, start-up timing
 | Ring running again after a band change (ns) | ≤ 20 (own) | 3.3–4.8 | 3.3–4.3 | 2.1–3.5 | as above |
 | vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 (own) | 56.8 | 57.7 | 54.7 | schematic, reg bench, CI run |
 | Lock from pre_v, settling run (reference cycles) | ≤ 50 | 19 | 17 | 19 | schematic with fitted ring and divider, every other block as transistors, loop bench settling run, CI run |
-| Lock from pre_v, every block as transistors (reference cycles) | ≤ 50 | 17 | — | — | schematic, `make loop` (bench loop_whole) at tt, 33.1 CPU-min of ngspice, fresh clone of 4743e3b (the circuits of this tree) |
+| Lock from pre_v, every block as transistors (reference cycles) | ≤ 50 | 17 | — | — | schematic, `make loop` (bench loop_whole) at tt on a fresh clone of fc2b334 with an empty HOME, settled error 17.4 ps, 14.7 CPU-min |
 | Period error of the replaced cycle at clk_out (ps) | ≤ 40 (stretch 25) | 13.5 | 28.9 | 19.7 | schematic, loop bench transistor run, CI run |
 | Same at osc (ps) | | 13.7 | 26.8 | 19.8 | as above |
 | Worst period deviation at clk_out (ps) | ≤ 40 (own) | 13.5 | 28.9 | 19.7 | as above |
@@ -103,7 +103,8 @@ block's shortest bench at the corners CI leaves out; its one run is in `doc/cros
 failures too. The output buffer's own benches (`tb/obuf_start.sp`, `tb/obuf_skew.sp`,
 `tb/obuf_step.sp`) and their figures are in `doc/design_review.rst`.
 
-Plots: `doc/plots/lock_whole_tt.png` (the whole transistor loop from pre_v at tt, `make loop`),
+Plots: `doc/plots/lock_whole_tt.png` (the whole transistor loop from pre_v at tt, `make loop` on a
+fresh clone of fc2b334),
 `doc/plots/lock_tt.png` (the loop bench's settling run and transistor run; `doc/plots/plot_lock.py`
 draws both), `doc/plots/tuning_tt_125C_1v71.png` (line bench at tt, 125 °C, 1.71 V;
 `doc/plots/plot_tuning.py`) and `doc/plots/phase_noise_tt.png` (phase noise by source, a model
@@ -122,7 +123,7 @@ ngspice, xschem, OpenVAF, Icarus Verilog, Magic, Netgen, OpenROAD with Yosys,
 OpenROAD-flow-scripts at `$FLOW_HOME` and `signoff`:
 
     make loop     # main job: the whole transistor loop at typical, from pre_v to lock
-                  # (bench loop_whole, outside CI; about 34 CPU-min, 50 min of wall time)
+                  # (bench loop_whole, outside CI; 15 CPU-min and 15 min of wall time alone)
     make test     # builds the netlists, models and Python environment, then runs the tests
 
 `signoff` is a tool this project needs: `signoff run signoff/redmul.toml` is the sign-off, and

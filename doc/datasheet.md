@@ -202,7 +202,7 @@ slow_q and far_q low, and its time has not been tabulated against these counts.
 | Relock after a change within the mode table, worst (cycles) | ≤ 150 | 142 | 162, not met | 129 | as above |
 | Changes tried | ≥ 30 | 56 | 54 | 63 | as above |
 | Lock from pre_v in TRACK, settling run (cycles) | ≤ 50 | 19 | 17 | 19 | schematic with the ring and divider fitted and every other block as transistors, loop bench, CI run of fc2b334 |
-| Lock from pre_v, whole transistor loop (cycles) | none | 17 | not run | not run | schematic, `make loop` (bench loop_whole) on a fresh clone of 4743e3b, the circuits of this tree |
+| Lock from pre_v, whole transistor loop (cycles) | none | 17 | not run | not run | schematic, `make loop` (bench loop_whole) on a fresh clone of fc2b334 |
 
 The relock sweep changes N and the reference together between the eleven range-edge modes, doubles
 the reference with no register write, moves targets to every band boundary and to the ends of a
@@ -326,7 +326,7 @@ read, cfg_addr to cfg_rdata, between the two 3 ns port budgets.
   against vctrl at tt, 125 °C and 1.71 V (schematic, line bench, CI run of 564bcd1, before the
   line was made to stop behind its tap).
 - [`plots/lock_whole_tt.png`](plots/lock_whole_tt.png): the whole transistor loop at tt locking
-  from pre_v at 500 MHz with N = 10 (schematic, `make loop` on a fresh clone of 4743e3b).
+  from pre_v at 500 MHz with N = 10 (schematic, `make loop` on a fresh clone of fc2b334).
 - [`plots/lock_tt.png`](plots/lock_tt.png): the loop bench's settling run from pre_v and its
   transistor run's response to a 100 ps reference step at tt (schematic, loop bench on the tree of
   d7b4130, the circuits of this tree).
