@@ -13,8 +13,8 @@
 # and v_dead, the first vctrl below them where the level shifters lost fb's edges;
 # f["window"] the window-path delays (s); f["pump"] the pump's unit current, mismatch, leakage
 # and the loop capacitance. Every figure comes from transistor runs of this tree at this corner:
-# a run whose deck and inputs equal one that another bench has finished is copied from the run
-# store (model/runstore.py), and the bench's log says so.
+# a run whose deck and inputs equal one finished earlier, in this bench or another, is copied from
+# the run store (model/runstore.py), and the bench's log says so.
 
 import os
 import re
