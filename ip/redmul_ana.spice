@@ -15,11 +15,10 @@ Xcp     vdd vss up dn icp0 icp1 icp2 icp3 icp4 vbp vbn vctrl cp
 * reference in
 Xrefbuf vdd vss ref_in ref_clk refd refbuf
 
+* the reference for the mux and the detector, from ref_in on a quiet rail of its own
+Xrefdly vdd vss vbn ref_in refm refdly
+
 * the ring: A -> line -> tap -> T -> inv -> fb -> mux -> A (one inversion)
-* the reference for the mux and the detector, from ref_in on the quiet rail vrq (below), later
-* than divn's refd by the entry guard
-Xrm0    vrq vss ref_in refmb dinvd
-Xrm1    vrq vss refmb refm dinv2
 Xmuxin  vreg vss refm fb en_ref en_fb A mux_in
 Xline   vreg vss vbn A e1 tap1 tap3 tap5 tap9 band0 band1 vcdl
 Xmuxtap vreg vss tap1 tap3 tap5 tap9 band0 band1 T Tb mux_tap
@@ -39,7 +38,6 @@ Xobuf   vdd vss osc clk_out obuf
 * wire loads between blocks (estimates: about 0.1 fF/um of metal 1-2 plus vias)
 Cw_refd  refd  vss 4f   $ refbuf to divn
 Cw_refin ref_in vss 2f  $ pad to the reference delay, beside refbuf
-Cw_refmb refmb vss 1f   $ wire estimate, inside the reference delay
 Cw_refm  refm  vss 5f   $ reference delay to mux_in and pd, about 40 um
 Cw_fb    fb    vss 3f   $ inv to mux_in, pd and ls_fb, about 25 um
 Cw_T     T     vss 2f   $ mux_tap to inv and ls_osc
@@ -61,17 +59,4 @@ Cw_prelo pre_lo vss 3f  $ bias to lpf
 Cw_prev  pre_v vss 3f   $ bias to lpf
 Cw_prehi pre_hi vss 3f  $ bias to lpf
 Cw_rclk  ref_clk vss 5f $ refbuf to the logic
-Cw_vrq   vrq   vss 2f   $ wire estimate, quiet rail to the reference delay
-Cw_rqg   rqg   vss 1f   $ wire estimate
-
-* quiet rail for the reference delay
-* Keep the reference edge off vdd: on vdd its delay moved 0.23 ps per mV. A native follower takes
-* vrq (1.34 V at tt, 1.23 V ss, 1.45 V ff) from vdd low-passed at 270 kHz, and it rejects 5 MHz on
-* vdd by 22.5-24.6 dB, limited by its own drain conductance. Only the delay cells hang on vrq.
-XRrq  vdd rqg vss sky130_fd_pr__res_high_po_0p35 L=430    $ 400 kOhm
-XCrqg rqg vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27       $ 1.5 pF: the 270 kHz pole with XRrq
-XMrq  vdd rqg vrq vss sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.8 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
-* sink of under 1 uA from vbn: in weak inversion the follower rejects its drain best; off with en
-XMrs  vrq vbn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad='0.5*0.29' as='0.5*0.29' pd='2*(0.5+0.29)' ps='2*(0.5+0.29)' nrd='0.29/0.5' nrs='0.29/0.5' sa=0 sb=0 sd=0 mult=1 m=1
-XCrq  vrq vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16       $ 0.5 pF for the delay cells' edge charge
 .ends redmul_ana

@@ -33,7 +33,7 @@ import measure  # noqa: E402
 
 BANDS = (0, 1, 2, 3)
 NSEL = {4: 0, 5: 1, 8: 2, 10: 3, 16: 4, 20: 5}
-UPPER = ["mux_in", "vcdl", "mux_tap", "inv", "divn", "pd", "refbuf", "obuf"]
+UPPER = ["mux_in", "vcdl", "mux_tap", "inv", "divn", "pd", "refbuf", "refdly", "obuf"]
 SAVE = ["xdut.refd", "xdut.a", "xdut.fb", "xdut.en_fb", "xdut.en_ref", "win", "xdut.up",
         "xdut.dn", "xdut.vreg"]
 

@@ -22,7 +22,7 @@ import measure  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Blocks above the leaf cells, included in this order (redmul_ana last).
-UPPER = ["mux_in", "vcdl", "mux_tap", "inv", "divn", "pd", "refbuf", "obuf", "redmul_ana"]
+UPPER = ["mux_in", "vcdl", "mux_tap", "inv", "divn", "pd", "refbuf", "refdly", "obuf", "redmul_ana"]
 
 T0 = 2e-9          # the reference's first rising edge
 

@@ -17,6 +17,7 @@
 .include ip/inv.spice
 .include ip/divn.spice
 .include ip/refbuf.spice
+.include ip/refdly.spice
 .include ip/obuf.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -52,16 +53,10 @@ XCL   0 vctrl sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 m=4
 Vhold vhs 0 {vc}
 Rhold vhs vctrl 10G
 
-* reference, and its delay into the mux on the quiet rail, as in redmul_ana
+* reference, and its delay into the mux on the quiet rail
 Xrefbuf vddm 0 ref_in ref_clk refd refbuf
-Xrm0    vrq 0 ref_in refmb dinvd
-Xrm1    vrq 0 refmb refm dinv2
+Xrefdly vddm 0 vbn ref_in refm refdly
 Clogic  ref_clk 0 20f
-XRrq  vddm rqg 0 sky130_fd_pr__res_high_po_0p35 L=430
-XCrqg rqg 0 sky130_fd_pr__cap_mim_m3_1 W=27 L=27
-XMrq  vddm rqg vrq 0 sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.8 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
-XMrs  vrq vbn 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad='0.5*0.29' as='0.5*0.29' pd='2*(0.5+0.29)' ps='2*(0.5+0.29)' nrd='0.29/0.5' nrs='0.29/0.5' sa=0 sb=0 sd=0 mult=1 m=1
-XCrq  vrq 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * the ring
 Xmuxin  vreg 0 refm fb en_ref en_fb A mux_in
@@ -91,7 +86,6 @@ Cpdwn pdwn 0 2f
 * wire estimates, as in redmul_ana
 Cw_refd   refd   0 4f
 Cw_refin  ref_in 0 2f
-Cw_refmb  refmb  0 1f
 Cw_refm   refm   0 5f
 Cw_fb     fb     0 3f
 Cw_T      T      0 2f
@@ -107,8 +101,6 @@ Cw_vbn    vbn    0 10f
 Cw_ib     ibias  0 3f
 Cw_vcas   vcas   0 3f
 Cw_clkm   clkm   0 5f
-Cw_vrq    vrq    0 2f
-Cw_rqg    rqg    0 1f
 
 * ---- free ring: the same path with en_fb high and the reference low
 Venf  ensf 0 {pf*vdd}

@@ -29,6 +29,7 @@ from vreg into vdd always go through an `ls`, fed true and complement.
 | block | ports |
 |---|---|
 | refbuf | vdd vss ref_in ref_clk refd |
+| refdly | vdd vss vbn ref_in refm |
 | mux_in | vreg vss refd fb en_ref en_fb A (refd is refm in the top) |
 | vcdl | vreg vss vbn A e1 tap1 tap3 tap5 tap9 band0 band1 |
 | mux_tap | vreg vss tap1 tap3 tap5 tap9 band0 band1 T Tb |
@@ -54,7 +55,7 @@ nand2ls, has both inputs alike, so A rises alike from either). A → vcdl (1, 3,
 5 or 9 inverting stages) → tap → mux_tap (one inverting tristate level) → T → inv → fb → A: an odd
 count of inversions, period 2D. T has the polarity of A. e1 is the first stage's output (inverted
 A). osc = ls(T, Tb); e1v = ls(e1, ē1); fbv = ls(fb, T). refm is ref_in through a dinvd and a dinv2
-in the analog top, beside refbuf, on the quiet rail vrq (324 ps from ref_in at tt, about 0.26 ns
+in refdly, beside refbuf, on its quiet rail vrq (324 ps from ref_in at tt, about 0.26 ns
 after refd): mux_in and pd take refm, divn takes refd. vrq comes from a native follower whose gate
 is vdd low-passed at 270 kHz, so the reference edge does not move with supply ripple
 (doc/notes/ripple-reference-quiet-rail.md).
