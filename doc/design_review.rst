@@ -453,6 +453,12 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
      - CI log; README.
      - yes: time table in the README from CI's run of fc2b334 (64 min 28 s in all); the detector's
        extra conditions are not built (pending pump-detector-repairs)
+   * - RP1
+     - Cold or at low supply refm falls after divn's guard; at ss, −40 °C, 1.71 V never (100 MHz).
+     - critical
+     - Short first-cell pull-up, wider rail follower.
+     - ``refpath`` bench.
+     - yes: refm low ≥ 1,132 ps before it
 
 Review of the output buffer's duty loop
 ---------------------------------------

@@ -7,10 +7,10 @@
 * match(L) = 0 and hands back (en_fb high, then en_ref low). e1v and osc are not used.
 *
 * en_ref sets only while parked and while refd has been low for four dinvd (the latch's guard,
-* 1.5 ns at tt). The ring's mux and the detector take the reference through a dinvd and dinv on
-* the quiet rail (refm, in the analog top), whose fall comes 0.8-1.3 ns after refd's, so the guard
-* outlasts it: a reference that the latch has seen low is low at the mux too, and its next edge
-* enters whole, or waits a reference cycle.
+* 1.6 ns at tt). The ring's mux and the detector take the reference from refdly on its quiet rail
+* (refm), whose fall comes within 0.16 ns of refd's, so the guard outlasts it: a reference that
+* the latch has seen low is low at the mux too, and its next edge enters whole, or waits a
+* reference cycle.
 .subckt divn vdd vss osc e1v fbv refd nsel0 nsel1 nsel2 en_fb en_ref win
 
 * clock on fb's fall
@@ -49,7 +49,7 @@ Xwo   vdd vss en_fb win dinv2                 $ win to pd and the logic
 * reference latch with its guard: set while parked and refd low for four dinvd, held through the edge
 Xgd1  vdd vss refd rg1 dinvd
 Xgd2  vdd vss rg1 rg2 dinvd
-Xgd3  vdd vss rg2 rg3 dinvd                   $ four, not two: refm's fall lags refd's by up to 1.3 ns
+Xgd3  vdd vss rg2 rg3 dinvd
 Xgd4  vdd vss rg3 refdl dinvd
 Xgok  vdd vss refd refdl refok dnor2          $ refok: refd low now and four dinvd ago
 Xer   vdd vss en_fb wr en_ref dnor2x2

@@ -24,8 +24,10 @@ CORNERS = {
 # Each block's shortest bench, nominal sample
 BLOCK_BENCHES = ("bias", "reg", "cp", "pd", "obuf", "pdcp", "duty")
 
-# The line bench already runs ss and ff at both temperature and supply ends in CI
-LINE_CORNERS = ("sf", "fs", "ss_rc_low", "ff_rc_high")
+# The line and reference path benches already run tt, ss and ff at both temperature and supply
+# ends in CI: they run here at the other corners' own temperature and supply
+ENDS_BENCHES = ("line", "refpath")
+ENDS_CORNERS = ("sf", "fs", "ss_rc_low", "ff_rc_high")
 CORNER_AT = {"sf": (27, 1.8), "fs": (27, 1.8), "ss_rc_low": (125, 1.71), "ff_rc_high": (-40, 1.89)}
 
 ROW = re.compile(r"^row (\S+), (met|not met|not measured)\b(.*)$")
@@ -37,7 +39,7 @@ class NoResult(RuntimeError):
 
 def runs():
     out = [(bench, corner) for corner in CORNERS for bench in BLOCK_BENCHES]
-    out += [("line", corner) for corner in LINE_CORNERS]
+    out += [(bench, corner) for bench in ENDS_BENCHES for corner in ENDS_CORNERS]
     return out
 
 
@@ -74,7 +76,7 @@ def run_one(bench, corner):
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", folder]
     if bench in ("pdcp", "duty"):
         cmd += ["--samples", "0"]
-    if bench == "line":
+    if bench in ENDS_BENCHES:
         temp, vdd = CORNER_AT[corner]
         cmd += ["--at", f"temp={temp}", "--at", f"vdd={vdd}"]
     print(f"crossings: {bench} at {corner}", flush=True)

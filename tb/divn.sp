@@ -1,6 +1,7 @@
 * divn bench: divider, park and reference window, with mux_in on a vreg source as the ring's input
 *
-* divn, refbuf, the reference delay (dinvd, dinv2) and mux_in are the IP's; the rest of the ring
+* divn, refbuf, the reference delay (refdly, on its quiet rail, with the bias block for its sink)
+* and mux_in are the IP's; the rest of the ring
 * is bench stimulus: fb = !A a lossless-line delay later (half period D less dmux, the mux's and the
 * stand-in's own delays), T = !fb at the same time, each a smooth vreg-level source through 1 kohm
 * into 20 fF, and fbv from
@@ -42,10 +43,12 @@ Vreg vreg 0 {vregb}
 .include ip/mux_in.spice
 .include ip/divn.spice
 .include ip/refbuf.spice
+.include ip/refdly.spice
+.include ip/bias.spice
 Xdut vddd 0 osc e1v fbv refd nsel0 nsel1 nsel2 en_fb en_ref win divn
 Xref vddr 0 ref_in ref_clk refd refbuf
-Xrm0 vdd 0 refd refmb dinvd
-Xrm1 vdd 0 refmb refm dinv2
+Xrdl vdd 0 vbn ref_in refm refdly
+Xbias vdd 0 vdd vbp vbn ibias vcas pre_lo pre_v pre_hi bias
 Xmux vreg 0 refm fb en_ref en_fb a mux_in
 Xls  vdd vreg 0 fb tt fbv ls
 Re1v e1v 0 10k
@@ -59,7 +62,7 @@ Cl_refd  refd   0 6f
 Cl_refm  refm   0 8f
 Cl_rclk  ref_clk 0 40f
 Cl_a     a      0 20f
-Cw_refmb refmb  0 1f
+Cw_vbn   vbn    0 10f
 Cw_fbv   fbv    0 3f
 
 * reference: 50 ohm source with 300 ps edges; held low in the free-clock runs

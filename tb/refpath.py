@@ -31,9 +31,9 @@ def cycles(t, refd, vdd, t_from):
 
 def judge(d, vdd, t_from=T_JUDGE):
     """One record a cycle: refm's falls and rises through vrq/2, the guard's end (refok rising
-    through vdd/2) and refm's fall against both, in seconds."""
+    through vdd/2), refm's fall against both, and its rise against refd's and ref_in's."""
     t = d["time"]
-    for name in ("refd", "xdivn.refok", "refm", "xrefdly.vrq"):
+    for name in ("ref_in", "refd", "xdivn.refok", "refm", "xrefdly.vrq"):
         if name not in d:
             raise ValueError(f"the run wrote no {name}")
     # refm against half its own rail, which sags as the delay cells switch
@@ -41,6 +41,7 @@ def judge(d, vdd, t_from=T_JUDGE):
     refm_falls = measure.edges(t, refm, 0.0, "fall")
     refm_rises = measure.edges(t, refm, 0.0, "rise")
     guard = measure.edges(t, d["xdivn.refok"], vdd / 2, "rise")
+    pad = measure.edges(t, d["ref_in"], vdd / 2, "rise")
 
     records = []
     for start, rise, end in cycles(t, d["refd"], vdd, t_from):
@@ -54,8 +55,10 @@ def judge(d, vdd, t_from=T_JUDGE):
         if falls.size == 1:
             record["fall_ns"] = (falls[0] - start) * 1e9
             record["margin_ps"] = (ends[0] - falls[0]) * 1e12
-        if rises.size == 1:
+        edge = pad[(pad > start) & (pad < end)]
+        if rises.size == 1 and edge.size == 1:
             record["rise_ps"] = (rises[0] - rise) * 1e12
+            record["delay_ps"] = (rises[0] - edge[0]) * 1e12
         records.append(record)
     if len(records) < CYCLES_MIN:
         raise ValueError(f"{len(records)} reference cycles judged, at least {CYCLES_MIN} are needed")
@@ -86,7 +89,9 @@ def main(argv):
           + (f"{min(falls):.3f} to {max(falls):.3f} ns after it" if falls else "in no cycle"))
     rises = [r["rise_ps"] for r in records if "rise_ps" in r]
     if rises:
-        print(f"refpath: refm rises {min(rises):.1f} to {max(rises):.1f} ps after refd")
+        delays = [r["delay_ps"] for r in records if "delay_ps" in r]
+        print(f"refpath: refm rises {min(rises):.1f} to {max(rises):.1f} ps after refd and "
+              f"{min(delays):.1f} to {max(delays):.1f} ps after ref_in")
 
     missed, margin = figures(records)
     print(f"refm_missed_cycles = {missed}")

@@ -83,8 +83,8 @@ set wr_vecnames
 set numdgt=12
 
 * run 16 reference cycles; tb/refpath.py judges the last 10
-save v(refd) v(xdivn.refok) v(refm) v(xrefdly.vrq)
+save v(ref_in) v(refd) v(xdivn.refok) v(refm) v(xrefdly.vrq)
 tran 5p 160n 0 10p
-wrdata refpath.txt v(refd) v(xdivn.refok) v(refm) v(xrefdly.vrq)
+wrdata refpath.txt v(ref_in) v(refd) v(xdivn.refok) v(refm) v(xrefdly.vrq)
 .endc
 .end

@@ -36,9 +36,11 @@ def test_garbled_output_fails():
 
 def test_every_corner_has_its_benches():
     todo = crossings.runs()
-    assert len(todo) == len(crossings.CORNERS) * len(crossings.BLOCK_BENCHES) + len(crossings.LINE_CORNERS)
+    assert len(todo) == (len(crossings.CORNERS) * len(crossings.BLOCK_BENCHES)
+                         + len(crossings.ENDS_BENCHES) * len(crossings.ENDS_CORNERS))
     assert ("line", "sf") in todo and ("line", "ss_cold") not in todo
-    assert set(crossings.CORNER_AT) == set(crossings.LINE_CORNERS)
+    assert ("refpath", "fs") in todo and ("refpath", "ss_cold") not in todo
+    assert set(crossings.CORNER_AT) == set(crossings.ENDS_CORNERS)
 
 
 def test_saved_run_keeps_its_exit(tmp_path, monkeypatch):

@@ -39,6 +39,7 @@ def run(fall_delays, rise_delay=0.2e-9, vrq=VRQ):
     falls = rises + TREF / 2
     delays = np.resize(np.asarray(fall_delays, dtype=float), CYCLES)
     return {"time": t,
+            "ref_in": square(t, rises - 0.1e-9, falls - 0.1e-9, VDD),
             "refd": square(t, rises, falls, VDD),
             "xdivn.refok": square(t, falls + GUARD, rises[1:], VDD),
             "refm": square(t, rises + rise_delay, falls + delays, vrq),
@@ -62,6 +63,7 @@ def test_records_time_each_edge_from_refd():
         assert r["guard_ns"] == pytest.approx(1.5, abs=1e-3)
         assert r["fall_ns"] == pytest.approx(0.3, abs=1e-3)
         assert r["rise_ps"] == pytest.approx(200.0, abs=1.0)
+        assert r["delay_ps"] == pytest.approx(300.0, abs=1.0)
 
 
 @pytest.mark.parametrize("delays", [[0.3e-9, 1.4e-9], [1.4e-9, 0.3e-9]])
@@ -126,7 +128,7 @@ def test_too_few_cycles_fails():
 
 def test_main_reads_a_run(tmp_path, monkeypatch, capsys):
     d = run([0.3e-9])
-    names = ["refd", "xdivn.refok", "refm", "xrefdly.vrq"]
+    names = ["ref_in", "refd", "xdivn.refok", "refm", "xrefdly.vrq"]
     path = tmp_path / "refpath.txt"
     with open(path, "w") as f:
         f.write(" ".join(["time"] + [f"v({n})" for n in names]) + "\n")
@@ -141,7 +143,7 @@ def test_main_reads_a_run(tmp_path, monkeypatch, capsys):
 def test_main_without_a_fall_prints_no_margin(tmp_path, monkeypatch, capsys):
     d = run([0.3e-9])
     d["refm"] = np.full(d["time"].size, VRQ)
-    names = ["refd", "xdivn.refok", "refm", "xrefdly.vrq"]
+    names = ["ref_in", "refd", "xdivn.refok", "refm", "xrefdly.vrq"]
     path = tmp_path / "refpath.txt"
     with open(path, "w") as f:
         f.write(" ".join(["time"] + [f"v({n})" for n in names]) + "\n")

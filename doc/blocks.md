@@ -54,11 +54,13 @@ A = fb·(en_fb + A·en_ref) + refm·en_ref·rh (mux_in, two gates deep on either
 nand2ls, has both inputs alike, so A rises alike from either). A → vcdl (1, 3,
 5 or 9 inverting stages) → tap → mux_tap (one inverting tristate level) → T → inv → fb → A: an odd
 count of inversions, period 2D. T has the polarity of A. e1 is the first stage's output (inverted
-A). osc = ls(T, Tb); e1v = ls(e1, ē1); fbv = ls(fb, T). refm is ref_in through a dinvd and a dinv2
-in refdly, beside refbuf, on its quiet rail vrq (324 ps from ref_in at tt, about 0.26 ns
-after refd): mux_in and pd take refm, divn takes refd. vrq comes from a native follower whose gate
-is vdd low-passed at 270 kHz, so the reference edge does not move with supply ripple
-(doc/notes/ripple-reference-quiet-rail.md).
+A). osc = ls(T, Tb); e1v = ls(e1, ē1); fbv = ls(fb, T). refm is ref_in through a dinvdf and a dinv2
+in refdly, beside refbuf, on its quiet rail vrq: mux_in and pd take refm, divn takes refd. vrq
+comes from a native follower whose gate is vdd low-passed at 270 kHz, so the reference edge does
+not move with supply ripple (doc/notes/ripple-reference-quiet-rail.md). With a 100 MHz reference
+(refpath bench, at both temperature and supply ends of tt, ss and ff) vrq sits at 1.34 to 1.69 V,
+refm rises 313 ps after ref_in at tt (253 to 418 ps over the ends), 0.13 to 0.24 ns after refd, and
+falls within 0.16 ns of refd, because dinvdf pulls up through a short channel.
 
 The line stops behind the selected tap. vcdl decodes band0 and band1 (static, vdd levels into vreg
 gates) and holds low the first stage after each tap that is not in use (s2 in band 00, s4 in 00 and
@@ -79,11 +81,11 @@ divn, in vdd, clocked by fb's falls (its e1v and osc ports are kept but not used
 2. The park flop (`armed`, a TSPC flop on fb's fall, input the match) rises on the Nth fall:
    en_fb = !armed falls about 0.37 ns after fb (tt) and parks A low. It also holds the counter at 4
    until the next fall, so the injected edge counts as the first. `win` = armed.
-3. en_ref is a latch set while parked and while refd has been low for four dinvd (about 1.5 ns).
-   refm falls 0.8–1.3 ns after refd, so by then it is low at the mux as well. The next edge reaches
-   the mux, as refm, about 0.3 ns after refd's: it enters whole, or the ring stays parked to the
-   next reference edge. With two dinvd the latch set while refm was still high, and a ring parked
-   in the reference's high phase took the rest of that phase as an injected edge.
+3. en_ref is a latch set while parked and while refd has been low for four dinvd (refok rises 1.2
+   to 2.1 ns after refd's fall). refm has fallen at least 1.1 ns before that, so it is low at the
+   mux as well. The next edge reaches the mux, as refm, 0.13 to 0.24 ns after refd's: it enters
+   whole, or the ring stays parked to the next reference edge. A refm still high when en_ref sets
+   would let the rest of the reference's high phase in as an injected edge.
 4. The injected edge's fall samples a count of 4, no match: armed falls, en_fb rises, and en_ref
    falls one gate later.
 
