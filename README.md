@@ -57,6 +57,7 @@ The datasheet for integrating the IP (pins, modes, register map, start-up timing
 | Worst period deviation at clk_out (ps) | ≤ 40 (own) | 13.5 | 28.9 | 19.7 | as above |
 | Output duty in the loop at clk_out (%) | 47–53 (own) | 49.0 | 48.8 | 49.1 | as above, farthest from 50% |
 | Window margins, least of park, entry, hand-back (ps) | ≥ 150 (own) | 551 | 425 | 643 | as above |
+| refm at the mux from a 100 MHz reference: cycles missed; low before divn's guard ends (ps) | 0; ≥ 150 (own) | 0; 1,232–1,794 | 0; 1,341–1,993 | 0; 1,132–1,620 | schematic, refpath bench, −40/125 °C × 1.71/1.89 V, `signoff sim` on 1308476 |
 | Count errors; step corrected the wrong way | 0; 0 (own) | 0; 0 | 0; 0 | 0; 0 | as above |
 | Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.65 | 1.68 | 1.84 | as above |
 | Injected edge's extra delay after a 400 ps park (ps) | ±5 (own) | −7.9 | −2.9 | −9.3 | schematic, loop bench park fit, CI run (tt and ff pending) |

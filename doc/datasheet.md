@@ -253,6 +253,7 @@ the following.
 | Duty at clk_out in the loop, farthest from 50% (%) | 47 to 53 | 49.0 | 48.8 | 49.1 | as above |
 | Window margins, least of park, entry and hand-back (ps) | ≥ 150 | 551 | 425 | 643 | as above |
 | Count errors; steps corrected the wrong way | 0; 0 | 0; 0 | 0; 0 | 0; 0 | as above |
+| refm at the mux from a 100 MHz reference: cycles missed; low before divn's guard ends (ps) | 0; ≥ 150 | 0; 1,232 to 1,794 | 0; 1,341 to 1,993 | 0; 1,132 to 1,620 | schematic, refpath bench at −40 and 125 °C and 1.71 and 1.89 V, `signoff sim` on 1308476 |
 | Injected edge's extra delay after a 400 ps longer park (ps) | −5 to 5 | −7.9, not met | −2.9 | −9.3, not met | schematic, loop bench park fit, CI run of fc2b334 |
 | Model against transistors after the first cycle (% of the peak error) | ≤ 20 | 11.1 | 38.0, not met | 11.8 | loop bench, CI run of fc2b334 |
 | Detector into pump, offset with mismatch, 10 samples (ps) | −15 to 15 | −78.5 to +41.0 | −107.7 to +34.1 | −61.3 to +27.1 | schematic, pdcp bench, CI run of fc2b334 |
@@ -278,6 +279,12 @@ corners where it ran.
 
 The detector's dead zone (0 to 0.3 ps) and gain (29.7 to 77.2 µA) met their rows at all six
 crossings. Its nominal offset there ran from −26.1 ps (ff, 125 °C) to +45.2 ps (ss, −40 °C).
+
+The reference path from the pad to the mux (refpath bench, 100 MHz reference) runs in CI at both
+temperature and supply ends of tt, ss and ff, which hold ss at −40 °C and ff at 125 °C, both at
+1.71 V. At sf and fs (27 °C, 1.8 V), ss with passives low and ff with passives high it also met its
+rows: refm followed every cycle and had fallen 1,132 to 1,992 ps before divn's guard ended
+(`signoff sim tb/crossings.toml refpath` on 1308476, schematic, not yet in `doc/crossings.md`).
 
 ## Power
 
@@ -346,7 +353,7 @@ figures that no row holds yet.
 |---|---|---|
 | Relock within 150 cycles | Not met at ss: 162 cycles on the drift from 1.71 V and 125 °C to 1.89 V and −40 °C. Met at tt (142) and ff (129) | model bench, CI run of fc2b334 |
 | Supply ripple jitter | Not met at ss: 31.1 ps at N = 20 (4.94 ps at N = 10). About half of it arises after osc, in the output path on vdd. 4.66 ps at tt and 5.03 ps at ff | ripple bench, CI run of fc2b334 (tt, ff) and `signoff sim` at ss on this tree |
-| Drawn line in the loop, period error with the line extracted | Not done. The loop, window, duty, ripple and line benches simulate the schematic line. The drawn line alone reaches 810.8, 592.3 and 1,133.1 MHz at tt, ss and ff at the top of vctrl; at pre_hi 488.8 MHz at ss, under 500 (its own row, not met) | line_alone and line_pre_hi benches, `signoff run signoff/line.toml`, CI run of fc2b334 |
+| Drawn line in the loop, period error with the line extracted | Not done. The loop, window, duty, ripple and line benches simulate the schematic line. The drawn line alone reaches 810.8, 592.3 and 1,133.1 MHz at tt, ss and ff at the top of vctrl; at pre_hi 488.8 MHz at ss, under 500 (its own row, not met). | line_alone and line_pre_hi benches, `signoff run signoff/line.toml`, CI run of fc2b334 |
 | Period error stretch (25 ps) | Missed at ss: 28.9 ps. A stretch row gates nothing | loop bench, CI run of fc2b334 |
 | Detector offset with mismatch (±15 ps) | Not met: −107.7 to +41.0 ps over the three corners, 19 of 30 samples outside. The repaired pump is not in the tree | pdcp bench, CI run of fc2b334 |
 | Detector offset at the temperature and supply ends | Row not written | none |
