@@ -45,7 +45,7 @@ The datasheet for integrating the IP (pins, modes, register map, start-up timing
 | Lowest frequency, slowest band (MHz) | ≤ 250 | 83.1–94.6 | 78.7–85.1 | 83.2–96.3 | schematic, line bench, CI run, −40/125 °C × 1.71/1.89 V |
 | Highest frequency, fastest band (MHz) | ≥ 500, own ≥ 625 | 747.2–980.1 | 626.5–801.2 | 887.1–1176.9 | as above |
 | Drawn line alone, fastest band at the top of vctrl (MHz) | ≥ 500 (own, line.toml) | 810.8 | 592.3 | 1133.1 | extracted layout (capacitance only), line_alone bench, CI run (`signoff/line.toml`); 0.87 to 0.88 of the same block's bare schematic, the slower bands 0.80 to 0.85 |
-| Drawn line, fastest band at pre_hi (MHz) | ≥ 500 (own, line.toml) | 641.7 | 488.8 | 841.1 | extracted line on the schematic regulator, bias and filter, line_pre_hi bench, CI run; 0.86 to 0.87 of the bare schematic (pending at ss) |
+| Drawn line, fastest band at pre_hi (MHz) | ≥ 500 (own, line.toml) | 641.7 | 488.8 | 841.1 | extracted line on the schematic regulator, bias and filter, line_pre_hi bench, CI run; 0.86 to 0.87 of the bare schematic (pending at ss); 500 MHz modes fail to calibrate at ss with the drawn line |
 | Least band overlap (%) | ≥ 10 | 95.8–140.4 | 76.7–124.1 | 130.8–183.2 | schematic, line bench, CI run, −40/125 °C × 1.71/1.89 V |
 | Preset intervals' least cover or overlap (MHz) | ≥ 0 (own) | 35.8–57.7 | 28.9–62.8 | 21.4–48.8 | as above |
 | Ring running again after a band change (ns) | ≤ 20 (own) | 3.3–4.8 | 3.3–4.3 | 2.1–3.5 | as above |

@@ -104,7 +104,9 @@ Every pair whose product lies in 250 to 500 MHz is a mode. You select N with MOD
 
 The logic picks the band from the output frequency and the corner, not from N. It has been recorded
 at 500 MHz from 50 MHz only: the model bench's lock point lay in band 0 at tt and ss and in band 1
-at ff (model bench runs build/h-model/full in `doc/noise.md`, schematic). The band for other
+at ff (model bench runs build/h-model/full in `doc/noise.md`, schematic). Those are the schematic
+line's bands. With the drawn line, band 0 at pre_hi runs 488.8 MHz at ss, so no band is found for
+500 MHz there and the 500 MHz modes fail to calibrate (see Not characterised). The band for other
 frequencies is not tabulated here. STATUS[5:4] reads the band in use.
 
 ## Programming
@@ -353,7 +355,7 @@ figures that no row holds yet.
 |---|---|---|
 | Relock within 150 cycles | Not met at ss: 162 cycles on the drift from 1.71 V and 125 °C to 1.89 V and −40 °C. Met at tt (142) and ff (129) | model bench, CI run of fc2b334 |
 | Supply ripple jitter | Not met at ss: 31.1 ps at N = 20 (4.94 ps at N = 10). About half of it arises after osc, in the output path on vdd. 4.66 ps at tt and 5.03 ps at ff | ripple bench, CI run of fc2b334 (tt, ff) and `signoff sim` at ss on this tree |
-| Drawn line in the loop, period error with the line extracted | Not done. The loop, window, duty, ripple and line benches simulate the schematic line. The drawn line alone reaches 810.8, 592.3 and 1,133.1 MHz at tt, ss and ff at the top of vctrl; at pre_hi 488.8 MHz at ss, under 500 (its own row, not met). | line_alone and line_pre_hi benches, `signoff run signoff/line.toml`, CI run of fc2b334 |
+| Drawn line in the loop, period error with the line extracted | Not done. The loop, window, duty, ripple and line benches simulate the schematic line. The drawn line alone reaches 810.8, 592.3 and 1,133.1 MHz at tt, ss and ff at the top of vctrl; at pre_hi 488.8 MHz at ss, under 500 (its own row, not met). With the drawn line, band 0 therefore reads slow at pre_hi at ss, BRACKET fails off band 0, and the 500 MHz modes (N = 5 at 100 MHz, 8 at 62.5, 10 at 50, 16 at 31.25 and 20 at 25 MHz) do not lock at the slow corner: failing | line_alone and line_pre_hi benches, `signoff run signoff/line.toml`, CI run of fc2b334 |
 | Period error stretch (25 ps) | Missed at ss: 28.9 ps. A stretch row gates nothing | loop bench, CI run of fc2b334 |
 | Detector offset with mismatch (±15 ps) | Not met: −107.7 to +41.0 ps over the three corners, 19 of 30 samples outside. The repaired pump is not in the tree | pdcp bench, CI run of fc2b334 |
 | Detector offset at the temperature and supply ends | Row not written | none |
