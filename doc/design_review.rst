@@ -387,9 +387,10 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
        under its row's name.
      - ``ripple`` bench, row ``ripple_jitter``; ``loop`` bench window margins.
      - yes: 4.64 and 4.98 ps at tt and ff in CI's run of acb3e6e, no figure at ss (pending); margins 551, 425, 643 ps.
-       On vrq refm falls 0.79–1.31 ns after refd, past the divider's two-dinvd guard, so a ring
+       On vrq refm fell 0.79–1.31 ns after refd, past the divider's two-dinvd guard, so a ring
        parked in the reference's high phase took its rest as an injected edge (window bench near
-       2x, settling run at ff); the guard is now four dinvd (doc/notes/divn-guard-refm-fall.md)
+       2x, settling run at ff); the guard is now four dinvd (doc/notes/divn-guard-refm-fall.md), and
+       refm falls within 0.16 ns of refd (RP1)
    * - RV29
      - The injected edge is late by 9.4, 27.8 and 47.2 ps after parks of 100 ps, 400 ps and 4 ns:
        the stages behind the selected tap keep switching and meet the tap mux's idle tristates in
