@@ -126,13 +126,17 @@ def test_too_few_cycles_fails():
         refpath.judge(run([0.3e-9]), VDD, t_from=120e-9)
 
 
-def test_main_reads_a_run(tmp_path, monkeypatch, capsys):
-    d = run([0.3e-9])
+def write_run(d, path):
+    """d as ngspice's wrdata writes it, with the vector names on the first line."""
     names = ["ref_in", "refd", "xdivn.refok", "refm", "xrefdly.vrq"]
-    path = tmp_path / "refpath.txt"
     with open(path, "w") as f:
         f.write(" ".join(["time"] + [f"v({n})" for n in names]) + "\n")
         np.savetxt(f, np.column_stack([d["time"]] + [d[n] for n in names]))
+
+
+def test_main_reads_a_run(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "refpath.txt"
+    write_run(run([0.3e-9]), path)
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert refpath.main(["refpath.py", str(path)]) == 0
     out = capsys.readouterr().out
@@ -143,11 +147,8 @@ def test_main_reads_a_run(tmp_path, monkeypatch, capsys):
 def test_main_without_a_fall_prints_no_margin(tmp_path, monkeypatch, capsys):
     d = run([0.3e-9])
     d["refm"] = np.full(d["time"].size, VRQ)
-    names = ["ref_in", "refd", "xdivn.refok", "refm", "xrefdly.vrq"]
     path = tmp_path / "refpath.txt"
-    with open(path, "w") as f:
-        f.write(" ".join(["time"] + [f"v({n})" for n in names]) + "\n")
-        np.savetxt(f, np.column_stack([d["time"]] + [d[n] for n in names]))
+    write_run(d, path)
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert refpath.main(["refpath.py", str(path)]) == 0
     out = capsys.readouterr().out
