@@ -15,17 +15,22 @@ CYCLES_MIN = 10
 
 
 def cycles(t, refd, vdd, t_from):
-    """Each judged reference cycle as (refd's fall, refd's rise, the next fall), from t_from."""
+    """Each judged reference cycle as (refd's fall, refd's rise, the next fall), from t_from, and
+    the span in which refm's edges of that cycle are sought: from the middle of the high phase
+    before it to the middle of the high phase after its rise, so that an edge of refm a little
+    ahead of refd's still counts in its own cycle."""
     falls = measure.edges(t, refd, vdd / 2, "fall")
     rises = measure.edges(t, refd, vdd / 2, "rise")
     falls = falls[falls >= t_from]
     spans = []
     for start, end in zip(falls, falls[1:]):
         rise = rises[(rises > start) & (rises < end)]
-        if rise.size != 1:
+        before = rises[rises < start]
+        if rise.size != 1 or before.size == 0:
             raise ValueError(f"refd rose {rise.size} times between its falls at {start:.4e} and "
-                             f"{end:.4e} s")
-        spans.append((start, float(rise[0]), end))
+                             f"{end:.4e} s, and {before.size} times before them")
+        spans.append((start, float(rise[0]), end,
+                      (before[-1] + start) / 2, (rise[0] + end) / 2))
     return spans
 
 
@@ -44,8 +49,8 @@ def judge(d, vdd, t_from=T_JUDGE):
     pad = measure.edges(t, d["ref_in"], vdd / 2, "rise")
 
     records = []
-    for start, rise, end in cycles(t, d["refd"], vdd, t_from):
-        inside = lambda edges: edges[(edges >= start) & (edges < end)]  # noqa: E731
+    for start, rise, end, low, high in cycles(t, d["refd"], vdd, t_from):
+        inside = lambda edges: edges[(edges >= low) & (edges < high)]  # noqa: E731
         falls, rises = inside(refm_falls), inside(refm_rises)
         ends = guard[(guard > start) & (guard < rise)]
         if ends.size != 1:
@@ -55,7 +60,7 @@ def judge(d, vdd, t_from=T_JUDGE):
         if falls.size == 1:
             record["fall_ns"] = (falls[0] - start) * 1e9
             record["margin_ps"] = (ends[0] - falls[0]) * 1e12
-        edge = pad[(pad > start) & (pad < end)]
+        edge = inside(pad)
         if rises.size == 1 and edge.size == 1:
             record["rise_ps"] = (rises[0] - rise) * 1e12
             record["delay_ps"] = (rises[0] - edge[0]) * 1e12
@@ -80,9 +85,9 @@ def main(argv):
     print(f"refpath: reading {path}")
     d = measure.read_wrdata(path)
     records = judge(d, vdd)
-    late = (d["time"] >= T_JUDGE)
+    vrq = d["xrefdly.vrq"][d["time"] >= T_JUDGE]
     print(f"refpath: {len(records)} cycles from {records[0]['start'] * 1e9:.1f} ns, vrq "
-          f"{d['xrefdly.vrq'][late].min():.3f} to {d['xrefdly.vrq'][late].max():.3f} V")
+          f"{vrq.min():.3f} to {vrq.max():.3f} V")
     falls = [r["fall_ns"] for r in records if "fall_ns" in r]
     print(f"refpath: guard ends {min(r['guard_ns'] for r in records):.3f} to "
           f"{max(r['guard_ns'] for r in records):.3f} ns after refd's fall; refm falls "
@@ -95,7 +100,7 @@ def main(argv):
 
     missed, margin = figures(records)
     print(f"refm_missed_cycles = {missed}")
-    print(f"vrq_min_v = {d['xrefdly.vrq'][late].min():.4f}")
+    print(f"vrq_min_v = {vrq.min():.4f}")
     # A refm that never falls leaves the margin unmeasured, and its row fails as such
     if margin is None:
         print("refpath: refm never fell through vrq/2, so no margin can be read")

@@ -73,6 +73,12 @@ def test_worst_margin_in_either_order(delays):
     assert margin == pytest.approx(100.0, abs=1.0)
 
 
+def test_fall_ahead_of_refd_counts_in_its_cycle():
+    missed, margin = judged(run([-0.1e-9]))
+    assert missed == 0
+    assert margin == pytest.approx(1600.0, abs=1.0)
+
+
 def test_fall_after_the_guard_is_negative():
     _, margin = judged(run([2.0e-9]))
     assert margin == pytest.approx(-500.0, abs=1.0)
