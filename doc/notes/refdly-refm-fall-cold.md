@@ -18,3 +18,6 @@ refpath deck at tt and ss from 25 to 100 MHz and at ff at 25 and 50 MHz), agains
 before. A 3.3 V native
 follower of L = 0.5 µm raised vrq as well, but at light load it sat within 0.1 V of vdd and its
 rejection at 5 MHz fell to 8 to 22 dB.
+
+The ripple bench at ss, which runs the reference at 50 and 25 MHz, then gave 10.25 ps at N = 20
+against 31.1 ps before (CI run of 3ad2cdb). How the old path added the difference was not traced.
