@@ -38,7 +38,7 @@ Xrefbuf vdd 0 ref_in ref_clk refd refbuf
 Xrefdly vdd 0 vbn ref_in refm refdly
 Clogic ref_clk 0 20f
 
-* refm's loads: the mux and the detector, with the ring parked low and the window shut
+* refm's loads: the mux and the detector, with fb held low, en_ref low and the window shut
 Xmuxin vreg 0 refm fb en_ref_m en_fb_m A mux_in
 Ren_ref en_ref_m 0 200
 Vfb_m en_fb_s 0 {vdd}
