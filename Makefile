@@ -56,9 +56,10 @@ build/layout/line_schematic.spice: ip/line.spice ip/mux_in.spice ip/vcdl.spice i
 
 osdi: $(OSDI)
 
+# OpenVAF compiles for the host's own CPU unless told otherwise: generic code runs on any x86-64
 build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
-	openvaf -o $@ $<
+	openvaf --target_cpu generic -o $@ $<
 
 test: all
 	$(PYTHON) -m pytest -q tests
