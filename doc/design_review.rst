@@ -76,7 +76,7 @@ listed in ``signoff/pending``.
      - The ripple bench runs the line in MDLL mode; PSRR of vreg ≥ 45 dB at 5 MHz from a cascoded
        follower (raised to 51 dB by R2-4).
      - Row ``ripple_jitter``; ``reg`` bench PSRR at 5 MHz.
-     - reg PSRR: yes. Ripple bench in CI (CI run of 3ad2cdb): 3.92, 10.25 and 4.69 ps at tt, ss
+     - reg PSRR: yes. Ripple bench in CI (CI runs of 3ad2cdb and f3eb606): 3.92, 10.25 and 4.69 ps at tt, ss
        and ff at clk_out.
    * - DR7
      - CI time: separate transistor runs for lock and the model comparison, trim searches and
@@ -85,7 +85,7 @@ listed in ``signoff/pending``.
      - One ``loop`` command bench a corner; duty trimmed by alterparam in one run; faults aimed at
        short benches; a CI time table.
      - CI log's per-bench times, recorded in the README.
-     - yes: CI's run of 3ad2cdb took 75 min 54 s; the per-bench times are in the README
+     - yes: CI's run of f3eb606 took 74 min 19 s; the per-bench times are in the README
    * - DR8
      - The icp override accepted code 0 (open loop) and codes giving g > 2 at N = 20.
      - minor
@@ -385,7 +385,7 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
      - The reference delay on a quiet rail or on vreg; the ripple bench in CI at three corners
        under its row's name.
      - ``ripple`` bench, row ``ripple_jitter``; ``loop`` bench window margins.
-     - yes: 3.92, 10.25 and 4.69 ps at tt, ss and ff in CI's run of 3ad2cdb; margins 543, 424, 631 ps.
+     - yes: 3.92, 10.25 and 4.69 ps at tt, ss and ff in CI's runs of 3ad2cdb and f3eb606; margins 543, 424, 631 ps.
        On vrq refm fell 0.79–1.31 ns after refd, past the divider's two-dinvd guard, so a ring
        parked in the reference's high phase took its rest as an injected edge (window bench near
        2x, settling run at ff); the guard is now four dinvd (doc/notes/divn-guard-refm-fall.md), and
@@ -412,7 +412,7 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
      - The settling run ends once its lock has held its count; each bench's CPU time in the
        README; CI at most 90 minutes.
      - CI log; README time table.
-     - yes: the settling run ends at its lock; the fit runs are shared between the loop, model and model_bw benches (doc/notes/ci-fit-runs-repeated.md); CI printed 75 min 54 s (CI run of 3ad2cdb), each bench's time in the README
+     - yes: the settling run ends at its lock; the fit runs are shared between the loop, model and model_bw benches (doc/notes/ci-fit-runs-repeated.md); CI printed 74 min 19 s (CI run of f3eb606), each bench's time in the README
    * - RV32
      - A lock near a span end keeps lag_q one way (a noiseless run's static offset), so an exit on
        8 one-way windows fires before TRACK's 16 lock cycles; at ff a band's 250 MHz may lie
@@ -451,7 +451,7 @@ mutations. RV32–RV36 come from one reading of the plan as revised after it.
      - Time table rebuilt from measured times; CI prints its total; the detector's extra
        conditions nominal only.
      - CI log; README.
-     - yes: time table in the README from CI's run of 3ad2cdb (75 min 54 s in all); the detector's
+     - yes: time table in the README from CI's run of f3eb606 (74 min 19 s in all); the detector's
        extra conditions are not built (pending pump-detector-repairs)
    * - RP1
      - Cold or at low supply refm falls after divn's guard; at ss, −40 °C, 1.71 V never (100 MHz).

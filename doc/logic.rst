@@ -489,7 +489,7 @@ the logic.
 To rerun the sweep without refitting, set ``MODEL_FIT`` to a file name: the first run writes
 its fit there and later runs at the same corner read it.
 
-The figures below come from the model bench in CI's run of 3ad2cdb, on models fitted at each
+The figures below come from the model bench in CI's run of f3eb606, on models fitted at each
 corner to the schematic, with TRACK's early exit in the logic.
 The paragraphs after the table describe earlier scratch runs of the sweep alone (run folders
 ``build/h-logic/r6_tt``, ``r6_ss`` and ``r6_ff``), whose worst counts were 136, 162 and 129.
@@ -513,9 +513,9 @@ The paragraphs after the table describe earlier scratch runs of the sweep alone 
      - 0
      -
    * - relock_cycles_max
-     - 139
+     - 141
      - 162
-     - 128
+     - 130
      - at most 150
    * - relock_exits; relock_exits_at_start
      - 5; 0
@@ -528,14 +528,14 @@ The paragraphs after the table describe earlier scratch runs of the sweep alone 
      - 0
      -
    * - cold_start_cycles
-     - 1,125
-     - 1,111
      - 1,126
+     - 1,111
+     - 1,127
      - stretch
    * - relock_cpu_s
-     - 1,300
-     - 1,203
-     - 1,354
+     - 1,305
+     - 1,218
+     - 1,390
      -
 
 The early exit fired only where a change left the band after its BRACKET: a reference change
@@ -552,7 +552,7 @@ band 0 for 597 MHz, above the 581 MHz at the top of that span. The exit finds no
 and the sequencer retries for the rest of the segment. At 1.89 V the span reaches higher, which
 the drift run does not model (``doc/attempts/relock-6.md``). The sweep cost 24 to 28 CPU-min a
 corner at the model's 50 ps step in those runs (about 15 before the changes inside a pass), and
-20 to 23 CPU-min in CI's run of 3ad2cdb beside the other benches.
+20 to 23 CPU-min in CI's run of f3eb606 beside the other benches.
 
 Results
 -------

@@ -34,9 +34,9 @@ Ports, levels and the timing of one reference cycle are in `doc/blocks.md`, the 
 Every figure below comes from transistor-level schematics (junction areas and estimated wire
 loads) or from the behavioural model fitted to them, as its Source column says. The line is drawn
 (`doc/layout.md`), but the benches below still simulate its schematic; the drawn block is judged
-alone by `signoff/line.toml`. "CI run" is `.ci/run` on commit 3ad2cdb in a fresh clone with an
-empty HOME, on 2026-12-22, the first with the mended reference path; its sign-off failed only
-because the pending row of ripple_jitter stood over a row that it met. Rows not met stand in
+alone by `signoff/line.toml`. "CI run" is `.ci/run` on commit f3eb606 in a fresh clone with an
+empty HOME, on 2026-12-22, the first with the models compiled for generic x86-64
+(doc/notes/osdi-host-cpu.md); both sign-offs ended SIGNOFF OPEN. Rows not met stand in
 `signoff/pending` with their reasons.
 
 The datasheet for integrating the IP (pins, modes, register map, start-up timing and these figures by corner) is `doc/datasheet.md`.
@@ -51,7 +51,7 @@ The datasheet for integrating the IP (pins, modes, register map, start-up timing
 | Preset intervals' least cover or overlap (MHz) | ≥ 0 (own) | 35.8–57.7 | 28.9–62.8 | 21.4–48.8 | as above |
 | Ring running again after a band change (ns) | ≤ 20 (own) | 3.3–4.8 | 3.3–4.3 | 2.1–3.5 | as above |
 | vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 (own) | 56.8 | 57.7 | 54.7 | schematic, reg bench, CI run |
-| Lock from pre_v, settling run (reference cycles) | ≤ 50 | 16 | 16 | 19 | schematic with fitted ring and divider, every other block as transistors, loop bench settling run, CI run |
+| Lock from pre_v, settling run (reference cycles) | ≤ 50 | 15 | 15 | 20 | schematic with fitted ring and divider, every other block as transistors, loop bench settling run, CI run |
 | Lock from pre_v, every block as transistors (reference cycles) | ≤ 50 | 17 | — | — | schematic, `make loop` (bench loop_whole) at tt on a fresh clone of 1215ce6 with an empty HOME, settled error 15.9 ps, 16.9 CPU-min |
 | Period error of the replaced cycle at clk_out (ps) | ≤ 40 (stretch 25) | 12.7 | 29.5 | 19.6 | schematic, loop bench transistor run, CI run |
 | Same at osc (ps) | | 12.8 | 27.3 | 19.7 | as above |
@@ -62,43 +62,43 @@ The datasheet for integrating the IP (pins, modes, register map, start-up timing
 | Count errors; step corrected the wrong way | 0; 0 (own) | 0; 0 | 0; 0 | 0; 0 | as above |
 | Power, IP supply at 500 MHz (mW) | ≤ 14 | 1.65 | 1.67 | 1.84 | as above |
 | Injected edge's extra delay after a 400 ps park (ps) | ±5 (own) | −8.3 | −3.8 | −9.7 | schematic, loop bench park fit, CI run (tt and ff pending) |
-| Model against transistors, 100 ps step (% of step; tail %) | ≤ 20; ≤ 20 (own) | 4.0; 16.5 | 6.6; 29.1 | 3.3; 13.3 | model fitted at the corner against the transistor run, loop bench, CI run (the tail at ss pending) |
+| Model against transistors, 100 ps step (% of step; tail %) | ≤ 20; ≤ 20 (own) | 4.0; 16.5 | 6.8; 30.1 | 2.6; 10.6 | model fitted at the corner against the transistor run, loop bench, CI run (the tail at ss pending) |
 | Output duty, 10 mismatch samples (%) | 47–53 | 49.49–50.48 | 49.44–50.56 | 49.56–50.43 | schematic, duty bench, CI run |
 | Detector into pump: offset with mismatch (ps) | ±15 (own) | −78.5 to +41.0 | −107.7 to +34.1 | −61.3 to +27.1 | schematic, pdcp bench, 10 samples, CI run (pending) |
 | Window bench: count errors, wrong-sign compares; slow and fast compares seen | 0, 0; ≥ 3, ≥ 3 (own) | 0, 0; 7, 8 | — | — | schematic, window bench, CI run |
-| Loop bandwidth over fref from phase steps, every mode | ≤ 0.1 | 0.056 | 0.051 | 0.059 | model fitted to the schematic, model bench, CI run |
+| Loop bandwidth over fref from phase steps, every mode | ≤ 0.1 | 0.064 | 0.051 | 0.053 | model fitted to the schematic, model bench, CI run |
 | Loop gain g over every lock point | 0.1–0.4 (own) | 0.112–0.298 | 0.115–0.278 | 0.158–0.277 | as above |
 | Supply ripple, 20 mV at 5 MHz (ps p-p at clk_out), worse of N = 10 and 20 | ≤ 12 | 3.92 | 10.25 | 4.69 | schematic, ripple bench, CI run (N = 20 the worse at each corner) |
 | Integrated rms jitter, 10 kHz–25 MHz (ps) | ≤ 12 (stretch 9) | 1.57 | 1.43 | 1.16 | model estimate from simulated sensitivities and device noise, model bench, CI run |
-| False or harmonic locks, 88 starts in TRACK; worst start off its intended N·T/Tref (%) | 0; ≤ 2 (own) | 0; 0.08 | 0; 0.25 | 0; 0.10 | model fitted to the schematic, model bench, CI run |
-| Worst replaced-period error over the mode table (ps) | datasheet | 44.5 | 68.8 | 20.0 | model estimate, model bench, CI run |
-| Model cost at N = 10 (CPU-s a reference cycle) | ≤ 0.1 | 0.068 | 0.067 | 0.065 | model bench, CI run |
-| Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 139; 56 | 162; 54 | 128; 63 | RTL with TRACK's early exit around the fitted model through d_cosim, model bench, CI run (at ss the miss is the cold drift; pending) |
-| Cold start at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | datasheet | 1,125 | 1,111 | 1,126 | as above |
+| False or harmonic locks, 88 starts in TRACK; worst start off its intended N·T/Tref (%) | 0; ≤ 2 (own) | 0; 0.07 | 0; 0.25 | 0; 0.09 | model fitted to the schematic, model bench, CI run |
+| Worst replaced-period error over the mode table (ps) | datasheet | 43.6 | 66.8 | 21.8 | model estimate, model bench, CI run |
+| Model cost at N = 10 (CPU-s a reference cycle) | ≤ 0.1 | 0.065 | 0.063 | 0.063 | model bench, CI run |
+| Relock after a change in the mode table (cycles, worst); changes | ≤ 150; ≥ 30 | 141; 56 | 162; 54 | 130; 63 | RTL with TRACK's early exit around the fitted model through d_cosim, model bench, CI run (at ss the miss is the cold drift; pending) |
+| Cold start at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | datasheet | 1,126 | 1,111 | 1,127 | as above |
 | Logic bench checks, failures; unknown outputs after reset | ≥ 40, 0; 0 | 183, 0; 0 | | | RTL, logic and logic_reset benches, CI run; the logic bench's loop runs on the seed model with hand-set parameters, never fitted to the transistors |
 | Logic through the OpenROAD flow: setup slack, hold slack (ns); derate (%); routing DRC, antenna and unrouted nets | ≥ 0, ≥ 0; ≥ 5; 0 | 0.911 (slow), 0.071 (fast); 5; 0 | | | routed logic on sky130hd, extracted, ss_100C_1v60 and ff_n40C_1v95 Liberty, logic_flow bench, CI run |
 
-CI's run of 3ad2cdb took 75 min 54 s on 8 cores (the sign-off's spec checks 66 min, its faults
-8.9 min), within the 90-minute aim; CI's run of fc2b334, before the reference path was mended,
+CI's run of f3eb606 took 74 min 19 s on 8 cores (the sign-off's spec checks 65 min, its faults
+8.5 min), within the 90-minute aim; CI's run of fc2b334, before the reference path was mended,
 took 64 min 28 s, with the ripple bench stopped early at ss. Before the fit runs were shared
 (doc/notes/ci-fit-runs-repeated.md) CI's run of acb3e6e needed 107 minutes for its spec checks
-alone. Per bench in CI's run of 3ad2cdb, beside the other benches on the same cores (CPU time
+alone. Per bench in CI's run of f3eb606, beside the other benches on the same cores (CPU time
 where the bench prints it; the deck benches print none, so their runs' wall times are summed):
 
 | Bench | Runs | CPU-min a corner (tt, ss, ff) | Wall time (min) |
 |---|---|---|---|
-| loop | 3 corners | 45.9, 44.5, 56.7 | 40.9, 40.4, 51.5 |
-| model | 3 corners | 54.3, 53.2, 62.6 | 46.9, 46.1, 51.7 |
-| model_bw | 3 corners | copies the model and loop benches' fit runs | under 0.1 each |
-| ripple | 3 corners | 21.7, 21.0, 25.1 | 19.9, 19.6, 19.9 |
-| window | tt | 18.6 (ngspice) | 22.2 |
-| pdcp | 33 runs | not printed | 39.3 summed, 11.8 from first start to last end |
-| line | 12 runs | not printed | 47.5 summed, 9.7 |
-| duty | 30 runs | not printed | 33.5 summed, 11.9 |
-| refpath | 12 runs | not printed | 14.5 summed, 3.4 |
-| reg | 3 runs | not printed | 10.3 summed, 10.3 |
-| logic, logic_flow, logic_reset | 1 each | not printed | 8.6, 8.0, under 0.1 |
-| faults (model_bw with the pump doubled, pdcp with up and dn swapped, logic) | 3 | not printed | 8.9 in all |
+| loop | 3 corners | 43.8, 41.8, 54.8 | 40.5, 38.6, 51.3 |
+| model | 3 corners | 54.0, 53.3, 64.1 | 46.5, 46.9, 52.5 |
+| model_bw | 3 corners | copies the model and loop benches' fit runs | 0.1 each |
+| ripple | 3 corners | 23.0, 22.8, 22.7 | 20.6, 20.8, 18.0 |
+| window | tt | 19.8 (ngspice) | 22.5 |
+| pdcp | 33 runs | not printed | 44.6 summed, 12.8 from first start to last end |
+| line | 12 runs | not printed | 40.6 summed, 8.0 |
+| duty | 30 runs | not printed | 31.2 summed, 10.4 |
+| refpath | 12 runs | not printed | 15.9 summed, 3.8 |
+| reg | 3 runs | not printed | 9.8 summed, 8.7 |
+| logic, logic_flow, logic_reset | 1 each | not printed | 8.5, 7.2, under 0.1 |
+| faults (model_bw with the pump doubled, pdcp with up and dn swapped, logic) | 3 | not printed | 8.5 in all |
 
 The whole transistor loop from pre_v (`make loop`) runs outside CI. `make crossings` runs each
 block's shortest bench at the corners CI leaves out; its one run is in `doc/crossings.md`,

@@ -200,10 +200,10 @@ slow_q and far_q low, and its time has not been tabulated against these counts.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Cold start, en to lock at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | none | 1,125 | 1,111 | 1,126 | RTL through d_cosim around the model fitted to the schematic, model bench, CI run of 3ad2cdb |
-| Relock after a change within the mode table, worst (cycles) | ≤ 150 | 139 | 162, not met | 128 | as above |
+| Cold start, en to lock at 100 MHz, N = 5, BIAS of 1,024 cycles (cycles) | none | 1,126 | 1,111 | 1,127 | RTL through d_cosim around the model fitted to the schematic, model bench, CI run of f3eb606 |
+| Relock after a change within the mode table, worst (cycles) | ≤ 150 | 141 | 162, not met | 130 | as above |
 | Changes tried | ≥ 30 | 56 | 54 | 63 | as above |
-| Lock from pre_v in TRACK, settling run (cycles) | ≤ 50 | 16 | 16 | 19 | schematic with the ring and divider fitted and every other block as transistors, loop bench, CI run of 3ad2cdb |
+| Lock from pre_v in TRACK, settling run (cycles) | ≤ 50 | 15 | 15 | 20 | schematic with the ring and divider fitted and every other block as transistors, loop bench, CI run of f3eb606 |
 | Lock from pre_v, whole transistor loop (cycles) | none | 17 | not run | not run | schematic, `make loop` (bench loop_whole) on a fresh clone of 1215ce6 |
 
 The relock sweep changes N and the reference together between the eleven range-edge modes, doubles
@@ -218,25 +218,25 @@ that band 0 is asked for 597 MHz, above the top of its fitted span.
 The figures below are from transistor-level schematics with junction areas and estimated wire loads,
 or from the behavioural model fitted to them at the same corner, as each row says. None is from an
 extracted layout: the line is drawn, but the loop's benches still simulate its schematic. In the
-CI run of 3ad2cdb, 46 of the 50 rows that sign-off judged were met at every corner they are held at; the four
+CI run of f3eb606, 46 of the 50 rows that sign-off judged were met at every corner they are held at; the four
 others stand in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency of the slowest band (MHz) | ≤ 250 | 83.1 to 94.6 | 78.7 to 85.1 | 83.2 to 96.3 | schematic, line bench at −40 and 125 °C and 1.71 and 1.89 V, CI run of 3ad2cdb |
+| Lowest frequency of the slowest band (MHz) | ≤ 250 | 83.1 to 94.6 | 78.7 to 85.1 | 83.2 to 96.3 | schematic, line bench at −40 and 125 °C and 1.71 and 1.89 V, CI run of f3eb606 |
 | Highest frequency of the fastest band (MHz) | ≥ 500, own row ≥ 625 | 747.2 to 980.1 | 626.5 to 801.2 | 887.1 to 1,176.9 | as above |
 | Least overlap of adjacent bands (%) | ≥ 10 | 95.8 to 140.4 | 76.7 to 124.1 | 130.8 to 183.2 | as above |
-| Period error of the replaced cycle at clk_out, 500 MHz, N = 10 (ps) | ≤ 40, stretch 25 | 12.7 | 29.5 | 19.6 | schematic line (not extracted), loop bench transistor run, CI run of 3ad2cdb |
-| Worst replaced-period error over the mode table (ps) | none | 44.5 | 68.8 | 20.0 | model estimate, model bench, CI run of 3ad2cdb |
-| Duty cycle at clk_out, 500 MHz, 10 mismatch samples (%) | 47 to 53 | 49.49 to 50.48 | 49.44 to 50.56 | 49.56 to 50.43 | schematic, duty bench, CI run of 3ad2cdb |
-| Integrated rms jitter, 10 kHz to 25 MHz, 500 MHz from 50 MHz (ps) | ≤ 12, stretch 9 | 1.57 | 1.43 | 1.16 | model estimate from simulated sensitivities and device noise, model bench, CI run of 3ad2cdb |
-| Harmonic or false locks in 88 starts | 0 | 0 | 0 | 0 | model fitted to the schematic, model bench, CI run of 3ad2cdb |
-| Loop bandwidth over the reference frequency, every mode | ≤ 0.1 | 0.056 | 0.051 | 0.059 | as above |
-| Period jitter added at clk_out by 20 mV of supply ripple at 5 MHz, worse of N = 10 and 20 (ps p-p) | ≤ 12 | 3.92 | 10.25 | 4.69 | schematic, ripple bench, CI run of 3ad2cdb (N = 20 the worse at each corner) |
-| Model against transistors, 100 ps phase step (% of the step) | ≤ 20 | 4.0 | 6.6 | 3.3 | loop bench, model fitted at the corner against the transistor run, CI run of 3ad2cdb |
+| Period error of the replaced cycle at clk_out, 500 MHz, N = 10 (ps) | ≤ 40, stretch 25 | 12.7 | 29.5 | 19.6 | schematic line (not extracted), loop bench transistor run, CI run of f3eb606 |
+| Worst replaced-period error over the mode table (ps) | none | 43.6 | 66.8 | 21.8 | model estimate, model bench, CI run of f3eb606 |
+| Duty cycle at clk_out, 500 MHz, 10 mismatch samples (%) | 47 to 53 | 49.49 to 50.48 | 49.44 to 50.56 | 49.56 to 50.43 | schematic, duty bench, CI run of f3eb606 |
+| Integrated rms jitter, 10 kHz to 25 MHz, 500 MHz from 50 MHz (ps) | ≤ 12, stretch 9 | 1.57 | 1.43 | 1.16 | model estimate from simulated sensitivities and device noise, model bench, CI run of f3eb606 |
+| Harmonic or false locks in 88 starts | 0 | 0 | 0 | 0 | model fitted to the schematic, model bench, CI run of f3eb606 |
+| Loop bandwidth over the reference frequency, every mode | ≤ 0.1 | 0.064 | 0.051 | 0.053 | as above |
+| Period jitter added at clk_out by 20 mV of supply ripple at 5 MHz, worse of N = 10 and 20 (ps p-p) | ≤ 12 | 3.92 | 10.25 | 4.69 | schematic, ripple bench, CI run of f3eb606 (N = 20 the worse at each corner) |
+| Model against transistors, 100 ps phase step (% of the step) | ≤ 20 | 4.0 | 6.8 | 2.6 | loop bench, model fitted at the corner against the transistor run, CI run of f3eb606 |
 
 The period error row holds at 500 MHz with N = 10. In other modes it has been estimated only on the
-model, whose worst replaced period is 44.5 ps at tt and 68.8 ps at ss. The jitter figure excludes
+model, whose worst replaced period is 43.6 ps at tt and 66.8 ps at ss. The jitter figure excludes
 the reference's own jitter. Its budget holds the ring's thermal and flicker noise, the regulator's
 noise on vreg and the pump's noise, and leaves out the bias noise on the starve gates, the reference
 path, the detector's timing noise and the output level shifter and buffer (`doc/noise.md`). Relock,
@@ -247,21 +247,21 @@ the following.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Preset intervals' least cover or overlap (MHz) | ≥ 0 | 35.8 to 57.7 | 28.9 to 62.8 | 21.4 to 48.8 | schematic, line bench at −40 and 125 °C and 1.71 and 1.89 V, CI run of 3ad2cdb |
+| Preset intervals' least cover or overlap (MHz) | ≥ 0 | 35.8 to 57.7 | 28.9 to 62.8 | 21.4 to 48.8 | schematic, line bench at −40 and 125 °C and 1.71 and 1.89 V, CI run of f3eb606 |
 | Ring running again after a band change (ns) | ≤ 20 | 3.3 to 4.8 | 3.3 to 4.3 | 2.1 to 3.5 | as above |
-| vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 | 56.8 | 57.7 | 54.7 | schematic, reg bench, CI run of 3ad2cdb |
-| Worst period deviation at clk_out (ps) | ≤ 40 | 12.7 | 29.5 | 19.6 | schematic, loop bench transistor run, CI run of 3ad2cdb |
+| vreg rejection at 5 MHz, presets and 500 MHz point (dB) | ≥ 51 | 56.8 | 57.7 | 54.7 | schematic, reg bench, CI run of f3eb606 |
+| Worst period deviation at clk_out (ps) | ≤ 40 | 12.7 | 29.5 | 19.6 | schematic, loop bench transistor run, CI run of f3eb606 |
 | Duty at clk_out in the loop, farthest from 50% (%) | 47 to 53 | 49.1 | 48.9 | 49.2 | as above |
 | Window margins, least of park, entry and hand-back (ps) | ≥ 150 | 543 | 424 | 631 | as above |
 | Count errors; steps corrected the wrong way | 0; 0 | 0; 0 | 0; 0 | 0; 0 | as above |
-| refm at the mux from a 100 MHz reference: cycles missed; low before divn's guard ends (ps) | 0; ≥ 150 | 0; 1,232 to 1,794 | 0; 1,341 to 1,993 | 0; 1,132 to 1,620 | schematic, refpath bench at −40 and 125 °C and 1.71 and 1.89 V, CI run of 3ad2cdb |
-| Injected edge's extra delay after a 400 ps longer park (ps) | −5 to 5 | −8.3, not met | −3.8 | −9.7, not met | schematic, loop bench park fit, CI run of 3ad2cdb |
-| Model against transistors after the first cycle (% of the peak error) | ≤ 20 | 16.5 | 29.1, not met | 13.3 | loop bench, CI run of 3ad2cdb |
-| Detector into pump, offset with mismatch, 10 samples (ps) | −15 to 15 | −78.5 to +41.0 | −107.7 to +34.1 | −61.3 to +27.1 | schematic, pdcp bench, CI run of 3ad2cdb |
-| Detector dead zone (ps); detector gain (µA) | ≤ 5; ≥ 20 | 0.35; 47.6 | 0.01; 48.9 | 0.00; 47.4 | pdcp bench, CI run of 3ad2cdb |
-| Window bench at tt: count errors; wrong-sign compares; slow and fast compares seen | 0; 0; ≥ 3, ≥ 3 | 0; 0; 7, 8 | not run | not run | schematic, window bench, CI run of 3ad2cdb |
-| Loop gain g over every lock point | 0.1 to 0.4 | 0.112 to 0.298 | 0.115 to 0.278 | 0.158 to 0.277 | model fitted to the schematic, model_bw bench, CI run of 3ad2cdb |
-| Worst start off its intended N·T/Tref in the false-lock sweep (%) | ≤ 2 | 0.08 | 0.25 | 0.10 | model bench, CI run of 3ad2cdb |
+| refm at the mux from a 100 MHz reference: cycles missed; low before divn's guard ends (ps) | 0; ≥ 150 | 0; 1,232 to 1,794 | 0; 1,341 to 1,993 | 0; 1,132 to 1,620 | schematic, refpath bench at −40 and 125 °C and 1.71 and 1.89 V, CI run of f3eb606 |
+| Injected edge's extra delay after a 400 ps longer park (ps) | −5 to 5 | −8.3, not met | −3.8 | −9.7, not met | schematic, loop bench park fit, CI run of f3eb606 |
+| Model against transistors after the first cycle (% of the peak error) | ≤ 20 | 16.5 | 30.1, not met | 10.6 | loop bench, CI run of f3eb606 |
+| Detector into pump, offset with mismatch, 10 samples (ps) | −15 to 15 | −78.5 to +41.0 | −107.7 to +34.1 | −61.3 to +27.1 | schematic, pdcp bench, CI run of f3eb606 |
+| Detector dead zone (ps); detector gain (µA) | ≤ 5; ≥ 20 | 0.35; 47.6 | 0.01; 48.9 | 0.00; 47.4 | pdcp bench, CI run of f3eb606 |
+| Window bench at tt: count errors; wrong-sign compares; slow and fast compares seen | 0; 0; ≥ 3, ≥ 3 | 0; 0; 7, 8 | not run | not run | schematic, window bench, CI run of f3eb606 |
+| Loop gain g over every lock point | 0.1 to 0.4 | 0.112 to 0.298 | 0.115 to 0.278 | 0.158 to 0.277 | model fitted to the schematic, model_bw bench, CI run of f3eb606 |
+| Worst start off its intended N·T/Tref in the false-lock sweep (%) | ≤ 2 | 0.07 | 0.25 | 0.09 | model bench, CI run of f3eb606 |
 
 ### Crossed corners
 
@@ -291,7 +291,7 @@ rows: refm followed every cycle and had fallen 1,132 to 1,992 ps before divn's g
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Supply power of redmul_ana at 500 MHz, N = 10, in lock (mW) | ≤ 14 at tt | 1.65 | 1.67 | 1.84 | schematic, loop bench transistor run, CI run of 3ad2cdb |
+| Supply power of redmul_ana at 500 MHz, N = 10, in lock (mW) | ≤ 14 at tt | 1.65 | 1.67 | 1.84 | schematic, loop bench transistor run, CI run of f3eb606 |
 
 The figure covers every analog block, the output buffer included. It excludes the line driver, which
 the bench runs on a supply of its own, and the logic, which is not in the transistor deck. The
@@ -302,7 +302,7 @@ logic's power and the power with en low have not been measured.
 Only the delay line is drawn: mux_in, vcdl, mux_tap and inv in one row of gate cells, by the Magic
 script `layout/line.tcl` (`doc/layout.md`). Its bounding box is 2,206 µm² (99.6 by 22.1 µm). It has
 no DRC error in Magic's full deck or the kit's KLayout deck, and netgen matches it to its schematic,
-in `signoff run signoff/line.toml` in the CI run of 3ad2cdb. The other analog blocks are not drawn
+in `signoff run signoff/line.toml` in the CI run of f3eb606. The other analog blocks are not drawn
 and the routed logic's area is not reported, so no area is given for the whole IP.
 
 The drawn line, extracted with capacitance only and run alone with band 00 at the top of vctrl,
@@ -314,9 +314,9 @@ at ss (its own row, pending).
 
 | Figure | Limit | Value | Source, run |
 |---|---|---|---|
-| Logic bench checks; failures | ≥ 40; 0 | 183; 0 | RTL, logic bench, CI run of 3ad2cdb |
-| Outputs unknown after reset | 0 | 0 | RTL in Icarus, logic_reset bench, CI run of 3ad2cdb |
-| Setup slack at the slow corner (ns) | ≥ 0 | 0.911 | routed and extracted logic, logic_flow bench, CI run of 3ad2cdb |
+| Logic bench checks; failures | ≥ 40; 0 | 183; 0 | RTL, logic bench, CI run of f3eb606 |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus, logic_reset bench, CI run of f3eb606 |
+| Setup slack at the slow corner (ns) | ≥ 0 | 0.911 | routed and extracted logic, logic_flow bench, CI run of f3eb606 |
 | Hold slack at the fast corner (ns) | ≥ 0 | 0.071 | as above |
 | Timing derate (%) | ≥ 5 | 5 | as above |
 | Routing DRC, antenna and unrouted-net violations | 0 | 0 | as above |
@@ -337,11 +337,11 @@ read, cfg_addr to cfg_rdata, between the two 3 ns port budgets.
   from pre_v at 500 MHz with N = 10 (schematic, `make loop` on a fresh clone of 1215ce6).
 - [`plots/lock_tt.png`](plots/lock_tt.png): the loop bench's settling run from pre_v and its
   transistor run's response to a 100 ps reference step at tt (schematic, loop bench, CI run of
-  3ad2cdb).
+  f3eb606).
 - [`plots/phase_noise_tt.png`](plots/phase_noise_tt.png): phase noise at 500 MHz from 50 MHz by
   source, a model estimate from simulated sensitivities and device noise (noise bench at tt, run
   build/h-noise/tt7, g = 0.3, schematic). Its total of 2.42 ps is from that earlier budget and
-  not from the CI run of 3ad2cdb (1.57 ps at tt).
+  not from the CI run of f3eb606 (1.57 ps at tt).
 - [`plots/line_layout.png`](plots/line_layout.png): the drawn delay line, from its GDS.
 
 ## Not characterised
@@ -352,13 +352,13 @@ figures that no row holds yet.
 
 | Row or part | Status and best figure | Run |
 |---|---|---|
-| Relock within 150 cycles | Not met at ss: 162 cycles on the drift from 1.71 V and 125 °C to 1.89 V and −40 °C. Met at tt (139) and ff (128) | model bench, CI run of 3ad2cdb |
-| Drawn line in the loop, period error with the line extracted | Not done. The loop, window, duty, ripple and line benches simulate the schematic line. The drawn line alone reaches 810.8, 592.3 and 1,133.1 MHz at tt, ss and ff at the top of vctrl; at pre_hi 488.8 MHz at ss, under 500 (its own row, not met). With the drawn line, band 0 therefore reads slow at pre_hi at ss, BRACKET fails off band 0, and the 500 MHz modes (N = 5 at 100 MHz, 8 at 62.5, 10 at 50, 16 at 31.25 and 20 at 25 MHz) do not lock at the slow corner: failing | line_alone and line_pre_hi benches, `signoff run signoff/line.toml`, CI run of 3ad2cdb |
-| Period error stretch (25 ps) | Missed at ss: 29.5 ps. A stretch row gates nothing | loop bench, CI run of 3ad2cdb |
-| Detector offset with mismatch (±15 ps) | Not met: −107.7 to +41.0 ps over the three corners, 19 of 30 samples outside. The repaired pump is not in the tree | pdcp bench, CI run of 3ad2cdb |
+| Relock within 150 cycles | Not met at ss: 162 cycles on the drift from 1.71 V and 125 °C to 1.89 V and −40 °C. Met at tt (141) and ff (130) | model bench, CI run of f3eb606 |
+| Drawn line in the loop, period error with the line extracted | Not done. The loop, window, duty, ripple and line benches simulate the schematic line. The drawn line alone reaches 810.8, 592.3 and 1,133.1 MHz at tt, ss and ff at the top of vctrl; at pre_hi 488.8 MHz at ss, under 500 (its own row, not met). With the drawn line, band 0 therefore reads slow at pre_hi at ss, BRACKET fails off band 0, and the 500 MHz modes (N = 5 at 100 MHz, 8 at 62.5, 10 at 50, 16 at 31.25 and 20 at 25 MHz) do not lock at the slow corner: failing | line_alone and line_pre_hi benches, `signoff run signoff/line.toml`, CI run of f3eb606 |
+| Period error stretch (25 ps) | Missed at ss: 29.5 ps. A stretch row gates nothing | loop bench, CI run of f3eb606 |
+| Detector offset with mismatch (±15 ps) | Not met: −107.7 to +41.0 ps over the three corners, 19 of 30 samples outside. The repaired pump is not in the tree | pdcp bench, CI run of f3eb606 |
 | Detector offset at the temperature and supply ends | Row not written | none |
-| Park memory (±5 ps) | Not met at tt (−8.3 ps) and ff (−9.7 ps), met at ss (−3.8 ps). vreg rises while the ring stays parked longer, so the injected edge comes early | loop bench park fit, CI run of 3ad2cdb |
-| Model agreement after the first cycle (20%) | Not met at ss: 29.1%. 16.5% at tt, 13.3% at ff | loop bench, CI run of 3ad2cdb |
+| Park memory (±5 ps) | Not met at tt (−8.3 ps) and ff (−9.7 ps), met at ss (−3.8 ps). vreg rises while the ring stays parked longer, so the injected edge comes early | loop bench park fit, CI run of f3eb606 |
+| Model agreement after the first cycle (20%) | Not met at ss: 30.1%. 16.5% at tt, 10.6% at ff | loop bench, CI run of f3eb606 |
 | Crossed corners | 12 of 46 runs failed: the reg bench gave no figure at ss −40 °C and at ff 125 °C 1.71 V, and 50.1 dB at ss with passives low. pd and cp stopped at ss −40 °C and cp at ff with passives high. The obuf bench lacked its block's include at every crossing | `make crossings`, tree of 3b6df2a |
 | clk_out duty after a restart | After a park the first periods run 69% (tt), 79% (ss) and 63% (ff) and stay outside 47 to 53% for 69, 81 and 57 ns. The fix needs a signal from the logic and is not built | obuf_start bench, schematic |
 | Duty correction range at ff | +100 ps of skew at osc settles at 51.6% | obuf_skew bench, schematic |
