@@ -56,8 +56,9 @@ build/layout/line_schematic.spice: ip/line.spice ip/mux_in.spice ip/vcdl.spice i
 
 osdi: $(OSDI)
 
-# OpenVAF compiles for the host's own CPU unless told otherwise: generic code runs on any x86-64
-build/osdi/%.osdi: model/%.va
+# OpenVAF compiles for the host's own CPU unless told otherwise: generic code runs on any x86-64.
+# The Makefile is a prerequisite so that a change of these flags rebuilds the models.
+build/osdi/%.osdi: model/%.va Makefile
 	@mkdir -p build/osdi
 	openvaf --target_cpu generic -o $@ $<
 
